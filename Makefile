@@ -1,0 +1,81 @@
+# Atarin build, tests and benches
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/atarin.toml
+export TMPDIR := /tmp
+
+MODEL_OSDI := build/model/dco.osdi
+SENSE_BUILD := build/model/sense_obj
+SENSE_LIB := build/model/sense.so
+LOGIC_BUILD := build/logic
+LOGIC_LIB := $(LOGIC_BUILD)/atarin_cosim.so
+NGSPICE_SHIM ?= /usr/local/share/ngspice/scripts/src
+LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.sv \
+  rtl/atarin_registers.sv rtl/atarin_sequencer.sv rtl/atarin_phase_detector.sv \
+  rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
+LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
+
+.PHONY: all build model logic test loop signoff ci ring-start tdc-sweep spread clean
+
+all: build
+
+build: model logic
+
+model: $(MODEL_OSDI) $(SENSE_LIB)
+
+$(MODEL_OSDI): model/dco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Behavioural counter and TDC. Linked with -Bsymbolic and hidden libraries, because the logic's
+# library carries the same Verilator class names and the two would share one copy.
+$(SENSE_LIB): model/sense.sv
+	rm -rf $(SENSE_BUILD) && mkdir -p $(SENSE_BUILD)
+	verilator --cc --Mdir $(SENSE_BUILD) --prefix Vlng --CFLAGS -fpic model/sense.sv
+	sed -n 's/.*VL_IN\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(SENSE_BUILD)/Vlng.h > $(SENSE_BUILD)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(SENSE_BUILD)/Vlng.h > $(SENSE_BUILD)/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(SENSE_BUILD)/Vlng.h > $(SENSE_BUILD)/inouts.h
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	    $(NGSPICE_SHIM)/verilator_shim.cpp > $(SENSE_BUILD)/verilator_shim.cpp
+	verilator --cc --Mdir $(SENSE_BUILD) --prefix Vlng --CFLAGS -fpic --build --exe --CFLAGS -I$(NGSPICE_SHIM) \
+	    $(NGSPICE_SHIM)/verilator_main.cpp $(SENSE_BUILD)/verilator_shim.cpp model/sense.sv
+	g++ -shared -Wl,-Bsymbolic -Wl,--exclude-libs,ALL $(SENSE_BUILD)/verilator_shim.o $(SENSE_BUILD)/verilated.o \
+	    $(SENSE_BUILD)/verilated_threads.o $(SENSE_BUILD)/Vlng__ALL.a -pthread -o $@
+	echo ".model atarin_sense d_cosim simulation=\"$(abspath $@)\" delay=1p irreversible=2" > build/model/sense.inc
+
+logic: $(LOGIC_LIB)
+
+# The steps of ngspice's vlnggen, which takes only .v files. The shim is patched to keep its
+# VerilatedContext alive, because the stock one frees it after setup and the trace file's
+# handle table goes with it.
+$(LOGIC_LIB): $(LOGIC_SOURCES)
+	rm -rf $(LOGIC_BUILD) && mkdir -p $(LOGIC_BUILD)/obj
+	$(LOGIC_VERILATOR) $(LOGIC_SOURCES)
+	sed -n 's/.*VL_IN\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(LOGIC_BUILD)/obj/Vlng.h > $(LOGIC_BUILD)/obj/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(LOGIC_BUILD)/obj/Vlng.h > $(LOGIC_BUILD)/obj/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^;]*\);.*/VL_DATA(\1,\2/p' $(LOGIC_BUILD)/obj/Vlng.h > $(LOGIC_BUILD)/obj/inouts.h
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	    $(NGSPICE_SHIM)/verilator_shim.cpp > $(LOGIC_BUILD)/obj/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp = new' $(LOGIC_BUILD)/obj/verilator_shim.cpp
+	$(LOGIC_VERILATOR) --build --exe --CFLAGS -I$(NGSPICE_SHIM) \
+	    $(NGSPICE_SHIM)/verilator_main.cpp $(LOGIC_BUILD)/obj/verilator_shim.cpp $(LOGIC_SOURCES)
+	g++ -shared $(LOGIC_BUILD)/obj/verilator_shim.o $(LOGIC_BUILD)/obj/verilated.o \
+	    $(LOGIC_BUILD)/obj/verilated_threads.o $(LOGIC_BUILD)/obj/Vlng__ALL.a -pthread -o $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: the closed loop at the typical corner
+loop: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

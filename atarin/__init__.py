@@ -1,0 +1,1 @@
+"""Atarin all-digital PLL: bench support code."""

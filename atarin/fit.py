@@ -1,0 +1,322 @@
+"""Fit of the behavioural oscillator (model/dco.va) to transistor measurements."""
+
+import math
+
+import numpy as np
+
+COARSE_BITS = 4
+FINE_BITS = 5
+THERM_BITS = 15
+
+# Triode knee of the header in model/dco.va (vknee), not a subcircuit parameter
+HEADER_KNEE = 0.03
+
+# Defaults of model/atarin_model.inc, used where the points cannot tell
+DEFAULTS = {
+    "vnom": 0.5,
+    "g_head": 0.5e-3,
+    "g_switch": 2e-3,
+    "g_leak": 0.0,
+}
+
+PARAMETER_ORDER = (
+    ["period0"]
+    + [f"dtc{i}" for i in range(COARSE_BITS)]
+    + [f"dtf{i}" for i in range(FINE_BITS)]
+    + [f"dtt{i}" for i in range(THERM_BITS)]
+    + ["tempco", "supplyco", "tnom", "vnom", "i_head", "g_head", "headroom",
+       "g_switch", "g_leak", "vlogic"]
+)
+
+REQUIRED_KEYS = ("coarse", "fine", "therm", "vdd", "temp", "f_hz")
+CODE_LIMITS = {"coarse": 15, "fine": 31, "therm": 15}
+
+
+class FitError(ValueError):
+    """Raised when the points cannot give a fit."""
+
+
+def _number(point, index, key):
+    value = point[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise FitError(f"point {index}: {key} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise FitError(f"point {index}: {key} is not finite ({value})")
+    return value
+
+
+def _check_points(points):
+    if points is None or isinstance(points, (str, bytes, dict)):
+        raise FitError("points must be a list of dicts")
+    try:
+        points = list(points)
+    except TypeError:
+        raise FitError("points must be a list of dicts") from None
+    if not points:
+        raise FitError("no points to fit")
+
+    clean = []
+    for index, point in enumerate(points):
+        if not isinstance(point, dict):
+            raise FitError(f"point {index} is not a dict: {point!r}")
+        missing = [key for key in REQUIRED_KEYS if key not in point]
+        if missing:
+            raise FitError(f"point {index} lacks {', '.join(missing)}")
+        row = {}
+        for key, limit in CODE_LIMITS.items():
+            value = point[key]
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+                raise FitError(f"point {index}: {key} code must be an integer, got {value!r}")
+            if not 0 <= value <= limit:
+                raise FitError(f"point {index}: {key} code {value} outside 0..{limit}")
+            row[key] = int(value)
+        row["vdd"] = _number(point, index, "vdd")
+        row["temp"] = _number(point, index, "temp")
+        row["f_hz"] = _number(point, index, "f_hz")
+        if row["vdd"] <= 0:
+            raise FitError(f"point {index}: vdd must be positive ({row['vdd']})")
+        if row["f_hz"] <= 0:
+            raise FitError(f"point {index}: f_hz must be positive ({row['f_hz']})")
+        for key in ("i_ring", "v_ring"):
+            if point.get(key) is not None:
+                row[key] = _number(point, index, key)
+                if row[key] <= 0:
+                    raise FitError(f"point {index}: {key} must be positive ({row[key]})")
+        if "v_ring" in row and row["v_ring"] >= row["vdd"]:
+            raise FitError(f"point {index}: v_ring {row['v_ring']} is not below vdd {row['vdd']}")
+        if point.get("weight") is not None:
+            row["weight"] = _number(point, index, "weight")
+            if row["weight"] <= 0:
+                raise FitError(f"point {index}: weight must be positive ({row['weight']})")
+        unknown = set(point) - set(REQUIRED_KEYS) - {"i_ring", "v_ring", "weight"}
+        if unknown:
+            raise FitError(f"point {index}: unknown keys {', '.join(sorted(unknown))}")
+        clean.append(row)
+    return clean
+
+
+def _condition(row):
+    return (round(row["vdd"], 4), round(row["temp"], 2))
+
+
+def _bits(row):
+    coarse = [(row["coarse"] >> i) & 1 for i in range(COARSE_BITS)]
+    fine = [(row["fine"] >> i) & 1 for i in range(FINE_BITS)]
+    therm = [1 if row["therm"] > k else 0 for k in range(THERM_BITS)]
+    return coarse, fine, therm
+
+
+def code_period(params, coarse, fine, therm):
+    """Period of a code at nominal supply and temperature, as in dco.va."""
+    period = params["period0"]
+    for i in range(COARSE_BITS):
+        period += ((coarse >> i) & 1) * params[f"dtc{i}"]
+    for i in range(FINE_BITS):
+        period += ((fine >> i) & 1) * params[f"dtf{i}"]
+    for k in range(THERM_BITS):
+        period += (1 if therm > k else 0) * params[f"dtt{k}"]
+    return period
+
+
+def _speed(params, temp, vring):
+    return 1 + params["tempco"] * (temp - params["tnom"]) + params["supplyco"] * (vring - params["vnom"])
+
+
+def _knee(vds, headroom):
+    return math.tanh(vds / HEADER_KNEE) / math.tanh(headroom / HEADER_KNEE)
+
+
+def _header_current(params, vds):
+    return (params["i_head"] + params["g_head"] * (vds - params["headroom"])) * _knee(vds, params["headroom"])
+
+
+def ring_supply(params, vdd, temp):
+    """Ring supply where the header current meets the ring's load, and that current."""
+
+    def excess(vring):
+        load = vring * (params["g_switch"] * _speed(params, temp, vring) + params["g_leak"])
+        return _header_current(params, vdd - vring) - load
+
+    low, high = 0.0, vdd
+    if excess(low) <= 0:
+        return 0.0, 0.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    vring = 0.5 * (low + high)
+    return vring, _header_current(params, vdd - vring)
+
+
+def model_frequency(params, coarse, fine, therm, vdd, temp):
+    """Steady frequency of the model for a code and condition: (f_hz, v_ring, i_ring)."""
+    vring, current = ring_supply(params, vdd, temp)
+    speed = max(_speed(params, temp, vring), 0.0)
+    return speed / code_period(params, coarse, fine, therm), vring, current
+
+
+def _fit_codes(rows):
+    """Least squares on the period at one condition. Returns the increments."""
+    design, therm_columns = [], []
+    for row in rows:
+        coarse, fine, therm = _bits(row)
+        design.append([1.0] + coarse + fine)
+        therm_columns.append(therm)
+    design = np.array(design)
+    therm_columns = np.array(therm_columns, dtype=float)
+    period = np.array([1.0 / row["f_hz"] for row in rows])
+    weight = np.sqrt(np.array([row.get("weight", 1.0) for row in rows], dtype=float))
+
+    stuck = [name for name, column in zip(
+        [f"coarse bit {i}" for i in range(COARSE_BITS)] + [f"fine bit {i}" for i in range(FINE_BITS)],
+        design[:, 1:].T) if np.ptp(column) == 0]
+    if stuck:
+        raise FitError(f"{', '.join(stuck)} never switch in the points at the reference condition")
+    if np.ptp(therm_columns.sum(axis=1)) == 0:
+        raise FitError("the thermometer code never changes in the points at the reference condition")
+
+    # Each thermometer cell gets its own increment when the codes reach it
+    # from both sides; otherwise every cell takes the mean step.
+    full = np.hstack([design, therm_columns])
+    if np.linalg.matrix_rank(full) == full.shape[1]:
+        solution = np.linalg.lstsq(full * weight[:, None], period * weight, rcond=None)[0]
+        therm_steps = solution[design.shape[1]:]
+    else:
+        uniform = np.hstack([design, therm_columns.sum(axis=1, keepdims=True)])
+        if np.linalg.matrix_rank(uniform) < uniform.shape[1]:
+            raise FitError(
+                f"the codes do not separate the bits ({len(rows)} points at the reference "
+                f"condition, {uniform.shape[1]} unknowns)")
+        solution = np.linalg.lstsq(uniform * weight[:, None], period * weight, rcond=None)[0]
+        therm_steps = np.full(THERM_BITS, solution[-1])
+
+    result = {"period0": float(solution[0])}
+    for i in range(COARSE_BITS):
+        result[f"dtc{i}"] = float(solution[1 + i])
+    for i in range(FINE_BITS):
+        result[f"dtf{i}"] = float(solution[1 + COARSE_BITS + i])
+    for k in range(THERM_BITS):
+        result[f"dtt{k}"] = float(therm_steps[k])
+    return result
+
+
+def fit_oscillator(points, defaults=None):
+    """Fit the atarin_model parameters to measured points.
+
+    The reference condition is the (vdd, temp) pair with the most points.
+    Its points give the period increments. Points at other conditions give
+    the temperature and supply coefficients, which stay zero without them.
+    i_ring and v_ring give the header and the ring's load, and defaults
+    (a dict, for example {"g_head": 0.4e-3}) stands in for what is not measured.
+    """
+    rows = _check_points(points)
+    known = dict(DEFAULTS)
+    if defaults:
+        unknown = set(defaults) - set(DEFAULTS)
+        if unknown:
+            raise FitError(f"unknown defaults {', '.join(sorted(unknown))}")
+        known.update(defaults)
+
+    groups = {}
+    for row in rows:
+        groups.setdefault(_condition(row), []).append(row)
+    reference = max(groups, key=lambda key: len(groups[key]))
+    nominal = groups[reference]
+    vdd_nom, temp_nom = nominal[0]["vdd"], nominal[0]["temp"]
+
+    params = _fit_codes(nominal)
+    for row in rows:
+        if code_period(params, row["coarse"], row["fine"], row["therm"]) <= 0:
+            raise FitError(f"fitted period is not positive for code {row['coarse']}/{row['fine']}/{row['therm']}")
+
+    # Ring load and header from the measured ring supply
+    measured = [row for row in nominal if "i_ring" in row and "v_ring" in row]
+    if measured:
+        vnom = float(np.mean([row["v_ring"] for row in measured]))
+        g_switch = float(np.mean([row["i_ring"] / row["v_ring"] for row in measured])) - known["g_leak"]
+    else:
+        vnom, g_switch = known["vnom"], known["g_switch"]
+    if not 0 < vnom < vdd_nom:
+        raise FitError(f"ring supply {vnom} V is not between 0 and vdd {vdd_nom} V")
+    if g_switch <= 0:
+        raise FitError("ring load conductance is not positive")
+    headroom = vdd_nom - vnom
+
+    g_head = known["g_head"]
+    at_temp = [row for row in rows
+               if "i_ring" in row and "v_ring" in row and round(row["temp"], 2) == reference[1]]
+    headrooms = np.array([row["vdd"] - row["v_ring"] for row in at_temp])
+    if at_temp and np.ptp(headrooms) > 1e-3:
+        currents = np.array([row["i_ring"] / _knee(row["vdd"] - row["v_ring"], headroom) for row in at_temp])
+        g_head = float(np.polyfit(headrooms, currents, 1)[0])
+        if g_head < 0:
+            raise FitError(f"header output conductance came out negative ({g_head} S)")
+
+    params.update({
+        "tempco": 0.0, "supplyco": 0.0, "tnom": temp_nom, "vnom": vnom,
+        "g_head": g_head, "headroom": headroom, "g_switch": g_switch,
+        "g_leak": known["g_leak"], "vlogic": vdd_nom,
+    })
+    # The header sets vnom exactly at the reference condition
+    params["i_head"] = vnom * (g_switch + known["g_leak"])
+
+    # Temperature and supply coefficients against the model's own ring supply
+    others = [row for row in rows if _condition(row) != reference]
+    if others:
+        ratio = np.array([row["f_hz"] * code_period(params, row["coarse"], row["fine"], row["therm"]) - 1
+                          for row in rows])
+        delta_temp = np.array([row["temp"] - temp_nom for row in rows])
+        use_temp = np.ptp(delta_temp) > 0
+        use_supply = len({round(row["vdd"], 4) for row in rows}) > 1
+        for _ in range(50):
+            vrings = np.array([ring_supply(params, row["vdd"], row["temp"])[0] for row in rows])
+            columns = []
+            if use_temp:
+                columns.append(delta_temp)
+            if use_supply:
+                columns.append(vrings - vnom)
+            solution = np.linalg.lstsq(np.array(columns).T, ratio, rcond=None)[0]
+            previous = (params["tempco"], params["supplyco"])
+            index = 0
+            if use_temp:
+                params["tempco"] = float(solution[index])
+                index += 1
+            if use_supply:
+                params["supplyco"] = float(solution[index])
+            if max(abs(previous[0] - params["tempco"]), abs(previous[1] - params["supplyco"])) < 1e-12:
+                break
+        else:
+            raise FitError("temperature and supply coefficients did not settle")
+
+    return {key: params[key] for key in PARAMETER_ORDER}
+
+
+def instance_params(fit, width=100):
+    """Format a fit as key=value pairs for the atarin_model instance line."""
+    if not isinstance(fit, dict):
+        raise FitError("fit must be a dict from fit_oscillator")
+    unknown = set(fit) - set(PARAMETER_ORDER)
+    if unknown:
+        raise FitError(f"not atarin_model parameters: {', '.join(sorted(unknown))}")
+    words = []
+    for key in PARAMETER_ORDER:
+        if key not in fit:
+            continue
+        value = fit[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise FitError(f"{key} is not a finite number ({value!r})")
+        words.append(f"{key}={float(value):.9g}")
+    if not width:
+        return " ".join(words)
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)

@@ -1,0 +1,29 @@
+Atarin closed loop: analog macro or its model, logic in d_cosim
+* run.inc comes from the loop script: the DUT line, the reference source, initial conditions and the run length
+.include signoff.inc
+.include levels.inc
+.include run.inc
+
+* supplies: analog macro, logic and its drivers
+Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
+
+* reference from a kit buffer through 200 ohm
+xrefdrv 0 vdl refsrc refdrv BUFx2_ASAP7_75t_L
+Rsrc refdrv ref_in 200
+
+* clock spine
+Cspine clk_out 0 {40f*cscale}
+
+* loop logic
+xlogic vdl 0 ref tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
++ cnt2_0 cnt2_1 cnt2_2 cnt2_3 cnt2_4 cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4
++ park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 logic_cosim
+
+.option method=trap
+
+.control
+run
+wrdata waves.txt v(ref) v(xdut.a1) i(vdd)
+.endc
+.end

@@ -1,0 +1,142 @@
+// Atarin behavioural oscillator and edge buffers
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Control bit read from a logic level, smooth at half supply
+`define BIT(node) (0.5*(1 + tanh((V(node, vss) - 0.5*V(vdd, vss))/bit_width)))
+
+module atarin_dco(vdd, vss, park, c0, c1, c2, c3, f0, f1, f2, f3, f4,
+                  t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10, t11, t12, t13, t14,
+                  a1, a2, a3, a4, b1, b2, b3, b4, vring);
+  inout vdd, vss, park, c0, c1, c2, c3, f0, f1, f2, f3, f4;
+  inout t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10, t11, t12, t13, t14;
+  inout a1, a2, a3, a4, b1, b2, b3, b4, vring;
+  electrical vdd, vss, park, c0, c1, c2, c3, f0, f1, f2, f3, f4;
+  electrical t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10, t11, t12, t13, t14;
+  electrical a1, a2, a3, a4, b1, b2, b3, b4, vring;
+  electrical phase;
+
+  // period with every bank off, and the increment of each control bit
+  parameter real period0 = 140.8e-12 from (0:inf);
+  parameter real dtc0 = 27e-12;
+  parameter real dtc1 = 54e-12;
+  parameter real dtc2 = 108e-12;
+  parameter real dtc3 = 216e-12;
+  parameter real dtf0 = 1.19e-12;
+  parameter real dtf1 = 2.38e-12;
+  parameter real dtf2 = 4.76e-12;
+  parameter real dtf3 = 9.52e-12;
+  parameter real dtf4 = 19.04e-12;
+  parameter real dtt0 = -0.175e-12;
+  parameter real dtt1 = -0.175e-12;
+  parameter real dtt2 = -0.175e-12;
+  parameter real dtt3 = -0.175e-12;
+  parameter real dtt4 = -0.175e-12;
+  parameter real dtt5 = -0.175e-12;
+  parameter real dtt6 = -0.175e-12;
+  parameter real dtt7 = -0.175e-12;
+  parameter real dtt8 = -0.175e-12;
+  parameter real dtt9 = -0.175e-12;
+  parameter real dtt10 = -0.175e-12;
+  parameter real dtt11 = -0.175e-12;
+  parameter real dtt12 = -0.175e-12;
+  parameter real dtt13 = -0.175e-12;
+  parameter real dtt14 = -0.175e-12;
+
+  // frequency against temperature (1/K) and against the ring supply (1/V)
+  parameter real tempco = 0;
+  parameter real supplyco = 3.0;
+  parameter real tnom = 25;
+  parameter real vnom = 0.5 from (0:inf);
+  parameter real vstop = 0.2 from [0:inf);
+
+  // header: current at nominal headroom, output conductance, triode knee
+  parameter real i_head = 1e-3 from [0:inf);
+  parameter real g_head = 0.5e-3 from [0:inf);
+  parameter real headroom = 0.2 from (0:inf);
+  parameter real vknee = 0.03 from (0:inf);
+  parameter real c_dec = 2e-12 from (0:inf);
+
+  // ring load: switched conductance at nominal frequency, leakage
+  parameter real g_switch = 2e-3 from [0:inf);
+  parameter real g_leak = 0 from [0:inf);
+
+  parameter real sharpness = 3 from (0:inf);
+  parameter real bit_width = 0.02 from (0:inf);
+  parameter real park_time = 20e-12 from (0:inf);
+  parameter real phase_start = 0.9375;
+
+  real coarse_delay, fine_delay, therm_delay, period_code;
+  real dtemp, speed, vring_level, run, freq, hold, phi, i_ring, vds, i_header;
+
+  analog begin
+    // period of the code at nominal supply and temperature
+    coarse_delay = `BIT(c0)*dtc0 + `BIT(c1)*dtc1 + `BIT(c2)*dtc2 + `BIT(c3)*dtc3;
+    fine_delay = `BIT(f0)*dtf0 + `BIT(f1)*dtf1 + `BIT(f2)*dtf2 + `BIT(f3)*dtf3 + `BIT(f4)*dtf4;
+    therm_delay = `BIT(t0)*dtt0 + `BIT(t1)*dtt1 + `BIT(t2)*dtt2 + `BIT(t3)*dtt3
+                + `BIT(t4)*dtt4 + `BIT(t5)*dtt5 + `BIT(t6)*dtt6 + `BIT(t7)*dtt7
+                + `BIT(t8)*dtt8 + `BIT(t9)*dtt9 + `BIT(t10)*dtt10 + `BIT(t11)*dtt11
+                + `BIT(t12)*dtt12 + `BIT(t13)*dtt13 + `BIT(t14)*dtt14;
+    period_code = period0 + coarse_delay + fine_delay + therm_delay;
+
+    // speed against temperature and the ring's own supply
+    dtemp = $temperature - `P_CELSIUS0 - tnom;
+    vring_level = V(vring, vss);
+    speed = 1 + tempco*dtemp + supplyco*(vring_level - vnom);
+    speed = 0.02*ln(1 + exp(speed/0.02));
+
+    // The linear supply term alone would keep a starved ring running, so the
+    // ring also stops below vstop, where its stages lose gain.
+    speed = speed*0.5*(1 + tanh((vring_level - vstop)/0.02));
+
+    hold = `BIT(park);
+    run = 1 - hold;
+    freq = run*speed/period_code;
+
+    // Phase in cycles. The operating point holds it at phase_start. ngspice
+    // flags its transient operating point as "tran", not "static", so time
+    // zero is tested too. Park pulls the phase back to the parked state
+    // (a1 low, b1 high), which sits just before p0 rises.
+    I(phase) <+ ddt(V(phase));
+    if (analysis("static") || $abstime <= 0)
+      I(phase) <+ V(phase) - phase_start;
+    else
+      I(phase) <+ -freq - hold*sin(`M_TWO_PI*(phase_start - V(phase)))/(`M_TWO_PI*park_time);
+    phi = V(phase);
+
+    // ring supply: header current in, decoupling, switched load out
+    vds = V(vdd, vring);
+    i_header = (i_head + g_head*(vds - headroom))*tanh(vds/vknee)/tanh(headroom/vknee);
+    i_ring = vring_level*(g_switch*period_code*freq + g_leak);
+    I(vdd, vring) <+ i_header;
+    I(vring, vss) <+ c_dec*ddt(V(vring, vss)) + i_ring;
+
+    // eight phases on the ring supply, p_n rising at n/8 of the cycle
+    V(a1, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 0.0/8))));
+    V(b2, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 1.0/8))));
+    V(a3, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 2.0/8))));
+    V(b4, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 3.0/8))));
+    V(b1, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 4.0/8))));
+    V(a2, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 5.0/8))));
+    V(b3, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 6.0/8))));
+    V(a4, vss) <+ 0.5*vring_level*(1 + tanh(sharpness*sin(`M_TWO_PI*(phi - 7.0/8))));
+  end
+endmodule
+
+// Non-inverting buffer that slices its input at half the reference level.
+// The input pole sets the delay of a fast edge (delay = ln2 * tau).
+module atarin_edge(vdd, vss, in, reference, out);
+  inout vdd, vss, in, reference, out;
+  electrical vdd, vss, in, reference, out;
+  electrical sense;
+
+  parameter real delay = 15e-12 from (0:inf);
+  parameter real slice_width = 0.02 from (0:inf);
+  parameter real r_sense = 1e3 from (0:inf);
+
+  analog begin
+    I(sense, vss) <+ V(sense, in)/r_sense + delay/(ln(2)*r_sense)*ddt(V(sense, vss));
+    V(out, vss) <+ 0.5*V(vdd, vss)
+                   *(1 + tanh((V(sense, vss) - 0.5*V(reference, vss))/slice_width));
+  end
+endmodule

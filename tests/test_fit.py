@@ -1,0 +1,178 @@
+"""Known-answer tests for atarin.fit."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+# Repository root, so that a plain pytest run finds the package
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from atarin import fit  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def known_case():
+    case = json.loads((CASES / "fit_known.json").read_text())
+    params = dict(case["parameters"])
+    params["i_head"] = params["vnom"] * (params["g_switch"] + params["g_leak"])
+    return case, params
+
+
+def point(params, code, vdd, temp):
+    f_hz, v_ring, i_ring = fit.model_frequency(params, *code, vdd, temp)
+    return {"coarse": code[0], "fine": code[1], "therm": code[2], "vdd": vdd, "temp": temp,
+            "f_hz": f_hz, "i_ring": i_ring, "v_ring": v_ring}
+
+
+def reference_points(case, params):
+    reference = case["reference"]
+    return [point(params, code, reference["vdd"], reference["temp"]) for code in case["codes"]]
+
+
+def assert_close(result, expected, keys, rel):
+    for key in keys:
+        assert result[key] == pytest.approx(expected[key], rel=rel, abs=1e-18), key
+
+
+# forward model
+
+def test_reference_frequency_is_the_sum_of_increments():
+    case, params = known_case()
+    for code in case["codes"][:20]:
+        coarse, fine, therm = code
+        period = (params["period0"]
+                  + sum(params[f"dtc{i}"] for i in range(4) if coarse >> i & 1)
+                  + sum(params[f"dtf{i}"] for i in range(5) if fine >> i & 1)
+                  + sum(params[f"dtt{k}"] for k in range(therm)))
+        f_hz, v_ring, _ = fit.model_frequency(params, coarse, fine, therm, 0.7, 25.0)
+        assert v_ring == pytest.approx(params["vnom"], abs=1e-9)
+        assert f_hz == pytest.approx(1 / period, rel=1e-9)
+
+
+# known answers
+
+def test_increments_come_back_at_one_condition():
+    case, params = known_case()
+    result = fit.fit_oscillator(reference_points(case, params))
+    increments = ["period0"] + [f"dtc{i}" for i in range(4)] + [f"dtf{i}" for i in range(5)] \
+        + [f"dtt{k}" for k in range(15)]
+    assert_close(result, params, increments, rel=1e-7)
+    assert_close(result, params, ["vnom", "g_switch", "headroom", "i_head"], rel=1e-9)
+    assert result["tempco"] == 0
+    assert result["supplyco"] == 0
+    assert result["tnom"] == 25.0
+    assert result["vlogic"] == 0.7
+
+
+def test_coefficients_come_back_from_other_conditions():
+    case, params = known_case()
+    points = reference_points(case, params)
+    for vdd, temp in case["conditions"]:
+        points += [point(params, code, vdd, temp) for code in case["condition_codes"]]
+    result = fit.fit_oscillator(points)
+    assert_close(result, params, fit.PARAMETER_ORDER, rel=1e-6)
+
+
+def test_frequency_alone_gives_increments_and_default_header():
+    case, params = known_case()
+    points = reference_points(case, params)
+    for entry in points:
+        del entry["i_ring"], entry["v_ring"]
+    result = fit.fit_oscillator(points)
+    assert_close(result, params, ["period0", "dtc3", "dtf0", "dtt7"], rel=1e-7)
+    assert result["vnom"] == fit.DEFAULTS["vnom"]
+    assert result["g_head"] == fit.DEFAULTS["g_head"]
+
+
+def test_uniform_therm_step_when_cells_cannot_be_told_apart():
+    case, params = known_case()
+    for k in range(15):
+        params[f"dtt{k}"] = -0.2e-12
+    codes = [code for code in case["codes"] if code[2] in (0, 15)]
+    reference = case["reference"]
+    points = [point(params, code, reference["vdd"], reference["temp"]) for code in codes]
+    result = fit.fit_oscillator(points)
+    for k in range(15):
+        assert result[f"dtt{k}"] == pytest.approx(-0.2e-12, rel=1e-6)
+
+
+def test_noisy_points_stay_close():
+    case, params = known_case()
+    points = reference_points(case, params)
+    for index, entry in enumerate(points):
+        entry["f_hz"] *= 1 + 1e-5 * math.sin(7.3 * index)
+    result = fit.fit_oscillator(points)
+    assert result["dtc3"] == pytest.approx(params["dtc3"], rel=1e-3)
+    assert result["period0"] == pytest.approx(params["period0"], rel=1e-3)
+
+
+def test_instance_params_round_trip():
+    case, params = known_case()
+    result = fit.fit_oscillator(reference_points(case, params))
+    text = fit.instance_params(result)
+    assert all(line.startswith("+ ") for line in text.splitlines()[1:])
+    pairs = dict(word.split("=") for word in text.replace("\n+", " ").split())
+    assert list(pairs) == fit.PARAMETER_ORDER
+    for key, value in pairs.items():
+        assert float(value) == pytest.approx(result[key], rel=1e-8)
+    assert "\n" not in fit.instance_params(result, width=None)
+
+
+# errors
+
+@pytest.mark.parametrize("entry", json.loads((CASES / "fit_garbled.json").read_text()),
+                         ids=lambda entry: entry["name"])
+def test_garbled_points_raise(entry):
+    with pytest.raises(fit.FitError, match=entry["match"]):
+        fit.fit_oscillator(entry["points"])
+
+
+def test_bit_that_never_switches_is_named():
+    case, params = known_case()
+    codes = [code for code in case["codes"] if code[0] < 8]
+    points = [point(params, code, 0.7, 25.0) for code in codes]
+    with pytest.raises(fit.FitError, match="coarse bit 3 never switch"):
+        fit.fit_oscillator(points)
+
+
+def test_too_few_codes_raise():
+    case, params = known_case()
+    codes = [(1, 1, 0), (2, 2, 15), (4, 4, 0), (8, 8, 15), (0, 16, 0), (15, 31, 3)]
+    points = [point(params, code, 0.7, 25.0) for code in codes]
+    with pytest.raises(fit.FitError, match="do not separate the bits"):
+        fit.fit_oscillator(points)
+
+
+def test_instance_params_rejects_foreign_keys():
+    with pytest.raises(fit.FitError, match="not atarin_model parameters"):
+        fit.instance_params({"period0": 1e-10, "wire": 2})
+    with pytest.raises(fit.FitError, match="not a finite number"):
+        fit.instance_params({"period0": float("nan")})
+
+
+def test_weight_pins_the_lock_point():
+    """A heavy point is met almost exactly where an unweighted fit compromises."""
+    rows = []
+    for coarse in (0, 1, 2, 4, 8):
+        for fine in (0, 1, 2, 4, 8, 16):
+            period = 140e-12 + 30e-12 * coarse + 1.2e-12 * fine + 0.02e-12 * coarse * fine
+            rows.append({"coarse": coarse, "fine": fine, "therm": 7 + (coarse + fine) % 2, "vdd": 0.7,
+                         "temp": 25.0, "f_hz": 1 / period})
+    target = dict(rows[20])
+    plain = fit.fit_oscillator(rows)
+    target["weight"] = 1e4
+    weighted = fit.fit_oscillator(rows[:20] + [target] + rows[21:])
+    def error(params):
+        f, _, _ = fit.model_frequency(params, target["coarse"], target["fine"], target["therm"], 0.7, 25.0)
+        return abs(f / target["f_hz"] - 1)
+    assert error(weighted) < 1e-5 < error(plain)
+
+
+def test_weight_must_be_positive():
+    with pytest.raises(fit.FitError, match="weight must be positive"):
+        fit.fit_oscillator([{"coarse": 0, "fine": 0, "therm": 0, "vdd": 0.7, "temp": 25,
+                             "f_hz": 4e9, "weight": 0}])
