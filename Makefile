@@ -2,6 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/atarin.toml
+PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 MODEL_OSDI := build/model/dco.osdi
@@ -15,7 +16,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
   rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
-.PHONY: all build model logic test loop signoff ci ring-start tdc-sweep spread clean
+.PHONY: all setup build model logic test loop signoff ci ring-start tdc-sweep spread plots clean
 
 all: build
 
@@ -64,6 +65,11 @@ $(LOGIC_LIB): $(LOGIC_SOURCES)
 	g++ -shared $(LOGIC_BUILD)/obj/verilator_shim.o $(LOGIC_BUILD)/obj/verilated.o \
 	    $(LOGIC_BUILD)/obj/verilated_threads.o $(LOGIC_BUILD)/obj/Vlng__ALL.a -pthread -o $@
 
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ rsync
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -76,6 +82,28 @@ signoff: build
 
 ci:
 	bash .ci/run
+
+# Recorded runs outside CI, at tt unless said. Each works in its own folder under build/.
+SPICEINIT = printf 'osdi %s\nset num_threads=1\n' $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi
+
+ring-start:
+	mkdir -p build/ring_start
+	$(SPICEINIT) > build/ring_start/.spiceinit
+	ln -sfn ../../circuits build/ring_start/circuits
+	cd build/ring_start && ngspice -b ../../benches/ring_start.sp > ring_start.log 2>&1
+	grep -E '^(start|diff|freq|correlation)' build/ring_start/ring_start.log
+
+spread:
+	mkdir -p build/spread
+	$(SPICEINIT) > build/spread/.spiceinit
+	$(PYTHON) benches/corner_spread.py build/spread
+
+# datasheet plots from the last 'make loop'; needs matplotlib, which CI does not install
+plots:
+	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
+
+tdc-sweep: build
+	$(PYTHON) -m atarin.tdc_sweep --corner tt --out build/tdc_sweep
 
 clean:
 	rm -rf build

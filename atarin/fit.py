@@ -248,10 +248,19 @@ def fit_oscillator(points, defaults=None):
     g_head = known["g_head"]
     at_temp = [row for row in rows
                if "i_ring" in row and "v_ring" in row and round(row["temp"], 2) == reference[1]]
-    headrooms = np.array([row["vdd"] - row["v_ring"] for row in at_temp])
-    if at_temp and np.ptp(headrooms) > 1e-3:
-        currents = np.array([row["i_ring"] / _knee(row["vdd"] - row["v_ring"], headroom) for row in at_temp])
-        g_head = float(np.polyfit(headrooms, currents, 1)[0])
+    # Only a code measured at more than one supply separates the header from the bank load
+    by_code = {}
+    for row in at_temp:
+        by_code.setdefault((row["coarse"], row["fine"], row["therm"]), []).append(row)
+    slopes = []
+    for same_code in by_code.values():
+        headrooms = np.array([row["vdd"] - row["v_ring"] for row in same_code])
+        if len(same_code) > 1 and np.ptp(headrooms) > 1e-3:
+            currents = np.array([row["i_ring"] / _knee(row["vdd"] - row["v_ring"], headroom)
+                                 for row in same_code])
+            slopes.append(float(np.polyfit(headrooms, currents, 1)[0]))
+    if slopes:
+        g_head = float(np.mean(slopes))
         if g_head < 0:
             raise FitError(f"header output conductance came out negative ({g_head} S)")
 

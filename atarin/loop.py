@@ -19,8 +19,8 @@ STEP_LSB = 8
 MAX_STEP_PS = 2
 RESPONSE_CYCLES = 10
 LOCK_WEIGHT = 25
-POINT_NS = 2.5
-POINT_SETTLE_NS = 1.0
+POINT_NS = 3.5
+POINT_SETTLE_NS = 2.0
 
 
 CPU_SECONDS = {}
@@ -141,9 +141,17 @@ def check_length(time, stop_s, source):
 
 
 def mean_over_time(time, value, t_start):
-    keep = time >= t_start
-    span = time[keep][-1] - time[keep][0]
-    return float(np.trapezoid(value[keep], time[keep]) / span)
+    return mean_between(time, value, t_start, time[-1])
+
+
+def mean_between(time, value, t_start, t_stop):
+    """Time average of a waveform with uneven steps, interpolated at both ends."""
+    if not t_start < t_stop:
+        raise ValueError(f"empty averaging window {t_start} to {t_stop}")
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate([[t_start], time[inside], [t_stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (t_stop - t_start))
 
 
 def code_levels(coarse, fine, therm, level):
@@ -170,11 +178,15 @@ def measure_point(corner, tag, coarse, fine, therm, supply):
     time = waves["time"]
     check_length(time, stop, folder / "point.txt")
     f_hz = measure.frequency(time, waves["a1"], supply / 2, t_start=POINT_SETTLE_NS * 1e-9)
+
+    # supply figures over whole ring cycles, so a part cycle does not bias a 1% supply step
+    edges = measure.crossings(time, waves["a1"], supply / 2, rising=True)
+    edges = edges[edges >= POINT_SETTLE_NS * 1e-9]
     return {
         "coarse": coarse, "fine": fine, "therm": therm, "vdd": supply, "temp": corner.temp,
         "f_hz": f_hz,
-        "v_ring": mean_over_time(time, waves["vring"], POINT_SETTLE_NS * 1e-9),
-        "i_ring": mean_over_time(time, -waves["idd"], POINT_SETTLE_NS * 1e-9),
+        "v_ring": mean_between(time, waves["vring"], edges[0], edges[-1]),
+        "i_ring": mean_between(time, -waves["idd"], edges[0], edges[-1]),
     }
 
 
@@ -340,8 +352,11 @@ def main():
     coarse, fine, table = search_codes(corner, target)
     points = table + fit_points(corner, coarse, fine)
     oscillator = fit.fit_oscillator(points)
-    base = points[len(table)]
+    base, therm_low, therm_high = points[len(table):len(table) + 3]
+    supply_high = points[-1]
     print(f"f_base_ghz = {base['f_hz'] / 1e9:.4f}")
+    print(f"therm_step_mean_mhz = {(therm_high['f_hz'] - therm_low['f_hz']) / 15 / 1e6:.3f}")
+    print(f"pushing_lock_pct = {(supply_high['f_hz'] / base['f_hz'] - 1) / 0.01:.3f}")
     print(f"coarse_code = {coarse}")
     print(f"fine_code = {fine}")
 

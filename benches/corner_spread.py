@@ -91,12 +91,14 @@ def main():
     parser.add_argument("--temp", type=float, default=None, help="overrides the corner temperature")
     args = parser.parse_args()
     root = os.getcwd()
+    rundir = os.path.abspath(args.rundir)
     codes = CODES
     if args.codes:
         codes = [tuple(int(x) for x in item.split(":")) for item in args.codes.split(",")]
     corners = args.corners.split(",")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda c: run(c, args.rundir, root, codes, args.settle, args.window, args.temp), corners))
+        results = list(pool.map(lambda c: run(c, rundir, root, codes, args.settle, args.window, args.temp), corners))
+    failed = 0
     print(f"{'corner':6} {'coarse':>6} {'fine':>4} {'therm':>5} {'f (GHz)':>9} {'I (mA)':>7} {'vring (V)':>9}")
     for rows in results:
         for corner, coarse, fine, therm, freq, current, vring in rows:
@@ -106,8 +108,11 @@ def main():
                 text = "   failed"
             if text.strip().startswith("nan"):
                 text = "   failed"
+            failed += text.strip() == "failed"
             print(f"{corner:6} {coarse:>6} {fine:>4} {therm:>5} {text}")
     sys.stdout.flush()
+    if failed:
+        sys.exit(f"{failed} runs gave no frequency; see the logs in {rundir}")
 
 
 if __name__ == "__main__":

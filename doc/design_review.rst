@@ -45,14 +45,16 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Count on p0, retime on p2 and p6 with a capture each, and let the TDC fraction pick the capture whose edge
        is at least a quarter period from the reference.
      - Reference phase sweep on transistors across one DCO period (``make tdc-sweep``); loop bench count check.
-     - Built. Results in the datasheet.
+     - Built. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
+       tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps; ss and ff are not swept.
    * - R5
      - A single park device leaves every stage with A equal to B after release, a DC state that weak keepers
        cannot break.
      - Serious
      - Park with a complementary pair, NMOS on a1 and PMOS on b1.
      - Start-up bench from the parked state and from all nodes at 0 (``make ring-start``).
-     - Built at tt. Other corners and the crossings are open.
+     - Built. ``make ring-start`` starts in the differential mode at tt. Other corners and the crossings are
+       not in a committed run.
    * - R6
      - A beta-multiplier bias alone makes the ring faster when hot (header current up 1.29 to 1.44 times over
        temperature), so 20 °C moves the frequency by up to 7.6%.
@@ -86,7 +88,7 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Minor
      - Measure each bench once at tt before fixing its size and step codes within one run.
      - Bench times in the README.
-     - Built for the loop bench.
+     - Built for the loop bench, the start-up bench and the TDC sweep. The other benches are not built.
    * - R11
      - At 3 GHz and 8 MHz of bandwidth the TDC term alone is 4.8 ps rms.
      - Minor

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from atarin import loop  # noqa: E402
+
+
+def test_held_lock_finds_the_first_lasting_hold():
+    errors = [9.5, 4.5, -1.5] + [0.5, -0.5] * 8 + [0.5] * 10
+    assert loop.held_lock(errors, first=0) == 3
+
+
+def test_held_lock_rejects_a_hold_that_breaks_later():
+    errors = [0.5] * 16 + [3.5] + [0.5] * 20
+    assert loop.held_lock(errors, first=0) is None
+
+
+def test_held_lock_ignores_lines_before_first():
+    errors = [0.5] * 16 + [5.5] * 4 + [0.5] * 16
+    assert loop.held_lock(errors, first=16) == 20
+
+
+def test_held_lock_needs_sixteen_cycles():
+    assert loop.held_lock([0.5] * 15, first=0) is None
+    assert loop.held_lock([1.5] * 40, first=0) is None
+
+
+def ring(period, cycles, vdd=0.7, points=40):
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    return time, vdd / 2 * (1 + np.sin(2 * np.pi * time / period - 1e-3))
+
+
+def waves_for(ref_edges, period=250e-12, cycles=200):
+    time, a1 = ring(period, cycles)
+    ref = np.zeros_like(time)
+    for edge in ref_edges:
+        ref[time >= edge] = 0.7
+        ref[time >= edge + 1e-9] = 0.0
+    return {"time": time, "a1": a1, "ref": ref, "idd": np.zeros_like(time)}
+
+
+def test_true_phase_counts_edges_and_fraction():
+    period = 250e-12
+    time, a1 = ring(period, 40)
+    phases = loop.true_phase_lsb({"time": time, "a1": a1}, 0.7, [10.25 * period, 20.75 * period])
+    assert phases[1] - phases[0] == pytest.approx(8 * 10.5, abs=0.05)
+
+
+def test_count_errors_zero_for_a_right_decode_and_caught_when_off_by_one_cycle():
+    period = 250e-12
+    edges = [1e-9 + 4e-9 * k + 3.3e-12 * k for k in range(11)]
+    waves = waves_for(edges, period, cycles=200)
+    truth = loop.true_phase_lsb(waves, 0.7, loop.measure.crossings(waves["time"], waves["ref"], 0.35))
+    decoded = [int(np.floor(p)) % 256 for p in truth]
+    trace = {"dco_phase": decoded[1:]}
+    assert loop.count_errors(waves, trace, 0.7) == 0
+    decoded[5] = (decoded[5] + 8) % 256
+    trace = {"dco_phase": decoded[1:]}
+    assert loop.count_errors(waves, trace, 0.7) == 2
+
+
+def test_count_errors_fails_when_too_few_cycles_are_checked():
+    waves = waves_for([1e-9, 5e-9], cycles=40)
+    with pytest.raises(loop.SimulationError, match="could be checked"):
+        loop.count_errors(waves, {"dco_phase": [0, 128]}, 0.7)
+
+
+def test_mean_between_whole_cycles_of_a_sine_is_its_offset():
+    time = np.sort(np.concatenate([np.linspace(0, 1e-9, 77), [3.3e-10, 7.1e-10]]))
+    value = 2e-3 + 1e-3 * np.sin(2 * np.pi * time / 250e-12)
+    assert loop.mean_between(time, value, 0.0, 1e-9) == pytest.approx(2e-3, rel=2e-3)
+    assert loop.mean_between(time, value, 0.0, 125e-12) > 2.5e-3
+
+
+def test_mean_between_rejects_an_empty_window():
+    with pytest.raises(ValueError, match="empty averaging window"):
+        loop.mean_between(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 0.5)
