@@ -19,6 +19,7 @@ STEP_LSB = 8
 MAX_STEP_PS = 2
 RESPONSE_CYCLES = 10
 LOCK_WEIGHT = 25
+FIRST_EDGE_S = 2e-9
 POINT_NS = 3.5
 POINT_SETTLE_NS = 2.0
 
@@ -109,7 +110,7 @@ def kit_driver(pdk):
                       *body, f".ends {KIT_DRIVER}", ""])
 
 
-def run_ngspice(folder, deck, stop_s):
+def run_ngspice(folder, deck):
     """Runs one deck in its folder; an abort, an error line or a short waveform is a failure."""
     shutil.copy(ROOT / "benches" / deck, folder / deck)
     log = folder / (Path(deck).stem + ".log")
@@ -138,10 +139,6 @@ def check_length(time, stop_s, source):
     if len(time) == 0 or time[-1] < stop_s * (1 - 1e-6):
         reached = time[-1] if len(time) else 0.0
         raise SimulationError(f"{source} stops at {reached * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
-
-
-def mean_over_time(time, value, t_start):
-    return mean_between(time, value, t_start, time[-1])
 
 
 def mean_between(time, value, t_start, t_stop):
@@ -173,7 +170,7 @@ def measure_point(corner, tag, coarse, fine, therm, supply):
     lines.append(f".ic v(xdut.a1)=0 v(xdut.b1)={supply:.4g}")
     lines.append(f".tran 0.5p {POINT_NS}n 0 {MAX_STEP_PS}p uic")
     (folder / "point.inc").write_text("\n".join(lines) + "\n")
-    run_ngspice(folder, "loop_point.sp", stop)
+    run_ngspice(folder, "loop_point.sp")
     waves = measure.read_wrdata(folder / "point.txt", ["a1", "b1", "vring", "idd"])
     time = waves["time"]
     check_length(time, stop, folder / "point.txt")
@@ -244,7 +241,7 @@ def fit_points(corner, coarse, fine):
 
 # Closed-loop runs
 
-def reference_pwl(cycles, step_cycle, step_s, first_edge_s=2e-9, edge_s=20e-12):
+def reference_pwl(cycles, step_cycle, step_s, first_edge_s=FIRST_EDGE_S, edge_s=20e-12):
     """Reference source with real edges; edges from step_cycle on arrive step_s late."""
     period = 1 / FREF
     points = [(0.0, 0.0)]
@@ -260,7 +257,7 @@ def loop_run(corner, tag, dut, presets, cycles, step_cycle, step_lsb, max_step_p
     folder = corner.run_dir / tag
     spice_setup(folder, corner, LOOP_LEVELS, driver="kit" if dut == "atarin_analog" else "model")
     period = 1 / FREF
-    stop = 2e-9 + (cycles + 0.5) * period
+    stop = FIRST_EDGE_S + (cycles + 0.5) * period
     lsb_s = 1 / (FCW * FREF * 8)
     lines = [
         dut_line(dut, presets),
@@ -270,7 +267,7 @@ def loop_run(corner, tag, dut, presets, cycles, step_cycle, step_lsb, max_step_p
     ]
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
     logicio.write_presets(folder, presets)
-    run_ngspice(folder, "loop.sp", stop)
+    run_ngspice(folder, "loop.sp")
     waves = measure.read_wrdata(folder / "waves.txt", ["ref", "a1", "idd"])
     check_length(waves["time"], stop, folder / "waves.txt")
     trace = logicio.read_trace(folder / "logic_trace.csv")
@@ -392,7 +389,9 @@ def main():
     sign_ok = int(response_t[0] < 0 and therm[line] < therm[line - 1]
                   and abs(response_t[n - 1]) < abs(response_t[0]))
 
-    power_mw = 1e3 * corner.vdd * mean_over_time(waves["time"], -waves["idd"], 2e-9)
+    step_time = FIRST_EDGE_S + step_edge / FREF
+    power_mw = 1e3 * corner.vdd * mean_between(waves["time"], -waves["idd"], step_time,
+                                               step_time + RESPONSE_CYCLES / FREF)
     locked = int(lock_line is not None and errors == 0 and sign_ok == 1)
 
     summary = {"coarse": coarse, "fine": fine, "points": points, "fit": oscillator,

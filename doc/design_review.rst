@@ -22,7 +22,8 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Search coarse with fine at 0, the band top. Step coarse and search fine again when the fine search ends
        on code 0 or 31.
      - Logic bench cold lock at every FCW with band tables around each target; model cold lock at every corner.
-     - Open. The loop bench's own code search (coarse at fine 0, then fine) follows the fix.
+     - Open in the logic, where the band search is not built. The loop bench's own code search follows the fix
+       (coarse by SAR at fine 0, then fine).
    * - R2
      - Wake realigned the reference phase before the 8 measuring cycles, which turns a 2% drift into 20 LSB of
        phase and a relock of 124 to 231 cycles.

@@ -37,3 +37,11 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Two Verilator libraries in one deck.** The logic and the behavioural counter and TDC both carry Verilator's class names. Loaded together they crashed ngspice. The counter and TDC library is linked with `-Bsymbolic` and hidden libraries, and its d_cosim instance has `irreversible=2`.
 
 **Simulator stall on the kit driver.** With the extracted view of the kit buffer cell on each logic output, the time step fell to femtoseconds at the first d_cosim event ("XSPICE time is behind vtime") and a 3 ns run did not finish in five minutes. Slower bridge edges and the gear method did not help. The loop decks use the kit's schematic view of the same cell (four devices, same sizes), copied from the PDK at run time, and run 8 ns of the whole macro in 30 s.
+
+## Loop bench
+
+**Thermometer at its end after the step.** The fine search ended on the last code above 4 GHz, which left the lock point two codes above the bottom of the thermometer. The 8 LSB step then drove the code into its clamp, the phase did not recover in 10 cycles and the sign check failed. The bench now takes whichever of the last code and the next one is nearer the target, so the lock point sits near the middle of the thermometer.
+
+**Header conductance fitted negative at ss.** The fit regressed supply current against headroom over every measured code, so the bank load of each code looked like a header effect. It now takes the slope only between points of the same code at two supplies.
+
+**Model frequency low by about one thermometer step.** The block points started from all nodes at 0 and measured from 1 ns, while the ring supply was still rising, so the fitted oscillator ran slow and the model against transistors came out at 24% at tt. The points now measure from 2 ns to 3.5 ns, and the lock codes and thermometer ends are weighted in the fit. The same comparison then gave 13.9% at tt and 17.9% at ss (session runs of the loop bench).
