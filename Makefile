@@ -67,7 +67,7 @@ $(LOGIC_LIB): $(LOGIC_SOURCES)
 
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ rsync
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 test:
