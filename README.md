@@ -114,15 +114,15 @@ CPU time of one thread. Two ngspice builds were used: a faster build on the deve
 
 | Run | CPU, faster build | CPU, stock build |
 |---|---|---|
-| Loop bench block points (22 runs of 3.5 ns, four at a time) | 125 s | 607 s |
-| Loop bench behavioural settle (200 cycles) | 15 s | 12 s |
-| Loop bench transistor run (18 cycles, 76 ns) | 107 s | 666 s |
+| Loop bench block points (22 runs of 3.5 ns, four at a time) | 125 s | 534 to 607 s |
+| Loop bench behavioural settle (200 cycles) | 15 s | 11 to 12 s |
+| Loop bench transistor run (18 cycles, 76 ns) | 107 s | 580 to 666 s |
 | Loop bench model run (18 cycles) | 1.4 s | 1.6 s |
 | `make ring-start` | 21 s | not run |
 | `make spread` (12 runs of 6 ns, two at a time) | 98 s | not run |
 | `make tdc-sweep` (80 reference edges) | 882 s | not run, about 50 min by estimate |
 
-The figures are for tt; ss and ff are within 15%. `signoff run` runs the three corners of the loop bench at once, and the whole of `.ci/run` took 19.4 minutes on 8 cores.
+The stock figures are the range of two CI runs on a clean clone at tt; ss and ff are within 15% of them. `signoff run` runs the three corners of the loop bench at once, and the whole of `.ci/run` took 17.5 and 19.4 minutes on 8 cores.
 
 ## Repository
 
