@@ -141,16 +141,6 @@ def check_length(time, stop_s, source):
         raise SimulationError(f"{source} stops at {reached * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
 
 
-def mean_between(time, value, t_start, t_stop):
-    """Time average of a waveform with uneven steps, interpolated at both ends."""
-    if not t_start < t_stop:
-        raise ValueError(f"empty averaging window {t_start} to {t_stop}")
-    inside = (time > t_start) & (time < t_stop)
-    grid = np.concatenate([[t_start], time[inside], [t_stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.trapezoid(samples, grid) / (t_stop - t_start))
-
-
 def code_levels(coarse, fine, therm, level):
     bits = {f"vc{i}": level * ((coarse >> i) & 1) for i in range(4)}
     bits.update({f"vf{i}": level * ((fine >> i) & 1) for i in range(5)})
@@ -182,8 +172,8 @@ def measure_point(corner, tag, coarse, fine, therm, supply):
     return {
         "coarse": coarse, "fine": fine, "therm": therm, "vdd": supply, "temp": corner.temp,
         "f_hz": f_hz,
-        "v_ring": mean_between(time, waves["vring"], edges[0], edges[-1]),
-        "i_ring": mean_between(time, -waves["idd"], edges[0], edges[-1]),
+        "v_ring": measure.mean_between(time, waves["vring"], edges[0], edges[-1]),
+        "i_ring": measure.mean_between(time, -waves["idd"], edges[0], edges[-1]),
     }
 
 
@@ -390,7 +380,7 @@ def main():
                   and abs(response_t[n - 1]) < abs(response_t[0]))
 
     step_time = FIRST_EDGE_S + step_edge / FREF
-    power_mw = 1e3 * corner.vdd * mean_between(waves["time"], -waves["idd"], step_time,
+    power_mw = 1e3 * corner.vdd * measure.mean_between(waves["time"], -waves["idd"], step_time,
                                                step_time + RESPONSE_CYCLES / FREF)
     locked = int(lock_line is not None and errors == 0 and sign_ok == 1)
 

@@ -292,3 +292,13 @@ def read_wrdata(path, names, single_scale=False):
             raise ValueError(f"{path}: scale column before {name!r} differs from the first at data row {row + 1}")
         result[name] = data[:, 2 * index + 1]
     return result
+
+
+def mean_between(time, value, t_start, t_stop):
+    """Time average of a waveform with uneven steps, interpolated at both ends."""
+    if not t_start < t_stop:
+        raise ValueError(f"empty averaging window {t_start} to {t_stop}")
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate([[t_start], time[inside], [t_stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (t_stop - t_start))

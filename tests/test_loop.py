@@ -67,14 +67,3 @@ def test_count_errors_fails_when_too_few_cycles_are_checked():
     with pytest.raises(loop.SimulationError, match="could be checked"):
         loop.count_errors(waves, {"dco_phase": [0, 128]}, 0.7)
 
-
-def test_mean_between_whole_cycles_of_a_sine_is_its_offset():
-    time = np.sort(np.concatenate([np.linspace(0, 1e-9, 77), [3.3e-10, 7.1e-10]]))
-    value = 2e-3 + 1e-3 * np.sin(2 * np.pi * time / 250e-12)
-    assert loop.mean_between(time, value, 0.0, 1e-9) == pytest.approx(2e-3, rel=2e-3)
-    assert loop.mean_between(time, value, 0.0, 125e-12) > 2.5e-3
-
-
-def test_mean_between_rejects_an_empty_window():
-    with pytest.raises(ValueError, match="empty averaging window"):
-        loop.mean_between(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 0.5)

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first closed loop, with its cause and the fix that is now in the design.
+Each entry is a failure met while building the first closed loop, with its cause and the fix that is now in the design. The figures in the oscillator, TDC and co-simulation entries come from block and debugging runs at tt made during design, not from a committed bench, unless a bench is named. The loop bench entries name their runs.
 
 ## Oscillator
 
@@ -22,7 +22,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Latch polarity.** The first StrongARM draft had the set and clear inverters swapped for its PMOS input pair (the lower gate wins). Fixed and covered by the sign checks of the flop bench.
 
-**Capture off centre.** The counter's falling outputs were about 3 ps slower than its rising ones, so the retime capture landed 6 ps early. The flop's internal pull-up and the output pull-down were upsized, and the sync flop's output was slowed to centre the capture. The capture window is 57 to 60 ps each side at 4 GHz, against a 60 ps target.
+**Capture off centre.** The counter's falling outputs were about 3 ps slower than its rising ones, so the retime capture landed 6 ps early. The flop's internal pull-up and the output pull-down were upsized, and the sync flop's output was slowed to centre the capture. The capture window is 57 to 60 ps each side at 4 GHz (`benches/count_capture.sp` at tt, ss and ff), against a 60 ps target.
 
 **No DC operating point for TSPC logic.** The dynamic nodes of the counter and retime float, so the operating point fails. Every deck with the macro starts from `uic` with the ring nodes set by `.ic`.
 
@@ -44,4 +44,4 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Header conductance fitted negative at ss.** The fit regressed supply current against headroom over every measured code, so the bank load of each code looked like a header effect. It now takes the slope only between points of the same code at two supplies.
 
-**Model frequency low by about one thermometer step.** The block points started from all nodes at 0 and measured from 1 ns, while the ring supply was still rising, so the fitted oscillator ran slow and the model against transistors came out at 24% at tt. The points now measure from 2 ns to 3.5 ns, and the lock codes and thermometer ends are weighted in the fit. The same comparison then gave 13.9% at tt and 17.9% at ss (session runs of the loop bench).
+**Model frequency low by about one thermometer step.** The block points started from all nodes at 0 and measured from 1 ns, while the ring supply was still rising, so the fitted oscillator ran slow and the model against transistors came out at 24% at tt. The points now measure from 2 ns to 3.5 ns, and the lock codes and thermometer ends are weighted in the fit. The same comparison then gave 13.9% at tt and 17.9% at ss (loop bench; the same figures came from `signoff run` in CI).
