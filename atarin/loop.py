@@ -380,8 +380,8 @@ def main():
                   and abs(response_t[n - 1]) < abs(response_t[0]))
 
     step_time = FIRST_EDGE_S + step_edge / FREF
-    power_mw = 1e3 * corner.vdd * measure.mean_between(waves["time"], -waves["idd"], step_time,
-                                               step_time + RESPONSE_CYCLES / FREF)
+    power_mw = 1e3 * corner.vdd * measure.mean_between(
+        waves["time"], -waves["idd"], step_time, step_time + RESPONSE_CYCLES / FREF)
     locked = int(lock_line is not None and errors == 0 and sign_ok == 1)
 
     summary = {"coarse": coarse, "fine": fine, "points": points, "fit": oscillator,
