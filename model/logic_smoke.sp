@@ -52,7 +52,8 @@ Bc6b4 c6b4 vss V = {vdd}*bit(v(count6) + 0.5, 16)
 
 Xlogic vdd vss ref tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 + c2b0 c2b1 c2b2 c2b3 c2b4 c6b0 c6b1 c6b2 c6b3 c6b4
-+ park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 logic_cosim
++ park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ d0 d1 d2 d3 d4 d5 logic_cosim
 
 * Bank gate loads
 .subckt line_load a vss
@@ -83,28 +84,41 @@ Xlt11 t11 vss line_load
 Xlt12 t12 vss line_load
 Xlt13 t13 vss line_load
 Xlt14 t14 vss line_load
+Xld0 d0 vss line_load
+Xld1 d1 vss line_load
+Xld2 d2 vss line_load
+Xld3 d3 vss line_load
+Xld4 d4 vss line_load
+Xld5 d5 vss line_load
 
 * Thermometer count and code lines as numbers
 Bthermcode thermcode vss V = (v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)+v(t10)+v(t11)+v(t12)+v(t13)+v(t14))/{vdd}
 
 .control
-* Reset pulse, then coarse 9, fine 13, integral 7.5, FCW 16, default gains, and track
-echo "* rst_n write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0" > logic_regs.vec
-echo "0      1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.20n  0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.30n  1s 0s 0s 0s 1s 0s 0s 0s 0s 1s 0s 0s 1s" >> logic_regs.vec
-echo "0.35n  1s 1s 0s 0s 1s 0s 0s 0s 0s 1s 0s 0s 1s" >> logic_regs.vec
-echo "0.40n  1s 0s 0s 1s 0s 0s 0s 0s 0s 1s 1s 0s 1s" >> logic_regs.vec
-echo "0.45n  1s 1s 0s 1s 0s 0s 0s 0s 0s 1s 1s 0s 1s" >> logic_regs.vec
-echo "0.50n  1s 0s 0s 1s 1s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.55n  1s 1s 0s 1s 1s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.60n  1s 0s 1s 0s 0s 0s 0s 0s 1s 1s 1s 1s 0s" >> logic_regs.vec
-echo "0.65n  1s 1s 1s 0s 0s 0s 0s 0s 1s 1s 1s 1s 0s" >> logic_regs.vec
-echo "0.70n  1s 0s 1s 1s 1s 0s 0s 0s 1s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.75n  1s 1s 1s 1s 1s 0s 0s 0s 1s 0s 0s 0s 0s" >> logic_regs.vec
-echo "0.80n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s" >> logic_regs.vec
-echo "0.85n  1s 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s" >> logic_regs.vec
-echo "0.90n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s" >> logic_regs.vec
+* Reset pulse, then FCW 16, dither off (this DCO has no delay line), and a preset start at
+* coarse 9, fine 13, integral 7.5, K 3.1 MHz, F 21 MHz
+echo "* rst_n write a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0" > logic_regs.vec
+echo "0.00n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.20n  0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.30n  1s 0s 1s 1s 1s 1s 1s 0s 0s 0s 1s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.35n  1s 1s 1s 1s 1s 1s 1s 0s 0s 0s 1s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.40n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s" >> logic_regs.vec
+echo "0.45n  1s 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s" >> logic_regs.vec
+echo "0.50n  1s 0s 0s 0s 0s 0s 1s 0s 0s 0s 0s 1s 0s 0s 1s" >> logic_regs.vec
+echo "0.55n  1s 1s 0s 0s 0s 0s 1s 0s 0s 0s 0s 1s 0s 0s 1s" >> logic_regs.vec
+echo "0.60n  1s 0s 0s 0s 0s 1s 0s 0s 0s 0s 0s 1s 1s 0s 1s" >> logic_regs.vec
+echo "0.65n  1s 1s 0s 0s 0s 1s 0s 0s 0s 0s 0s 1s 1s 0s 1s" >> logic_regs.vec
+echo "0.70n  1s 0s 0s 0s 0s 1s 1s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.75n  1s 1s 0s 0s 0s 1s 1s 0s 0s 0s 0s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.80n  1s 0s 0s 0s 1s 0s 0s 0s 0s 0s 1s 1s 1s 1s 0s" >> logic_regs.vec
+echo "0.85n  1s 1s 0s 0s 1s 0s 0s 0s 0s 0s 1s 1s 1s 1s 0s" >> logic_regs.vec
+echo "0.90n  1s 0s 0s 0s 1s 0s 1s 0s 0s 1s 1s 0s 0s 0s 0s" >> logic_regs.vec
+echo "0.95n  1s 1s 0s 0s 1s 0s 1s 0s 0s 1s 1s 0s 0s 0s 0s" >> logic_regs.vec
+echo "1.00n  1s 0s 0s 0s 1s 1s 0s 0s 0s 1s 0s 1s 0s 1s 1s" >> logic_regs.vec
+echo "1.05n  1s 1s 0s 0s 1s 1s 0s 0s 0s 1s 0s 1s 0s 1s 1s" >> logic_regs.vec
+echo "1.10n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 1s 0s" >> logic_regs.vec
+echo "1.15n  1s 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 1s 0s" >> logic_regs.vec
+echo "1.20n  1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 1s 0s" >> logic_regs.vec
 tran 1p 330n 0 5p
 meas tran code_start find v(thermcode) at=20n
 meas tran code_fast find v(thermcode) at=160n

@@ -1,9 +1,13 @@
 // Digital loop of the Atarin PLL, clocked by the buffered reference.
 // The phase detector compares the reference accumulator with the DCO phase read from the edge
-// count and the TDC, the PI filter turns the half-LSB error into a 4.10 thermometer word, and a
-// first-order sigma-delta modulator puts that word on the 15-bit thermometer. Coarse and fine
-// come from their presets in this cut.
-module atarin_logic (
+// count and the TDC, less the delay of the dither code on the TDC's copy of ref, which it
+// estimates on line. The PI filter turns that error into a thermometer word with 16 fraction
+// bits, and a first-order sigma-delta modulator puts it on the 15-bit thermometer. The sequencer
+// finds the band and fine codes from reset, measures K and F, and runs standby, wake and the fine
+// carry.
+module atarin_logic #(
+  parameter int K_LOW_KHZ = 2600
+) (
   input  logic        ref_clk,        // ref, renamed because ref is a SystemVerilog keyword
   input  logic        rst_n,
   input  logic [4:0]  fcw,
@@ -15,50 +19,71 @@ module atarin_logic (
   output logic [4:0]  fine,
   output logic [14:0] therm,
   output logic        park,
+  output logic [5:0]  dither,
 
   input  logic        reg_write,
-  input  logic [3:0]  reg_address,
+  input  logic [4:0]  reg_address,
   input  logic [7:0]  reg_write_data,
   output logic [7:0]  reg_read_data,
 
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
+  output logic        calibrated,
+  output logic        fcw_error,
   output logic [3:0]  state
 );
 
   logic        rst_sync_n;
-  logic [1:0]  mode;
-  logic        park_request;
-  logic [4:0]  phase_step;
-  logic        track_request;
-  logic        park_sync;
+  logic        standby_request;
+  logic        dither_off_request;
+  logic        preset_request;
+  logic        standby;
+  logic        dither_off;
+  logic        preset_start;
   logic [3:0]  coarse_preset;
   logic [4:0]  fine_preset;
   logic [13:0] integral_preset;
-  logic [7:0]  alpha;
-  logic [7:0]  rho;
+  logic [7:0]  k_preset;
+  logic [7:0]  f_preset;
+  logic [11:0] alpha_preset;
+  logic [12:0] rho_preset;
+  logic [7:0]  dither_step;
   logic [4:0]  fcw_active;
-  logic        fcw_error;
-  logic        realign;
-  logic        track;
-  logic signed [9:0] error_half;
-  logic [13:0] integral;
-  logic [13:0] control;
-  logic [3:0]  therm_code;
-
-  // Last measurement, for the lock detector of the next cut and the bench trace
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [7:0]  dco_phase_last;
-  logic [7:0]  ref_phase_last;
-  logic signed [9:0] error_half_last;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0]  k_measured;
+  logic [7:0]  f_measured;
   logic        tdc_fault;
 
-  // Not in this cut
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
-  assign cal_fail = 1'b0;
+  logic        realign;
+  logic        freeze;
+  logic        pi_run;
+  logic        pi_boost;
+  logic        integral_load;
+  logic [19:0] integral_value;
+  logic        carry_up;
+  logic        carry_down;
+  logic [11:0] alpha;
+  logic [12:0] rho;
+  logic [13:0] ratio;
+  logic        dither_enable;
+  logic        lock_enable;
+  logic        loss;
+  logic [3:0]  therm_force;
+  logic        therm_track;
+  logic [5:0]  dither_applied;
+  logic        step_load;
+  logic [20:0] step_estimate;
+  logic [15:0] step_lsb;
+
+  logic [7:0]         dco_phase;
+  logic [7:0]         ref_phase;
+  logic signed [16:0] error;
+  logic signed [7:0]  frequency;
+  logic [19:0]        integral;
+  logic [19:0]        control;
+  logic               clamp_high;
+  logic               clamp_low;
+  logic [3:0]         therm_code;
 
   atarin_reset_sync reset_sync (
     .clk        (ref_clk),
@@ -72,101 +97,173 @@ module atarin_logic (
     .reg_address     (reg_address),
     .reg_write_data  (reg_write_data),
     .reg_read_data   (reg_read_data),
-    .mode            (mode),
-    .park_request    (park_request),
-    .phase_step      (phase_step),
+    .standby         (standby_request),
+    .dither_off      (dither_off_request),
+    .preset_start    (preset_request),
     .coarse_preset   (coarse_preset),
     .fine_preset     (fine_preset),
     .integral_preset (integral_preset),
-    .alpha           (alpha),
-    .rho             (rho),
+    .k_preset        (k_preset),
+    .f_preset        (f_preset),
+    .alpha_preset    (alpha_preset),
+    .rho_preset      (rho_preset),
+    .dither_step     (dither_step),
+    .step_estimate   (step_estimate),
     .state           (state),
     .fcw_error       (fcw_error),
     .tdc_fault       (tdc_fault),
     .lock            (lock),
     .lol             (lol),
     .cal_fail        (cal_fail),
+    .calibrated      (calibrated),
     .fcw_active      (fcw_active),
+    .coarse          (coarse),
+    .fine            (fine),
+    .therm_code      (therm_code),
+    .k_measured      (k_measured),
+    .f_measured      (f_measured),
+    .integral        (integral)
+  );
+
+  // Control bits into the reference domain
+  atarin_sync standby_sync (
+    .clk   (ref_clk),
+    .rst_n (rst_sync_n),
+    .in    (standby_request),
+    .out   (standby)
+  );
+
+  atarin_sync dither_sync (
+    .clk   (ref_clk),
+    .rst_n (rst_sync_n),
+    .in    (dither_off_request),
+    .out   (dither_off)
+  );
+
+  atarin_sync preset_sync (
+    .clk   (ref_clk),
+    .rst_n (rst_sync_n),
+    .in    (preset_request),
+    .out   (preset_start)
+  );
+
+  atarin_sequencer #(.K_LOW_KHZ(K_LOW_KHZ)) sequencer (
+    .clk             (ref_clk),
+    .rst_n           (rst_sync_n),
+    .fcw             (fcw),
+    .standby         (standby),
+    .preset_start    (preset_start),
+    .preset_written  (preset_request),
+    .dither_off      (dither_off),
+    .coarse_preset   (coarse_preset),
+    .fine_preset     (fine_preset),
+    .integral_preset (integral_preset),
+    .k_preset        (k_preset),
+    .f_preset        (f_preset),
+    .alpha_preset    (alpha_preset),
+    .rho_preset      (rho_preset),
+    .frequency       (frequency),
+    .lock            (lock),
+    .loss            (loss),
     .integral        (integral),
-    .therm_code      (therm_code)
+    .clamp_high      (clamp_high),
+    .clamp_low       (clamp_low),
+    .coarse          (coarse),
+    .fine            (fine),
+    .therm_force     (therm_force),
+    .therm_track     (therm_track),
+    .park            (park),
+    .realign         (realign),
+    .freeze          (freeze),
+    .pi_run          (pi_run),
+    .pi_boost        (pi_boost),
+    .integral_load   (integral_load),
+    .integral_value  (integral_value),
+    .carry_up        (carry_up),
+    .carry_down      (carry_down),
+    .alpha           (alpha),
+    .rho             (rho),
+    .ratio           (ratio),
+    .dither_enable   (dither_enable),
+    .step_load       (step_load),
+    .lock_enable     (lock_enable),
+    .state           (state),
+    .cal_fail        (cal_fail),
+    .calibrated      (calibrated),
+    .lol             (lol),
+    .fcw_active      (fcw_active),
+    .fcw_error       (fcw_error),
+    .k_measured      (k_measured),
+    .f_measured      (f_measured)
   );
 
-  // Mode and park into the reference domain
-  atarin_sync track_sync (
-    .clk   (ref_clk),
-    .rst_n (rst_sync_n),
-    .in    (mode == 2'd1),
-    .out   (track_request)
-  );
-
-  atarin_sync park_sync_stage (
-    .clk   (ref_clk),
-    .rst_n (rst_sync_n),
-    .in    (park_request),
-    .out   (park_sync)
-  );
-
-  atarin_sequencer sequencer (
-    .clk           (ref_clk),
-    .rst_n         (rst_sync_n),
-    .track_request (track_request),
-    .fcw           (fcw),
-    .fcw_active    (fcw_active),
-    .fcw_error     (fcw_error),
-    .state         (state),
-    .realign       (realign),
-    .track         (track)
+  atarin_dither dither_source (
+    .clk          (ref_clk),
+    .rst_n        (rst_sync_n),
+    .enable       (dither_enable),
+    .code         (dither),
+    .code_applied (dither_applied)
   );
 
   atarin_phase_detector detector (
-    .clk             (ref_clk),
-    .rst_n           (rst_sync_n),
-    .tdc             (tdc),
-    .cnt2            (cnt2),
-    .cnt6            (cnt6),
-    .fcw             (fcw_active),
-    .realign         (realign),
-    .phase_step      ($signed(phase_step)),
-    .track           (track),
-    .error_half      (error_half),
-    .dco_phase_last  (dco_phase_last),
-    .ref_phase_last  (ref_phase_last),
-    .error_half_last (error_half_last),
-    .tdc_fault       (tdc_fault)
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .tdc            (tdc),
+    .cnt2           (cnt2),
+    .cnt6           (cnt6),
+    .fcw            (fcw_active),
+    .realign        (realign),
+    .freeze         (freeze),
+    .check          (pi_run),
+    .dither_applied (dither_applied),
+    .dither_step    (dither_step),
+    .step_load      (step_load),
+    .step_adapt     (pi_run),
+    .dco_phase      (dco_phase),
+    .ref_phase      (ref_phase),
+    .error          (error),
+    .frequency      (frequency),
+    .tdc_fault      (tdc_fault),
+    .step_estimate  (step_estimate),
+    .step_lsb       (step_lsb)
+  );
+
+  atarin_lock_detector lock_detector (
+    .clk    (ref_clk),
+    .rst_n  (rst_sync_n),
+    .enable (lock_enable),
+    .error  (error),
+    .lock   (lock),
+    .loss   (loss)
   );
 
   atarin_loop_filter filter (
-    .clk             (ref_clk),
-    .rst_n           (rst_sync_n),
-    .track           (track),
-    .error_half      (error_half),
-    .alpha           (alpha),
-    .rho             (rho),
-    .integral_preset (integral_preset),
-    .integral        (integral),
-    .control         (control)
+    .clk        (ref_clk),
+    .rst_n      (rst_sync_n),
+    .run        (pi_run),
+    .boost      (pi_boost),
+    .error      (error),
+    .alpha      (alpha),
+    .rho        (rho),
+    .load       (integral_load),
+    .load_value (integral_value),
+    .carry_up   (carry_up),
+    .carry_down (carry_down),
+    .ratio      (ratio),
+    .integral   (integral),
+    .control    (control),
+    .clamp_high (clamp_high),
+    .clamp_low  (clamp_low)
   );
 
   atarin_sigma_delta modulator (
-    .clk     (ref_clk),
-    .rst_n   (rst_sync_n),
-    .track   (track),
-    .control (control),
-    .code    (therm_code),
-    .therm   (therm)
+    .clk        (ref_clk),
+    .rst_n      (rst_sync_n),
+    .track      (therm_track),
+    .control    (control),
+    .force_code (therm_force),
+    .code       (therm_code),
+    .therm      (therm)
   );
-
-  // Band codes and park, registered
-  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      coarse <= 4'd8;
-      fine   <= 5'd0;
-      park   <= 1'b0;
-    end else begin
-      coarse <= coarse_preset;
-      fine   <= fine_preset;
-      park   <= park_sync;
-    end
-  end
 
 endmodule

@@ -1,54 +1,81 @@
-// Proportional-integral loop filter on the half-LSB phase error.
-// The output and the integral are thermometer codes with 10 fraction bits (4.10, 0 to 15.0).
-// The proportional gain alpha is in 2^-6 and the integral gain rho in 2^-10 codes per half LSB,
-// both by small multipliers. Outside tracking the integral follows its preset, so a readback
-// shows the value the loop will start from, and the integral is clamped to 0..15 against windup.
+// Proportional-integral loop filter on the phase error (LSB with 8 fraction bits).
+// The integral and the output are thermometer codes with 16 fraction bits (0 to 15.0). alpha is
+// in 2^-8 code per LSB and rho in 2^-14 code per LSB, set by the sequencer from the measured K.
+// Boost doubles alpha and quadruples rho, which doubles the natural frequency at the same
+// damping, so a wake pulls in the frequency left by its 8-cycle residual twice as fast. The
+// integral holds while the PI is stopped, loads the sequencer's preset, and moves by the
+// fine-to-thermometer ratio when the carry steps fine. The clamp flags tell the carry that the
+// output was cut at an end of the bank.
 module atarin_loop_filter (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              track,
-  input  logic signed [9:0] error_half,
-  input  logic [7:0]        alpha,
-  input  logic [7:0]        rho,
-  input  logic [13:0]       integral_preset,
-  output logic [13:0]       integral,
-  output logic [13:0]       control
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               boost,
+  input  logic signed [16:0] error,
+  input  logic [11:0]        alpha,
+  input  logic [12:0]        rho,
+  input  logic               load,
+  input  logic [19:0]        load_value,
+  input  logic               carry_up,
+  input  logic               carry_down,
+  input  logic [13:0]        ratio,
+  output logic [19:0]        integral,
+  output logic [19:0]        control,
+  output logic               clamp_high,
+  output logic               clamp_low
 );
 
-  localparam int CODE_MAX = 15 * 1024;
+  localparam logic signed [24:0] CODE_MAX = 25'sd983040;  // 15.0
+  localparam logic [19:0]        CODE_MID = 20'd458752;   // 7.0
 
-  logic signed [18:0] proportional;
-  logic signed [18:0] increment;
-  logic signed [23:0] integral_next;
-  logic signed [23:0] control_sum;
-  logic [13:0]        control_low;
-  logic [13:0]        preset_clamped;
+  logic [12:0]        alpha_gain;
+  logic [14:0]        rho_gain;
+  logic signed [30:0] proportional;
+  logic signed [32:0] increment_wide;
+  logic signed [24:0] increment;
+  logic signed [24:0] integral_next;
+  logic signed [31:0] control_sum;
+  logic signed [24:0] shift;
 
-  assign proportional = error_half * $signed({1'b0, alpha});
-  assign increment    = error_half * $signed({1'b0, rho});
+  assign alpha_gain = boost ? {alpha, 1'b0} : {1'b0, alpha};
+  assign rho_gain   = boost ? {rho, 2'b00} : {2'b00, rho};
 
-  assign preset_clamped = (integral_preset > 14'(CODE_MAX)) ? 14'(CODE_MAX) : integral_preset;
+  // alpha * error is already in 2^-16 code, rho * error is in 2^-22 and is rounded
+  assign proportional   = error * $signed({1'b0, alpha_gain});
+  assign increment_wide = error * $signed({1'b0, rho_gain});
+  assign increment      = 25'((increment_wide + 33'sd32) >>> 6);
 
-  // Integral update with clamp
-  assign integral_next = $signed({10'd0, integral}) + 24'(increment);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) integral <= 14'd7168;
-    else if (!track) integral <= preset_clamped;
-    else if (integral_next < 0) integral <= 14'd0;
-    else if (integral_next > 24'(CODE_MAX)) integral <= 14'(CODE_MAX);
-    else integral <= integral_next[13:0];
+  // Carry shift, ratio in 2^-10 code
+  always_comb begin
+    if (carry_up)        shift = $signed({5'd0, ratio, 6'd0});
+    else if (carry_down) shift = -$signed({5'd0, ratio, 6'd0});
+    else                 shift = 25'sd0;
   end
 
-  // Proportional path scaled from 2^-6 to 2^-10, output clamped to the bank
-  assign control_sum = $signed({10'd0, integral}) + (24'(proportional) <<< 4);
-  assign control_low = control_sum[13:0];
+  assign integral_next = $signed({5'd0, integral}) + (run ? increment : 25'sd0) + shift;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) integral <= CODE_MID;
+    else if (load) integral <= load_value;
+    else if (integral_next < 0) integral <= 20'd0;
+    else if (integral_next > CODE_MAX) integral <= CODE_MAX[19:0];
+    else integral <= integral_next[19:0];
+  end
+
+  // Output clamped to the bank
+  assign control_sum = $signed({12'd0, integral}) + 32'(proportional);
 
   always_comb begin
-    if (!track) control = integral;
-    else if (control_sum < 0) control = 14'd0;
-    else if (control_sum > 24'(CODE_MAX)) control = 14'(CODE_MAX);
-    else control = control_low;
+    clamp_high = 1'b0;
+    clamp_low  = 1'b0;
+    if (!run) control = integral;
+    else if (control_sum < 0) begin
+      control   = 20'd0;
+      clamp_low = 1'b1;
+    end else if (control_sum > 32'(CODE_MAX)) begin
+      control    = CODE_MAX[19:0];
+      clamp_high = 1'b1;
+    end else control = control_sum[19:0];
   end
 
 endmodule

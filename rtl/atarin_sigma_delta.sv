@@ -1,13 +1,14 @@
-// First-order sigma-delta modulator from the 4.10 control word onto the 15-bit thermometer.
+// First-order sigma-delta modulator from the control word onto the 15-bit thermometer.
 // The integer part goes straight to the code and the fraction is carried in a residue, so the
 // code toggles between two neighbours with the right duty at the reference rate. The control
 // word never exceeds 15.0, so the code stays within 0..15 without a second clamp. Outside
-// tracking the code is the integer part of the control word and the residue is cleared.
+// tracking the code is the sequencer's own and the residue is cleared.
 module atarin_sigma_delta (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        track,
-  input  logic [13:0] control,
+  input  logic [19:0] control,
+  input  logic [3:0]  force_code,
   output logic [3:0]  code,
   output logic [14:0] therm
 );
@@ -16,8 +17,8 @@ module atarin_sigma_delta (
   logic [13:0] sum;
   logic [3:0]  code_next;
 
-  assign sum = control + {4'd0, residue};
-  assign code_next = track ? sum[13:10] : control[13:10];
+  assign sum = control[19:6] + {4'd0, residue};
+  assign code_next = track ? sum[13:10] : force_code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

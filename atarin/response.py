@@ -1,0 +1,318 @@
+"""Loop response, relock and clock-edge measurements for the Atarin benches."""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from atarin import measure
+
+HALF_POWER_DB = 10.0 * math.log10(0.5)
+MIN_TONE_PERIODS = 2
+MIN_EDGES = 8
+
+
+# Input checks
+
+def _record(values, name, minimum=1, complex_ok=False):
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        if not complex_ok:
+            raise ValueError(f"{name} must be real, got complex values")
+    else:
+        try:
+            values = values.astype(float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} holds a value that is not a number") from None
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D array, got shape {values.shape}")
+    if values.size == 0:
+        raise ValueError(f"{name} is empty")
+    if np.isnan(values).any():
+        raise ValueError(f"{name} contains NaN at index {int(np.flatnonzero(np.isnan(values))[0])}")
+    if not np.isfinite(values).all():
+        raise ValueError(f"{name} contains an infinite value at index {int(np.flatnonzero(~np.isfinite(values))[0])}")
+    if values.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {values.size}")
+    return values
+
+
+def _increasing(values, name, minimum=1):
+    values = _record(values, name, minimum)
+    if values.size > 1 and not (np.diff(values) > 0).all():
+        index = int(np.argmax(np.diff(values) <= 0)) + 1
+        raise ValueError(f"{name} is not increasing at index {index} ({values[index]:.9g})")
+    return values
+
+
+def _count(value, name, minimum):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    if value < minimum:
+        raise ValueError(f"{name} must be at least {minimum}, got {value}")
+    return int(value)
+
+
+def _positive(value, name):
+    value = measure._finite(value, name)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value:.6g}")
+    return value
+
+
+# Tone transfer
+
+def tone_transfer(samples_in, samples_out, sample_rate_hz, tone_hz):
+    """Complex transfer out/in at each tone, one value per tone.
+
+    Both records take one sample per reference cycle and are fitted by least
+    squares with a constant, a linear trend and a sine and cosine per tone.
+    All tones are fitted together: the record need not hold whole periods,
+    and a fit done one tone at a time would then pick up its neighbours. A
+    tone needs at least two whole periods in the record, must lie below half
+    the sample rate and at least one record resolution (rate / length) from
+    the next, and must stand clear of the noise in the input record.
+    """
+    samples_in = _record(samples_in, "input record")
+    samples_out = _record(samples_out, "output record")
+    if samples_in.size != samples_out.size:
+        raise ValueError(f"input and output records differ in length ({samples_in.size} against {samples_out.size})")
+    sample_rate_hz = _positive(sample_rate_hz, "sample_rate_hz")
+    tones = _increasing(np.atleast_1d(tone_hz), "tone_hz")
+    count = samples_in.size
+    resolution = sample_rate_hz / count
+
+    # Tones the record can resolve
+    if tones[0] <= 0:
+        raise ValueError(f"tones must be positive, got {tones[0]:.6g} Hz")
+    if tones[0] < MIN_TONE_PERIODS * resolution:
+        raise ValueError(
+            f"tone {tones[0]:.6g} Hz has {tones[0] / resolution:.3g} periods in a record of {count} samples, "
+            f"fewer than {MIN_TONE_PERIODS}")
+    if tones[-1] >= sample_rate_hz / 2:
+        raise ValueError(f"tone {tones[-1]:.6g} Hz is not below half the sample rate ({sample_rate_hz / 2:.6g} Hz)")
+    close = np.flatnonzero(np.diff(tones) < resolution)
+    if close.size:
+        pair = tones[close[0]:close[0] + 2]
+        raise ValueError(
+            f"tones {pair[0]:.6g} Hz and {pair[1]:.6g} Hz are closer than the record resolution {resolution:.6g} Hz")
+    parameters = 2 + 2 * tones.size
+    if count <= parameters:
+        raise ValueError(f"record of {count} samples is too short to fit {tones.size} tones")
+
+    # Joint least-squares fit
+    n = np.arange(count)
+    angle = 2.0 * np.pi * np.outer(n / sample_rate_hz, tones)
+    design = np.column_stack([np.ones(count), (n - (count - 1) / 2) / count, np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(design, np.column_stack([samples_in, samples_out]), rcond=None)
+    if rank < parameters:
+        raise ValueError("tone fit is singular; check the tones against the record")
+    phasors = coefficients[2:2 + tones.size] - 1j * coefficients[2 + tones.size:]
+
+    # Each tone must stand clear of the input fit residual
+    residual = samples_in - design @ coefficients[:, 0]
+    spread = math.sqrt(float(residual @ residual) / (count - parameters))
+    floor = max(10.0 * spread * math.sqrt(2.0 / count), 1e-9 * float(np.ptp(samples_in)))
+    amplitude = np.abs(phasors[:, 0])
+    missing = np.flatnonzero(amplitude <= floor)
+    if missing.size:
+        k = int(missing[0])
+        raise ValueError(
+            f"tone {tones[k]:.6g} Hz is not in the input record (amplitude {amplitude[k]:.3g}, "
+            f"fit residual {spread:.3g} rms)")
+    return phasors[:, 1] / phasors[:, 0]
+
+
+# Closed-loop bandwidth
+
+class Bandwidth(NamedTuple):
+    bandwidth_hz: float
+    peaking_db: float
+
+
+def bandwidth_3db(tone_hz, transfer, unity_dc=False):
+    """Half-power (-3.01 dB) frequency and peaking of a low-pass response given at tones.
+
+    |H| is taken relative to its value at the lowest tone, which must then lie
+    well inside the pass band; with unity_dc set the DC gain is known to be 1
+    and |H| is used as given. The corner is interpolated in dB against log
+    frequency between the last tone at or above -3.01 dB and the first below,
+    which must be neighbours. Peaking is the highest level before the corner,
+    0 when none rises above the reference.
+
+    A type-II loop is already above 1 at a low tone, so the relative rule
+    reads its corner low by a few percent and its peaking short by that lift.
+    Set unity_dc whenever the DC gain is known.
+    """
+    tones = _increasing(tone_hz, "tone_hz", minimum=2)
+    transfer = _record(transfer, "transfer", complex_ok=True)
+    if transfer.size != tones.size:
+        raise ValueError(f"tone_hz and transfer differ in length ({tones.size} against {transfer.size})")
+    if tones[0] <= 0:
+        raise ValueError(f"tones must be positive, got {tones[0]:.6g} Hz")
+    magnitude = np.abs(transfer)
+    if (magnitude == 0).any():
+        raise ValueError(f"transfer is zero at {tones[int(np.argmax(magnitude == 0))]:.6g} Hz")
+
+    reference = 1.0 if unity_dc else magnitude[0]
+    level_db = 20.0 * np.log10(magnitude / reference)
+    below = level_db < HALF_POWER_DB
+    if below[0]:
+        raise ValueError(
+            f"|H| is {level_db[0]:.2f} dB at the lowest tone {tones[0]:.6g} Hz, already below -3 dB")
+    if not below.any():
+        raise ValueError(
+            f"|H| does not fall below -3 dB within the tones (it is {level_db[-1]:.2f} dB at {tones[-1]:.6g} Hz)")
+    first_below = int(np.argmax(below))
+    last_above = int(np.flatnonzero(~below)[-1])
+    if last_above > first_below:
+        raise ValueError(
+            f"|H| falls below -3 dB at {tones[first_below]:.6g} Hz and rises above it again at "
+            f"{tones[last_above]:.6g} Hz, so the corner is ambiguous")
+
+    # Interpolation in dB against log frequency
+    high_db, low_db = level_db[first_below - 1], level_db[first_below]
+    share = (high_db - HALF_POWER_DB) / (high_db - low_db)
+    log_f = math.log(tones[first_below - 1]) + share * math.log(tones[first_below] / tones[first_below - 1])
+    peaking = max(0.0, float(level_db[:first_below].max()))
+    return Bandwidth(math.exp(log_f), peaking)
+
+
+class LoopBandwidth(NamedTuple):
+    bandwidth_hz: float
+    peaking_db: float
+    transfer: np.ndarray
+
+
+def loop_bandwidth(ref_phase_in, dco_phase_out, sample_rate_hz, tone_hz, unity_dc=False):
+    """Closed-loop bandwidth, peaking and complex transfer from reference and DCO phase records.
+
+    Both records are sampled once per reference cycle after the loop has
+    settled, since a start-up transient is not in the fit model. Set unity_dc
+    only when both phases are in the same unit, such as the reference phase in
+    reference cycles times FCW against the DCO phase in DCO cycles.
+    """
+    transfer = tone_transfer(ref_phase_in, dco_phase_out, sample_rate_hz, tone_hz)
+    corner = bandwidth_3db(np.atleast_1d(np.asarray(tone_hz, dtype=float)), transfer, unity_dc)
+    return LoopBandwidth(corner.bandwidth_hz, corner.peaking_db, transfer)
+
+
+# Clock phase
+
+def dco_phase_at(edge_times_s, sample_times_s, f_nominal_hz):
+    """Excess phase of a clock, in its own cycles, at each sample time.
+
+    The edge count is interpolated linearly between rising edges and the
+    nominal ramp f_nominal * (t - first edge) is taken off, so the phase is 0
+    at the first edge and a late edge reads negative.
+    """
+    edges = _increasing(edge_times_s, "edge_times_s", minimum=2)
+    samples = _increasing(sample_times_s, "sample_times_s")
+    f_nominal_hz = _positive(f_nominal_hz, "f_nominal_hz")
+    if samples[0] < edges[0] or samples[-1] > edges[-1]:
+        raise ValueError(
+            f"sample times {samples[0]:.9g} s to {samples[-1]:.9g} s are outside the edges "
+            f"{edges[0]:.9g} s to {edges[-1]:.9g} s")
+    count = np.interp(samples, edges, np.arange(edges.size, dtype=float))
+    return count - f_nominal_hz * (samples - edges[0])
+
+
+# Relock
+
+def relock_cycles(errors_lsb, start_index, limit_lsb=1.0, hold=16):
+    """Reference cycles from start_index (the wake) to the first cycle of the
+    first run of `hold` cycles with |error| <= limit_lsb.
+
+    Raises ValueError when no such hold starts at or after start_index, so a
+    failed relock cannot be read as a count.
+    """
+    errors = np.abs(_record(errors_lsb, "errors_lsb"))
+    start_index = _count(start_index, "start_index", 0)
+    if start_index >= errors.size:
+        raise ValueError(f"start_index {start_index} is past the last of {errors.size} cycles")
+    hold = _count(hold, "hold", 1)
+    limit_lsb = measure._finite(limit_lsb, "limit_lsb")
+    if limit_lsb < 0:
+        raise ValueError(f"limit_lsb must not be negative, got {limit_lsb:.6g}")
+
+    run = 0
+    for index in range(start_index, errors.size):
+        run = run + 1 if errors[index] <= limit_lsb else 0
+        if run == hold:
+            return index - hold + 1 - start_index
+    raise ValueError(
+        f"no hold of {hold} cycles within {limit_lsb:g} LSB from cycle {start_index} "
+        f"to the end of the record (cycle {errors.size - 1})")
+
+
+# Edge timing
+
+def time_interval_error(edge_times_s, period_s=None):
+    """Time interval error of each edge against an ideal clock, positive for a late edge.
+
+    The ideal clock's offset is fitted by least squares, and its period too
+    unless period_s is given.
+    """
+    edges = _increasing(edge_times_s, "edge_times_s", minimum=MIN_EDGES)
+    index = np.arange(edges.size, dtype=float)
+    index -= index.mean()
+    # Edges relative to the first keep picosecond detail on a long record
+    relative = edges - edges[0]
+    if period_s is None:
+        period_s = float(index @ relative / (index @ index))
+    else:
+        period_s = _positive(period_s, "period_s")
+    error = relative - period_s * index
+    return error - error.mean()
+
+
+def peak_to_peak_jitter(edge_times_s, period_s=None):
+    """Largest less smallest time interval error, in seconds."""
+    error = time_interval_error(edge_times_s, period_s)
+    return float(error.max() - error.min())
+
+
+# Limit margin
+
+def nearest_limit(values, low=None, high=None):
+    """(label, value) closest to a limit, from a mapping or (label, value) pairs.
+
+    The margin is value - low or high - value, the smaller where both limits
+    are given, so a value outside a limit has a negative margin and is picked
+    first. On a tie the first label wins.
+    """
+    if low is None and high is None:
+        raise ValueError("nearest_limit needs a low or a high limit")
+    if low is not None:
+        low = measure._finite(low, "low")
+    if high is not None:
+        high = measure._finite(high, "high")
+    if low is not None and high is not None and low > high:
+        raise ValueError(f"low limit {low:.6g} is above high limit {high:.6g}")
+
+    items = list(values.items()) if hasattr(values, "items") else list(values)
+    if not items:
+        raise ValueError("no values to check against the limits")
+    checked = []
+    for item in items:
+        try:
+            label, value = item
+        except (TypeError, ValueError):
+            raise ValueError(f"expected (label, value) pairs, got {item!r}") from None
+        value = float(value)
+        if math.isnan(value):
+            raise ValueError(f"value for {label!r} is NaN")
+        if not math.isfinite(value):
+            raise ValueError(f"value for {label!r} is infinite")
+        checked.append((label, value))
+
+    margins = []
+    for position, (_, value) in enumerate(checked):
+        bounds = []
+        if low is not None:
+            bounds.append(value - low)
+        if high is not None:
+            bounds.append(high - value)
+        margins.append((position, min(bounds)))
+    position, _ = measure.worst(margins, "min")
+    return checked[position]
