@@ -12,7 +12,8 @@ LOGIC_BUILD := build/logic
 LOGIC_LIB := $(LOGIC_BUILD)/atarin_cosim.so
 NGSPICE_SHIM ?= /usr/local/share/ngspice/scripts/src
 LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.sv \
-  rtl/atarin_registers.sv rtl/atarin_sequencer.sv rtl/atarin_phase_detector.sv \
+  rtl/atarin_registers.sv rtl/atarin_divider.sv rtl/atarin_dither.sv rtl/atarin_lock_detector.sv \
+  rtl/atarin_sequencer.sv rtl/atarin_phase_detector.sv \
   rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
@@ -103,7 +104,7 @@ plots:
 	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
 
 tdc-sweep: build
-	$(PYTHON) -m atarin.tdc_sweep --corner tt --out build/tdc_sweep
+	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep
 
 clean:
 	rm -rf build

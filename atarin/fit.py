@@ -17,16 +17,21 @@ DEFAULTS = {
     "g_head": 0.5e-3,
     "g_switch": 2e-3,
     "g_leak": 0.0,
+    "c_dec": 2e-12,
 }
+
+DITHER_BITS = 6
 
 PARAMETER_ORDER = (
     ["period0"]
     + [f"dtc{i}" for i in range(COARSE_BITS)]
     + [f"dtf{i}" for i in range(FINE_BITS)]
     + [f"dtt{i}" for i in range(THERM_BITS)]
-    + ["tempco", "supplyco", "tnom", "vnom", "i_head", "g_head", "headroom",
+    + ["tempco", "supplyco", "tnom", "vnom", "i_head", "g_head", "headroom", "c_dec",
        "g_switch", "g_leak", "vlogic"]
 )
+DITHER_ORDER = ["dither_base"] + [f"dither_bit{bit}" for bit in range(DITHER_BITS)]
+INSTANCE_ORDER = PARAMETER_ORDER + DITHER_ORDER
 
 REQUIRED_KEYS = ("coarse", "fine", "therm", "vdd", "temp", "f_hz")
 CODE_LIMITS = {"coarse": 15, "fine": 31, "therm": 15}
@@ -203,7 +208,7 @@ def _fit_codes(rows):
     return result
 
 
-def fit_oscillator(points, defaults=None):
+def fit_oscillator(points, defaults=None, supply=None):
     """Fit the atarin_model parameters to measured points.
 
     The reference condition is the (vdd, temp) pair with the most points.
@@ -211,6 +216,12 @@ def fit_oscillator(points, defaults=None):
     the temperature and supply coefficients, which stay zero without them.
     i_ring and v_ring give the header and the ring's load, and defaults
     (a dict, for example {"g_head": 0.4e-3}) stands in for what is not measured.
+
+    supply, from supply steps at one code, is {"points": [point at each supply],
+    "tau_s": settling time constant of the ring supply}. It sets the supply
+    coefficient, the header's output conductance and the decoupling from how
+    the ring supply follows vdd, and the other points then give only the
+    temperature coefficient.
     """
     rows = _check_points(points)
     known = dict(DEFAULTS)
@@ -267,13 +278,33 @@ def fit_oscillator(points, defaults=None):
     params.update({
         "tempco": 0.0, "supplyco": 0.0, "tnom": temp_nom, "vnom": vnom,
         "g_head": g_head, "headroom": headroom, "g_switch": g_switch,
-        "g_leak": known["g_leak"], "vlogic": vdd_nom,
+        "g_leak": known["g_leak"], "vlogic": vdd_nom, "c_dec": known["c_dec"],
     })
     # The header sets vnom exactly at the reference condition
     params["i_head"] = vnom * (g_switch + known["g_leak"])
 
-    # Temperature and supply coefficients against the model's own ring supply
     others = [row for row in rows if _condition(row) != reference]
+    if supply is not None:
+        params.update(_fit_supply(params, supply, vdd_nom, temp_nom))
+        params["i_head"] = vnom * (g_switch + known["g_leak"])
+        if any(round(row["vdd"], 4) != reference[0] for row in others):
+            raise FitError("with supply steps given, other points must be at the reference supply")
+        if others:
+            # against the model's own ring supply, which moves with the ring's speed
+            ratio = np.array([row["f_hz"] * code_period(params, row["coarse"], row["fine"], row["therm"]) - 1
+                              for row in others])
+            delta_temp = np.array([row["temp"] - temp_nom for row in others])
+            for _ in range(50):
+                vrings = np.array([ring_supply(params, row["vdd"], row["temp"])[0] for row in others])
+                target = ratio - params["supplyco"] * (vrings - vnom)
+                previous, params["tempco"] = params["tempco"], float(delta_temp @ target / (delta_temp @ delta_temp))
+                if abs(previous - params["tempco"]) < 1e-12:
+                    break
+            else:
+                raise FitError("temperature coefficient did not settle")
+        return {key: params[key] for key in PARAMETER_ORDER}
+
+    # Temperature and supply coefficients against the model's own ring supply
     if others:
         ratio = np.array([row["f_hz"] * code_period(params, row["coarse"], row["fine"], row["therm"]) - 1
                           for row in rows])
@@ -303,15 +334,113 @@ def fit_oscillator(points, defaults=None):
     return {key: params[key] for key in PARAMETER_ORDER}
 
 
+def _fit_supply(params, supply, vdd_nom, temp_nom):
+    """Supply coefficient, header conductance and decoupling from supply steps at one code.
+
+    Linearized at the reference, the ring supply follows vdd by s = g_head/(g_head + g_load)
+    and settles with tau = c_dec/(g_head + g_load), where g_load is the slope of the model's
+    ring current, vring*g_switch*speed. The knee term of the header is flat at the headroom."""
+    if not isinstance(supply, dict) or set(supply) != {"points", "tau_s"}:
+        raise FitError("supply must be a dict with points and tau_s")
+    rows = _check_points(supply["points"])
+    if len(rows) < 2:
+        raise FitError("supply steps need at least two points")
+    if len({(row["coarse"], row["fine"], row["therm"]) for row in rows}) != 1:
+        raise FitError("supply step points must share one code")
+    if any(round(row["temp"], 2) != round(temp_nom, 2) for row in rows):
+        raise FitError("supply step points must be at the reference temperature")
+    if any("v_ring" not in row for row in rows):
+        raise FitError("supply step points need v_ring")
+    tau = supply["tau_s"]
+    if isinstance(tau, bool) or not isinstance(tau, (int, float, np.floating)) or not math.isfinite(tau) \
+            or tau <= 0:
+        raise FitError(f"supply settling time must be a positive number, got {tau!r}")
+    vdd = np.array([row["vdd"] for row in rows])
+    if np.ptp(vdd) < 1e-4:
+        raise FitError("supply step points do not differ in supply")
+    vring = np.array([row["v_ring"] for row in rows])
+    f_hz = np.array([row["f_hz"] for row in rows])
+
+    follow = float(np.polyfit(vdd, vring, 1)[0])
+    if not 0 < follow < 1:
+        raise FitError(f"ring supply follows vdd by {follow:.3f}, outside 0 to 1")
+    if np.ptp(vring) <= 0:
+        raise FitError("ring supply does not move with the supply steps")
+    f_at_vnom = float(np.polyval(np.polyfit(vring, f_hz, 1), params["vnom"]))
+    supplyco = float(np.polyfit(vring - params["vnom"], f_hz / f_at_vnom - 1, 1)[0])
+    g_load = params["g_switch"] * (1 + params["vnom"] * supplyco) + params["g_leak"]
+    if g_load <= 0:
+        raise FitError(f"ring load conductance came out {g_load:.3g} S")
+    g_head = g_load * follow / (1 - follow)
+    return {"supplyco": supplyco, "g_head": g_head, "c_dec": tau * (g_head + g_load)}
+
+
+def settling_time(time, value, edges, t_step, t_end):
+    """Time constant of a first-order settling after a step at t_step, from averages over whole
+    ring cycles (edges), so the ring's own ripple drops out. The final value is fitted too."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= t_step) & (edges <= t_end)]
+    if edges.size < 5:
+        raise FitError(f"only {edges.size} ring edges in the settling window")
+    means, starts, stops = [], edges[:-1], edges[1:]
+    for start, stop in zip(starts, stops):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        means.append(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+    means = np.array(means)
+
+    best = None
+    for tau in np.geomspace(1e-13, 2 * (t_end - t_step), 400):
+        shape = tau * (np.exp(-(starts - t_step) / tau) - np.exp(-(stops - t_step) / tau)) / (stops - starts)
+        design = np.column_stack([np.ones_like(shape), shape])
+        solution, *_ = np.linalg.lstsq(design, means, rcond=None)
+        residual = float(np.sum((design @ solution - means) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau)
+    return float(best[1])
+
+
+def dither_params(code_delays_s):
+    """Code-0 delay and per-bit increments of the dither delay, by least squares over the
+    measured codes ({code: seconds}); every bit must be set alone or with others somewhere."""
+    if not isinstance(code_delays_s, dict) or not code_delays_s:
+        raise FitError("dither delays must be a mapping of code to seconds")
+    codes, delays = [], []
+    for code, delay in code_delays_s.items():
+        if isinstance(code, bool) or int(code) != code or not 0 <= code < 1 << DITHER_BITS:
+            raise FitError(f"dither code {code!r} is not a {DITHER_BITS}-bit code")
+        delay = float(delay)
+        if not math.isfinite(delay) or delay <= 0:
+            raise FitError(f"dither delay of code {code} must be finite and positive, got {delay}")
+        codes.append(int(code))
+        delays.append(delay)
+    design = np.array([[1.0] + [(code >> bit) & 1 for bit in range(DITHER_BITS)] for code in codes])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise FitError(f"the dither codes {sorted(set(codes))} do not separate the {DITHER_BITS} bits")
+    solution = np.linalg.lstsq(design, np.array(delays), rcond=None)[0]
+    if (solution[1:] <= 0).any():
+        raise FitError(f"a dither bit adds no delay: {solution[1:].tolist()}")
+    return dict(zip(DITHER_ORDER, (float(value) for value in solution)))
+
+
+def dither_step_s(params):
+    """Mean delay of one code step, the slope the logic's step estimate starts from."""
+    weights = np.array([1 << bit for bit in range(DITHER_BITS)], dtype=float)
+    increments = np.array([params[f"dither_bit{bit}"] for bit in range(DITHER_BITS)])
+    return float(increments.sum() / weights.sum())
+
+
 def instance_params(fit, width=100):
     """Format a fit as key=value pairs for the atarin_model instance line."""
     if not isinstance(fit, dict):
         raise FitError("fit must be a dict from fit_oscillator")
-    unknown = set(fit) - set(PARAMETER_ORDER)
+    unknown = set(fit) - set(INSTANCE_ORDER)
     if unknown:
         raise FitError(f"not atarin_model parameters: {', '.join(sorted(unknown))}")
     words = []
-    for key in PARAMETER_ORDER:
+    for key in INSTANCE_ORDER:
         if key not in fit:
             continue
         value = fit[key]

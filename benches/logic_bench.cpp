@@ -23,7 +23,7 @@ namespace {
 
 constexpr double REFERENCE_PERIOD = 4e-9;
 constexpr double FREF = 250e6;
-constexpr double NOMINAL_STEP = 74 / 32.0 * 1e-12;  // reset value of the step register
+constexpr double NOMINAL_STEP = 87 / 32.0 * 1e-12;  // reset value of the step register
 constexpr int CODE_MIDDLE = 31;
 constexpr int CODE_POWER_UP = 63;  // the macro's latches before the first edge, unused code
 constexpr double JITTER = 0.2e-12;  // random walk of the DCO edge per reference cycle

@@ -18,12 +18,16 @@ Cspine clk_out 0 {40f*cscale}
 * loop logic
 xlogic vdl 0 ref tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 + cnt2_0 cnt2_1 cnt2_2 cnt2_3 cnt2_4 cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4
-+ park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 logic_cosim
++ park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ d0 d1 d2 d3 d4 d5 logic_cosim
 
-.option method=trap
+* 1 Tohm on every node, because the bias start-up stalled at tt without it
+.option method=trap rshunt=1e12
 
 .control
 run
-wrdata waves.txt v(ref) v(xdut.a1) i(vdd)
+let last_time = time[length(time) - 1]
+print last_time
+wrdata waves.txt v(ref) v(xdut.ref_tdc) v(xdut.a1) i(vdd)
 .endc
 .end

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from atarin import measure
-from atarin.loop import CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from atarin import measure  # noqa: E402
+from atarin.macro import CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -23,7 +25,7 @@ CORNERS = {
     "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, scale=0.8),
 }
 CELLS = ("bias", "header", "ring", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "refbuf",
-         "strongarm", "counter", "retime", "outbuf", "dco", "atarin_analog")
+         "strongarm", "counter", "retime", "outbuf", "ref_dither", "dco", "atarin_analog")
 
 RING = ["a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4"]
 TDC = [f"tdc{k}" for k in range(8)]

@@ -30,13 +30,19 @@ Vt11 t11 0 {vt11}
 Vt12 t12 0 {vt12}
 Vt13 t13 0 {vt13}
 Vt14 t14 0 {vt14}
+Vd0 d0 0 {vd0}
+Vd1 d1 0 {vd1}
+Vd2 d2 0 {vd2}
+Vd3 d3 0 {vd3}
+Vd4 d4 0 {vd4}
+Vd5 d5 0 {vd5}
 
 * reference through a kit buffer and the pad resistance
 Xdriver 0 vdd refsource refdriven BUFx2_ASAP7_75t_L
 Rdriver refdriven ref_in {200*rscale}
 
 xdut vdd 0 ref_in ref clk_out park c0 c1 c2 c3 f0 f1 f2 f3 f4
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 d0 d1 d2 d3 d4 d5
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 + cnt2_0 cnt2_1 cnt2_2 cnt2_3 cnt2_4 cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4 atarin_analog
 Cspine clk_out 0 {40f*cscale}

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed against the requirements before any circuit was drawn. Each finding below was
-worked through with numbers at a concrete failing case, and its fix is part of the design. The last column says
-what covers the finding today. "Open" means the test or run that must cover it does not exist yet.
+The architecture was reviewed against the requirements before any circuit was drawn (R1 to R15), read again
+against the specification (R16 to R21), reviewed after the first closed loop (R22 to R28, R34) and after its revised
+operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). Each finding was worked
+through with numbers at a concrete failing case, and its fix is part of the design. The last column says what
+covers the finding today. "Open" means the test or run that must cover it does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,8 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Search coarse with fine at 0, the band top. Step coarse and search fine again when the fine search ends
        on code 0 or 31.
      - Logic bench cold lock at every FCW with band tables around each target; model cold lock at every corner.
-     - Open in the logic, where the band search is not built. The loop bench's own code search follows the fix
-       (coarse by SAR at fine 0, then fine).
+     - Built. The logic bench's cold starts at FCW 12 to 16 pass on the tt and ss-like tables at three dither step
+       ratios, and the model bench locks from reset at FCW 16 and 12.
    * - R2
      - Wake realigned the reference phase before the 8 measuring cycles, which turns a 2% drift into 20 LSB of
        phase and a relock of 124 to 231 cycles.
@@ -31,14 +33,16 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Preset the integral from the residual error over K and realign R after the fine step, just before the PI
        resumes. Allow the thermometer-to-fine carry only within 2 LSB.
      - Model relock row at +1, -1, +5 and -5%; logic bench wake cases.
-     - Open. Standby is not built yet.
+     - Built. The logic bench's wake cases at ±1% and ±5% start their hold within 96 cycles, and the model bench's
+       relock row is met at tt.
    * - R3
      - Relock kept the coarse code, so a lock near a fine end cannot absorb the drift (ff, FCW 12, fine 28 plus
        1% needs fine 32.7).
      - Serious
      - Step coarse by one toward the error when a wake step or the running carry would pass fine 0 or 31.
      - Logic bench wake cases from fine 1 and fine 30, slow-ramp tracking case.
-     - Open. Standby and the carry are not built yet.
+     - Built. The logic bench's wakes from fine 1 and fine 30 and its slow-ramp case (two fine carries and a coarse
+       step) pass.
    * - R4
      - The count was captured on the counter's own edge, and one capture cannot resolve a reference edge inside
        the retime flop's decision window.
@@ -83,7 +87,8 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - A first-order sigma-delta modulator moves the PI fraction onto the thermometer. Pushing is designed to
        0.2 %/%. The loop bench's phase step is 8 LSB.
      - ripple_jitter row at every corner; model run with no ripple for the limit cycle alone.
-     - Partly built. The modulator is in the logic; the model bench is not built.
+     - Built. The modulator is in the logic, and the model bench prints the ripple case and the same run without
+       ripple.
    * - R10
      - A 1 ps step in the oscillator bench could take 40 minutes a corner and CI 70 to 130 minutes.
      - Minor
@@ -95,13 +100,14 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Minor
      - Normalize the bandwidth to 4 MHz.
      - random_jitter row, bandwidth row at FCW 12 and 16.
-     - Open. Normalization is not built.
+     - Partly built. Normalization sets the gains for 4 MHz and the bandwidth row is measured at FCW 12 and 16. The
+       random-jitter budget is not built.
    * - R12
      - Measuring 8K over 16 cycles leaves up to 43% error at ff, FCW 12.
      - Minor
      - Switch therm between 0 and 15 for 32 cycles each, and one fine code over 64 cycles.
      - bandwidth row at FCW 12 and 16.
-     - Open. Normalization is not built.
+     - Built. Normalization uses 32 cycles at each thermometer end and 64 cycles for one fine code.
    * - R13
      - The unequal capacitors of the thermometer cell had no bound, and a 10 mV offset moves each by about 2% of
        its swing.
@@ -114,7 +120,7 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - Minor
      - A new FCW restarts the band search with the kept K and F.
      - Logic bench case that changes FCW while locked.
-     - Open. The band search is not built.
+     - Built as R19, which supersedes it.
    * - R15
      - An oscillator model that applies its supply at once cannot show the decoupling recharging after park or
        the filtering of supply ripple.
@@ -122,4 +128,165 @@ what covers the finding today. "Open" means the test or run that must cover it d
      - The model's oscillator runs from its own supply node, fed through the header's fitted output conductance
        and the decoupling.
      - model_agreement row; wake comparison in the loop bench.
-     - Partly built. The supply node is in the model; the wake comparison is not.
+     - Partly built. The model's supply node takes its header conductance and decoupling from a supply step on
+       transistors. The wake comparison is not built.
+   * - R16
+     - A fine search that rightly ends on code 0 a few MHz fast sent the coarse search one band slower, then
+       back, for ever or into cal_fail (tt, target 4.000 GHz, band top 4.005 GHz, about one start in 22).
+     - Serious
+     - Accept a residual within the thermometer's reach (6K) at any code. Move one band faster only from fine 0
+       with the ring too slow beyond reach, one band slower only from fine 31 with it too fast beyond reach,
+       search fine once more and judge cal_fail after that.
+     - Logic bench cases with the target 0.3F below a band top and just above a band bottom; fault_logic plants
+       the old rule.
+     - @R16
+   * - R17
+     - A 3% supply droop in lock needs 8.6 more thermometer steps where 4 remain. The clamped thermometer lets
+       the phase slip, so a carry conditioned on a small phase error never fires and the clock stays off
+       frequency.
+     - Serious
+     - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
+       condition. Loss of lock starts re-acquisition.
+     - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
+     - @R17
+   * - R18
+     - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
+       codes 33% off, where the wake correction is planned for 5%.
+     - Serious
+     - Hold an FCW written in standby. On wake, run the whole start-up when FCW changed.
+     - Logic bench case that writes FCW in standby and wakes.
+     - @R18
+   * - R19
+     - After a new FCW the kept K sets the bandwidth low, because K follows the square of frequency (normalized
+       at FCW 16, the loop at FCW 12 has 2.25 MHz).
+     - Serious
+     - A new FCW restarts the whole start-up, normalization included.
+     - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
+       case.
+     - @R19
+   * - R20
+     - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
+       3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
+     - Serious
+     - An RC filter on the header gate with its capacitor to VDD, and a budget line for the header's output
+       current noise from .noise with the bias connected.
+     - random_jitter row with its table by source.
+     - @R20
+   * - R21
+     - With an integer FCW the detector sees only ±½ LSB in lock and acts as a bang-bang detector. Its gain at
+       3.1 ps of jitter is about 4 times the linear gain, so the true bandwidth is near 16 MHz while a
+       several-LSB step reads 4 MHz.
+     - Serious
+     - Dither the TDC's sampling edge (R29).
+     - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
+       beside it.
+     - @R21
+   * - R22
+     - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
+       model agreement measures slew, not the linear response.
+     - Serious
+     - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
+       to stay off the ends, and take the worse agreement.
+     - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
+     - @R22
+   * - R23
+     - Pushing at the lock code is 0.55 %/% at ss against 0.5.
+     - Serious
+     - Rework the header and bias, and measure pushing over codes at every corner on the oscillator bench.
+     - pushing row (oscillator bench).
+     - Open. The oscillator bench and the header rework are not built; listed in the pending list.
+   * - R24
+     - The counter's clock input and the output buffer's first stage run from VDD on a 0.4 V ring swing, so their
+       PMOS is never fully off.
+     - Minor
+     - A level-restoring first stage, with the duty cycle at the spine printed by the oscillator bench.
+     - Oscillator bench duty cycle.
+     - Open. Not built.
+   * - R25
+     - The range is about twice what the measured corner spread needs, which forces 20 nm ring devices and a
+       480 MHz coarse step.
+     - Minor
+     - Retarget the range from the measured spread with margin for doubled wires and the crossings.
+     - range rows and the jitter budget.
+     - Open. Not built.
+   * - R26
+     - A 60 ps capture window each side is above the 62.5 ps quarter period less setup at 4 GHz.
+     - Minor
+     - Target a quarter period less 10 ps, and rerun the reference-phase sweep centred on the measured aperture
+       at ss and ff.
+     - ``make tdc-sweep`` at ss and ff.
+     - Open. The sweep has run at tt only.
+   * - R27
+     - At ss 15K is 46.5 MHz against 2F of 60 to 68 MHz, so the nearest fine code can leave 5.5K of residual.
+     - Serious
+     - Shrink the coarse step and F by retargeting the range until 15K ≥ 2F at every corner.
+     - Oscillator bench ratio row; meanwhile the logic's acceptance window and carry work with F up to 11K.
+     - @R27
+   * - R28
+     - Fine bits with one wire load and one off switch each are not binary: at tt the steps around fine 19 are
+       19.1 and 26.6 MHz.
+     - Serious
+     - Build every coarse and fine bit from repeated unit cells.
+     - Oscillator bench largest and smallest fine step.
+     - @R28
+   * - R29
+     - A tracking gear on α cannot hold the bandwidth in lock, because the bang-bang gain runs from 4 to 12 with
+       the input noise and also multiplies ρ.
+     - Serious
+     - No gear. The TDC's and retime's copy of ref passes a dither delay stepped every cycle by a
+       first-difference pseudo-random code, and the logic subtracts the code's delay.
+     - bandwidth row with a dither-off run beside it; supply_step_relock row.
+     - @R29
+   * - R30
+     - A park during the coarse search woke by the short path 34% off frequency, slipped 36 LSB a cycle and
+       raised no flag.
+     - Serious
+     - A calibrated flag (R31); a wake with it clear runs the whole start-up.
+     - Logic bench cases that park during the coarse search and during normalization.
+     - @R30
+   * - R31
+     - Nothing caught a loop that never locks after start-up.
+     - Serious
+     - A calibrated flag set when normalization completes, and a watchdog that reruns the start-up 256 cycles
+       after the PI starts without lock and raises cal_fail on the second miss.
+     - Logic bench R30 cases and the calibration-failure case.
+     - @R31
+   * - R32
+     - Parked at FCW 12 with the logic running, R advances against a frozen DCO phase, loss of lock fires on the
+       fourth cycle and re-acquisition releases park.
+     - Serious
+     - While parked, clear lock and freeze the detector, the lock counters and the carry; re-arm after the wake
+       hold.
+     - Logic bench standby cases held for 200 cycles at FCW 12 and 16.
+     - @R32
+   * - R33
+     - After a change from FCW 16 to 12 the search's acceptance window used the kept K (3.1 MHz against a true
+       1.74 MHz) and accepted a residual beyond the thermometer's reach.
+     - Minor
+     - Until normalization at the present FCW, use the lowest K of the corners scaled by (FCW/16)².
+     - Logic bench FCW-change case.
+     - @R33
+   * - R34
+     - Pushing is worst at slow and cold: 0.64 %/% at ss devices, 0.665 V and -10 °C.
+     - Serious
+     - The pushing rework meets the row at the slow-cold crossing too, kept as a project row of the oscillator
+       bench.
+     - Oscillator bench slow-cold row.
+     - Open. Not built.
+   * - R35
+     - The first dither delay had a 3-bit code with steps of 28.3, 45.6 and 16.9 ps at tt, ss and ff. At ss and
+       FCW 12 one step is 1.09 TDC steps, so the seven dither levels bunch within a few ps of one boundary and
+       the detector stays close to bang-bang (small-signal gain near 5 at 3 ps of other noise).
+     - Serious
+     - A 6-bit code, d = u(k) − u(k−1) + 31 with u uniform on 0 to 31, on 63 unit cells of about 2.7 ps at tt,
+       so the levels cover a TDC step finely at every corner and FCW.
+     - bandwidth row in lock with sub-LSB tones at every corner; the block testbench of ref_dither.
+     - @R35
+   * - R36
+     - A fixed nominal subtraction of the dither delay leaves up to 47 ps a cycle at ss (the step moves by −40%
+       and +61% over corners), 1.5 TDC steps at FCW 16, so the lock detector and the relock row fail there.
+     - Serious
+     - The logic estimates the step on line by an LMS correlation of the corrected error with the centred code,
+       starting from the nominal register, kept through park and FCW changes.
+     - Logic bench step-estimate cases at 0.6, 1.1 and 1.6 times the nominal step; relock and bandwidth rows.
+     - @R36

@@ -19,7 +19,7 @@
 *   3   integral preset 7:0      4   integral preset 13:8 (code with 10 fraction bits)
 *   5   K preset (LSB gained in 32 cycles at therm 15 against therm 0, K in MHz x 15.36)
 *   6   F preset (LSB gained in 64 cycles by one fine code, F in MHz x 2.048)
-*   7   nominal dither step in 1/32 ps, default 74 (2.31 ps), the start of the step estimate
+*   7   nominal dither step in 1/32 ps, default 87 (2.72 ps), the start of the step estimate
 *   8   alpha preset 7:0         9   alpha preset 11:8 (2^-8 code per LSB, 12353/K rounded)
 *   10  rho preset 7:0           11  rho preset 12:8 (2^-14 code per LSB, 19870/K rounded)
 *   31  FCW port of the wrapper, 0 to 31 (12 to 16 legal)

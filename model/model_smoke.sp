@@ -35,10 +35,11 @@ Vt12 t12 0 pwl(0 0 200n 0 200.01n {vdd} 300n {vdd} 300.01n 0)
 Vt13 t13 0 pwl(0 0 200n 0 200.01n {vdd} 300n {vdd} 300.01n 0)
 Vt14 t14 0 pwl(0 0 200n 0 200.01n {vdd} 300n {vdd} 300.01n 0)
 
+* dither code 0, no temperature shift or frequency offset
 Xdut vdd 0 ref_in ref clk_out park c0 c1 c2 c3 f0 f1 f2 f3 f4
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 0 0 0
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 cnt2_0 cnt2_1 cnt2_2 cnt2_3 cnt2_4
-+ cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4 atarin_model
++ cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4 0 0 atarin_model
 Cspine clk_out 0 40f
 
 .option method=trap
@@ -73,7 +74,7 @@ while seg < 4
   let seg = seg + 1
 end
 
-* decode every reference edge as the logic does, against floor(8*phase)
+* decode every reference edge as the logic does, against floor(8*phase) at the TDC's copy of ref
 * A ref edge within one time step of an octant edge may decode either way,
 * because each bridge fires at the first time point past its threshold.
 let edges = 0
@@ -82,10 +83,10 @@ let at_edge = 0
 let invalid = 0
 let k = 1
 while k <= 99
-  meas tran tref when v(ref)=0.35 rise=$&k
+  meas tran tref when v(xdut.ref_tdc)=0.35 rise=$&k
   let tread = tref + 2n
-  meas tran phi find phase when v(ref)=0.35 rise=$&k
-  meas tran f_local find phase_slope when v(ref)=0.35 rise=$&k
+  meas tran phi find phase when v(xdut.ref_tdc)=0.35 rise=$&k
+  meas tran f_local find phase_slope when v(xdut.ref_tdc)=0.35 rise=$&k
   meas tran q0 find v(tdc0) at=$&tread
   meas tran q1 find v(tdc1) at=$&tread
   meas tran q2 find v(tdc2) at=$&tread

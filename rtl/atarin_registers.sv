@@ -41,7 +41,7 @@ module atarin_registers (
 );
 
   // Dither step in 1/32 ps, 2.3 ps
-  localparam logic [7:0] DITHER_STEP_DEFAULT = 8'd74;
+  localparam logic [7:0] DITHER_STEP_DEFAULT = 8'd87;
 
   // Register addresses
   localparam logic [4:0] ADDRESS_CONTROL       = 5'd0;

@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 # Repository root, so that a plain pytest run finds the package
@@ -176,3 +177,93 @@ def test_weight_must_be_positive():
     with pytest.raises(fit.FitError, match="weight must be positive"):
         fit.fit_oscillator([{"coarse": 0, "fine": 0, "therm": 0, "vdd": 0.7, "temp": 25,
                              "f_hz": 4e9, "weight": 0}])
+
+
+# supply steps, settling and dither delays
+
+def supply_case(tau=0.25e-9):
+    case, params = known_case()
+    params["c_dec"] = 3e-12
+    code = tuple(case["codes"][0])
+    reference = case["reference"]
+    steps = [point(params, code, reference["vdd"] * scale, reference["temp"]) for scale in (1.0, 1.01, 0.99)]
+    g_load = params["g_switch"] * (1 + params["vnom"] * params["supplyco"]) + params["g_leak"]
+    return case, params, steps, params["c_dec"] / (params["g_head"] + g_load)
+
+
+def test_supply_steps_give_header_decoupling_and_coefficient():
+    case, params, steps, tau = supply_case()
+    points = reference_points(case, params)
+    result = fit.fit_oscillator(points, supply={"points": steps, "tau_s": tau})
+    assert result["supplyco"] == pytest.approx(params["supplyco"], rel=2e-2)
+    assert result["g_head"] == pytest.approx(params["g_head"], rel=3e-2)
+    assert result["c_dec"] == pytest.approx(params["c_dec"], rel=3e-2)
+    assert result["vnom"] == pytest.approx(params["vnom"], rel=1e-9)
+
+
+def test_supply_steps_leave_temperature_to_the_other_points():
+    case, params, steps, tau = supply_case()
+    points = reference_points(case, params)
+    warm = case["reference"]["temp"] + 20
+    points += [point(params, code, case["reference"]["vdd"], warm) for code in case["condition_codes"]]
+    result = fit.fit_oscillator(points, supply={"points": steps, "tau_s": tau})
+    assert result["tempco"] == pytest.approx(params["tempco"], rel=2e-2)
+
+
+def test_supply_steps_refuse_other_supplies_among_the_points():
+    case, params, steps, tau = supply_case()
+    points = reference_points(case, params) + [steps[1]]
+    with pytest.raises(fit.FitError, match="at the reference supply"):
+        fit.fit_oscillator(points, supply={"points": steps, "tau_s": tau})
+
+
+def test_supply_steps_need_one_code_and_a_time_constant():
+    case, params, steps, tau = supply_case()
+    points = reference_points(case, params)
+    mixed = steps[:2] + [point(params, tuple(case["codes"][1]), 0.7, 25.0)]
+    with pytest.raises(fit.FitError, match="share one code"):
+        fit.fit_oscillator(points, supply={"points": mixed, "tau_s": tau})
+    with pytest.raises(fit.FitError, match="positive number"):
+        fit.fit_oscillator(points, supply={"points": steps, "tau_s": 0.0})
+    with pytest.raises(fit.FitError, match="points and tau_s"):
+        fit.fit_oscillator(points, supply={"points": steps})
+
+
+def test_settling_time_comes_back_through_ring_ripple():
+    period, tau, step = 250e-12, 0.22e-9, 1e-9
+    time = np.arange(0, 4e-9, 1e-12)
+    edges = np.arange(0, 4e-9, period) + 37e-12
+    ripple = 3e-3 * np.sin(2 * np.pi * time / period)
+    settle = np.where(time < step, 0.0, 2e-3 * (1 - np.exp(-(time - step) / tau)))
+    result = fit.settling_time(time, 0.4 + ripple + settle, edges, step, 4e-9)
+    assert result == pytest.approx(tau, rel=0.1)
+
+
+def test_settling_time_needs_cycles():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(fit.FitError, match="ring edges"):
+        fit.settling_time(time, np.zeros_like(time), [0.1e-9, 0.4e-9], 0.0, 1e-9)
+
+
+def test_dither_params_give_each_bit_its_increment():
+    weights = [2.6e-12, 5.3e-12, 10.8e-12, 21.9e-12, 44.4e-12, 89.0e-12]
+    codes = (31, 0, 1, 2, 4, 8, 16, 32, 62)
+    delays = {code: 70e-12 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in codes}
+    params = fit.dither_params(delays)
+    assert list(params) == ["dither_base"] + [f"dither_bit{bit}" for bit in range(6)]
+    assert params["dither_base"] == pytest.approx(70e-12)
+    assert params["dither_bit5"] == pytest.approx(89.0e-12)
+    assert params["dither_bit0"] == pytest.approx(2.6e-12)
+    assert fit.dither_step_s(params) == pytest.approx(sum(weights) / 63)
+    assert fit.instance_params(params, width=None).startswith("dither_base=7e-11")
+
+
+def test_dither_params_refuse_bad_delays():
+    with pytest.raises(fit.FitError, match="do not separate"):
+        fit.dither_params({0: 1e-11, 1: 2e-11, 3: 3e-11})
+    with pytest.raises(fit.FitError, match="finite and positive"):
+        fit.dither_params({code: 1e-11 for code in (0, 1, 2, 4, 8, 16)} | {32: float("nan")})
+    with pytest.raises(fit.FitError, match="6-bit code"):
+        fit.dither_params({64: 1e-11})
+    with pytest.raises(fit.FitError, match="mapping"):
+        fit.dither_params([1e-11] * 8)

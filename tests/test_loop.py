@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from atarin import loop  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
 
 
 def test_held_lock_finds_the_first_lasting_hold():
@@ -39,7 +40,7 @@ def waves_for(ref_edges, period=250e-12, cycles=200):
     for edge in ref_edges:
         ref[time >= edge] = 0.7
         ref[time >= edge + 1e-9] = 0.0
-    return {"time": time, "a1": a1, "ref": ref, "idd": np.zeros_like(time)}
+    return {"time": time, "a1": a1, "ref": ref, "ref_tdc": ref, "idd": np.zeros_like(time)}
 
 
 def test_true_phase_counts_edges_and_fraction():
@@ -67,3 +68,21 @@ def test_count_errors_fails_when_too_few_cycles_are_checked():
     with pytest.raises(loop.SimulationError, match="could be checked"):
         loop.count_errors(waves, {"dco_phase": [0, 128]}, 0.7)
 
+
+
+def test_small_step_moves_the_thermometer_away_from_its_nearer_end():
+    assert loop.small_step_lsb(4.8, 1.0) == -3
+    assert loop.small_step_lsb(11.0, 1.0) == 3
+    assert loop.small_step_lsb(11.0, 0.5) == 4
+    assert loop.small_step_lsb(2.2, 1.0) == -2
+
+
+def test_agreement_is_zero_for_equal_responses_and_refuses_a_short_trace():
+    errors = {"error_lsb": [0.5] * 8 + [-3.5, -2.5, -1.5, -0.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]}
+    pct, transistor, model = loop.agreement(errors, errors, 9)
+    assert pct == 0 and len(transistor) == 10
+    shifted = {"error_lsb": [value + 0.5 for value in errors["error_lsb"]]}
+    assert loop.agreement(errors, shifted, 9)[0] == pytest.approx(
+        100 * np.sqrt(10 * 0.25) / np.linalg.norm(errors["error_lsb"][8:18]))
+    with pytest.raises(loop.SimulationError, match="cycles of step response"):
+        loop.agreement(errors, errors, 12)

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from atarin.loop import SimulationError  # noqa: E402
-from atarin.tdc_sweep import (decision_offsets, decode_phase, driver_netlist, octant_of,  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from atarin.macro import SimulationError  # noqa: E402
+from tdc_sweep import (decision_offsets, decode_phase, driver_netlist, octant_of,  # noqa: E402
                               plan_phases, step_miss, true_phase)
 
 

@@ -1,0 +1,496 @@
+"""Run folders, decks and fixed-code points of the analog macro, shared by the loop and model benches."""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from atarin import fit, measure
+
+ROOT = Path.cwd()
+FREF = 250e6
+FIRST_EDGE_S = 2e-9
+MAX_STEP_PS = 2
+
+LEVELS = ("circuits/dco.sp", "circuits/atarin_analog.sp")
+LOOP_LEVELS = LEVELS + ("model/atarin_model.inc", "model/logic.inc")
+
+CPU_SECONDS = {}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self, bench="macro"):
+        env = os.environ
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.run_dir = Path(env["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"{bench}: {missing} is not set; run this bench through signoff")
+
+
+def model_osdi():
+    """Compiled oscillator model; ATARIN_MODEL_OSDI points a trial run at another build."""
+    return Path(os.environ.get("ATARIN_MODEL_OSDI", ROOT / "build" / "model" / "dco.osdi"))
+
+
+def spice_setup(folder, corner, levels=LEVELS, driver="kit"):
+    """Own folder for one ngspice run: OSDI models, one thread, signoff's header and cells, our levels."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    osdi = model_osdi()
+    if not osdi.exists():
+        raise SimulationError(f"{osdi} is missing; run 'make model' first")
+    (folder / ".spiceinit").write_text(
+        f"osdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}\n"
+        f"osdi {osdi}\n"
+        "set num_threads=1\n")
+    for library in sorted((ROOT / "build").glob("*/*.so")):
+        link = folder / library.name
+        if not link.exists():
+            link.symlink_to(library)
+    (folder / "kit_cells.inc").write_text(kit_driver(pdk) if driver == "kit" else DRIVER_MODEL)
+    (folder / "signoff.inc").write_text(
+        f".include {corner.header}\n.include {corner.netlist}\n.include kit_cells.inc\n")
+    (folder / "levels.inc").write_text(
+        "".join(f".include {ROOT / part}\n" for part in levels))
+
+
+KIT_DRIVER = "BUFx2_ASAP7_75t_L"
+
+# Line driver of the behavioural runs: the logic's level through the kit cell's output
+# resistance, so the model's control inputs see an edge and no transistor is simulated.
+DRIVER_MODEL = f"""* {KIT_DRIVER}, behavioural stand-in for model runs
+.subckt {KIT_DRIVER} VSS VDD A Y
+Rout A Y 1k
+Cload Y VSS 1f
+.ends {KIT_DRIVER}
+"""
+
+
+def kit_driver(pdk):
+    """The kit's schematic netlist of the line driver, in the .sp pin order (VSS VDD A Y).
+
+    The extracted .sp view of this cell stalls ngspice when a d_cosim output switches it: the
+    step falls to femtoseconds at the first logic event. The schematic view has the same devices."""
+    source = pdk / "asap7/netlist/asap7sc7p5t_28_L.cdl"
+    lines = source.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines)
+                     if line.split()[:2] == [".SUBCKT", KIT_DRIVER])
+    except StopIteration:
+        raise SimulationError(f"{KIT_DRIVER} is not in {source}") from None
+    pins = lines[start].split()[2:]
+    if sorted(pins) != ["A", "VDD", "VSS", "Y"]:
+        raise SimulationError(f"{KIT_DRIVER} pins {pins} are not A VDD VSS Y")
+    body = []
+    for line in lines[start + 1:]:
+        if line.upper().startswith(".ENDS"):
+            break
+        if line.startswith("M"):
+            body.append("N" + " ".join(word for word in line.split() if not word.lower().startswith("w=")))
+    if len(body) != 4:
+        raise SimulationError(f"{KIT_DRIVER} in {source} has {len(body)} devices, not 4")
+    return "\n".join([f"* {KIT_DRIVER}, schematic view of the kit", f".subckt {KIT_DRIVER} VSS VDD A Y",
+                      *body, f".ends {KIT_DRIVER}", ""])
+
+
+def run_ngspice(folder, deck, stop_s=None):
+    """Runs one deck in its folder; an abort, an error line or a short run is a failure.
+
+    With stop_s the log must show the last time point, because an ASAP7 abort can exit 0."""
+    shutil.copy(ROOT / "benches" / deck, folder / deck)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, env=ngspice_env())
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[folder.name] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {folder / deck}")
+    for bad in ("Error:", "error:", "simulation(s) aborted", "Timestep too small"):
+        if bad in text:
+            raise SimulationError(f"'{bad}' in {log}")
+    if stop_s is not None:
+        reached = last_time_point(text)
+        if reached is None or reached < stop_s * (1 - 1e-6):
+            shown = "no time point" if reached is None else f"{reached * 1e9:.3f} ns"
+            raise SimulationError(f"{log} ends at {shown} of {stop_s * 1e9:.3f} ns")
+    return log
+
+
+def last_time_point(text):
+    """Last transient time that ngspice reported in its log, or None."""
+    found = re.findall(r"^\s*last_time\s*=\s*([-+0-9.eE]+)", text, flags=re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
+def ngspice_env():
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def check_length(time, stop_s, source):
+    if len(time) == 0 or time[-1] < stop_s * (1 - 1e-6):
+        reached = time[-1] if len(time) else 0.0
+        raise SimulationError(f"{source} stops at {reached * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
+
+
+def code_levels(coarse, fine, therm, level, dither=0):
+    bits = {f"vc{i}": level * ((coarse >> i) & 1) for i in range(4)}
+    bits.update({f"vf{i}": level * ((fine >> i) & 1) for i in range(5)})
+    bits.update({f"vt{i}": level * (i < therm) for i in range(15)})
+    bits.update({f"vd{i}": level * ((dither >> i) & 1) for i in range(fit.DITHER_BITS)})
+    return bits
+
+
+# Ports of the macro and its model, read from their definitions
+
+SUBCKT_FILES = {"atarin_analog": "circuits/atarin_analog.sp", "atarin_model": "model/atarin_model.inc",
+                "logic_cosim": "model/logic.inc"}
+
+
+def subckt_ports(name):
+    """Port names of a subcircuit, from its .subckt line and continuations (parameters dropped)."""
+    lines = (ROOT / SUBCKT_FILES[name]).read_text().splitlines()
+    words = None
+    for line in lines:
+        fields = line.split()
+        if words is None:
+            if fields[:2] == [".subckt", name]:
+                words = fields[2:]
+            continue
+        if not line.startswith("+"):
+            break
+        words += fields[1:]
+    if words is None:
+        raise SimulationError(f"no .subckt {name} in {SUBCKT_FILES[name]}")
+    return [word for word in words if "=" not in word]
+
+
+def dut_line(dut, presets=None, extra=None):
+    """Instance of the macro or its model on the deck's nets of the same names (vss on 0).
+
+    extra maps a model port that has no deck net of its own to a net (for example the
+    temperature shift); such ports are tied to 0 unless given."""
+    extra = extra or {}
+    nets = []
+    for port in subckt_ports(dut):
+        if port == "vss":
+            nets.append("0")
+        elif port in MODEL_INPUTS:
+            nets.append(extra.get(port, "0"))
+        else:
+            nets.append(extra.get(port, port))
+    line = f"xdut {' '.join(nets)} {dut}"
+    if dut == "atarin_analog":
+        return line
+    return f"{line}\n+ {fit.instance_params(presets['fit'])}"
+
+
+def logic_line():
+    """Instance of the logic on the deck's nets of its port names (vss on 0)."""
+    nets = ["0" if port == "vss" else port for port in subckt_ports("logic_cosim")]
+    return f"xlogic {' '.join(nets)} logic_cosim"
+
+
+# Model inputs that only the model has: temperature shift (V read as kelvin) and
+# fractional frequency offset of the oscillator
+MODEL_INPUTS = ("tshift", "fshift")
+
+
+# Closed-loop stimulus
+
+def reference_pwl(cycles, steps, first_edge_s=FIRST_EDGE_S, edge_s=20e-12):
+    """Reference source with real edges. steps is a list of (edge, seconds): every edge from
+    that one on arrives that much later."""
+    period = 1 / FREF
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        start = first_edge_s + k * period + sum(seconds for edge, seconds in steps if k >= edge)
+        points += [(start, 0.0), (start + edge_s, 1.0),
+                   (start + period / 2, 1.0), (start + period / 2 + edge_s, 0.0)]
+    body = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in points)
+    return f"Vref refsrc 0 PWL({body})"
+
+
+# Fixed-code runs, the dither delay and the oscillator fit
+
+WORKERS = 3
+FCW_HIGH, FCW_LOW = 16, 12
+TEMP_STEP = 20.0
+MIDDLE_TEMP = 47.5
+LOCK_WEIGHT = 25
+NEAR_WEIGHT = 5
+
+# Fixed-code runs. The ring starts once per run and the codes are then stepped, so only the
+# first code waits for the start-up; later codes wait for the ring supply and the bank plates.
+START_NS = 1.6
+SETTLE_NS = 0.3
+COARSE_SETTLE_NS = 0.5
+SUPPLY_SETTLE_NS = 0.6
+CYCLES = 3
+SPREAD_CYCLES = 2
+POINT_MAX_STEP_PS = 4
+STEPS_PER_CYCLE = 50
+RAMP_PS = 10
+
+
+class Segment:
+    """One code and supply held in a fixed-code run, measured over whole cycles after a settle."""
+
+    def __init__(self, code, f_guess_hz, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None):
+        self.code, self.supply, self.settle_ns, self.cycles, self.weight = code, supply, settle_ns, cycles, weight
+        self.f_guess_hz = f_guess_hz
+        self.hold_ns = settle_ns + (cycles + 1.3) / f_guess_hz * 1e9
+
+
+def second_temperature(corner):
+    """20 C toward the middle of the temperature range."""
+    return corner.temp + (TEMP_STEP if corner.temp < MIDDLE_TEMP else -TEMP_STEP)
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [(starts[index], values[index - 1]), (starts[index] + ramp, values[index])]
+    return f"{name} {pwl(points) if len(points) > 1 else f'{values[0]:.6g}'}"
+
+
+def segment_run(corner, tag, segments, temp=None):
+    """Fixed-code run through the segments. Returns a point per segment, the waves and the
+    segment start times."""
+    folder = corner.run_dir / "points" / tag
+    spice_setup(folder, corner)
+    segments[0].settle_ns = max(segments[0].settle_ns, START_NS)
+    segments[0].hold_ns += START_NS - SETTLE_NS
+    holds = np.array([segment.hold_ns for segment in segments])
+    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]]) * 1e-9
+    stop_ns = round(float(holds.sum()), 4)
+    supplies = [segment.supply or corner.vdd for segment in segments]
+
+    levels = [code_levels(*segment.code, corner.vdd) for segment in segments]
+    lines = ["Vpark park 0 0"]
+    for name in levels[0]:
+        lines.append(stepped_source(f"V{name[1:]} {name[1:]} 0", [level[name] for level in levels], starts))
+    lines.append(stepped_source("Vdd vdd 0", supplies, starts))
+    lines.append(dut_line("atarin_analog"))
+    if temp is not None:
+        lines.append(f".temp {temp:.6g}")
+    lines.append(f".ic v(xdut.a1)=0 v(xdut.b1)={supplies[0]:.4g}")
+    fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
+    max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
+    lines.append(f".tran 0.5p {stop_ns:.4f}n 0 {max_step_ps:.3g}p uic")
+    (folder / "point.inc").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder, "model_point.sp", stop_s=stop_ns * 1e-9)
+    waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
+    check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
+
+    edges = measure.crossings(waves["time"], waves["a1"], corner.vdd / 2, rising=True)
+    points = []
+    for index, segment in enumerate(segments):
+        first = starts[index] + segment.settle_ns * 1e-9
+        inside = edges[(edges >= first) & (edges <= starts[index] + holds[index] * 1e-9)][:segment.cycles + 1]
+        if len(inside) < segment.cycles + 1:
+            raise SimulationError(f"{tag}: code {segment.code} has {max(len(inside) - 1, 0)} whole cycles "
+                                  f"of {segment.cycles}")
+        point = {
+            "coarse": segment.code[0], "fine": segment.code[1], "therm": segment.code[2],
+            "vdd": supplies[index], "temp": corner.temp if temp is None else temp,
+            "f_hz": segment.cycles / (inside[-1] - inside[0]),
+            "v_ring": measure.mean_between(waves["time"], waves["vring"], inside[0], inside[-1]),
+            "i_ring": measure.mean_between(waves["time"], -waves["idd"], inside[0], inside[-1]),
+        }
+        if segment.weight:
+            point["weight"] = segment.weight
+        points.append(point)
+    return points, waves, starts
+
+
+def supply_settling(corner, waves, starts, segments):
+    """Time constant of the ring supply after each supply step, the median over the steps."""
+    edges = measure.crossings(waves["time"], waves["a1"], corner.vdd / 2, rising=True)
+    constants = []
+    for index in range(1, len(segments)):
+        if segments[index].supply != segments[index - 1].supply:
+            t_step = starts[index] + RAMP_PS * 1e-12
+            t_end = starts[index] + segments[index].hold_ns * 1e-9
+            constants.append(fit.settling_time(waves["time"], waves["vring"], edges, t_step, t_end))
+    if not constants:
+        raise SimulationError("no supply step to take the ring supply's settling from")
+    return float(np.median(constants))
+
+
+def in_parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# Dither delay on transistors
+
+DITHER_CODES = (0, 1, 2, 4, 8, 16, 32, 62, 31)
+DITHER_FIRST_EDGE_NS = 1.0
+DITHER_MAX_STEP_PS = 2
+DITHER_PERIOD_NS = 2.0
+DITHER_WRITE_NS = 0.05
+
+
+def measure_dither(corner):
+    """Delay from the buffered reference to the TDC's copy at the codes that separate the bits,
+    as {code: seconds}. Each code is written just after a rising edge as the logic writes it,
+    so the next edge is delayed by it, and a first edge latches the middle code. The reference runs at twice its rate to shorten
+    the run, which still leaves the ramp a nanosecond to recover."""
+    folder = corner.run_dir / "dither"
+    spice_setup(folder, corner)
+    period = DITHER_PERIOD_NS * 1e-9
+    first = DITHER_FIRST_EDGE_NS * 1e-9
+    codes = [31] + list(DITHER_CODES)
+    edge = 20e-12
+    reference = [(0.0, 0.0)]
+    for k in range(len(codes)):
+        start = first + k * period
+        reference += [(start, 0.0), (start + edge, corner.vdd), (start + period / 2, corner.vdd),
+                      (start + period / 2 + edge, 0.0)]
+    lines = [f"Vref refsrc 0 {pwl(reference)}"]
+    code_starts = [0.0] + [first + (k - 1) * period + DITHER_WRITE_NS * 1e-9 for k in range(1, len(codes))]
+    for bit in range(fit.DITHER_BITS):
+        values = [corner.vdd * ((code >> bit) & 1) for code in codes]
+        lines.append(stepped_source(f"Vcode{bit} code{bit} 0", values, code_starts))
+    stop = round((first + (len(codes) - 0.5) * period) * 1e9, 4) * 1e-9
+    lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {DITHER_MAX_STEP_PS}p")
+    (folder / "dither.inc").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder, "model_dither.sp", stop_s=stop)
+    waves = measure.read_wrdata(folder / "dither.txt", ["ref", "ref_tdc"])
+    check_length(waves["time"], stop, folder / "dither.txt")
+
+    rising_in = measure.crossings(waves["time"], waves["ref"], corner.vdd / 2, rising=True)
+    rising_out = measure.crossings(waves["time"], waves["ref_tdc"], corner.vdd / 2, rising=True)
+    if len(rising_in) != len(codes):
+        raise SimulationError(f"{len(rising_in)} reference edges in the dither run, expected {len(codes)}")
+    delays = []
+    for k, code in enumerate(codes):
+        after = rising_out[(rising_out > rising_in[k]) & (rising_out < rising_in[k] + period / 2)]
+        if len(after) != 1:
+            raise SimulationError(f"dither code {code}: {len(after)} output edges in the half cycle after ref")
+        delays.append(after[0] - rising_in[k])
+    measured = {}
+    for code, delay in zip(codes[1:], delays[1:]):
+        measured.setdefault(code, []).append(delay)
+    return {code: float(np.mean(values)) for code, values in measured.items()}
+
+
+# Codes to measure. The first set separates every bit; the second sits at and around the
+# lock codes that the first set predicts, and carries the supply steps.
+
+SPREAD_CODES = [
+    [(0, 0, 7), (1, 0, 7), (2, 0, 7), (4, 0, 7), (8, 0, 7)],
+    [(5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7), (5, 8, 7), (5, 16, 7)],
+]
+
+# Rough period at tt (banks off 137 ps, 30 ps a coarse unit, 1.3 ps a fine unit), scaled
+# down so that a slow corner still gets its cycles into each segment
+PROCESS_SPEED = {"tt": 0.95, "ff": 0.95}
+SLOW_SPEED = 0.68
+
+
+def rough_frequency(corner, code):
+    return PROCESS_SPEED.get(corner.name, SLOW_SPEED) / (137e-12 + 30e-12 * code[0] + 1.3e-12 * code[1])
+
+
+def lock_code(params, target_hz, vdd, temp):
+    """Band search as the logic runs it: the slowest band whose top (fine 0) reaches the target,
+    then the fine code nearest the target at therm 7."""
+    def frequency(coarse, fine):
+        return fit.model_frequency(params, coarse, fine, 7, vdd, temp)[0]
+
+    reaching = [coarse for coarse in range(16) if frequency(coarse, 0) >= target_hz]
+    coarse = max(reaching) if reaching else 0
+    fine = min(range(32), key=lambda code: abs(frequency(coarse, code) - target_hz))
+    return coarse, fine
+
+
+def lock_segments(corner, params, target_hz, supply_steps):
+    """Lock code with its thermometer ends, the fine neighbour across the target and the
+    band tops on both sides of the coarse decision; supply steps at the lock code."""
+    coarse, fine = lock_code(params, target_hz, corner.vdd, corner.temp)
+    guess = fit.model_frequency(params, coarse, fine, 7, corner.vdd, corner.temp)[0]
+    segments = [Segment((coarse, fine, 7), guess, weight=LOCK_WEIGHT)]
+    if supply_steps:
+        segments += [Segment((coarse, fine, 7), guess, supply=corner.vdd * 1.01, settle_ns=SUPPLY_SETTLE_NS),
+                     Segment((coarse, fine, 7), guess, supply=corner.vdd * 0.99, settle_ns=SUPPLY_SETTLE_NS),
+                     Segment((coarse, fine, 0), guess, supply=corner.vdd, settle_ns=SUPPLY_SETTLE_NS,
+                             weight=LOCK_WEIGHT)]
+    else:
+        segments.append(Segment((coarse, fine, 0), guess, weight=LOCK_WEIGHT))
+    segments.append(Segment((coarse, fine, 15), guess, weight=LOCK_WEIGHT))
+    for neighbour in (fine - 1, fine + 1):
+        if 0 <= neighbour <= 31:
+            segments.append(Segment((coarse, neighbour, 7), guess, cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT))
+
+    # the band top nearest the target decides the coarse search
+    tops = {band: fit.model_frequency(params, band, 0, 7, corner.vdd, corner.temp)[0]
+            for band in (coarse, coarse + 1) if band <= 15 and (band, 0) != (coarse, fine)}
+    if tops:
+        band = min(tops, key=lambda code: abs(tops[code] - target_hz))
+        segments.append(Segment((band, 0, 7), min(tops[band], guess), settle_ns=COARSE_SETTLE_NS,
+                                cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT))
+    return (coarse, fine), segments
+
+
+def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True):
+    """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
+    the first FCW's lock code. Returns the fit, the lock codes and a summary."""
+    spread_runs = []
+    for codes in SPREAD_CODES:
+        segments = []
+        for index, code in enumerate(codes):
+            settle = COARSE_SETTLE_NS if index and code[0] != codes[index - 1][0] else SETTLE_NS
+            segments.append(Segment(code, rough_frequency(corner, code), settle_ns=settle, cycles=SPREAD_CYCLES))
+        spread_runs.append(segments)
+    jobs = [(segment_run, corner, f"spread{index}", segments) for index, segments in enumerate(spread_runs)]
+    *results, delays = in_parallel(jobs + [(measure_dither, corner)])
+    spread = [point for points, _, _ in results for point in points]
+    first_fit = fit.fit_oscillator(spread)
+
+    locks, runs = {}, []
+    for fcw in fcws:
+        locks[fcw], segments = lock_segments(corner, first_fit, fcw * FREF, supply_steps=fcw == fcws[0])
+        runs.append(segments)
+    jobs = [(segment_run, corner, f"lock{fcw}", segments) for fcw, segments in zip(fcws, runs)]
+    if temperature:
+        temperature_run = []
+        for fcw in fcws:
+            code = locks[fcw] + (7,)
+            temperature_run.append(Segment(code, fit.model_frequency(first_fit, *code, corner.vdd, corner.temp)[0],
+                                           settle_ns=COARSE_SETTLE_NS))
+        jobs.append((segment_run, corner, "temperature", temperature_run, second_temperature(corner)))
+    results = in_parallel(jobs)
+    high, high_waves, high_starts = results[0]
+    others = [point for points, _, _ in results[1:] for point in points]
+
+    supply = {"points": high[:3], "tau_s": supply_settling(corner, high_waves, high_starts, runs[0])}
+    points = spread + [high[0]] + high[3:] + others
+    oscillator = fit.fit_oscillator(points, supply=supply)
+    summary = {"points": points, "supply_points": high[:3], "tau_s": supply["tau_s"],
+               "first_fit": first_fit, "locks": locks, "dither_delays_s": delays}
+    return oscillator, locks, summary

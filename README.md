@@ -63,19 +63,26 @@ The corner spread, run by `make spread` with therm at 7 (GHz):
 | ref_clk, rst_n | in | reference clock, asynchronous reset with synchronous release |
 | fcw[4:0] | in | 12 to 16; other values set an error flag and the last legal value is kept |
 | tdc[7:0], cnt2[4:0], cnt6[4:0] | in | sampled on the falling edge of ref |
-| coarse[3:0], fine[4:0], therm[14:0], park | out | registered on the rising edge of ref |
-| reg_write, reg_address[3:0], reg_write_data[7:0], reg_read_data[7:0] | in, out | register port, written on the rising edge of reg_write |
-| lock, lol, cal_fail, state[3:0] | out | status; lock, lol and cal_fail are held at 0 until lock detection and calibration are built |
+| coarse[3:0], fine[4:0], therm[14:0], park, dither[5:0] | out | registered on the rising edge of ref; dither is the delay code for the TDC's copy of ref (0 to 62, held at 31 in reset and outside tracking) |
+| reg_write, reg_address[4:0], reg_write_data[7:0], reg_read_data[7:0] | in, out | register port, written on the rising edge of reg_write |
+| lock, lol, cal_fail, calibrated, fcw_error, state[3:0] | out | status, as in register 16 and 17 |
 
 The DCO phase at a reference edge is read in TDC steps of a DCO period over 8. The octant comes from the Johnson code of tdc0..tdc3 (tdc1 and tdc3 inverted), and the count from cnt6 when the octant is 0 to 3 or from cnt2 less one when it is 4 to 7, so the capture used is always a quarter period away from the reference edge.
 
 | Register | Address | Content |
 |---|---|---|
-| control | 0 | mode (bits 1:0, 0 idle, 1 track), park (bit 2), signed phase step added to R at track start (bits 7:3) |
+| control | 0 | standby (bit 0), dither off (bit 1), preset start (bit 2, a rise starts the PI from the presets) |
 | coarse, fine | 1, 2 | preset codes |
 | integral | 3, 4 | integral preset, 4.10 fixed point |
-| alpha, rho | 5, 6 | proportional gain (2^-6 code per half LSB) and integral gain (2^-10 code per half LSB) |
-| status | 8 to 13 | status, state, accepted FCW, live integral, thermometer code (read only) |
+| K, F | 5, 6 | preset K (LSB gained in 32 cycles at therm 15 against therm 0, 15.36 per MHz) and F (LSB gained in 64 cycles by one fine code, 2.048 per MHz) |
+| dither step | 7 | nominal delay step of one dither code in 1/32 ps, reset 87 (2.72 ps); the step estimate starts here at reset, a preset start and a watchdog rerun |
+| alpha, rho | 8, 9 and 10, 11 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (12353/K and 19870/K, rounded, for the preset K) |
+| status | 16 | fcw_error (bit 0), tdc_fault (1), lock (2), lol (3), cal_fail (4), calibrated (5), read only |
+| state, FCW | 17, 18 | sequencer state, FCW in use (read only) |
+| coarse, fine, therm | 19, 20, 21 | live codes (read only) |
+| K, F measured | 22, 23 | K and F in use, in the units of registers 5 and 6 (read only) |
+| integral | 24, 25 | live integral, 4.10 fixed point (read only) |
+| step estimate | 26 | dither step in use, in the unit of register 7, 255 when beyond (read only) |
 
 ## Running it
 
@@ -108,6 +115,45 @@ The bench prints `locked` (1 only if the settle held lock, the decoded count was
 
 The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied from the PDK at run time. Its extracted netlist stalls ngspice at the first d_cosim output event (see `doc/failures.md`).
 
+## How the model bench works
+
+`benches/model.py` runs at each corner as bench `model`. It measures the analog macro on transistors, fits the Verilog-A model to it, and runs the behavioural loop with the real logic from reset. Every figure after the fit comes from the model.
+
+The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`). The ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A last run (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does.
+
+The model differs from the macro in two inputs that only a testbench drives:
+
+| Port or parameter of `atarin_model` | Meaning |
+|---|---|
+| d0, d1, d2 (after t14) | dither code, as on the macro; a latch holds it while the delayed edge is in flight |
+| tshift (after cnt6_4) | temperature shift, volts read as kelvin |
+| fshift (last) | fractional frequency offset of the oscillator, for seeded noise |
+| dither0 to dither7 | measured delay of each code from ref to the TDC's copy |
+| c_dec, g_head | fitted decoupling and header output conductance on the model's ring supply |
+
+Where the logic drives more dither lines than the macro has, the macro's lines take the logic's top bits and the lower ones stay open (`atarin/macro.py`, `logic_line`). Three behavioural runs go at once, with a 5 ps step for the first two and 200 steps a DCO cycle for the third:
+
+| Run | Content |
+|---|---|
+| high | reset at FCW 16, cold lock, bandwidth window, dither off and a second window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
+| low | reset at FCW 12, cold lock, bandwidth window |
+| ripple | preset start at the fitted FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
+
+A bandwidth window is 384 reference cycles with seven tones on the reference edges, 1.3 to 26 MHz, each a quarter of a TDC step. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges gives the −3 dB point.
+
+| Figure | Meaning |
+|---|---|
+| `cold_lock_us`, `cold_lock_fcw16_us`, `cold_lock_fcw12_us` | reset to the logic's lock flag, the worse of the two |
+| `bw_mhz`, `bw_fcw16_mhz`, `bw_fcw12_mhz`, `bw_16to12_mhz` | closed-loop −3 dB bandwidth, `bw_mhz` the one nearest the 3 and 8 MHz limits |
+| `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison |
+| `relock_cycles`, `relock_up_cycles`, `relock_down_cycles` | reference cycles from wake to the start of a 16-cycle hold within one TDC step |
+| `supply_step_relock_cycles` | the same from a 3% supply step down in lock |
+| `dj_pp_ps`, `dj_noripple_pp_ps` | peak-to-peak time interval error of clk_out over 64 cycles with and without the ripple |
+| `dither_range_ps`, `dither_step_min_ps`, `dither_step_max_ps` | dither delay on transistors, codes 0 to 7 |
+| `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run and of all of them |
+
+A relock, a lock or a bandwidth that cannot be found ends the bench with an error.
+
 ## Bench times
 
 CPU time of one thread. Two ngspice builds were used: a faster build on the development machine and the stock build that CI uses. The stock build takes about five times as long on transistor decks (an 8 ns transistor run of the loop deck took 30 s against 154 s).
@@ -118,6 +164,9 @@ CPU time of one thread. Two ngspice builds were used: a faster build on the deve
 | Loop bench behavioural settle (200 cycles) | 15 s | 11 to 12 s |
 | Loop bench transistor run (18 cycles, 76 ns) | 107 s | 580 to 666 s |
 | Loop bench model run (18 cycles) | 1.4 s | 1.6 s |
+| Model bench fixed-code runs (5, three at a time, 46 ns of macro in all) | not run | 358 s |
+| Model bench dither run (9 edges, 17 ns) | not run | 89 s |
+| Model bench behavioural runs (high 2680, low 820 and ripple 240 cycles, before the cold start grew to 560 cycles) | not run | 475 s |
 | `make ring-start` | 21 s | not run |
 | `make spread` (12 runs of 6 ns, two at a time) | 98 s | not run |
 | `make tdc-sweep` (80 reference edges) | 882 s | not run, about 50 min by estimate |

@@ -38,6 +38,14 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Simulator stall on the kit driver.** With the extracted view of the kit buffer cell on each logic output, the time step fell to femtoseconds at the first d_cosim event ("XSPICE time is behind vtime") and a 3 ns run did not finish in five minutes. Slower bridge edges and the gear method did not help. The loop decks use the kit's schematic view of the same cell (four devices, same sizes), copied from the PDK at run time, and run 8 ns of the whole macro in 30 s.
 
+**Register writes scrambled after the dither lines were added.** The register data nodes of the d_source in `model/logic.inc` were named d0 to d7, and the new dither outputs of the subcircuit are ports d0 to d2, so three data bits were tied to the dither lines. In the smoke deck an FCW of 12 was read as an illegal word and a preset start was lost. The register nodes are now named ra* and rd*.
+
+**Relock over budget after a band step.** In the first run of the logic bench (wake cases from fine 1 and fine 30), a wake that had to step coarse relocked in 121 to 124 cycles against 128, because the fine step and the integral preset each waited for a sequential division. Normalization now also stores 1/K and 1/F, the wake turns its errors into codes by products, and the same cases relock in 93 to 98 cycles (model).
+
+**Slow relock from a quantized residual.** Run over 51 seed sets, one wake at −5% from fine 1 started its lock hold at 135 cycles, and with the 6-bit dither two of 153 such wakes missed the 128-cycle limit. The integral preset comes from an 8-cycle residual that is good to 1 LSB, which can leave about one thermometer code of frequency error, and at its normal gains the PI took some 50 cycles to pull that in while the error sat near 1 LSB. Boost now doubles alpha and quadruples rho, which doubles the natural frequency at the same damping, and lasts 31 cycles. Over the same 51 seed sets every wake case starts its hold by cycle 96 at all three dither steps of the logic bench (model).
+
+**Step estimate ran to its clamp.** The first LMS update of the dither step had its sign reversed. A later TDC edge reads a larger DCO phase, so the error falls as the code rises, and the estimate ran to half or twice the nominal step. The cold starts at the ff-like and ss-like steps of the logic bench caught it.
+
 ## Loop bench
 
 **Thermometer at its end after the step.** The fine search ended on the last code above 4 GHz, which left the lock point two codes above the bottom of the thermometer. The 8 LSB step then drove the code into its clamp, the phase did not recover in 10 cycles and the sign check failed. The bench now takes whichever of the last code and the next one is nearer the target, so the lock point sits near the middle of the thermometer.
@@ -45,3 +53,37 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Header conductance fitted negative at ss.** The fit regressed supply current against headroom over every measured code, so the bank load of each code looked like a header effect. It now takes the slope only between points of the same code at two supplies.
 
 **Model frequency low by about one thermometer step.** The block points started from all nodes at 0 and measured from 1 ns, while the ring supply was still rising, so the fitted oscillator ran slow and the model against transistors came out at 24% at tt. The points now measure from 2 ns to 3.5 ns, and the lock codes and thermometer ends are weighted in the fit. The same comparison then gave 13.9% at tt and 17.9% at ss (loop bench; the same figures came from `signoff run` in CI).
+
+## Dither delay
+
+The first two entries come from characterisation runs at tt, ss and ff made during design, with the switch gates held by ideal sources. The others name their testbench.
+
+**First step short.** With 10 fF fixed on the ramp node, the step from code 0 to 1 was 40% shorter than the others, because the ramp fell fast enough at code 0 that the switched cells lagged behind it. The fixed load was raised to 60 fF, and later to 75 fF with the larger cells, which leaves the first step a few percent short.
+
+**Step too small at ff.** Unit cells of 15 fF on a 12-fin driver gave 6.5 ps steps at ff, half of what the 84 ps range needs. The cells grew to 48 fF on a 16-fin driver, which keeps the step above 15 ps at ff, and later to 60 fF on 20 fins at the same step to lower the jitter.
+
+**Jitter over 0.3 ps from the first restoring stage.** The first stage sees the slow ramp, so its own noise divided by the ramp slope adds jitter of the same order as the driver's. With a 4/6 first stage and no capacitor on its output, `benches/ref_dither_jitter.sp` estimated 0.36 ps at tt and about 0.5 ps at ss for code 7, and with 12/18 and 8 fF 0.41 ps at ss. The first stage is now 20/30 with 24 fF on its output, and the driver and cells grew by a quarter at the same step.
+
+**Measurements that failed without an error.** The first runs of `benches/ref_dither.sp` saved no supply vector, so every `meas` failed while ngspice exited 0 and the deck printed the arrays' initial values. `let delay[k] = ...` with k a vector also assigned nothing. The deck now saves the supply, indexes with `$&k`, starts every array at −1 and prints `edges_ok = 0` unless every edge was measured.
+
+**Dither levels bunched with a 3-bit code.** The first cell took a 3-bit code, d = u(k) − u(k−1) + 3 with u on 0 to 3, at a step of 28.3 ps at tt and 45.6 ps at ss (`benches/ref_dither.sp`). At ss, FCW 12, that step is 1.09 TDC steps, so the seven dither levels, taken modulo one TDC step, fell within a small fraction of a step and the detector stayed close to bang-bang. No single step worked at every corner and FCW with 8 codes. The code was widened to 6 bits, with u on 0 to 31 and 63 unit cells of 6 fF, for a step of 2.8 ps at tt and 4.5 ps at ss, and the logic now estimates the step on line instead of subtracting a fixed one.
+
+## Model
+
+The entries below come from hand runs of the model bench at tt in build/model_work, made while the bench was built.
+
+**Model stalled near 2 µs.** The seeded noise source had its corners at the reference edges, where the reference source has its own. Runs of 500 to 600 cycles stalled between 1.95 and 1.99 µs with "XSPICE time is behind vtime" from both d_cosim instances, after some 15 000 such warnings. The noise samples now sit 1.3 ns after each reference edge, and the same 600-cycle run finishes with under 300 warnings.
+
+**Dither correction made the error worse.** The first dither element in the model took a new code at once, while the delayed edge was still on its way, so each edge was delayed by the code written at that edge and not by the one before it. The phase error then followed the code at about 1.5 LSB a code. The model now holds the code in a latch that is transparent while its output is high, as the transistor cell does.
+
+**Fixed-code frequency depends on the counter.** The ring's period changes by up to 0.5 ps from cycle to cycle with the state of the 5-bit counter, so a few cycles do not give the 32-cycle mean. The bench measures whole cycles after a settle and weights the lock codes, and the thermometer step it fits is good to a few percent.
+
+**Frequency low with a long time step.** Fixed-code runs with a 5 ps maximum step gave frequencies 0.16% below those with 2 ps. The bench uses 4 ps, or 50 steps a cycle at the fastest code of a run, and the bias is about 0.1%, a fifth of a fine step at 4 GHz.
+
+**Dither run stopped at the reference driver.** With a maximum step of 5 or 10 ps, trap or gear, the dither run aborted on "Timestep too small" at the kit driver's output, just after the first reference edge. It runs at 2 ps.
+
+**Parked model crawled.** Park pulled the model's phase back to the parked state through a sine of the phase. Late in a run the phase counts over 20 000 cycles, where the relative tolerance no longer resolves a cycle, and a park at 5.5 µs ran 30 times slower than tracking. The model now stops its phase in park and blends its outputs into the parked levels, and the same park runs at the tracking speed.
+
+**Dither delay of code 0 above code 1.** In the first signoff run of the model bench at tt the dither run gave 122 ps at code 0 and 99 ps at code 1, and steps that shrank to 13 ps at the top codes. The first edge came straight from the operating point, where the cell's latches hold an arbitrary code, and a 1 ns reference period left the ramp too little time to recover at the slow codes. The run now starts with an edge that latches code 0 and runs at a 2 ns period.
+
+**Bandwidth window before lock.** The runs are scheduled in reference cycles ahead of time, and the first schedule gave a cold start 420 cycles before its bandwidth window. At tt the loop locked at cycle 340, but with the header fault applied (model bench at tt on a patched copy) the FCW 16 start locked at cycle 346 and the FCW 12 start, which moved its band once, at 456, so the bench stopped on "not locked by reference cycle 356". A cold start now has 560 cycles.
