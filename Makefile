@@ -17,7 +17,8 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
   rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
-.PHONY: all setup build model logic test loop signoff ci ring-start tdc-sweep spread plots clean
+.PHONY: all setup build model logic test loop model-bench logic-bench signoff ci ring-start tdc-sweep spread \
+  dither plots clean
 
 all: build
 
@@ -78,6 +79,12 @@ test:
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+model-bench: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic-bench:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
@@ -102,6 +109,20 @@ spread:
 # datasheet plots from the last 'make loop'; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
+
+# block testbench of the dither delay at tt
+DITHER_RUN := build/dither_block
+dither:
+	mkdir -p $(DITHER_RUN)
+	$(SPICEINIT) > $(DITHER_RUN)/.spiceinit
+	$(PYTHON) -c "import pathlib; from atarin import macro; \
+	  pathlib.Path('$(DITHER_RUN)/kit_cells.inc').write_text(macro.kit_driver(pathlib.Path('$(PDK_ROOT)')))"
+	printf '%s\n' '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm' '.temp 25' \
+	  '.param vdd=0.7 rscale=1 cscale=1 wire=1' '.include kit_cells.inc' \
+	  $(foreach cell,refbuf strongarm retime ref_dither,'.include ../../circuits/$(cell).sp') \
+	  > $(DITHER_RUN)/signoff.inc
+	cd $(DITHER_RUN) && ngspice -b ../../benches/ref_dither.sp > ref_dither.log 2>&1
+	grep -E '^[a-z_0-9]+ = ' $(DITHER_RUN)/ref_dither.log
 
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep

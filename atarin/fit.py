@@ -21,6 +21,7 @@ DEFAULTS = {
 }
 
 DITHER_BITS = 6
+TEMPCO_LIMIT = 0.01
 
 PARAMETER_ORDER = (
     ["period0"]
@@ -294,14 +295,24 @@ def fit_oscillator(points, defaults=None, supply=None):
             ratio = np.array([row["f_hz"] * code_period(params, row["coarse"], row["fine"], row["therm"]) - 1
                               for row in others])
             delta_temp = np.array([row["temp"] - temp_nom for row in others])
-            for _ in range(50):
+            # The ring supply moves with the coefficient, so solve tempco = estimate(tempco) by
+            # bisection; a plain iteration of it diverged at ff.
+            def excess(tempco):
+                params["tempco"] = tempco
                 vrings = np.array([ring_supply(params, row["vdd"], row["temp"])[0] for row in others])
                 target = ratio - params["supplyco"] * (vrings - vnom)
-                previous, params["tempco"] = params["tempco"], float(delta_temp @ target / (delta_temp @ delta_temp))
-                if abs(previous - params["tempco"]) < 1e-12:
-                    break
-            else:
-                raise FitError("temperature coefficient did not settle")
+                return float(delta_temp @ target / (delta_temp @ delta_temp)) - tempco
+
+            low, high = -TEMPCO_LIMIT, TEMPCO_LIMIT
+            if excess(low) * excess(high) > 0:
+                raise FitError(f"temperature coefficient is not within {TEMPCO_LIMIT:g} 1/K")
+            for _ in range(60):
+                middle = 0.5 * (low + high)
+                if excess(low) * excess(middle) <= 0:
+                    high = middle
+                else:
+                    low = middle
+            params["tempco"] = 0.5 * (low + high)
         return {key: params[key] for key in PARAMETER_ORDER}
 
     # Temperature and supply coefficients against the model's own ring supply

@@ -117,7 +117,7 @@ def run_ngspice(folder, deck, stop_s=None):
                                    stderr=subprocess.STDOUT, env=ngspice_env())
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[folder.name] = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[folder.name] = CPU_SECONDS.get(folder.name, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited {process.returncode} on {folder / deck}")
@@ -276,6 +276,46 @@ def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
     return f"{name} {pwl(points) if len(points) > 1 else f'{values[0]:.6g}'}"
 
 
+def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
+    """Runs a deck whose include ends with the .tran line that tran(max_step_ps) gives. A run
+    whose time step collapses is run again at half and then a quarter of the maximum step,
+    because the macro's start-up from .ic has stalled trap on some step sequences and not on
+    others. Any other failure, or a third collapse, stops the bench."""
+    for divisor in (1, 2, 4):
+        (folder / include).write_text("\n".join(lines + [tran(max_step_ps / divisor)]) + "\n")
+        try:
+            return run_ngspice(folder, deck, stop_s=stop_s)
+        except SimulationError:
+            log = folder / (Path(deck).stem + ".log")
+            if divisor == 4 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+            (folder / f"{Path(deck).stem}.collapsed{divisor}.log").write_text(log.read_text(errors="replace"))
+
+
+BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.drive", "xbias.gate_ref",
+              "xbias.kick")
+
+
+def bias_point(corner, supply, folder):
+    """Node voltages of the bias alone at its operating point, {node: volts}."""
+    spice_setup(folder, corner)
+    (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {supply:.6g}\n")
+    log = run_ngspice(folder, "bias_op.sp")
+    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
+    return {node: float(found[node]) for node in BIAS_NODES}
+
+
+def initial_conditions(corner, supply, folder):
+    """Ring at a1 low and b1 high, the bias at its operating point (worked out in folder). A
+    bias that starts from 0 with the supply already up stalled the solver at its start-up leg."""
+    bias = bias_point(corner, supply, folder)
+    return (f".ic v(xdut.a1)=0 v(xdut.b1)={supply:.4g} "
+            + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
+
+
 def segment_run(corner, tag, segments, temp=None):
     """Fixed-code run through the segments. Returns a point per segment, the waves and the
     segment start times."""
@@ -296,12 +336,11 @@ def segment_run(corner, tag, segments, temp=None):
     lines.append(dut_line("atarin_analog"))
     if temp is not None:
         lines.append(f".temp {temp:.6g}")
-    lines.append(f".ic v(xdut.a1)=0 v(xdut.b1)={supplies[0]:.4g}")
+    lines.append(initial_conditions(corner, supplies[0], folder / "bias_op"))
     fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
     max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
-    lines.append(f".tran 0.5p {stop_ns:.4f}n 0 {max_step_ps:.3g}p uic")
-    (folder / "point.inc").write_text("\n".join(lines) + "\n")
-    run_ngspice(folder, "model_point.sp", stop_s=stop_ns * 1e-9)
+    run_with_retry(folder, "model_point.sp", "point.inc", lines,
+                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
     waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
     check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
 

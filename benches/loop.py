@@ -41,12 +41,12 @@ def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
     lines = [
         macro.dut_line(dut, {"fit": fit_params}),
         macro.reference_pwl(cycles, steps),
-        f".ic v(xdut.a1)=0 v(xdut.b1)={corner.vdd:.4g}",
-        f".tran 1p {stop * 1e9:.4f}n 0 {max_step_ps}p uic",
+        macro.initial_conditions(corner, corner.vdd, folder / "bias_op") if dut == "atarin_analog"
+        else f".ic v(xdut.a1)=0 v(xdut.b1)={corner.vdd:.4g}",
     ]
-    (folder / "run.inc").write_text("\n".join(lines) + "\n")
     logicio.write_script(folder, events)
-    macro.run_ngspice(folder, "loop.sp", stop_s=stop)
+    macro.run_with_retry(folder, "loop.sp", "run.inc", lines,
+                         lambda step_ps: f".tran 1p {stop * 1e9:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop)
     waves = measure.read_wrdata(folder / "waves.txt", ["ref", "ref_tdc", "a1", "idd"])
     macro.check_length(waves["time"], stop, folder / "waves.txt")
     trace = logicio.read_trace(folder / "logic_trace.csv")

@@ -21,8 +21,8 @@ xlogic vdl 0 ref tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 + park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + d0 d1 d2 d3 d4 d5 logic_cosim
 
-* 1 Tohm on every node, because the bias start-up stalled at tt without it
-.option method=trap rshunt=1e12
+* 1 Tohm and 0.01 fF on every node, because the bias start-up stalled the solver without them
+.option method=trap rshunt=1e12 cshunt=1e-17
 
 .control
 run

@@ -8,8 +8,8 @@ Vrefin ref_in 0 0
 
 Cspine clk_out 0 {40f*cscale}
 
-* 1 Tohm on every node, because the bias start-up stalled at tt without it
-.option method=trap rshunt=1e12
+* 1 Tohm and 0.01 fF on every node, because the bias start-up stalled the solver without them
+.option method=trap rshunt=1e12 cshunt=1e-17
 .control
 run
 wrdata point.txt v(xdut.a1) v(xdut.vring) i(vdd)

@@ -139,7 +139,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
        search fine once more and judge cal_fail after that.
      - Logic bench cases with the target 0.3F below a band top and just above a band bottom; fault_logic plants
        the old rule.
-     - @R16
+     - Built. The logic bench's cases with the target 0.3F below a band top and just above a band bottom pass at
+       three dither steps, and fault_logic, which plants the old rule, fails the first of them.
    * - R17
      - A 3% supply droop in lock needs 8.6 more thermometer steps where 4 remain. The clamped thermometer lets
        the phase slip, so a carry conditioned on a small phase error never fires and the clock stays off
@@ -148,14 +149,14 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
        condition. Loss of lock starts re-acquisition.
      - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
-     - @R17
+     - Built in the logic. The model bench's supply_step_relock row: {SSR}.
    * - R18
      - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
        codes 33% off, where the wake correction is planned for 5%.
      - Serious
      - Hold an FCW written in standby. On wake, run the whole start-up when FCW changed.
      - Logic bench case that writes FCW in standby and wakes.
-     - @R18
+     - Built. The logic bench's FCW-in-standby case passes.
    * - R19
      - After a new FCW the kept K sets the bandwidth low, because K follows the square of frequency (normalized
        at FCW 16, the loop at FCW 12 has 2.25 MHz).
@@ -163,7 +164,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A new FCW restarts the whole start-up, normalization included.
      - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
        case.
-     - @R19
+     - Built. Bandwidth after a change from FCW 16 to 12 in lock: {BW1612} (model bench).
    * - R20
      - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
        3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
@@ -171,7 +172,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - An RC filter on the header gate with its capacitor to VDD, and a budget line for the header's output
        current noise from .noise with the bias connected.
      - random_jitter row with its table by source.
-     - @R20
+     - Open. The header filter and the budget line are not built; listed in the pending list with the random_jitter
+       row.
    * - R21
      - With an integer FCW the detector sees only ±½ LSB in lock and acts as a bang-bang detector. Its gain at
        3.1 ps of jitter is about 4 times the linear gain, so the true bandwidth is near 16 MHz while a
@@ -180,7 +182,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Dither the TDC's sampling edge (R29).
      - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
        beside it.
-     - @R21
+     - Built with R29 and R35. Bandwidth with the dither: {BW}; the same at FCW 16 with the dither off: {BWOFF}
+       (model bench).
    * - R22
      - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
        model agreement measures slew, not the linear response.
@@ -188,7 +191,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
        to stay off the ends, and take the worse agreement.
      - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
-     - @R22
+     - Built. Loop bench at tt: agreement after the small step {AGS}, after the 8 LSB step {AG8}.
    * - R23
      - Pushing at the lock code is 0.55 %/% at ss against 0.5.
      - Serious
@@ -221,14 +224,16 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - Shrink the coarse step and F by retargeting the range until 15K ≥ 2F at every corner.
      - Oscillator bench ratio row; meanwhile the logic's acceptance window and carry work with F up to 11K.
-     - @R27
+     - Partly built. The logic's acceptance window and carry are checked on an ss-like table with F near 11K in the
+       logic bench. The oscillator is not retargeted.
    * - R28
      - Fine bits with one wire load and one off switch each are not binary: at tt the steps around fine 19 are
        19.1 and 26.6 MHz.
      - Serious
      - Build every coarse and fine bit from repeated unit cells.
      - Oscillator bench largest and smallest fine step.
-     - @R28
+     - Partly built. The logic bench's ss-like table has fine steps 40% apart at the major carry. The banks are not
+       rebuilt from unit cells yet.
    * - R29
      - A tracking gear on α cannot hold the bandwidth in lock, because the bang-bang gain runs from 4 to 12 with
        the input noise and also multiplies ρ.
@@ -236,21 +241,23 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - No gear. The TDC's and retime's copy of ref passes a dither delay stepped every cycle by a
        first-difference pseudo-random code, and the logic subtracts the code's delay.
      - bandwidth row with a dither-off run beside it; supply_step_relock row.
-     - @R29
+     - Built. The dither delay is in the macro and the model, and the bandwidth row is measured in lock with a
+       dither-off run beside it.
    * - R30
      - A park during the coarse search woke by the short path 34% off frequency, slipped 36 LSB a cycle and
        raised no flag.
      - Serious
      - A calibrated flag (R31); a wake with it clear runs the whole start-up.
      - Logic bench cases that park during the coarse search and during normalization.
-     - @R30
+     - Built. The logic bench's cases that park during the coarse search and during normalization pass.
    * - R31
      - Nothing caught a loop that never locks after start-up.
      - Serious
      - A calibrated flag set when normalization completes, and a watchdog that reruns the start-up 256 cycles
        after the PI starts without lock and raises cal_fail on the second miss.
      - Logic bench R30 cases and the calibration-failure case.
-     - @R31
+     - Built. The logic bench's watchdog case (rerun, then cal_fail) and the unreachable-range case pass, and lock
+       is never claimed in them.
    * - R32
      - Parked at FCW 12 with the logic running, R advances against a frozen DCO phase, loss of lock fires on the
        fourth cycle and re-acquisition releases park.
@@ -258,14 +265,14 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - While parked, clear lock and freeze the detector, the lock counters and the carry; re-arm after the wake
        hold.
      - Logic bench standby cases held for 200 cycles at FCW 12 and 16.
-     - @R32
+     - Built. The logic bench's standby cases at FCW 12 and 16 hold park for 200 cycles without loss of lock.
    * - R33
      - After a change from FCW 16 to 12 the search's acceptance window used the kept K (3.1 MHz against a true
        1.74 MHz) and accepted a residual beyond the thermometer's reach.
      - Minor
      - Until normalization at the present FCW, use the lowest K of the corners scaled by (FCW/16)².
      - Logic bench FCW-change case.
-     - @R33
+     - Built. The logic bench's FCW change from 16 to 12 passes.
    * - R34
      - Pushing is worst at slow and cold: 0.64 %/% at ss devices, 0.665 V and -10 °C.
      - Serious
@@ -281,7 +288,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A 6-bit code, d = u(k) − u(k−1) + 31 with u uniform on 0 to 31, on 63 unit cells of about 2.7 ps at tt,
        so the levels cover a TDC step finely at every corner and FCW.
      - bandwidth row in lock with sub-LSB tones at every corner; the block testbench of ref_dither.
-     - @R35
+     - Built. The block testbench gives steps of 2.65 to 2.78, 4.27 to 4.51 and 1.55 to 1.64 ps at tt, ss and ff,
+       and ranges of 171, 277 and 101 ps for codes 0 to 62 (schematic).
    * - R36
      - A fixed nominal subtraction of the dither delay leaves up to 47 ps a cycle at ss (the step moves by −40%
        and +61% over corners), 1.5 TDC steps at FCW 16, so the lock detector and the relock row fail there.
@@ -289,4 +297,5 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - The logic estimates the step on line by an LMS correlation of the corrected error with the centred code,
        starting from the nominal register, kept through park and FCW changes.
      - Logic bench step-estimate cases at 0.6, 1.1 and 1.6 times the nominal step; relock and bandwidth rows.
-     - @R36
+     - Built. The logic bench's step-estimate cases pass at 0.6 and 1.6 times the nominal step, and the estimate is
+       kept through park and FCW changes.

@@ -1,15 +1,15 @@
 # Atarin
 
-Atarin is an all-digital PLL that clocks the core clusters of a many-core accelerator. It runs at FCW × 250 MHz, 3.0 to 4.0 GHz for an integer FCW of 12 to 16, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -10 to 105 °C. It is a pre-layout design. The oscillator is a four-stage pseudo-differential ring tuned by three capacitor banks, and its finest bank is a thermometer of cells that each switch two slightly unequal MOS varactor pairs in opposite directions, so that only their difference moves the frequency. The loop reads the ring's phase with an edge counter and a phase-sampling TDC, and a PI filter with a first-order sigma-delta modulator steers the thermometer.
+Atarin is an all-digital PLL that clocks the core clusters of a many-core accelerator. It runs at FCW × 250 MHz, 3.0 to 4.0 GHz for an integer FCW of 12 to 16, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -10 to 105 °C. It is a pre-layout design. The oscillator is a four-stage pseudo-differential ring tuned by three capacitor banks, and its finest bank is a thermometer of cells that each switch two slightly unequal MOS varactor pairs in opposite directions, so that only their difference moves the frequency. The loop reads the ring's phase with an edge counter and a phase-sampling TDC, and a PI filter with a first-order sigma-delta modulator steers the thermometer. The TDC's copy of the reference passes a 6-bit dither delay that the logic steps every cycle, so the detector stays linear in lock although FCW is an integer. From reset the logic searches its bands, measures its own gains, locks, tracks drift, parks and wakes without help.
 
 ```
-REF_IN ─► refbuf ──┬──────────────────────────────────────► ref ────────────┐
-                   ├─► TDC: 8 StrongARM flops ◄── ring phases p0..p7        │
-                   └─► retime on p2 and p6 ──► cnt2, cnt6                   ▼
-                                        ▲                  logic (SystemVerilog, 250 MHz)
-bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   phase detector, PI, sigma-delta
-                    ▲  │                                                     │
-  coarse[3:0], fine[4:0] on all 8 nodes, therm[14:0] on one node pair, park ◄┘
+REF_IN ─► refbuf ──┬───────────────────────────────────────────────► ref ───────┐
+                   └─► ref_dither ──┬─► TDC: 8 StrongARM flops ◄── p0..p7        │
+                          ▲         └─► retime on p2 and p6 ──► cnt2, cnt6       ▼
+                          │                               logic (SystemVerilog, 250 MHz)
+bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   search, normalization, PI,
+                    ▲  │                                  sigma-delta, dither, standby
+  coarse, fine, therm, park, dither[5:0] ◄─────────────────────────────────────────┘
                        └──► outbuf ──► 40 fF clock spine
 ```
 
@@ -55,6 +55,7 @@ The corner spread, run by `make spread` with therm at 7 (GHz):
 | c0..c3, f0..f4 | in | coarse and fine bank codes, the same on all eight ring nodes |
 | t0..t14 | in | thermometer code (code n has t0 to t(n-1) high) |
 | park | in | stops the ring, codes are kept |
+| d0..d5 | in | dither code, 0 to 62 around 31; an edge of ref is delayed on its way to the TDC and retime by the code written before it, about 2.7 ps a code at tt |
 | tdc0..tdc7 | out | StrongARM decisions of a_k against b_k (0 to 3) and b_k against a_k (4 to 7), held until the next ref edge |
 | cnt2_0..4, cnt6_0..4 | out | edge count captured on the first p2 and p6 edge after ref |
 
@@ -101,17 +102,28 @@ and the tests are
 | Make target | What it runs |
 |---|---|
 | `build` | OpenVAF on the oscillator model, Verilator on the logic and on the behavioural counter and TDC |
-| `loop` | the loop bench at tt through `signoff sim` |
+| `loop`, `model-bench`, `logic-bench` | the loop, model and logic benches at tt through `signoff sim` |
 | `signoff` | `signoff run signoff/atarin.toml` |
 | `ring-start` | ring start-up from the parked state and from all nodes at 0 |
 | `spread` | free-running ring at the band corners at tt, ss and ff |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
+| `dither` | block testbench of the dither delay at tt |
+
+## How the logic works
+
+After reset the sequencer starts the ring at coarse 8, fine 0 and thermometer 7, waits for it to settle, and runs a 4-bit coarse search at fine 0 (one reference cycle a trial) and a 5-bit fine search at thermometer 7 (eight cycles a trial). The fine search ends on the code nearest the target. A residual within the thermometer's reach is accepted at any code, and only an end code with the ring beyond reach moves the band, once, before cal_fail is judged. Normalization then measures K from thermometer 0 against 15 (32 cycles each) and F from one fine code at the lock code (64 cycles), and sets the proportional and integral gains for a 4 MHz bandwidth with a damping of 1. The reference phase is realigned to the measured DCO phase and the PI starts. A watchdog reruns the start-up if there is no lock 256 cycles later and raises cal_fail on the second miss.
+
+In lock the phase error is R − D − ½ plus the delay of the dither code in TDC steps. The dither code is the first difference of a uniform 5-bit sequence plus 31, and the logic estimates the delay of one code by correlating the error with the centred code, so the subtraction follows the real step at every corner. When the integral rests at 1 or 14, or the thermometer is clamped, for 8 cycles, fine steps by one and the integral moves by F/K. Lock is declared after 16 cycles within one TDC step, and loss of lock after 4 cycles beyond 4 steps, which starts a re-acquisition.
+
+Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW, or a wake before calibration completed, runs the whole start-up. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error.
+
+The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` from the tt loop bench fit, and an ss-like table), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures`. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
 
 ## How the loop bench works
 
-One script (`atarin/loop.py`) runs at each corner. It measures the analog macro on transistors at fixed codes, first to find the 4 GHz codes by the same coarse-then-fine search the logic will use, then at points around those codes. It fits the Verilog-A oscillator to those points (period as a sum of per-bit increments, supply coefficient, header and ring supply). It then settles the behavioural loop (fitted oscillator, behavioural counter and TDC, the real logic in d_cosim) from preset codes with a frequency error and a 16 LSB reference step, until the phase error holds within one LSB for 16 cycles. From the settled codes and integral it runs the whole analog macro on transistors with the same logic for 18 reference cycles, with an 8 LSB step of the reference at cycle 7, and the model on the same stimulus. The reference reaches `ref_in` from a kit buffer through 200 Ω, and every logic output drives its control line through a kit buffer.
+`benches/loop.py` runs at each corner. It measures the analog macro on transistors at fixed codes and the dither delay as the model bench does (`atarin/macro.py`), with the FCW 16 lock code and its supply steps, and fits the Verilog-A oscillator. It then settles the behavioural loop (fitted oscillator and dither delay, behavioural counter and TDC, the real logic in d_cosim) from a preset start with a frequency error and a 16 LSB reference step, until the phase error holds within one LSB for 16 cycles. From the settled codes, integral and step estimate it runs the whole analog macro on transistors with the same logic and the dither running for 31 reference cycles, and the model on the same stimulus. The reference takes a small step at edge 9, sized and signed so that the thermometer stays off its ends, and an 8 LSB step at edge 20. The reference reaches `ref_in` from a kit buffer through 200 Ω, and every logic output, the six dither lines too, drives its control line through a kit buffer.
 
-The bench prints `locked` (1 only if the settle held lock, the decoded count was right at every reference edge against the ring waveform, and the first correction after the step had the right sign), `count_errors`, `sign_ok`, `agreement_pct` (RMS difference of the two phase-error responses over 10 cycles, as a share of the transistor response) and `power_mw` (mean supply power of the analog macro over the 10 reference cycles after the step).
+The bench prints `locked` (1 only if the settle held lock, the decoded count was right at every reference edge against the ring waveform at the dithered edge, and the first correction after the 8 LSB step had the right sign), `count_errors`, `sign_ok`, `agreement_small_pct` and `agreement_step_pct` (RMS difference of the two phase-error responses over 10 cycles after each step, as a share of the transistor response), `agreement_pct` (the worse of the two), `small_step_therm_clear` and `power_mw` (mean supply power of the analog macro over the 10 reference cycles after the 8 LSB step).
 
 The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied from the PDK at run time. Its extracted netlist stalls ngspice at the first d_cosim output event (see `doc/failures.md`).
 
@@ -119,19 +131,19 @@ The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied 
 
 `benches/model.py` runs at each corner as bench `model`. It measures the analog macro on transistors, fits the Verilog-A model to it, and runs the behavioural loop with the real logic from reset. Every figure after the fit comes from the model.
 
-The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`). The ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A last run (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does.
+The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A last run (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit.
 
 The model differs from the macro in two inputs that only a testbench drives:
 
 | Port or parameter of `atarin_model` | Meaning |
 |---|---|
-| d0, d1, d2 (after t14) | dither code, as on the macro; a latch holds it while the delayed edge is in flight |
+| d0 to d5 (after t14) | dither code, as on the macro; a latch holds it while the delayed edge is in flight |
 | tshift (after cnt6_4) | temperature shift, volts read as kelvin |
 | fshift (last) | fractional frequency offset of the oscillator, for seeded noise |
-| dither0 to dither7 | measured delay of each code from ref to the TDC's copy |
+| dither_base, dither_bit0 to dither_bit5 | measured delay of code 0 from ref to the TDC's copy, and the increment of each bit |
 | c_dec, g_head | fitted decoupling and header output conductance on the model's ring supply |
 
-Where the logic drives more dither lines than the macro has, the macro's lines take the logic's top bits and the lower ones stay open (`atarin/macro.py`, `logic_line`). Three behavioural runs go at once, with a 5 ps step for the first two and 200 steps a DCO cycle for the third:
+Three behavioural runs go at once, with a 5 ps step for the first two and 200 steps a DCO cycle for the third:
 
 | Run | Content |
 |---|---|
@@ -149,7 +161,7 @@ A bandwidth window is 384 reference cycles with seven tones on the reference edg
 | `relock_cycles`, `relock_up_cycles`, `relock_down_cycles` | reference cycles from wake to the start of a 16-cycle hold within one TDC step |
 | `supply_step_relock_cycles` | the same from a 3% supply step down in lock |
 | `dj_pp_ps`, `dj_noripple_pp_ps` | peak-to-peak time interval error of clk_out over 64 cycles with and without the ripple |
-| `dither_range_ps`, `dither_step_min_ps`, `dither_step_max_ps` | dither delay on transistors, codes 0 to 7 |
+| `dither_range_ps`, `dither_step_ps`, `dither_step_min_ps`, `dither_step_max_ps` | dither delay on transistors: codes 0 to 62, the mean step, and the least and largest step of one bit |
 | `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run and of all of them |
 
 A relock, a lock or a bandwidth that cannot be found ends the bench with an error.
@@ -180,8 +192,8 @@ The stock figures are the range of two CI runs on a clean clone at tt; ss and ff
 | `circuits/` | one SPICE subcircuit per leaf, and the levels `dco` and `atarin_analog` |
 | `rtl/` | loop logic in SystemVerilog |
 | `model/` | Verilog-A oscillator, behavioural counter and TDC, the d_cosim wrappers |
-| `benches/` | ngspice decks and the corner-spread script |
-| `atarin/` | measurements, the oscillator fit, the loop bench |
+| `benches/` | one script per bench (loop, model, logic, corner spread, reference-phase sweep) beside its decks and testbenches |
+| `atarin/` | shared library: measurements, the oscillator fit, logic I/O, macro runs, plots |
 | `signoff/` | configuration, the locked limits, `pending` |
-| `tests/` | pytest cases, with inputs in `tests/cases/` |
-| `doc/` | design review, design failures |
+| `tests/` | pytest cases, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, the dither delay's design note, plots |

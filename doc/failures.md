@@ -87,3 +87,5 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay of code 0 above code 1.** In the first signoff run of the model bench at tt the dither run gave 122 ps at code 0 and 99 ps at code 1, and steps that shrank to 13 ps at the top codes. The first edge came straight from the operating point, where the cell's latches hold an arbitrary code, and a 1 ns reference period left the ramp too little time to recover at the slow codes. The run now starts with an edge that latches code 0 and runs at a 2 ns period.
 
 **Bandwidth window before lock.** The runs are scheduled in reference cycles ahead of time, and the first schedule gave a cold start 420 cycles before its bandwidth window. At tt the loop locked at cycle 340, but with the header fault applied (model bench at tt on a patched copy) the FCW 16 start locked at cycle 346 and the FCW 12 start, which moved its band once, at 456, so the bench stopped on "not locked by reference cycle 356". A cold start now has 560 cycles.
+
+**Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
