@@ -168,22 +168,16 @@ A relock, a lock or a bandwidth that cannot be found ends the bench with an erro
 
 ## Bench times
 
-CPU time of one thread. Two ngspice builds were used: a faster build on the development machine and the stock build that CI uses. The stock build takes about five times as long on transistor decks (an 8 ns transistor run of the loop deck took 30 s against 154 s).
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone that closed this work ({CIWHEN}). All benches and corners run at once there, so each figure is inflated by the sharing of 8 cores.
 
-| Run | CPU, faster build | CPU, stock build |
-|---|---|---|
-| Loop bench block points (22 runs of 3.5 ns, four at a time) | 125 s | 534 to 607 s |
-| Loop bench behavioural settle (200 cycles) | 15 s | 11 to 12 s |
-| Loop bench transistor run (18 cycles, 76 ns) | 107 s | 580 to 666 s |
-| Loop bench model run (18 cycles) | 1.4 s | 1.6 s |
-| Model bench fixed-code runs (5, three at a time, 46 ns of macro in all) | not run | 358 s |
-| Model bench dither run (9 edges, 17 ns) | not run | 89 s |
-| Model bench behavioural runs (high 2680, low 820 and ripple 240 cycles, before the cold start grew to 560 cycles) | not run | 475 s |
-| `make ring-start` | 21 s | not run |
-| `make spread` (12 runs of 6 ns, two at a time) | 98 s | not run |
-| `make tdc-sweep` (80 reference edges) | 882 s | not run, about 50 min by estimate |
+| Run | tt | ss | ff |
+|---|---|---|---|
+{CPUROWS}
+| Logic bench (Verilator build and 110 cases, Icarus reset test) | {LOGICCPU} | | |
 
-The stock figures are the range of two CI runs on a clean clone at tt; ss and ff are within 15% of them. `signoff run` runs the three corners of the loop bench at once, and the whole of `.ci/run` took 17.5 and 19.4 minutes on 8 cores.
+The loop bench's transistor run grew from 18 cycles of the macro to 31 cycles of the macro with the dither delay and six more line drivers, and it sets the length of CI. `.ci/run` took {CIMIN} minutes on 8 cores, over the 30-minute aim.
+
+Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
 ## Repository
 
