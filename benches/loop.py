@@ -73,6 +73,9 @@ def true_phase_lsb(waves, vdd, sample_edges):
     edges = measure.crossings(waves["time"], waves["a1"], vdd / 2, rising=True)
     phases = []
     for t_sample in sample_edges:
+        if np.isnan(t_sample):
+            phases.append(np.nan)
+            continue
         count = np.searchsorted(edges, t_sample)
         if count < 2 or count >= len(edges):
             phases.append(np.nan)
@@ -82,11 +85,24 @@ def true_phase_lsb(waves, vdd, sample_edges):
     return np.asarray(phases)
 
 
+def sampling_edges(ref_edges, delayed_edges, window_s=0.5 / macro.FREF):
+    """The dithered edge that belongs to each reference edge: the first one within half a
+    reference period after it, NaN where there is none. The delayed copy can rise once at
+    power-up with no reference edge of its own, so the two lists are not matched by index."""
+    delayed_edges = np.asarray(delayed_edges, dtype=float)
+    samples = []
+    for edge in ref_edges:
+        after = delayed_edges[(delayed_edges >= edge) & (delayed_edges < edge + window_s)]
+        samples.append(after[0] if len(after) else np.nan)
+    return np.asarray(samples)
+
+
 def count_errors(waves, trace, vdd):
     """Cycles whose decoded phase step differs from the waveform's by half a DCO cycle or more.
     The truth is taken at the dithered edge that clocks the TDC and the retime."""
-    sample_edges = measure.crossings(waves["time"], waves["ref_tdc"], vdd / 2, rising=True)
-    truth = true_phase_lsb(waves, vdd, sample_edges)
+    ref_edges = measure.crossings(waves["time"], waves["ref"], vdd / 2, rising=True)
+    delayed = measure.crossings(waves["time"], waves["ref_tdc"], vdd / 2, rising=True)
+    truth = true_phase_lsb(waves, vdd, sampling_edges(ref_edges, delayed))
     decoded = np.concatenate([[np.nan], np.asarray(trace["dco_phase"], dtype=float)])
     cycles = min(len(truth), len(decoded))
     errors = 0

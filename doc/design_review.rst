@@ -149,7 +149,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
        condition. Loss of lock starts re-acquisition.
      - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
-     - Built in the logic. The model bench's supply_step_relock row: {SSR}.
+     - Built in the logic. The model bench's supply_step_relock row: 52 cycles at tt and 32 at ss; ff is not measured, because the model bench stops there before its windows (listed).
    * - R18
      - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
        codes 33% off, where the wake correction is planned for 5%.
@@ -164,7 +164,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A new FCW restarts the whole start-up, normalization included.
      - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
        case.
-     - Built. Bandwidth after a change from FCW 16 to 12 in lock: {BW1612} (model bench).
+     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 5.83 MHz at tt and 5.69 MHz at ss; ff is not measured (listed) (model bench).
    * - R20
      - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
        3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
@@ -182,7 +182,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Dither the TDC's sampling edge (R29).
      - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
        beside it.
-     - Built with R29 and R35. Bandwidth with the dither: {BW}; the same at FCW 16 with the dither off: {BWOFF}
+     - Built with R29 and R35. Bandwidth with the dither: 5.60 to 6.28 MHz at tt and ss; the same at FCW 16 with the dither off: 6.69 and 6.31 MHz. The dither-off run reads close to the dithered one, because the bench's tones and seeded noise already spread the reference edge over much of a TDC step
        (model bench).
    * - R22
      - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
@@ -191,7 +191,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
        to stay off the ends, and take the worse agreement.
      - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
-     - Built. Loop bench at tt: agreement after the small step {AGS}, after the 8 LSB step {AG8}.
+     - Built, and the row misses (listed). Agreement after the small step 21.3, 42.0 and 115.3 % at tt, ss and ff,
+       after the 8 LSB step 13.3, 36.9 and 14.1 % (loop bench in CI). The cause is still to be found in the fit and
+       the code selection.
    * - R23
      - Pushing at the lock code is 0.55 %/% at ss against 0.5.
      - Serious

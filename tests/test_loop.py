@@ -86,3 +86,11 @@ def test_agreement_is_zero_for_equal_responses_and_refuses_a_short_trace():
         100 * np.sqrt(10 * 0.25) / np.linalg.norm(errors["error_lsb"][8:18]))
     with pytest.raises(loop.SimulationError, match="cycles of step response"):
         loop.agreement(errors, errors, 12)
+
+
+def test_sampling_edges_skip_a_delayed_edge_with_no_reference_edge():
+    ref = [4e-9, 8e-9, 12e-9]
+    delayed = [0.1e-9, 4.2e-9, 8.25e-9, 12.1e-9]
+    samples = loop.sampling_edges(ref, delayed)
+    assert samples == pytest.approx([4.2e-9, 8.25e-9, 12.1e-9])
+    assert np.isnan(loop.sampling_edges([4e-9, 16e-9], [4.2e-9])[1])

@@ -19,22 +19,39 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock: behavioural settle, then 10 reference cycles on transistors after an 8 LSB reference step | 1 | 1 | 1 | 1 | loop bench | model and schematic |
-| Settle held lock from reference cycle | 109 | 127 | 111 | none | loop bench, settle run | model |
-| Count errors in the transistor run | 0 | 0 | 0 | 0 | loop bench, transistor run | schematic |
-| Model against transistors, phase-step response | 13.9 % | 17.9 % | 18.5 % | ≤ 20 % | loop bench | model and schematic |
-| Supply power of the analog macro at 4 GHz, 10 cycles after the step | 1.61 mW | 1.29 mW | 2.04 mW | ≤ 30 mW at tt | loop bench, transistor run | schematic |
-| Lock codes (coarse, fine) for 4 GHz | 3, 19 | 2, 8 | 6, 9 | none | loop bench, block points | schematic |
-| Mean thermometer step at the lock code, no mismatch | 3.10 MHz | 3.10 MHz | 3.43 MHz | ≤ 4 MHz at tt | loop bench, block points | schematic |
-| Frequency change for +1% supply at the lock code | 0.15 %/% | 0.55 %/% | -0.05 %/% | ≤ 0.5 %/% | loop bench, block points | schematic |
-| Frequency, every bank off | 7.29 GHz | 6.52 GHz | 7.86 GHz | ≥ 4.0 GHz | `make spread` | schematic |
-| Frequency, every bank on | 1.59 GHz | 1.13 GHz | 2.25 GHz | ≤ 3.0 GHz | `make spread` | schematic |
-| Start-up from park and from all nodes at 0 | differential | not run | not run | starts | `make ring-start` | schematic |
-| Count errors over a reference-phase sweep across one DCO period (80 edges) | 0 | not run | not run | 0 | `make tdc-sweep` | schematic |
+| Lock: behavioural settle, then 31 reference cycles on transistors with the dither running | 0, 1 after the count fix | 0, 1 after the count fix | 0, 1 after the count fix | 1 | loop bench | model and schematic |
+| Settle held lock from reference cycle | 82 | 127 | 84 | none | loop bench, settle run | model |
+| Count errors in the transistor run | 8, 0 after the count fix | 14, 0 after the count fix | 6, 0 after the count fix | 0 | loop bench, transistor run | schematic |
+| Model against transistors after the small step | 21.3 % | 42.0 % | 115.3 % | none | loop bench | model and schematic |
+| Model against transistors after the 8 LSB step | 13.3 % | 36.9 % | 14.1 % | none | loop bench | model and schematic |
+| Model against transistors, the worse of the two | 21.3 % | 42.0 % | 115.3 % | ≤ 20 % | loop bench | model and schematic |
+| Supply power of the analog macro at 4 GHz, 10 cycles after the 8 LSB step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | loop bench, transistor run | schematic |
+| Cold lock from reset, the worse of FCW 16 and 12 | 1.31 µs | 1.34 µs | stopped | ≤ 3 µs (stretch) | model bench | model |
+| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.28 / 5.60 / 5.83 MHz | 5.96 / 6.02 / 5.69 MHz | stopped | 3 to 8 MHz | model bench | model |
+| Bandwidth at FCW 16 with the dither off | 6.69 MHz | 6.31 MHz | stopped | none | model bench | model |
+| Relock after 20 °C of drift in standby, the worse direction | 26 | 28 | stopped | ≤ 128 | model bench | model |
+| Relock after a 3% supply droop in lock | 52 | 32 | stopped | ≤ 128 (project) | model bench | model |
+| Deterministic jitter, 5 mV pp at 20 MHz on VDD, peak-to-peak | 18.3 ps | 48.0 ps | stopped | ≤ 35 ps (stretch 20) | model bench | model |
+| The same run's window without ripple | 10.3 ps | 9.6 ps | stopped | none | model bench | model |
+| Dither delay, codes 0 to 62 | 170 ps | 245 ps | stopped | ≥ 84 ps | model bench, dither run | schematic |
+| Dither delay, mean step of one code | 2.76 ps | 4.12 ps | stopped | none | model bench, dither run | schematic |
+| Lock codes (coarse, fine) for 4 GHz | 3, 18 | 2, 6 | 6, 10 | none | loop bench, fixed-code runs | schematic |
+| Mean thermometer step at the lock code, no mismatch | 3.05 MHz | 3.18 MHz | 1.20 MHz | ≤ 4 MHz at tt | loop bench, fit | schematic |
+| Frequency change for +1% supply at the lock code | 0.18 %/% | 0.57 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench, fixed-code runs | schematic |
 
-The loop figures come from `signoff run` on a clean clone with the stock ngspice build. The pushing and thermometer figures are single points at the lock code and do not replace the oscillator and thermometer benches, which are not built yet. Pushing at ss is over the limit.
+The loop and model figures come from the `.ci/run` on a clean clone that closed this work, on this machine's ngspice. In that run the loop bench's count check took a rising edge of the dithered reference at power-up, which has no reference edge of its own, as a sampling edge, so every later edge was compared with the wrong one. The check now pairs each reference edge with the first dithered edge after it (`sampling_edges`), and applied to the same run's waveforms it finds 0 count errors at every corner, which with the settle and the sign check makes `locked` 1. That fix has not been through a whole `.ci/run`. "stopped" marks a corner where the model bench ended before its windows: at ff the loop did not lock within the 560 cycles its schedule gives the start-up after the change from FCW 16 to 12 (see `signoff/pending`). The pushing and thermometer figures of the loop bench are single points at its lock code and do not replace the oscillator and thermometer benches, which are not built yet.
 
-The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) are drawn by `make plots` from the tt run of `make loop` (model and schematic).
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Logic bench failed cases, of 110 | 0 | | | 0 | logic bench | logic |
+| Outputs unknown after reset in Icarus | 0 | | | 0 | logic bench | logic |
+| Dither delay, codes 0 to 62, block testbench | 171 ps | 277 ps | 101 ps | ≥ 84 ps | `benches/ref_dither.sp` | schematic |
+| Dither delay, step of one bit, block testbench | 2.65 to 2.78 ps | 4.27 to 4.51 ps | 1.55 to 1.64 ps | none | `benches/ref_dither.sp` | schematic |
+| Dither delay jitter at code 62 | 0.13 ps | 0.31 ps | 0.08 ps | ≤ 0.3 ps | `benches/ref_dither_jitter.sp`, 16 edges, ±18% | estimate |
+| Frequency, every bank off (first loop, no dither) | 7.29 GHz | 6.52 GHz | 7.86 GHz | ≥ 4.0 GHz | `make spread` | schematic |
+| Frequency, every bank on (first loop, no dither) | 1.59 GHz | 1.13 GHz | 2.25 GHz | ≤ 3.0 GHz | `make spread` | schematic |
+
+The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this one.
 
 The corner spread, run by `make spread` with therm at 7 (GHz):
 
@@ -168,14 +185,20 @@ A relock, a lock or a bandwidth that cannot be found ends the bench with an erro
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone that closed this work ({CIWHEN}). All benches and corners run at once there, so each figure is inflated by the sharing of 8 cores.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone that closed this work (its spec check took 2588 s). All benches and corners run at once there, so each figure is inflated by the sharing of 8 cores.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-{CPUROWS}
-| Logic bench (Verilator build and 110 cases, Icarus reset test) | {LOGICCPU} | | |
+| Loop bench fixed-code and dither runs | 488 s | 410 s | 568 s |
+| Loop bench behavioural settle (200 cycles) | 28 s | 27 s | 27 s |
+| Loop bench transistor run (31 cycles) | 1904 s | 1844 s | 1991 s |
+| Loop bench model run (31 cycles) | 7 s | 9 s | 8 s |
+| Model bench fixed-code, temperature and dither runs | 668 s | 519 s | stopped |
+| Model bench behavioural runs (high, low, ripple) | 604 s | 540 s | stopped |
+| Model bench in all | 1272 s | 1058 s | stopped |
+| Logic bench (Verilator build and 110 cases, Icarus reset test) | about 16 s (bench run by hand) | | |
 
-The loop bench's transistor run grew from 18 cycles of the macro to 31 cycles of the macro with the dither delay and six more line drivers, and it sets the length of CI. `.ci/run` took {CIMIN} minutes on 8 cores, over the 30-minute aim.
+The loop bench's transistor run grew from 18 cycles of the macro to 31 cycles of the macro with the dither delay and six more line drivers, and it sets the length of CI. `.ci/run` took about 45 minutes on 8 cores, over the 30-minute aim, and about 190 core-minutes, over the 180 that a 2-core machine allows. The transistor run must be shortened.
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
