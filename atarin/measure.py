@@ -205,18 +205,11 @@ def rms_jitter(freq_offsets_hz, l_dbc_hz, f_carrier_hz, f_low=10e3, f_high=100e6
 
 # Worst case
 
-def worst(values, key):
-    """Worst (label, value) of values, key "max" or "min".
-
-    values is a mapping of label to value or a sequence of (label, value).
-    On a tie the first label wins. NaN is refused, because max() and min()
-    would pass over it or not depending on its place in the list.
-    """
-    if key not in ("max", "min"):
-        raise ValueError(f'worst key must be "max" or "min", got {key!r}')
+def labelled_values(values, empty_message):
+    """(label, float) pairs from a mapping or a sequence of pairs; NaN is refused."""
     items = list(values.items()) if hasattr(values, "items") else list(values)
     if not items:
-        raise ValueError("no values to pick the worst from")
+        raise ValueError(empty_message)
     checked = []
     for item in items:
         try:
@@ -227,6 +220,19 @@ def worst(values, key):
         if math.isnan(value):
             raise ValueError(f"value for {label!r} is NaN")
         checked.append((label, value))
+    return checked
+
+
+def worst(values, key):
+    """Worst (label, value) of values, key "max" or "min".
+
+    values is a mapping of label to value or a sequence of (label, value).
+    On a tie the first label wins. NaN is refused, because max() and min()
+    would pass over it or not depending on its place in the list.
+    """
+    if key not in ("max", "min"):
+        raise ValueError(f'worst key must be "max" or "min", got {key!r}')
+    checked = labelled_values(values, "no values to pick the worst from")
     pick = max if key == "max" else min
     return pick(checked, key=lambda item: item[1])
 

@@ -290,21 +290,10 @@ def nearest_limit(values, low=None, high=None):
     if low is not None and high is not None and low > high:
         raise ValueError(f"low limit {low:.6g} is above high limit {high:.6g}")
 
-    items = list(values.items()) if hasattr(values, "items") else list(values)
-    if not items:
-        raise ValueError("no values to check against the limits")
-    checked = []
-    for item in items:
-        try:
-            label, value = item
-        except (TypeError, ValueError):
-            raise ValueError(f"expected (label, value) pairs, got {item!r}") from None
-        value = float(value)
-        if math.isnan(value):
-            raise ValueError(f"value for {label!r} is NaN")
+    checked = measure.labelled_values(values, "no values to check against the limits")
+    for label, value in checked:
         if not math.isfinite(value):
             raise ValueError(f"value for {label!r} is infinite")
-        checked.append((label, value))
 
     margins = []
     for position, (_, value) in enumerate(checked):
