@@ -54,6 +54,10 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Model frequency low by about one thermometer step.** The block points started from all nodes at 0 and measured from 1 ns, while the ring supply was still rising, so the fitted oscillator ran slow and the model against transistors came out at 24% at tt. The points now measure from 2 ns to 3.5 ns, and the lock codes and thermometer ends are weighted in the fit. The same comparison then gave 13.9% at tt and 17.9% at ss (loop bench; the same figures came from `signoff run` in CI).
 
+**Count errors from a power-up edge.** With the dither in the transistor run, the loop bench's count check reported 8, 14 and 6 errors at tt, ss and ff (loop bench in CI). The dithered copy of the reference rises once at power-up with no reference edge of its own, and the check paired the two lists of edges by index, so every later edge was compared with the wrong one. The check now pairs each reference edge with the first dithered edge after it, and on the same waveforms it finds no error at any corner.
+
+**Model against transistors after a small step.** The first run of the repaired comparison (loop bench in CI) gave 21.3, 42.0 and 115.3 % after the small step at tt, ss and ff, against 13.3, 36.9 and 14.1 % after the 8 LSB step. The settle and the transistor run start from the codes the behavioural loop settled at, which at ss lie two fine codes off the fit's weighted lock code, so the transistors drift off the model. At ff the settled integral of 12.7 left the 2 LSB step too little room. Not mended yet.
+
 ## Dither delay
 
 The first two entries come from characterisation runs at tt, ss and ff made during design, with the switch gates held by ideal sources. The others name their testbench.
