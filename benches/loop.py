@@ -31,12 +31,10 @@ HOLD = 16
 THERM_MIDDLE = 7.5
 THERM_TOP = 15
 
-LOOP_LEVELS = macro.LEVELS + ("model/atarin_model.inc", "model/logic.inc")
-
 
 def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
     folder = corner.run_dir / tag
-    macro.spice_setup(folder, corner, LOOP_LEVELS, driver="kit" if dut == "atarin_analog" else "model")
+    macro.spice_setup(folder, corner, macro.LOOP_LEVELS, driver="kit" if dut == "atarin_analog" else "model")
     stop = macro.FIRST_EDGE_S + (cycles + 0.5) / macro.FREF
     lines = [
         macro.dut_line(dut, {"fit": fit_params}),
