@@ -28,8 +28,8 @@ PARAMETER_ORDER = (
     + [f"dtc{i}" for i in range(COARSE_BITS)]
     + [f"dtf{i}" for i in range(FINE_BITS)]
     + [f"dtt{i}" for i in range(THERM_BITS)]
-    + ["tempco", "supplyco", "tnom", "vnom", "i_head", "g_head", "headroom", "c_dec",
-       "g_switch", "g_leak", "vlogic"]
+    + ["tempco", "supplyco", "vddco", "vdd0", "tnom", "vnom", "i_head", "g_head", "headroom",
+       "c_dec", "g_switch", "g_leak", "vlogic"]
 )
 DITHER_ORDER = ["dither_base"] + [f"dither_bit{bit}" for bit in range(DITHER_BITS)]
 INSTANCE_ORDER = PARAMETER_ORDER + DITHER_ORDER
@@ -125,8 +125,9 @@ def code_period(params, coarse, fine, therm):
     return period
 
 
-def _speed(params, temp, vring):
-    return 1 + params["tempco"] * (temp - params["tnom"]) + params["supplyco"] * (vring - params["vnom"])
+def _speed(params, temp, vring, vdd):
+    return (1 + params["tempco"] * (temp - params["tnom"]) + params["supplyco"] * (vring - params["vnom"])
+            + params.get("vddco", 0.0) * (vdd - params.get("vdd0", vdd)))
 
 
 def _knee(vds, headroom):
@@ -141,7 +142,7 @@ def ring_supply(params, vdd, temp):
     """Ring supply where the header current meets the ring's load, and that current."""
 
     def excess(vring):
-        load = vring * (params["g_switch"] * _speed(params, temp, vring) + params["g_leak"])
+        load = vring * (params["g_switch"] * _speed(params, temp, vring, vdd) + params["g_leak"])
         return _header_current(params, vdd - vring) - load
 
     low, high = 0.0, vdd
@@ -160,7 +161,7 @@ def ring_supply(params, vdd, temp):
 def model_frequency(params, coarse, fine, therm, vdd, temp):
     """Steady frequency of the model for a code and condition: (f_hz, v_ring, i_ring)."""
     vring, current = ring_supply(params, vdd, temp)
-    speed = max(_speed(params, temp, vring), 0.0)
+    speed = max(_speed(params, temp, vring, vdd), 0.0)
     return speed / code_period(params, coarse, fine, therm), vring, current
 
 
@@ -277,7 +278,7 @@ def fit_oscillator(points, defaults=None, supply=None):
             raise FitError(f"header output conductance came out negative ({g_head} S)")
 
     params.update({
-        "tempco": 0.0, "supplyco": 0.0, "tnom": temp_nom, "vnom": vnom,
+        "tempco": 0.0, "supplyco": 0.0, "vddco": 0.0, "vdd0": vdd_nom, "tnom": temp_nom, "vnom": vnom,
         "g_head": g_head, "headroom": headroom, "g_switch": g_switch,
         "g_leak": known["g_leak"], "vlogic": vdd_nom, "c_dec": known["c_dec"],
     })
@@ -379,11 +380,17 @@ def _fit_supply(params, supply, vdd_nom, temp_nom):
         raise FitError("ring supply does not move with the supply steps")
     f_at_vnom = float(np.polyval(np.polyfit(vring, f_hz, 1), params["vnom"]))
     supplyco = float(np.polyfit(vring - params["vnom"], f_hz / f_at_vnom - 1, 1)[0])
+    vddco = 0.0
+    if supplyco < 0:
+        # A ring never slows as its own supply rises, so a falling frequency comes from VDD
+        # directly. Carried through vring it would make the ring's load fall with vring and
+        # give the supply node a second operating point.
+        f_at_nom = float(np.polyval(np.polyfit(vdd, f_hz, 1), vdd_nom))
+        vddco = float(np.polyfit(vdd - vdd_nom, f_hz / f_at_nom - 1, 1)[0])
+        supplyco = 0.0
     g_load = params["g_switch"] * (1 + params["vnom"] * supplyco) + params["g_leak"]
-    if g_load <= 0:
-        raise FitError(f"ring load conductance came out {g_load:.3g} S")
     g_head = g_load * follow / (1 - follow)
-    return {"supplyco": supplyco, "g_head": g_head, "c_dec": tau * (g_head + g_load)}
+    return {"supplyco": supplyco, "vddco": vddco, "g_head": g_head, "c_dec": tau * (g_head + g_load)}
 
 
 def settling_time(time, value, edges, t_step, t_end):

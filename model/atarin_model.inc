@@ -9,7 +9,7 @@
 + period0=140.8p dtc0=27p dtc1=54p dtc2=108p dtc3=216p dtf0=1.19p dtf1=2.38p dtf2=4.76p dtf3=9.52p
 + dtf4=19.04p dtt0=-0.175p dtt1=-0.175p dtt2=-0.175p dtt3=-0.175p dtt4=-0.175p dtt5=-0.175p
 + dtt6=-0.175p dtt7=-0.175p dtt8=-0.175p dtt9=-0.175p dtt10=-0.175p dtt11=-0.175p dtt12=-0.175p
-+ dtt13=-0.175p dtt14=-0.175p tempco=0 supplyco=3.0 tnom=25 vnom=0.5 vstop=0.2 i_head=1m g_head=0.5m
++ dtt13=-0.175p dtt14=-0.175p tempco=0 supplyco=3.0 vddco=0 vdd0=0.7 tnom=25 vnom=0.5 vstop=0.2 i_head=1m g_head=0.5m
 + headroom=0.2 c_dec=2p g_switch=2m g_leak=0 ref_delay=30p out_delay=25p dither_base=70p
 + dither_bit0=2.7p dither_bit1=5.4p dither_bit2=10.8p dither_bit3=21.6p dither_bit4=43.2p
 + dither_bit5=86.4p vlogic={vdd}
@@ -21,7 +21,7 @@ Ndco vdd vss park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t
 + dtf0={dtf0} dtf1={dtf1} dtf2={dtf2} dtf3={dtf3} dtf4={dtf4} dtt0={dtt0} dtt1={dtt1} dtt2={dtt2}
 + dtt3={dtt3} dtt4={dtt4} dtt5={dtt5} dtt6={dtt6} dtt7={dtt7} dtt8={dtt8} dtt9={dtt9} dtt10={dtt10}
 + dtt11={dtt11} dtt12={dtt12} dtt13={dtt13} dtt14={dtt14} tempco={tempco} supplyco={supplyco}
-+ tnom={tnom} vnom={vnom} vstop={vstop} i_head={i_head} g_head={g_head} headroom={headroom}
++ vddco={vddco} vdd0={vdd0} tnom={tnom} vnom={vnom} vstop={vstop} i_head={i_head} g_head={g_head} headroom={headroom}
 + c_dec={c_dec} g_switch={g_switch} g_leak={g_leak}
 
 * reference buffer, dither delay on the TDC's copy, clock output

@@ -43,9 +43,11 @@ module atarin_dco(vdd, vss, park, c0, c1, c2, c3, f0, f1, f2, f3, f4,
   parameter real dtt13 = -0.175e-12;
   parameter real dtt14 = -0.175e-12;
 
-  // frequency against temperature (1/K) and against the ring supply (1/V)
+  // frequency against temperature (1/K), the ring supply (1/V) and VDD itself (1/V)
   parameter real tempco = 0;
   parameter real supplyco = 3.0;
+  parameter real vddco = 0;
+  parameter real vdd0 = 0.7 from (0:inf);
   parameter real tnom = 25;
   parameter real vnom = 0.5 from (0:inf);
   parameter real vstop = 0.2 from [0:inf);
@@ -78,12 +80,12 @@ module atarin_dco(vdd, vss, park, c0, c1, c2, c3, f0, f1, f2, f3, f4,
                 + `BIT(t12)*dtt12 + `BIT(t13)*dtt13 + `BIT(t14)*dtt14;
     period_code = period0 + coarse_delay + fine_delay + therm_delay;
 
-    // speed against temperature and the ring's own supply. tshift (volts read as
-    // kelvin) moves the temperature during a run, fshift adds a fractional
-    // frequency offset (seeded noise).
+    // speed against temperature, the ring's own supply and VDD. tshift (volts
+    // read as kelvin) moves the temperature during a run, fshift adds a
+    // fractional frequency offset (seeded noise).
     dtemp = $temperature - `P_CELSIUS0 - tnom + V(tshift, vss);
     vring_level = V(vring, vss);
-    speed = 1 + tempco*dtemp + supplyco*(vring_level - vnom);
+    speed = 1 + tempco*dtemp + supplyco*(vring_level - vnom) + vddco*(V(vdd, vss) - vdd0);
     speed = 0.02*ln(1 + exp(speed/0.02));
 
     // The linear supply term alone would keep a starved ring running, so the

@@ -201,6 +201,23 @@ def test_supply_steps_give_header_decoupling_and_coefficient():
     assert result["vnom"] == pytest.approx(params["vnom"], rel=1e-9)
 
 
+def test_falling_frequency_with_supply_goes_to_the_direct_term():
+    """A ring that slows as VDD rises keeps one ring-supply operating point in the fit."""
+    case, params, _, tau = supply_case()
+    params["supplyco"], params["vddco"], params["vdd0"] = 0.0, -0.05, case["reference"]["vdd"]
+    params["g_head"] = 2e-5
+    code = tuple(case["codes"][0])
+    reference = case["reference"]
+    steps = [point(params, code, reference["vdd"] * scale, reference["temp"]) for scale in (1.0, 1.01, 0.99)]
+    result = fit.fit_oscillator(reference_points(case, params), supply={"points": steps, "tau_s": tau})
+    assert result["supplyco"] == 0
+    assert result["vddco"] == pytest.approx(-0.05, rel=2e-2)
+    for step in steps:
+        f_hz, v_ring, _ = fit.model_frequency(result, *code, step["vdd"], reference["temp"])
+        assert f_hz == pytest.approx(step["f_hz"], rel=1e-5)
+        assert v_ring == pytest.approx(step["v_ring"], abs=1e-3)
+
+
 def test_supply_steps_leave_temperature_to_the_other_points():
     case, params, steps, tau = supply_case()
     points = reference_points(case, params)
