@@ -276,20 +276,26 @@ def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
     return f"{name} {pwl(points) if len(points) > 1 else f'{values[0]:.6g}'}"
 
 
+# Maximum step of each try, against the one asked for
+RETRY_STEPS = (1.0, 0.9, 0.5)
+
+
 def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
     """Runs a deck whose include ends with the .tran line that tran(max_step_ps) gives. A run
-    whose time step collapses is run again at half and then a quarter of the maximum step,
-    because the macro's start-up from .ic has stalled trap on some step sequences and not on
-    others. Any other failure, or a third collapse, stops the bench."""
-    for divisor in (1, 2, 4):
-        (folder / include).write_text("\n".join(lines + [tran(max_step_ps / divisor)]) + "\n")
+    whose time step collapses is run again at 0.9 and then half of the maximum step. The
+    collapses come from a time point that lands next to a breakpoint of the start-up or of a
+    d_cosim output bridge, and a slightly shorter step moves every later time point, at
+    little more cost. Any other failure, or a third collapse, stops the bench."""
+    for attempt, factor in enumerate(RETRY_STEPS):
+        (folder / include).write_text("\n".join(lines + [tran(max_step_ps * factor)]) + "\n")
         try:
             return run_ngspice(folder, deck, stop_s=stop_s)
         except SimulationError:
             log = folder / (Path(deck).stem + ".log")
-            if divisor == 4 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            if attempt == len(RETRY_STEPS) - 1 or not log.exists() \
+                    or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
-            (folder / f"{Path(deck).stem}.collapsed{divisor}.log").write_text(log.read_text(errors="replace"))
+            (folder / f"{Path(deck).stem}.collapsed{attempt + 1}.log").write_text(log.read_text(errors="replace"))
 
 
 BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.drive", "xbias.gate_ref",
@@ -316,9 +322,9 @@ def initial_conditions(corner, supply, folder):
             + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
 
 
-def segment_run(corner, tag, segments, temp=None):
+def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     """Fixed-code run through the segments. Returns a point per segment, the waves and the
-    segment start times."""
+    segment start times. max_step_ps, where given, replaces the step of 50 a cycle."""
     folder = corner.run_dir / "points" / tag
     spice_setup(folder, corner)
     segments[0].settle_ns = max(segments[0].settle_ns, START_NS)
@@ -337,8 +343,9 @@ def segment_run(corner, tag, segments, temp=None):
     if temp is not None:
         lines.append(f".temp {temp:.6g}")
     lines.append(initial_conditions(corner, supplies[0], folder / "bias_op"))
-    fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
-    max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
+    if max_step_ps is None:
+        fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
+        max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
     run_with_retry(folder, "model_point.sp", "point.inc", lines,
                    lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
     waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
@@ -390,32 +397,35 @@ def in_parallel(jobs):
 DITHER_CODES = (0, 1, 2, 4, 8, 16, 32, 62, 31)
 DITHER_FIRST_EDGE_NS = 1.0
 DITHER_MAX_STEP_PS = 2
-DITHER_PERIOD_NS = 2.0
+DITHER_HIGH_NS = 0.7
+DITHER_LOW_NS = 2.0
 DITHER_WRITE_NS = 0.05
 
 
 def measure_dither(corner):
     """Delay from the buffered reference to the TDC's copy at the codes that separate the bits,
     as {code: seconds}. Each code is written just after a rising edge as the logic writes it,
-    so the next edge is delayed by it, and a first edge latches the middle code. The reference runs at twice its rate to shorten
-    the run, which still leaves the ramp a nanosecond to recover."""
+    so the next edge is delayed by it, and a first edge latches the middle code. The reference
+    stays low for 2 ns as in the loop, because the ramp recovers in the low phase and a 1 ns
+    low phase cut the delay of code 62 by 33 ps at ss. Its high phase is shortened to 0.7 ns,
+    which still outlasts the longest delay."""
     folder = corner.run_dir / "dither"
     spice_setup(folder, corner)
-    period = DITHER_PERIOD_NS * 1e-9
+    high, period = DITHER_HIGH_NS * 1e-9, (DITHER_HIGH_NS + DITHER_LOW_NS) * 1e-9
     first = DITHER_FIRST_EDGE_NS * 1e-9
     codes = [31] + list(DITHER_CODES)
     edge = 20e-12
     reference = [(0.0, 0.0)]
     for k in range(len(codes)):
         start = first + k * period
-        reference += [(start, 0.0), (start + edge, corner.vdd), (start + period / 2, corner.vdd),
-                      (start + period / 2 + edge, 0.0)]
+        reference += [(start, 0.0), (start + edge, corner.vdd), (start + high, corner.vdd),
+                      (start + high + edge, 0.0)]
     lines = [f"Vref refsrc 0 {pwl(reference)}"]
     code_starts = [0.0] + [first + (k - 1) * period + DITHER_WRITE_NS * 1e-9 for k in range(1, len(codes))]
     for bit in range(fit.DITHER_BITS):
         values = [corner.vdd * ((code >> bit) & 1) for code in codes]
         lines.append(stepped_source(f"Vcode{bit} code{bit} 0", values, code_starts))
-    stop = round((first + (len(codes) - 0.5) * period) * 1e9, 4) * 1e-9
+    stop = round((first + (len(codes) - 1) * period + high + 0.3e-9) * 1e9, 4) * 1e-9
     lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {DITHER_MAX_STEP_PS}p")
     (folder / "dither.inc").write_text("\n".join(lines) + "\n")
     run_ngspice(folder, "model_dither.sp", stop_s=stop)
@@ -428,9 +438,9 @@ def measure_dither(corner):
         raise SimulationError(f"{len(rising_in)} reference edges in the dither run, expected {len(codes)}")
     delays = []
     for k, code in enumerate(codes):
-        after = rising_out[(rising_out > rising_in[k]) & (rising_out < rising_in[k] + period / 2)]
+        after = rising_out[(rising_out > rising_in[k]) & (rising_out < rising_in[k] + high)]
         if len(after) != 1:
-            raise SimulationError(f"dither code {code}: {len(after)} output edges in the half cycle after ref")
+            raise SimulationError(f"dither code {code}: {len(after)} output edges in the high phase of ref")
         delays.append(after[0] - rising_in[k])
     measured = {}
     for code, delay in zip(codes[1:], delays[1:]):
@@ -496,9 +506,21 @@ def lock_segments(corner, params, target_hz, supply_steps):
     return (coarse, fine), segments
 
 
-def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True):
+def code_segments(code, guess_hz, therm=None):
+    """A code with its thermometer ends, weighted as a lock code. Where the thermometer code
+    in use is given, it and its neighbours two codes away are measured too, because the fit
+    between the middle and an end missed the frequency at code 12 by 0.1% at ff."""
+    coarse, fine = code
+    therms = [7, 0, 15]
+    if therm is not None:
+        therms += [t for t in (therm - 2, therm, therm + 2) if 0 < t < 15 and t != 7]
+    return [Segment((coarse, fine, t), guess_hz, weight=LOCK_WEIGHT) for t in therms]
+
+
+def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None):
     """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
-    the first FCW's lock code. Returns the fit, the lock codes and a summary."""
+    the first FCW's lock code, and lock_step_ps, where given, is the maximum time step of the
+    runs at the lock codes. Returns the fit, the lock codes and a summary."""
     spread_runs = []
     for codes in SPREAD_CODES:
         segments = []
@@ -515,7 +537,7 @@ def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True):
     for fcw in fcws:
         locks[fcw], segments = lock_segments(corner, first_fit, fcw * FREF, supply_steps=fcw == fcws[0])
         runs.append(segments)
-    jobs = [(segment_run, corner, f"lock{fcw}", segments) for fcw, segments in zip(fcws, runs)]
+    jobs = [(segment_run, corner, f"lock{fcw}", segments, None, lock_step_ps) for fcw, segments in zip(fcws, runs)]
     if temperature:
         temperature_run = []
         for fcw in fcws:

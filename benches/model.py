@@ -155,12 +155,21 @@ def loop_run(corner, tag, oscillator, stimulus, max_step_ps, deck="model_loop.sp
 
 # Figures from the runs
 
+# Largest backward step of the model's phase that is taken as solver noise, in cycles
+PHASE_NOISE_CYCLES = 0.01
+
+
 def dco_edges(phase, first_s, last_s):
-    """Rising a1 crossings of the model, where its phase passes a whole cycle."""
+    """Rising a1 crossings of the model, where its phase passes a whole cycle. Late in a run
+    the phase node holds tens of thousands of cycles, and its relative tolerance lets it step
+    back by a few 1e-4 cycles, so such steps are flattened; a larger one stops the bench."""
     inside = (phase["time"] >= first_s) & (phase["time"] <= last_s)
     time, cycles = phase["time"][inside], phase["phase"][inside]
-    if time.size < 2 or not np.all(np.diff(cycles) > 0):
+    kept = np.concatenate([[True], np.diff(time) > 0]) if time.size else time.astype(bool)
+    time, cycles = time[kept], cycles[kept]
+    if time.size < 2 or cycles[-1] <= cycles[0] or np.max(-np.diff(cycles)) > PHASE_NOISE_CYCLES:
         raise SimulationError(f"the model's phase does not advance from {first_s * 1e9:.1f} to {last_s * 1e9:.1f} ns")
+    cycles = np.maximum.accumulate(cycles)
     whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
     return np.interp(whole, cycles, time)
 
