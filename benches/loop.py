@@ -18,13 +18,21 @@ SETTLE_STEP_EDGE = 8
 SETTLE_STEP_LSB = 16
 SETTLE_INTEGRAL = 5.0
 
-# Transistor run: a small step that keeps the thermometer off its ends, then the 8 LSB step
-SMALL_STEP_EDGE = 9
-STEP_EDGE = 20
+# Transistor run: a small step that keeps the thermometer off its ends, then the 8 LSB step.
+# The phase before the first step is the baseline of both responses.
+BASELINE_EDGES = (3, 4)
+
+# Reference periods from edge 3 to edge 5, where the preset codes hold and the loop is open
+OFFSET_PERIODS = (3, 4)
+SMALL_STEP_EDGE = 5
+STEP_EDGE = 13
 STEP_LSB = 8
 SMALL_STEP_MAX_LSB = 4
 SMALL_STEP_MIN_LSB = 2
-RESPONSE_CYCLES = 10
+RESPONSE_CYCLES = 8
+
+# The transistor run and the fixed-code runs at the codes it uses share one time step,
+# because 4 ps read the frequency about 0.1% low against 2 ps, a third of a thermometer step.
 MAX_STEP_PS = 2
 SETTLE_MAX_STEP_PS = 5
 HOLD = 16
@@ -32,16 +40,21 @@ THERM_MIDDLE = 7.5
 THERM_TOP = 15
 
 
-def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
+def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps, offset=0.0):
+    """One closed-loop run of the macro or its model. offset is a fractional frequency offset
+    of the model's oscillator."""
     folder = corner.run_dir / tag
     macro.spice_setup(folder, corner, macro.LOOP_LEVELS, driver="kit" if dut == "atarin_analog" else "model")
     stop = macro.FIRST_EDGE_S + (cycles + 0.5) / macro.FREF
+    extra = {"fshift": "fshift"} if dut == "atarin_model" else None
     lines = [
-        macro.dut_line(dut, {"fit": fit_params}),
+        macro.dut_line(dut, {"fit": fit_params}, extra=extra),
         macro.reference_pwl(cycles, steps),
         macro.initial_conditions(corner, corner.vdd, folder / "bias_op") if dut == "atarin_analog"
         else f".ic v(xdut.a1)=0 v(xdut.b1)={corner.vdd:.4g}",
     ]
+    if dut == "atarin_model":
+        lines.append(f"Vfshift fshift 0 {offset:.6e}")
     logicio.write_script(folder, events)
     macro.run_with_retry(folder, "loop.sp", "run.inc", lines,
                          lambda step_ps: f".tran 1p {stop * 1e9:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop)
@@ -52,23 +65,24 @@ def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
 
 
 def held_lock(errors, first, hold=HOLD):
-    """First trace line, from `first` on, of a hold of `hold` cycles within one LSB that
-    lasts to the end of the run with no error beyond 2 LSB, else None."""
+    """First trace line, from `first` on, that starts a hold of `hold` cycles within one LSB
+    after which no error exceeds 2 LSB to the end of the run, else None."""
     errors = np.abs(np.asarray(errors[first:], dtype=float))
-    run = 0
-    for index, error in enumerate(errors):
-        run = run + 1 if error <= 1 else 0
-        if run == hold:
-            start = index - hold + 1
-            if np.all(errors[start:] <= 2):
-                return first + start
-            return None
+    for start in range(len(errors) - hold + 1):
+        if np.all(errors[start:start + hold] <= 1) and np.all(errors[start:] <= 2):
+            return first + start
     return None
 
 
-def true_phase_lsb(waves, vdd, sample_edges):
+def ring_edges(waves):
+    """Rising a1 crossings at the middle of its swing, which sits on the ring supply."""
+    level = float(np.mean(np.percentile(waves["a1"], [1, 99])))
+    return measure.crossings(waves["time"], waves["a1"], level, rising=True)
+
+
+def true_phase_lsb(waves, sample_edges):
     """DCO phase at each sampling edge from the ring waveform, in TDC LSB (T/8)."""
-    edges = measure.crossings(waves["time"], waves["a1"], vdd / 2, rising=True)
+    edges = ring_edges(waves)
     phases = []
     for t_sample in sample_edges:
         if np.isnan(t_sample):
@@ -100,7 +114,7 @@ def count_errors(waves, trace, vdd):
     The truth is taken at the dithered edge that clocks the TDC and the retime."""
     ref_edges = measure.crossings(waves["time"], waves["ref"], vdd / 2, rising=True)
     delayed = measure.crossings(waves["time"], waves["ref_tdc"], vdd / 2, rising=True)
-    truth = true_phase_lsb(waves, vdd, sampling_edges(ref_edges, delayed))
+    truth = true_phase_lsb(waves, sampling_edges(ref_edges, delayed))
     decoded = np.concatenate([[np.nan], np.asarray(trace["dco_phase"], dtype=float)])
     cycles = min(len(truth), len(decoded))
     errors = 0
@@ -125,21 +139,68 @@ def edge_line(edge):
 
 
 def small_step_lsb(integral, alpha_codes_per_lsb):
-    """Signed reference step that moves the thermometer away from its nearer end and keeps one
-    code of room. A later reference edge lowers the code."""
-    room = (integral if integral < THERM_MIDDLE else THERM_TOP - integral) - 1
+    """Signed reference step that moves the thermometer away from its nearer end, sized so
+    that the proportional kick keeps one code from the far end. A later reference edge
+    lowers the code."""
+    lower = integral >= THERM_MIDDLE
+    room = (integral if lower else THERM_TOP - integral) - 1
     size = int(np.clip(np.floor(room / alpha_codes_per_lsb), SMALL_STEP_MIN_LSB, SMALL_STEP_MAX_LSB))
-    return -size if integral < THERM_MIDDLE else size
+    return size if lower else -size
+
+
+def phase_error_lsb(waves, vdd, fcw):
+    """Phase error of the DCO at each reference edge in TDC LSB, against the baseline before
+    the first step. A later reference edge gives a negative error, as in the logic."""
+    ref_edges = measure.crossings(waves["time"], waves["ref"], vdd / 2, rising=True)
+    ref_edges = ref_edges[ref_edges > macro.FIRST_EDGE_S - 0.5 / macro.FREF]
+    phase = true_phase_lsb(waves, ref_edges)
+    error = 8 * fcw * np.arange(len(phase)) - phase
+    baseline = error[list(BASELINE_EDGES)]
+    if np.any(np.isnan(baseline)):
+        raise SimulationError("the ring has no phase at the baseline edges")
+    return error - float(np.mean(baseline))
+
+
+def loop_offset(waves, trace, params, corner):
+    """Fractional frequency of the transistor run against the fit at the same code, over the
+    reference periods before the loop closes. With the reference running, the ring runs
+    about 0.1% slower than in the fixed-code runs, where it is held, and the model has no
+    such term. The comparison of step responses should not count that static offset."""
+    first, last = OFFSET_PERIODS
+    lines = range(edge_line(first) - 1, edge_line(last) + 1)
+    codes = {(trace["coarse"][line], trace["fine"][line], trace["therm"][line]) for line in lines}
+    if len(codes) != 1:
+        raise SimulationError(f"the codes change before the loop closes: {sorted(codes)}")
+    start = macro.FIRST_EDGE_S + first / macro.FREF
+    stop = macro.FIRST_EDGE_S + (last + 1) / macro.FREF
+    edges = ring_edges(waves)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) < 8:
+        raise SimulationError("the ring has too few edges before the loop closes")
+    f_transistor = (len(edges) - 1) / (edges[-1] - edges[0])
+    f_model = fit.model_frequency(params, *codes.pop(), corner.vdd, corner.temp)[0]
+    return f_transistor / f_model - 1
 
 
 def agreement(transistor, model, edge):
+    """Difference of the two phase responses over the window after a step, against the
+    transistor response, in percent."""
+    response_t = transistor[edge:edge + RESPONSE_CYCLES]
+    response_m = model[edge:edge + RESPONSE_CYCLES]
+    n = min(len(response_t), len(response_m))
+    if n < RESPONSE_CYCLES or np.any(np.isnan(response_t)) or np.any(np.isnan(response_m)):
+        raise SimulationError(f"no whole {RESPONSE_CYCLES}-cycle phase response after edge {edge}")
+    return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t), response_t, response_m
+
+
+def detector_agreement(transistor, model, edge):
+    """The same comparison on the detector's own error, which carries its quantization."""
     line = edge_line(edge)
     response_t = np.asarray(transistor["error_lsb"][line:line + RESPONSE_CYCLES], dtype=float)
     response_m = np.asarray(model["error_lsb"][line:line + RESPONSE_CYCLES], dtype=float)
-    n = min(len(response_t), len(response_m))
-    if n < RESPONSE_CYCLES:
-        raise SimulationError(f"only {n} cycles of step response were traced after edge {edge}")
-    return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t), response_t, response_m
+    if min(len(response_t), len(response_m)) < RESPONSE_CYCLES:
+        raise SimulationError(f"only {min(len(response_t), len(response_m))} cycles were traced after edge {edge}")
+    return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t)
 
 
 def main():
@@ -148,7 +209,8 @@ def main():
     target = FCW * macro.FREF
 
     # transistors at fixed codes, the dither delay and the fit
-    oscillator, locks, summary = macro.measure_oscillator(corner, fcws=(FCW,), temperature=False)
+    oscillator, locks, summary = macro.measure_oscillator(corner, fcws=(FCW,), temperature=False,
+                                                          lock_step_ps=MAX_STEP_PS)
     dither = fit.dither_params(summary["dither_delays_s"])
     model = dict(oscillator)
     model.update(dither)
@@ -182,40 +244,64 @@ def main():
 
     # transistors from the settled state, and the model on the same stimulus
     integral = float(np.mean(settle["integral"][-HOLD:]))
-    start = {"coarse": settle["coarse"][-1], "fine": settle["fine"][-1], "integral": integral,
-             "k": k_mhz, "f": f_mhz}
+    settled = (settle["coarse"][-1], settle["fine"][-1])
+    start = {"coarse": settled[0], "fine": settled[1], "integral": integral, "k": k_mhz, "f": f_mhz}
     start["step_ps"] = float(np.mean(settle["step_lsb"][-HOLD:])) / (8 * FCW * macro.FREF) * 1e12
     alpha = logicio.ALPHA_NUMERATOR / round(k_mhz * logicio.K_PER_MHZ) / 256
     small = small_step_lsb(integral, alpha)
     steps = [(SMALL_STEP_EDGE, small * lsb_s), (STEP_EDGE, STEP_LSB * lsb_s)]
     cycles = STEP_EDGE + RESPONSE_CYCLES + 1
     events = [(0.3, "fcw", FCW), (0.3, "preset", start)]
-    waves, transistor = loop_run(corner, "transistor", "atarin_analog", model, events, cycles, steps,
-                                 MAX_STEP_PS)
-    _, behavioural = loop_run(corner, "model", "atarin_model", model, events, cycles, steps, MAX_STEP_PS)
+    transistor_job = (loop_run, corner, "transistor", "atarin_analog", model, events, cycles, steps, MAX_STEP_PS)
+
+    # The settled code and thermometer are measured on transistors beside the transistor run,
+    # and the model is fitted again with them. A carry in the settle can leave the loop on a
+    # code that the first runs did not measure.
+    moved = int(settled != (coarse, fine))
+    guess = fit.model_frequency(oscillator, *settled, 7, corner.vdd, corner.temp)[0]
+    segments = macro.code_segments(settled, guess, therm=int(round(integral)))
+    (waves, transistor), (extra, _, _) = macro.in_parallel([
+        transistor_job, (macro.segment_run, corner, "settled", segments, None, MAX_STEP_PS)])
+    supply = {"points": summary["supply_points"], "tau_s": summary["tau_s"]}
+    summary["points"] = summary["points"] + extra
+    model = fit.fit_oscillator(summary["points"], supply=supply)
+    model.update(dither)
+    offset = loop_offset(waves, transistor, model, corner)
+    model_waves, behavioural = loop_run(corner, "model", "atarin_model", model, events, cycles, steps,
+                                        MAX_STEP_PS, offset)
 
     errors = count_errors(waves, transistor, corner.vdd)
-    small_pct, small_t, small_m = agreement(transistor, behavioural, SMALL_STEP_EDGE)
-    step_pct, response_t, response_m = agreement(transistor, behavioural, STEP_EDGE)
+    phase_t = phase_error_lsb(waves, corner.vdd, FCW)
+    phase_m = phase_error_lsb(model_waves, corner.vdd, FCW)
+    small_pct, small_t, small_m = agreement(phase_t, phase_m, SMALL_STEP_EDGE)
+    step_pct, response_t, response_m = agreement(phase_t, phase_m, STEP_EDGE)
+    detector_pct = max(detector_agreement(transistor, behavioural, edge) for edge in (SMALL_STEP_EDGE, STEP_EDGE))
     line = edge_line(STEP_EDGE)
     therm = transistor["therm"]
     sign_ok = int(response_t[0] < 0 and therm[line] < therm[line - 1]
                   and abs(response_t[-1]) < abs(response_t[0]))
     small_therm = transistor["therm"][edge_line(SMALL_STEP_EDGE):edge_line(SMALL_STEP_EDGE) + RESPONSE_CYCLES]
     therm_clear = int(min(small_therm) > 0 and max(small_therm) < THERM_TOP)
+    codes_held = int(set(transistor["coarse"]) == {settled[0]} and set(transistor["fine"]) == {settled[1]})
 
     step_time = macro.FIRST_EDGE_S + STEP_EDGE / macro.FREF
     power_mw = 1e3 * corner.vdd * measure.mean_between(
         waves["time"], -waves["idd"], step_time, step_time + RESPONSE_CYCLES / macro.FREF)
     locked = int(lock_line is not None and errors == 0 and sign_ok == 1)
 
-    summary.update({"coarse": coarse, "fine": fine, "fit": model, "settle_lock_line": lock_line,
-                    "small_step_lsb": small, "small_error_lsb_transistor": small_t.tolist(),
-                    "small_error_lsb_model": small_m.tolist(),
-                    "step_error_lsb_transistor": response_t.tolist(),
-                    "step_error_lsb_model": response_m.tolist(), "therm_transistor": therm,
-                    "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS})
+    summary.update({"coarse": coarse, "fine": fine, "settled": settled, "fit": model, "settle_lock_line": lock_line,
+                    "small_step_lsb": small, "small_phase_lsb_transistor": small_t.tolist(),
+                    "small_phase_lsb_model": small_m.tolist(),
+                    "step_phase_lsb_transistor": response_t.tolist(),
+                    "step_phase_lsb_model": response_m.tolist(),
+                    "error_lsb_transistor": transistor["error_lsb"], "error_lsb_model": behavioural["error_lsb"],
+                    "therm_transistor": therm, "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS})
     (corner.run_dir / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+    print(f"settled_coarse = {settled[0]}")
+    print(f"settled_fine = {settled[1]}")
+    print(f"settled_off_lock_code = {moved}")
+    print(f"codes_held = {codes_held}")
+    print(f"loop_offset_pct = {100 * offset:.4f}")
     print(f"count_errors = {errors}")
     print(f"sign_ok = {sign_ok}")
     print(f"small_step_lsb = {small}")
@@ -223,6 +309,7 @@ def main():
     print(f"agreement_small_pct = {small_pct:.2f}")
     print(f"agreement_step_pct = {step_pct:.2f}")
     print(f"agreement_pct = {max(small_pct, step_pct):.2f}")
+    print(f"agreement_detector_pct = {detector_pct:.2f}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"locked = {locked}")
     print(f"cpu_points_s = {sum(v for k, v in CPU_SECONDS.items() if k not in ('settle', 'transistor', 'model')):.1f}")

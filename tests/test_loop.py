@@ -14,9 +14,10 @@ def test_held_lock_finds_the_first_lasting_hold():
     assert loop.held_lock(errors, first=0) == 3
 
 
-def test_held_lock_rejects_a_hold_that_breaks_later():
+def test_held_lock_starts_after_the_last_break():
     errors = [0.5] * 16 + [3.5] + [0.5] * 20
-    assert loop.held_lock(errors, first=0) is None
+    assert loop.held_lock(errors, first=0) == 17
+    assert loop.held_lock([0.5] * 16 + [3.5] + [0.5] * 10, first=0) is None
 
 
 def test_held_lock_ignores_lines_before_first():
@@ -34,8 +35,8 @@ def ring(period, cycles, vdd=0.7, points=40):
     return time, vdd / 2 * (1 + np.sin(2 * np.pi * time / period - 1e-3))
 
 
-def waves_for(ref_edges, period=250e-12, cycles=200):
-    time, a1 = ring(period, cycles)
+def waves_for(ref_edges, period=250e-12, cycles=200, points=40):
+    time, a1 = ring(period, cycles, points=points)
     ref = np.zeros_like(time)
     for edge in ref_edges:
         ref[time >= edge] = 0.7
@@ -46,7 +47,7 @@ def waves_for(ref_edges, period=250e-12, cycles=200):
 def test_true_phase_counts_edges_and_fraction():
     period = 250e-12
     time, a1 = ring(period, 40)
-    phases = loop.true_phase_lsb({"time": time, "a1": a1}, 0.7, [10.25 * period, 20.75 * period])
+    phases = loop.true_phase_lsb({"time": time, "a1": a1}, [10.25 * period, 20.75 * period])
     assert phases[1] - phases[0] == pytest.approx(8 * 10.5, abs=0.05)
 
 
@@ -54,7 +55,7 @@ def test_count_errors_zero_for_a_right_decode_and_caught_when_off_by_one_cycle()
     period = 250e-12
     edges = [1e-9 + 4e-9 * k + 3.3e-12 * k for k in range(11)]
     waves = waves_for(edges, period, cycles=200)
-    truth = loop.true_phase_lsb(waves, 0.7, loop.measure.crossings(waves["time"], waves["ref"], 0.35))
+    truth = loop.true_phase_lsb(waves, loop.measure.crossings(waves["time"], waves["ref"], 0.35))
     decoded = [int(np.floor(p)) % 256 for p in truth]
     trace = {"dco_phase": decoded[1:]}
     assert loop.count_errors(waves, trace, 0.7) == 0
@@ -71,21 +72,43 @@ def test_count_errors_fails_when_too_few_cycles_are_checked():
 
 
 def test_small_step_moves_the_thermometer_away_from_its_nearer_end():
-    assert loop.small_step_lsb(4.8, 1.0) == -3
-    assert loop.small_step_lsb(11.0, 1.0) == 3
-    assert loop.small_step_lsb(11.0, 0.5) == 4
-    assert loop.small_step_lsb(2.2, 1.0) == -2
+    assert loop.small_step_lsb(4.8, 1.0) == -4
+    assert loop.small_step_lsb(11.0, 3.0) == 3
+    assert loop.small_step_lsb(13.5, 6.0) == 2
+    assert loop.small_step_lsb(2.2, 4.0) == -2
+    assert loop.small_step_lsb(2.2, 8.0) == -2
+
+
+def test_phase_error_steps_with_a_later_reference_edge():
+    period, fcw = 250e-12, 16
+    edges = [2e-9 + 4e-9 * k + (31.25e-12 if k >= 6 else 0.0) for k in range(12)]
+    waves = waves_for(edges, period, cycles=220, points=400)
+    error = loop.phase_error_lsb(waves, 0.7, fcw)
+    assert error[2:6] == pytest.approx([0, 0, 0, 0], abs=0.05)
+    assert error[6:] == pytest.approx([-1.0] * 6, abs=0.05)
 
 
 def test_agreement_is_zero_for_equal_responses_and_refuses_a_short_trace():
-    errors = {"error_lsb": [0.5] * 8 + [-3.5, -2.5, -1.5, -0.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]}
-    pct, transistor, model = loop.agreement(errors, errors, 9)
-    assert pct == 0 and len(transistor) == 10
-    shifted = {"error_lsb": [value + 0.5 for value in errors["error_lsb"]]}
-    assert loop.agreement(errors, shifted, 9)[0] == pytest.approx(
-        100 * np.sqrt(10 * 0.25) / np.linalg.norm(errors["error_lsb"][8:18]))
-    with pytest.raises(loop.SimulationError, match="cycles of step response"):
-        loop.agreement(errors, errors, 12)
+    response = np.array([0.0] * 5 + [-3.5, -2.5, -1.5, -1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.0])
+    pct, transistor, model = loop.agreement(response, response, 5)
+    assert pct == 0 and len(transistor) == loop.RESPONSE_CYCLES
+    shifted = response + 0.5
+    window = response[5:5 + loop.RESPONSE_CYCLES]
+    assert loop.agreement(response, shifted, 5)[0] == pytest.approx(
+        100 * np.sqrt(loop.RESPONSE_CYCLES * 0.25) / np.linalg.norm(window))
+    with pytest.raises(loop.SimulationError, match="phase response"):
+        loop.agreement(response, response, 10)
+    gap = response.copy()
+    gap[7] = np.nan
+    with pytest.raises(loop.SimulationError, match="phase response"):
+        loop.agreement(gap, response, 5)
+
+
+def test_detector_agreement_reads_the_trace_from_the_step_edge():
+    errors = {"error_lsb": [0.5] * 4 + [-3.5, -2.5, -1.5, -0.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]}
+    assert loop.detector_agreement(errors, errors, 5) == 0
+    with pytest.raises(loop.SimulationError, match="traced"):
+        loop.detector_agreement(errors, errors, 9)
 
 
 def test_sampling_edges_skip_a_delayed_edge_with_no_reference_edge():
@@ -94,3 +117,18 @@ def test_sampling_edges_skip_a_delayed_edge_with_no_reference_edge():
     samples = loop.sampling_edges(ref, delayed)
     assert samples == pytest.approx([4.2e-9, 8.25e-9, 12.1e-9])
     assert np.isnan(loop.sampling_edges([4e-9, 16e-9], [4.2e-9])[1])
+
+
+def test_loop_offset_reads_the_open_loop_periods(monkeypatch):
+    period = 250e-12 * 1.001
+    time, a1 = ring(period, 100, points=200)
+    waves = {"time": time, "a1": a1}
+    trace = {"coarse": [3] * 8, "fine": [19] * 8, "therm": [7, 5, 5, 5, 9, 9, 9, 9]}
+    monkeypatch.setattr(loop.fit, "model_frequency", lambda params, c, f, t, vdd, temp: (4e9, 0.4, 2e-3))
+
+    class Corner:
+        vdd, temp = 0.7, 25.0
+    assert loop.loop_offset(waves, trace, {}, Corner) == pytest.approx(-0.001, abs=2e-5)
+    trace["therm"][3] = 6
+    with pytest.raises(loop.SimulationError, match="codes change"):
+        loop.loop_offset(waves, trace, {}, Corner)
