@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed against the requirements before any circuit was drawn (R1 to R15), read again
 against the specification (R16 to R21), reviewed after the first closed loop (R22 to R28, R34) and after its revised
-operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). Each finding was worked
+operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). R37 came from the loop
+bench's comparison. Each finding was worked
 through with numbers at a concrete failing case, and its fix is part of the design. The last column says what
 covers the finding today. "Open" means the test or run that must cover it does not exist yet.
 
@@ -149,7 +150,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
        condition. Loss of lock starts re-acquisition.
      - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
-     - Built in the logic. The model bench's supply_step_relock row: 52 cycles at tt and 32 at ss; ff is not measured, because the model bench stops there before its windows (listed).
+     - Built in the logic. The model bench's supply_step_relock row: 52 cycles at tt (CI), 32 at ss and 0 at ff,
+       where the droop moves the phase by less than one TDC step (model bench through ``signoff sim``).
    * - R18
      - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
        codes 33% off, where the wake correction is planned for 5%.
@@ -164,7 +166,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A new FCW restarts the whole start-up, normalization included.
      - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
        case.
-     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 5.83 MHz at tt and 5.69 MHz at ss; ff is not measured (listed) (model bench).
+     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 5.83 MHz at tt (CI), 5.90 MHz at ss and 6.95 MHz
+       at ff (model bench through ``signoff sim``).
    * - R20
      - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
        3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
@@ -182,8 +185,10 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Dither the TDC's sampling edge (R29).
      - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
        beside it.
-     - Built with R29 and R35. Bandwidth with the dither: 5.60 to 6.28 MHz at tt and ss; the same at FCW 16 with the dither off: 6.69 and 6.31 MHz. The dither-off run reads close to the dithered one, because the bench's tones and seeded noise already spread the reference edge over much of a TDC step
-       (model bench).
+     - Built with R29 and R35. Bandwidth with the dither: 5.60 to 6.28 MHz at tt (CI), 5.49 to 5.90 MHz at ss and
+       5.56 to 6.95 MHz at ff; at FCW 16 with the dither off 6.69, 6.24 and 6.54 MHz (model bench through
+       ``signoff sim`` at ss and ff). The dither-off run reads close to the dithered one, because the bench's tones
+       and seeded noise already spread the reference edge over much of a TDC step.
    * - R22
      - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
        model agreement measures slew, not the linear response.
@@ -191,9 +196,10 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
        to stay off the ends, and take the worse agreement.
      - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
-     - Built, and the row misses (listed). Agreement after the small step 21.3, 42.0 and 115.3 % at tt, ss and ff,
-       after the 8 LSB step 13.3, 36.9 and 14.1 % (loop bench in CI). The cause is still to be found in the fit and
-       the code selection.
+     - Built, and the row is met. After the small step 10.0, 17.0 and 2.4 % at tt, ss and ff, after the 8 LSB step
+       12.6, 18.2 and 1.0 % (loop bench through ``signoff sim``, 8-cycle windows). The first runs missed (21.3,
+       42.0 and 115.3 % after the small step in CI) because the settled code was not measured, the detector's
+       quantization was compared, and the ff step was too small; see the failure notes and R37.
    * - R23
      - Pushing at the lock code is 0.55 %/% at ss against 0.5.
      - Serious
@@ -301,3 +307,14 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Logic bench step-estimate cases at 0.6, 1.1 and 1.6 times the nominal step; relock and bandwidth rows.
      - Built. The logic bench's step-estimate cases pass at 0.6 and 1.6 times the nominal step, and the estimate is
        kept through park and FCW changes.
+   * - R37
+     - With the reference running, the ring in the loop runs 0.09, 0.08 and 0.10 % slower at tt, ss and ff than at
+       the same code in the fixed-code runs, where the reference is held. The model has no such term, so from the
+       same integral it drifts off the transistors and its step response missed by up to 36 % at ff. The TDC's
+       sampling of the ring nodes is the likely cause, not yet shown.
+     - Minor
+     - The loop bench reads the offset over the two open-loop reference periods before its first step and gives
+       it to the model as a fixed frequency offset. The model bench's loops calibrate themselves, and a static
+       offset of 0.1% moves none of their rows.
+     - model_agreement row; the loop bench prints ``loop_offset_pct``.
+     - Built in the loop bench. The offset is not in the model's oscillator.

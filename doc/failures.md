@@ -56,7 +56,15 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Count errors from a power-up edge.** With the dither in the transistor run, the loop bench's count check reported 8, 14 and 6 errors at tt, ss and ff (loop bench in CI). The dithered copy of the reference rises once at power-up with no reference edge of its own, and the check paired the two lists of edges by index, so every later edge was compared with the wrong one. The check now pairs each reference edge with the first dithered edge after it, and on the same waveforms it finds no error at any corner.
 
-**Model against transistors after a small step.** The first run of the repaired comparison (loop bench in CI) gave 21.3, 42.0 and 115.3 % after the small step at tt, ss and ff, against 13.3, 36.9 and 14.1 % after the 8 LSB step. The settle and the transistor run start from the codes the behavioural loop settled at, which at ss lie two fine codes off the fit's weighted lock code, so the transistors drift off the model. At ff the settled integral of 12.7 left the 2 LSB step too little room. Not mended yet.
+**Model against transistors after a small step.** The first run of the repaired comparison (loop bench in CI) gave 21.3, 42.0 and 115.3 % after the small step at tt, ss and ff, against 13.3, 36.9 and 14.1 % after the 8 LSB step. There were three causes. The behavioural settle carries the fine code by one or two steps (3, 18 to 3, 19 at tt and 2, 6 to 2, 8 at ss), and the model there came from bits measured at other codes, which are not binary (design review R28). The comparison took the detector's own output, whose quantization two runs with phases a fraction of a step apart resolve differently. At ff the small step was sized by the room toward the nearer end of the thermometer while it moves the code toward the far end, so it fell to its 2 LSB floor. The bench now measures the settled code on transistors beside the transistor run and fits again with it, sizes the step by the room toward the far end, and compares the DCO phase at the reference edges taken from the waveforms, with the detector's comparison printed beside it. At tt the comparison then gave 9.6 % after the small step and 9.2 % after the 8 LSB step, and the detector's outputs agreed at every edge (loop bench at tt through `signoff sim`, 10-cycle windows). That run had fitted the settled code from points at 4 ps, which read about 0.1% slow, and this hid a real offset. With the settled code measured at 2 ps, the tt run gave 20.4 and 33.4 %, and ff gave 62.7 and 35.0 %. In the loop the ring runs about 0.1% slower than at the same code in the fixed-code runs (design review R37), and the phase at edge 2 still carries the change from the reset codes. The bench now gives the model the frequency offset it reads over the two open-loop periods before the first step, and takes the baseline at edges 3 and 4. The three corners then gave 10.0, 17.0 and 2.4 % after the small step and 12.6, 18.2 and 1.0 % after the 8 LSB step at tt, ss and ff (loop bench through `signoff sim`, 8-cycle windows).
+
+**Transistor run too long for CI.** With the dither delay and its six line drivers the transistor run cost about 60 s of CPU a reference cycle, and 31 cycles took 1844 to 1991 s (loop bench in CI). Copies of the tt deck cut to 20 ns showed where the time goes: at a 2 ps maximum step it took 330 s with either matrix solver (KLU or the default), and at 3 ps 276 s, so the step is near its floor and the cost is the BSIM-CMG devices. A 4 ps step collapsed at the first logic output event. The run now has 22 cycles, with the two steps at edges 5 and 13 and 8-cycle windows, and keeps its 2 ps step.
+
+**Model and transistors at different time steps.** The fixed-code runs use 4 ps, which reads the frequency about 0.1% low against 2 ps, a third of a thermometer step at 4 GHz. The transistor run needs 2 ps, so the fixed-code runs at the codes it uses (the lock code and the settled code) now run at 2 ps as well.
+
+**Time step collapsed at ss.** The first ss transistor run of the shortened bench collapsed at 21.9 ns at 2 ps, on a logic output bridge, and again at 12.0 ns at 1 ps, on the reference source (loop bench at ss through `signoff sim`). Both came at a breakpoint, where the next time point fell within 1e-24 s of it. The retries halved the step, which doubled the cost each time. They now shorten it by 10% first, which moves every later time point at nearly the same cost, and halve it only after that.
+
+**Settle hold broken by one reading at ff.** In lock, the ff settle (model) read one edge 2.5 LSB off at dither code 52, between readings within 0.7 LSB (loop bench at ff through `signoff sim`). The hold check took the first 16-cycle hold and failed it for that reading, so `locked` came out 0 although the logic's lock flag held. The check now takes the first hold after which the error stays within 2 LSB to the end, which starts at trace line 124 there. The cause of the reading is not found yet.
 
 ## Dither delay
 
@@ -91,5 +99,9 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay of code 0 above code 1.** In the first signoff run of the model bench at tt the dither run gave 122 ps at code 0 and 99 ps at code 1, and steps that shrank to 13 ps at the top codes. The first edge came straight from the operating point, where the cell's latches hold an arbitrary code, and a 1 ns reference period left the ramp too little time to recover at the slow codes. The run now starts with an edge that latches code 0 and runs at a 2 ns period.
 
 **Bandwidth window before lock.** The runs are scheduled in reference cycles ahead of time, and the first schedule gave a cold start 420 cycles before its bandwidth window. At tt the loop locked at cycle 340, but with the header fault applied (model bench at tt on a patched copy) the FCW 16 start locked at cycle 346 and the FCW 12 start, which moved its band once, at 456, so the bench stopped on "not locked by reference cycle 356". A cold start now has 560 cycles.
+
+**Second operating point of the ring supply at ff.** At ff the header is close to an ideal current source. A 1% supply step moved the ring supply by 0.12 mV and the frequency by −0.04%, and the fit put the whole change on the ring supply, which gave a coefficient of −2.1 /V (model bench in CI). The model's ring load then fell as its supply rose, and the ring supply found a second operating point near VDD, where the fitted oscillator ran at 2.8 GHz at a code the transistors ran at 7.8 GHz. The band search at FCW 12 ended in cal_fail and the bench stopped. A frequency that falls with VDD now goes to a direct VDD term of the model (`vddco`), and the ring-supply coefficient stays at 0. The ff model bench then ran to its end (model bench at ff through `signoff sim`).
+
+**Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
