@@ -28,20 +28,20 @@ Every figure names the run that made it and whether it comes from the schematic 
 | The same on the detector's output, for reference | 18.9 % | 21.5 % | 12.4 % | none | loop bench | model and schematic |
 | Ring frequency in the loop against the fixed-code runs | −0.089 % | −0.084 % | −0.104 % | none | loop bench, open-loop periods | schematic |
 | Supply power of the analog macro at 4 GHz, 8 cycles after the 8 LSB step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | loop bench, transistor run | schematic |
-| Cold lock from reset, the worse of FCW 16 and 12 | 1.31 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
-| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.28 / 5.60 / 5.83 MHz | 5.49 / 5.71 / 5.90 MHz | 6.38 / 5.56 / 6.95 MHz | 3 to 8 MHz | model bench | model |
-| Bandwidth at FCW 16 with the dither off | 6.69 MHz | 6.24 MHz | 6.54 MHz | none | model bench | model |
+| Cold lock from reset, the worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
+| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.48 / 6.03 / 5.55 MHz | 5.49 / 5.71 / 5.90 MHz | 6.38 / 5.56 / 7.30 MHz | 3 to 8 MHz | model bench | model |
+| Bandwidth at FCW 16 with the dither off | 6.56 MHz | 6.24 MHz | 6.72 MHz | none | model bench | model |
 | Relock after 20 °C of drift in standby, the worse direction | 26 | 28 | 26 | ≤ 128 | model bench | model |
-| Relock after a 3% supply droop in lock | 52 | 32 | 0 | ≤ 128 (project) | model bench | model |
-| Deterministic jitter, 5 mV pp at 20 MHz on VDD, peak-to-peak | 18.3 ps | 48.1 ps | 8.7 ps | ≤ 35 ps (stretch 20) | model bench | model |
-| The same run's window without ripple | 10.3 ps | 11.1 ps | 10.2 ps | none | model bench | model |
-| Dither delay, codes 0 to 62 | 170 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
-| Dither delay, mean step of one code | 2.76 ps | 4.49 ps | 1.64 ps | none | model bench, dither run | schematic |
+| Relock after a 3% supply droop in lock | 53 | 32 | 11 | ≤ 128 (project) | model bench | model |
+| Deterministic jitter, 5 mV pp at 20 MHz on VDD, peak-to-peak | 17.0 ps | 48.1 ps | 8.7 ps | ≤ 35 ps (stretch 20) | model bench | model |
+| The same run's window without ripple | 10.8 ps | 11.1 ps | 10.2 ps | none | model bench | model |
+| Dither delay, codes 0 to 62 | 171 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
+| Dither delay, mean step of one code | 2.77 ps | 4.49 ps | 1.64 ps | none | model bench, dither run | schematic |
 | Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | 6, 10 and 6, 11 | none | loop bench | schematic and model |
 | Mean thermometer step at the lock code, no mismatch | 3.09 MHz | 3.17 MHz | 3.38 MHz | ≤ 4 MHz at tt | loop bench, fit | schematic |
 | Frequency change for +1% supply at the lock code | 0.16 %/% | 0.58 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench, fixed-code runs | schematic |
 
-The loop bench figures come from `signoff sim signoff/atarin.toml loop --corner C` at each corner on the final bench, with the three corners and a model bench run at once on this machine's ngspice. The model bench figures at ss and ff come from `signoff sim` runs of the model bench in this work, and those at tt from the `.ci/run` of commit d77ab73, which a `signoff sim` run at commit 95731b0 repeated. The fit and model of this work give the same tt oscillator, because the direct supply term is zero there, but the tt model bench has not been rerun on them outside CI. The ff model run took its dither delay at a 1 ns low phase, which reads the same at ff as the block testbench (101 ps). The pushing and thermometer figures of the loop bench are single points at its lock code and do not replace the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
+Every figure in this table comes from the `.ci/run` on a clean clone of commit f118dca, on this machine's ngspice. The loop bench gave the same figures in `signoff sim` runs of the same benches before that commit. The pushing and thermometer figures of the loop bench are single points at its lock code and do not replace the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ and the tests are
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
 
-Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% and the ripple jitter from 18.3 to 61.1 ps (model bench at tt on a patched copy at commit 95731b0). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
+Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit f118dca). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
 
 ## How the logic works
 
@@ -190,21 +190,19 @@ A relock, a lock or a bandwidth that cannot be found ends the bench with an erro
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `signoff sim` runs of this work, three or four benches at once on 8 cores.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` of commit f118dca, where every bench and corner ran at once on 8 cores, so each figure is inflated by the sharing.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Loop bench fixed-code and dither runs | 505 s | 460 s | 550 s |
-| Loop bench behavioural settle (200 cycles) | 28 s | 26 s | 26 s |
-| Loop bench settled code at fixed codes, beside the transistor run | 104 s | 122 s | 120 s |
-| Loop bench transistor run (22 cycles) | 1360 s | 1689 s | 1429 s |
-| Loop bench model run (22 cycles) | 6 s | 5 s | 8 s |
-| Loop bench in all | 2003 s | 2302 s | 2133 s |
-| Model bench in all | 1301 s | 1075 s | 1601 s |
-| Model bench on the circuit fault's patched copy | 1383 s | | |
+| Loop bench fixed-code, dither and settled-code runs | 761 s | 727 s | 859 s |
+| Loop bench behavioural settle (200 cycles) | 36 s | 40 s | 40 s |
+| Loop bench transistor run (22 cycles) | 1431 s | 1807 s | 1529 s |
+| Loop bench model run (22 cycles) | 5 s | 6 s | 5 s |
+| Model bench in all | 1468 s | 1380 s | 1617 s |
+| Model bench on the circuit fault's patched copy | 1218 s | | |
 | Logic bench (Verilator build and 110 cases, Icarus reset test) | about 16 s | | |
 
-The ss transistor run includes a try at a 2 ps step that collapsed at 21.9 ns and was rerun at 1.8 ps. The tt model bench times are those of the runs at commit 95731b0. A whole `.ci/run` therefore needs about 200 core-minutes: 107 for the loop bench, 66 for the model bench, 23 for the circuit fault's rerun of the model bench at tt, and a few for the logic bench and the tests. That is about 10% over the 180 core-minutes that a 2-core machine allows. The loop bench's transistor run, at about 60 s of CPU a reference cycle, is most of it.
+The ss transistor run includes a try at a 2 ps step that collapsed at 21.9 ns and was rerun at 1.8 ps. That `.ci/run` took 54 minutes and 215 core-minutes: 41 minutes for the spec check and 12 for the two faults after it. That is over the 30-minute aim, the 45-minute ceiling and the 180 core-minutes that a 2-core machine allows. The loop bench's transistor run, at about 65 s of CPU a reference cycle, is most of it, and the ss run sets the length of the spec check.
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
