@@ -300,6 +300,13 @@ def read_wrdata(path, names, single_scale=False):
     return result
 
 
+def distinct_times(time):
+    """Mask that keeps the first sample at each time point. ngspice writes a time point twice
+    where it restarts at a breakpoint."""
+    time = np.asarray(time, dtype=float)
+    return np.concatenate([[True], np.diff(time) > 0]) if time.size else np.zeros(0, dtype=bool)
+
+
 def mean_between(time, value, t_start, t_stop):
     """Time average of a waveform with uneven steps, interpolated at both ends."""
     if not t_start < t_stop:

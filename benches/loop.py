@@ -190,7 +190,7 @@ def agreement(transistor, model, edge):
     n = min(len(response_t), len(response_m))
     if n < RESPONSE_CYCLES or np.any(np.isnan(response_t)) or np.any(np.isnan(response_m)):
         raise SimulationError(f"no whole {RESPONSE_CYCLES}-cycle phase response after edge {edge}")
-    return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t), response_t, response_m
+    return difference_pct(response_t, response_m), response_t, response_m
 
 
 def detector_agreement(transistor, model, edge):
@@ -200,6 +200,10 @@ def detector_agreement(transistor, model, edge):
     response_m = np.asarray(model["error_lsb"][line:line + RESPONSE_CYCLES], dtype=float)
     if min(len(response_t), len(response_m)) < RESPONSE_CYCLES:
         raise SimulationError(f"only {min(len(response_t), len(response_m))} cycles were traced after edge {edge}")
+    return difference_pct(response_t, response_m)
+
+
+def difference_pct(response_t, response_m):
     return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t)
 
 

@@ -165,7 +165,7 @@ def dco_edges(phase, first_s, last_s):
     back by a few 1e-4 cycles, so such steps are flattened; a larger one stops the bench."""
     inside = (phase["time"] >= first_s) & (phase["time"] <= last_s)
     time, cycles = phase["time"][inside], phase["phase"][inside]
-    kept = np.concatenate([[True], np.diff(time) > 0]) if time.size else time.astype(bool)
+    kept = measure.distinct_times(time)
     time, cycles = time[kept], cycles[kept]
     if time.size < 2 or cycles[-1] <= cycles[0] or np.max(-np.diff(cycles)) > PHASE_NOISE_CYCLES:
         raise SimulationError(f"the model's phase does not advance from {first_s * 1e9:.1f} to {last_s * 1e9:.1f} ns")
@@ -316,8 +316,7 @@ def ripple_run(oscillator, lock, corner):
 
 
 def clock_tie_pp(clock, vdd, first_cycle, cycles):
-    # ngspice writes a repeated time point where it restarts at a breakpoint
-    kept = np.concatenate([[True], np.diff(clock["time"]) > 0])
+    kept = measure.distinct_times(clock["time"])
     edges = measure.crossings(clock["time"][kept], clock["clk_out"][kept], vdd / 2, rising=True)
     start, stop = edge_ns(first_cycle) * 1e-9, edge_ns(first_cycle + cycles) * 1e-9
     edges = edges[(edges >= start) & (edges < stop)]

@@ -358,3 +358,8 @@ def test_mean_between_whole_cycles_of_a_sine_is_its_offset():
 def test_mean_between_rejects_an_empty_window():
     with pytest.raises(ValueError, match="empty averaging window"):
         measure.mean_between(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 0.5)
+
+
+def test_distinct_times_keeps_the_first_sample_of_a_repeated_point():
+    assert measure.distinct_times([0.0, 1.0, 1.0, 2.0]).tolist() == [True, True, False, True]
+    assert measure.distinct_times([]).size == 0
