@@ -308,8 +308,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
        kept through park and FCW changes.
    * - R37
      - With the reference running, the ring in the loop runs 0.09, 0.08 and 0.10 % slower at tt, ss and ff than at
-       the same code in the fixed-code runs, where the reference is held. The model has no such term, so from the
-       same integral it drifts off the transistors and its step response missed by up to 36 % at ff. The TDC's
+       the same code in the fixed-code runs, where the reference is held (loop bench in CI). The model has no such
+       term, so from the same integral it drifts off the transistors, and without the offset its step response
+       missed by up to 36 % at ff (the same runs' waveforms, compared without it). The TDC's
        sampling of the ring nodes is the likely cause, not yet shown.
      - Minor
      - The loop bench reads the offset over the two open-loop reference periods before its first step and gives
