@@ -528,8 +528,17 @@ def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_
             settle = COARSE_SETTLE_NS if index and code[0] != codes[index - 1][0] else SETTLE_NS
             segments.append(Segment(code, rough_frequency(corner, code), settle_ns=settle, cycles=SPREAD_CYCLES))
         spread_runs.append(segments)
+    # The dither run is needed only after the lock runs, so it runs beside both stages.
+    with ThreadPoolExecutor(max_workers=1) as dither_pool:
+        dither = dither_pool.submit(measure_dither, corner)
+        oscillator, locks, summary = _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps)
+        summary["dither_delays_s"] = dither.result()
+    return oscillator, locks, summary
+
+
+def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps):
     jobs = [(segment_run, corner, f"spread{index}", segments) for index, segments in enumerate(spread_runs)]
-    *results, delays = in_parallel(jobs + [(measure_dither, corner)])
+    results = in_parallel(jobs)
     spread = [point for points, _, _ in results for point in points]
     first_fit = fit.fit_oscillator(spread)
 
@@ -553,5 +562,5 @@ def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_
     points = spread + [high[0]] + high[3:] + others
     oscillator = fit.fit_oscillator(points, supply=supply)
     summary = {"points": points, "supply_points": high[:3], "tau_s": supply["tau_s"],
-               "first_fit": first_fit, "locks": locks, "dither_delays_s": delays}
+               "first_fit": first_fit, "locks": locks}
     return oscillator, locks, summary

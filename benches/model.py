@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +30,7 @@ NOISE_SEED = 20260
 NOISE_OFFSET_NS = 1.3
 TONE_SEED = 7
 HOLD = 16
+NICE = 10
 
 # Phase modulation of the reference: tones on multiples of the window's resolution, each a
 # quarter of a TDC step
@@ -247,9 +249,8 @@ def fcw_schedule(changes):
     return fcw_at
 
 
-def high_run(corner):
-    """Cold start at FCW 16, bandwidth with and without dither, relock after drift both ways,
-    FCW 16 to 12 while locked, bandwidth again, then a supply step."""
+def high_run():
+    """Cold start at FCW 16, bandwidth with and without dither, then relock after drift both ways."""
     plan = {}
     events = [(0.3, "fcw", FCW_HIGH)]
     windows = []
@@ -273,12 +274,20 @@ def high_run(corner):
         events.append((after_edge_ns(cycle), "standby", 0))
         plan[f"wake_{name}"] = cycle + 1
         cycle += RELOCK_SPAN
+    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH)]), windows, events, tshift=tshift)
+    return stimulus, plan
 
+
+def change_run(corner):
+    """Cold start at FCW 16, FCW 16 to 12 while locked, bandwidth at 12, then a supply step."""
+    plan = {}
+    events = [(0.3, "fcw", FCW_HIGH)]
+    cycle = COLD_CYCLES
     events.append((after_edge_ns(cycle), "fcw", FCW_LOW))
     plan["fcw_change"] = cycle + 1
     cycle += COLD_CYCLES
     plan["locked16to12"] = cycle - LEAD_CYCLES
-    windows.append(Window("bw16to12", cycle, FCW_LOW))
+    window = Window("bw16to12", cycle, FCW_LOW)
     cycle += WINDOW_CYCLES + 16
 
     step_ns = edge_ns(cycle) + 1.0
@@ -286,8 +295,8 @@ def high_run(corner):
               ((step_ns + SUPPLY_RAMP_NS) * 1e-9, corner.vdd * (1 - SUPPLY_STEP))]
     plan["supply_step"] = cycle + 1
     cycle += STEP_SPAN
-    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH), (plan["fcw_change"], FCW_LOW)]), windows, events,
-                        supply=supply, tshift=tshift)
+    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH), (plan["fcw_change"], FCW_LOW)]), [window], events,
+                        supply=supply)
     return stimulus, plan
 
 
@@ -327,6 +336,8 @@ def clock_tie_pp(clock, vdd, first_cycle, cycles):
 
 
 def main():
+    # In a full run the loop bench's transistor chain is the longest, so this bench yields to it.
+    os.nice(NICE)
     corner = macro.Corner("model")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}
@@ -355,15 +366,19 @@ def main():
         figures[f"lock_coarse_fcw{fcw}"], figures[f"lock_fine_fcw{fcw}"] = coarse, fine
 
     # behavioural loop
-    high, high_plan = high_run(corner)
+    high, high_plan = high_run()
+    change, change_plan = change_run(corner)
     low, low_plan = low_run()
     ripple, ripple_plan = ripple_run(model, lock_code(oscillator, FCW_HIGH * macro.FREF, corner.vdd, corner.temp),
                                      corner)
     jitter_step_ps = 1e12 / (FCW_HIGH * macro.FREF * JITTER_STEPS_PER_CYCLE)
-    (high_trace, high_phase, _), (low_trace, low_phase, _), (ripple_trace, _, clock) = in_parallel([
+    runs = in_parallel([
         (loop_run, corner, "high", model, high, LOOP_MAX_STEP_PS),
+        (loop_run, corner, "change", model, change, LOOP_MAX_STEP_PS),
         (loop_run, corner, "low", model, low, LOOP_MAX_STEP_PS),
         (loop_run, corner, "ripple", model, ripple, jitter_step_ps, "model_ripple.sp")])
+    (high_trace, high_phase, _), (change_trace, change_phase, _), (low_trace, low_phase, _), \
+        (ripple_trace, _, clock) = runs
 
     # cold lock
     cold16, _ = lock_time_us(high_trace)
@@ -373,11 +388,13 @@ def main():
 
     # bandwidth
     check_locked(high_trace, high_plan["locked16"], "FCW 16 bandwidth window")
-    check_locked(high_trace, high_plan["locked16to12"], "FCW 16 to 12 bandwidth window")
+    check_locked(change_trace, change_plan["fcw_change"], "FCW 16 before the change to 12")
+    check_locked(change_trace, change_plan["locked16to12"], "FCW 16 to 12 bandwidth window")
     check_locked(low_trace, low_plan["locked12"], "FCW 12 bandwidth window")
     bandwidths = {}
     for window in high.windows:
         bandwidths[window.name] = window_bandwidth(window, high_phase)
+    bandwidths["bw16to12"] = window_bandwidth(change.windows[0], change_phase)
     bandwidths["bw12"] = window_bandwidth(low.windows[0], low_phase)
     figures["bw_fcw12_mhz"] = bandwidths["bw12"][0]
     figures["bw_fcw16_mhz"] = bandwidths["bw16"][0]
@@ -389,10 +406,11 @@ def main():
 
     # relock after drift while parked, and after the supply step
     up = relock_after(high_trace, high_plan["wake_up"], "relock after +20 C", high_plan["park_down"])
-    down = relock_after(high_trace, high_plan["wake_down"], "relock after -20 C", high_plan["fcw_change"])
+    down = relock_after(high_trace, high_plan["wake_down"], "relock after -20 C")
     figures["relock_up_cycles"], figures["relock_down_cycles"] = up, down
     figures["relock_cycles"] = max(up, down)
-    figures["supply_step_relock_cycles"] = relock_after(high_trace, high_plan["supply_step"], "relock after the supply step")
+    figures["supply_step_relock_cycles"] = relock_after(change_trace, change_plan["supply_step"],
+                                                        "relock after the supply step")
 
     # ripple jitter
     figures["dj_noripple_pp_ps"] = clock_tie_pp(clock, corner.vdd, ripple_plan["quiet"], RIPPLE_WINDOW_CYCLES)
@@ -404,7 +422,7 @@ def main():
         figures[f"cpu_{run}_s"] = seconds
     figures["cpu_total_s"] = sum(CPU_SECONDS.values())
 
-    summary.update({"fit": model, "figures": figures, "plans": [high_plan, low_plan, ripple_plan],
+    summary.update({"fit": model, "figures": figures, "plans": [high_plan, change_plan, low_plan, ripple_plan],
                     "dither_delays_s": {str(code): delay for code, delay in delays.items()}})
     (corner.run_dir / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     for name, value in figures.items():

@@ -152,7 +152,7 @@ The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied 
 
 `benches/model.py` runs at each corner as bench `model`. It measures the analog macro on transistors, fits the Verilog-A model to it, and runs the behavioural loop with the real logic from reset. Every figure after the fit comes from the model.
 
-The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A last run (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
+The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
 
 The model differs from the macro in two inputs that only a testbench drives:
 
@@ -165,11 +165,12 @@ The model differs from the macro in two inputs that only a testbench drives:
 | c_dec, g_head | fitted decoupling and header output conductance on the model's ring supply |
 | vddco, vdd0 | frequency against VDD itself and the supply it is taken from, where the frequency falls as VDD rises |
 
-Three behavioural runs go at once, with a 5 ps step for the first two and 200 steps a DCO cycle for the third:
+Four behavioural runs share three workers, with a 5 ps step for the first three and 200 steps a DCO cycle for the ripple run, which starts when the low run ends. The longest run sets the bench's time, so the FCW change has a run of its own with its own cold start:
 
 | Run | Content |
 |---|---|
-| high | reset at FCW 16, cold lock, bandwidth window, dither off and a second window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
+| high | reset at FCW 16, cold lock, bandwidth window, dither off and a second window, park with +20 °C of drift and wake, park with −20 °C and wake |
+| change | reset at FCW 16, cold lock, FCW 12 written in lock after 560 cycles, bandwidth window, 3% supply step down |
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the fitted FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
