@@ -23,6 +23,9 @@ xlogic vdl 0 ref tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7
 
 * 1 Tohm and 0.01 fF on every node, because the bias start-up stalled the solver without them
 .option method=trap rshunt=1e12 cshunt=1e-17
+* Breakpoints closer than 0.1 ps merge: a time point that landed 2.5e-24 s before a corner of
+* the reference source collapsed the time step at ss
+.option minbreak=1e-13
 
 .control
 run

@@ -62,7 +62,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Model and transistors at different time steps.** The fixed-code runs use 4 ps, which reads the frequency about 0.1% low against 2 ps, a third of a thermometer step at 4 GHz. The transistor run needs 2 ps, so the fixed-code runs at the codes it uses (the lock code and the settled code) now run at 2 ps as well.
 
-**Time step collapsed at ss.** The first ss transistor run of the shortened bench collapsed at 21.9 ns at 2 ps, on a logic output bridge, and again at 12.0 ns at 1 ps, on the reference source (loop bench at ss through `signoff sim`). Both came at a breakpoint, where the next time point fell within 1e-24 s of it. The retries halved the step, which doubled the cost each time. They now shorten it by 10% first, which moves every later time point at nearly the same cost, and halve it only after that.
+**Time step collapsed at ss.** The first ss transistor run of the shortened bench collapsed at 21.9 ns at 2 ps, on a logic output bridge, and again at 12.0 ns at 1 ps, on the reference source (loop bench at ss through `signoff sim`). Both came at a breakpoint, where the next time point fell within 1e-24 s of it. The retries halved the step, which doubled the cost each time. They now shorten it by 10% first, which moves every later time point at nearly the same cost, and halve it only after that. The ss run still collapsed at 21.875 ns, the corner of the reference source where the small step starts, at 2 ps and on the first retry alike, and cost 963 s against about 700 s without the retry (loop bench at ss through `signoff sim`). A copy of that deck cut to 23 ns collapsed at the same corner; with every corner of the reference moved by 0.37 ps it collapsed at the moved corner, on the reference source; with breakpoints closer than 0.1 ps merged (`minbreak=1e-13`) it ran through. The loop deck now sets that option, and the ss bench ran without a retry: 713 s for the transistor run and an agreement of 17.7 and 17.8 % against 17.0 and 18.2 % with the retry; tt gave the same figures as before to 0.02 % (loop bench at tt and ss through `signoff sim`). The retries stay for any other collapse.
 
 **Settle hold broken by one reading at ff.** In lock, the ff settle (model) read one edge 2.5 LSB off at dither code 52, between readings within 0.7 LSB (loop bench at ff through `signoff sim`). The hold check took the first 16-cycle hold and failed it for that reading, so `locked` came out 0 although the logic's lock flag held. The check now takes the first hold after which the error stays within 2 LSB to the end, which starts at trace line 124 there. The cause of the reading is not found yet.
 
@@ -101,6 +101,8 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Bandwidth window before lock.** The runs are scheduled in reference cycles ahead of time, and the first schedule gave a cold start 420 cycles before its bandwidth window. At tt the loop locked at cycle 340, but with the header fault applied (model bench at tt on a patched copy) the FCW 16 start locked at cycle 346 and the FCW 12 start, which moved its band once, at 456, so the bench stopped on "not locked by reference cycle 356". A cold start now has 560 cycles.
 
 **Second operating point of the ring supply at ff.** At ff the header is close to an ideal current source. A 1% supply step moved the ring supply by 0.12 mV and the frequency by −0.04%, and the fit put the whole change on the ring supply, which gave a coefficient of −2.1 /V (model bench in CI). The model's ring load then fell as its supply rose, and the ring supply found a second operating point near VDD, where the fitted oscillator ran at 2.8 GHz at a code the transistors ran at 7.8 GHz. The band search at FCW 12 ended in cal_fail and the bench stopped. A frequency that falls with VDD now goes to a direct VDD term of the model (`vddco`), and the ring-supply coefficient stays at 0. The ff model bench then ran to its end (model bench at ff through `signoff sim`).
+
+**Model bench too long for the fault run.** The circuit fault reruns the model bench at tt after the spec check, so the bench's longest run adds to the whole of CI. The high run held 2962 reference cycles: the cold start at FCW 16, both bandwidth windows, the two relocks, the FCW change with its window and the supply step. It took 280 s of the bench's 438 s at tt (model bench at tt through `signoff sim`). The FCW change, its window and the supply step now have a run of their own with its own cold start (1670 cycles), the high run keeps 1852 cycles, and the dither run goes beside the fixed-code runs, so the bench took 287 s at tt for 14% more CPU in the behavioural runs. The figures of the runs that did not change came out the same. The window after the FCW change now opens after a different history, and read 6.94, 6.19 and 5.58 MHz at tt, ss and ff against 5.55, 5.90 and 7.30 MHz before; the supply-step relock read 67, 34 and 0 cycles against 53, 32 and 11 (model bench at each corner through `signoff sim`). A bandwidth window at FCW 12 thus reads 5.5 to 6.9 MHz at tt with the history of the run, against the 4 MHz the gains are set for. The three FCW 12 calibrations at tt measured the same K (27) and an F of 19, 19 and 18 (logic traces of those runs), so the spread is not in the gains; its cause is not found yet.
 
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
