@@ -150,8 +150,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
        condition. Loss of lock starts re-acquisition.
      - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
-     - Built in the logic. The model bench's supply_step_relock row: 53, 32 and 11 cycles at tt, ss and ff
-       (model bench in CI).
+     - Built in the logic. The model bench's supply_step_relock row: 67, 34 and 0 cycles at tt, ss and ff
+       (model bench in the .ci/run of commit dbd0d9f, where the step follows the FCW change in a run of its own; 53, 32 and 11 cycles
+       when it came at the end of one long run).
    * - R18
      - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
        codes 33% off, where the wake correction is planned for 5%.
@@ -166,8 +167,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A new FCW restarts the whole start-up, normalization included.
      - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
        case.
-     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 5.55, 5.90 and 7.30 MHz at tt, ss and ff
-       (model bench in CI).
+     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 6.94, 6.19 and 5.58 MHz at tt, ss and ff
+       (model bench in the .ci/run of commit dbd0d9f; 5.55, 5.90 and 7.30 MHz when the change came after the relock tests of one long run).
    * - R20
      - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
        3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
@@ -185,8 +186,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Dither the TDC's sampling edge (R29).
      - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
        beside it.
-     - Built with R29 and R35. Bandwidth with the dither: 5.55 to 6.48 MHz at tt, 5.49 to 5.90 MHz at ss and
-       5.56 to 7.30 MHz at ff; at FCW 16 with the dither off 6.56, 6.24 and 6.72 MHz (model bench in CI). The dither-off run reads close to the dithered one, because the bench's tones
+     - Built with R29 and R35. Bandwidth with the dither: 6.03 to 6.94 MHz at tt, 5.49 to 6.19 MHz at ss and
+       5.56 to 6.38 MHz at ff; at FCW 16 with the dither off 6.56, 6.24 and 6.72 MHz (model bench in the .ci/run of commit dbd0d9f). The dither-off run reads close to the dithered one, because the bench's tones
        and seeded noise already spread the reference edge over much of a TDC step.
    * - R22
      - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
@@ -195,8 +196,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
        to stay off the ends, and take the worse agreement.
      - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
-     - Built, and the row is met. After the small step 10.0, 17.0 and 2.4 % at tt, ss and ff, after the 8 LSB step
-       12.6, 18.2 and 1.0 % (loop bench in CI, 8-cycle windows). The first runs missed (21.3,
+     - Built, and the row is met. After the small step 10.0, 17.7 and 2.4 % at tt, ss and ff, after the 8 LSB step
+       12.7, 17.8 and 1.0 % (loop bench in the .ci/run of commit dbd0d9f, 8-cycle windows). The first runs missed (21.3,
        42.0 and 115.3 % after the small step in CI) because the settled code was not measured, the detector's
        quantization was compared, and the ff step was too small; see the failure notes and R37.
    * - R23
@@ -307,8 +308,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Built. The logic bench's step-estimate cases pass at 0.6 and 1.6 times the nominal step, and the estimate is
        kept through park and FCW changes.
    * - R37
-     - With the reference running, the ring in the loop runs 0.09, 0.08 and 0.10 % slower at tt, ss and ff than at
-       the same code in the fixed-code runs, where the reference is held (loop bench in CI). The model has no such
+     - With the reference running, the ring in the loop runs 0.09, 0.09 and 0.10 % slower at tt, ss and ff than at
+       the same code in the fixed-code runs, where the reference is held (loop bench in the .ci/run of commit dbd0d9f). The model has no such
        term, so from the same integral it drifts off the transistors, and without the offset its step response
        missed by up to 36 % at ff (the same runs' waveforms, compared without it). The TDC's
        sampling of the ring nodes is the likely cause, not yet shown.

@@ -22,17 +22,17 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Lock: behavioural settle, then 22 reference cycles on transistors with the dither running | 1 | 1 | 1 | 1 | loop bench | model and schematic |
 | Settle held lock from reference cycle | 85 | 134 | 125 | none | loop bench, settle run | model |
 | Count errors in the transistor run | 0 | 0 | 0 | 0 | loop bench, transistor run | schematic |
-| Model against transistors after the small step | 10.0 % | 17.0 % | 2.4 % | none | loop bench | model and schematic |
-| Model against transistors after the 8 LSB step | 12.6 % | 18.2 % | 1.0 % | none | loop bench | model and schematic |
-| Model against transistors, the worse of the two | 12.6 % | 18.2 % | 2.4 % | ≤ 20 % | loop bench | model and schematic |
-| The same on the detector's output, for reference | 18.9 % | 21.5 % | 12.4 % | none | loop bench | model and schematic |
-| Ring frequency in the loop against the fixed-code runs | −0.089 % | −0.084 % | −0.104 % | none | loop bench, open-loop periods | schematic |
+| Model against transistors after the small step | 10.0 % | 17.7 % | 2.4 % | none | loop bench | model and schematic |
+| Model against transistors after the 8 LSB step | 12.7 % | 17.8 % | 1.0 % | none | loop bench | model and schematic |
+| Model against transistors, the worse of the two | 12.7 % | 17.8 % | 2.4 % | ≤ 20 % | loop bench | model and schematic |
+| The same on the detector's output, for reference | 18.9 % | 14.9 % | 12.4 % | none | loop bench | model and schematic |
+| Ring frequency in the loop against the fixed-code runs | −0.089 % | −0.090 % | −0.104 % | none | loop bench, open-loop periods | schematic |
 | Supply power of the analog macro at 4 GHz, 8 cycles after the 8 LSB step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | loop bench, transistor run | schematic |
 | Cold lock from reset, the worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
-| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.48 / 6.03 / 5.55 MHz | 5.49 / 5.71 / 5.90 MHz | 6.38 / 5.56 / 7.30 MHz | 3 to 8 MHz | model bench | model |
+| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.48 / 6.03 / 6.94 MHz | 5.49 / 5.71 / 6.19 MHz | 6.38 / 5.56 / 5.58 MHz | 3 to 8 MHz | model bench | model |
 | Bandwidth at FCW 16 with the dither off | 6.56 MHz | 6.24 MHz | 6.72 MHz | none | model bench | model |
 | Relock after 20 °C of drift in standby, the worse direction | 26 | 28 | 26 | ≤ 128 | model bench | model |
-| Relock after a 3% supply droop in lock | 53 | 32 | 11 | ≤ 128 (project) | model bench | model |
+| Relock after a 3% supply droop in lock | 67 | 34 | 0 | ≤ 128 (project) | model bench | model |
 | Deterministic jitter, 5 mV pp at 20 MHz on VDD, peak-to-peak | 17.0 ps | 48.1 ps | 8.7 ps | ≤ 35 ps (stretch 20) | model bench | model |
 | The same run's window without ripple | 10.8 ps | 11.1 ps | 10.2 ps | none | model bench | model |
 | Dither delay, codes 0 to 62 | 171 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
@@ -41,7 +41,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Mean thermometer step at the lock code, no mismatch | 3.09 MHz | 3.17 MHz | 3.38 MHz | ≤ 4 MHz at tt | loop bench, fit | schematic |
 | Frequency change for +1% supply at the lock code | 0.16 %/% | 0.58 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench, fixed-code runs | schematic |
 
-Every figure in this table comes from the `.ci/run` on a clean clone of commit f118dca, on this machine's ngspice. The loop bench gave the same figures in `signoff sim` runs of the same benches before that commit. The pushing and thermometer figures of the loop bench are single points at its lock code and do not replace the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
+Every figure in this table comes from the `.ci/run` on a clean clone of commit dbd0d9f, on this machine's ngspice. The model bench at every corner and the loop bench at tt and ss gave the same figures in `signoff sim` runs before that commit; the loop bench at ff was not run that way. Against the earlier runs, the bandwidth after the FCW change and the supply-step relock moved because the change now has a run of its own, and the ss comparison moved because the ss transistor run no longer retries at a shorter step (`doc/failures.md`). The pushing and thermometer figures of the loop bench are single points at its lock code and do not replace the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ and the tests are
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
 
-Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit f118dca). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
+Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit dbd0d9f, as of f118dca before it). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
 
 ## How the logic works
 
@@ -191,19 +191,20 @@ A relock, a lock or a bandwidth that cannot be found ends the bench with an erro
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` of commit f118dca, where every bench and corner ran at once on 8 cores, so each figure is inflated by the sharing.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` of commit dbd0d9f, where every bench and corner ran at once on 8 cores. The model bench runs its simulations at a lower priority (nice 10), so that the loop bench's chain of runs, the longest in the spec check, is not held up by it.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Loop bench fixed-code, dither and settled-code runs | 761 s | 727 s | 859 s |
-| Loop bench behavioural settle (200 cycles) | 36 s | 40 s | 40 s |
-| Loop bench transistor run (22 cycles) | 1431 s | 1807 s | 1529 s |
-| Loop bench model run (22 cycles) | 5 s | 6 s | 5 s |
-| Model bench in all | 1468 s | 1380 s | 1617 s |
-| Model bench on the circuit fault's patched copy | 1218 s | | |
-| Logic bench (Verilator build and 110 cases, Icarus reset test) | about 16 s | | |
+| Loop bench fixed-code, dither and settled-code runs | 333 s | 319 s | 371 s |
+| Loop bench behavioural settle (200 cycles) | 24 s | 23 s | 24 s |
+| Loop bench transistor run (22 cycles) | 770 s | 742 s | 808 s |
+| Loop bench model run (22 cycles) | 4 s | 4 s | 4 s |
+| Model bench in all | 809 s | 781 s | 915 s |
+| Model bench, longest behavioural run (high) | 177 s | 176 s | 184 s |
+| Model bench on the circuit fault's patched copy | 785 s | | |
+| Logic bench (Verilator build and 110 cases, Icarus reset test) | about 14 s of wall time | | |
 
-The ss transistor run includes a try at a 2 ps step that collapsed at 21.9 ns and was rerun at 1.8 ps. That `.ci/run` took 54 minutes and 215 core-minutes: 41 minutes for the spec check and 12 for the two faults after it. That is over the 30-minute aim, the 45-minute ceiling and the 180 core-minutes that a 2-core machine allows. The loop bench's transistor run, at about 65 s of CPU a reference cycle, is most of it, and the ss run sets the length of the spec check.
+That `.ci/run` took 22.5 minutes and 110 core-minutes of user time: 23 s for the build and tests, 17.3 minutes for the spec check and 4.9 minutes for the two faults after it. By the times of their logs, the model bench ended after 9.5 to 11 minutes of the spec check and the loop bench after 15.3 (ss), 16.0 (tt) and 17.3 minutes (ff); the loop bench's transistor run is most of its time. The `.ci/run` of commit f118dca before it took 54 minutes and 215 core-minutes, with a model bench whose one long behavioural run set the length of the fault check, and an ss transistor run that collapsed at 21.9 ns and ran again at a shorter step (`doc/failures.md`). On a 2-core machine the same work would take about an hour by estimate (110 core-minutes over two cores), under the 110 minutes each bench is given.
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
