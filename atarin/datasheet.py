@@ -93,12 +93,40 @@ def table(rows, values):
     return "\n".join(lines) + "\n"
 
 
+def wire_table(rows, values):
+    """Margins at each corner with the wire loads as estimated and doubled, and how each moves."""
+    lines = ["| Row | Limit | " + " | ".join(f"{corner} ×1 / ×2 (move)" for corner in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for doubled in rows:
+        if doubled.get("at", {}).get("wire") != 2:
+            continue
+        base = next((row for row in rows if row["figure"] == doubled["figure"] and not row.get("at")
+                     and not row.get("stretch")), None)
+        if base is None:
+            raise TableError(f"row {doubled['name']} has no row at the estimated wire load")
+        cells = []
+        for corner in CORNERS:
+            single = [value for (name, where), value in values.items()
+                      if name == base["name"] and corner_of(where) == corner]
+            double = [value for (name, where), value in values.items()
+                      if name == doubled["name"] and corner_of(where) == corner]
+            if single and double:
+                first, second = margin(single[0], base), margin(double[0], doubled)
+                cells.append(f"{first:.3g} / {second:.3g} ({second - first:+.2g})")
+            else:
+                cells.append("not measured")
+        lines.append(f"| {base['name']} | {limit_text(base)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/atarin.toml")
     parser.add_argument("--values", required=True)
     arguments = parser.parse_args()
-    print(table(load_rows(arguments.config), load_values(arguments.values)), end="")
+    rows, values = load_rows(arguments.config), load_values(arguments.values)
+    print(table(rows, values))
+    print(wire_table(rows, values), end="")
 
 
 if __name__ == "__main__":

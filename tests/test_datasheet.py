@@ -43,3 +43,13 @@ def test_garbled_and_missing_fail(tmp_path):
     empty.write_text("")
     with pytest.raises(datasheet.TableError):
         datasheet.load_values(empty)
+
+
+def test_wire_table_moves():
+    rows = [ROWS[1], {"name": "pushing_wire2", "figure": "dco.pushing_max", "max": 0.5, "stretch": True,
+                      "at": {"wire": 2}}]
+    values = {("pushing", "tt"): 0.10, ("pushing_wire2", "tt wire=2"): 0.30}
+    text = datasheet.wire_table(rows, values)
+    assert "0.4 / 0.2 (-0.2)" in text
+    with pytest.raises(datasheet.TableError):
+        datasheet.wire_table(rows[1:], values)
