@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -106,6 +107,8 @@ def main():
     print(f"cases = {len([line for line in lines if line.startswith(('PASS', 'FAIL'))])}")
     print(f"failures = {failed}")
     print(f"reset_unknowns = {unknowns}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 
 
 if __name__ == "__main__":

@@ -420,6 +420,31 @@ std::string preset_lock(Bench &bench, int fcw, int coarse, int fine) {
   return settle(bench, 0, 600);
 }
 
+// Mean ring frequency over the last cycles, as a fraction off the target of an FCW
+double frequency_miss(const Bench &bench, int fcw, int cycles) {
+  const auto &log = bench.log();
+  double sum = 0;
+  for (size_t k = log.size() - cycles; k < log.size(); ++k)
+    sum += bench.frequency(log[k].coarse, log[k].fine, log[k].therm);
+  return sum / cycles / (fcw * FREF) - 1;
+}
+
+// After an FCW change at `from`, locked: the whole start-up ran with K measured again, and the
+// ring runs at the new FCW with the calibrated flag set
+std::string restarted_at(const Bench &bench, size_t from, int fcw) {
+  const Record &last = bench.log().back();
+  if (last.fcw != fcw || !last.calibrated)
+    return format("FCW %d, calibrated %d after lock, expected FCW %d", last.fcw, last.calibrated, fcw);
+  if (any_of(bench, from, [](const Record &r) { return r.state == START; }) < 0)
+    return "the start-up was not rerun";
+  if (any_of(bench, from, [](const Record &r) { return r.state == NORM_K; }) < 0)
+    return "K was not measured again";
+  double miss = frequency_miss(bench, fcw, 300);
+  if (std::fabs(miss) > 1e-3)
+    return format("ring %.2f%% off FCW %d in lock (%s)", 100 * miss, fcw, summary(bench).c_str());
+  return "";
+}
+
 // Relock after a wake: the 16-cycle hold that claims lock must start within 128 cycles. The lock
 // record comes one cycle after the hold's last reading.
 constexpr int RELOCK_HOLD_START = 128;
@@ -589,14 +614,39 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     return std::string();
   }});
 
-  // Target just above the bottom of a band
+  // A gap of 3 ps between the FCW 16 band's fine-31 end and the top of the next slower band,
+  // with the target 10 MHz above that top. The target is beyond the thermometer's reach from the
+  // faster band and within it from the slower one. The coarse search's single-cycle reading keeps
+  // the faster band at some starting phases, and the search must then leave it by the fine-31
+  // end rule. Each seed must lock in the slower band, chosen before tracking starts.
   cases.push_back({"band_bottom", [&tt] {
-    int coarse = band_for(tt, 16);
-    Bench probe(tt, 1);
-    double step = fine_step(probe, coarse, 31);
-    Bench bench(tt, 202);
-    bench.shift = place(tt, 16, coarse, 31, -0.2 * step);
-    return cold_start(bench, 16);
+    int upper = band_for(tt, 16);
+    int lower = upper + 1;
+    int bit = 0;
+    while (upper >> bit & 1) ++bit;
+    Table gap = tt;
+    {
+      Bench probe(tt, 1);
+      double overlap = 1.0 / probe.frequency(upper, 31, 7) - 1.0 / probe.frequency(lower, 0, 7);
+      gap.coarse[bit] += overlap + 3e-12;
+    }
+    int visits = 0;
+    for (unsigned seed = 202; seed < 218; ++seed) {
+      Bench bench(gap, seed);
+      bench.shift = place(gap, 16, lower, 0, -10e6);
+      std::string reason = cold_start(bench, 16);
+      if (!reason.empty()) return format("seed %u: ", seed) + reason;
+      int track = any_of(bench, 0, [](const Record &r) { return r.state == TRACK; });
+      if (bench.log()[track].coarse != lower || bench.log().back().coarse != lower)
+        return format("seed %u: band %d when tracking started and %d at the end, expected %d",
+                      seed, bench.log()[track].coarse, bench.log().back().coarse, lower);
+      if (any_of(bench, 0, [upper](const Record &r) { return r.state == FINE && r.coarse == upper; }) >= 0)
+        ++visits;
+    }
+    std::printf("  %s: %d of 16 seeds searched fine in band %d first\n", case_name.c_str(), visits,
+                upper);
+    if (visits == 0) return std::string("no seed reached the fine-31 end rule");
+    return std::string();
   }});
 
   // Range short of the target: cal_fail and never lock
@@ -611,10 +661,31 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     return std::string();
   }});
 
+  // Thermometer steps at 0.45 of the tt ones, with the target on a code whose upper step is
+  // bit 0: F/K near 14 codes. The gain stage raises cal_fail and lock is never claimed.
+  cases.push_back({"ratio_above_12_codes", [&tt] {
+    Table narrow = tt;
+    for (double &code : narrow.therm) code *= 0.45;
+    int coarse = band_for(narrow, 16);
+    Bench bench(narrow, 209);
+    bench.shift = place(narrow, 16, coarse, 12, 0);
+    bench.top().fcw = 16;
+    bench.reset();
+    bench.run(3000);
+    if (any_of(bench, 0, locked) >= 0) return std::string("lock was claimed");
+    int gains = any_of(bench, 0, [](const Record &r) { return r.state == GAINS; });
+    if (gains < 0) return std::string("normalization did not reach the gain stage");
+    const Record &measured = bench.log()[gains];
+    double ratio = 7.5 * measured.f / std::max(measured.k, 1);
+    std::printf("  %s: measured F/K %.1f codes\n", case_name.c_str(), ratio);
+    if (ratio <= 12.5) return format("measured F/K %.1f codes, not above 12", ratio);
+    if (!bench.log().back().cal_fail) return std::string("cal_fail not raised");
+    return std::string();
+  }});
+
   // Readings too noisy to hold 16 cycles within 1 LSB: the watchdog reruns the start-up once,
   // then raises cal_fail
-  cases.push_back({"watchdog_rerun_then_cal_fail", [&tt] {
-    Bench bench(tt, 210);
+  auto watchdog_fail = [](Bench &bench) {
     bench.white = 50e-12;
     bench.top().fcw = 16;
     bench.reset();
@@ -625,6 +696,38 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     if (any_of(bench, first, [](const Record &r) { return r.state == START; }) < 0)
       return std::string("the start-up was not rerun");
     if (!bench.log().back().cal_fail) return std::string("cal_fail not raised on the second miss");
+    return std::string();
+  };
+  cases.push_back({"watchdog_rerun_then_cal_fail", [&tt, watchdog_fail] {
+    Bench bench(tt, 210);
+    return watchdog_fail(bench);
+  }});
+
+  // The same, then standby and wake with the noise gone: either cal_fail cleared and lock, or
+  // cal_fail kept and no lock, never the two together
+  cases.push_back({"watchdog_then_wake", [&tt, watchdog_fail] {
+    Bench bench(tt, 210);
+    std::string reason = watchdog_fail(bench);
+    if (!reason.empty()) return "watchdog: " + reason;
+    bench.white = 0;
+    bench.standby(true);
+    bench.run(30);
+    size_t from = bench.now();
+    bench.standby(false);
+    bench.run_until(locked, 3000);
+    bench.run(300);
+    int both = any_of(bench, from, [](const Record &r) { return r.lock && r.cal_fail; });
+    if (both >= 0) return format("lock and cal_fail together at cycle %d", both);
+    const Record &last = bench.log().back();
+    if (!last.lock && !last.cal_fail) return std::string("neither lock nor cal_fail after wake");
+    std::printf("  %s: %s after wake\n", case_name.c_str(),
+                last.lock ? "cal_fail cleared and lock" : "cal_fail kept and no lock");
+    if (last.lock) {
+      int locked_at = any_of(bench, from, locked);
+      if (any_of(bench, locked_at, [](const Record &r) { return !r.lock; }) >= 0)
+        return std::string("lock was not held");
+      return lock_claims(bench, from);
+    }
     return std::string();
   }});
 
@@ -668,6 +771,74 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     if (bench.log().back().fcw != 16) return std::string("FCW 16 not taken on wake");
     double ratio = bench.log().back().k / k12;
     if (ratio < 1.4 || ratio > 2.2) return format("K at FCW 16 is %.2f of K at 12", ratio);
+    return std::string();
+  }});
+
+  // Locked at FCW 16 and parked, FCW 13 written 0 to 4 cycles after the wake. Offset 2 is
+  // taken on the edge where the wake wait decides.
+  for (int offset = 0; offset <= 4; ++offset) {
+    cases.push_back({"fcw_after_wake_" + std::to_string(offset), [&tt, offset] {
+      Bench bench(tt, 220 + offset);
+      std::string reason = cold_start(bench, 16);
+      if (!reason.empty()) return "first lock: " + reason;
+      bench.standby(true);
+      bench.run(30);
+      size_t from = bench.now();
+      bench.standby(false);
+      bench.run(offset);
+      bench.top().fcw = 13;
+      reason = settle(bench, from, 3000);
+      if (!reason.empty()) return reason;
+      return restarted_at(bench, from, 13);
+    }});
+  }
+
+  // Locked at FCW 12, FCW 16 written and standby 0 to 3 cycles later, then wake. Offset 1
+  // parks on the start-up's first cycle.
+  for (int offset = 0; offset <= 3; ++offset) {
+    cases.push_back({"standby_after_fcw_" + std::to_string(offset), [&tt, offset] {
+      Bench bench(tt, 230 + offset);
+      std::string reason = cold_start(bench, 12);
+      if (!reason.empty()) return "first lock: " + reason;
+      size_t from = bench.now();
+      bench.top().fcw = 16;
+      bench.run(offset);
+      bench.standby(true);
+      bench.run(30);
+      bench.standby(false);
+      reason = settle(bench, from, 3000);
+      if (!reason.empty()) return reason;
+      return restarted_at(bench, from, 16);
+    }});
+  }
+
+  // Preset start written in standby: held until wake, then the codes and integral come from the
+  // registers
+  cases.push_back({"preset_in_standby", [&tt] {
+    int coarse = band_for(tt, 16);
+    Bench bench(tt, 240);
+    bench.shift = place(tt, 16, coarse, 12, 0);
+    std::string reason = preset_lock(bench, 16, coarse, 12);
+    if (!reason.empty()) return "preset lock: " + reason;
+    bench.standby(true);
+    bench.control(4, false);
+    bench.run(20);
+    size_t from = bench.now();
+    bench.preset(coarse, 12, 7.5, therm_step(bench, coarse, 12) / 1e6,
+                 fine_step(bench, coarse, 12) / 1e6);
+    bench.run(40);
+    if (any_of(bench, from, [](const Record &r) { return r.state != STANDBY || !r.park; }) >= 0)
+      return std::string("the preset left standby");
+    from = bench.now();
+    bench.standby(false);
+    reason = settle(bench, from, 600);
+    if (!reason.empty()) return reason;
+    if (any_of(bench, from, [](const Record &r) { return r.state == PRESET; }) < 0)
+      return std::string("the preset did not run on wake");
+    const Record &first = bench.log()[any_of(bench, from, [](const Record &r) { return r.state == TRACK; })];
+    if (first.coarse != coarse || first.fine != 12 || std::fabs(first.integral - 7.5) > 0.01)
+      return format("tracking started at coarse %d fine %d integral %.3f, preset %d, 12, 7.5",
+                    first.coarse, first.fine, first.integral, coarse);
     return std::string();
   }});
 
@@ -746,7 +917,9 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     }
   }
 
-  // Slow drift that needs two fine carries and a coarse step
+  // Slow drift that needs two fine carries and a coarse step. Lock and lol hold from the start
+  // of the ramp to the coarse step, the true error stays within 1 LSB around each fine carry,
+  // and the loop locks again after the coarse step's search.
   cases.push_back({"drift_ramp_carries", [&tt] {
     int coarse = band_for(tt, 16);
     Bench bench(tt, 401);
@@ -762,34 +935,67 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     }
     reason = settle(bench, from, 1000, nullptr, false);
     if (!reason.empty()) return reason;
-    int carries = 0;
     const auto &log = bench.log();
-    for (size_t k = from + 1; k < log.size(); ++k)
-      if (log[k].state == TRACK && log[k - 1].state == TRACK && log[k].fine == log[k - 1].fine + 1)
-        ++carries;
-    if (carries < 2) return format("%d fine carries", carries);
     if (log.back().coarse != coarse + 1)
       return format("coarse %d, expected %d", log.back().coarse, coarse + 1);
+    int band_step = any_of(bench, from, [coarse](const Record &r) { return r.coarse != coarse; });
+    int dropped = any_of(bench, from, [](const Record &r) { return !r.lock || r.lol; });
+    if (dropped >= 0 && dropped < band_step)
+      return format("lock dropped at cycle %d, %d cycles before the coarse step", dropped,
+                    band_step - dropped);
+    std::vector<size_t> carries;
+    for (size_t k = from + 1; k < static_cast<size_t>(band_step); ++k)
+      if (log[k].state == TRACK && log[k].fine == log[k - 1].fine + 1) carries.push_back(k);
+    if (carries.size() < 2) return format("%zu fine carries", carries.size());
+    for (size_t carry : carries) {
+      double peak = 0;
+      for (size_t k = carry - 8; k < carry + 32; ++k)
+        if (std::fabs(log[k].true_error) > std::fabs(peak)) peak = log[k].true_error;
+      std::printf("  %s: carry to fine %d at cycle %zu, peak true error %+.2f LSB\n",
+                  case_name.c_str(), log[carry].fine, carry, peak);
+      if (std::fabs(peak) > 1.0)
+        return format("true error %+.2f LSB around the carry to fine %d", peak, log[carry].fine);
+    }
     return std::string();
   }});
 
-  // Frequency step that pins the thermometer: locked near therm 11, the ring slows by 8.6 codes
+  // Frequency step that pins the thermometer. Locked at fine 17 with the integral at 12.5, the
+  // ring slows by 3.5 codes, one code past the thermometer's end, which slips about 0.1 LSB a
+  // cycle once clamped. The clamp must start the carry to fine 16 while the integral is still
+  // below 14, with lock held and no loss of lock. F is preset to the step from 17 to 16 so that
+  // the carry's shift matches it.
   cases.push_back({"therm_clamp_step", [&tt] {
     int coarse = band_for(tt, 16);
     Bench bench(tt, 402);
-    double code = therm_step(bench, coarse, 16);
-    bench.shift = place(tt, 16, coarse, 16, -4 * code);
-    std::string reason = preset_lock(bench, 16, coarse, 16);
+    double code = therm_step(bench, coarse, 17);
+    double fine_down = std::fabs(bench.frequency(coarse, 17, 7) - bench.frequency(coarse, 16, 7));
+    bench.shift = place(tt, 16, coarse, 17, -5.5 * code);
+    bench.top().fcw = 16;
+    bench.reset();
+    bench.preset(coarse, 17, 12.5, code / 1e6, fine_down / 1e6);
+    std::string reason = settle(bench, 0, 600);
     if (!reason.empty()) return "preset lock: " + reason;
-    double step = 8.6 * code / (16 * FREF);
-    bench.speed *= 1 - step;
+    bench.speed *= 1 - 3.5 * code / (16 * FREF);
     size_t from = bench.now();
-    if (!bench.run_until([](const Record &r) { return r.therm == 15; }, 100))
-      return std::string("the step did not pin the thermometer");
     bench.run(400);
+    if (any_of(bench, from, [](const Record &r) { return r.therm == 15; }) < 0)
+      return std::string("the step did not pin the thermometer");
+    int dropped = any_of(bench, from, [](const Record &r) { return r.lol || !r.lock; });
+    if (dropped >= 0) return format("lol or lock drop %d cycles after the step", dropped - static_cast<int>(from));
+    int carry = any_of(bench, from, [](const Record &r) { return r.fine != 17; });
+    const auto &log = bench.log();
+    if (carry < 0 || log[carry].fine != 16 || log[carry].state != TRACK)
+      return std::string("no fine carry to 16 in tracking");
+    double top = 0, peak = 0;
+    for (size_t k = from; k < static_cast<size_t>(carry); ++k) top = std::max(top, log[k].integral);
+    for (size_t k = from; k < log.size(); ++k)
+      if (std::fabs(log[k].true_error) > std::fabs(peak)) peak = log[k].true_error;
+    std::printf("  %s: carry %d cycles after the step, integral up to %.2f, peak true error %+.2f LSB\n",
+                case_name.c_str(), carry - static_cast<int>(from), top, peak);
+    if (top >= 14.0) return format("the integral reached %.2f before the carry", top);
     reason = settle(bench, from, 1, nullptr, false);
     if (!reason.empty()) return reason;
-    if (bench.log().back().fine != 15) return format("fine %d, expected 15", bench.log().back().fine);
+    if (log.back().fine != 16) return format("fine %d, expected 16", log.back().fine);
     return std::string();
   }});
 

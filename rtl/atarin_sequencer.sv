@@ -97,6 +97,10 @@ module atarin_sequencer #(
 
   localparam logic [7:0]  K_MIN = 8'd8;
   localparam logic [7:0]  F_MIN = 8'd2;
+
+  // F/K of 12 thermometer codes in 2^-10 code. Above it a carry from the zone at 14 lands
+  // past the zone at 1 (and the reverse), so fine would toggle on every carry.
+  localparam logic [21:0] RATIO_MAX = 22'd12288;
   localparam logic [19:0] CODE_ONE      = 20'd65536;
   localparam logic [19:0] CODE_SEVEN    = 20'd458752;
   localparam logic [19:0] CODE_FOURTEEN = 20'd917504;
@@ -319,7 +323,10 @@ module atarin_sequencer #(
   logic       watchdog_armed;
   logic       miss;
   logic       preset_last;
+  logic       preset_held;
   logic       inverse_pending;
+  logic       fine_carry;
+  logic       fine_carry_up;
 
   assign carry_high = (integral >= CODE_FOURTEEN) || clamp_high;
   assign carry_low  = (integral <= CODE_ONE) || clamp_low;
@@ -387,7 +394,10 @@ module atarin_sequencer #(
       watchdog_armed  <= 1'b0;
       miss            <= 1'b0;
       preset_last     <= 1'b0;
+      preset_held     <= 1'b0;
       inverse_pending <= 1'b0;
+      fine_carry      <= 1'b0;
+      fine_carry_up   <= 1'b0;
     end else begin
       realign       <= 1'b0;
       integral_load <= 1'b0;
@@ -419,18 +429,33 @@ module atarin_sequencer #(
       if (fcw_taken) fcw_error <= !fcw_legal;
       if (fcw_change) fcw_target <= fcw_sample;
 
+      // Fine step of a carry, two edges after its pulse. The filter shifts the integral on the
+      // next edge and the modulator puts it on the thermometer one edge later, so both reach
+      // the ring together. Outside tracking (a standby or loss of lock in between) the forced
+      // code follows the shifted integral.
+      fine_carry    <= carry_up || carry_down;
+      fine_carry_up <= carry_up;
+      if (fine_carry) begin
+        fine <= fine_carry_up ? fine + 5'd1 : fine - 5'd1;
+        if (state != STATE_TRACK) therm_force <= integral_code;
+      end
+
       if (standby && state != STATE_STANDBY) begin
         // Standby keeps every code and the integral; therm holds the integral's code
         state <= STATE_STANDBY;
         park  <= 1'b1;
         if (state == STATE_TRACK || state == STATE_ALIGN) therm_force <= integral_code;
-      end else if (fcw_change && state != STATE_STANDBY && state != STATE_WAKE_WAIT
-                   && state != STATE_RESET) begin
-        // A new FCW reruns the whole start-up; held in standby until wake
+        if (preset_start && !preset_last && state != STATE_RESET) preset_held <= 1'b1;
+      end else if (fcw_change && state != STATE_STANDBY && state != STATE_RESET) begin
+        // A new FCW reruns the whole start-up; held in standby until wake. Every change of the
+        // active FCW clears the calibrated flag on the same edge, because a standby can
+        // pre-empt START's body on the next one.
         fcw_active <= fcw_sample;
+        calibrated <= 1'b0;
         state      <= STATE_START;
         miss       <= 1'b0;
-      end else if (preset_start && !preset_last && state != STATE_RESET) begin
+      end else if (preset_start && !preset_last && state != STATE_RESET
+                   && state != STATE_STANDBY) begin
         state <= STATE_PRESET;
       end else begin
         case (state)
@@ -446,6 +471,7 @@ module atarin_sequencer #(
             if (count == 7'd1) begin
               if (fcw_sample >= 5'd12 && fcw_sample <= 5'd16) begin
                 fcw_active   <= fcw_sample;
+                calibrated   <= 1'b0;
                 fcw_target   <= fcw_sample;
                 fcw_previous <= fcw_sample;
               end else fcw_error <= 1'b1;
@@ -461,6 +487,7 @@ module atarin_sequencer #(
             calibrated  <= 1'b0;
             cal_fail    <= 1'b0;
             lol         <= 1'b0;
+            preset_held <= 1'b0;
             band_moved  <= 1'b0;
             resume      <= 1'b0;
             count       <= 7'd0;
@@ -615,6 +642,7 @@ module atarin_sequencer #(
             f_measured  <= f_preset;
             cal_fail    <= 1'b0;
             lol         <= 1'b0;
+            preset_held <= 1'b0;
             if (k_preset < K_MIN || f_preset < F_MIN) begin
               cal_fail <= 1'b1;
               state    <= STATE_FAIL;
@@ -644,7 +672,7 @@ module atarin_sequencer #(
               step <= 2'd2;
             end else if (step == 2'd2) begin
               if (!dividing) begin
-                if (ratio_quotient > 22'd16383) begin
+                if (ratio_quotient > RATIO_MAX) begin
                   cal_fail <= 1'b1;
                   state    <= STATE_FAIL;
                 end else begin
@@ -707,11 +735,14 @@ module atarin_sequencer #(
                 state <= STATE_START;
               end
             end else if ((carry_high || carry_low) && carry_count == 4'd7 && carry_side_high == carry_high) begin
+              // The shift uses the ratio measured at one code, and the fine bank's DNL leaves
+              // the step at another code off by a code or so. The PI runs boosted for 16 cycles
+              // after a fine carry so that this residual costs less phase.
               carry_count <= 4'd0;
               if (carry_high) begin
                 if (fine != 5'd0) begin
-                  fine       <= fine - 5'd1;
-                  carry_down <= 1'b1;
+                  carry_down  <= 1'b1;
+                  boost_count <= 5'd16;
                 end else if (coarse != 4'd0) begin
                   coarse      <= coarse - 4'd1;
                   therm_force <= 4'd7;
@@ -727,8 +758,8 @@ module atarin_sequencer #(
                 end
               end else begin
                 if (fine != 5'd31) begin
-                  fine     <= fine + 5'd1;
-                  carry_up <= 1'b1;
+                  carry_up    <= 1'b1;
+                  boost_count <= 5'd16;
                 end else if (coarse != 4'd15) begin
                   coarse      <= coarse + 4'd1;
                   therm_force <= 4'd7;
@@ -746,7 +777,9 @@ module atarin_sequencer #(
             end
           end
 
+          // A preset start written here is held until wake
           STATE_STANDBY: begin
+            if (preset_start && !preset_last) preset_held <= 1'b1;
             if (!standby) begin
               park  <= 1'b0;
               count <= 7'd0;
@@ -754,14 +787,19 @@ module atarin_sequencer #(
             end
           end
 
-          // Ring supply settles, then either the whole start-up or the short correction
+          // Ring supply settles, then a held preset, the whole start-up or the short correction
           STATE_WAKE_WAIT: begin
             if (count == 7'd1) begin
               count <= 7'd0;
               sum   <= 16'sd0;
               step  <= 2'd0;
-              if (fcw_target != fcw_active || !calibrated) begin
+              if (preset_held) begin
                 fcw_active <= fcw_target;
+                calibrated <= 1'b0;
+                state      <= STATE_PRESET;
+              end else if (fcw_target != fcw_active || !calibrated || cal_fail) begin
+                fcw_active <= fcw_target;
+                calibrated <= 1'b0;
                 miss       <= 1'b0;
                 state      <= STATE_START;
               end else state <= STATE_WAKE_MEASURE;
