@@ -132,13 +132,13 @@ Two planted faults are patches that `signoff run` applies to a copy of the proje
 
 ## How the logic works
 
-After reset the sequencer starts the ring at coarse 8, fine 0 and thermometer 7, waits for it to settle, and runs a 4-bit coarse search at fine 0 (one reference cycle a trial) and a 5-bit fine search at thermometer 7 (eight cycles a trial). The fine search ends on the code nearest the target. A residual within the thermometer's reach is accepted at any code, and only an end code with the ring beyond reach moves the band, once, before cal_fail is judged. Normalization then measures K from thermometer 0 against 15 (32 cycles each) and F from one fine code at the lock code (64 cycles), and sets the proportional and integral gains for a 4 MHz bandwidth with a damping of 1. The reference phase is realigned to the measured DCO phase and the PI starts. A watchdog reruns the start-up if there is no lock 256 cycles later and raises cal_fail on the second miss.
+After reset the sequencer starts the ring at coarse 8, fine 0 and thermometer 7, waits for it to settle, and runs a 4-bit coarse search at fine 0 (one reference cycle a trial) and a 5-bit fine search at thermometer 7 (eight cycles a trial). The fine search ends on the code nearest the target. A residual within the thermometer's reach is accepted at any code, and only an end code with the ring beyond reach moves the band, once, before cal_fail is judged. Normalization then measures K from thermometer 0 against 15 (32 cycles each) and F from one fine code at the lock code (64 cycles), and sets the proportional and integral gains for a 4 MHz bandwidth with a damping of 1. An F/K above 12 thermometer codes raises cal_fail, because a carry from one carry zone would then land beyond the other. The reference phase is realigned to the measured DCO phase and the PI starts. A watchdog reruns the start-up if there is no lock 256 cycles later and raises cal_fail on the second miss.
 
-In lock the phase error is R − D − ½ plus the delay of the dither code in TDC steps. The dither code is the first difference of a uniform 5-bit sequence plus 31, and the logic estimates the delay of one code by correlating the error with the centred code, so the subtraction follows the real step at every corner. When the integral rests at 1 or 14, or the thermometer is clamped, for 8 cycles, fine steps by one and the integral moves by F/K. Lock is declared after 16 cycles within one TDC step, and loss of lock after 4 cycles beyond 4 steps, which starts a re-acquisition.
+In lock the phase error is R − D − ½ plus the delay of the dither code in TDC steps. The dither code is the first difference of a uniform 5-bit sequence plus 31, and the logic estimates the delay of one code by correlating the error with the centred code, so the subtraction follows the real step at every corner. When the integral rests at 1 or 14, or the thermometer is clamped, for 8 cycles, fine steps by one and the integral moves by F/K. The filter shifts the integral one edge after the carry's decision and the modulator puts it on the thermometer one edge later, so fine is stepped on that second edge and the two changes reach the ring together. The fine bank's steps differ from code to code, so the shifted integral can still be a code or so off, and the PI runs with boosted gains for 16 cycles after each carry to pull that in quickly. Lock is declared after 16 cycles within one TDC step, and loss of lock after 4 cycles beyond 4 steps, which starts a re-acquisition.
 
-Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW, or a wake before calibration completed, runs the whole start-up. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error.
+Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW runs the whole start-up in any state, the wake's supply wait included, and every change of the active FCW clears the calibrated flag on the same edge, so a standby that cuts the start-up short still leads to the whole start-up on wake. A wake also runs it when the calibrated flag is clear or cal_fail is set. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error. A preset start written in standby is held, and runs after the wake's supply wait at the FCW written last.
 
-The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` from the tt loop bench fit, and an ss-like table), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures`. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
+The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` from the tt loop bench fit, and an ss-like table), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
 
 ## How the loop bench works
 
