@@ -319,3 +319,70 @@ covers the finding today. "Open" means the test or run that must cover it does n
        offset of 0.1% moves none of their rows.
      - model_agreement row; the loop bench prints ``loop_offset_pct``.
      - Built in the loop bench. The offset is not in the model's oscillator.
+   * - R38
+     - Locked at FCW 16 and parked, FCW 12 written two reference cycles after the wake is taken on the edge where
+       the wake wait decides. The target register takes it, but the FCW branch skipped the wake wait and the
+       decision compared the old target, so the short wake ran at FCW 16 and the loop locked at 4 GHz.
+     - Serious
+     - A change taken in the wake wait runs the whole start-up, as in every other state.
+     - Logic bench ``fcw_after_wake_0`` to ``fcw_after_wake_4`` (FCW 13 written 0 to 4 cycles after the wake).
+     - Built. The five cases pass at the three dither steps (logic bench of commit 9dd2223, model). With the wake
+       wait excluded from the FCW branch again on a copy, ``fcw_after_wake_2`` locks at FCW 16.
+   * - R39
+     - Locked at FCW 12, FCW 16 written and standby one cycle later. Standby pre-empted the start-up's first
+       cycle, which clears the calibrated flag, so the wake ran the short path at FCW 16 with FCW 12's codes and
+       gains and raised cal_fail on a healthy part.
+     - Serious
+     - Every assignment that changes the active FCW clears the calibrated flag on the same edge.
+     - Logic bench ``standby_after_fcw_0`` to ``standby_after_fcw_3`` (standby 0 to 3 cycles after the write).
+     - Built. The four cases pass (logic bench of commit 9dd2223, model). Without the clearing on a copy,
+       ``standby_after_fcw_1`` ends in cal_fail at coarse 5, fine 0.
+   * - R40
+     - After two watchdog misses the sequencer sat in FAIL with the calibrated flag set by the rerun. A standby and
+       wake took the short path and locked, and the status read lock and cal_fail together.
+     - Serious
+     - A wake with cal_fail set runs the whole start-up, which clears cal_fail or raises it again.
+     - Logic bench ``watchdog_then_wake`` (the watchdog case, then standby and wake without the noise).
+     - Built. The case ends with cal_fail cleared and lock (logic bench of commit 9dd2223, model). Without the
+       rule on a copy it reads lock and cal_fail together.
+   * - R41
+     - ``band_bottom`` put the target where two bands overlap and never reached the fine-31 end rule.
+       ``therm_clamp_step`` clamped at an error that tripped loss of lock before the 8-cycle clamp carry, so it
+       passed with the clamp's carry unwired.
+     - Serious
+     - ``band_bottom`` opens a 3 ps gap between the FCW 16 band and the next slower one, puts the target 10 MHz
+       above the slower band's top, and over 16 seeds requires tracking to start in the slower band and at least
+       one search to pass through the faster band. ``therm_clamp_step`` steps the ring one code past the
+       thermometer's end from an integral of 12.5 and requires the carry before the integral reaches 14, with
+       lock held and no loss of lock.
+     - Logic bench ``band_bottom`` and ``therm_clamp_step``.
+     - Built. Both pass (logic bench of commit 9dd2223, model). On copies without the fine-31 rule or the clamp's
+       carry, ``band_bottom`` starts tracking in the faster band and ``therm_clamp_step`` loses lock 26 to 29
+       cycles after the step.
+   * - R42
+     - Fine stepped on the carry's decision edge, two edges before the shifted integral reached the thermometer.
+       Around the first carry of a slow drift the true error reached +1.3 to +1.5 LSB.
+     - Serious
+     - Fine steps on the edge on which the shifted integral reaches the thermometer. The shift uses the ratio
+       measured at one code, and the fine bank's steps differ by code (the step from 30 to 31 is 14% below the one
+       from 29 to 30 at tt), so the PI also runs boosted for 16 cycles after a fine carry.
+     - Logic bench ``drift_ramp_carries``: lock and lol held from the start of the ramp to the coarse step, true
+       error within 1 LSB from 8 cycles before to 32 cycles after each fine carry.
+     - Built. The peaks are −0.24 to +0.28 LSB at the first carry and −0.47 to −0.61 LSB at the second (logic
+       bench of commit 9dd2223, model), against −0.93 to −1.10 LSB at the second without the boost.
+   * - R43
+     - GAINS accepted F/K up to 16 codes while the carry zones at 1 and 14 are 13 codes apart, so above 13 each
+       carry lands in the other zone.
+     - Minor
+     - cal_fail above 12 codes.
+     - Logic bench ``ratio_above_12_codes`` (thermometer steps at 0.45 of tt, F/K near 14 codes).
+     - Built. The case measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of commit
+       9dd2223, model). The tt table's step from fine 15 to 16 is 12.1 codes, so a start-up that ends on fine 15
+       raises cal_fail (see the design failures).
+   * - R44
+     - A preset start written in standby went to PRESET and was sent back to standby before PRESET ran.
+     - Minor
+     - The preset is held and runs after the wake's supply wait, at the FCW written last.
+     - Logic bench ``preset_in_standby``.
+     - Built. The case passes (logic bench of commit 9dd2223, model). Without the hold on a copy the preset does
+       not run on wake.

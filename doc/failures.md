@@ -107,3 +107,12 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
+## Sequencer after the logic review
+
+The entries below come from the logic bench (model), run on the worktree while the sequencer fixes for design review R38 to R44 were built, and on throw-away copies where named.
+
+**Carry kick from the fine bank's steps.** With the fine step moved to the edge on which the shifted integral reaches the thermometer, the drift ramp read −0.15 to −0.28 LSB of true error around the carry from fine 29 to 30, but −0.93 to −1.10 LSB around the carry from 30 to 31 (`drift_ramp_carries` at the three dither steps, per-cycle dumps). The preset F is the step from 29 to 30, which moves bits 0 and 1 (1.42 ps in the tt table), while 30 to 31 moves bit 0 alone (1.22 ps). The shift then leaves about 0.9 thermometer code of frequency error, and the proportional path holds about 0.9 LSB of phase until the integral has pulled it in. The PI now runs boosted for 16 cycles after each fine carry, and the second carry reads −0.47 to −0.61 LSB. With the old timing the first carry read +1.30 to +1.41 LSB.
+
+**F/K above 12 codes at the major carry.** In the tt table the step from fine 15 to 16 is 2.34 ps against 0.193 ps for a thermometer code, which is 12.1 codes, so a start-up that ends on fine 15 raises cal_fail under the 12-code limit of R43. At FCW 12 the target lies 4.2 MHz from fine 14 and 6.8 MHz from fine 15, and an 8-cycle reading resolves 3.9 MHz, so the search ends on 15 now and then. A copy with alpha and rho at 0.8 of their values ended `fcw_change_16_to_12` on coarse 6, fine 15 with a measured F/K of 12.4 and cal_fail. This is not fixed. The ss-like table has 15.4 codes at its major carry and 12.3 codes across bit 3, and its two cold starts pass only because their lock codes avoid them. A fine bank whose major carry stays within 12 codes, or an F taken away from the major carry, would clear it.
+
+**Band move at the edge of the reach.** In a first version of `band_bottom`, with a 3 ps gap below the FCW 16 band and the target 12 MHz above the slower band's top, one seed ended in cal_fail at the ff-like dither step. The coarse search kept the slower band, its 8-cycle residual read beyond the 15.6 MHz window of the lowest K at FCW 16, the search moved one band faster, that band was beyond reach at fine 31, and a second move is not allowed. The thermometer itself reaches about 21 MHz there. The case now puts the target 10 MHz above the band top, and the window and the single band move stay as they are.
