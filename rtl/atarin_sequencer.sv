@@ -97,14 +97,15 @@ module atarin_sequencer #(
 
   localparam logic [7:0]  K_MIN = 8'd8;
   localparam logic [7:0]  F_MIN = 8'd2;
-
-  // F/K of 12 thermometer codes in 2^-10 code. Above it a carry from the zone at 14 lands
-  // past the zone at 1 (and the reverse), so fine would toggle on every carry.
-  localparam logic [21:0] RATIO_MAX = 22'd12288;
   localparam logic [19:0] CODE_ONE      = 20'd65536;
   localparam logic [19:0] CODE_SEVEN    = 20'd458752;
   localparam logic [19:0] CODE_FOURTEEN = 20'd917504;
   localparam logic [19:0] CODE_MAX      = 20'd983040;
+
+  // F/K limit of 12 thermometer codes, in 2^-10 code. A carry moves the integral by F/K and the
+  // carry zones at 1 and 14 are 13 codes apart, so a larger ratio lands a carry in or next to
+  // the other zone, and fine would toggle.
+  localparam logic [21:0] RATIO_MAX = 22'd12288;
 
   // FCW port, taken when equal on two edges
   logic [4:0] fcw_sample;
