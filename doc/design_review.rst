@@ -377,8 +377,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - cal_fail above 12 codes.
      - Logic bench ``ratio_above_12_codes`` (thermometer steps at 0.45 of tt, F/K near 14 codes).
      - Built. The case measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of commit
-       9dd2223, model). The tt table's step from fine 15 to 16 is 12.1 codes, so a start-up that ends on fine 15
-       raises cal_fail (see the design failures).
+       9dd2223, model). Open: the tt table's step from fine 15 to 16 is 12.1 codes, and 9 to 11 of 200 cold
+       starts at FCW 12 end there and raise cal_fail, as do 24 to 39 of 200 at FCW 13 on the ss-like table
+       (scan copies of the logic bench, model; see the design failures).
    * - R44
      - A preset start written in standby went to PRESET and was sent back to standby before PRESET ran.
      - Minor
