@@ -9,22 +9,23 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 CORNERS = {
-    "tt": dict(model="7nm_TT.pm", vdd=0.70, temp=25, scale=1.0),
-    "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=105, scale=1.2),
-    "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, scale=0.8),
+    "tt": dict(model="7nm_TT.pm", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
+    "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
+    "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, rscale=0.8, cscale=0.8),
+    "sc": dict(model="7nm_SS.pm", vdd=0.665, temp=-10, rscale=0.8, cscale=1.2),
 }
-LEAVES = ["bias", "header", "ring", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "dco"]
+LEAVES = ["bias", "header", "ring", "coarse_unit", "fine_unit", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "dco"]
 CODES = [(0, 0, 7), (0, 31, 7), (15, 0, 7), (15, 31, 7)]
 
 
-def deck(corner, code, root, settle, window, temp=None):
+def deck(corner, code, root, settle, window, temp=None, wire=1, step=4.0):
     c = dict(CORNERS[corner])
     if temp is not None:
         c["temp"] = temp
     lines = [f"Atarin free-running ring frequency at {corner}",
              f".include /opt/pdk/asap7/models/ngspice/{c['model']}"]
     lines += [f".include {os.path.join(root, 'circuits', leaf + '.sp')}" for leaf in LEAVES]
-    lines += [f".param vdd={c['vdd']} rscale={c['scale']} cscale={c['scale']} wire=1",
+    lines += [f".param vdd={c['vdd']} rscale={c['rscale']} cscale={c['cscale']} wire={wire}",
               ".param coarse={} fine={} therm={}".format(*code),
               f".temp {c['temp']}",
               # rshunt and itl1 help the bias operating point converge at ss
@@ -42,13 +43,17 @@ def deck(corner, code, root, settle, window, temp=None):
     lines += ["Vpark park 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)", ".control"]
     stop = settle + window
     coarse, fine, therm = code
-    lines += [f"tran 0.5p {stop}n",
-              "let diff = v(a1)-v(b1)",
-              f"meas tran edge1 when diff=0 rise=1 from={settle}n",
-              f"meas tran edgelast when diff=0 rise=last from={settle}n",
+    # the step caps the time step too, 4 ps is 50 steps a cycle at 5 GHz
+    lines += [f"tran {step}p {stop}n 0 {step}p",
+              f"meas tran high max v(a1) from={settle}n to={stop}n",
+              f"meas tran low min v(a1) from={settle}n to={stop}n",
+              "let middle = (high+low)/2",
+              # edges at half of the node's own swing, which sits below the ring supply
+              f"meas tran edge1 when v(a1)=$&middle rise=1 from={settle}n",
+              f"meas tran edge2 when v(a1)=$&middle rise=2 from={settle}n",
+              f"meas tran edgelast when v(a1)=$&middle rise=last from={settle}n",
               f"meas tran idco avg i(vdco) from={settle}n to={stop}n",
               f"meas tran vring avg v(vring) from={settle}n to={stop}n",
-              f"meas tran edge2 when diff=0 rise=2 from={settle}n",
               "let period = edge2-edge1",
               # whole periods between the first and the last rising crossing
               "let cycles = floor((edgelast-edge1)/period+0.5)",
@@ -58,14 +63,14 @@ def deck(corner, code, root, settle, window, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, rundir, root, codes, settle, window, temp=None):
+def run(corner, rundir, root, codes, settle, window, temp=None, wire=1, step=4.0):
     # one deck per code: a reset after a running transient can leave the bias operating point unsolved
     rows = []
     for coarse, fine, therm in codes:
-        name = f"corner_{corner}_{coarse}_{fine}_{therm}"
+        name = f"corner_{corner}_w{wire:g}_{coarse}_{fine}_{therm}"
         path = os.path.join(rundir, name + ".sp")
         with open(path, "w") as handle:
-            handle.write(deck(corner, (coarse, fine, therm), root, settle, window, temp))
+            handle.write(deck(corner, (coarse, fine, therm), root, settle, window, temp, wire, step))
         log = os.path.join(rundir, name + ".log")
         with open(log, "w") as out:
             subprocess.run(["ngspice", "-b", path], cwd=rundir, stdout=out, stderr=subprocess.STDOUT, check=False)
@@ -83,12 +88,14 @@ def run(corner, rundir, root, codes, settle, window, temp=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("rundir")
-    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--corners", default="tt,ss,ff,sc")
     parser.add_argument("--codes", default=None, help="coarse:fine:therm,... (default the band corners)")
     parser.add_argument("--settle", type=float, default=2.0, help="ns before measuring")
     parser.add_argument("--window", type=float, default=4.0, help="ns measured")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--temp", type=float, default=None, help="overrides the corner temperature")
+    parser.add_argument("--wire", type=float, default=1, help="wire load scale, 2 stands in for layout")
+    parser.add_argument("--step", type=float, default=4.0, help="ps, time step and its cap")
     args = parser.parse_args()
     root = os.getcwd()
     rundir = os.path.abspath(args.rundir)
@@ -96,8 +103,12 @@ def main():
     if args.codes:
         codes = [tuple(int(x) for x in item.split(":")) for item in args.codes.split(",")]
     corners = args.corners.split(",")
+    # one job per corner and code, at most --jobs ngspice runs at a time
+    jobs = [(corner, code) for corner in corners for code in codes]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda c: run(c, rundir, root, codes, args.settle, args.window, args.temp), corners))
+        rows = list(pool.map(lambda job: run(job[0], rundir, root, [job[1]], args.settle, args.window, args.temp,
+                                             args.wire, args.step), jobs))
+    results = [sum((rows[i] for i in range(len(jobs)) if jobs[i][0] == corner), []) for corner in corners]
     failed = 0
     print(f"{'corner':6} {'coarse':>6} {'fine':>4} {'therm':>5} {'f (GHz)':>9} {'I (mA)':>7} {'vring (V)':>9}")
     for rows in results:

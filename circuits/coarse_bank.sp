@@ -1,17 +1,23 @@
-* Atarin coarse bank: binary switched capacitors on one ring node
+* Atarin coarse bank: binary bits of repeated unit cells on one ring node
 .subckt coarse_bank vss node c0 c1 c2 c3
-C0 node plate0 {15.7f*cscale}                        ; one step, 15 steps and the fine span give 4.4:1
-C1 node plate1 {31.4f*cscale}                           ; 2 steps
-C2 node plate2 {62.8f*cscale}                           ; 4 steps
-C3 node plate3 {125.6f*cscale}                          ; 8 steps
-Nn0 plate0 c0 vss vss nmos_lvt l=20n nfin=10          ; 1.5 fF per fin keeps RC near 5 ps
-Nn1 plate1 c1 vss vss nmos_lvt l=20n nfin=20            ; fins follow the capacitor
-Nn2 plate2 c2 vss vss nmos_lvt l=20n nfin=40            ; fins follow the capacitor
-Nn3 plate3 c3 vss vss nmos_lvt l=20n nfin=80            ; fins follow the capacitor
 
-* wire estimates
-Cw_plate0 plate0 vss {0.15f*wire}
-Cw_plate1 plate1 vss {0.15f*wire}
-Cw_plate2 plate2 vss {0.15f*wire}
-Cw_plate3 plate3 vss {0.15f*wire}
+* bit 0, 1 unit
+Xbit0_0 vss node c0 coarse_unit
+* bit 1, 2 units
+Xbit1_0 vss node c1 coarse_unit
+Xbit1_1 vss node c1 coarse_unit
+* bit 2, 4 units
+Xbit2_0 vss node c2 coarse_unit
+Xbit2_1 vss node c2 coarse_unit
+Xbit2_2 vss node c2 coarse_unit
+Xbit2_3 vss node c2 coarse_unit
+* bit 3, 8 units
+Xbit3_0 vss node c3 coarse_unit
+Xbit3_1 vss node c3 coarse_unit
+Xbit3_2 vss node c3 coarse_unit
+Xbit3_3 vss node c3 coarse_unit
+Xbit3_4 vss node c3 coarse_unit
+Xbit3_5 vss node c3 coarse_unit
+Xbit3_6 vss node c3 coarse_unit
+Xbit3_7 vss node c3 coarse_unit
 .ends coarse_bank

@@ -4,7 +4,9 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 ## Oscillator
 
-**Ring too slow at twice the minimum length.** With 40 nm devices the unloaded ring ran at 9.9 GHz against 20.9 GHz at 20 nm, which leaves no room to reach 7 GHz with the bank and varactor loads on every node. The ring devices are at 20 nm. Flicker noise of the ring is therefore not yet designed for, and stays open with the random-jitter row.
+**Ring too slow at twice the minimum length.** With 40 nm devices the unloaded ring ran at 9.9 GHz against 20.9 GHz at 20 nm, which left no room to reach 7 GHz with the bank and varactor loads on every node, so the first ring used 20 nm devices. The retargeted range (banks off near 5.4 GHz at tt) allows 40 nm again.
+
+**Ring supply up 45 mV at twice the length.** Moving the first ring's devices to 40 nm at the same fin counts raised the ring supply from 0.413 to 0.458 V at tt and to 0.501 V at sc (2.1 mA), which takes the header out of saturation at sc, and banks off ran at 5.46 GHz (free-running fixed-code runs, schematic). Wider stages alone slowed the ring (1.3x fins: 0.430 V, 5.14 GHz). The keepers at half the stage cost most of the speed, so they stay at their old fins and are 0.39 of the wider stage (270 and 360 fins). The ring supply is back at 0.408 V at tt and 0.451 V at sc, banks off at 5.63 GHz before the unit-cell banks (runs of `benches/corner_spread.py` on trial copies of the ring).
 
 **Ring stuck after park release.** With keepers at a third of the stage width the ring settled into the common-mode state (a_k = b_k at every stage, a1/b1 correlation +1) after park was released. The keepers are now half the stage, which makes that state unstable. The start-up bench shows the differential mode from the parked state and from all nodes at 0.
 
