@@ -775,7 +775,8 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
   }});
 
   // Locked at FCW 16 and parked, FCW 13 written 0 to 4 cycles after the wake. Offset 2 is
-  // taken on the edge where the wake wait decides.
+  // taken on the edge where the wake wait decides. FCW 12 would let the tt search end on fine 15
+  // now and then, whose upper step is above the F/K limit.
   for (int offset = 0; offset <= 4; ++offset) {
     cases.push_back({"fcw_after_wake_" + std::to_string(offset), [&tt, offset] {
       Bench bench(tt, 220 + offset);
