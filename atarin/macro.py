@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +21,9 @@ LEVELS = ("circuits/dco.sp", "circuits/atarin_analog.sp")
 LOOP_LEVELS = LEVELS + ("model/atarin_model.inc", "model/logic.inc")
 
 CPU_SECONDS = {}
+
+# ATARIN_NGSPICE_JOBS caps the ngspice processes that one bench runs at once, for a shared machine
+NGSPICE_SLOTS = threading.BoundedSemaphore(int(os.environ.get("ATARIN_NGSPICE_JOBS", "8")))
 
 
 class SimulationError(RuntimeError):
@@ -112,7 +116,7 @@ def run_ngspice(folder, deck, stop_s=None):
     With stop_s the log must show the last time point, because an ASAP7 abort can exit 0."""
     shutil.copy(ROOT / "benches" / deck, folder / deck)
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
+    with NGSPICE_SLOTS, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT, env=ngspice_env())
         _, status, usage = os.wait4(process.pid, 0)
@@ -251,12 +255,28 @@ RAMP_PS = 10
 
 
 class Segment:
-    """One code and supply held in a fixed-code run, measured over whole cycles after a settle."""
+    """One code and supply held in a fixed-code run, measured over whole cycles after a settle.
+    A sampled segment runs with the reference on and measures over whole reference periods."""
 
-    def __init__(self, code, f_guess_hz, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None):
+    def __init__(self, code, f_guess_hz, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None,
+                 sampled=False):
         self.code, self.supply, self.settle_ns, self.cycles, self.weight = code, supply, settle_ns, cycles, weight
         self.f_guess_hz = f_guess_hz
+        self.sampled = sampled
         self.hold_ns = settle_ns + (cycles + 1.3) / f_guess_hz * 1e9
+
+
+# Sampled segments. The TDC and retime flops kick the ring at each edge of their clock, so a
+# window of whole reference periods holds one rising and one falling kick, as every period of
+# the loop does. Both ends of a window must lie clear of a kick. The plan allows for a clock
+# edge up to 0.55 ns after the reference edge (code 62 of the dither at ss is about 0.4 ns);
+# the measurement takes the clock edges from the waveform.
+SAMPLED_PERIODS = 1
+SAMPLED_DITHER_CODE = 31
+TDC_DELAY_MAX_NS = 0.55
+KICK_SETTLE_NS = 0.25
+KICK_GUARD_NS = 0.05
+REFERENCE_LEAD_NS = 0.1
 
 
 def second_temperature(corner):
@@ -322,20 +342,82 @@ def initial_conditions(corner, supply, folder):
             + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
 
 
+def schedule(segments):
+    """Start of each segment and the run's stop in ns, and the first reference edge in ns
+    (None where no segment is sampled). Sampled segments follow the others, and the reference
+    starts with the first of them."""
+    sampled = [segment.sampled for segment in segments]
+    if any(sampled) and sampled != sorted(sampled):
+        raise SimulationError("sampled segments must follow every other segment of a run")
+    segments[0].settle_ns = max(segments[0].settle_ns, START_NS)
+    segments[0].hold_ns += START_NS - SETTLE_NS
+    period_ns, half_ns = 1e9 / FREF, 0.5e9 / FREF
+    starts, reference_ns, time = [], None, 0.0
+    for segment in segments:
+        starts.append(time)
+        if not segment.sampled:
+            time += segment.hold_ns
+            continue
+        if reference_ns is None:
+            reference_ns = max(time, REFERENCE_LEAD_NS)
+        ring_ns = 1e9 / segment.f_guess_hz
+        # planned window start: a settled code, clear of the kick at every half period
+        anchor = time + segment.settle_ns
+        phase = (anchor - reference_ns) % half_ns
+        earliest = TDC_DELAY_MAX_NS + KICK_SETTLE_NS
+        latest = half_ns - KICK_GUARD_NS - 1.2 * ring_ns
+        if phase < earliest:
+            anchor += earliest - phase
+        elif phase > latest:
+            anchor += half_ns - phase + earliest
+        segment.hold_ns = anchor - time + SAMPLED_PERIODS * period_ns + 1.5 * ring_ns
+        time += segment.hold_ns
+    return np.array(starts), round(time, 4), reference_ns
+
+
+def sampling_reference(first_ns, stop_ns):
+    """Reference from first_ns to the end of the run, as in the loop."""
+    cycles = int(np.ceil((stop_ns - first_ns) * 1e-9 * FREF))
+    return reference_pwl(cycles, [], first_edge_s=first_ns * 1e-9)
+
+
+def sampled_window(edges, kicks, settle_end, stop):
+    """First and last ring edge of a window of whole reference periods that starts at or after
+    settle_end, with no kick near either end. None where the window does not fit before stop."""
+    span = SAMPLED_PERIODS / FREF
+    settle, guard = KICK_SETTLE_NS * 1e-9, KICK_GUARD_NS * 1e-9
+    start = settle_end
+    for _ in range(4 * SAMPLED_PERIODS + 8):
+        first_index = int(np.searchsorted(edges, start))
+        last_index = int(np.searchsorted(edges, start + span))
+        if last_index >= len(edges) or edges[last_index] > stop:
+            return None
+        first, last = edges[first_index], edges[last_index]
+        moves = [kick + settle for kick in kicks if start - settle < kick <= first + guard]
+        moves += [kick - span + settle for kick in kicks if start + span - settle < kick <= last + guard]
+        if not moves:
+            return first_index, last_index
+        # 1 ps past the kick, so that the same kick a period later does not hold the start back
+        start = max(moves) + 1e-12
+    return None
+
+
 def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     """Fixed-code run through the segments. Returns a point per segment, the waves and the
     segment start times. max_step_ps, where given, replaces the step of 50 a cycle."""
     folder = corner.run_dir / "points" / tag
     spice_setup(folder, corner)
-    segments[0].settle_ns = max(segments[0].settle_ns, START_NS)
-    segments[0].hold_ns += START_NS - SETTLE_NS
+    starts_ns, stop_ns, reference_ns = schedule(segments)
+    starts = starts_ns * 1e-9
     holds = np.array([segment.hold_ns for segment in segments])
-    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]]) * 1e-9
-    stop_ns = round(float(holds.sum()), 4)
     supplies = [segment.supply or corner.vdd for segment in segments]
 
-    levels = [code_levels(*segment.code, corner.vdd) for segment in segments]
-    lines = ["Vpark park 0 0"]
+    levels = [code_levels(*segment.code, corner.vdd, SAMPLED_DITHER_CODE if segment.sampled else 0)
+              for segment in segments]
+    sampled = reference_ns is not None
+    deck, names = ("sampled_point.sp", ["a1", "vring", "idd", "ref_tdc"]) if sampled else \
+        ("model_point.sp", ["a1", "vring", "idd"])
+    lines = ["Vpark park 0 0"] + ([sampling_reference(reference_ns, stop_ns)] if sampled else [])
     for name in levels[0]:
         lines.append(stepped_source(f"V{name[1:]} {name[1:]} 0", [level[name] for level in levels], starts))
     lines.append(stepped_source("Vdd vdd 0", supplies, starts))
@@ -346,26 +428,38 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     if max_step_ps is None:
         fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
         max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
-    run_with_retry(folder, "model_point.sp", "point.inc", lines,
+    run_with_retry(folder, deck, "point.inc", lines,
                    lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
-    waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
+    waves = measure.read_wrdata(folder / "point.txt", names)
     check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
 
-    edges = measure.crossings(waves["time"], waves["a1"], corner.vdd / 2, rising=True)
+    edges = measure.ring_crossings(waves["time"], waves["a1"], rising=True)
+    kicks = np.sort(np.concatenate([measure.crossings(waves["time"], waves["ref_tdc"], corner.vdd / 2, rising=edge)
+                                    for edge in (True, False)])) if sampled else np.zeros(0)
     points = []
     for index, segment in enumerate(segments):
         first = starts[index] + segment.settle_ns * 1e-9
-        inside = edges[(edges >= first) & (edges <= starts[index] + holds[index] * 1e-9)][:segment.cycles + 1]
-        if len(inside) < segment.cycles + 1:
-            raise SimulationError(f"{tag}: code {segment.code} has {max(len(inside) - 1, 0)} whole cycles "
-                                  f"of {segment.cycles}")
+        end = starts[index] + holds[index] * 1e-9
+        if segment.sampled:
+            window = sampled_window(edges, kicks, first, end)
+            if window is None:
+                raise SimulationError(f"{tag}: code {segment.code} has no window of {SAMPLED_PERIODS} reference "
+                                      "periods clear of the TDC clock edges")
+            inside = edges[window[0]:window[1] + 1]
+        else:
+            inside = edges[(edges >= first) & (edges <= end)][:segment.cycles + 1]
+            if len(inside) < segment.cycles + 1:
+                raise SimulationError(f"{tag}: code {segment.code} has {max(len(inside) - 1, 0)} whole cycles "
+                                      f"of {segment.cycles}")
         point = {
             "coarse": segment.code[0], "fine": segment.code[1], "therm": segment.code[2],
             "vdd": supplies[index], "temp": corner.temp if temp is None else temp,
-            "f_hz": segment.cycles / (inside[-1] - inside[0]),
+            "f_hz": (len(inside) - 1) / (inside[-1] - inside[0]),
             "v_ring": measure.mean_between(waves["time"], waves["vring"], inside[0], inside[-1]),
-            "i_ring": measure.mean_between(waves["time"], -waves["idd"], inside[0], inside[-1]),
         }
+        # The supply current of a sampled segment carries the reference path as well
+        if not segment.sampled:
+            point["i_ring"] = measure.mean_between(waves["time"], -waves["idd"], inside[0], inside[-1])
         if segment.weight:
             point["weight"] = segment.weight
         points.append(point)
@@ -373,11 +467,13 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
 
 
 def supply_settling(corner, waves, starts, segments):
-    """Time constant of the ring supply after each supply step, the median over the steps."""
-    edges = measure.crossings(waves["time"], waves["a1"], corner.vdd / 2, rising=True)
+    """Time constant of the ring supply after each supply step between segments that are not
+    sampled, the median over the steps."""
+    edges = measure.ring_crossings(waves["time"], waves["a1"], rising=True)
+    supplies = [segment.supply or corner.vdd for segment in segments]
     constants = []
     for index in range(1, len(segments)):
-        if segments[index].supply != segments[index - 1].supply:
+        if supplies[index] != supplies[index - 1] and not segments[index].sampled:
             t_step = starts[index] + RAMP_PS * 1e-12
             t_end = starts[index] + segments[index].hold_ns * 1e-9
             constants.append(fit.settling_time(waves["time"], waves["vring"], edges, t_step, t_end))
@@ -478,65 +574,103 @@ def lock_code(params, target_hz, vdd, temp):
     return coarse, fine
 
 
-def lock_segments(corner, params, target_hz, supply_steps):
-    """Lock code with its thermometer ends, the fine neighbour across the target and the
-    band tops on both sides of the coarse decision; supply steps at the lock code."""
+# Codes measured around each lock code besides the lock code itself
+LOCK_POINTS = ("therm_ends", "fine_neighbours", "band_top")
+
+
+def lock_segments(corner, params, target_hz, supply_steps, lock_points=LOCK_POINTS, sampled=False):
+    """Lock code, supply steps at it and the codes named in lock_points: its thermometer ends,
+    the fine neighbours across the target and the band top nearest the target on either side
+    of the coarse decision. Sampled, every code runs with the reference on, after the supply
+    steps, which keep the reference off and serve only the supply fit."""
+    unknown = set(lock_points) - set(LOCK_POINTS)
+    if unknown:
+        raise ValueError(f"unknown lock points {sorted(unknown)}")
     coarse, fine = lock_code(params, target_hz, corner.vdd, corner.temp)
     guess = fit.model_frequency(params, coarse, fine, 7, corner.vdd, corner.temp)[0]
-    segments = [Segment((coarse, fine, 7), guess, weight=LOCK_WEIGHT)]
+    segments = []
+    if supply_steps or not sampled:
+        segments.append(Segment((coarse, fine, 7), guess, weight=None if sampled else LOCK_WEIGHT))
     if supply_steps:
         segments += [Segment((coarse, fine, 7), guess, supply=corner.vdd * 1.01, settle_ns=SUPPLY_SETTLE_NS),
-                     Segment((coarse, fine, 7), guess, supply=corner.vdd * 0.99, settle_ns=SUPPLY_SETTLE_NS),
-                     Segment((coarse, fine, 0), guess, supply=corner.vdd, settle_ns=SUPPLY_SETTLE_NS,
-                             weight=LOCK_WEIGHT)]
-    else:
-        segments.append(Segment((coarse, fine, 0), guess, weight=LOCK_WEIGHT))
-    segments.append(Segment((coarse, fine, 15), guess, weight=LOCK_WEIGHT))
-    for neighbour in (fine - 1, fine + 1):
-        if 0 <= neighbour <= 31:
-            segments.append(Segment((coarse, neighbour, 7), guess, cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT))
+                     Segment((coarse, fine, 7), guess, supply=corner.vdd * 0.99, settle_ns=SUPPLY_SETTLE_NS)]
+    held = [7] if sampled else []
+    if "therm_ends" in lock_points:
+        held += [0, 15]
+    for index, therm in enumerate(held):
+        settle = SUPPLY_SETTLE_NS if supply_steps and index == 0 else SETTLE_NS
+        segments.append(Segment((coarse, fine, therm), guess, supply=corner.vdd if supply_steps else None,
+                                settle_ns=settle, weight=LOCK_WEIGHT, sampled=sampled))
+    if "fine_neighbours" in lock_points:
+        for neighbour in (fine - 1, fine + 1):
+            if 0 <= neighbour <= 31:
+                segments.append(Segment((coarse, neighbour, 7), guess, cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT,
+                                        sampled=sampled))
 
     # the band top nearest the target decides the coarse search
     tops = {band: fit.model_frequency(params, band, 0, 7, corner.vdd, corner.temp)[0]
             for band in (coarse, coarse + 1) if band <= 15 and (band, 0) != (coarse, fine)}
-    if tops:
+    if tops and "band_top" in lock_points:
         band = min(tops, key=lambda code: abs(tops[code] - target_hz))
         segments.append(Segment((band, 0, 7), min(tops[band], guess), settle_ns=COARSE_SETTLE_NS,
-                                cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT))
+                                cycles=SPREAD_CYCLES, weight=NEAR_WEIGHT, sampled=sampled))
     return (coarse, fine), segments
 
 
-def code_segments(code, guess_hz, therm=None):
+def code_segments(code, guess_hz, therm=None, sampled=False):
     """A code with its thermometer ends, weighted as a lock code. Where the thermometer code
     in use is given, it and its neighbours two codes away are measured too, because the fit
-    between the middle and an end missed the frequency at code 12 by 0.1% at ff."""
+    between the middle and an end missed the frequency at code 12 by 0.1% at ff. A sampled
+    segment measures a whole reference period, so the code in use is measured alone."""
     coarse, fine = code
     therms = [7, 0, 15]
     if therm is not None:
-        therms += [t for t in (therm - 2, therm, therm + 2) if 0 < t < 15 and t != 7]
-    return [Segment((coarse, fine, t), guess_hz, weight=LOCK_WEIGHT) for t in therms]
+        near = (therm,) if sampled else (therm - 2, therm, therm + 2)
+        therms += [t for t in near if 0 < t < 15 and t != 7]
+    return [Segment((coarse, fine, t), guess_hz, weight=LOCK_WEIGHT, sampled=sampled) for t in therms]
 
 
-def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None):
-    """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
-    the first FCW's lock code, and lock_step_ps, where given, is the maximum time step of the
-    runs at the lock codes. Returns the fit, the lock codes and a summary."""
-    spread_runs = []
+def spread_runs(corner):
+    """Segments of the runs that spread the codes over every bit."""
+    runs = []
     for codes in SPREAD_CODES:
         segments = []
         for index, code in enumerate(codes):
             settle = COARSE_SETTLE_NS if index and code[0] != codes[index - 1][0] else SETTLE_NS
             segments.append(Segment(code, rough_frequency(corner, code), settle_ns=settle, cycles=SPREAD_CYCLES))
-        spread_runs.append(segments)
+        runs.append(segments)
+    return runs
+
+
+def measure_spread(corner):
+    """The spread of codes and the dither delay on transistors, side by side, and a first fit
+    of the spread. Returns the fit, the spread's points and the dither delays."""
+    with ThreadPoolExecutor(max_workers=1) as dither_pool:
+        dither = dither_pool.submit(measure_dither, corner)
+        jobs = [(segment_run, corner, f"spread{index}", segments)
+                for index, segments in enumerate(spread_runs(corner))]
+        spread = [point for points, _, _ in in_parallel(jobs) for point in points]
+        first_fit = fit.fit_oscillator(spread)
+        return first_fit, spread, dither.result()
+
+
+def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None,
+                       lock_points=LOCK_POINTS, sampled=False):
+    """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
+    the first FCW's lock code, and lock_step_ps, where given, is the maximum time step of the
+    runs at the lock codes. lock_points names the codes measured around each lock code
+    (LOCK_POINTS), and sampled runs them with the reference on. Returns the fit, the lock
+    codes and a summary."""
     # The dither run is needed only after the lock runs, so it runs beside both stages.
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        oscillator, locks, summary = _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps)
+        oscillator, locks, summary = _fixed_code_runs(corner, spread_runs(corner), fcws, temperature, lock_step_ps,
+                                                      lock_points, sampled)
         summary["dither_delays_s"] = dither.result()
     return oscillator, locks, summary
 
 
-def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps):
+def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps, lock_points, sampled):
     jobs = [(segment_run, corner, f"spread{index}", segments) for index, segments in enumerate(spread_runs)]
     results = in_parallel(jobs)
     spread = [point for points, _, _ in results for point in points]
@@ -544,7 +678,8 @@ def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps):
 
     locks, runs = {}, []
     for fcw in fcws:
-        locks[fcw], segments = lock_segments(corner, first_fit, fcw * FREF, supply_steps=fcw == fcws[0])
+        locks[fcw], segments = lock_segments(corner, first_fit, fcw * FREF, supply_steps=fcw == fcws[0],
+                                             lock_points=lock_points, sampled=sampled)
         runs.append(segments)
     jobs = [(segment_run, corner, f"lock{fcw}", segments, None, lock_step_ps) for fcw, segments in zip(fcws, runs)]
     if temperature:
@@ -558,8 +693,9 @@ def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps):
     high, high_waves, high_starts = results[0]
     others = [point for points, _, _ in results[1:] for point in points]
 
+    # Sampled, the first point of the supply steps has no reference running and stays out of the fit.
     supply = {"points": high[:3], "tau_s": supply_settling(corner, high_waves, high_starts, runs[0])}
-    points = spread + [high[0]] + high[3:] + others
+    points = spread + ([] if sampled else [high[0]]) + high[3:] + others
     oscillator = fit.fit_oscillator(points, supply=supply)
     summary = {"points": points, "supply_points": high[:3], "tau_s": supply["tau_s"],
                "first_fit": first_fit, "locks": locks}

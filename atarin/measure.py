@@ -57,6 +57,32 @@ def crossings(time, v, level, rising=True):
     return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 
 
+# A ring node swings between ground and the ring supply, which can sit near VDD/2, so its edges
+# are sliced at the middle of its own swing. Percentiles keep a start-up transient or an overshoot
+# from moving the level.
+SWING_PERCENTILES = (1, 99)
+MIN_SWING = 0.05
+
+
+def swing_middle(v):
+    """Middle of a node's measured swing, from its 1st and 99th percentiles."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or v.size < 2:
+        raise ValueError(f"swing needs a 1-D waveform of two samples or more, got shape {v.shape}")
+    if not np.isfinite(v).all():
+        raise ValueError("waveform contains NaN or an infinite value")
+    low, high = np.percentile(v, SWING_PERCENTILES)
+    if high - low < MIN_SWING:
+        raise ValueError(f"the node swings by {1e3 * (high - low):.1f} mV, under {1e3 * MIN_SWING:.0f} mV, "
+                         "so it has no edges to find")
+    return float(0.5 * (low + high))
+
+
+def ring_crossings(time, v, rising=True):
+    """Crossings of a ring node at the middle of its measured swing."""
+    return crossings(time, v, swing_middle(v), rising)
+
+
 def period(time, v, level, t_start=0.0, rising=True):
     """Mean period over the whole cycles that start at or after t_start (the settle time)."""
     t_start = _finite(t_start, "t_start")

@@ -89,17 +89,21 @@ foreach f 4e9 5e9
   let period = 1/$f
   meas tran supply find v(vdd) at=1n
   let half = supply/2
+  * p0 stands for a ring node, sliced at the middle of its own swing
+  meas tran p0high max v(p0) from=1n to=60n
+  meas tran p0low min v(p0) from=1n to=60n
+  let ringhalf = (p0high+p0low)/2
   meas tran current avg i(vsupply) from=5n to=60n
 
   * count and settle over 40 p0 edges, after the power-up cycles
   let settle = 0
   let errors = 0
   let n = 5
-  meas tran edge when v(p0)=$&half rise=4
+  meas tran edge when v(p0)=$&ringhalf rise=4
   let middle = edge+period/2
   meas tran previous find v(count) at=$&middle
   while n lt 45
-    meas tran edge when v(p0)=$&half rise=$&n
+    meas tran edge when v(p0)=$&ringhalf rise=$&n
     let window = edge+0.9*period
     let settled = edge
     meas tran settled when v(moving)=0.5 fall=last from=$&edge to=$&window
@@ -117,7 +121,7 @@ foreach f 4e9 5e9
   end
 
   * captures, decoded as the logic decodes them
-  meas tran first when v(p0)=$&half rise=1
+  meas tran first when v(p0)=$&ringhalf rise=1
   let failures = 0
   let direct2 = 0
   let direct6 = 0
@@ -227,7 +231,10 @@ foreach side -1 1
     let period = 250e-12
     meas tran supply find v(vdd) at=1n
     let half = supply/2
-    meas tran first when v(p0)=$&half rise=1
+    meas tran p0high max v(p0) from=1n to=5n
+    meas tran p0low min v(p0) from=1n to=5n
+    let ringhalf = (p0high+p0low)/2
+    meas tran first when v(p0)=$&ringhalf rise=1
     let wrong = 0
     let k = 1
     while k lt 4

@@ -18,18 +18,19 @@ SETTLE_STEP_EDGE = 8
 SETTLE_STEP_LSB = 16
 SETTLE_INTEGRAL = 5.0
 
-# Transistor run: a small step that keeps the thermometer off its ends, then the 8 LSB step.
-# The phase before the first step is the baseline of both responses.
+# Transistor run: one step that keeps the thermometer off its ends, with the phase before it
+# as the baseline. The logic traces each edge two edges later, so its own error and codes
+# cover two cycles fewer than the waveform.
 BASELINE_EDGES = (3, 4)
-
-# Reference periods from edge 3 to edge 5, where the preset codes hold and the loop is open
-OFFSET_PERIODS = (3, 4)
 SMALL_STEP_EDGE = 5
-STEP_EDGE = 13
-STEP_LSB = 8
 SMALL_STEP_MAX_LSB = 4
 SMALL_STEP_MIN_LSB = 2
 RESPONSE_CYCLES = 8
+TRACED_CYCLES = RESPONSE_CYCLES - 2
+TRANSISTOR_CYCLES = SMALL_STEP_EDGE + RESPONSE_CYCLES - 1
+
+# Reference periods from edge 3 to edge 5, where the preset codes hold and the loop is open
+OFFSET_PERIODS = (3, 4)
 
 # The transistor run and the fixed-code runs at the codes it uses share one time step,
 # because 4 ps read the frequency about 0.1% low against 2 ps, a third of a thermometer step.
@@ -38,11 +39,12 @@ SETTLE_MAX_STEP_PS = 5
 HOLD = 16
 THERM_MIDDLE = 7.5
 THERM_TOP = 15
+# Settles on a refitted model before the settled code must hold
+SETTLE_ROUNDS = 3
 
 
-def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps, offset=0.0):
-    """One closed-loop run of the macro or its model. offset is a fractional frequency offset
-    of the model's oscillator."""
+def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
+    """One closed-loop run of the macro or its model."""
     folder = corner.run_dir / tag
     macro.spice_setup(folder, corner, macro.LOOP_LEVELS, driver="kit" if dut == "atarin_analog" else "model")
     stop = macro.FIRST_EDGE_S + (cycles + 0.5) / macro.FREF
@@ -54,7 +56,7 @@ def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps, o
         else f".ic v(xdut.a1)=0 v(xdut.b1)={corner.vdd:.4g}",
     ]
     if dut == "atarin_model":
-        lines.append(f"Vfshift fshift 0 {offset:.6e}")
+        lines.append("Vfshift fshift 0 0")
     logicio.write_script(folder, events)
     macro.run_with_retry(folder, "loop.sp", "run.inc", lines,
                          lambda step_ps: f".tran 1p {stop * 1e9:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop)
@@ -76,8 +78,7 @@ def held_lock(errors, first, hold=HOLD):
 
 def ring_edges(waves):
     """Rising a1 crossings at the middle of its swing, which sits on the ring supply."""
-    level = float(np.mean(np.percentile(waves["a1"], [1, 99])))
-    return measure.crossings(waves["time"], waves["a1"], level, rising=True)
+    return measure.ring_crossings(waves["time"], waves["a1"], rising=True)
 
 
 def true_phase_lsb(waves, sample_edges):
@@ -163,9 +164,8 @@ def phase_error_lsb(waves, vdd, fcw):
 
 def loop_offset(waves, trace, params, corner):
     """Fractional frequency of the transistor run against the fit at the same code, over the
-    reference periods before the loop closes. With the reference running, the ring runs
-    about 0.1% slower than in the fixed-code runs, where it is held, and the model has no
-    such term. The comparison of step responses should not count that static offset."""
+    reference periods before the loop closes. The model gets no part of it; it shows what the
+    fixed-code points miss of the ring in the loop."""
     first, last = OFFSET_PERIODS
     lines = range(edge_line(first) - 1, edge_line(last) + 1)
     codes = {(trace["coarse"][line], trace["fine"][line], trace["therm"][line]) for line in lines}
@@ -193,12 +193,12 @@ def agreement(transistor, model, edge):
     return difference_pct(response_t, response_m), response_t, response_m
 
 
-def detector_agreement(transistor, model, edge):
+def detector_agreement(transistor, model, edge, cycles=TRACED_CYCLES):
     """The same comparison on the detector's own error, which carries its quantization."""
     line = edge_line(edge)
-    response_t = np.asarray(transistor["error_lsb"][line:line + RESPONSE_CYCLES], dtype=float)
-    response_m = np.asarray(model["error_lsb"][line:line + RESPONSE_CYCLES], dtype=float)
-    if min(len(response_t), len(response_m)) < RESPONSE_CYCLES:
+    response_t = np.asarray(transistor["error_lsb"][line:line + cycles], dtype=float)
+    response_m = np.asarray(model["error_lsb"][line:line + cycles], dtype=float)
+    if min(len(response_t), len(response_m)) < cycles:
         raise SimulationError(f"only {min(len(response_t), len(response_m))} cycles were traced after edge {edge}")
     return difference_pct(response_t, response_m)
 
@@ -207,118 +207,154 @@ def difference_pct(response_t, response_m):
     return 100 * np.linalg.norm(response_t - response_m) / np.linalg.norm(response_t)
 
 
+def step_sign_ok(response, therm, small):
+    """The first correction after the step has the step's sign: a later reference edge gives a
+    negative error and lowers the thermometer, and the error shrinks over the window."""
+    line = edge_line(SMALL_STEP_EDGE)
+    sign = -int(np.sign(small))
+    return int(np.sign(response[0]) == sign and np.sign(therm[line] - therm[line - 1]) == sign
+               and abs(response[-1]) < abs(response[0]))
+
+
+def settle_run(corner, model, code):
+    """Behavioural settle from preset codes with a frequency and a phase error. Returns the
+    trace, the first line of the held lock and the settled state as a preset."""
+    coarse, fine = code
+    k_mhz, f_mhz = gains_mhz(model, code, corner)
+    preset = {"coarse": coarse, "fine": fine, "integral": SETTLE_INTEGRAL, "k": k_mhz, "f": f_mhz,
+              "step_ps": fit.dither_step_s(model) * 1e12}
+    events = [(0.3, "fcw", FCW), (0.3, "preset", preset)]
+    lsb_s = 1 / (FCW * macro.FREF * 8)
+    _, trace = loop_run(corner, "settle", "atarin_model", model, events, SETTLE_CYCLES,
+                        [(SETTLE_STEP_EDGE, SETTLE_STEP_LSB * lsb_s)], SETTLE_MAX_STEP_PS)
+    lock_line = held_lock(trace["error_lsb"], edge_line(SETTLE_STEP_EDGE))
+    state = {"coarse": trace["coarse"][-1], "fine": trace["fine"][-1],
+             "integral": float(np.mean(trace["integral"][-HOLD:])),
+             "step_ps": float(np.mean(trace["step_lsb"][-HOLD:])) / (8 * FCW * macro.FREF) * 1e12}
+    return trace, lock_line, state
+
+
+def gains_mhz(model, code, corner):
+    """Thermometer step and fine step of the fit at a code, in MHz, as the logic's K and F."""
+    def frequency(fine, therm):
+        return fit.model_frequency(model, code[0], fine, therm, corner.vdd, corner.temp)[0]
+
+    k_mhz = (frequency(code[1], 15) - frequency(code[1], 0)) / 15 / 1e6
+    f_mhz = abs(frequency(code[1], 7) - frequency(min(code[1] + 1, 31), 7)) / 1e6
+    return k_mhz, f_mhz
+
+
+def settled_segments(state, guess_hz):
+    """Sampled points that the comparison needs at the settled code: the thermometer code in use
+    and the end that the step moves it toward."""
+    therm = int(round(state["integral"]))
+    far = 0 if state["integral"] >= THERM_MIDDLE else THERM_TOP
+    code = (state["coarse"], state["fine"])
+    return [macro.Segment(code + (t,), guess_hz, weight=macro.LOCK_WEIGHT, sampled=True) for t in sorted({therm, far})]
+
+
+def step_sign_ok(response, therm, small):
+    """The first correction after the step has the step's sign: a later reference edge gives a
+    negative error and lowers the thermometer, and the error shrinks over the window."""
+    line = edge_line(SMALL_STEP_EDGE)
+    sign = -int(np.sign(small))
+    return int(np.sign(response[0]) == sign and np.sign(therm[line] - therm[line - 1]) == sign
+               and abs(response[-1]) < abs(response[0]))
+
+
 def main():
     corner = macro.Corner("loop")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
-    target = FCW * macro.FREF
 
-    # transistors at fixed codes, the dither delay and the fit
-    oscillator, locks, summary = macro.measure_oscillator(corner, fcws=(FCW,), temperature=False,
-                                                          lock_step_ps=MAX_STEP_PS)
-    dither = fit.dither_params(summary["dither_delays_s"])
-    model = dict(oscillator)
+    # transistors: the spread of codes, the dither delay and a first fit
+    first_fit, points, delays = macro.measure_spread(corner)
+    dither = fit.dither_params(delays)
+    lock = macro.lock_code(first_fit, FCW * macro.FREF, corner.vdd, corner.temp)
+    print(f"coarse_code = {lock[0]}")
+    print(f"fine_code = {lock[1]}")
+    print(f"dither_step_ps = {fit.dither_step_s(dither) * 1e12:.3f}")
+
+    # Settle on the fit, measure the settled code with the reference running and fit again,
+    # until the settle ends on a code that is measured. No run here uses the transistor loop.
+    # A later settle starts on the code that the one before it ended on, which is measured.
+    model = dict(first_fit)
     model.update(dither)
-    step_ps = fit.dither_step_s(dither) * 1e12
-    coarse, fine = locks[FCW]
-    f_base = fit.model_frequency(oscillator, coarse, fine, 7, corner.vdd, corner.temp)[0]
-    f_low = fit.model_frequency(oscillator, coarse, fine, 0, corner.vdd, corner.temp)[0]
-    f_high = fit.model_frequency(oscillator, coarse, fine, 15, corner.vdd, corner.temp)[0]
-    f_next = fit.model_frequency(oscillator, coarse, min(fine + 1, 31), 7, corner.vdd, corner.temp)[0]
-    k_mhz = (f_high - f_low) / 15 / 1e6
-    f_mhz = abs(f_base - f_next) / 1e6
-    base = next(p for p in summary["points"] if (p["coarse"], p["fine"], p["therm"]) == (coarse, fine, 7)
-                and abs(p["vdd"] - corner.vdd) < 1e-6)
-    pushed = next(p for p in summary["supply_points"] if p["vdd"] > corner.vdd * 1.005)
-    print(f"f_base_ghz = {base['f_hz'] / 1e9:.4f}")
-    print(f"therm_step_mean_mhz = {k_mhz:.3f}")
-    print(f"pushing_lock_pct = {(pushed['f_hz'] / base['f_hz'] - 1) / 0.01:.3f}")
-    print(f"coarse_code = {coarse}")
-    print(f"fine_code = {fine}")
-    print(f"dither_step_ps = {step_ps:.3f}")
-
-    # behavioural settle from preset codes with a frequency and a phase error
-    preset = {"coarse": coarse, "fine": fine, "integral": SETTLE_INTEGRAL, "k": k_mhz, "f": f_mhz,
-              "step_ps": step_ps}
-    events = [(0.3, "fcw", FCW), (0.3, "preset", preset)]
-    lsb_s = 1 / (FCW * macro.FREF * 8)
-    _, settle = loop_run(corner, "settle", "atarin_model", model, events, SETTLE_CYCLES,
-                         [(SETTLE_STEP_EDGE, SETTLE_STEP_LSB * lsb_s)], SETTLE_MAX_STEP_PS)
-    lock_line = held_lock(settle["error_lsb"], edge_line(SETTLE_STEP_EDGE))
+    measured, code = set(), lock
+    for round_index in range(SETTLE_ROUNDS):
+        _, lock_line, state = settle_run(corner, model, code)
+        code = (state["coarse"], state["fine"])
+        if code in measured:
+            break
+        guess = fit.model_frequency(model, *code, 7, corner.vdd, corner.temp)[0]
+        extra, _, _ = macro.segment_run(corner, f"settled{round_index}", settled_segments(state, guess), None,
+                                        MAX_STEP_PS)
+        points += extra
+        measured.add(code)
+        model = fit.fit_oscillator(points)
+        model.update(dither)
+    else:
+        raise SimulationError(f"the settle still ends on an unmeasured code after {SETTLE_ROUNDS} rounds")
     print(f"settle_lock_cycle = {lock_line + 1 if lock_line is not None else -1}")
+    settled = (state["coarse"], state["fine"])
+    k_mhz, f_mhz = gains_mhz(model, settled, corner)
+    base = fit.model_frequency(model, *settled, 7, corner.vdd, corner.temp)[0]
+    print(f"f_base_ghz = {base / 1e9:.4f}")
+    print(f"therm_step_mean_mhz = {k_mhz:.3f}")
 
     # transistors from the settled state, and the model on the same stimulus
-    integral = float(np.mean(settle["integral"][-HOLD:]))
-    settled = (settle["coarse"][-1], settle["fine"][-1])
-    start = {"coarse": settled[0], "fine": settled[1], "integral": integral, "k": k_mhz, "f": f_mhz}
-    start["step_ps"] = float(np.mean(settle["step_lsb"][-HOLD:])) / (8 * FCW * macro.FREF) * 1e12
+    lsb_s = 1 / (FCW * macro.FREF * 8)
+    start = dict(state, k=k_mhz, f=f_mhz)
     alpha = logicio.ALPHA_NUMERATOR / round(k_mhz * logicio.K_PER_MHZ) / 256
-    small = small_step_lsb(integral, alpha)
-    steps = [(SMALL_STEP_EDGE, small * lsb_s), (STEP_EDGE, STEP_LSB * lsb_s)]
-    cycles = STEP_EDGE + RESPONSE_CYCLES + 1
+    small = small_step_lsb(state["integral"], alpha)
+    steps = [(SMALL_STEP_EDGE, small * lsb_s)]
     events = [(0.3, "fcw", FCW), (0.3, "preset", start)]
-    transistor_job = (loop_run, corner, "transistor", "atarin_analog", model, events, cycles, steps, MAX_STEP_PS)
-
-    # The settled code and thermometer are measured on transistors beside the transistor run,
-    # and the model is fitted again with them. A carry in the settle can leave the loop on a
-    # code that the first runs did not measure.
-    moved = int(settled != (coarse, fine))
-    guess = fit.model_frequency(oscillator, *settled, 7, corner.vdd, corner.temp)[0]
-    segments = macro.code_segments(settled, guess, therm=int(round(integral)))
-    (waves, transistor), (extra, _, _) = macro.in_parallel([
-        transistor_job, (macro.segment_run, corner, "settled", segments, None, MAX_STEP_PS)])
-    supply = {"points": summary["supply_points"], "tau_s": summary["tau_s"]}
-    summary["points"] = summary["points"] + extra
-    model = fit.fit_oscillator(summary["points"], supply=supply)
-    model.update(dither)
+    waves, transistor = loop_run(corner, "transistor", "atarin_analog", model, events, TRANSISTOR_CYCLES, steps,
+                                 MAX_STEP_PS)
+    model_waves, behavioural = loop_run(corner, "model", "atarin_model", model, events, TRANSISTOR_CYCLES, steps,
+                                        MAX_STEP_PS)
     offset = loop_offset(waves, transistor, model, corner)
-    model_waves, behavioural = loop_run(corner, "model", "atarin_model", model, events, cycles, steps,
-                                        MAX_STEP_PS, offset)
 
     errors = count_errors(waves, transistor, corner.vdd)
     phase_t = phase_error_lsb(waves, corner.vdd, FCW)
     phase_m = phase_error_lsb(model_waves, corner.vdd, FCW)
-    small_pct, small_t, small_m = agreement(phase_t, phase_m, SMALL_STEP_EDGE)
-    step_pct, response_t, response_m = agreement(phase_t, phase_m, STEP_EDGE)
-    detector_pct = max(detector_agreement(transistor, behavioural, edge) for edge in (SMALL_STEP_EDGE, STEP_EDGE))
-    line = edge_line(STEP_EDGE)
+    agreement_pct, response_t, response_m = agreement(phase_t, phase_m, SMALL_STEP_EDGE)
+    detector_pct = detector_agreement(transistor, behavioural, SMALL_STEP_EDGE)
     therm = transistor["therm"]
-    sign_ok = int(response_t[0] < 0 and therm[line] < therm[line - 1]
-                  and abs(response_t[-1]) < abs(response_t[0]))
-    small_therm = transistor["therm"][edge_line(SMALL_STEP_EDGE):edge_line(SMALL_STEP_EDGE) + RESPONSE_CYCLES]
+    sign_ok = step_sign_ok(response_t, therm, small)
+    small_therm = therm[edge_line(SMALL_STEP_EDGE):edge_line(SMALL_STEP_EDGE) + TRACED_CYCLES]
+    if len(small_therm) < TRACED_CYCLES:
+        raise SimulationError(f"only {len(small_therm)} thermometer codes were traced after the step")
     therm_clear = int(min(small_therm) > 0 and max(small_therm) < THERM_TOP)
     codes_held = int(set(transistor["coarse"]) == {settled[0]} and set(transistor["fine"]) == {settled[1]})
 
-    step_time = macro.FIRST_EDGE_S + STEP_EDGE / macro.FREF
+    # mean supply power over the whole reference cycles after the step
+    step_time = macro.FIRST_EDGE_S + SMALL_STEP_EDGE / macro.FREF
     power_mw = 1e3 * corner.vdd * measure.mean_between(
-        waves["time"], -waves["idd"], step_time, step_time + RESPONSE_CYCLES / macro.FREF)
+        waves["time"], -waves["idd"], step_time, macro.FIRST_EDGE_S + TRANSISTOR_CYCLES / macro.FREF)
     locked = int(lock_line is not None and errors == 0 and sign_ok == 1)
 
-    summary.update({"coarse": coarse, "fine": fine, "settled": settled, "fit": model, "settle_lock_line": lock_line,
-                    "small_step_lsb": small, "small_phase_lsb_transistor": small_t.tolist(),
-                    "small_phase_lsb_model": small_m.tolist(),
-                    "step_phase_lsb_transistor": response_t.tolist(),
-                    "step_phase_lsb_model": response_m.tolist(),
-                    "error_lsb_transistor": transistor["error_lsb"], "error_lsb_model": behavioural["error_lsb"],
-                    "therm_transistor": therm, "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS})
+    summary = {"lock": lock, "settled": settled, "first_fit": first_fit, "fit": model, "points": points,
+               "dither_delays_s": delays, "settle_lock_line": lock_line, "small_step_lsb": small,
+               "phase_lsb_transistor": response_t.tolist(), "phase_lsb_model": response_m.tolist(),
+               "error_lsb_transistor": transistor["error_lsb"], "error_lsb_model": behavioural["error_lsb"],
+               "therm_transistor": therm, "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS}
     (corner.run_dir / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     print(f"settled_coarse = {settled[0]}")
     print(f"settled_fine = {settled[1]}")
-    print(f"settled_off_lock_code = {moved}")
+    print(f"settled_off_lock_code = {int(settled != lock)}")
     print(f"codes_held = {codes_held}")
     print(f"loop_offset_pct = {100 * offset:.4f}")
     print(f"count_errors = {errors}")
     print(f"sign_ok = {sign_ok}")
     print(f"small_step_lsb = {small}")
     print(f"small_step_therm_clear = {therm_clear}")
-    print(f"agreement_small_pct = {small_pct:.2f}")
-    print(f"agreement_step_pct = {step_pct:.2f}")
-    print(f"agreement_pct = {max(small_pct, step_pct):.2f}")
+    print(f"agreement_pct = {agreement_pct:.2f}")
     print(f"agreement_detector_pct = {detector_pct:.2f}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"locked = {locked}")
-    print(f"cpu_points_s = {sum(v for k, v in CPU_SECONDS.items() if k not in ('settle', 'transistor', 'model')):.1f}")
-    for run in ("settle", "transistor", "model"):
-        print(f"cpu_{run}_s = {CPU_SECONDS[run]:.1f}")
+    for run, seconds in CPU_SECONDS.items():
+        print(f"cpu_{run}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(CPU_SECONDS.values()):.1f}")
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ def test_detector_agreement_reads_the_trace_from_the_step_edge():
     errors = {"error_lsb": [0.5] * 4 + [-3.5, -2.5, -1.5, -0.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]}
     assert loop.detector_agreement(errors, errors, 5) == 0
     with pytest.raises(loop.SimulationError, match="traced"):
-        loop.detector_agreement(errors, errors, 9)
+        loop.detector_agreement(errors, errors, 10)
 
 
 def test_sampling_edges_skip_a_delayed_edge_with_no_reference_edge():
@@ -132,3 +132,25 @@ def test_loop_offset_reads_the_open_loop_periods(monkeypatch):
     trace["therm"][3] = 6
     with pytest.raises(loop.SimulationError, match="codes change"):
         loop.loop_offset(waves, trace, {}, Corner)
+
+
+def test_step_sign_follows_the_step_in_both_directions():
+    line = loop.edge_line(loop.SMALL_STEP_EDGE)
+    later = np.array([-3.0, -2.2, -1.5, -1.0, -0.6, -0.4, -0.2, -0.1])
+    therm = [9] * line + [6, 6, 7, 8, 8, 9, 9, 9, 9]
+    assert loop.step_sign_ok(later, therm, 3) == 1
+    earlier_therm = [4] * line + [7, 7, 6, 5, 5, 4, 4, 4, 4]
+    assert loop.step_sign_ok(-later, earlier_therm, -3) == 1
+    # a thermometer that moves the wrong way, a swapped sign, or an error that grows
+    assert loop.step_sign_ok(later, earlier_therm, 3) == 0
+    assert loop.step_sign_ok(-later, therm, 3) == 0
+    assert loop.step_sign_ok(later[::-1], therm, 3) == 0
+
+
+def test_ring_edges_slice_a_low_ring_supply_at_its_middle():
+    # a1 peaks 2.5 mV above VDD/2 of the ff corner; a VDD/2 slice would lose cycles
+    period = 250e-12
+    time = np.linspace(0, 40 * period, 40 * 100 + 1)
+    peaks = np.where(np.floor(time / period) % 2 == 0, 0.366, 0.370)
+    a1 = peaks / 2 * (1 - np.cos(2 * np.pi * time / period))
+    assert len(loop.ring_edges({"time": time, "a1": a1})) == 40

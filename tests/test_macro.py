@@ -79,3 +79,104 @@ def test_logic_line_follows_the_logic_ports():
             assert net == ("0" if port == "vss" else port)
 
 
+
+
+# Sampled fixed-code segments
+
+def test_schedule_puts_each_sampled_window_clear_of_the_kicks():
+    f = 4e9
+    segments = [macro.Segment((3, 18, 7), f), macro.Segment((3, 18, 7), f, supply=0.707, settle_ns=0.6),
+                macro.Segment((3, 18, 7), f, settle_ns=0.6, sampled=True),
+                macro.Segment((3, 18, 0), f, sampled=True)]
+    starts, stop, reference = macro.schedule(segments)
+    assert starts[0] == 0 and segments[0].settle_ns == macro.START_NS
+    assert reference == pytest.approx(starts[2])
+    half = 0.5e9 / macro.FREF
+    for index in (2, 3):
+        anchor = starts[index] + segments[index].hold_ns - 1e9 / macro.FREF - 1.5e9 / f
+        assert anchor >= starts[index] + segments[index].settle_ns
+        phase = (anchor - reference) % half
+        assert macro.TDC_DELAY_MAX_NS + macro.KICK_SETTLE_NS - 1e-9 <= phase <= half - 0.35
+    assert stop == pytest.approx(starts[3] + segments[3].hold_ns, abs=1e-4)
+
+
+def test_schedule_refuses_a_plain_segment_after_a_sampled_one():
+    f = 4e9
+    with pytest.raises(macro.SimulationError, match="must follow"):
+        macro.schedule([macro.Segment((3, 18, 7), f, sampled=True), macro.Segment((3, 18, 0), f)])
+
+
+def ring_and_kicks(period=250e-12, count=80, delay=0.3e-9):
+    edges = np.arange(count) * period + 10e-12
+    reference = np.arange(0, count * period, 1 / macro.FREF)
+    kicks = np.sort(np.concatenate([reference + delay, reference + 0.5 / macro.FREF + delay]))
+    return edges, kicks
+
+
+def test_sampled_window_spans_one_reference_period_between_kicks():
+    edges, kicks = ring_and_kicks()
+    first, last = macro.sampled_window(edges, kicks, 1.0e-9, edges[-1])
+    assert edges[first] == pytest.approx(1.01e-9)
+    assert last - first == 16
+    inside = kicks[(kicks > edges[first]) & (kicks < edges[last])]
+    assert len(inside) == 2
+
+
+def test_sampled_window_moves_past_a_kick_at_either_end():
+    edges, kicks = ring_and_kicks()
+    # a start just before the rising kick at 4.3 ns moves to 0.25 ns after it
+    first, last = macro.sampled_window(edges, kicks, 4.2e-9, edges[-1])
+    assert edges[first] >= 4.3e-9 + macro.KICK_SETTLE_NS * 1e-9
+    assert last - first == 16
+    # no room for a whole period before the stop
+    assert macro.sampled_window(edges, kicks, 4.2e-9, 8.0e-9) is None
+
+
+def test_sampled_window_clears_a_kick_that_repeats_a_period_later():
+    # the kick a period on sits exactly at the end of the window the first move gives
+    edges, kicks = ring_and_kicks(delay=0.22e-9)
+    kicks[kicks > 8e-9] += 1e-17
+    first, last = macro.sampled_window(edges, kicks, 2.2e-9, edges[-1])
+    assert last - first == 16
+    assert edges[first] > 2.22e-9 + macro.KICK_SETTLE_NS * 1e-9
+
+
+def fake_lock(monkeypatch):
+    monkeypatch.setattr(macro, "lock_code", lambda params, target, vdd, temp: (3, 18))
+    monkeypatch.setattr(macro.fit, "model_frequency", lambda params, c, f, t, vdd, temp: (4e9 * (1 + 0.01 * c), 0.4, 1e-3))
+
+    class Corner:
+        vdd, temp = 0.7, 25.0
+    return Corner
+
+
+def test_lock_segments_by_default_as_the_model_bench_runs_them(monkeypatch):
+    corner = fake_lock(monkeypatch)
+    _, segments = macro.lock_segments(corner, {}, 4e9, supply_steps=True)
+    assert [s.code for s in segments] == [(3, 18, 7)] * 3 + [(3, 18, 0), (3, 18, 15), (3, 17, 7), (3, 19, 7),
+                                                             (3, 0, 7)]
+    assert [s.weight for s in segments] == [25, None, None, 25, 25, 5, 5, 5]
+    assert [s.supply for s in segments[:4]] == [None, pytest.approx(0.707), pytest.approx(0.693), 0.7]
+    assert not any(s.sampled for s in segments)
+
+
+def test_lock_segments_sampled_keep_the_supply_steps_first(monkeypatch):
+    corner = fake_lock(monkeypatch)
+    code, segments = macro.lock_segments(corner, {}, 4e9, supply_steps=True, lock_points=("therm_ends",),
+                                         sampled=True)
+    assert code == (3, 18)
+    assert [s.code for s in segments] == [(3, 18, 7)] * 4 + [(3, 18, 0), (3, 18, 15)]
+    assert [s.sampled for s in segments] == [False] * 3 + [True] * 3
+    assert [s.weight for s in segments] == [None, None, None, 25, 25, 25]
+    assert segments[3].settle_ns == macro.SUPPLY_SETTLE_NS
+    with pytest.raises(ValueError, match="unknown lock points"):
+        macro.lock_segments(corner, {}, 4e9, supply_steps=True, lock_points=("therm_middle",))
+
+
+def test_code_segments_sampled_add_the_code_in_use_alone():
+    plain = [s.code[2] for s in macro.code_segments((3, 18), 4e9, therm=11)]
+    assert plain == [7, 0, 15, 9, 11, 13]
+    sampled = macro.code_segments((3, 18), 4e9, therm=11, sampled=True)
+    assert [s.code[2] for s in sampled] == [7, 0, 15, 11]
+    assert all(s.sampled and s.weight == macro.LOCK_WEIGHT for s in sampled)
+    assert [s.code[2] for s in macro.code_segments((3, 18), 4e9, therm=15, sampled=True)] == [7, 0, 15]

@@ -363,3 +363,57 @@ def test_mean_between_rejects_an_empty_window():
 def test_distinct_times_keeps_the_first_sample_of_a_repeated_point():
     assert measure.distinct_times([0.0, 1.0, 1.0, 2.0]).tolist() == [True, True, False, True]
     assert measure.distinct_times([]).size == 0
+
+
+# Ring-node slicing
+
+def low_ring(peaks, f=4e9, points=200):
+    """Ring node from 0 to a peak that changes from cycle to cycle, (1 - cos) in each cycle, so
+    it is continuous at 0 between cycles."""
+    cycles = len(peaks)
+    time = np.arange(cycles * points + 1) / (points * f)
+    index = np.minimum((time * f).astype(int), cycles - 1)
+    return time, np.asarray(peaks)[index] / 2 * (1 - np.cos(2 * np.pi * f * time))
+
+
+def test_ring_edges_at_the_middle_of_a_swing_that_peaks_near_half_vdd():
+    # ff with slow passives: the ring supply 0.366 to 0.370 V against a VDD/2 of 0.3675 V
+    f, vdd = 4e9, 0.735
+    peaks = [0.366, 0.370] * 10
+    time, v = low_ring(peaks, f)
+    level = measure.swing_middle(v)
+    assert 0.180 < level < 0.186
+    edges = measure.ring_crossings(time, v)
+    assert len(edges) == 20
+    expected = [(k + math.acos(1 - 2 * level / peak) / (2 * math.pi)) / f for k, peak in enumerate(peaks)]
+    np.testing.assert_allclose(edges, expected, rtol=0, atol=0.05e-12)
+    assert len(measure.ring_crossings(time, v, rising=False)) == 20
+    # the same waveform sliced at VDD/2 loses every low cycle
+    assert len(measure.crossings(time, v, vdd / 2)) == 10
+
+
+def test_ring_slice_follows_the_swing_not_the_supply():
+    time, v = low_ring([0.30] * 8)
+    assert measure.swing_middle(v) == pytest.approx(0.15, abs=2e-3)
+    assert measure.swing_middle(v + 0.1) == pytest.approx(0.25, abs=2e-3)
+    assert len(measure.ring_crossings(time, v)) == 8
+
+
+@pytest.mark.parametrize("v, match", [
+    (np.full(101, 0.3), "swings by"),
+    (np.concatenate([np.full(100, 0.3), [0.7]]), "swings by"),
+    (np.array([0.0, 0.3, np.nan, 0.3]), "NaN"),
+    (np.zeros((2, 50)), "1-D"),
+    (np.array([0.3]), "two samples"),
+])
+def test_ring_slice_refuses_a_garbled_node(v, match):
+    with pytest.raises(ValueError, match=match):
+        measure.swing_middle(v)
+
+
+def test_ring_crossings_refuse_a_garbled_time_axis():
+    time, v = low_ring([0.3] * 4)
+    with pytest.raises(ValueError, match="differ in length"):
+        measure.ring_crossings(time[:-1], v)
+    with pytest.raises(ValueError, match="not increasing"):
+        measure.ring_crossings(time[::-1], v)

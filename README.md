@@ -142,9 +142,24 @@ The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a re
 
 ## How the loop bench works
 
-`benches/loop.py` runs at each corner. It measures the analog macro on transistors at fixed codes and the dither delay as the model bench does (`atarin/macro.py`), with the FCW 16 lock code and its supply steps, and fits the Verilog-A oscillator. It then settles the behavioural loop (fitted oscillator and dither delay, behavioural counter and TDC, the real logic in d_cosim) from a preset start with a frequency error and a 16 LSB reference step, until the phase error holds within one LSB for 16 cycles. From the settled codes, integral and step estimate it runs the whole analog macro on transistors with the same logic and the dither running for 22 reference cycles. The reference takes a small step at edge 5, sized and signed so that the thermometer stays off its ends, and an 8 LSB step at edge 13. The reference reaches `ref_in` from a kit buffer through 200 Ω, and every logic output, the six dither lines too, drives its control line through a kit buffer. Beside the transistor run, the settled code is measured at fixed codes with its thermometer ends and the thermometer codes around the settled integral, the oscillator is fitted again with these points, and the model runs on the same stimulus. The transistor run and the fixed-code runs at the lock and settled codes use a 2 ps time step, and the other fixed-code runs 4 ps.
+`benches/loop.py` runs at each corner. It measures the analog macro on transistors at fixed codes spread over every bit, and the dither delay, as the model bench does (`atarin/macro.py`), and fits the Verilog-A oscillator. The fit predicts the FCW 16 lock code by the logic's search rules. The behavioural loop (fitted oscillator and dither delay, behavioural counter and TDC, the real logic in d_cosim) then settles from a preset start at that code with a frequency error and a 16 LSB reference step, until the phase error holds within one LSB for 16 cycles.
 
-The bench prints `locked` (1 only if the settle held lock, the decoded count was right at every reference edge against the ring waveform at the dithered edge, and the first correction after the 8 LSB step had the right sign), `count_errors`, `sign_ok`, `agreement_small_pct` and `agreement_step_pct`, `agreement_pct` (the worse of the two), `agreement_detector_pct`, `small_step_therm_clear`, `codes_held` and `power_mw` (mean supply power of the analog macro over the 8 reference cycles after the 8 LSB step). An agreement is the RMS difference of the two phase-error responses over 8 cycles from a step, as a share of the transistor response. The phase error is the DCO phase at each reference edge, read from the ring waveform (a1 at the middle of its swing), against FCW × 8 LSB a cycle, less its mean over edges 2 to 4. `agreement_detector_pct` makes the same comparison on the logic's own error, which carries the detector's quantization, and is printed for reference.
+The settled code is then measured on transistors with the reference running, as in the loop: the reference reaches `ref_in` from a kit buffer through 200 Ω, and the TDC and retime flops sample the ring (`benches/sampled_point.sp`). Each of these points is the mean frequency over one whole reference period, which holds one rising and one falling edge of the TDC clock, and both ends of the window lie clear of them. Two points are taken, at the thermometer code in use and at the end of the thermometer that the step moves toward. The oscillator is fitted again with them, weighted, and the loop settles again from the settled code. Should it end on another code, that code is measured and fitted in turn. No parameter of the model comes from the transistor loop run.
+
+From the settled codes, integral and step estimate the whole analog macro runs on transistors with the same logic and the dither running for 12 reference cycles. The reference takes one step at edge 5, sized and signed so that the thermometer stays off its ends, and every logic output, the six dither lines too, drives its control line through a kit buffer. The model runs on the same stimulus. The transistor run and the sampled fixed-code runs use a 2 ps time step, and the spread of codes 50 steps a cycle at its fastest code.
+
+| Figure | Meaning |
+|---|---|
+| `locked` | 1 only if the settle held lock, the decoded count was right at every reference edge against the ring waveform at the dithered edge, and the first correction after the step had the right sign |
+| `count_errors`, `sign_ok` | the two transistor checks inside `locked` |
+| `agreement_pct` | RMS difference of the two phase-error responses over the 8 edges from the step, as a share of the transistor response |
+| `agreement_detector_pct` | the same comparison on the logic's own error over the 6 cycles that it traces, which carries the detector's quantization, for reference |
+| `loop_offset_pct` | frequency of the transistor run over edges 3 to 5, before the loop closes, against the final fit at the same code, for reference |
+| `small_step_lsb`, `small_step_therm_clear`, `codes_held` | the step, and whether the thermometer stayed off its ends and the coarse and fine codes held |
+| `power_mw` | mean supply power of the analog macro over the reference cycles after the step |
+| `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run folder and of all of them |
+
+The phase error is the DCO phase at each reference edge, read from the ring waveform (a1 at the middle of its measured swing), against FCW × 8 LSB a cycle, less its mean over edges 3 and 4.
 
 The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied from the PDK at run time. Its extracted netlist stalls ngspice at the first d_cosim output event (see `doc/failures.md`).
 
