@@ -32,9 +32,10 @@ TRANSISTOR_CYCLES = SMALL_STEP_EDGE + RESPONSE_CYCLES - 1
 # Reference periods from edge 3 to edge 5, where the preset codes hold and the loop is open
 OFFSET_PERIODS = (3, 4)
 
-# The transistor run and the fixed-code runs at the codes it uses share one time step,
-# because 4 ps read the frequency about 0.1% low against 2 ps, a third of a thermometer step.
-MAX_STEP_PS = 2
+# The transistor run and the fixed-code runs at the codes it uses share one time step, because
+# the step biases the frequency (4 ps read about 0.1% low against 2 ps, a third of a
+# thermometer step). 3 ps costs 16% less than 2 ps, and 4 ps stalled the transistor run.
+MAX_STEP_PS = 3
 SETTLE_MAX_STEP_PS = 5
 HOLD = 16
 THERM_MIDDLE = 7.5
@@ -244,6 +245,12 @@ def gains_mhz(model, code, corner):
     return k_mhz, f_mhz
 
 
+def lock_segments(lock, neighbour, guess_hz):
+    """Sampled points at the predicted lock code's thermometer ends and at its neighbour's middle."""
+    codes = [lock + (0,), lock + (THERM_TOP,)] + ([neighbour + (7,)] if neighbour != lock else [])
+    return [macro.Segment(code, guess_hz, weight=macro.LOCK_WEIGHT, sampled=True) for code in codes]
+
+
 def settled_segments(state, guess_hz):
     """Sampled points that the comparison needs at the settled code: the thermometer code in use
     and the end that the step moves it toward."""
@@ -274,12 +281,21 @@ def main():
     print(f"fine_code = {lock[1]}")
     print(f"dither_step_ps = {fit.dither_step_s(dither) * 1e12:.3f}")
 
+    # The predicted code and its fine neighbour across the target, with the reference running,
+    # because the spread of codes misses the lock frequency by up to a fine step.
+    target = FCW * macro.FREF
+    guess = fit.model_frequency(first_fit, *lock, 7, corner.vdd, corner.temp)[0]
+    neighbour = (lock[0], int(np.clip(lock[1] + (1 if guess > target else -1), 0, 31)))
+    extra, _, _ = macro.segment_run(corner, "lock", lock_segments(lock, neighbour, guess), None, MAX_STEP_PS)
+    points += extra
+    measured = {lock, neighbour}
+    model = fit.fit_oscillator(points)
+    model.update(dither)
+
     # Settle on the fit, measure the settled code with the reference running and fit again,
     # until the settle ends on a code that is measured. No run here uses the transistor loop.
-    # A later settle starts on the code that the one before it ended on, which is measured.
-    model = dict(first_fit)
-    model.update(dither)
-    measured, code = set(), lock
+    # A later settle starts on the code that the one before it ended on.
+    code = macro.lock_code(model, target, corner.vdd, corner.temp)
     for round_index in range(SETTLE_ROUNDS):
         _, lock_line, state = settle_run(corner, model, code)
         code = (state["coarse"], state["fine"])

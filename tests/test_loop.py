@@ -154,3 +154,17 @@ def test_ring_edges_slice_a_low_ring_supply_at_its_middle():
     peaks = np.where(np.floor(time / period) % 2 == 0, 0.366, 0.370)
     a1 = peaks / 2 * (1 - np.cos(2 * np.pi * time / period))
     assert len(loop.ring_edges({"time": time, "a1": a1})) == 40
+
+
+def test_lock_segments_take_the_ends_and_the_neighbour():
+    codes = [segment.code for segment in loop.lock_segments((3, 18), (3, 19), 4e9)]
+    assert codes == [(3, 18, 0), (3, 18, 15), (3, 19, 7)]
+    assert all(segment.sampled for segment in loop.lock_segments((3, 0), (3, 0), 4e9))
+    assert len(loop.lock_segments((3, 0), (3, 0), 4e9)) == 2
+
+
+def test_settled_segments_take_the_code_in_use_and_the_far_end():
+    high = loop.settled_segments({"coarse": 3, "fine": 19, "integral": 9.4}, 4e9)
+    assert [segment.code for segment in high] == [(3, 19, 0), (3, 19, 9)]
+    low = loop.settled_segments({"coarse": 3, "fine": 19, "integral": 4.6}, 4e9)
+    assert [segment.code for segment in low] == [(3, 19, 5), (3, 19, 15)]

@@ -18,6 +18,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Bias operating point at ss.** After `alterparam` and `reset` the operating point did not converge at node `xbias.pcore`. The oscillator benches set `rshunt=1e12` and `itl1=500`, and run one deck per code.
 
+**Ring edges sliced at half of VDD.** The fixed-code runs found a1's edges at VDD/2, but a1 swings between ground and the ring supply. At ff with slow passives the ring supply sits at 0.366 V against a slice of 0.3675 V, and a run found one cycle where it expected two. Ring nodes are now sliced at the middle of their measured swing, in the fixed-code runs, the supply settling and the counter testbench (`benches/count_capture.sp`, p0), which at tt still gave a capture window of 58 and 59 ps each side at 4 GHz (ngspice on a copy of the deck).
+
 ## TDC, counter and retime
 
 **Latch polarity.** The first StrongARM draft had the set and clear inverters swapped for its PMOS input pair (the lower gate wins). Fixed and covered by the sign checks of the flop bench.
@@ -65,6 +67,14 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Time step collapsed at ss.** The first ss transistor run of the shortened bench collapsed at 21.9 ns at 2 ps, on a logic output bridge, and again at 12.0 ns at 1 ps, on the reference source (loop bench at ss through `signoff sim`). Both came at a breakpoint, where the next time point fell within 1e-24 s of it. The retries halved the step, which doubled the cost each time. They now shorten it by 10% first, which moves every later time point at nearly the same cost, and halve it only after that. The ss run still collapsed at 21.875 ns, the corner of the reference source where the small step starts, at 2 ps and on the first retry alike, and cost 963 s against about 700 s without the retry (loop bench at ss through `signoff sim`). A copy of that deck cut to 23 ns collapsed at the same corner; with every corner of the reference moved by 0.37 ps it collapsed at the moved corner, on the reference source; with breakpoints closer than 0.1 ps merged (`minbreak=1e-13`) it ran through. The loop deck now sets that option, and the ss bench ran without a retry: 713 s for the transistor run and an agreement of 17.7 and 17.8 % against 17.0 and 18.2 % with the retry; tt gave the same figures as before to 0.02 % (loop bench at tt and ss through `signoff sim`). The retries stay for any other collapse.
 
 **Settle hold broken by one reading at ff.** In lock, the ff settle (model) read one edge 2.5 LSB off at dither code 52, between readings within 0.7 LSB (loop bench at ff through `signoff sim`). The hold check took the first 16-cycle hold and failed it for that reading, so `locked` came out 0 although the logic's lock flag held. The check now takes the first hold after which the error stays within 2 LSB to the end, which starts at trace line 124 there. The cause of the reading is not found yet.
+
+**Model offset read from the transistor run.** The model took a frequency offset read from the open-loop periods of the transistor run it was compared with (−0.089% at tt), because the fixed-code runs held `ref_in` low and the TDC and retime flops never kicked the ring. With the reference running through a kit buffer as in the loop, and each frequency taken over one whole reference period whose ends lie clear of the TDC clock edges, lock code 3, 18 at tt read 3.99905, 4.02080 and 4.04588 GHz at thermometer 0, 7 and 15, against 4.00295, 4.02451 and 4.04950 GHz with the reference held (trial run of the sampled segments on the loop bench's tt header at 2 ps, held figures from the loop bench of commit 7679eb9). The sampling load is 0.089 to 0.097%, as the offset was. The bench now fits sampled points at the codes the loop uses and gives the model no offset. At tt the agreement after the small step went from 10.0% to 0.35%, the logic's own errors agreed at every edge, and the loop ran 0.007% off the fit before it closed (loop bench at tt through `signoff sim`, commit df5fc21, 2 ps).
+
+**Sampled window stuck on a kick.** The first sampled run stopped with no window clear of the TDC clock edges for a code whose settle ended 22 ps before a falling clock edge (loop bench at tt, before commit df5fc21). The search moved the window start to just past that kick, where the same kick a reference period later sat exactly on the other end, so the start never moved on. It now moves 1 ps further.
+
+**Settle on a code not yet measured.** The spread of codes predicted lock code 3, 18 at tt, where the sampled points put the loop at the bottom of the thermometer, so the settle on the refit carried to 3, 19 and a second sampled run was needed (77 and 82 s of CPU, loop bench at tt, commit df5fc21). The bench now measures the predicted code's thermometer ends and its fine neighbour across the target in one sampled run before it settles.
+
+**Loop bench too long for CI.** The bench took 1171 s of CPU at tt, 809 s of it in the 22-cycle transistor run (loop bench at tt through `signoff sim`, commit 7679eb9, one thread). The 8 LSB step ran the thermometer into its clamp, so the transistor run now keeps only the small step, at edge 5, in 12 cycles: 448 s, and the whole bench 871 s with two sampled runs (commit df5fc21). The supply steps and the band top are no longer run, because the model's ring supply does not move at a fixed VDD and the bench starts from preset codes.
 
 ## Dither delay
 
