@@ -17,12 +17,15 @@ Vsupply vdd 0 PWL(0 0 50p {vdd})
 
 * ring phases, ideal stimulus with a ring node's drive and load
 Vp0 s0 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Vp4 s4 0 PULSE({vdd} 0 {start} {edge} {edge} {period/2-edge} {period})
 Vp2 s2 0 PULSE(0 {vdd} {start+period/4+shift} {edge} {edge} {period/2-edge} {period})
 Vp6 s6 0 PULSE(0 {vdd} {start+3*period/4+shift} {edge} {edge} {period/2-edge} {period})
 Rp0 s0 p0 1k
+Rp4 s4 p4 1k
 Rp2 s2 p2 1k
 Rp6 s6 p6 1k
 Cp0 p0 0 4f
+Cp4 p4 0 4f
 Cp2 p2 0 4f
 Cp6 p6 0 4f
 
@@ -54,7 +57,7 @@ Vref sref 0 PWL(0 0
 Rref sref ref 100
 Cref ref 0 2f
 
-Xcounter vdd 0 p0 q0 q1 q2 q3 q4 counter
+Xcounter vdd 0 p0 p4 q0 q1 q2 q3 q4 counter
 Xretime vdd 0 ref p2 p6 q0 q1 q2 q3 q4 m0 m1 m2 m3 m4 n0 n1 n2 n3 n4 retime
 * logic input load
 Cm0 m0 0 1f

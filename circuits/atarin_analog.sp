@@ -25,12 +25,12 @@ xsa6 vdd vss ref_tdc b3 a3 tdc6 strongarm
 xsa7 vdd vss ref_tdc b4 a4 tdc7 strongarm
 
 * edge counter on p0, retimed on p2 and p6
-xcount vdd vss a1 q0 q1 q2 q3 q4 counter
+xcount vdd vss a1 b1 q0 q1 q2 q3 q4 counter
 xretime vdd vss ref_tdc a3 b3 q0 q1 q2 q3 q4
 + cnt2_0 cnt2_1 cnt2_2 cnt2_3 cnt2_4 cnt6_0 cnt6_1 cnt6_2 cnt6_3 cnt6_4 retime
 
-* clock output from p4
-xoutbuf vdd vss b1 clk_out outbuf
+* clock output from p4, each level restorer on a phase and its complement
+xoutbuf vdd vss b1 a1 clk_out outbuf
 
 * wire loads
 Cw_pbias pbias vss {0.15f*wire}

@@ -53,12 +53,17 @@ Cw_x2 x2 vss {0.15f*wire}
 Cw_x3 x3 vss {0.15f*wire}
 .ends counter_xor
 
-.subckt counter vdd vss clk q0 q1 q2 q3 q4
-* clock buffer, same input load as the retime phases
-Np1 ckn clk vdd vdd pmos_lvt l=20n nfin=2 $ light ring node load
-Nn1 ckn clk vss vss nmos_lvt l=20n nfin=2 $ light ring node load
-Np2 ck ckn vdd vdd pmos_lvt l=20n nfin=7  $ five flop clocks, fast edge
-Nn2 ck ckn vss vss nmos_lvt l=20n nfin=7  $ five flop clocks, fast edge
+.subckt counter vdd vss clk clkb q0 q1 q2 q3 q4
+* level restorer: the ring phases swing only to the ring supply, so they drive NMOS pull-downs
+* alone and the cross-coupled PMOS see full-swing gates. Every device is fully off at rest.
+Nn1 ckn clk vss vss nmos_lvt l=20n nfin=10 $ beats a 1-fin PMOS at 0.38 V of gate drive
+Nn2 ckp clkb vss vss nmos_lvt l=20n nfin=10 $ as Nn1, equal load on the complementary phase
+Np1 ckn ckp vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the pull-downs win quickly
+Np2 ckp ckn vdd vdd pmos_lvt l=20n nfin=1 $ as Np1
+
+* clock buffer
+Np3 ck ckn vdd vdd pmos_lvt l=20n nfin=7  $ five flop clocks, fast rising edge
+Nn3 ck ckn vss vss nmos_lvt l=20n nfin=4  $ light on ckn, whose rise is the slow edge
 
 * count bits
 Xbit0 vdd vss ck d0 q0 counter_flop
@@ -89,6 +94,7 @@ Xnext3 vdd vss q3 qb3 c3 cb3 d3 counter_xor
 Xnext4 vdd vss q4 qb4 c4 cb4 d4 counter_xor
 
 Cw_ckn ckn vss {0.15f*wire}
+Cw_ckp ckp vss {0.15f*wire}
 Cw_ck ck vss {0.15f*wire}
 Cw_d0 d0 vss {0.15f*wire}
 Cw_d1 d1 vss {0.15f*wire}

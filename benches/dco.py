@@ -1,0 +1,427 @@
+"""Oscillator bench: range, band overlap, fine and thermometer steps, supply pushing, start-up,
+count and clock duty cycle of the macro's oscillator on transistors, codes stepped within each run."""
+
+import json
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from atarin import macro, measure, tuning  # noqa: E402
+from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
+
+MACRO = "atarin_analog"
+KEPT = ("bias", "dco", "counter", "outbuf")
+RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
+COUNT_NETS = ("q0", "q1", "q2", "q3", "q4")
+VECTORS = RING_NODES + ("vring", "clk_out") + COUNT_NETS + ("idd",)
+
+TARGETS_HZ = {"3g": 3.0e9, "4g": 4.0e9}
+SUPPLY_STEP = 0.01
+FINE_WINDOW = 4
+
+# Segments and runs. Holds are sized for a ring 15% slower than the estimate, and the time
+# step for one 15% faster, at 50 steps a cycle.
+CYCLES = 2
+STEPS_PER_CYCLE = 50
+GUESS_MARGIN = 1.15
+SETTLE_NS = 0.5
+SUPPLY_SETTLE_NS = 1.5
+PARK_NS = 0.5
+START_NS = 1.0
+RAMP_PS = 10
+SUPPLY_RAMP_PS = 50
+GROUP_SPREAD = 1.6
+
+# A longer step collapsed the time step at the bias's pcore node soon after the park release
+# (tt, 9.2 ps and 6.5 ps), so slow runs take at most 5 ps.
+MAX_STEP_PS = 5
+
+# The first run only places the band ends for the plan of the others, so it takes a fixed
+# hold long enough for two cycles at 0.8 GHz and a coarser step.
+PROBE_HOLD_NS = 2.5
+PROBE_CYCLES = 2
+PROBE_STEP_PS = 4
+
+ZERO_RUN_NS = 3.0
+ZERO_WINDOW_NS = 1.0
+START_CYCLES = 2
+
+# The count is read a tenth of a period before each clock edge, when the last one has settled
+COUNT_LEAD = 0.1
+
+
+class Segment:
+    def __init__(self, code, f_guess_hz, supply=1.0, settle_ns=SETTLE_NS, cycles=CYCLES, hold_ns=None):
+        self.code, self.supply, self.settle_ns, self.cycles = code, supply, settle_ns, cycles
+        self.f_guess_hz, self.fixed_hold_ns = f_guess_hz, hold_ns
+
+    @property
+    def hold_ns(self):
+        if self.fixed_hold_ns:
+            return self.fixed_hold_ns
+        return self.settle_ns + (self.cycles + 1.5) * GUESS_MARGIN / self.f_guess_hz * 1e9
+
+    def label(self):
+        coarse, fine, therm = self.code
+        return f"c{coarse} f{fine} t{therm} vdd x{self.supply:g}"
+
+
+# Netlist reading
+
+def statements(path):
+    """SPICE statements of a file with continuation lines joined, comments dropped."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        text = line.split(";")[0].split("$")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:].strip()
+        else:
+            joined.append(text.strip())
+    return joined
+
+
+def subckt_body(path, name):
+    """Port list and body statements of one subcircuit."""
+    found, body, ports = False, [], None
+    for statement in statements(path):
+        words = statement.split()
+        if words[:2] == [".subckt", name]:
+            found, ports = True, [word for word in words[2:] if "=" not in word]
+            continue
+        if found:
+            if words[0].lower() == ".ends":
+                return ports, body
+            body.append(statement)
+    raise SimulationError(f"no complete .subckt {name} in {path}")
+
+
+def code_widths(ports):
+    """Coarse and fine bits and thermometer cells, from the code ports c*, f* and t*."""
+    widths = []
+    for prefix in ("c", "f", "t"):
+        bits = sorted(int(port[1:]) for port in ports if re.fullmatch(prefix + r"\d+", port))
+        if not bits or bits != list(range(len(bits))):
+            raise SimulationError(f"{MACRO} has code ports {prefix}{bits}, not {prefix}0 upwards")
+        widths.append(len(bits))
+    return tuple(widths)
+
+
+def oscillator_slice():
+    """The macro's bias, oscillator, counter and output buffer with their wire loads, as one
+    subcircuit taken from the macro's own netlist so that it follows the macro's wiring.
+    The TDC, the retime and the reference path are left out."""
+    path = macro.ROOT / macro.SUBCKT_FILES[MACRO]
+    macro_ports, body = subckt_body(path, MACRO)
+    kept, nets, instances = [], set(), {}
+    for statement in body:
+        words = statement.split()
+        if words[0][0] in "xX":
+            cell = [word for word in words if "=" not in word][-1]
+            if cell in KEPT:
+                if cell in instances:
+                    raise SimulationError(f"{MACRO} has more than one {cell}")
+                instances[cell] = words[1:words.index(cell)]
+                nets.update(instances[cell])
+                kept.append(statement)
+    for statement in body:
+        words = statement.split()
+        if words[0][0] in "cC" and words[1] in nets:
+            kept.append(statement)
+    missing = [cell for cell in KEPT if cell not in instances]
+    if missing:
+        raise SimulationError(f"{MACRO} has no instance of {', '.join(missing)}")
+
+    counter_ports, _ = subckt_body(macro.ROOT / "circuits/counter.sp", "counter")
+    counter = dict(zip(counter_ports, instances["counter"]))
+    outputs = tuple(counter[port] for port in counter_ports if re.fullmatch(r"q\d+", port))
+    if outputs != COUNT_NETS or counter.get("clk") not in RING_NODES:
+        raise SimulationError(f"counter outputs {outputs} and clock {counter.get('clk')} are not the "
+                              f"nets {COUNT_NETS} on a ring node that this bench probes")
+    if "clk_out" not in nets:
+        raise SimulationError(f"clk_out is not an output of the kept blocks of {MACRO}")
+
+    ports = [port for port in macro_ports if port in nets]
+    text = "\n".join([f".subckt oscillator {' '.join(ports)}", *kept, ".ends oscillator", ""])
+    return text, ports, counter["clk"]
+
+
+# Runs
+
+def code_bit(code, port):
+    coarse, fine, therm = code
+    kind, index = port[0], int(port[1:])
+    if kind == "c":
+        return (coarse >> index) & 1
+    if kind == "f":
+        return (fine >> index) & 1
+    return int(index < therm)
+
+
+def stepped_run(corner, slice_, tag, segments, start="park", step_ps=None, vring=None):
+    """One transient through the segments, the ring started from park or from every oscillator
+    node at 0. Returns the waves, the segment start times and whether the ring started.
+    vring, where given, presets the ring supply for a park start."""
+    text, ports, _ = slice_
+    folder = corner.run_dir / tag
+    macro.spice_setup(folder, corner, levels=("circuits/dco.sp",))
+    (folder / "oscillator.inc").write_text(text)
+    with open(folder / "levels.inc", "a") as levels:
+        levels.write(".include oscillator.inc\n")
+
+    lead_ns = (PARK_NS if start == "park" else 0.0) + START_NS
+    holds = np.array([segment.hold_ns for segment in segments])
+    holds[0] += lead_ns
+    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]]) * 1e-9
+    stop_ns = round(float(holds.sum()), 4)
+
+    lines = [f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} oscillator"]
+    for port in ports:
+        if re.fullmatch(r"[cft]\d+", port):
+            values = [corner.vdd * code_bit(segment.code, port) for segment in segments]
+            lines.append(macro.stepped_source(f"V{port} {port} 0", values, starts))
+    lines.append(macro.stepped_source("Vdd vdd 0", [corner.vdd * segment.supply for segment in segments], starts,
+                                      ramp=SUPPLY_RAMP_PS * 1e-12))
+    supply = corner.vdd * segments[0].supply
+    bias = macro.bias_point(corner, supply, folder / "bias_op")
+    conditions = " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items())
+    if start == "park":
+        release = PARK_NS * 1e-9
+        lines.append(f"Vpark park 0 {macro.pwl([(0, corner.vdd), (release, corner.vdd), (release + RAMP_PS * 1e-12, 0)])}")
+        ring = f"v(xdut.b1)={supply:.4g}" if vring is None else f"v(xdut.b1)={vring:.4g} v(xdut.vring)={vring:.4g}"
+        lines.append(f".ic v(xdut.a1)=0 {ring} {conditions}")
+    else:
+        lines.append("Vpark park 0 0")
+        lines.append(f".ic {conditions}")
+
+    if step_ps is None:
+        step_ps = min(time_step_ps(segment) for segment in segments)
+    macro.run_with_retry(folder, "dco.sp", "run.inc", lines,
+                         lambda step: f".tran 0.5p {stop_ns:.4f}n 0 {step:.3g}p uic", step_ps, stop_ns * 1e-9)
+    waves = measure.read_wrdata(folder / "waves.txt", VECTORS)
+    keep = measure.distinct_times(waves["time"])
+    waves = {name: values[keep] for name, values in waves.items()}
+    macro.check_length(waves["time"], stop_ns * 1e-9, folder / "waves.txt")
+
+    first = starts[0] + (lead_ns + segments[0].settle_ns) * 1e-9
+    started = ring_started(waves, first, min(starts[0] + holds[0] * 1e-9, waves["time"][-1]))
+    return waves, starts, holds, started
+
+
+def ring_started(waves, t_start, t_stop):
+    """Both halves of the first stage swing by half the ring supply, complete whole cycles and
+    move in opposition, so the ring runs in its differential mode."""
+    vring = measure.mean_between(waves["time"], waves["vring"], t_start, t_stop)
+    runs = all(tuning.ring_runs(waves["time"], waves[node], t_start, t_stop, START_CYCLES, vring / 2)
+               for node in ("a1", "b1"))
+    return runs and tuning.opposed(waves["time"], waves["a1"], waves["b1"], t_start, t_stop)
+
+
+def measure_segments(waves, starts, holds, segments, corner, clock_net):
+    results = []
+    for index, segment in enumerate(segments):
+        t_stop = min(starts[index] + holds[index] * 1e-9, waves["time"][-1])
+        t_start = starts[index] + (holds[index] - segment.hold_ns + segment.settle_ns) * 1e-9
+        nodes = {node: waves[node] for node in RING_NODES}
+        try:
+            f_hz = tuning.ring_frequency(waves["time"], nodes, t_start, t_stop, segment.cycles)
+        except ValueError as failure:
+            raise SimulationError(f"{segment.label()}: {failure}") from None
+        supply = corner.vdd * segment.supply
+        results.append({
+            "coarse": segment.code[0], "fine": segment.code[1], "therm": segment.code[2],
+            "supply": segment.supply, "f_hz": f_hz, "t_start": t_start, "t_stop": t_stop,
+            "vring": measure.mean_between(waves["time"], waves["vring"], t_start, t_stop),
+            "duty_pct": tuning.duty_cycle(waves["time"], waves["clk_out"], supply / 2, t_start, t_stop),
+            "count_errors": count_errors(waves, clock_net, t_start, t_stop, f_hz, supply),
+        })
+    return results
+
+
+def count_errors(waves, clock_net, t_start, t_stop, f_hz, supply):
+    """Cycles in the window whose count does not step by one, read just before each clock edge."""
+    time = waves["time"]
+    edges = tuning.node_edges(time, waves[clock_net], t_start, t_stop, rising=True)
+    reads = edges - COUNT_LEAD / f_hz
+    reads = reads[reads >= t_start]
+    counts = [tuning.bits_value([np.interp(t, time, waves[net]) for net in COUNT_NETS], supply / 2)
+              for t in reads]
+    return tuning.count_errors(counts, 1 << len(COUNT_NETS))
+
+
+def time_step_ps(segment):
+    return min(MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * GUESS_MARGIN * segment.f_guess_hz))
+
+
+def run_groups(corner, slice_, tag, segments, vring):
+    """Runs the segments in order, split into runs whose time steps stay within GROUP_SPREAD
+    of the run's shortest, so that each run takes 50 steps of its own fastest cycle."""
+    groups, current = [], []
+    for segment in segments:
+        if current and time_step_ps(segment) > GROUP_SPREAD * min(time_step_ps(item) for item in current):
+            groups.append(current)
+            current = []
+        current.append(segment)
+    groups.append(current)
+    results, started = [], True
+    for number, group in enumerate(groups):
+        group[0].settle_ns = SETTLE_NS
+        waves, starts, holds, ok = stepped_run(corner, slice_, f"{tag}{number}", group, vring=vring)
+        started = started and ok
+        if not ok:
+            return results, False
+        results += measure_segments(waves, starts, holds, group, corner, slice_[2])
+    return results, started
+
+
+def with_settles(segments):
+    """Settle after a supply change for the ring supply, else after a code change."""
+    for previous, segment in zip(segments[:-1], segments[1:]):
+        segment.settle_ns = SUPPLY_SETTLE_NS if segment.supply != previous.supply else SETTLE_NS
+    return segments
+
+
+def pushed(code, f_guess_hz):
+    return [Segment(code, f_guess_hz, supply=1 + SUPPLY_STEP), Segment(code, f_guess_hz, supply=1 - SUPPLY_STEP)]
+
+
+def find(results, code, supply=1.0):
+    for result in results:
+        if (result["coarse"], result["fine"], result["therm"]) == tuple(code) and result["supply"] == supply:
+            return result
+    raise SimulationError(f"no result at code {code}, supply x{supply:g}")
+
+
+# Bench
+
+def main():
+    corner = macro.Corner("dco")
+    corner.run_dir.mkdir(parents=True, exist_ok=True)
+    slice_ = oscillator_slice()
+    coarse_bits, fine_bits, therm_cells = code_widths(slice_[1])
+    top_coarse, top_fine, middle = (1 << coarse_bits) - 1, (1 << fine_bits) - 1, therm_cells // 2
+
+    # band ends for the plan, ring started from park
+    probe_codes = [(0, 0, middle), (0, top_fine, middle), (top_coarse, 0, middle)]
+    probe = [Segment(code, 1e9, hold_ns=PROBE_HOLD_NS, cycles=PROBE_CYCLES) for code in probe_codes]
+    waves, starts, holds, start_park = stepped_run(corner, slice_, "probe", probe, step_ps=PROBE_STEP_PS)
+    print(f"start_park = {int(start_park)}")
+    if not start_park:
+        raise SimulationError("the ring did not start from park")
+    probe_results = measure_segments(waves, starts, holds, probe, corner, slice_[2])
+    periods = {(result["coarse"], result["fine"]): 1 / result["f_hz"] for result in probe_results}
+    vring = float(np.mean([result["vring"] for result in probe_results]))
+
+    def estimate(coarse, fine):
+        base = periods[(0, 0)]
+        return 1 / (base + coarse / top_coarse * (periods[(top_coarse, 0)] - base)
+                    + fine / top_fine * (periods[(0, top_fine)] - base))
+
+    # every band's ends, fine 0 and the top fine code, with pushing at both range ends
+    fastest, slowest = (0, 0, middle), (top_coarse, top_fine, middle)
+    band_segments = []
+    for coarse in range(top_coarse + 1):
+        for fine in ((0, top_fine) if coarse % 2 == 0 else (top_fine, 0)):
+            code = (coarse, fine, middle)
+            band_segments.append(Segment(code, estimate(coarse, fine)))
+            if code in (fastest, slowest):
+                band_segments += pushed(code, estimate(coarse, fine))
+    band_results, started = run_groups(corner, slice_, "bands", with_settles(band_segments), vring)
+    if not started:
+        print("start_park = 0")
+        raise SimulationError("the ring did not start from park in a band run")
+    bands = {coarse: (find(band_results, (coarse, 0, middle))["f_hz"],
+                      find(band_results, (coarse, top_fine, middle))["f_hz"]) for coarse in range(top_coarse + 1)}
+    overlap, pair, shares = tuning.band_overlap(bands)
+
+    # 3 and 4 GHz codes: fine steps and thermometer ends around 4 GHz, pushing at both
+    codes = {name: tuning.search_code(bands, target, top_fine + 1) for name, target in TARGETS_HZ.items()}
+
+    def guess(coarse, fine):
+        top, bottom = bands[coarse]
+        return 1 / (1 / top + (1 / bottom - 1 / top) * fine / top_fine)
+
+    coarse4, fine4 = codes["4g"]
+    window = range(max(0, fine4 - FINE_WINDOW), min(top_fine, fine4 + FINE_WINDOW) + 1)
+    code_segments = [Segment((coarse4, fine, middle), guess(coarse4, fine)) for fine in window]
+    code4 = (coarse4, fine4, middle)
+    code_segments += [Segment((coarse4, fine4, 0), guess(coarse4, fine4)),
+                      Segment((coarse4, fine4, therm_cells), guess(coarse4, fine4))]
+    code_segments += pushed(code4, guess(coarse4, fine4))
+    code3 = codes["3g"] + (middle,)
+    code_segments += [Segment(code3, guess(*codes["3g"]))] + pushed(code3, guess(*codes["3g"]))
+    code_results, started = run_groups(corner, slice_, "codes", with_settles(code_segments), vring)
+    if not started:
+        print("start_park = 0")
+        raise SimulationError("the ring did not start from park at the 3 and 4 GHz codes")
+
+    # start from every oscillator node at 0
+    zero = [Segment(code4, guess(coarse4, fine4), hold_ns=ZERO_RUN_NS - START_NS, settle_ns=0.0)]
+    zero_waves, _, _, _ = stepped_run(corner, slice_, "zero", zero, start="zero")
+    end = zero_waves["time"][-1]
+    start_zero = ring_started(zero_waves, end - ZERO_WINDOW_NS * 1e-9, end)
+
+    # figures
+    results = band_results + code_results
+    pushing = {}
+    for name, code in (("fmax", fastest), ("fmin", slowest), ("4g", code4), ("3g", code3)):
+        f_nominal = find(results, code)["f_hz"]
+        pushing[name] = tuning.pushing(f_nominal, find(results, code, 1 + SUPPLY_STEP)["f_hz"],
+                                       find(results, code, 1 - SUPPLY_STEP)["f_hz"], SUPPLY_STEP)
+    pushing_max, (pushing_at, pushing_side) = tuning.worst_pushing(pushing)
+    fine_sweep = {fine: find(code_results, (coarse4, fine, middle))["f_hz"] for fine in window}
+    (step_max, step_max_pair), (step_min, step_min_pair) = tuning.step_extremes(fine_sweep)
+    k_hz = (find(code_results, (coarse4, fine4, therm_cells))["f_hz"]
+            - find(code_results, (coarse4, fine4, 0))["f_hz"]) / therm_cells
+    fmax_counts = sum(result["count_errors"] for result in results
+                      if (result["coarse"], result["fine"], result["therm"]) == fastest)
+
+    figures = {
+        "fmax_ghz": bands[0][0] / 1e9,
+        "fmin_ghz": bands[top_coarse][1] / 1e9,
+        "overlap_min": overlap,
+        "overlap_min_coarse": pair[0],
+        "pushing_max": pushing_max,
+        **{f"pushing_{name}_up": values[0] for name, values in pushing.items()},
+        **{f"pushing_{name}_down": values[1] for name, values in pushing.items()},
+        "fine_step_max_mhz": step_max / 1e6,
+        "fine_step_max_code": step_max_pair[0],
+        "fine_step_min_mhz": step_min / 1e6,
+        "fine_step_min_code": step_min_pair[0],
+        "therm_step_mhz": k_hz / 1e6,
+        "therm_reach": tuning.therm_reach(k_hz, step_max, therm_cells),
+        "duty_3g_pct": find(code_results, code3)["duty_pct"],
+        "duty_4g_pct": find(code_results, code4)["duty_pct"],
+        "count_errors_fmax": fmax_counts,
+        "count_errors_all": sum(result["count_errors"] for result in results),
+        "start_zero": int(start_zero),
+        "code_4g_coarse": coarse4, "code_4g_fine": fine4,
+        "code_3g_coarse": codes["3g"][0], "code_3g_fine": codes["3g"][1],
+        "f_4g_ghz": find(code_results, code4)["f_hz"] / 1e9,
+        "f_3g_ghz": find(code_results, code3)["f_hz"] / 1e9,
+        "vring_4g_v": find(code_results, code4)["vring"],
+    }
+    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "bands": bands,
+               "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
+               "pushing": pushing, "pushing_worst": [pushing_at, pushing_side], "fine_sweep": fine_sweep,
+               "figures": figures, "results": results, "cpu_seconds": CPU_SECONDS}
+    (corner.run_dir / "dco_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_ngspice_s = {sum(CPU_SECONDS.values()):.1f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"dco: {failure}", file=sys.stderr)
+        sys.exit(1)
