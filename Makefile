@@ -18,7 +18,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench logic-bench signoff ci ring-start tdc-sweep spread \
-  dither plots clean
+  dither plots dco-plot dco-runs clean
 
 all: build
 
@@ -109,6 +109,16 @@ spread:
 # datasheet plots from the last 'make loop'; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
+
+# tuning curves from the dco bench runs under DCO_RUNS (one per corner, wire = 1); needs matplotlib
+DCO_RUNS ?= build/dco
+dco-plot:
+	$(PYTHON) -m atarin.plots --dco $$(find $(DCO_RUNS) -name dco_summary.json | sort) --out doc
+
+# dco bench at every corner, one corner a run, each in its own folder under build/dco
+dco-runs: build
+	for corner in tt ss ff sc; do \
+	  $(SIGNOFF) sim -j 1 --out build/dco/$$corner $(CONFIG) dco --corner $$corner --at wire=1 || exit 1; done
 
 # block testbench of the dither delay at tt
 DITHER_RUN := build/dither_block

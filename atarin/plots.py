@@ -1,4 +1,5 @@
-"""Datasheet plots from a loop bench run folder: lock transient and phase-step response."""
+"""Datasheet plots: lock transient and phase-step response from a loop bench run folder, and the
+oscillator's tuning curves from dco bench runs."""
 
 import argparse
 import json
@@ -46,11 +47,52 @@ def step_response(run, out):
     figure.savefig(out)
 
 
+CORNER_ORDER = ("tt", "ss", "ff", "sc")
+
+
+def tuning_curves(summaries, out):
+    """Band ends against the coarse code and the fine sweep around 4 GHz, one line per corner."""
+    runs = {}
+    for path in summaries:
+        summary = json.loads(Path(path).read_text())
+        if float(summary.get("wire", 1)) == 1:
+            runs[summary["corner"]] = summary
+    if not runs:
+        raise SystemExit("no dco bench summary at wire = 1 to plot")
+    figure, (bands, fine) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+    for corner in sorted(runs, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 9):
+        summary = runs[corner]
+        codes = sorted(int(code) for code in summary["bands"])
+        tops = [summary["bands"][str(code)][0] / 1e9 for code in codes]
+        bottoms = [summary["bands"][str(code)][1] / 1e9 for code in codes]
+        line, = bands.plot(codes, tops, marker="o", markersize=3, label=f"{corner}, fine 0")
+        bands.plot(codes, bottoms, marker="v", markersize=3, linestyle="--", color=line.get_color(),
+                   label=f"{corner}, fine 31")
+        sweep = sorted((int(code), f_hz) for code, f_hz in summary["fine_sweep"].items())
+        coarse = summary["figures"]["code_4g_coarse"]
+        fine.plot([code for code, _ in sweep], [f_hz / 1e9 for _, f_hz in sweep], marker="o", markersize=3,
+                  color=line.get_color(), label=f"{corner}, coarse {coarse}")
+    for axis in (bands, fine):
+        axis.axhspan(3.0, 4.0, color="0.9")
+        axis.set_ylabel("frequency (GHz)")
+        axis.legend(fontsize=7)
+    bands.set_xlabel("coarse code (thermometer 7)")
+    fine.set_xlabel("fine code around the 4 GHz code (thermometer 7)")
+    bands.set_title("Band ends (schematic, dco bench)")
+    fine.set_title("Fine steps near 4 GHz (schematic, dco bench)")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/atarin.sim.loop/spec/loop/tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--dco", nargs="+", help="dco bench summaries (dco_summary.json); draws the tuning curves alone")
     args = parser.parse_args()
+    if args.dco:
+        tuning_curves(args.dco, Path(args.out) / "tuning_curves.png")
+        return
     run, out = Path(args.run), Path(args.out)
     lock_transient(run, out / "lock_transient.png")
     step_response(run, out / "step_response.png")

@@ -2,6 +2,7 @@
 count and clock duty cycle of the macro's oscillator on transistors, codes stepped within each run."""
 
 import json
+import os
 import re
 import resource
 import sys
@@ -24,9 +25,11 @@ TARGETS_HZ = {"3g": 3.0e9, "4g": 4.0e9}
 SUPPLY_STEP = 0.01
 FINE_WINDOW = 4
 
-# Segments and runs. Holds are sized for a ring 15% slower than the estimate, and the time
-# step for one 15% faster, at 50 steps a cycle.
+# Segments and runs. A segment reads two cycles, or one where a single cycle already spans
+# the 0.8 ns that keeps the edge error near 1e-4. Holds are sized for a ring 15% slower than
+# the estimate, and the time step for one 15% faster, at 50 steps a cycle.
 CYCLES = 2
+WINDOW_NS = 0.8
 STEPS_PER_CYCLE = 50
 GUESS_MARGIN = 1.15
 SETTLE_NS = 0.5
@@ -37,14 +40,18 @@ RAMP_PS = 10
 SUPPLY_RAMP_PS = 50
 GROUP_SPREAD = 1.6
 
-# A longer step collapsed the time step at the bias's pcore node soon after the park release
-# (tt, 9.2 ps and 6.5 ps), so slow runs take at most 5 ps.
+# The time step can collapse at the bias's pcore node in the first 1.5 ns after the ring
+# starts (tt at 9.2 and 6.5 ps, ff at 4.3 and 3.9 ps), and a step a few percent shorter
+# moves every later time point and passes. A failed try costs only that start, so the
+# step is shortened in small stages before the run is given up. Slow runs take at most 5 ps.
 MAX_STEP_PS = 5
+RETRY_STEPS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.7, 0.6, 0.5)
 
-# The first run only places the band ends for the plan of the others, so it takes a fixed
-# hold long enough for two cycles at 0.8 GHz and a coarser step.
-PROBE_HOLD_NS = 2.5
-PROBE_CYCLES = 2
+# The first run only places the band ends for the plan of the others, so it reads one cycle
+# at each code in a fixed window, at a coarser step. The windows hold a cycle down to
+# 1.3 GHz in the fastest band and down to 0.67 GHz in the slowest.
+PROBE_WINDOW_NS = {"fastest band": 1.5, "slowest band": 3.0}
+PROBE_CYCLES = 1
 PROBE_STEP_PS = 4
 
 ZERO_RUN_NS = 3.0
@@ -56,7 +63,9 @@ COUNT_LEAD = 0.1
 
 
 class Segment:
-    def __init__(self, code, f_guess_hz, supply=1.0, settle_ns=SETTLE_NS, cycles=CYCLES, hold_ns=None):
+    def __init__(self, code, f_guess_hz, supply=1.0, settle_ns=SETTLE_NS, cycles=None, hold_ns=None):
+        if cycles is None:
+            cycles = max(1, min(CYCLES, int(f_guess_hz * WINDOW_NS * 1e-9)))
         self.code, self.supply, self.settle_ns, self.cycles = code, supply, settle_ns, cycles
         self.f_guess_hz, self.fixed_hold_ns = f_guess_hz, hold_ns
 
@@ -64,7 +73,7 @@ class Segment:
     def hold_ns(self):
         if self.fixed_hold_ns:
             return self.fixed_hold_ns
-        return self.settle_ns + (self.cycles + 1.5) * GUESS_MARGIN / self.f_guess_hz * 1e9
+        return self.settle_ns + (self.cycles + 1.2) * GUESS_MARGIN / self.f_guess_hz * 1e9
 
     def label(self):
         coarse, fine, therm = self.code
@@ -202,8 +211,7 @@ def stepped_run(corner, slice_, tag, segments, start="park", step_ps=None, vring
 
     if step_ps is None:
         step_ps = min(time_step_ps(segment) for segment in segments)
-    macro.run_with_retry(folder, "dco.sp", "run.inc", lines,
-                         lambda step: f".tran 0.5p {stop_ns:.4f}n 0 {step:.3g}p uic", step_ps, stop_ns * 1e-9)
+    run_with_retry(folder, lines, f".tran 0.5p {stop_ns:.4f}n 0 {{:.3g}}p uic", step_ps, stop_ns * 1e-9)
     waves = measure.read_wrdata(folder / "waves.txt", VECTORS)
     keep = measure.distinct_times(waves["time"])
     waves = {name: values[keep] for name, values in waves.items()}
@@ -212,6 +220,19 @@ def stepped_run(corner, slice_, tag, segments, start="park", step_ps=None, vring
     first = starts[0] + (lead_ns + segments[0].settle_ns) * 1e-9
     started = ring_started(waves, first, min(starts[0] + holds[0] * 1e-9, waves["time"][-1]))
     return waves, starts, holds, started
+
+
+def run_with_retry(folder, lines, tran, step_ps, stop_s):
+    """Runs the deck, shortening the step after each time-step collapse; any other failure stops."""
+    for attempt, factor in enumerate(RETRY_STEPS):
+        (folder / "run.inc").write_text("\n".join(lines + [tran.format(step_ps * factor)]) + "\n")
+        try:
+            return macro.run_ngspice(folder, "dco.sp", stop_s=stop_s)
+        except SimulationError:
+            log = (folder / "dco.log").read_text(errors="replace") if (folder / "dco.log").exists() else ""
+            if attempt == len(RETRY_STEPS) - 1 or "Timestep too small" not in log:
+                raise
+            (folder / f"dco.collapsed{attempt + 1}.log").write_text(log)
 
 
 def ring_started(waves, t_start, t_stop):
@@ -309,7 +330,9 @@ def main():
 
     # band ends for the plan, ring started from park
     probe_codes = [(0, 0, middle), (0, top_fine, middle), (top_coarse, 0, middle)]
-    probe = [Segment(code, 1e9, hold_ns=PROBE_HOLD_NS, cycles=PROBE_CYCLES) for code in probe_codes]
+    windows = [PROBE_WINDOW_NS["fastest band"]] * 2 + [PROBE_WINDOW_NS["slowest band"]]
+    probe = [Segment(code, 1e9, hold_ns=SETTLE_NS + window, cycles=PROBE_CYCLES)
+             for code, window in zip(probe_codes, windows)]
     waves, starts, holds, start_park = stepped_run(corner, slice_, "probe", probe, step_ps=PROBE_STEP_PS)
     print(f"start_park = {int(start_park)}")
     if not start_park:
@@ -407,7 +430,8 @@ def main():
         "f_3g_ghz": find(code_results, code3)["f_hz"] / 1e9,
         "vring_4g_v": find(code_results, code4)["vring"],
     }
-    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "bands": bands,
+    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+               "wire": float(os.environ.get("SIGNOFF_WIRE", "1")), "bands": bands,
                "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
                "pushing": pushing, "pushing_worst": [pushing_at, pushing_side], "fine_sweep": fine_sweep,
                "figures": figures, "results": results, "cpu_seconds": CPU_SECONDS}

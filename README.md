@@ -127,6 +127,7 @@ and the tests are
 | `spread` | free-running ring at the band corners at tt, ss and ff |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
+| `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 
 Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit dbd0d9f, as of f118dca before it). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
 
@@ -188,6 +189,26 @@ A bandwidth window is 384 reference cycles with seven tones on the reference edg
 | `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run and of all of them |
 
 A relock, a lock or a bandwidth that cannot be found ends the bench with an error.
+
+## How the dco bench works
+
+`benches/dco.py` runs at each corner and wire load as bench `dco`. It takes the macro's bias, oscillator, counter and output buffer with their wire loads out of `circuits/atarin_analog.sp`, so that it follows the macro's wiring, and drives them with the code sources, VDD and park (`benches/dco.sp`). The TDC, the retime and the reference path are left out, which leaves their input load (about 1% of a ring node's capacitance) off the ring. The code widths come from the macro's ports. Every run starts the bias at its own operating point and the ring from park, and then steps its codes and supply, with 0.5 ns to settle after a code change and 1.5 ns after a supply step. A segment reads two cycles, or one where a cycle is longer than 0.8 ns, on the rising and falling edges of all eight ring nodes, each node sliced at the middle of its own swing.
+
+A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with fine 0, and a period linear in the codes plans the others. The band runs then read fine 0 and 31 of every coarse code at thermometer 7, and the supply 1% above and below at the fastest and the slowest of these codes. From the band ends, the logic's search rule gives the 3 and 4 GHz codes, and one more run reads fine codes 4 either side of the 4 GHz code, thermometer 0 and 15 there, and the supply steps at both codes. Runs whose codes differ too much in speed are split, so that each takes 50 steps of its own fastest cycle (at most 5 ps). A last short run starts the ring at the 4 GHz code from every oscillator node at 0, the bias at its operating point.
+
+| Figure | Meaning |
+|---|---|
+| `fmax_ghz`, `fmin_ghz` | every bank off (coarse 0, fine 0) and every bank on (coarse 15, fine 31), thermometer 7 |
+| `overlap_min`, `overlap_min_coarse` | least overlap of bands c and c + 1 (top of c + 1 less the fine-31 end of c) as a share of the step between their tops, and its c |
+| `pushing_max`, `pushing_*_up`, `pushing_*_down` | frequency change per 1% of VDD at the two range ends and the 3 and 4 GHz codes, each side, and the largest magnitude |
+| `fine_step_max_mhz`, `fine_step_min_mhz`, `fine_step_*_code` | largest and smallest fine step within 4 codes of the 4 GHz code, and the lower code of each |
+| `therm_step_mhz`, `therm_reach` | mean thermometer step K at the 4 GHz code, and 15K over twice the largest fine step |
+| `duty_3g_pct`, `duty_4g_pct` | duty cycle of clk_out at the 40 fF spine at VDD/2 |
+| `count_errors_fmax`, `count_errors_all` | counter steps other than +1 at the fastest code (nominal and both supply steps) and over every segment |
+| `start_park`, `start_zero` | 1 when a1 and b1 swing by half the ring supply, complete two cycles and move in opposition |
+| `cpu_total_s`, `cpu_ngspice_s` | CPU time of the bench and of its ngspice runs |
+
+`make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` from them.
 
 ## Bench times
 
