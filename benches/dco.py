@@ -38,7 +38,7 @@ PARK_NS = 0.5
 START_NS = 1.0
 RAMP_PS = 10
 SUPPLY_RAMP_PS = 50
-GROUP_SPREAD = 1.6
+GROUP_SPREAD = 1.25
 
 # The time step can collapse at the bias's pcore node in the first 1.5 ns after the ring
 # starts (tt at 9.2 and 6.5 ps, ff at 4.3 and 3.9 ps), and a step a few percent shorter
