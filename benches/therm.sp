@@ -1,0 +1,19 @@
+Atarin thermometer steps at the 4 GHz band, the oscillator with one draw of threshold mismatch
+* dco_seed.inc and run.inc come from benches/therm.py: the drawn oscillator, its codes and the run length
+.include signoff.inc
+.include dco_seed.inc
+.include run.inc
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 pbias bias
+Cw_pbias pbias 0 {0.15f*wire}
+Cw_vring vring 0 {0.15f*wire}
+
+.option method=trap rshunt=1e12
+.control
+run
+wrdata therm.txt v(a1)
+let last_time = time[length(time) - 1]
+print last_time
+.endc
+.end
