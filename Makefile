@@ -17,8 +17,8 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
   rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
-.PHONY: all setup build model logic test loop model-bench logic-bench signoff ci ring-start tdc-sweep spread \
-  dither plots clean
+.PHONY: all setup build model logic test loop model-bench logic-bench therm therm-wire2 signoff ci ring-start \
+  tdc-sweep spread dither plots clean
 
 all: build
 
@@ -85,6 +85,9 @@ model-bench: build
 logic-bench:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
+therm:
+	$(SIGNOFF) sim $(CONFIG) therm --corner tt
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
@@ -100,6 +103,10 @@ ring-start:
 	ln -sfn ../../circuits build/ring_start/circuits
 	cd build/ring_start && ngspice -b ../../benches/ring_start.sp > ring_start.log 2>&1
 	grep -E '^(start|diff|freq|correlation)' build/ring_start/ring_start.log
+
+# thermometer steps with every wire load doubled, for the datasheet
+therm-wire2:
+	$(SIGNOFF) sim $(CONFIG) therm --corner tt --at wire=2
 
 spread:
 	mkdir -p build/spread

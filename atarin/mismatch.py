@@ -90,20 +90,13 @@ def read_subckts(text):
 
 # Flattening
 
-class Device(NamedTuple):
-    name: str
-    nodes: list
-    model: str
-    params: list
-
-
-def _split_device(words, number):
+def _split_device(words, where):
     bare = [word for word in words if "=" not in word]
     params = [word for word in words if "=" in word]
     if len(bare) < 4:
-        raise ValueError(f"line {number}: {' '.join(words)!r} is too short for a device")
-    if words.index(bare[-1]) > min((words.index(p) for p in params), default=len(words)):
-        raise ValueError(f"line {number}: {' '.join(words)!r} has a parameter before its model")
+        raise ValueError(f"{where}: {' '.join(words)!r} is too short for a device")
+    if words.index(bare[-1]) > min((words.index(param) for param in params), default=len(words)):
+        raise ValueError(f"{where}: {' '.join(words)!r} has a parameter before its model")
     return bare[0], bare[1:-1], bare[-1], params
 
 
@@ -115,7 +108,8 @@ def flatten(subckts, top):
     if top.lower() not in subckts:
         raise ValueError(f"no .subckt {top} in the netlist")
     out = []
-    _expand(subckts, subckts[top.lower()], {port: port for port in subckts[top.lower()].ports}, "", "", out, [])
+    ports = [port.lower() for port in subckts[top.lower()].ports]
+    _expand(subckts, subckts[top.lower()], {port: port for port in ports}, "", "", out, [])
     names = [words[0] for _, words in out]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -124,7 +118,8 @@ def flatten(subckts, top):
 
 
 def _net(net, nets, path):
-    if net == "0" or net.lower() == "gnd":
+    net = net.lower()
+    if net in ("0", "gnd"):
         return "0"
     if net in nets:
         return nets[net]
@@ -160,7 +155,7 @@ def _expand(subckts, subckt, nets, path, prefix, out, stack):
                 raise ValueError(f"{where}: {name} instantiates {child_name}, which is not in the netlist")
             if len(bare) - 2 != len(child.ports):
                 raise ValueError(f"{where}: {name} has {len(bare) - 2} nodes, {child_name} has {len(child.ports)} ports")
-            mapped = {port: _net(node, nets, path) for port, node in zip(child.ports, bare[1:-1])}
+            mapped = {port.lower(): _net(node, nets, path) for port, node in zip(child.ports, bare[1:-1])}
             _expand(subckts, child, mapped, f"{path}{name.lower()}.", f"{prefix}{name.lower()}_", out, stack)
         elif letter == "M":
             raise ValueError(f"{where}: {name} is a MOSFET card; ASAP7 devices are BSIM-CMG instances named N...")
@@ -183,7 +178,7 @@ def mismatch_subckt(subckts, top, name, seed, sigma=SIGMA_V):
     elements = flatten(subckts, top)
     count = sum(1 for kind, _ in elements if kind == "N")
     values = draws(count, seed, sigma)
-    lines = [f".subckt {name} {' '.join(subckts[top.lower()].ports)}"]
+    lines = [f".subckt {name} {' '.join(port.lower() for port in subckts[top.lower()].ports)}"]
     index = 0
     for kind, words in elements:
         if kind == "N":

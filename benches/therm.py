@@ -171,12 +171,15 @@ class Band(NamedTuple):
 def search_band(corner, nominal, all_ports, ports):
     """Coarse and fine codes of the 4 GHz band at therm 7, nominal thresholds. A fit of the
     period to one increment per bit predicts them, and short runs around the prediction
-    correct it. The band keeps the fit, scaled to the frequency measured at its codes."""
+    correct it. The bits do not add exactly in period (the fit run alone missed the band's
+    codes by 1.8%), so every check is added to the fit, which brings its error near the band
+    to 0.4%. The band keeps that fit for the seeds."""
     coarse_bits, fine_bits = len(ports["c"]), len(ports["f"])
     codes = [(0, 0)] + [(1 << bit, 0) for bit in range(coarse_bits)] + [(0, 1 << bit) for bit in range(fine_bits)]
     frequencies, cpu = search_run(corner, "search_fit", nominal, all_ports, ports, codes,
                                   FIT_SETTLE_S, FIT_SPAN_S, FIT_STEP_PS)
-    coefficients = mismatch.fit_periods([(*code, f) for code, f in zip(codes, frequencies)], coarse_bits, fine_bits)
+    points = [(*code, f) for code, f in zip(codes, frequencies)]
+    coefficients = mismatch.fit_periods(points, coarse_bits, fine_bits)
 
     def predicted(coarse, fine):
         return mismatch.predicted_frequency(coefficients, coarse, fine, coarse_bits, fine_bits)
@@ -193,6 +196,8 @@ def search_band(corner, nominal, all_ports, ports):
                                        CHECK_SETTLE_S, CHECK_SPAN_S, CHECK_STEP_PS)
         cpu += seconds
         found = dict(zip(checks, measured))
+        points += [(*code, f) for code, f in found.items()]
+        coefficients = mismatch.fit_periods(points, coarse_bits, fine_bits)
         print(f"band check {attempt}: " + ", ".join(f"({c}, {f}) {hz / 1e9:.4f} GHz" for (c, f), hz in found.items()))
 
         # wrong band: move one band and take the fit's fine code there
@@ -203,15 +208,12 @@ def search_band(corner, nominal, all_ports, ports):
             fine = min(range(top_fine + 1), key=lambda code: abs(predicted(coarse, code) - TARGET_HZ))
             continue
 
-        # right band: done when the code is nearest, else jump by the measured fine step
+        # right band: done when the code is nearest, else move to the refitted code
         in_band = {code: hz for (band, code), hz in found.items() if band == coarse}
         best = mismatch.nearest_code(in_band, TARGET_HZ)
         if best in (fine, 0, top_fine):
-            scale = in_band[best] / predicted(coarse, best)
-            return Band((coarse, best), in_band[best], lambda c, f: scale * predicted(c, f), cpu)
-        low, high = min(in_band), max(in_band)
-        step = (in_band[high] - in_band[low]) / (high - low)
-        jump = min(top_fine, max(0, fine + round((TARGET_HZ - in_band[fine]) / step)))
+            return Band((coarse, best), in_band[best], predicted, cpu)
+        jump = min(range(top_fine + 1), key=lambda code: abs(predicted(coarse, code) - TARGET_HZ))
         fine = jump if jump != fine else best
     raise SimulationError(f"band search did not settle in {SEARCH_TRIES} check runs")
 
@@ -230,7 +232,7 @@ def seed_band(corner, oscillator, all_ports, ports, band, seed):
     nominal band's codes are run once and the fit is scaled to what they give."""
     frequencies, cpu = run_codes(corner, corner.run_dir / f"seed{seed}_band", oscillator, all_ports, ports,
                                  [(*band.codes, THERM_MIDDLE)], [SEARCH_START_S], [CHECK_SPAN_S], CHECK_STEP_PS)
-    ratio = frequencies[0] / band.f_hz
+    ratio = frequencies[0] / band.model(*band.codes)
     codes = mismatch.band_code(lambda c, f: ratio * band.model(c, f), TARGET_HZ, len(ports["c"]), len(ports["f"]))
     if codes is None:
         raise SimulationError(f"seed {seed}: no band reaches {TARGET_HZ / 1e9:g} GHz "

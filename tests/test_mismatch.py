@@ -257,3 +257,10 @@ def test_nearest_code_in_both_orders():
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError):
         mismatch.code_bits(16, 4)
+
+
+def test_writer_matches_nets_without_regard_to_case():
+    subckts = mismatch.read_subckts(".subckt inv VDD VSS A Y\nN1 y a vss vss nmos_lvt\nN2 Y A Vdd VDD pmos_lvt\n"
+                                    ".ends inv\n.subckt top vdd vss a y\nXinv vdd vss a y INV\n.ends top\n")
+    elements = mismatch.flatten(subckts, "top")
+    assert [words[1:5] for _, words in elements] == [["y", "a", "vss", "vss"], ["y", "a", "vdd", "vdd"]]
