@@ -77,6 +77,8 @@ def read_subckts(text):
         elif keyword == ".ends":
             if current is None:
                 raise ValueError(f"line {number}: .ends without .subckt")
+            if current.name.lower() in found:
+                raise ValueError(f"line {number}: subcircuit {current.name} is defined twice")
             found[current.name.lower()] = current
             current = None
         elif current is not None:

@@ -21,6 +21,7 @@ OSCILLATOR = "dco"
 DRAWN = "dco_drawn"
 
 TARGET_HZ = 4.0e9
+BAND_TOLERANCE = 0.01
 SEEDS = (101, 202, 303, 404, 505, 606, 707, 808)
 THERM_MIDDLE = 7
 
@@ -46,7 +47,7 @@ SEARCH_TRIES = 4
 # code is measured just before 6 ns. A code step settles within two cycles.
 START_S = 6.0e-9
 SETTLE_CYCLES = 3
-MEASURE_CYCLES = 12
+MEASURE_CYCLES = 10
 
 
 class SimulationError(RuntimeError):
@@ -227,27 +228,32 @@ def search_run(corner, tag, nominal, all_ports, ports, codes, settle, span, step
 # Seed runs
 
 def seed_band(corner, oscillator, all_ports, ports, band, seed):
-    """Codes of the 4 GHz band for one seed, as calibration would find them. Mismatch moves the
-    whole ring's frequency by up to 15% (the header's draw moves its current), so the
-    nominal band's codes are run once and the fit is scaled to what they give."""
+    """Codes of the 4 GHz band for one seed, near those calibration would find. Mismatch moves
+    the ring's frequency by as much as 14% among these seeds, mostly through the header's
+    draw, so the nominal band's codes are run once and the fit is scaled to what they give."""
     frequencies, cpu = run_codes(corner, corner.run_dir / f"seed{seed}_band", oscillator, all_ports, ports,
                                  [(*band.codes, THERM_MIDDLE)], [SEARCH_START_S], [CHECK_SPAN_S], CHECK_STEP_PS)
-    ratio = frequencies[0] / band.model(*band.codes)
-    codes = mismatch.band_code(lambda c, f: ratio * band.model(c, f), TARGET_HZ, len(ports["c"]), len(ports["f"]))
-    if codes is None:
+    return scaled_band(band, ports, band.codes, frequencies[0], seed), cpu
+
+
+def scaled_band(band, ports, codes, f_hz, seed):
+    """Band codes from the nominal fit scaled to a frequency measured at codes."""
+    ratio = f_hz / band.model(*codes)
+    found = mismatch.band_code(lambda c, f: ratio * band.model(c, f), TARGET_HZ, len(ports["c"]), len(ports["f"]))
+    if found is None:
         raise SimulationError(f"seed {seed}: no band reaches {TARGET_HZ / 1e9:g} GHz "
-                              f"({frequencies[0] / 1e9:.4f} GHz at the nominal band)")
-    return codes, cpu
+                              f"({f_hz / 1e9:.4f} GHz at coarse {codes[0]}, fine {codes[1]})")
+    return found
 
 
-def seed_sweep(corner, oscillator, all_ports, ports, codes, seed):
+def seed_sweep(corner, oscillator, all_ports, ports, codes, tag):
     """Frequencies of therm 0 to the top code at the seed's band, in one transient."""
     period = 1 / TARGET_HZ
     therms = range(len(ports["t"]) + 1)
     settles = [START_S - MEASURE_CYCLES * period] + [SETTLE_CYCLES * period] * (len(therms) - 1)
     spans = [(MEASURE_CYCLES + 0.5) * period] * len(therms)
     step_ps = period * 1e12 / STEPS_PER_CYCLE
-    return run_codes(corner, corner.run_dir / f"seed{seed}", oscillator, all_ports, ports,
+    return run_codes(corner, corner.run_dir / tag, oscillator, all_ports, ports,
                      [(*codes, therm) for therm in therms], settles, spans, step_ps)
 
 
@@ -269,9 +275,21 @@ def main():
     for seed in SEEDS:
         oscillator, values = mismatch.mismatch_subckt(subckts, OSCILLATOR, DRAWN, seed)
         codes, cpu_band = seed_band(corner, oscillator, all_ports, ports, band, seed)
-        frequencies, cpu_sweep = seed_sweep(corner, oscillator, all_ports, ports, codes, seed)
-        sweeps[seed], cpu_seeds[seed] = frequencies, cpu_band + cpu_sweep
+        frequencies, cpu_sweep = seed_sweep(corner, oscillator, all_ports, ports, codes, f"seed{seed}")
+
+        # a sweep that missed the target is run again once from its own frequency
+        if abs(frequencies[THERM_MIDDLE] / TARGET_HZ - 1) > BAND_TOLERANCE:
+            moved = scaled_band(band, ports, codes, frequencies[THERM_MIDDLE], seed)
+            if moved != codes:
+                codes = moved
+                frequencies, seconds = seed_sweep(corner, oscillator, all_ports, ports, codes, f"seed{seed}_again")
+                cpu_sweep += seconds
         offsets[seed] = frequencies[THERM_MIDDLE] / TARGET_HZ - 1
+        if abs(offsets[seed]) > BAND_TOLERANCE:
+            raise SimulationError(f"seed {seed}: therm {THERM_MIDDLE} runs at {frequencies[THERM_MIDDLE] / 1e9:.4f} GHz "
+                                  f"at coarse {codes[0]}, fine {codes[1]}, beyond {100 * BAND_TOLERANCE:g}% "
+                                  f"of the target")
+        sweeps[seed], cpu_seeds[seed] = frequencies, cpu_band + cpu_sweep
         print(f"seed {seed}: {len(values)} devices, coarse {codes[0]}, fine {codes[1]}, "
               f"{frequencies[THERM_MIDDLE] / 1e9:.4f} GHz at therm {THERM_MIDDLE}, steps in MHz "
               + " ".join(f"{step / 1e6:.2f}" for step in mismatch.steps(frequencies))

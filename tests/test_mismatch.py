@@ -173,6 +173,11 @@ def test_line_outside_a_subcircuit_fails():
         mismatch.read_subckts("N1 d g 0 0 nmos_lvt\n")
 
 
+def test_second_definition_fails():
+    with pytest.raises(ValueError, match="defined twice"):
+        mismatch.read_subckts(".subckt one a\nC1 a 0 1f\n.ends one\n.subckt ONE a\nC1 a 0 2f\n.ends ONE\n")
+
+
 def test_unbalanced_brace_fails():
     with pytest.raises(ValueError, match="unbalanced"):
         mismatch.read_subckts(".subckt one a\nC1 a 0 {0.15f*wire\n.ends one\n")
