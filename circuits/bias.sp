@@ -2,25 +2,31 @@
 .subckt bias vdd vss pbias
 
 * beta multiplier, its current rises with temperature
-Np1 pcore pcore vdd vdd pmos_lvt l=40n nfin=4         ; core mirror diode
-Np2 ngate pcore vdd vdd pmos_lvt l=40n nfin=4         ; unity copy into the unit diode
-Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=2         ; unit diode
-Nn2 pcore ngate source vss nmos_lvt l=40n nfin=16     ; 8x unit sets the delta Vgs
-R1 source vss {9.3k*rscale}                            ; about 12 uA at 25 C
+Np1 pcore pcore vdd vdd pmos_lvt l=40n nfin=16        ; near weak inversion, Vdsat under 0.16 V at ss
+Np2 ngate pcore vdd vdd pmos_lvt l=40n nfin=16        ; unity copy into the unit diode
+Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=8         ; unit diode, wide so ngate leaves Np2 its headroom
+Nn2 pcore ngate source vss nmos_lvt l=40n nfin=64     ; 8x unit sets the delta Vgs
+R1 source vss {8.3k*rscale}                            ; about 9 uA at 25 C
 
 * Vgs/R leg, its current falls with temperature
-Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=1         ; quarter copy biases the Vgs device
+Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=4         ; quarter copy biases the Vgs device
 Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=8      ; weak inversion, steep Vgs drop when hot
-Nn4 pbias drive gate_ref vss nmos_lvt l=40n nfin=16   ; follower puts that Vgs across R2
-R2 gate_ref vss {9.9k*rscale}                          ; ratio to R1 sets the temperature slope
+Nn4 pmirror drive gate_ref vss nmos_lvt l=40n nfin=64 ; follower, wide so that Np3 stays saturated at sc
+R2 gate_ref vss {8.8k*rscale}                          ; ratio to R1 keeps the sum flat in temperature
 
 * Rinj feeds R2 from vdd, so the leg's current falls as vdd rises. That offsets
-* the header's output conductance and roughly halves the ring's supply pushing.
+* the header's output conductance at low frequency.
 Rinj vdd gate_ref {47k*rscale}
 
 * header reference diode sums both currents
-Np4 pbias pbias vdd vdd pmos_lvt l=40n nfin=8         ; header is 80x, same Vsg
-Nn5 pbias ngate vss vss nmos_lvt l=40n nfin=2         ; unity copy of the beta current
+Np4 pmirror pmirror vdd vdd pmos_lvt l=40n nfin=48    ; header is 80x, same Vsg
+Nn5 pmirror ngate vss vss nmos_lvt l=40n nfin=8       ; unity copy of the beta current
+
+* Gate filter of the header. It sits here rather than in the header so that its
+* capacitor starts charged in runs that take the bias nodes as initial conditions.
+* The capacitor goes to vdd, so the header's Vsg holds still under supply ripple.
+Rfilter pmirror pbias {12k*rscale}                     ; 130 kHz corner, 210 kHz with both passives low
+Cfilter pbias vdd {100p*cscale}                        ; large, because kT/C on the header gate is the filter's own noise
 
 * start-up leg
 Rstart vdd kick {1meg*rscale}                          ; weak pull-up, 0.7 uA when running
@@ -33,5 +39,10 @@ Cw_ngate ngate vss {0.15f*wire}
 Cw_source source vss {0.15f*wire}
 Cw_drive drive vss {0.15f*wire}
 Cw_gate_ref gate_ref vss {0.15f*wire}
+Cw_pmirror pmirror vss {0.15f*wire}
 Cw_kick kick vss {0.15f*wire}
+* Runs that start from initial conditions (uic) take vdd as 0 when they charge the
+* filter capacitor, which would leave the header off for microseconds. Holding vdd at
+* the supply parameter in that initial state charges it to the operating point.
+.ic v(vdd)={vdd}
 .ends bias

@@ -18,6 +18,20 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Bias operating point at ss.** After `alterparam` and `reset` the operating point did not converge at node `xbias.pcore`. The oscillator benches set `rshunt=1e12` and `itl1=500`, and run one deck per code.
 
+## Bias and header
+
+The figures in this section come from block decks of the bias, header, ring and banks at fixed codes (6 ns transients, 4 ns measured after 2 ns), one deck for each supply at VDD ±1%, and from operating points of the bias and header into a ring load fitted to those runs. All are schematic.
+
+**Pushing at slow and cold.** The first bias gave 0.13, 0.50 and -0.06 %/% at tt, ss and ff at the 4 GHz codes, 1.52 %/% at sc and 1.18 %/% at ss devices, 105 °C and rscale 0.8. At sc the quarter-copy PMOS of the Vgs/R leg (Np3) sat at 20 mV source-drain, the follower had 18 mV of drain headroom, and at ss with low resistors the core mirror copy (Np2) was in triode too. The bias current then rose with VDD, and the header's Vsg moved 0.30 V for each volt of supply at sc where it should stay put. The header itself had 27 mV over Vdsat at sc and -23 mV at ss with low resistors. The mirrors are now four times wider (16, 16 and 4 fins, unit diode 8 fins), the follower has 64 fins, and the header has 3840 fins with its 48-fin reference, so every bias device is saturated at every corner. The resistors were lowered by 11% to keep the tt current at 2.1 mA.
+
+**Bias current follows the resistors.** Once every device was saturated, the header current went as about R^-1.2 at each device corner: 2.09, 1.84, 2.53 and 2.86 mA at tt, ss, ff and sc, and 2.96 mA at ss devices with rscale 0.8 (operating points into the fitted ring load). The header was sized for the highest of these at the lowest headroom: 3840 fins leave 78 mV over Vdsat at sc and 49 mV at ss devices with rscale 0.8, where 640 and 2560 fins left 27 and 33 mV. Wider gave little more (5120 fins, 57 mV), because Vdsat does not fall below about 100 mV at this current.
+
+**Gate filter charged wrongly in initial-condition runs.** The macro runs start with `uic` from the bias operating point. The ring supply and vdd are not in those conditions, so the filter capacitor was charged as if vdd were 0, the header gate started 0.7 V above its operating point and the header stayed off for microseconds. The bias subcircuit now holds vdd at the supply parameter in the initial state (`.ic` in the subcircuit), which charges the capacitor to its operating point.
+
+**Operating point of the whole oscillator.** With the new bias, the operating point of the bias, header, ring and banks failed in about half of the tt decks ("Transient op failed"), after gmin and source stepping, with singular-matrix warnings at the internal drain nodes of the thermometer and dummy varactors. The same deck passed or failed from one run to the next. The first bias needed gmin stepping on the same deck too. Our block decks start from the bias operating point with `uic`, as the macro runs do.
+
+**Pushing after the rework (attempt 1).** With the wider bias and header, Rinj at 47 kΩ and the 12 kΩ, 100 pF gate filter, pushing at the codes nearest 4 and 3 GHz came out -0.21 and -0.17 %/% at tt, -0.13 and -0.10 at ss, -0.23 and -0.19 at ff, -0.11 and -0.04 at sc, +0.03 and +0.08 at ss devices with rscale 0.8 (105 °C, 4.36 and 3.23 GHz) and -0.28 and -0.24 at ff devices with rscale 1.2 (-10 °C). The ring supply now barely follows VDD (-0.015 to +0.10 V/V), and what is left is the ring's own fall of frequency with VDD through the thermometer and dummy varactors, whose wells sit at VDD. Rinj now overcompensates at tt and ff.
+
 ## TDC, counter and retime
 
 **Latch polarity.** The first StrongARM draft had the set and clear inverters swapped for its PMOS input pair (the lower gate wins). Fixed and covered by the sign checks of the flop bench.
