@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from atarin import fit, logicio, macro, measure, response  # noqa: E402
 from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
+from atarin import budget  # noqa: E402
 
 from atarin.macro import (  # noqa: E402
     FCW_HIGH, FCW_LOW, TEMP_STEP, in_parallel, lock_code, measure_oscillator, pwl)
@@ -416,6 +417,10 @@ def main():
     figures["dj_noripple_pp_ps"] = clock_tie_pp(clock, corner.vdd, ripple_plan["quiet"], RIPPLE_WINDOW_CYCLES)
     figures["dj_pp_ps"] = clock_tie_pp(clock, corner.vdd, ripple_plan["rippled"], RIPPLE_WINDOW_CYCLES)
     check_locked(ripple_trace, ripple_plan["quiet"], "ripple run")
+
+    # random-jitter budget at the fitted lock codes (estimate)
+    rj_locks = {fcw: lock_code(oscillator, fcw * macro.FREF, corner.vdd, corner.temp) for fcw in (FCW_LOW, FCW_HIGH)}
+    figures.update(budget.random_jitter(corner, model, rj_locks)[0])
 
     # CPU of each run
     for run, seconds in CPU_SECONDS.items():
