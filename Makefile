@@ -18,7 +18,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench logic-bench signoff ci ring-start tdc-sweep spread \
-  dither plots clean
+  dither plots jitter-plot clean
 
 all: build
 
@@ -109,6 +109,10 @@ spread:
 # datasheet plots from the last 'make loop'; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
+
+# phase noise of the random-jitter budget by source from the last model bench at tt; needs matplotlib
+jitter-plot:
+	$(PYTHON) -m atarin.jitter_plot --run build/signoff/atarin.sim.model/spec/model/tt --out doc/random_jitter_tt.png
 
 # block testbench of the dither delay at tt
 DITHER_RUN := build/dither_block

@@ -479,6 +479,8 @@ def ring_devices(plots, instants):
 def assemble(fcw, corner_name, k_hz, isf_result, plots, dither, numerators, fref=FREF):
     """Output timing PSD and rms of each source at one FCW. Returns a dict with the grid, the
     PSDs, the figures in ps and the loop's gains."""
+    if corner_name not in DITHER_EDGE_JITTER_PS:
+        raise BudgetError(f"no dither edge jitter for corner {corner_name}")
     f0 = fcw * fref
     f_ring = isf_result["f_hz"]
     gains = loop_gains(k_hz, numerators, fref)

@@ -259,3 +259,61 @@ def test_model_supply_feedback():
     model = {"g_switch": 5e-3, "vnom": 0.4, "supplyco": 2.5, "g_leak": 0.0, "g_head": 1e-3}
     # 1 - 2.5 * 0.4 * 5e-3 / (1e-3 + 5e-3 * 2)
     assert budget.supply_feedback(model) == pytest.approx(1 - 5e-3 / 11e-3)
+
+
+# Assembly of the sources at one FCW
+
+def synthetic_plots(frequencies, instants, white, header):
+    """Noise plots with one ring device of white noise into the kicked node at every instant,
+    not drawing from the ring supply, and a white header current."""
+    ones = np.ones_like(frequencies)
+    plots = {f"node{index}": {"frequency": frequencies, "onoise_spectrum": math.sqrt(white) * ones,
+                              "onoise_n.x.nn1": math.sqrt(white) * ones,
+                              "onoise_n.x.nn1_id": math.sqrt(white) * ones} for index in range(instants)}
+    plots["supply"] = {"frequency": frequencies, "onoise_spectrum": ones, "onoise_n.x.np9": ones,
+                       "onoise_n.x.np9_id": ones}
+    plots["header"] = {"frequency": frequencies, "onoise_spectrum": math.sqrt(header) * ones}
+    return plots
+
+
+def test_assemble_sizes_each_source():
+    frequencies = np.geomspace(1e3, 1e9, 25)
+    instants = 8
+    sensitivity = 5e12
+    white, header, hz_per_amp = 1e-22, 1e-20, 1e12
+    isf_result = {"f_hz": 4e9, "coefficients": np.array([sensitivity, 0, 0]), "hz_per_amp": hz_per_amp,
+                  "instant_phases": np.arange(instants) / instants, "qmax_c": 7e-14}
+    dither = dither_bits(2.7e-12)
+    result = budget.assemble(16, "tt", 3.1e6, isf_result, synthetic_plots(frequencies, instants, white, header),
+                             dither, (12353, 19870))
+    f = result["f_hz"]
+    gains = budget.loop_gains(3.1e6, (12353, 19870))
+    ring = 8 * sensitivity ** 2 * white / ((2 * np.pi * f) ** 2 * (2 * np.pi * 4e9) ** 2)
+    head = hz_per_amp ** 2 * header / (4e9 * 2 * np.pi * f) ** 2
+    expected = budget.shaped(f, gains, {"ring": (ring, "dco"), "header": (head, "dco")})
+    assert result["figures_ps"]["ring"] == pytest.approx(budget.rms_seconds(f, expected["ring"]) * 1e12, rel=1e-6)
+    assert result["figures_ps"]["header"] == pytest.approx(budget.rms_seconds(f, expected["header"]) * 1e12,
+                                                           rel=1e-6)
+    assert result["figures_ps"]["refpath"] > 0
+    assert result["figures_ps"]["dither"] == pytest.approx(0, abs=1e-6)
+    parts = [value for name, value in result["figures_ps"].items() if name != "total"]
+    assert result["figures_ps"]["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)))
+    assert result["isf_rms"] == pytest.approx(sensitivity * 7e-14)
+
+
+def test_assemble_refuses_a_short_noise_sweep():
+    frequencies = np.geomspace(1e5, 1e9, 17)
+    isf_result = {"f_hz": 4e9, "coefficients": np.array([1e12]), "hz_per_amp": 1e12,
+                  "instant_phases": np.arange(4) / 4, "qmax_c": 7e-14}
+    with pytest.raises(budget.BudgetError, match="does not cover"):
+        budget.assemble(16, "tt", 3.1e6, isf_result, synthetic_plots(frequencies, 4, 1e-22, 1e-20),
+                        dither_bits(2.7e-12), (12353, 19870))
+
+
+def test_assemble_refuses_an_unknown_corner():
+    frequencies = np.geomspace(1e3, 1e9, 25)
+    isf_result = {"f_hz": 4e9, "coefficients": np.array([1e12]), "hz_per_amp": 1e12,
+                  "instant_phases": np.arange(4) / 4, "qmax_c": 7e-14}
+    with pytest.raises(budget.BudgetError, match="nokit"):
+        budget.assemble(16, "nokit", 3.1e6, isf_result, synthetic_plots(frequencies, 4, 1e-22, 1e-20),
+                        dither_bits(2.7e-12), (12353, 19870))

@@ -189,6 +189,35 @@ A bandwidth window is 384 reference cycles with seven tones on the reference edg
 
 A relock, a lock or a bandwidth that cannot be found ends the bench with an error.
 
+## How the random-jitter budget works
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate built from simulated sensitivities and device noise (`atarin/budget.py`, `atarin/isf.py`). The model bench runs it at its corner after the behavioural runs, at the FCW 12 and FCW 16 lock codes that the fit predicts, and prints `rj_ps`, the worse of the two.
+
+For each FCW we first run the bias and the `dco` level at the lock code with therm 7 (`benches/jitter_isf.sp`, 50 steps a cycle). After the start-up and three steady cycles, 24 triangular current pulses of 2 ps land on ring node a2, each carrying 2% of the charge a node takes in a cycle (ring current × period / 8), with alternating signs. The kicks are 2 cycles and a multiple of 1/24 of a cycle apart, so they visit every 1/24 of the cycle once. Every mid-swing crossing of the eight nodes is fitted at once as offsets plus whole periods less the advance of each earlier kick, leaving out the crossings within a cycle after a kick. The advance per charge against the kick's phase is fitted with five harmonics. The fit also takes an advance common to every kick, because the solver's step pattern around a pulse moves the edges by a little whatever the charge, and the alternating signs separate it. At the end of the same run a step of 2% of the ring current into the ring supply gives the ring's frequency per header current, read after four settling times of the ring supply.
+
+The noise deck (`benches/jitter_noise.sp`, default solver because KLU breaks `.noise`) holds the eight ring nodes and the ring supply at their voltages at 24 instants of a steady cycle and runs `.noise` on the current into a2 at each instant, 1 kHz to 1 GHz. The per-device densities of each instant are combined with the sensitivity at that phase. A device's white noise (its density at 1 GHz) acts through the rms of its effective sensitivity over the cycle and its excess over the white level (flicker) through the mean, and the result is taken eight times for the eight nodes, which see the same cycle shifted. A PMOS whose noise also leaves the ring supply has the supply's sensitivity subtracted from its own. A copy of the bias and header with its output held at the ring supply's mean gives the header's output current noise with the bias connected, which is multiplied by the measured frequency per current.
+
+| Source | Where it enters the loop | Size |
+|---|---|---|
+| `ring` | ring phase, through 1/(1+L) | impulse sensitivity and `.noise` at 24 instants |
+| `header` | ring phase, through 1/(1+L) | header output current noise times frequency per current |
+| `therm` | ring phase, through 1/(1+L) | first-order sigma-delta: one code uniform, times K over a reference cycle |
+| `tdc` | detector, through L/(1+L) | T/8 uniform, white with the dither |
+| `dither` | sampling edge, through L/(1+L) | the dither delay's fitted bits less the straight line the logic's estimate settles on, over the triangular spread of the code |
+| `refpath` | sampling edge, through L/(1+L) | the dither delay's edge jitter of 0.13 / 0.31 / 0.08 ps at tt / ss / ff from its jitter deck (code 62); sc takes the ss figure. The reference buffer's own edges are not in this line. |
+
+L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_NUMERATOR/K in 2^-8 code per LSB and rho = RHO_NUMERATOR/K in 2^-14, rounded as the logic rounds them, with K in the logic's register units from the fit's thermometer step at the lock code. The two numerators are read from `rtl/atarin_sequencer.sv` at run time. The error of reference edge n sets the thermometer on edge n + 1, and the ring's phase at edge n + 2 carries it, so two cycles pass around the loop. Each source's output timing density is integrated from 10 kHz to 100 MHz, and the sources add as a root sum of squares. The table by source at both FCWs goes to `jitter/budget.md` in the run folder and the spectra to `jitter/spectra.json`, which `make jitter-plot` draws (it needs matplotlib, which CI does not install).
+
+As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). One window of one seed is uncertain by about ±30%.
+
+| Figure | Meaning |
+|---|---|
+| `rj_ps` | random jitter, 10 kHz to 100 MHz, the worse of FCW 12 and 16 (estimate) |
+| `rj_fcw12_ps`, `rj_fcw16_ps` | the same at each FCW |
+| `rj_ring_ps`, `rj_header_ps`, `rj_therm_ps`, `rj_tdc_ps`, `rj_dither_ps`, `rj_refpath_ps` | each source at the worse FCW |
+| `rj_model_ps`, `rj_model_budget_ps`, `rj_model_ratio` | the behavioural run's jitter, the budget's figure for it, and their ratio |
+| `rj_cpu_s` | CPU of the budget's runs and its own Python |
+
 ## Bench times
 
 CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` of commit dbd0d9f, where every bench and corner ran at once on 8 cores. The model bench runs its simulations at a lower priority (nice 10), so that the loop bench's chain of runs, the longest in the spec check, is not held up by it.

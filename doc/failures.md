@@ -107,3 +107,14 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
+## Random-jitter budget
+
+The entries below come from the model bench at tt through `signoff sim` and from hand runs of the budget alone on the fit of such a run, made while the budget was built.
+
+**Random jitter over the limit from the bias noise.** The first budget gave 18.4 ps at FCW 12 and 18.0 ps at FCW 16 at tt against 5 ps (estimate, model bench at tt through `signoff sim`). The header line alone gives 18.0 ps. The header mirrors the bias reference by 80 with nothing on its gate, so the bias devices' current noise reaches the ring current: 4.6e-10 A/√Hz at 1 MHz in 2.3 mA, with flicker below about 100 kHz, and the ring moves by 1.34 MHz per µA at the FCW 16 lock code. Without the header line the sources give 3.4 ps. The fix is the RC filter on the header gate of design review R20, which is not built yet.
+
+**Kick advance depended on the sign of the charge.** Kicks of 1% of a node's charge at 100 steps a cycle read a sensitivity 7% lower for positive charges than for negative ones, and 14% lower at 50 steps a cycle. The solver's step pattern around a pulse moves the edges by a little whatever the charge. The kicks now alternate in sign, carry 2% of the charge, and the fit takes a common advance beside the sensitivity.
+
+**Kick phases bunched on eight values.** Kicks spaced by 2 cycles and a golden-ratio fraction landed on 8 phases of the cycle, because the ring ran 0.3% faster than the fit's guess and the step came out near 5/8. The fraction is now a multiple of 1/24 prime to 24, so the 24 kicks visit every 1/24 of the cycle once, and the phases are read from the waveforms.
+
+**Behavioural check read half the budget.** The first seeded behavioural run at FCW 16 gave 8.2 ps against 16.3 ps from the budget over the same band, and a reference-cycle loop in Python on the same samples gave 21 ps. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down through the header and slows again, which keeps 0.41 of an offset on the noise input at tt. The prediction now takes that share from the fit and reads 6.9 ps, a ratio of 1.19 for one window of one seed.
