@@ -18,7 +18,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots dco-plot dco-runs clean
+  tdc-sweep spread dither plots dco-plot dco-runs jitter-plot clean
 
 all: build
 
@@ -126,6 +126,10 @@ dco-plot:
 dco-runs: build
 	for corner in tt ss ff sc; do \
 	  $(SIGNOFF) sim -j 1 --out build/dco/$$corner $(CONFIG) dco --corner $$corner --at wire=1 || exit 1; done
+
+# phase noise of the random-jitter budget by source from the last model bench at tt; needs matplotlib
+jitter-plot:
+	$(PYTHON) -m atarin.jitter_plot --run build/signoff/atarin.sim.model/spec/model/tt --out doc/random_jitter_tt.png
 
 # block testbench of the dither delay at tt
 DITHER_RUN := build/dither_block

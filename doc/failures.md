@@ -146,3 +146,14 @@ The entries below come from the logic bench (model), run on the worktree while t
 **F/K above 12 codes at the major carry.** In the tt table the step from fine 15 to 16 is 2.34 ps against 0.193 ps for a thermometer code, which is 12.1 codes, so a start-up that ends on fine 15 raises cal_fail under the 12-code limit of R43. At FCW 12 the target lies 4.2 MHz from fine 14 and 6.8 MHz from fine 15, and an 8-cycle reading resolves 3.9 MHz, so the search ends on 15 now and then. A copy with alpha and rho at 0.8 of their values ended `fcw_change_16_to_12` on coarse 6, fine 15 with a measured F/K of 12.4 and cal_fail. Over 200 seeds of cold starts at each FCW and dither step (copies of the logic bench with a scan case), 9 to 11 starts at FCW 12 on the tt table ended in cal_fail, all on fine 15, and 24 to 39 at FCW 13 on the ss-like table, all on fine 11, whose upper step of 11.7 codes reads above 12 with the measurement's noise. Every other FCW gave none, and the old limit of 16 codes gave none anywhere. With FCW 12 written after a wake, `fcw_after_wake_3` also ended on fine 15 with cal_fail (copy of the logic bench), so those cases write FCW 13, whose lock code lies 0.5 MHz from the target. This is not fixed. The ss-like table also has 15.4 codes at its major carry and 12.3 codes across bit 3, and the bench's own cold starts pass because their lock codes avoid these steps. A fine bank whose steps stay well within 12 codes, or a limit with room for the measurement's noise, would clear it.
 
 **Band move at the edge of the reach.** In a first version of `band_bottom`, with a 3 ps gap below the FCW 16 band and the target 12 MHz above the slower band's top, one seed ended in cal_fail at the ff-like dither step. The coarse search kept the slower band, its 8-cycle residual read beyond the 15.6 MHz window of the lowest K at FCW 16, the search moved one band faster, that band was beyond reach at fine 31, and a second move is not allowed. The thermometer itself reaches about 21 MHz there. The case now puts the target 10 MHz above the band top, and the window and the single band move stay as they are.
+## Random-jitter budget
+
+The entries below come from the model bench at tt through `signoff sim` and from hand runs of the budget alone on the fit of such a run, made while the budget was built.
+
+**Random jitter over the limit from the bias noise.** The first budget gave 18.4 ps at FCW 12 and 18.0 ps at FCW 16 at tt against 5 ps (estimate, model bench at tt through `signoff sim`). The header line alone gives 18.0 ps. The header mirrors the bias reference by 80 with nothing on its gate, so the bias devices' current noise reaches the ring current: 4.6e-10 A/√Hz at 1 MHz in 2.3 mA, with flicker below about 100 kHz, and the ring moves by 1.34 MHz per µA at the FCW 16 lock code. Without the header line the sources give 3.4 ps. The fix is the RC filter on the header gate of design review R20, which is not built yet.
+
+**Kick advance depended on the sign of the charge.** Kicks of 1% of a node's charge at 100 steps a cycle read a sensitivity 7% lower for positive charges than for negative ones, and 14% lower at 50 steps a cycle. The solver's step pattern around a pulse moves the edges by a little whatever the charge. The kicks now alternate in sign, carry 2% of the charge, and the fit takes a common advance beside the sensitivity.
+
+**Kick phases bunched on eight values.** Kicks spaced by 2 cycles and a golden-ratio fraction landed on 8 phases of the cycle, because the ring ran 0.3% faster than the fit's guess and the step came out near 5/8. The fraction is now a multiple of 1/24 prime to 24, so the 24 kicks visit every 1/24 of the cycle once, and the phases are read from the waveforms.
+
+**Behavioural check read half the budget.** The first seeded behavioural run at FCW 16 gave 8.2 ps against 16.3 ps from the budget over the same band, and a reference-cycle loop in Python on the same samples gave 21 ps. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down through the header and slows again, which keeps 0.41 of an offset on the noise input at tt. The prediction now takes that share from the fit and reads 6.9 ps, a ratio of 1.19 for one window of one seed.
