@@ -18,7 +18,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Bias operating point at ss.** After `alterparam` and `reset` the operating point did not converge at node `xbias.pcore`. The oscillator benches set `rshunt=1e12` and `itl1=500`, and run one deck per code.
 
-**Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at every corner and at 3.9 to 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
+**Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at tt, ss, ff, sc and ff hot, at 4 and 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
 
 **Supply pushing read before the ring supply settled.** After a 1% supply step the frequency at the fastest code overshot by 0.4% and settled with a time constant of about 0.35 ns (dco bench at tt, first trial with a 0.6 ns settle), so a short settle reads the step response and not the static pushing. The dco bench waits 1.5 ns after each supply step.
 
