@@ -32,6 +32,9 @@ CYCLES = 2
 WINDOW_NS = 0.8
 STEPS_PER_CYCLE = 50
 GUESS_MARGIN = 1.15
+
+# The ring supply overshoots a supply step and settles with a time constant of about
+# 0.35 ns (tt), so pushing is read 1.5 ns after the step, when the static shift remains.
 SETTLE_NS = 0.5
 SUPPLY_SETTLE_NS = 1.5
 PARK_NS = 0.5

@@ -208,7 +208,26 @@ A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with
 | `start_park`, `start_zero` | 1 when a1 and b1 swing by half the ring supply, complete two cycles and move in opposition |
 | `cpu_total_s`, `cpu_ngspice_s` | CPU time of the bench and of its ngspice runs |
 
-`make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` from them.
+Figures of the dco bench through `signoff sim` at each corner and wire load, one run at a time (`make dco-runs` and the same at `--at wire=2`), on the level-restored counter and output buffer (schematic):
+
+| Figure | tt | ss | ff | sc | tt, wire 2 | ss, wire 2 | ff, wire 2 | sc, wire 2 | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| Lowest frequency, every bank on | 1.584 GHz | 1.129 GHz | 2.251 GHz | 1.417 GHz | 1.583 GHz | 1.128 GHz | 2.250 GHz | 1.417 GHz | ≤ 3.0 GHz |
+| Highest frequency, every bank off | 7.243 GHz | 6.472 GHz | 7.804 GHz | 8.312 GHz | 7.109 GHz | 6.338 GHz | 7.682 GHz | 8.134 GHz | ≥ 4.0 GHz |
+| Least band overlap (at coarse 7 to 8) | 0.333 | 0.345 | 0.314 | 0.357 | 0.277 | 0.297 | 0.247 | 0.311 | ≥ 0.25 |
+| Supply pushing, worst code and side | 0.23 %/% | 0.62 %/% | 0.17 %/% | 1.68 %/% | 0.23 %/% | 0.62 %/% | 0.16 %/% | 1.68 %/% | ≤ 0.5 %/% |
+| Largest / smallest fine step near 4 GHz | 38.3 / 18.0 MHz | 47.4 / 28.1 MHz | 21.3 / 11.2 MHz | 35.3 / 22.8 MHz | 48.2 / 15.5 MHz | 54.8 / 23.9 MHz | 25.3 / 9.4 MHz | 56.7 / 19.6 MHz | none |
+| Mean thermometer step at the 4 GHz code | 3.07 MHz | 3.05 MHz | 3.40 MHz | 2.24 MHz | 3.06 MHz | 3.08 MHz | 3.43 MHz | 2.25 MHz | none |
+| Thermometer reach, 15K over twice the largest fine step | 0.60 | 0.48 | 1.20 | 0.48 | 0.48 | 0.42 | 1.02 | 0.30 | ≥ 1 (project) |
+| Duty cycle at the spine, 3 / 4 GHz | 50.0 / 50.0 % | 49.6 / 49.5 % | 50.1 / 50.1 % | 50.1 / 50.1 % | 50.4 / 50.5 % | 50.1 / 50.2 % | 50.3 / 50.4 % | 50.6 / 50.8 % | 45 to 55 % (project) |
+| Counter errors at the fastest code | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (project) |
+| Start from park / from every node at 0 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) |
+| 4 GHz code (coarse, fine) | 3, 19 | 2, 8 | 6, 9 | 3, 20 | 3, 18 | 2, 7 | 6, 7 | 3, 19 | none |
+| CPU time of the bench | 215 s | 162 s | 316 s | 190 s | 209 s | 154 s | 262 s | 162 s | none |
+
+The CPU times were taken while other work loaded the machine's 8 cores (load average about 10), which makes them longer than on a quiet machine, and most of the ff time goes to runs that collapsed at `xbias.pcore` and were run again at a shorter step (`doc/failures.md`). The same bench at tt took 166 s in an earlier run with fewer band runs.
+
+`make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` (band ends against the coarse code and the fine steps near 4 GHz at tt, ss, ff and sc) from them.
 
 ## Bench times
 
