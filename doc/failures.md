@@ -22,6 +22,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Ring edges sliced at half of VDD.** The fixed-code runs found a1's edges at VDD/2, but a1 swings between ground and the ring supply. At ff with slow passives the ring supply sits at 0.366 V against a slice of 0.3675 V, and a run found one cycle where it expected two. Ring nodes are now sliced at the middle of their measured swing, in the fixed-code runs, the supply settling and the counter testbench (`benches/count_capture.sp`, p0), which at tt still gave a capture window of 58 and 59 ps each side at 4 GHz (ngspice on a copy of the deck).
 **Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at every corner and at 3.9 to 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
+**Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at tt, ss, ff, sc and ff hot, at 4 and 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
 
 **Supply pushing read before the ring supply settled.** After a 1% supply step the frequency at the fastest code overshot by 0.4% and settled with a time constant of about 0.35 ns (dco bench at tt, first trial with a 0.6 ns settle), so a short settle reads the step response and not the static pushing. The dco bench waits 1.5 ns after each supply step.
 
@@ -45,6 +46,8 @@ The figures in this section come from block decks of the bias, header, ring and 
 **Latch polarity.** The first StrongARM draft had the set and clear inverters swapped for its PMOS input pair (the lower gate wins). Fixed and covered by the sign checks of the flop bench.
 
 **Capture off centre.** The counter's falling outputs were about 3 ps slower than its rising ones, so the retime capture landed 6 ps early. The flop's internal pull-up and the output pull-down were upsized, and the sync flop's output was slowed to centre the capture. The capture window is 57 to 60 ps each side at 4 GHz (`benches/count_capture.sp` at tt, ss and ff), against a 60 ps target.
+
+**Capture off centre again after the level restorer.** With the counter clocked through the level restorer, the count still comes out right and every capture is correct, but the capture moved toward p6: at tt the margins read 70.9 ps (cnt2 setup) and 50.0 ps (cnt6 hold) at 4 GHz, and 58.2 and 37.7 ps at 5 GHz, with a counter settle of 27.8 ps (`benches/count_capture.sp` at tt with full-swing ideal phases). The cnt6 side is below the T/4 − 10 ps target (52.5 ps at 4 GHz). The counter path must become about 10 ps faster, or the retime be centred again, and both sides checked at ss and ff.
 
 **No DC operating point for TSPC logic.** The dynamic nodes of the counter and retime float, so the operating point fails. Every deck with the macro starts from `uic` with the ring nodes set by `.ic`.
 
