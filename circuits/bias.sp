@@ -6,17 +6,17 @@ Np1 pcore pcore vdd vdd pmos_lvt l=40n nfin=16        ; near weak inversion, Vds
 Np2 ngate pcore vdd vdd pmos_lvt l=40n nfin=16        ; unity copy into the unit diode
 Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=8         ; unit diode, wide so ngate leaves Np2 its headroom
 Nn2 pcore ngate source vss nmos_lvt l=40n nfin=64     ; 8x unit sets the delta Vgs
-R1 source vss {8.3k*rscale}                            ; about 9 uA at 25 C
+R1 source vss {9.6k*rscale}                            ; about 8 uA at 25 C
 
 * Vgs/R leg, its current falls with temperature
 Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=4         ; quarter copy biases the Vgs device
-Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=8      ; weak inversion, steep Vgs drop when hot
+Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=16     ; weak inversion, low Vgs leaves the follower 35 mV at sc
 Nn4 pmirror drive gate_ref vss nmos_lvt l=40n nfin=64 ; follower, wide so that Np3 stays saturated at sc
-R2 gate_ref vss {8.8k*rscale}                          ; ratio to R1 keeps the sum flat in temperature
+R2 gate_ref vss {10.4k*rscale}                         ; ratio to R1 keeps the sum flat in temperature
 
-* Rinj feeds R2 from vdd, so the leg's current falls as vdd rises. That offsets
-* the header's output conductance at low frequency.
-Rinj vdd gate_ref {47k*rscale}
+* Rinj feeds R2 from vdd, so the leg's current falls a little as vdd rises. It trims the
+* slow supply pushing; above the gate filter's corner only the header's own conductance acts.
+Rinj vdd gate_ref {250k*rscale}
 
 * header reference diode sums both currents
 Np4 pmirror pmirror vdd vdd pmos_lvt l=40n nfin=48    ; header is 80x, same Vsg
