@@ -32,7 +32,7 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Pushing after the rework (attempt 1).** With the wider bias and header, Rinj at 47 kΩ and the 12 kΩ, 100 pF gate filter, pushing at the codes nearest 4 and 3 GHz came out -0.21 and -0.17 %/% at tt, -0.13 and -0.10 at ss, -0.23 and -0.19 at ff, -0.11 and -0.04 at sc, +0.03 and +0.08 at ss devices with rscale 0.8 (105 °C, 4.36 and 3.23 GHz) and -0.28 and -0.24 at ff devices with rscale 1.2 (-10 °C). The ring supply now barely follows VDD (-0.015 to +0.10 V/V), and what is left is the ring's own fall of frequency with VDD through the thermometer and dummy varactors, whose wells sit at VDD. Rinj now overcompensates at tt and ff.
 
-**Pushing after the rework (attempt 2).** Rinj went to 250 kΩ, so that it trims rather than overturns the header's conductance, the Vgs device to 16 fins, which gives the follower 35 mV over Vdsat at sc where 8 fins gave 21 mV, and R1 and R2 to 9.6 and 10.4 kΩ for 2.1 mA at tt and a current within 1% from -10 to 105 °C at each device corner (operating points into the fitted ring load). At the codes nearest 4 GHz, with each supply in a deck of its own, pushing is 0.07 %/% at tt, 0.11 at ss, 0.07 at ff, 0.10 at sc, 0.21 at ss devices with rscale 0.8 and 0.01 at ff devices with rscale 1.2. With VDD stepped by ±1% inside one run, as the oscillator bench does, the gate filter holds the header's Vsg and only its own conductance acts: 0.05 and 0.08 %/% at the 4 and 3 GHz codes at tt, 0.10 and 0.12 at ss, 0.04 and 0.07 at ff, 0.11 and 0.15 at sc, 0.21 and 0.22 at ss devices with rscale 0.8, and 0.03 and 0.07 at ff devices with rscale 1.2. The header has 184, 127, 231 and 83 mV over Vdsat at tt, ss, ff and sc, 56 mV at ss devices with rscale 0.8 and 275 mV at ff devices with rscale 1.2, with an output conductance of 0.64, 0.64, 0.80, 1.41, 1.77 and 0.53 mS (operating points at the ring supply of those runs). Only ss devices with rscale 0.8 sit just above the 0.2 %/% aim, because there the header carries 2.8 mA at 0.21 V of headroom.
+**Pushing after the rework (attempt 2).** Rinj went to 250 kΩ, so that it trims rather than overturns the header's conductance, the Vgs device to 16 fins, which gives the follower 35 mV over Vdsat at sc where 8 fins gave 21 mV, and R1 and R2 to 9.6 and 10.4 kΩ for 2.1 mA at tt and a current within 1% from -10 to 105 °C at each device corner (operating points into the fitted ring load). At the codes nearest 4 GHz, with each supply in a deck of its own, pushing is 0.07 %/% at tt, 0.11 at ss, 0.07 at ff, 0.10 at sc, 0.21 at ss devices with rscale 0.8 and 0.01 at ff devices with rscale 1.2. With VDD stepped by ±1% inside one run, as the oscillator bench does, the gate filter holds the header's Vsg and only its own conductance acts: 0.05 and 0.08 %/% at the 4 and 3 GHz codes at tt, 0.10 and 0.12 at ss, 0.04 and 0.07 at ff, 0.11 and 0.15 at sc, 0.21 and 0.22 at ss devices with rscale 0.8, and 0.03 and 0.07 at ff devices with rscale 1.2. The header has 184, 127, 231 and 83 mV over Vdsat at tt, ss, ff and sc, 56 mV at ss devices with rscale 0.8 and 275 mV at ff devices with rscale 1.2, with an output conductance of 0.64, 0.64, 0.80, 1.41, 1.77 and 0.53 mS (operating points at the ring supply of those runs). Only ss devices with rscale 0.8 sit just above the 0.2 %/% aim, because there the header carries 2.8 mA at 0.21 V of headroom. At fixed codes near 4 GHz the ring drifts by -0.006 %/K at tt, -0.012 at ss and -0.001 at ff between -10 and 105 °C (block decks at each temperature). The ring of the next revision, with its unit-cell banks, gives the same pushing within 0.03 %/% at tt and sc with this bias and header.
 
 ## TDC, counter and retime
 
