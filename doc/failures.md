@@ -34,6 +34,8 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Pushing after the rework (attempt 2).** Rinj went to 250 kΩ, so that it trims rather than overturns the header's conductance, the Vgs device to 16 fins, which gives the follower 35 mV over Vdsat at sc where 8 fins gave 21 mV, and R1 and R2 to 9.6 and 10.4 kΩ for 2.1 mA at tt and a current within 1% from -10 to 105 °C at each device corner (operating points into the fitted ring load). At the codes nearest 4 GHz, with each supply in a deck of its own, pushing is 0.07 %/% at tt, 0.11 at ss, 0.07 at ff, 0.10 at sc, 0.21 at ss devices with rscale 0.8 and 0.01 at ff devices with rscale 1.2. With VDD stepped by ±1% inside one run, as the oscillator bench does, the gate filter holds the header's Vsg and only its own conductance acts: 0.05 and 0.08 %/% at the 4 and 3 GHz codes at tt, 0.10 and 0.12 at ss, 0.04 and 0.07 at ff, 0.11 and 0.15 at sc, 0.21 and 0.22 at ss devices with rscale 0.8, and 0.03 and 0.07 at ff devices with rscale 1.2. The header has 184, 127, 231 and 83 mV over Vdsat at tt, ss, ff and sc, 56 mV at ss devices with rscale 0.8 and 275 mV at ff devices with rscale 1.2, with an output conductance of 0.64, 0.64, 0.80, 1.41, 1.77 and 0.53 mS (operating points at the ring supply of those runs). Only ss devices with rscale 0.8 sit just above the 0.2 %/% aim, because there the header carries 2.8 mA at 0.21 V of headroom. At fixed codes near 4 GHz the ring drifts by -0.006 %/K at tt, -0.012 at ss and -0.001 at ff between -10 and 105 °C (block decks at each temperature). The ring of the next revision, with its unit-cell banks, gives the same pushing within 0.03 %/% at tt and sc with this bias and header.
 
+**Start-up transient at slow, cold and high resistors.** From a supply ramp over 20 ns, the bias alone reaches its operating point within 8 µs at tt, ss, ff, sc, ss devices with rscale 0.8, ff devices with rscale 1.2 and ff at 105 °C and 0.665 V. At ss devices, -10 °C and rscale 1.2 the time step collapsed at 8 ns into the ramp on node pcore. The first bias collapsed the same way there over a 10 ns ramp. Over a 50 ns ramp the new bias starts at that corner too. The gate filter's time constant (1.2 µs at tt, 1.7 µs with both passives high) sets how long the header takes to settle after power-up.
+
 ## TDC, counter and retime
 
 **Latch polarity.** The first StrongARM draft had the set and clear inverters swapped for its PMOS input pair (the lower gate wins). Fixed and covered by the sign checks of the flop bench.
