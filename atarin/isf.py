@@ -74,8 +74,30 @@ def node_events(time, waves, first_s):
         level = 0.5 * (low + high)
         for rising in (True, False):
             crossings = measure.crossings(time, value, level, rising=rising)
-            events[(node, rising)] = crossings[crossings >= first_s]
+            events[(node, rising)] = regular(crossings[crossings >= first_s], node)
     return events
+
+
+# Shortest spacing of two crossings of one kind that are both kept, in median periods
+SPACING = 0.75
+# Largest share of a node's crossings that may be dropped as extra
+EXTRA_SHARE = 0.05
+
+
+def regular(crossings, node):
+    """Crossings with extra ones dropped. At the slow-cold corner a kick near the middle of
+    the swing has made a node cross the middle level once more half a cycle away from its
+    edge, so a crossing that comes too soon after the last one kept is dropped."""
+    if crossings.size < 4:
+        return crossings
+    median = float(np.median(np.diff(crossings)))
+    kept = [crossings[0]]
+    for time in crossings[1:]:
+        if time - kept[-1] >= SPACING * median:
+            kept.append(time)
+    if crossings.size - len(kept) > EXTRA_SHARE * crossings.size:
+        raise IsfError(f"node {node} has {crossings.size - len(kept)} extra crossings of {crossings.size}")
+    return np.array(kept)
 
 
 def edge_shifts(events, kicks, settle_s):

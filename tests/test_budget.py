@@ -317,3 +317,12 @@ def test_assemble_refuses_an_unknown_corner():
     with pytest.raises(budget.BudgetError, match="nokit"):
         budget.assemble(16, "nokit", 3.1e6, isf_result, synthetic_plots(frequencies, 4, 1e-22, 1e-20),
                         dither_bits(2.7e-12), (12353, 19870))
+
+
+def test_an_extra_crossing_is_dropped_and_many_fail():
+    times = np.arange(40) * 250e-12
+    extra = np.sort(np.append(times, times[10] + 120e-12))
+    assert np.array_equal(isf.regular(extra, "a2"), times)
+    many = np.sort(np.concatenate([times, times[:10] + 120e-12]))
+    with pytest.raises(isf.IsfError, match="extra crossings"):
+        isf.regular(many, "a2")

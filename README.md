@@ -208,7 +208,29 @@ The noise deck (`benches/jitter_noise.sp`, default solver because KLU breaks `.n
 
 L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_NUMERATOR/K in 2^-8 code per LSB and rho = RHO_NUMERATOR/K in 2^-14, rounded as the logic rounds them, with K in the logic's register units from the fit's thermometer step at the lock code. The two numerators are read from `rtl/atarin_sequencer.sv` at run time. The error of reference edge n sets the thermometer on edge n + 1, and the ring's phase at edge n + 2 carries it, so two cycles pass around the loop. Each source's output timing density is integrated from 10 kHz to 100 MHz, and the sources add as a root sum of squares. The table by source at both FCWs goes to `jitter/budget.md` in the run folder and the spectra to `jitter/spectra.json`, which `make jitter-plot` draws (it needs matplotlib, which CI does not install).
 
-As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). One window of one seed is uncertain by about ±30%.
+As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
+
+The budget by corner (estimate, ps rms, 10 kHz to 100 MHz). tt comes from the model bench at tt through `signoff sim` at commit bf27079, ss and ff from the same bench at commit e19fdf8. At sc the model bench stops before the budget with "the loop did not lock", so its column comes from the budget alone on that bench's fit at sc, with the crossing filter of the last commit.
+
+| Source | tt | ss | ff | sc |
+|---|---|---|---|---|
+| ring | 0.80 | 1.02 | 0.67 | 0.81 |
+| header | 18.04 | 16.55 | 17.28 | 7.86 |
+| therm | 0.63 | 0.62 | 0.69 | 0.46 |
+| tdc | 3.22 | 3.26 | 3.26 | 3.22 |
+| dither | 0.06 | 0.11 | 0.03 | 0.14 |
+| refpath | 0.03 | 0.08 | 0.02 | 0.08 |
+| Total at FCW 12 (`rj_fcw12_ps`) | 18.35 | 16.91 | 17.61 | 8.54 |
+| Total at FCW 16 (`rj_fcw16_ps`) | 17.99 | 16.61 | 17.49 | 8.22 |
+| `rj_ps`, limit 5 | 18.35 | 16.91 | 17.61 | 8.54 |
+| Behavioural run at FCW 16 (`rj_model_ps`) | 8.24 | 10.08 | 19.47 | 60.4, not locked |
+| Budget for that run (`rj_model_budget_ps`) | 6.94 | 6.51 | 15.89 | 4.34 |
+| Ratio | 1.19 | 1.55 | 1.22 | 13.9 |
+| CPU of the budget (`rj_cpu_s`) | 62.8 s | 63.2 s | 61.5 s | 65.0 s |
+
+The sources are those at FCW 12, the worse FCW at every corner. The header and bias line sets the total at every corner, because the header gate has no filter yet (design review R20). At ff the fit has no supply coefficient (the frequency falls with VDD), so the model's noise input sees no supply feedback there. The phase noise by source at tt is in `doc/random_jitter_tt.png` (`make jitter-plot` on the tt run above).
+
+The estimate leaves out the reference buffer's own edges, the TDC flops' noise, and the part of a kick's charge that reaches the ring supply and moves the phase over the next nanosecond, since the kicks are only about one settling time of the ring supply apart. The kick run holds the `dco` level without the TDC, counter and output buffer loads, so its ring runs fast of the lock frequency by up to 0.7% at sc, 0.3% at ss and 0.2% at tt and ff.
 
 | Figure | Meaning |
 |---|---|
@@ -231,6 +253,7 @@ CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/r
 | Model bench in all | 809 s | 781 s | 915 s |
 | Model bench, longest behavioural run (high) | 177 s | 176 s | 184 s |
 | Model bench on the circuit fault's patched copy | 785 s | | |
+| Model bench, random-jitter budget (two kick runs, two noise runs, the seeded behavioural run and its Python) | 63 s | 63 s | 61 s |
 | Logic bench (Verilator build and 110 cases, Icarus reset test) | about 14 s of wall time | | |
 
 That `.ci/run` took 22.5 minutes and 110 core-minutes of user time: 23 s for the build and tests, 17.3 minutes for the spec check and 4.9 minutes for the two faults after it. By the times of their logs, the model bench ended after 9.5 to 11 minutes of the spec check and the loop bench after 15.3 (ss), 16.0 (tt) and 17.3 minutes (ff); the loop bench's transistor run is most of its time. The `.ci/run` of commit f118dca before it took 54 minutes and 215 core-minutes, with a model bench whose one long behavioural run set the length of the fault check, and an ss transistor run that collapsed at 21.9 ns and ran again at a shorter step (`doc/failures.md`). On a 2-core machine the same work would take about an hour by estimate (110 core-minutes over two cores), under the 110 minutes each bench is given.

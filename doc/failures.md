@@ -118,3 +118,5 @@ The entries below come from the model bench at tt through `signoff sim` and from
 **Kick phases bunched on eight values.** Kicks spaced by 2 cycles and a golden-ratio fraction landed on 8 phases of the cycle, because the ring ran 0.3% faster than the fit's guess and the step came out near 5/8. The fraction is now a multiple of 1/24 prime to 24, so the 24 kicks visit every 1/24 of the cycle once, and the phases are read from the waveforms.
 
 **Behavioural check read half the budget.** The first seeded behavioural run at FCW 16 gave 8.2 ps against 16.3 ps from the budget over the same band, and a reference-cycle loop in Python on the same samples gave 21 ps. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down through the header and slows again, which keeps 0.41 of an offset on the noise input at tt. The prediction now takes that share from the fit and reads 6.9 ps, a ratio of 1.19 for one window of one seed.
+
+**Extra crossing at sc.** The budget alone on the fit of the sc model bench gave 11.5 ps for the ring at FCW 12 against 0.7 to 1.1 ps elsewhere, with an ISF rms of 3.9. One a2 rising crossing came half a cycle after the one before it, so the edge fit counted a period too many from there on. A crossing that comes within 0.75 of the median period of the last one kept is now dropped, and more than 5% of such crossings on a node stop the budget. The same run then gave 0.81 ps, and the tt figures did not move.
