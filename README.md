@@ -127,6 +127,7 @@ and the tests are
 | `spread` | free-running ring at the band corners at tt, ss and ff |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
+| `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 
 Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit dbd0d9f, as of f118dca before it). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
 

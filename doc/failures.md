@@ -107,6 +107,7 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
+
 ## Random-jitter budget
 
 The entries below come from the model bench at tt through `signoff sim` and from hand runs of the budget alone on the fit of such a run, made while the budget was built.
