@@ -211,7 +211,7 @@ L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_N
 
 As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
 
-The budget by corner (estimate, ps rms, 10 kHz to 100 MHz). tt comes from the model bench at tt through `signoff sim` at commit bf27079, ss and ff from the same bench at commit e19fdf8. At sc the model bench stops before the budget with "the loop did not lock", so its column comes from the budget alone on that bench's fit at sc, with the crossing filter of the last commit.
+The budget by corner (estimate, ps rms, 10 kHz to 100 MHz). tt comes from the model bench at tt through `signoff sim` at commit bf27079 (the same figures again at commit 6023071, 63.2 s of budget CPU), ss and ff from the same bench at commit e19fdf8. At sc the model bench stops before the budget with "the loop did not lock", so its column comes from the budget alone on that bench's fit at sc, with the crossing filter of the last commit.
 
 | Source | tt | ss | ff | sc |
 |---|---|---|---|---|
