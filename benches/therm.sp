@@ -9,7 +9,8 @@ Xbias vdd 0 pbias bias
 Cw_pbias pbias 0 {0.15f*wire}
 Cw_vring vring 0 {0.15f*wire}
 
-.option method=trap rshunt=1e12
+* KLU, because Sparse 1.3 took three to four times its CPU on two of the eight seeds, with equal results
+.option method=trap rshunt=1e12 klu
 .control
 run
 wrdata therm.txt v(a1)
