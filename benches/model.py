@@ -15,30 +15,39 @@ from atarin import fit, logicio, macro, measure, response  # noqa: E402
 from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
 
 from atarin.macro import (  # noqa: E402
-    FCW_HIGH, FCW_LOW, TEMP_STEP, in_parallel, lock_code, measure_oscillator, pwl)
+    FCW_HIGH, FCW_LOW, TEMP_STEP, lock_code, measure_oscillator, pwl)
 
 # Behavioural loop
 
 LOOP_LEVELS = ("model/atarin_model.inc", "model/logic.inc")
 FIRST_EDGE_NS = logicio.FIRST_EDGE_NS
 REFERENCE_PERIOD_NS = 1e9 / macro.FREF
-LOOP_MAX_STEP_PS = 5
+# A 10 ps step read the same bandwidth as 5 ps for 60% of the CPU: the time points that set
+# the TDC's decision crowd around the sharp reference edges whatever the step.
+LOOP_MAX_STEP_PS = 10
+SOFT_SLICE_V = 0.5
 JITTER_STEPS_PER_CYCLE = 200
 PHASE_GRID_PS = 10
 NOISE_PS_PER_CYCLE = 0.3
 NOISE_SEED = 20260
 NOISE_OFFSET_NS = 1.3
-TONE_SEED = 7
 HOLD = 16
 NICE = 10
 
-# Phase modulation of the reference: tones on multiples of the window's resolution, each a
-# quarter of a TDC step
-WINDOW_CYCLES = 384
+# Phase modulation of the reference over a window, tones on multiples of the resolution of
+# TONE_GRID_CYCLES. The tones that bracket the corner are the largest, because their noise
+# sets the scatter of the figure. Their sum is held near 3 LSB at FCW 12, because the
+# proportional path moves the thermometer by about 1.5 codes per LSB there, and grows as
+# the square root of FCW, which leaves the error under 4 LSB at FCW 16 where K is larger.
+TONE_GRID_CYCLES = 256
+TONE_BINS = (2, 4, 6, 9, 14, 27)
+TONE_LSB = (0.5, 0.7, 0.7, 0.7, 0.35, 0.25)
+TONE_FCW_POWER = 0.5
+TONE_SEEDS = (7, 8, 9)
+WINDOW_CYCLES = 768
+COMPARE_CYCLES = 512
 LEAD_CYCLES = 64
 RAMP_CYCLES = 16
-TONE_BINS = (2, 4, 7, 11, 17, 26, 40)
-TONE_LSB = 0.25
 
 # Ripple and supply step
 RIPPLE_PP_V = 5e-3
@@ -66,12 +75,14 @@ def trace_line(cycle):
 class Window:
     """Reference phase modulation over a window of reference cycles, after a lead-in."""
 
-    def __init__(self, name, start, fcw, cycles=WINDOW_CYCLES):
+    def __init__(self, name, start, fcw, cycles=WINDOW_CYCLES, seed=TONE_SEEDS[0]):
+        if cycles % TONE_GRID_CYCLES:
+            raise ValueError(f"window {name}: {cycles} cycles is not a multiple of {TONE_GRID_CYCLES}")
         self.name, self.start, self.fcw, self.cycles = name, start, fcw, cycles
-        rng = np.random.default_rng(TONE_SEED)
-        self.tones_hz = np.array(TONE_BINS) * macro.FREF / cycles
+        rng = np.random.default_rng(seed)
+        self.tones_hz = np.array(TONE_BINS) * macro.FREF / TONE_GRID_CYCLES
         self.phases = rng.uniform(0, 2 * np.pi, len(TONE_BINS))
-        self.amplitude_s = TONE_LSB / (8 * fcw * macro.FREF)
+        self.amplitudes_s = np.array(TONE_LSB) * (fcw / FCW_LOW) ** TONE_FCW_POWER / (8 * fcw * macro.FREF)
 
     @property
     def lead_start(self):
@@ -83,15 +94,15 @@ class Window:
             return 0.0
         envelope = min(1.0, (cycle - self.lead_start) / RAMP_CYCLES)
         t = (cycle - self.start) / macro.FREF
-        return envelope * self.amplitude_s * float(np.sin(2 * np.pi * self.tones_hz * t + self.phases).sum())
+        return envelope * float(self.amplitudes_s @ np.sin(2 * np.pi * self.tones_hz * t + self.phases))
 
 
 class Stimulus:
     def __init__(self, cycles, fcw_at, windows=(), events=(), supply=None, ripple_start=None,
-                 tshift=None, noise=True):
+                 tshift=None, noise=True, noise_seed=NOISE_SEED):
         self.cycles, self.fcw_at, self.windows = cycles, fcw_at, list(windows)
         self.events, self.supply, self.ripple_start = list(events), supply, ripple_start
-        self.tshift, self.noise = tshift, noise
+        self.tshift, self.noise, self.noise_seed = tshift, noise, noise_seed
 
     def delay_s(self, cycle):
         return sum(window.delay_s(cycle) for window in self.windows)
@@ -114,7 +125,7 @@ def noise_source(stimulus):
     vtime")."""
     if not stimulus.noise:
         return "Vfshift fshift 0 0"
-    rng = np.random.default_rng(NOISE_SEED)
+    rng = np.random.default_rng(stimulus.noise_seed)
     points = [(0.0, 0.0)]
     for k in range(stimulus.cycles + 1):
         t_dco = 1 / (stimulus.fcw_at(k) * macro.FREF)
@@ -127,8 +138,11 @@ def loop_run(corner, tag, oscillator, stimulus, max_step_ps, deck="model_loop.sp
     folder = corner.run_dir / tag
     macro.spice_setup(folder, corner, LOOP_LEVELS, driver="model")
     stop_ns = round(edge_ns(stimulus.cycles) + 0.5 * REFERENCE_PERIOD_NS, 3)
-    lines = [macro.dut_line("atarin_model", {"fit": oscillator}, extra={"tshift": "tshift", "fshift": "fshift"}),
-             macro.logic_line()]
+    dut = macro.dut_line("atarin_model", {"fit": oscillator}, extra={"tshift": "tshift", "fshift": "fshift"})
+    if deck != "model_ripple.sp":
+        # clk_out is not read here, and the buffer's sharp edges would set the time step
+        dut += f"\n+ out_slice={SOFT_SLICE_V}"
+    lines = [dut, macro.logic_line()]
     supply = stimulus.supply or [(0.0, corner.vdd)]
     lines.append(f"Vdd vdd vdd_ripple {pwl(supply) if len(supply) > 1 else f'{supply[0][1]:.6g}'}")
     if stimulus.ripple_start is None:
@@ -192,12 +206,19 @@ def window_bandwidth(window, phase):
     return result.bandwidth_hz / 1e6, result.peaking_db
 
 
+# Figures that stand for a loop that never got there, so that each fails its row: no
+# bandwidth, and a slip of a whole reference period
+UNLOCKED_BANDWIDTH_MHZ = 0.0
+UNLOCKED_JITTER_PS = REFERENCE_PERIOD_NS * 1e3
+
+
 def lock_time_us(trace, first_cycle=0):
-    """Time from reset to the first lock flag from edge `first_cycle` on."""
+    """Time from reset to the first lock flag from edge `first_cycle` on, or the time to the
+    end of the trace where the loop never locks."""
     for line in range(max(trace_line(first_cycle), 0), len(trace["lock"])):
         if trace["lock"][line]:
-            return (edge_ns(line + 1) - logicio.RESET_FALL_NS) / 1e3, line + 1
-    raise SimulationError("the loop did not lock")
+            return (edge_ns(line + 1) - logicio.RESET_FALL_NS) / 1e3
+    return (edge_ns(len(trace["lock"])) - logicio.RESET_FALL_NS) / 1e3
 
 
 # Error that stands for a cycle where the loop does not track
@@ -210,31 +231,39 @@ def tracking_errors(trace):
             for error, state in zip(trace["error_lsb"], trace["state"])]
 
 
-def relock_after(trace, cycle, name, stop_cycle=None):
+def relock_after(trace, cycle, stop_cycle=None):
+    """Cycles from `cycle` to the start of a hold within one LSB. Where no hold starts before
+    `stop_cycle` (or the end), the first cycle at which one could still start is returned,
+    which fails the row as long as the span holds 128 + HOLD cycles."""
     errors = tracking_errors(trace)
     if stop_cycle is not None:
         errors = errors[:trace_line(stop_cycle)]
+    start = trace_line(cycle)
+    if start >= len(errors):
+        raise SimulationError(f"the trace ends before reference cycle {cycle}")
     try:
-        return response.relock_cycles(errors, trace_line(cycle), limit_lsb=1.0, hold=HOLD)
-    except ValueError as failure:
-        raise SimulationError(f"{name}: {failure}") from None
+        return response.relock_cycles(errors, start, limit_lsb=1.0, hold=HOLD)
+    except ValueError:
+        return len(errors) - start - HOLD + 1
 
 
-def check_locked(trace, cycle, name):
-    """The logic must hold its lock flag over the HOLD cycles before `cycle`."""
-    flags = trace["lock"][trace_line(cycle) - HOLD:trace_line(cycle)]
-    if len(flags) < HOLD or not all(flags):
-        raise SimulationError(f"{name}: the loop is not locked by reference cycle {cycle}")
+def locked_over(trace, first_cycle, last_cycle):
+    """The logic holds its lock flag from HOLD cycles before `first_cycle` to `last_cycle`."""
+    flags = trace["lock"][trace_line(first_cycle) - HOLD:trace_line(last_cycle)]
+    return len(flags) == last_cycle - first_cycle + HOLD and all(flags)
 
 
 # Schedules, in reference cycles
 
-COLD_CYCLES = 560
+COLD_CYCLES = 496
 DITHER_OFF_SETTLE = 64
 PARK_CYCLES = 48
 DRIFT_START, DRIFT_STOP = 4, 36
-RELOCK_SPAN = 150
-STEP_SPAN = 150
+# The drift's corners sit between the reference's and the noise's, because a corner on a
+# reference edge stalled d_cosim at a 10 ps step ("XSPICE time is behind vtime")
+DRIFT_OFFSET_NS = 0.7
+# One cycle more than the latest hold start that meets 128 cycles, plus the hold
+RELOCK_SPAN = 128 + HOLD + 1
 RIPPLE_SETTLE = 96
 
 
@@ -249,62 +278,56 @@ def fcw_schedule(changes):
     return fcw_at
 
 
-def high_run():
-    """Cold start at FCW 16, bandwidth with and without dither, then relock after drift both ways."""
+def high_run(corner, scatter=False):
+    """Cold start at FCW 16 and its bandwidth windows (three tone seeds where scatter is set),
+    a window with the dither off, relock after drift both ways, then FCW 12 written in lock,
+    its window and a supply step."""
     plan = {}
     events = [(0.3, "fcw", FCW_HIGH)]
     windows = []
     cycle = COLD_CYCLES
-    plan["locked16"] = cycle - LEAD_CYCLES
-    windows.append(Window("bw16", cycle, FCW_HIGH))
-    cycle += WINDOW_CYCLES
+    for seed in TONE_SEEDS if scatter else TONE_SEEDS[:1]:
+        windows.append(Window("bw16" if not windows else f"bw16_seed{seed}", cycle, FCW_HIGH, seed=seed))
+        cycle += WINDOW_CYCLES + LEAD_CYCLES
+    cycle -= LEAD_CYCLES
     events.append((after_edge_ns(cycle), "dither", 0))
     cycle += DITHER_OFF_SETTLE
-    windows.append(Window("bw_dither_off", cycle, FCW_HIGH))
-    cycle += WINDOW_CYCLES
+    windows.append(Window("bw_dither_off", cycle, FCW_HIGH, cycles=COMPARE_CYCLES))
+    cycle += COMPARE_CYCLES
     events.append((after_edge_ns(cycle), "dither", 1))
     cycle += LEAD_CYCLES
 
     tshift = [(0.0, 0.0)]
     for name, start_k, stop_k in (("up", 0.0, TEMP_STEP), ("down", TEMP_STEP, 0.0)):
         events.append((after_edge_ns(cycle), "standby", 1))
-        tshift += [(edge_ns(cycle + DRIFT_START) * 1e-9, start_k), (edge_ns(cycle + DRIFT_STOP) * 1e-9, stop_k)]
+        tshift += [((edge_ns(cycle + DRIFT_START) + DRIFT_OFFSET_NS) * 1e-9, start_k),
+                   ((edge_ns(cycle + DRIFT_STOP) + DRIFT_OFFSET_NS) * 1e-9, stop_k)]
         plan[f"park_{name}"] = cycle
         cycle += PARK_CYCLES
         events.append((after_edge_ns(cycle), "standby", 0))
         plan[f"wake_{name}"] = cycle + 1
         cycle += RELOCK_SPAN
-    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH)]), windows, events, tshift=tshift)
-    return stimulus, plan
 
-
-def change_run(corner):
-    """Cold start at FCW 16, FCW 16 to 12 while locked, bandwidth at 12, then a supply step."""
-    plan = {}
-    events = [(0.3, "fcw", FCW_HIGH)]
-    cycle = COLD_CYCLES
     events.append((after_edge_ns(cycle), "fcw", FCW_LOW))
     plan["fcw_change"] = cycle + 1
     cycle += COLD_CYCLES
-    plan["locked16to12"] = cycle - LEAD_CYCLES
-    window = Window("bw16to12", cycle, FCW_LOW)
-    cycle += WINDOW_CYCLES + 16
+    windows.append(Window("bw16to12", cycle, FCW_LOW))
+    cycle += WINDOW_CYCLES + HOLD
 
     step_ns = edge_ns(cycle) + 1.0
     supply = [(0.0, corner.vdd), (step_ns * 1e-9, corner.vdd),
               ((step_ns + SUPPLY_RAMP_NS) * 1e-9, corner.vdd * (1 - SUPPLY_STEP))]
     plan["supply_step"] = cycle + 1
-    cycle += STEP_SPAN
-    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH), (plan["fcw_change"], FCW_LOW)]), [window], events,
-                        supply=supply)
+    cycle += RELOCK_SPAN
+    stimulus = Stimulus(cycle, fcw_schedule([(0, FCW_HIGH), (plan["fcw_change"], FCW_LOW)]), windows, events,
+                        supply=supply, tshift=tshift)
     return stimulus, plan
 
 
 def low_run():
     events = [(0.3, "fcw", FCW_LOW)]
     window = Window("bw12", COLD_CYCLES, FCW_LOW)
-    stimulus = Stimulus(COLD_CYCLES + WINDOW_CYCLES + 16, fcw_schedule([(0, FCW_LOW)]), [window], events)
-    return stimulus, {"locked12": COLD_CYCLES - LEAD_CYCLES}
+    return Stimulus(COLD_CYCLES + WINDOW_CYCLES + HOLD, fcw_schedule([(0, FCW_LOW)]), [window], events), {}
 
 
 def ripple_run(oscillator, lock, corner):
@@ -324,6 +347,10 @@ def ripple_run(oscillator, lock, corner):
     return stimulus, {"quiet": quiet, "rippled": rippled}
 
 
+def jitter_step_ps():
+    return 1e12 / (FCW_HIGH * macro.FREF * JITTER_STEPS_PER_CYCLE)
+
+
 def clock_tie_pp(clock, vdd, first_cycle, cycles):
     kept = measure.distinct_times(clock["time"])
     edges = measure.crossings(clock["time"][kept], clock["clk_out"][kept], vdd / 2, rising=True)
@@ -335,6 +362,109 @@ def clock_tie_pp(clock, vdd, first_cycle, cycles):
         raise SimulationError(f"output clock from cycle {first_cycle}: {failure}") from None
 
 
+# Figures of each part
+
+def fitted_model(corner, oscillator, summary, figures):
+    """The fit with the dither delay added; its figures go into `figures`."""
+    delays = summary["dither_delays_s"]
+    (corner.run_dir / "oscillator.json").write_text(json.dumps(
+        {"fit": oscillator, "locks": {str(fcw): code for fcw, code in summary["locks"].items()},
+         "dither_delays_s": {str(code): delay for code, delay in delays.items()},
+         "points": summary["points"]}, indent=1, default=float))
+    dither = fit.dither_params(delays)
+    steps = [dither[f"dither_bit{bit}"] / (1 << bit) for bit in range(fit.DITHER_BITS)]
+    figures["dither_range_ps"] = (delays[62] - delays[0]) * 1e12
+    figures["dither_step_min_ps"] = min(steps) * 1e12
+    figures["dither_step_max_ps"] = max(steps) * 1e12
+    figures["dither_step_ps"] = fit.dither_step_s(dither) * 1e12
+    figures["fit_supplyco"] = oscillator["supplyco"]
+    figures["fit_tempco_ppm_k"] = oscillator["tempco"] * 1e6
+    figures["fit_g_head_ms"] = oscillator["g_head"] * 1e3
+    figures["fit_c_dec_pf"] = oscillator["c_dec"] * 1e12
+    model = dict(oscillator)
+    model.update(dither)
+    return model
+
+
+def ripple_figures(corner, trace, clock, plan):
+    """Peak-to-peak jitter of clk_out with and without the ripple."""
+    if not locked_over(trace, plan["quiet"], plan["rippled"] + RIPPLE_WINDOW_CYCLES):
+        print("ripple run: the loop is not locked", file=sys.stderr)
+        return {"dj_noripple_pp_ps": UNLOCKED_JITTER_PS, "dj_pp_ps": UNLOCKED_JITTER_PS}
+    return {"dj_noripple_pp_ps": clock_tie_pp(clock, corner.vdd, plan["quiet"], RIPPLE_WINDOW_CYCLES),
+            "dj_pp_ps": clock_tie_pp(clock, corner.vdd, plan["rippled"], RIPPLE_WINDOW_CYCLES)}
+
+
+def window_figures(windows, trace, phase, failures):
+    """{window name: (bandwidth MHz, peaking dB)} where the loop holds lock over the window,
+    and the unlocked bandwidth with no peaking elsewhere. A locked window whose bandwidth
+    can't be read goes to `failures`."""
+    measured = {}
+    for window in windows:
+        if locked_over(trace, window.lead_start, window.start + window.cycles):
+            try:
+                measured[window.name] = window_bandwidth(window, phase)
+            except SimulationError as failure:
+                failures.append(str(failure))
+        else:
+            print(f"window {window.name}: the loop is not locked", file=sys.stderr)
+            measured[window.name] = (UNLOCKED_BANDWIDTH_MHZ, None)
+    return measured
+
+
+def bandwidth_figures(windows):
+    figures = {}
+    names = {"bw16": "bw_fcw16_mhz", "bw12": "bw_fcw12_mhz", "bw16to12": "bw_16to12_mhz",
+             "bw_dither_off": "bw_dither_off_mhz"}
+    for name, (bandwidth, _) in windows.items():
+        figures[names.get(name, f"{name}_mhz")] = bandwidth
+    held = {name: value for name, value in windows.items() if name != "bw_dither_off"}
+    if held:
+        peaks = [peaking for _, peaking in held.values() if peaking is not None]
+        if peaks:
+            figures["peaking_max_db"] = max(peaks)
+        _, figures["bw_mhz"] = response.nearest_limit({name: value for name, (value, _) in held.items()},
+                                                      low=3, high=8)
+    seeds = [windows[name][0] for name in ("bw16", *(f"bw16_seed{seed}" for seed in TONE_SEEDS[1:]))
+             if name in windows]
+    if len(seeds) == len(TONE_SEEDS) and min(seeds) > 0:
+        figures["bw_scatter_pct"] = 100 * (max(seeds) - min(seeds)) / float(np.mean(seeds))
+    return figures
+
+
+def high_figures(trace, plan):
+    """Cold lock, relock after drift both ways and after the supply step."""
+    up = relock_after(trace, plan["wake_up"], plan["park_down"])
+    down = relock_after(trace, plan["wake_down"], plan["fcw_change"])
+    return {"cold_lock_fcw16_us": lock_time_us(trace), "relock_up_cycles": up, "relock_down_cycles": down,
+            "relock_cycles": max(up, down),
+            "supply_step_relock_cycles": relock_after(trace, plan["supply_step"])}
+
+
+def cpu_figures():
+    figures = {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}
+    figures["cpu_total_s"] = sum(CPU_SECONDS.values())
+    return figures
+
+
+def run_all(jobs):
+    """Runs (name, function, arguments...) jobs side by side; {name: result or the failure}."""
+    with ThreadPoolExecutor(max_workers=macro.WORKERS) as pool:
+        futures = {job[0]: pool.submit(*job[1:]) for job in jobs}
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (SimulationError, ValueError, OSError) as failure:
+                results[name] = failure
+    return results
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     # In a full run the loop bench's transistor chain is the longest, so this bench yields to it.
     os.nice(NICE)
@@ -344,94 +474,54 @@ def main():
 
     # transistors: spread of codes and the dither delay, then the lock codes
     oscillator, locks, summary = measure_oscillator(corner)
-    delays = summary["dither_delays_s"]
-    (corner.run_dir / "oscillator.json").write_text(json.dumps(
-        {"fit": oscillator, "locks": {str(fcw): code for fcw, code in locks.items()},
-         "dither_delays_s": {str(code): delay for code, delay in delays.items()},
-         "points": summary["points"]}, indent=1, default=float))
-    dither = fit.dither_params(delays)
-    steps = [dither[f"dither_bit{bit}"] / (1 << bit) for bit in range(fit.DITHER_BITS)]
-    figures["dither_range_ps"] = (delays[62] - delays[0]) * 1e12
-    figures["dither_step_min_ps"] = min(steps) * 1e12
-    figures["dither_step_max_ps"] = max(steps) * 1e12
-    figures["dither_step_ps"] = fit.dither_step_s(dither) * 1e12
-    model = dict(oscillator)
-    model.update(dither)
-    figures["fit_supplyco"] = oscillator["supplyco"]
-    figures["fit_tempco_ppm_k"] = oscillator["tempco"] * 1e6
-    figures["fit_g_head_ms"] = oscillator["g_head"] * 1e3
-    figures["fit_c_dec_pf"] = oscillator["c_dec"] * 1e12
+    model = fitted_model(corner, oscillator, summary, figures)
     for fcw in (FCW_HIGH, FCW_LOW):
         coarse, fine = lock_code(oscillator, fcw * macro.FREF, corner.vdd, corner.temp)
         figures[f"lock_coarse_fcw{fcw}"], figures[f"lock_fine_fcw{fcw}"] = coarse, fine
 
-    # behavioural loop
-    high, high_plan = high_run()
-    change, change_plan = change_run(corner)
-    low, low_plan = low_run()
+    # behavioural loop; the scatter of the FCW 16 window is measured at tt alone
+    high, high_plan = high_run(corner, scatter=corner.name == "tt")
+    low, _ = low_run()
     ripple, ripple_plan = ripple_run(model, lock_code(oscillator, FCW_HIGH * macro.FREF, corner.vdd, corner.temp),
                                      corner)
-    jitter_step_ps = 1e12 / (FCW_HIGH * macro.FREF * JITTER_STEPS_PER_CYCLE)
-    runs = in_parallel([
-        (loop_run, corner, "high", model, high, LOOP_MAX_STEP_PS),
-        (loop_run, corner, "change", model, change, LOOP_MAX_STEP_PS),
-        (loop_run, corner, "low", model, low, LOOP_MAX_STEP_PS),
-        (loop_run, corner, "ripple", model, ripple, jitter_step_ps, "model_ripple.sp")])
-    (high_trace, high_phase, _), (change_trace, change_phase, _), (low_trace, low_phase, _), \
-        (ripple_trace, _, clock) = runs
+    runs = run_all([
+        ("high", loop_run, corner, "high", model, high, LOOP_MAX_STEP_PS),
+        ("low", loop_run, corner, "low", model, low, LOOP_MAX_STEP_PS),
+        ("ripple", loop_run, corner, "ripple", model, ripple, jitter_step_ps(), "model_ripple.sp")])
+    failures = [f"{name} run: {result}" for name, result in runs.items() if isinstance(result, Exception)]
 
-    # cold lock
-    cold16, _ = lock_time_us(high_trace)
-    cold12, _ = lock_time_us(low_trace)
-    figures["cold_lock_fcw16_us"], figures["cold_lock_fcw12_us"] = cold16, cold12
-    figures["cold_lock_us"] = max(cold16, cold12)
-
-    # bandwidth
-    check_locked(high_trace, high_plan["locked16"], "FCW 16 bandwidth window")
-    check_locked(change_trace, change_plan["fcw_change"], "FCW 16 before the change to 12")
-    check_locked(change_trace, change_plan["locked16to12"], "FCW 16 to 12 bandwidth window")
-    check_locked(low_trace, low_plan["locked12"], "FCW 12 bandwidth window")
-    bandwidths = {}
-    for window in high.windows:
-        bandwidths[window.name] = window_bandwidth(window, high_phase)
-    bandwidths["bw16to12"] = window_bandwidth(change.windows[0], change_phase)
-    bandwidths["bw12"] = window_bandwidth(low.windows[0], low_phase)
-    figures["bw_fcw12_mhz"] = bandwidths["bw12"][0]
-    figures["bw_fcw16_mhz"] = bandwidths["bw16"][0]
-    figures["bw_16to12_mhz"] = bandwidths["bw16to12"][0]
-    figures["bw_dither_off_mhz"] = bandwidths["bw_dither_off"][0]
-    figures["peaking_max_db"] = max(bandwidths[name][1] for name in ("bw12", "bw16", "bw16to12"))
-    _, figures["bw_mhz"] = response.nearest_limit(
-        {name: figures[name] for name in ("bw_fcw12_mhz", "bw_fcw16_mhz", "bw_16to12_mhz")}, low=3, high=8)
-
-    # relock after drift while parked, and after the supply step
-    up = relock_after(high_trace, high_plan["wake_up"], "relock after +20 C", high_plan["park_down"])
-    down = relock_after(high_trace, high_plan["wake_down"], "relock after -20 C")
-    figures["relock_up_cycles"], figures["relock_down_cycles"] = up, down
-    figures["relock_cycles"] = max(up, down)
-    figures["supply_step_relock_cycles"] = relock_after(change_trace, change_plan["supply_step"],
-                                                        "relock after the supply step")
+    # cold lock, bandwidth, relock
+    windows = {}
+    if not isinstance(runs["high"], Exception):
+        trace, phase, _ = runs["high"]
+        figures.update(high_figures(trace, high_plan))
+        windows.update(window_figures(high.windows, trace, phase, failures))
+    if not isinstance(runs["low"], Exception):
+        trace, phase, _ = runs["low"]
+        figures["cold_lock_fcw12_us"] = lock_time_us(trace)
+        windows.update(window_figures(low.windows, trace, phase, failures))
+    cold = [figures[name] for name in ("cold_lock_fcw16_us", "cold_lock_fcw12_us") if name in figures]
+    if len(cold) == 2:
+        figures["cold_lock_us"] = max(cold)
+    figures.update(bandwidth_figures(windows))
 
     # ripple jitter
-    figures["dj_noripple_pp_ps"] = clock_tie_pp(clock, corner.vdd, ripple_plan["quiet"], RIPPLE_WINDOW_CYCLES)
-    figures["dj_pp_ps"] = clock_tie_pp(clock, corner.vdd, ripple_plan["rippled"], RIPPLE_WINDOW_CYCLES)
-    check_locked(ripple_trace, ripple_plan["quiet"], "ripple run")
+    if not isinstance(runs["ripple"], Exception):
+        trace, _, clock = runs["ripple"]
+        figures.update(ripple_figures(corner, trace, clock, ripple_plan))
 
-    # CPU of each run
-    for run, seconds in CPU_SECONDS.items():
-        figures[f"cpu_{run}_s"] = seconds
-    figures["cpu_total_s"] = sum(CPU_SECONDS.values())
-
-    summary.update({"fit": model, "figures": figures, "plans": [high_plan, change_plan, low_plan, ripple_plan],
-                    "dither_delays_s": {str(code): delay for code, delay in delays.items()}})
+    figures.update(cpu_figures())
+    summary.update({"fit": model, "figures": figures, "plans": [high_plan, ripple_plan]})
     (corner.run_dir / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (SimulationError, fit.FitError, ValueError, OSError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

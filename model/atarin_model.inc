@@ -12,7 +12,7 @@
 + dtt13=-0.175p dtt14=-0.175p tempco=0 supplyco=3.0 vddco=0 vdd0=0.7 tnom=25 vnom=0.5 vstop=0.2 i_head=1m g_head=0.5m
 + headroom=0.2 c_dec=2p g_switch=2m g_leak=0 ref_delay=30p out_delay=25p dither_base=70p
 + dither_bit0=2.7p dither_bit1=5.4p dither_bit2=10.8p dither_bit3=21.6p dither_bit4=43.2p
-+ dither_bit5=86.4p vlogic={vdd}
++ dither_bit5=86.4p vlogic={vdd} out_slice=0.02
 
 * oscillator on its own supply node vring
 Ndco vdd vss park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 a1 a2
@@ -32,7 +32,7 @@ Noutbuf vdd vss b1 vring clk_out outbuf_fit
 .model dither_fit atarin_dither dither_base={dither_base} dither_bit0={dither_bit0}
 + dither_bit1={dither_bit1} dither_bit2={dither_bit2} dither_bit3={dither_bit3}
 + dither_bit4={dither_bit4} dither_bit5={dither_bit5}
-.model outbuf_fit atarin_edge delay={out_delay}
+.model outbuf_fit atarin_edge delay={out_delay} slice_width={out_slice}
 
 * TDC, counter and retime captures
 Aref [ref_tdc] [ref_logic] ref_bridge

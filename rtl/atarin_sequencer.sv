@@ -83,8 +83,8 @@ module atarin_sequencer #(
   // 2*pi*4 MHz, alpha = 48.26/K. We take a damping of 1, rho = (alpha*Kd/2)^2/Kd = 1.213/K.
   // It keeps the jitter peaking near 1 dB and leaves phase margin for the loop's cycle of
   // latency and for a K measured a few percent off at FCW 12, where a window holds about 25 LSB.
-  localparam int ALPHA_NUMERATOR = 12353;  // 48.26 in 2^-8
-  localparam int RHO_NUMERATOR   = 19870;  // 1.213 in 2^-14
+  localparam int ALPHA_NUMERATOR = 11241;  // 43.91 in 2^-8
+  localparam int RHO_NUMERATOR   = 16454;  // 1.004 in 2^-14
 
   // Thermometer reach of 6K over an 8-cycle window, in 2^-4 LSB: 6e-6 * K_kHz * FCW^2 * 16
   localparam int REACH_SCALE = (K_LOW_KHZ * 100663 + 500) / 1000;  // 2^20 * 96e-6 * K_kHz

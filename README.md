@@ -96,7 +96,7 @@ The DCO phase at a reference edge is read in TDC steps of a DCO period over 8. T
 | integral | 3, 4 | integral preset, 4.10 fixed point |
 | K, F | 5, 6 | preset K (LSB gained in 32 cycles at therm 15 against therm 0, 15.36 per MHz) and F (LSB gained in 64 cycles by one fine code, 2.048 per MHz) |
 | dither step | 7 | nominal delay step of one dither code in 1/32 ps, reset 87 (2.72 ps); the step estimate starts here at reset, a preset start and a watchdog rerun |
-| alpha, rho | 8, 9 and 10, 11 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (12353/K and 19870/K, rounded, for the preset K) |
+| alpha, rho | 8, 9 and 10, 11 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (11241/K and 16454/K, rounded, for the preset K) |
 | status | 16 | fcw_error (bit 0), tdc_fault (1), lock (2), lol (3), cal_fail (4), calibrated (5), read only |
 | state, FCW | 17, 18 | sequencer state, FCW in use (read only) |
 | coarse, fine, therm | 19, 20, 21 | live codes (read only) |
