@@ -107,3 +107,8 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
+**Bandwidth read high and moved with the seeds.** At tt the windows read 6.04 (FCW 16), 6.48 (FCW 12) and 6.94 MHz (after 16 to 12) against the 4 MHz the gains were set for (model bench at tt, commit 7679eb9). The gains gave 4 MHz through the proportional path alone, and the loop's two cycles of latency lift the corner further, to about 6 MHz in a z-domain model of the PI loop. Three FCW 16 windows after one cold start, with tone seeds 7, 8 and 9 and the old window (seven tones of 0.25 LSB over 384 cycles), read 5.59, 6.27 and 5.73 MHz, a scatter of 11.5% (debugging run of the model at tt on the tt fit of that bench run). The window now runs 768 cycles with six tones, the three that bracket the corner at 0.7 LSB at FCW 12, and the gains are 0.91 (proportional) and 0.83 (integral) of the old ones, which keeps the damping. The three FCW 16 windows read 5.18, 5.01 and 5.23 MHz (`bw_scatter_pct` 4.4), FCW 12 5.00 MHz and after 16 to 12 5.26 MHz (model bench at tt). Windows of 512 cycles at 0.5 LSB still scattered by 2 to 8% in debugging runs.
+
+**d_cosim stalled at park with a 10 ps step.** With the longer step the high run stopped at the first park, printing "XSPICE time is behind vtime" without end. The temperature drift's corners sat exactly on reference edges. They now sit 0.7 ns after the edge, between the reference's and the noise's corners.
+
+**Model bench over its CPU budget.** The model bench took 882 s of CPU at tt, 537 s of it in the behavioural runs (model bench at tt, commit 7679eb9). The output buffer's sharp slice set the time step of runs that never read clk_out: 300 reference cycles of the high run took 27.7 s with it and 17.1 s with a soft slice (debugging runs at tt). The step was also held at 5 ps, and three runs each began with a cold start. The runs that do not read clk_out now give the buffer a 0.5 V slice, the step is 10 ps, and the FCW change joins the high run. Three FCW 16 windows on the same noise read 5.72, 5.77 and 5.83 MHz at 5 ps and 5.68, 5.88 and 5.73 MHz at 10 ps, and a 15 ps step saved nothing more (debugging runs at tt). The bench with the longer windows and the two extra windows at tt took 806 s, 398 s of it behavioural, on a machine shared with other runs, where the fixed-code and dither runs, which did not change, took 446 s against 317 s in a quieter run the same day (model bench at tt).
