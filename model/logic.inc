@@ -20,8 +20,8 @@
 *   5   K preset (LSB gained in 32 cycles at therm 15 against therm 0, K in MHz x 15.36)
 *   6   F preset (LSB gained in 64 cycles by one fine code, F in MHz x 2.048)
 *   7   nominal dither step in 1/32 ps, default 87 (2.72 ps), the start of the step estimate
-*   8   alpha preset 7:0         9   alpha preset 11:8 (2^-8 code per LSB, 12353/K rounded)
-*   10  rho preset 7:0           11  rho preset 12:8 (2^-14 code per LSB, 19870/K rounded)
+*   8   alpha preset 7:0         9   alpha preset 11:8 (2^-8 code per LSB, 11241/K rounded)
+*   10  rho preset 7:0           11  rho preset 12:8 (2^-14 code per LSB, 16454/K rounded)
 *   31  FCW port of the wrapper, 0 to 31 (12 to 16 legal)
 * Registers (read)
 *   16  status: bit 0 fcw_error, 1 tdc_fault, 2 lock, 3 lol, 4 cal_fail, 5 calibrated
