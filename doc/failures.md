@@ -114,3 +114,5 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Model bench over its CPU budget.** The model bench took 882 s of CPU at tt, 537 s of it in the behavioural runs (model bench at tt, commit 7679eb9). The output buffer's sharp slice set the time step of runs that never read clk_out: 300 reference cycles of the high run took 27.7 s with it and 17.1 s with a soft slice (debugging runs at tt). The step was also held at 5 ps, and three runs each began with a cold start. The runs that do not read clk_out now give the buffer a 0.5 V slice, the step is 10 ps, and the FCW change joins the high run. Three FCW 16 windows on the same noise read 5.72, 5.77 and 5.83 MHz at 5 ps and 5.68, 5.88 and 5.73 MHz at 10 ps, and a 15 ps step saved nothing more (debugging runs at tt). The bench with the longer windows and the two extra windows at tt took 806 s, 398 s of it behavioural, on a machine shared with other runs, where the fixed-code and dither runs, which did not change, took 446 s against 317 s in a quieter run the same day (model bench at tt).
 
 **No lock at FCW 16 at the slow-cold corner.** At sc on the present circuits normalization measured K 35 and F 118 at FCW 16 (F/K of 25 codes, fine 19 to 20), cal_fail rose 305 cycles after reset and the loop never locked at FCW 16. FCW 12 locked in 1.32 µs and read 5.02 MHz, and 5.41 MHz after 16 to 12. The ripple run from a preset at the FCW 16 lock code never locked either. The bench printed failing figures for the rows it could not reach (bandwidth 0 MHz, relock 129 and 130 cycles, ripple jitter 4000 ps, cold lock 10.47 µs) and exited 0 (model bench at sc). The cause is the fine step against the thermometer's, which the unit-cell fine bank and the retargeted range are to fix.
+
+**Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
