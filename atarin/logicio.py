@@ -21,10 +21,10 @@ F_PER_MHZ = 2.048
 # F over K of the first loop at tt (19 to 27 MHz against 3.1 MHz), used when no F is given
 F_OVER_K = 6.8
 INTEGRAL_ONE = 1 << 10
-# Gains the logic derives from K for a 4 MHz bandwidth and a damping of 1, in 2^-8 and 2^-14
-# code per LSB: alpha = 12353/K, rho = 19870/K, rounded
-ALPHA_NUMERATOR = 12353
-RHO_NUMERATOR = 19870
+# Gains the logic derives from K for a 5 MHz bandwidth, in 2^-8 and 2^-14
+# code per LSB: alpha = 11241/K, rho = 16454/K, rounded
+ALPHA_NUMERATOR = 11241
+RHO_NUMERATOR = 16454
 
 TRACE_COLUMNS = ["cycle", "state", "lock", "lol", "cal_fail", "calibrated", "fcw_error", "fcw",
                  "park", "dco_phase", "ref_phase", "error_q8", "dither", "step_q16",

@@ -120,3 +120,8 @@ def test_track_presets_still_write(tmp_path):
     assert found[0][1:] == (31, 16) and found[1][1:] == (1, 9) and found[-1][1:] == (0, 4)
     with pytest.raises(ValueError):
         logicio.track_presets(coarse=9, fine=13, integral=7.5, fcw=16, step_lsb=8)
+
+
+def test_preset_gains_follow_the_sequencer():
+    from atarin import budget
+    assert (logicio.ALPHA_NUMERATOR, logicio.RHO_NUMERATOR) == budget.read_numerators()

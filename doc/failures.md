@@ -167,3 +167,12 @@ The entries below come from the model bench at tt through `signoff sim` and from
 **Behavioural check read half the budget.** The first seeded behavioural run at FCW 16 gave 8.2 ps against 16.3 ps from the budget over the same band, and a reference-cycle loop in Python on the same samples gave 21 ps. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down through the header and slows again, which keeps 0.41 of an offset on the noise input at tt. The prediction now takes that share from the fit and reads 6.9 ps, a ratio of 1.19 for one window of one seed.
 
 **Extra crossing at sc.** The budget alone on the fit of the sc model bench gave 11.5 ps for the ring at FCW 12 against 0.7 to 1.1 ps elsewhere, with an ISF rms of 3.9. One a2 rising crossing came half a cycle after the one before it, so the edge fit counted a period too many from there on. A crossing that comes within 0.75 of the median period of the last one kept is now dropped, and more than 5% of such crossings on a node stop the budget. The same run then gave 0.81 ps, and the tt figures did not move.
+**Bandwidth read high and moved with the seeds.** At tt the windows read 6.04 (FCW 16), 6.48 (FCW 12) and 6.94 MHz (after 16 to 12) against the 4 MHz the gains were set for (model bench at tt, commit 7679eb9). The gains gave 4 MHz through the proportional path alone, and the loop's two cycles of latency lift the corner further, to about 6 MHz in a z-domain model of the PI loop. Three FCW 16 windows after one cold start, with tone seeds 7, 8 and 9 and the old window (seven tones of 0.25 LSB over 384 cycles), read 5.59, 6.27 and 5.73 MHz, a scatter of 11.5% (debugging run of the model at tt on the tt fit of that bench run). The window now runs 768 cycles with six tones, the three that bracket the corner at 0.7 LSB at FCW 12, and the gains are 0.91 (proportional) and 0.83 (integral) of the old ones, which keeps the damping. The three FCW 16 windows read 5.18, 5.01 and 5.23 MHz (`bw_scatter_pct` 4.4), FCW 12 5.00 MHz and after 16 to 12 5.26 MHz (model bench at tt). Windows of 512 cycles at 0.5 LSB still scattered by 2 to 8% in debugging runs.
+
+**d_cosim stalled at park with a 10 ps step.** With the longer step the high run stopped at the first park, printing "XSPICE time is behind vtime" without end. The temperature drift's corners sat exactly on reference edges. They now sit 0.7 ns after the edge, between the reference's and the noise's corners.
+
+**Model bench over its CPU budget.** The model bench took 882 s of CPU at tt, 537 s of it in the behavioural runs (model bench at tt, commit 7679eb9). The output buffer's sharp slice set the time step of runs that never read clk_out: 300 reference cycles of the high run took 27.7 s with it and 17.1 s with a soft slice (debugging runs at tt). The step was also held at 5 ps, and three runs each began with a cold start. The runs that do not read clk_out now give the buffer a 0.5 V slice, the step is 10 ps, and the FCW change joins the high run. Three FCW 16 windows on the same noise read 5.72, 5.77 and 5.83 MHz at 5 ps and 5.68, 5.88 and 5.73 MHz at 10 ps, and a 15 ps step saved nothing more (debugging runs at tt). The bench with the longer windows and the two extra windows at tt took 806 s, 398 s of it behavioural, on a machine shared with other runs, where the fixed-code and dither runs, which did not change, took 446 s against 317 s in a quieter run the same day (model bench at tt).
+
+**No lock at FCW 16 at the slow-cold corner.** At sc on the present circuits normalization measured K 35 and F 118 at FCW 16 (F/K of 25 codes, fine 19 to 20), cal_fail rose 305 cycles after reset and the loop never locked at FCW 16. FCW 12 locked in 1.32 µs and read 5.02 MHz, and 5.41 MHz after 16 to 12. The ripple run from a preset at the FCW 16 lock code never locked either. The bench printed failing figures for the rows it could not reach (bandwidth 0 MHz, relock 129 and 130 cycles, ripple jitter 4000 ps, cold lock 10.47 µs) and exited 0 (model bench at sc). The cause is the fine step against the thermometer's, which the unit-cell fine bank and the retargeted range are to fix.
+
+**Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
