@@ -1,4 +1,4 @@
-* Atarin fine bank: binary bits of repeated unit cells on one ring node
+* Atarin fine bank: binary bits of repeated varactor units on one ring node
 .subckt fine_bank vss node f0 f1 f2 f3 f4
 
 * bit 0, 1 unit

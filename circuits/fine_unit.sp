@@ -1,8 +1,7 @@
-* Atarin fine unit: one switched capacitor, repeated for every fine bit
+* Atarin fine unit: one MOS varactor, repeated for every fine bit
 .subckt fine_unit vss node on
-C1 node plate {0.76f*cscale}                         ; 31 units span 1.7 coarse steps, 1.5 at doubled wire
-Nn1 plate on vss vss nmos_lvt l=20n nfin=1            ; smallest switch, its off load sits in every unit
 
-* wire estimate
-Cw_plate plate vss {0.15f*wire}
+* A varactor, not a switched capacitor: it follows the thermometer's varactors over the corners, so F/K
+* holds near 6 codes. Its gate is on the code line because a PMOS with its channel there stalled the solver.
+Nn_var node on node vss nmos_lvt l=40n nfin=8          ; 31 units span 2.1 coarse steps at tt and 1.4 at sc
 .ends fine_unit
