@@ -124,7 +124,7 @@ and the tests are
 | `loop`, `model-bench`, `logic-bench` | the loop, model and logic benches at tt through `signoff sim` |
 | `signoff` | `signoff run signoff/atarin.toml` |
 | `ring-start` | ring start-up from the parked state and from all nodes at 0 |
-| `spread` | free-running ring at the band corners at tt, ss and ff |
+| `spread` | free-running ring at the band corners at tt, ss, ff and sc (`--wire 2` doubles the wire loads) |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
 
