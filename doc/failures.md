@@ -22,7 +22,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Thermometer reach lost at ss and sc with capacitor fine units.** With ideal fine capacitors in unit cells (0.76 fF on a 1-fin switch) the 4 GHz codes gave K of 2.75, 2.59, 1.83 and 3.32 MHz and F of 17.6, 26.0, 20.3 and 11.7 MHz at tt, ss, sc and ff, so F/K was 6.4, 10.0, 11.1 and 3.5 codes and 15K fell short of 2F at ss and sc (free-running fixed-code runs, schematic). The thermometer's varactors lose a quarter of their swing at slow devices while the capacitors grow with cscale. Lowering the ring supply at sc from 0.446 to 0.431 V moved F/K only to 10.8. The fine unit is now an 8-fin NMOS varactor, which follows the thermometer, and F/K reads 5.7 to 6.2 codes at the four corners.
 
-**Overlap at sc with varactor fine units.** The varactor span shrinks at slow devices while the coarse capacitors grow, so with the 11.9 fF coarse unit and 9-fin varactors the band overlap was 0.71 at tt and 0.12 at sc. The coarse unit went down to 9.2 fF, which the narrower spread at the bottom of the range allows (ff every bank on moved from 2.56 to 2.76 GHz), and band 0 overlaps by 0.98 at tt and 0.30 at sc. The coarse unit is now 8.9 fF for more margin at sc.
+**Overlap at sc with varactor fine units.** The varactor span shrinks at slow devices while the coarse capacitors grow, so with the 11.9 fF coarse unit and 9-fin varactors the band overlap was 0.71 at tt and 0.12 at sc. The coarse unit went down to 9.2 fF, which the narrower spread at the bottom of the range allows (ff every bank on moved from 2.56 to 2.76 GHz), and band 0 overlaps by 0.98 at tt and 0.30 at sc. The coarse unit is now 8.9 fF, and band 0 overlaps by 0.33 at sc and 0.34 there with doubled wire loads (`benches/corner_spread.py` runs of commit 4c944e4).
 
 **Solver stall on a PMOS fine varactor.** With the channel of a PMOS varactor on each code line (gate on the ring node, as in the thermometer cell) one fixed-code run took 400 s against 16 s, nearly all of it in matrix factoring, because each code line then ties the channels of 8 nodes' varactors together. The fine varactor is an NMOS with its gate on the code line and its channel on the ring node.
 
