@@ -44,6 +44,11 @@ The figures in this section come from block decks of the bias, header, ring and 
 **Pushing after the rework (attempt 2).** Rinj went to 250 kΩ, so that it trims rather than overturns the header's conductance, the Vgs device to 16 fins, which gives the follower 35 mV over Vdsat at sc where 8 fins gave 21 mV, and R1 and R2 to 9.6 and 10.4 kΩ for 2.1 mA at tt and a current within 1% from -10 to 105 °C at each device corner (operating points into the fitted ring load). At the codes nearest 4 GHz, with each supply in a deck of its own, pushing is 0.07 %/% at tt, 0.11 at ss, 0.07 at ff, 0.10 at sc, 0.21 at ss devices with rscale 0.8 and 0.01 at ff devices with rscale 1.2. With VDD stepped by ±1% inside one run, as the oscillator bench does, the gate filter holds the header's Vsg and only its own conductance acts: 0.05 and 0.08 %/% at the 4 and 3 GHz codes at tt, 0.10 and 0.12 at ss, 0.04 and 0.07 at ff, 0.11 and 0.15 at sc, 0.21 and 0.22 at ss devices with rscale 0.8, and 0.03 and 0.07 at ff devices with rscale 1.2. The header has 184, 127, 231 and 83 mV over Vdsat at tt, ss, ff and sc, 56 mV at ss devices with rscale 0.8 and 275 mV at ff devices with rscale 1.2, with an output conductance of 0.64, 0.64, 0.80, 1.41, 1.77 and 0.53 mS (operating points at the ring supply of those runs). Only ss devices with rscale 0.8 sit just above the 0.2 %/% aim, because there the header carries 2.8 mA at 0.21 V of headroom. At fixed codes near 4 GHz the ring drifts by -0.006 %/K at tt, -0.012 at ss and -0.001 at ff between -10 and 105 °C (block decks at each temperature). The ring of the next revision, with its unit-cell banks, gives the same pushing within 0.03 %/% at tt and sc with this bias and header.
 
 **Start-up transient at slow, cold and high resistors.** From a supply ramp over 20 ns, the bias alone reaches its operating point within 8 µs at tt, ss, ff, sc, ss devices with rscale 0.8, ff devices with rscale 1.2 and ff at 105 °C and 0.665 V. At ss devices, -10 °C and rscale 1.2 the time step collapsed at 8 ns into the ramp on node pcore. The first bias collapsed the same way there over a 10 ns ramp. Over a 50 ns ramp the new bias starts at that corner too. The gate filter's time constant (1.2 µs at tt, 1.7 µs with both passives high) sets how long the header takes to settle after power-up.
+**Thermometer reach lost at ss and sc with capacitor fine units.** With ideal fine capacitors in unit cells (0.76 fF on a 1-fin switch) the 4 GHz codes gave K of 2.75, 2.59, 1.83 and 3.32 MHz and F of 17.6, 26.0, 20.3 and 11.7 MHz at tt, ss, sc and ff, so F/K was 6.4, 10.0, 11.1 and 3.5 codes and 15K fell short of 2F at ss and sc (free-running fixed-code runs, schematic). The thermometer's varactors lose a quarter of their swing at slow devices while the capacitors grow with cscale. Lowering the ring supply at sc from 0.446 to 0.431 V moved F/K only to 10.8. The fine unit is now an 8-fin NMOS varactor, which follows the thermometer, and F/K reads 5.7 to 6.2 codes at the four corners.
+
+**Overlap at sc with varactor fine units.** The varactor span shrinks at slow devices while the coarse capacitors grow, so with the 11.9 fF coarse unit and 9-fin varactors the band overlap was 0.71 at tt and 0.12 at sc. The coarse unit went down to 9.2 fF, which the narrower spread at the bottom of the range allows (ff every bank on moved from 2.56 to 2.76 GHz), and band 0 overlaps by 0.98 at tt and 0.30 at sc. The coarse unit is now 8.9 fF, and band 0 overlaps by 0.33 at sc and 0.34 there with doubled wire loads (`benches/corner_spread.py` runs of commit 4c944e4).
+
+**Solver stall on a PMOS fine varactor.** With the channel of a PMOS varactor on each code line (gate on the ring node, as in the thermometer cell) one fixed-code run took 400 s against 16 s, nearly all of it in matrix factoring, because each code line then ties the channels of 8 nodes' varactors together. The fine varactor is an NMOS with its gate on the code line and its channel on the ring node.
 
 ## TDC, counter and retime
 
