@@ -617,19 +617,6 @@ def lock_segments(corner, params, target_hz, supply_steps, lock_points=LOCK_POIN
     return (coarse, fine), segments
 
 
-def code_segments(code, guess_hz, therm=None, sampled=False):
-    """A code with its thermometer ends, weighted as a lock code. Where the thermometer code
-    in use is given, it and its neighbours two codes away are measured too, because the fit
-    between the middle and an end missed the frequency at code 12 by 0.1% at ff. A sampled
-    segment measures a whole reference period, so the code in use is measured alone."""
-    coarse, fine = code
-    therms = [7, 0, 15]
-    if therm is not None:
-        near = (therm,) if sampled else (therm - 2, therm, therm + 2)
-        therms += [t for t in near if 0 < t < 15 and t != 7]
-    return [Segment((coarse, fine, t), guess_hz, weight=LOCK_WEIGHT, sampled=sampled) for t in therms]
-
-
 def spread_runs(corner):
     """Segments of the runs that spread the codes over every bit."""
     runs = []

@@ -34,8 +34,8 @@ OFFSET_PERIODS = (3, 4)
 
 # The transistor run and the fixed-code runs at the codes it uses share one time step, because
 # the step biases the frequency (4 ps read about 0.1% low against 2 ps, a third of a
-# thermometer step). 3 ps costs 16% less than 2 ps, and 4 ps stalled the transistor run.
-MAX_STEP_PS = 3
+# thermometer step). At 3 ps both runs collapsed at ff and ran again at 1.5 ps.
+MAX_STEP_PS = 2
 SETTLE_MAX_STEP_PS = 5
 HOLD = 16
 THERM_MIDDLE = 7.5

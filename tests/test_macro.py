@@ -171,12 +171,3 @@ def test_lock_segments_sampled_keep_the_supply_steps_first(monkeypatch):
     assert segments[3].settle_ns == macro.SUPPLY_SETTLE_NS
     with pytest.raises(ValueError, match="unknown lock points"):
         macro.lock_segments(corner, {}, 4e9, supply_steps=True, lock_points=("therm_middle",))
-
-
-def test_code_segments_sampled_add_the_code_in_use_alone():
-    plain = [s.code[2] for s in macro.code_segments((3, 18), 4e9, therm=11)]
-    assert plain == [7, 0, 15, 9, 11, 13]
-    sampled = macro.code_segments((3, 18), 4e9, therm=11, sampled=True)
-    assert [s.code[2] for s in sampled] == [7, 0, 15, 11]
-    assert all(s.sampled and s.weight == macro.LOCK_WEIGHT for s in sampled)
-    assert [s.code[2] for s in macro.code_segments((3, 18), 4e9, therm=15, sampled=True)] == [7, 0, 15]
