@@ -19,13 +19,13 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock: behavioural settle, then 12 reference cycles on transistors with the dither running | 1 | 1 | FF_LOCKED | 1 | loop bench, `signoff sim` of f3dcf3c | model and schematic |
-| Settle held lock from reference cycle | 115 | 129 | FF_SETTLE_CYCLE | none | the same, settle run | model |
-| Count errors in the transistor run | 0 | 0 | FF_COUNT | 0 | the same, transistor run | schematic |
-| Model against transistors after the step | 3.16 % | 7.30 % | FF_AGREE | ≤ 20 % | the same | model and schematic |
-| The same on the detector's output, for reference | 13.45 % | 21.5 % | FF_DETECT | none | the same | model and schematic |
-| Ring frequency in the loop against the fit, before the loop closes | 0.010 % | 0.006 % | FF_OFFSET | none | the same, open-loop periods | model and schematic |
-| Supply power of the analog macro at 4 GHz, 7 cycles after the step | 1.65 mW | 1.34 mW | FF_POWER | ≤ 30 mW at tt | the same, transistor run | schematic |
+| Lock: behavioural settle, then 12 reference cycles on transistors with the dither running | 1 | 1 | 1 | 1 | loop bench, `signoff sim` of f3dcf3c | model and schematic |
+| Settle held lock from reference cycle | 115 | 129 | 110 | none | the same, settle run | model |
+| Count errors in the transistor run | 0 | 0 | 0 | 0 | the same, transistor run | schematic |
+| Model against transistors after the step | 3.16 % | 7.30 % | 5.43 % | ≤ 20 % | the same | model and schematic |
+| The same on the detector's output, for reference | 13.45 % | 21.5 % | 18.3 % | none | the same | model and schematic |
+| Ring frequency in the loop against the fit, before the loop closes | 0.010 % | 0.006 % | −0.006 % | none | the same, open-loop periods | model and schematic |
+| Supply power of the analog macro at 4 GHz, 7 cycles after the step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | the same, transistor run | schematic |
 | Cold lock from reset, the worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
 | Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.48 / 6.03 / 6.94 MHz | 5.49 / 5.71 / 6.19 MHz | 6.38 / 5.56 / 5.58 MHz | 3 to 8 MHz | model bench | model |
 | Bandwidth at FCW 16 with the dither off | 6.56 MHz | 6.24 MHz | 6.72 MHz | none | model bench | model |
@@ -35,8 +35,8 @@ Every figure names the run that made it and whether it comes from the schematic 
 | The same run's window without ripple | 10.8 ps | 11.1 ps | 10.2 ps | none | model bench | model |
 | Dither delay, codes 0 to 62 | 171 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
 | Dither delay, mean step of one code | 2.77 ps | 4.49 ps | 1.64 ps | none | model bench, dither run | schematic |
-| Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | FF_CODES | none | loop bench, `signoff sim` of f3dcf3c | schematic and model |
-| Mean thermometer step at the settled code, no mismatch | 3.07 MHz | 3.05 MHz | FF_K | ≤ 4 MHz at tt | the same, fit of the sampled points | schematic |
+| Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | 6, 10 and 6, 10 | none | loop bench, `signoff sim` of f3dcf3c | schematic and model |
+| Mean thermometer step at the settled code, no mismatch | 3.07 MHz | 3.05 MHz | 3.37 MHz | ≤ 4 MHz at tt | the same, fit of the sampled points | schematic |
 | Frequency change for +1% supply at the lock code | 0.16 %/% | 0.58 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench in the `.ci/run` of dbd0d9f, which no longer steps the supply | schematic |
 
 The loop bench's figures come from `signoff sim` runs of commit f3dcf3c, where the model takes no offset from the transistor run (`doc/failures.md`). Every other figure in this table comes from the `.ci/run` on a clean clone of commit dbd0d9f, on this machine's ngspice. The model bench at every corner gave the same figures in `signoff sim` runs before that commit. Against the earlier runs, the bandwidth after the FCW change and the supply-step relock moved because the change now has a run of its own. The pushing figure is a single point at the lock code and the thermometer step a fit at the settled code, and neither replaces the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
@@ -208,11 +208,11 @@ CPU time of one thread on this machine's ngspice, which CI uses. The loop bench'
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Loop bench spread of codes (two runs) and dither run | 165 s and 121 s | 110 s and 92 s | FF_SPREAD |
-| Loop bench sampled runs at the lock and settled codes | 132 s | 109 s and 60 s | FF_SAMPLED |
-| Loop bench behavioural settles (200 cycles each) | 24 s (one) | 43 s (two) | FF_SETTLE |
-| Loop bench transistor run (12 cycles, 3 ps) | 428 s | 358 s | FF_TRANSISTOR |
-| Loop bench in all (`cpu_total_s`) | 872 s | 774 s | FF_TOTAL |
+| Loop bench spread of codes (two runs) and dither run | 165 s and 121 s | 110 s and 92 s | 171 s and 106 s |
+| Loop bench sampled runs at the lock and settled codes | 132 s | 109 s and 60 s | 305 s, at 1.5 ps after two collapses |
+| Loop bench behavioural settles (200 cycles each) | 24 s (one) | 43 s (two) | 22 s (one) |
+| Loop bench transistor run (12 cycles, 3 ps) | 428 s | 358 s | 750 s, at 1.5 ps after two collapses |
+| Loop bench in all (`cpu_total_s`) | 872 s | 774 s | 1357 s |
 | Model bench in all | 809 s | 781 s | 915 s |
 | Model bench, longest behavioural run (high) | 177 s | 176 s | 184 s |
 | Model bench on the circuit fault's patched copy | 785 s | | |
