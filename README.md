@@ -19,11 +19,11 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock: behavioural settle, then 12 reference cycles on transistors with the dither running | 1 | 1 | 1 | 1 | loop bench, `signoff sim` of f3dcf3c | model and schematic |
-| Settle held lock from reference cycle | 115 | 129 | 110 | none | the same, settle run | model |
+| Lock: behavioural settle, then 12 reference cycles on transistors with the dither running | 1 | 1 | 1 | 1 | loop bench, `signoff sim` (see below) | model and schematic |
+| Settle held lock from reference cycle | 119 | 129 | 110 | none | the same, settle run | model |
 | Count errors in the transistor run | 0 | 0 | 0 | 0 | the same, transistor run | schematic |
-| Model against transistors after the step | 3.16 % | 7.30 % | 5.43 % | ≤ 20 % | the same | model and schematic |
-| The same on the detector's output, for reference | 13.45 % | 21.5 % | 18.3 % | none | the same | model and schematic |
+| Model against transistors after the step | 0.78 % | 7.30 % | 5.43 % | ≤ 20 % | the same | model and schematic |
+| The same on the detector's output, for reference | 0 % | 21.5 % | 18.3 % | none | the same | model and schematic |
 | Ring frequency in the loop against the fit, before the loop closes | 0.010 % | 0.006 % | −0.006 % | none | the same, open-loop periods | model and schematic |
 | Supply power of the analog macro at 4 GHz, 7 cycles after the step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | the same, transistor run | schematic |
 | Cold lock from reset, the worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
@@ -35,11 +35,11 @@ Every figure names the run that made it and whether it comes from the schematic 
 | The same run's window without ripple | 10.8 ps | 11.1 ps | 10.2 ps | none | model bench | model |
 | Dither delay, codes 0 to 62 | 171 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
 | Dither delay, mean step of one code | 2.77 ps | 4.49 ps | 1.64 ps | none | model bench, dither run | schematic |
-| Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | 6, 10 and 6, 10 | none | loop bench, `signoff sim` of f3dcf3c | schematic and model |
+| Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | 6, 10 and 6, 10 | none | loop bench, `signoff sim` (see below) | schematic and model |
 | Mean thermometer step at the settled code, no mismatch | 3.07 MHz | 3.05 MHz | 3.37 MHz | ≤ 4 MHz at tt | the same, fit of the sampled points | schematic |
 | Frequency change for +1% supply at the lock code | 0.16 %/% | 0.58 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench in the `.ci/run` of dbd0d9f, which no longer steps the supply | schematic |
 
-The loop bench's figures come from `signoff sim` runs of commit f3dcf3c, where the model takes no offset from the transistor run (`doc/failures.md`). Every other figure in this table comes from the `.ci/run` on a clean clone of commit dbd0d9f, on this machine's ngspice. The model bench at every corner gave the same figures in `signoff sim` runs before that commit. Against the earlier runs, the bandwidth after the FCW change and the supply-step relock moved because the change now has a run of its own. The pushing figure is a single point at the lock code and the thermometer step a fit at the settled code, and neither replaces the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
+The loop bench's figures come from `signoff sim` runs where the model takes no offset from the transistor run (`doc/failures.md`): tt from commit e1f0104 at the bench's 2 ps step, ss and ff from commit f3dcf3c, which ran the transistor and sampled runs at 3 ps (ff at 1.5 ps after two collapses). The 3 ps run at tt gave 3.16 % and 13.45 % for the two comparisons. Every other figure in this table comes from the `.ci/run` on a clean clone of commit dbd0d9f, on this machine's ngspice. The model bench at every corner gave the same figures in `signoff sim` runs before that commit. Against the earlier runs, the bandwidth after the FCW change and the supply-step relock moved because the change now has a run of its own. The pushing figure is a single point at the lock code and the thermometer step a fit at the settled code, and neither replaces the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -204,15 +204,15 @@ A relock, a lock or a bandwidth that cannot be found ends the bench with an erro
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses. The loop bench's figures come from `signoff sim` runs of commit f3dcf3c, one corner at a time, while other jobs kept the machine's 8 cores busy (load average 7 to 16). Such a load inflates CPU time: the dither run, the same work in every run, took 79 s in the loop bench of commit 7679eb9 at a load near 4 and 91 to 121 s in these. The loop bench of commit 7679eb9 took 1171 s at tt in all, 809 s of it in the 22-cycle transistor run. The other figures come from the `.ci/run` of commit dbd0d9f, where every bench and corner ran at once on 8 cores. The model bench runs its simulations at a lower priority (nice 10), so that the loop bench's chain of runs, the longest in the spec check, is not held up by it.
+CPU time of one thread on this machine's ngspice, which CI uses. The loop bench's figures come from `signoff sim` runs, one corner at a time, while other jobs kept the machine's 8 cores busy: tt from commit e1f0104 at 2 ps, ss and ff from commit f3dcf3c at 3 ps. Load inflates CPU time: the dither run, the same work in every run, took 79 s in the tt run and in the loop bench of commit 7679eb9, and 92 and 106 s at ss and ff. The loop bench of commit 7679eb9 took 1171 s at tt in all, 809 s of it in the 22-cycle transistor run. The other figures come from the `.ci/run` of commit dbd0d9f, where every bench and corner ran at once on 8 cores. The model bench runs its simulations at a lower priority (nice 10), so that the loop bench's chain of runs, the longest in the spec check, is not held up by it.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Loop bench spread of codes (two runs) and dither run | 165 s and 121 s | 110 s and 92 s | 171 s and 106 s |
-| Loop bench sampled runs at the lock and settled codes | 132 s | 109 s and 60 s | 305 s, at 1.5 ps after two collapses |
-| Loop bench behavioural settles (200 cycles each) | 24 s (one) | 43 s (two) | 22 s (one) |
-| Loop bench transistor run (12 cycles, 3 ps) | 428 s | 358 s | 750 s, at 1.5 ps after two collapses |
-| Loop bench in all (`cpu_total_s`) | 872 s | 774 s | 1357 s |
+| Loop bench spread of codes (two runs) and dither run | 96 s and 79 s | 110 s and 92 s | 171 s and 106 s |
+| Loop bench sampled runs at the lock and settled codes | 128 s | 109 s and 60 s | 305 s, at 1.5 ps after two collapses |
+| Loop bench behavioural settles (200 cycles each) | 23 s (one) | 43 s (two) | 22 s (one) |
+| Loop bench transistor run (12 cycles) | 491 s at 2 ps | 358 s at 3 ps | 750 s, at 1.5 ps after two collapses |
+| Loop bench in all (`cpu_total_s`) | 820 s | 774 s | 1357 s |
 | Model bench in all | 809 s | 781 s | 915 s |
 | Model bench, longest behavioural run (high) | 177 s | 176 s | 184 s |
 | Model bench on the circuit fault's patched copy | 785 s | | |

@@ -76,7 +76,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Loop bench too long for CI.** The bench took 1171 s of CPU at tt, 809 s of it in the 22-cycle transistor run (loop bench at tt through `signoff sim`, commit 7679eb9, one thread). The 8 LSB step ran the thermometer into its clamp, so the transistor run now keeps only the small step, at edge 5, in 12 cycles: 448 s, and the whole bench 871 s with two sampled runs (commit df5fc21). The supply steps and the band top are no longer run, because the model's ring supply does not move at a fixed VDD and the bench starts from preset codes.
 
-**Time step collapsed at 3 ps at ff.** To save CPU, the transistor run and the sampled runs were moved to a 3 ps step, which cost about 16% less on a tt deck cut to 20 ns. At tt the agreement went from 0.35 to 3.16% and at ss it was 7.30% (loop bench through `signoff sim`, commit f3dcf3c). At ff both runs collapsed at 3 ps and at 2.7 ps (time steps of 4e-24 s, the sampled run on `xdut.xbias.pcore`) and ran through only at 1.5 ps, so the bench took 1357 s against 872 s at tt (same commit). Both runs are back at 2 ps, where every corner ran before.
+**Time step collapsed at 3 ps at ff.** To save CPU, the transistor run and the sampled runs were moved to a 3 ps step, which cost about 16% less on a tt deck cut to 20 ns. At tt the agreement went from 0.35 to 3.16% and at ss it was 7.30% (loop bench through `signoff sim`, commit f3dcf3c). At ff both runs collapsed at 3 ps and at 2.7 ps (time steps of 4e-24 s, the sampled run on `xdut.xbias.pcore`) and ran through only at 1.5 ps, so the bench took 1357 s against 872 s at tt (same commit). Both runs are back at 2 ps, where every corner ran before. At tt the bench then gave 0.78% and took 820 s (loop bench at tt through `signoff sim`, commit e1f0104).
 
 ## Dither delay
 
