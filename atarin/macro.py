@@ -552,14 +552,14 @@ SPREAD_CODES = [
     [(5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7), (5, 8, 7), (5, 16, 7)],
 ]
 
-# Rough period at tt (banks off 137 ps, 30 ps a coarse unit, 1.3 ps a fine unit), scaled
+# Rough period at tt (banks off 188 ps, 15.3 ps a coarse unit, 1.05 ps a fine unit), scaled
 # down so that a slow corner still gets its cycles into each segment
 PROCESS_SPEED = {"tt": 0.95, "ff": 0.95}
 SLOW_SPEED = 0.68
 
 
 def rough_frequency(corner, code):
-    return PROCESS_SPEED.get(corner.name, SLOW_SPEED) / (137e-12 + 30e-12 * code[0] + 1.3e-12 * code[1])
+    return PROCESS_SPEED.get(corner.name, SLOW_SPEED) / (188e-12 + 15.3e-12 * code[0] + 1.05e-12 * code[1])
 
 
 def lock_code(params, target_hz, vdd, temp):

@@ -5,6 +5,8 @@ Atarin ring start-up from the parked state and from all nodes at 0
 .include circuits/bias.sp
 .include circuits/header.sp
 .include circuits/ring.sp
+.include circuits/coarse_unit.sp
+.include circuits/fine_unit.sp
 .include circuits/coarse_bank.sp
 .include circuits/fine_bank.sp
 .include circuits/therm_cell.sp

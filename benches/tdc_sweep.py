@@ -24,7 +24,7 @@ CORNERS = {
     "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=105, scale=1.2),
     "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, scale=0.8),
 }
-CELLS = ("bias", "header", "ring", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "refbuf",
+CELLS = ("bias", "header", "ring", "coarse_unit", "fine_unit", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "refbuf",
          "strongarm", "counter", "retime", "outbuf", "ref_dither", "dco", "atarin_analog")
 
 RING = ["a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4"]
