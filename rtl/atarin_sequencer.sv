@@ -78,11 +78,11 @@ module atarin_sequencer #(
   localparam logic [3:0] STATE_PRESET       = 4'd14;
   localparam logic [3:0] STATE_START        = 4'd15;
 
-  // Gains for a 4 MHz bandwidth. K is measured as the phase gained over 32 cycles at therm 15
-  // against therm 0, so the gain per code and cycle is K/480 LSB. With alpha*Kd*fref equal to
-  // 2*pi*4 MHz, alpha = 48.26/K. We take a damping of 1, rho = (alpha*Kd/2)^2/Kd = 1.213/K.
-  // It keeps the jitter peaking near 1 dB and leaves phase margin for the loop's cycle of
-  // latency and for a K measured a few percent off at FCW 12, where a window holds about 25 LSB.
+  // Gains for a measured -3 dB bandwidth near 5 MHz. K is measured as the phase gained over 32
+  // cycles at therm 15 against therm 0, so the gain per code and cycle is K/480 LSB. The
+  // proportional path alone would give 2*pi*3.6 MHz with alpha = 43.91/K, and the two cycles of
+  // latency lift the closed loop's -3 dB point to about 5 MHz with 1.6 to 2 dB of peaking. rho
+  // is scaled with alpha squared, so the damping of the first design is kept.
   localparam int ALPHA_NUMERATOR = 11241;  // 43.91 in 2^-8
   localparam int RHO_NUMERATOR   = 16454;  // 1.004 in 2^-14
 
