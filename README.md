@@ -180,29 +180,29 @@ The model differs from the macro in two inputs that only a testbench drives:
 | c_dec, g_head | fitted decoupling and header output conductance on the model's ring supply |
 | vddco, vdd0 | frequency against VDD itself and the supply it is taken from, where the frequency falls as VDD rises |
 
-Four behavioural runs share three workers, with a 5 ps step for the first three and 200 steps a DCO cycle for the ripple run, which starts when the low run ends. The longest run sets the bench's time, so the FCW change has a run of its own with its own cold start:
+Three behavioural runs share three workers, with a 10 ps step for the first two and 200 steps a DCO cycle for the ripple run. The longest run sets the bench's time, so the FCW change and the supply step ride in the high run after its relocks instead of taking a cold start of their own:
 
 | Run | Content |
 |---|---|
-| high | reset at FCW 16, cold lock, bandwidth window, dither off and a second window, park with +20 °C of drift and wake, park with −20 °C and wake |
-| change | reset at FCW 16, cold lock, FCW 12 written in lock after 560 cycles, bandwidth window, 3% supply step down |
+| high | reset at FCW 16, cold lock, bandwidth window (three windows with tone seeds 7, 8 and 9 at tt), dither off and a 512-cycle window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the fitted FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
-A bandwidth window is 384 reference cycles with seven tones on the reference edges, 1.3 to 26 MHz, each a quarter of a TDC step. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges gives the −3 dB point.
+A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges gives the −3 dB point. At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
 
 | Figure | Meaning |
 |---|---|
 | `cold_lock_us`, `cold_lock_fcw16_us`, `cold_lock_fcw12_us` | reset to the logic's lock flag, the worse of the two |
 | `bw_mhz`, `bw_fcw16_mhz`, `bw_fcw12_mhz`, `bw_16to12_mhz` | closed-loop −3 dB bandwidth, `bw_mhz` the one nearest the 3 and 8 MHz limits |
 | `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison |
+| `bw_scatter_pct` | spread of the three FCW 16 windows at tt over their mean |
 | `relock_cycles`, `relock_up_cycles`, `relock_down_cycles` | reference cycles from wake to the start of a 16-cycle hold within one TDC step |
 | `supply_step_relock_cycles` | the same from a 3% supply step down in lock |
 | `dj_pp_ps`, `dj_noripple_pp_ps` | peak-to-peak time interval error of clk_out over 64 cycles with and without the ripple |
 | `dither_range_ps`, `dither_step_ps`, `dither_step_min_ps`, `dither_step_max_ps` | dither delay on transistors: codes 0 to 62, the mean step, and the least and largest step of one bit |
 | `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run and of all of them |
 
-A relock, a lock or a bandwidth that cannot be found ends the bench with an error.
+A figure that cannot be found is printed at a value that fails its row: a bandwidth of 0 for a window out of lock, 129 or 130 cycles for a relock that never holds, the run's length for a cold lock that never comes, and 4000 ps for a ripple run out of lock. The bench exits with an error only when a simulation fails.
 
 ## How the dco bench works
 
