@@ -59,6 +59,11 @@ def tokens(line):
     return words
 
 
+def _same_subckt(first, second):
+    return ([port.lower() for port in first.ports] == [port.lower() for port in second.ports]
+            and [words for _, words in first.lines] == [words for _, words in second.lines])
+
+
 def read_subckts(text):
     """{lower-case name: Subckt} from a netlist. A line outside a subcircuit other than a
     .param, .include or .option line is refused, as is an unclosed subcircuit."""
@@ -77,9 +82,11 @@ def read_subckts(text):
         elif keyword == ".ends":
             if current is None:
                 raise ValueError(f"line {number}: .ends without .subckt")
-            if current.name.lower() in found:
-                raise ValueError(f"line {number}: subcircuit {current.name} is defined twice")
-            found[current.name.lower()] = current
+            # signoff writes a listed child again inside a listed parent; a copy is harmless
+            first = found.get(current.name.lower())
+            if first is not None and not _same_subckt(first, current):
+                raise ValueError(f"line {number}: subcircuit {current.name} is defined twice, differently")
+            found.setdefault(current.name.lower(), current)
             current = None
         elif current is not None:
             current.lines.append((number, words))

@@ -269,3 +269,9 @@ def test_writer_matches_nets_without_regard_to_case():
                                     ".ends inv\n.subckt top vdd vss a y\nXinv vdd vss a y INV\n.ends top\n")
     elements = mismatch.flatten(subckts, "top")
     assert [words[1:5] for _, words in elements] == [["y", "a", "vss", "vss"], ["y", "a", "vdd", "vdd"]]
+
+
+def test_identical_copy_is_taken_once():
+    text = ".subckt one a\nC1 a 0 1f\n.ends one\n.subckt ONE a\nC1 a 0 1f\n.ends ONE\n"
+    found = mismatch.read_subckts(text)
+    assert list(found) == ["one"] and len(found["one"].lines) == 1
