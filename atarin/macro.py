@@ -322,10 +322,12 @@ BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.driv
               "xbias.kick")
 
 
-def bias_point(corner, supply, folder):
-    """Node voltages of the bias alone at its operating point, {node: volts}."""
+def bias_point(corner, supply, folder, temp=None):
+    """Node voltages of the bias alone at its operating point, {node: volts}. The header's gate
+    filter holds its node for microseconds, so a run at another temperature needs its own."""
     spice_setup(folder, corner)
-    (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {supply:.6g}\n")
+    (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {supply:.6g}\n"
+                                        + (f".temp {temp:.6g}\n" if temp is not None else ""))
     log = run_ngspice(folder, "bias_op.sp")
     found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
     missing = [node for node in BIAS_NODES if node not in found]
@@ -334,10 +336,10 @@ def bias_point(corner, supply, folder):
     return {node: float(found[node]) for node in BIAS_NODES}
 
 
-def initial_conditions(corner, supply, folder):
+def initial_conditions(corner, supply, folder, temp=None):
     """Ring at a1 low and b1 high, the bias at its operating point (worked out in folder). A
     bias that starts from 0 with the supply already up stalled the solver at its start-up leg."""
-    bias = bias_point(corner, supply, folder)
+    bias = bias_point(corner, supply, folder, temp)
     return (f".ic v(xdut.a1)=0 v(xdut.b1)={supply:.4g} "
             + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
 
@@ -424,7 +426,7 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     lines.append(dut_line("atarin_analog"))
     if temp is not None:
         lines.append(f".temp {temp:.6g}")
-    lines.append(initial_conditions(corner, supplies[0], folder / "bias_op"))
+    lines.append(initial_conditions(corner, supplies[0], folder / "bias_op", temp))
     if max_step_ps is None:
         fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
         max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))

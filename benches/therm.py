@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from atarin import measure, mismatch  # noqa: E402
+from atarin import macro, measure, mismatch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = ROOT / "circuits" / "dco.sp"
@@ -122,7 +122,11 @@ def run_codes(corner, folder, oscillator, all_ports, ports, codes, settles, span
              f"{PARK_RELEASE_S + RAMP_S:.6e} 0)"]
     for port in levels[0]:
         lines.append(stepped_source(port, [level[port] for level in levels], starts))
-    lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {max_step_ps:.3g}p")
+    # The whole oscillator's operating point fails now and then on the varactor nodes, so the
+    # run starts from the parked ring and the bias at its own operating point, as the macro runs do.
+    bias = macro.bias_point(corner, corner.vdd, folder / "bias_op")
+    lines.append(f".ic v(a1)=0 v(b1)={corner.vdd:.4g} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
+    lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {max_step_ps:.3g}p uic")
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
 
     cpu = run_ngspice(folder, stop)
