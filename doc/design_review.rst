@@ -387,3 +387,56 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Logic bench ``preset_in_standby``.
      - Built. The case passes (logic bench of commit 9dd2223, model). Without the hold on a copy the preset does
        not run on wake.
+   * - R45
+     - The bandwidth read 6.03, 6.48 and 6.94 MHz at tt with the same K and F, and moved by up to a third with
+       the tone and noise seeds, as much as the margin to either limit.
+     - Serious
+     - 768-cycle windows with six tones, the three near the corner at 0.7 of a TDC step at FCW 12 growing with
+       the square root of FCW. Gains re-centred to 11241/K and 16454/K (0.91 and 0.83 of the first design),
+       which keeps the damping and puts the measured −3 dB point near 5 MHz.
+     - ``bw_scatter_pct`` (three FCW 16 windows at tt) and the bandwidth row at every corner.
+     - Built. The scatter reads 4.4 % against 11.5 % before, and the bandwidth 5.00 / 5.13 / 5.03 MHz at tt, ss
+       and ff (model bench through ``signoff sim`` on the first ring, before the retarget). Figures on the
+       retargeted ring are in the datasheet.
+   * - R46
+     - The loop bench gave the model a 0.1 % frequency offset read from the transistor run it was compared with.
+     - Serious
+     - The codes the loop uses are measured with the reference running, so the TDC and the retime flops load
+       the ring as in the loop, and the model gets no offset. ``loop_offset_pct`` is printed for information.
+     - ``model_agreement`` at tt, ss and ff.
+     - Built. The sampled points read the lock code 0.09 to 0.10 % slower than with the reference held, the
+       size of the old offset, and the agreement is 0.8 % at tt with no offset (loop bench through
+       ``signoff sim`` on the first ring).
+   * - R47
+     - CI took 38.9 minutes and 198.5 core-minutes on a clean clone before four benches were added.
+     - Serious
+     - One small step in 12 transistor cycles, fixed-code points only at the codes each bench uses, a ripple
+       bench of its own for the circuit fault, and CPU seconds printed by every bench.
+     - The whole ``.ci/run`` on a clean clone.
+     - Built. The figures of the last run are in the datasheet and the README's bench times.
+   * - R48
+     - At ss devices, 0.665 V and −10 °C, F/K read 16.5 codes across a major fine carry at FCW 12, and
+       calibration failed on a healthy part.
+     - Serious
+     - Retargeted ring with 40 nm stages, unit-cell coarse bits and a fine bank of repeated MOS varactor units,
+       which follow the thermometer's varactors over the corners, so F/K is about 6 codes at every corner.
+     - Model bench at ``sc``; the oscillator bench's ``therm_reach`` at every corner.
+     - Built. See the datasheet for the figures at ``sc``.
+   * - R49
+     - The fixed-code runs sliced a1 at VDD/2, which lies within a few millivolts of the ring node's peak at ff
+       devices with slow passives.
+     - Serious
+     - Every ring node is sliced at the middle of its own measured swing. The counter's clock input and the output
+       buffer's first stage are level-restored from both ring phases.
+     - Known-answer test on a node peaking at 0.366 to 0.370 V (all 20 edges found), the oscillator bench's
+       duty cycle and count rows.
+     - Built.
+   * - R50
+     - With the resistors 20 % low at slow devices the header left saturation (11 to 13.5 mS of output
+       conductance, 94 ps of ripple jitter, FCW 16 never locking).
+     - Serious
+     - Bias devices resized so that every one stays saturated at every corner, a 3840-fin 40 nm header, and a
+       12 kΩ and 100 pF filter to VDD on the header gate. The header keeps 56 to 275 mV above Vdsat over the
+       corners and crossings (DC operating points of block decks).
+     - The oscillator bench's pushing row and the model bench at ``sc``.
+     - Built. See the datasheet for the pushing and ripple figures at every corner.
