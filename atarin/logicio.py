@@ -1,6 +1,7 @@
 """Register script for the d_cosim logic and its per-cycle trace."""
 
 import csv
+import json
 import math
 from pathlib import Path
 
@@ -209,3 +210,30 @@ def read_trace(path):
     columns["k"] = [s / K_PER_MHZ for s in columns["k_sum"]]
     columns["f"] = [s / F_PER_MHZ for s in columns["f_sum"]]
     return columns
+
+
+# Reference-cycle tables of the macro for the logic bench
+
+TABLE_KEYS = (["period0"] + [f"dtc{k}" for k in range(4)] + [f"dtf{k}" for k in range(5)]
+              + [f"dtt{k}" for k in range(15)])
+
+
+def macro_table(oscillator_json, source):
+    """The per-bit period increments of a bench's fitted oscillator, as the logic bench reads them."""
+    data = json.loads(Path(oscillator_json).read_text())
+    fitted = data.get("fit", data)
+    missing = [key for key in TABLE_KEYS if key not in fitted]
+    if missing:
+        raise ValueError(f"{oscillator_json}: no {', '.join(missing)}")
+    return {"source": source, "unit": "s", **{key: float(fitted[key]) for key in TABLE_KEYS}}
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("oscillator_json")
+    parser.add_argument("--source", required=True)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+    table = macro_table(arguments.oscillator_json, arguments.source)
+    Path(arguments.out).write_text(json.dumps(table, indent=1) + "\n")

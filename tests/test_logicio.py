@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -125,3 +126,16 @@ def test_track_presets_still_write(tmp_path):
 def test_preset_gains_follow_the_sequencer():
     from atarin import budget
     assert (logicio.ALPHA_NUMERATOR, logicio.RHO_NUMERATOR) == budget.read_numerators()
+
+
+def test_macro_table_from_fit(tmp_path):
+    fitted = {key: 1e-12 * index for index, key in enumerate(logicio.TABLE_KEYS)}
+    path = tmp_path / "oscillator.json"
+    path.write_text(json.dumps({"fit": fitted, "locks": {}}))
+    table = logicio.macro_table(path, "a run")
+    assert table["unit"] == "s" and table["source"] == "a run"
+    assert table["dtc0"] == pytest.approx(1e-12) and table["dtt14"] == pytest.approx(24e-12)
+    del fitted["dtf3"]
+    path.write_text(json.dumps({"fit": fitted}))
+    with pytest.raises(ValueError, match="dtf3"):
+        logicio.macro_table(path, "a run")
