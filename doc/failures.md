@@ -21,12 +21,15 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Bias operating point at ss.** After `alterparam` and `reset` the operating point did not converge at node `xbias.pcore`. The oscillator benches set `rshunt=1e12` and `itl1=500`, and run one deck per code.
 
 **Ring edges sliced at half of VDD.** The fixed-code runs found a1's edges at VDD/2, but a1 swings between ground and the ring supply. At ff with slow passives the ring supply sits at 0.366 V against a slice of 0.3675 V, and a run found one cycle where it expected two. Ring nodes are now sliced at the middle of their measured swing, in the fixed-code runs, the supply settling and the counter testbench (`benches/count_capture.sp`, p0), which at tt still gave a capture window of 58 and 59 ps each side at 4 GHz (ngspice on a copy of the deck).
+
 **Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at every corner and at 3.9 to 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
+
 **Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at tt, ss, ff, sc and ff hot, at 4 and 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
 
 **Supply pushing read before the ring supply settled.** After a 1% supply step the frequency at the fastest code overshot by 0.4% and settled with a time constant of about 0.35 ns (dco bench at tt, first trial with a 0.6 ns settle), so a short settle reads the step response and not the static pushing. The dco bench waits 1.5 ns after each supply step.
 
 **Time step collapse after the ring starts.** The dco bench's runs stopped on "Timestep too small" at `xbias.pcore` within 1.5 ns of the park release or the zero start, at tt with a 9.2 or 6.5 ps maximum step and at ff at 4.3 and 3.9 ps, and the shared retry fell back to half the step for the whole run, which cost up to 45 s of a corner. The bench caps its step at 5 ps and retries in steps of 5 to 10% before it halves the step, because a failed try usually costs only the start. At ff the collapse also comes later in a run (6.3 and 8.4 ns into the run at the 3 and 4 GHz codes), and the retries take about half of the bench's time there. A larger iteration limit (`itl4=100`), trapezoidal damping (`xmu` 0.45 and 0.4) and looser `trtol` or `abstol` did not clear the ff start, and a tighter `chgtol` cleared one of three cases. 0.1 fF on every node (`cshunt=1e-16`) cleared all three ff cases and the tt case at 6.5 ps, but it lowered the fastest band by 1.1% at tt (7.135 against 7.215 GHz over the same window), so the bench keeps 0.01 fF (trial decks copied from the dco bench runs at tt and ff).
+
 ## Bias and header
 
 The figures in this section come from block decks of the bias, header, ring and banks at fixed codes (6 ns transients, 4 ns measured after 2 ns), one deck for each supply at VDD ±1%, and from operating points of the bias and header into a ring load fitted to those runs. All are schematic.
@@ -44,6 +47,7 @@ The figures in this section come from block decks of the bias, header, ring and 
 **Pushing after the rework (attempt 2).** Rinj went to 250 kΩ, so that it trims rather than overturns the header's conductance, the Vgs device to 16 fins, which gives the follower 35 mV over Vdsat at sc where 8 fins gave 21 mV, and R1 and R2 to 9.6 and 10.4 kΩ for 2.1 mA at tt and a current within 1% from -10 to 105 °C at each device corner (operating points into the fitted ring load). At the codes nearest 4 GHz, with each supply in a deck of its own, pushing is 0.07 %/% at tt, 0.11 at ss, 0.07 at ff, 0.10 at sc, 0.21 at ss devices with rscale 0.8 and 0.01 at ff devices with rscale 1.2. With VDD stepped by ±1% inside one run, as the oscillator bench does, the gate filter holds the header's Vsg and only its own conductance acts: 0.05 and 0.08 %/% at the 4 and 3 GHz codes at tt, 0.10 and 0.12 at ss, 0.04 and 0.07 at ff, 0.11 and 0.15 at sc, 0.21 and 0.22 at ss devices with rscale 0.8, and 0.03 and 0.07 at ff devices with rscale 1.2. The header has 184, 127, 231 and 83 mV over Vdsat at tt, ss, ff and sc, 56 mV at ss devices with rscale 0.8 and 275 mV at ff devices with rscale 1.2, with an output conductance of 0.64, 0.64, 0.80, 1.41, 1.77 and 0.53 mS (operating points at the ring supply of those runs). Only ss devices with rscale 0.8 sit just above the 0.2 %/% aim, because there the header carries 2.8 mA at 0.21 V of headroom. At fixed codes near 4 GHz the ring drifts by -0.006 %/K at tt, -0.012 at ss and -0.001 at ff between -10 and 105 °C (block decks at each temperature). The ring of the next revision, with its unit-cell banks, gives the same pushing within 0.03 %/% at tt and sc with this bias and header.
 
 **Start-up transient at slow, cold and high resistors.** From a supply ramp over 20 ns, the bias alone reaches its operating point within 8 µs at tt, ss, ff, sc, ss devices with rscale 0.8, ff devices with rscale 1.2 and ff at 105 °C and 0.665 V. At ss devices, -10 °C and rscale 1.2 the time step collapsed at 8 ns into the ramp on node pcore. The first bias collapsed the same way there over a 10 ns ramp. Over a 50 ns ramp the new bias starts at that corner too. The gate filter's time constant (1.2 µs at tt, 1.7 µs with both passives high) sets how long the header takes to settle after power-up.
+
 **Thermometer reach lost at ss and sc with capacitor fine units.** With ideal fine capacitors in unit cells (0.76 fF on a 1-fin switch) the 4 GHz codes gave K of 2.75, 2.59, 1.83 and 3.32 MHz and F of 17.6, 26.0, 20.3 and 11.7 MHz at tt, ss, sc and ff, so F/K was 6.4, 10.0, 11.1 and 3.5 codes and 15K fell short of 2F at ss and sc (free-running fixed-code runs, schematic). The thermometer's varactors lose a quarter of their swing at slow devices while the capacitors grow with cscale. Lowering the ring supply at sc from 0.446 to 0.431 V moved F/K only to 10.8. The fine unit is now an 8-fin NMOS varactor, which follows the thermometer, and F/K reads 5.7 to 6.2 codes at the four corners.
 
 **Overlap at sc with varactor fine units.** The varactor span shrinks at slow devices while the coarse capacitors grow, so with the 11.9 fF coarse unit and 9-fin varactors the band overlap was 0.71 at tt and 0.12 at sc. The coarse unit went down to 9.2 fF, which the narrower spread at the bottom of the range allows (ff every bank on moved from 2.56 to 2.76 GHz), and band 0 overlaps by 0.98 at tt and 0.30 at sc. The coarse unit is now 8.9 fF, and band 0 overlaps by 0.33 at sc and 0.34 there with doubled wire loads (`benches/corner_spread.py` runs of commit 4c944e4).
@@ -151,6 +155,17 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 **Dither delay short at ss.** The dither run used a 2 ns reference period, so the ramp had 1 ns to recover, and at ss code 62 read 363 ps against 397 ps in the block testbench (model bench in CI). The reference now stays low for 2 ns as in the loop, with a 0.7 ns high phase.
 
 **Bias start-up stalled with a 6-bit dither in the macro.** With the 63-cell dither delay in the macro, the fixed-code runs of the loop and model benches aborted at 10 to 190 ps on "Timestep too small" at `xbias.pcore`, at tt and ff, with the supply up at time 0 and the rest of the macro at 0. `rshunt=1e12` alone, a supply ramp of 10 or 200 ps, and the bias started at its own operating point each cleared some runs and not others. The gear method ran through but read the lock code 0.3% slow against trap. The decks now add 0.01 fF on every node (`cshunt=1e-17`) and start the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), and the failing tt deck ran through with the lock code within 0.05% of a trap run that had run through before.
+
+**Bandwidth read high and moved with the seeds.** At tt the windows read 6.04 (FCW 16), 6.48 (FCW 12) and 6.94 MHz (after 16 to 12) against the 4 MHz the gains were set for (model bench at tt, commit 7679eb9). The gains gave 4 MHz through the proportional path alone, and the loop's two cycles of latency lift the corner further, to about 6 MHz in a z-domain model of the PI loop. Three FCW 16 windows after one cold start, with tone seeds 7, 8 and 9 and the old window (seven tones of 0.25 LSB over 384 cycles), read 5.59, 6.27 and 5.73 MHz, a scatter of 11.5% (debugging run of the model at tt on the tt fit of that bench run). The window now runs 768 cycles with six tones, the three that bracket the corner at 0.7 LSB at FCW 12, and the gains are 0.91 (proportional) and 0.83 (integral) of the old ones, which keeps the damping. The three FCW 16 windows read 5.18, 5.01 and 5.23 MHz (`bw_scatter_pct` 4.4), FCW 12 5.00 MHz and after 16 to 12 5.26 MHz (model bench at tt). Windows of 512 cycles at 0.5 LSB still scattered by 2 to 8% in debugging runs.
+
+**d_cosim stalled at park with a 10 ps step.** With the longer step the high run stopped at the first park, printing "XSPICE time is behind vtime" without end. The temperature drift's corners sat exactly on reference edges. They now sit 0.7 ns after the edge, between the reference's and the noise's corners.
+
+**Model bench over its CPU budget.** The model bench took 882 s of CPU at tt, 537 s of it in the behavioural runs (model bench at tt, commit 7679eb9). The output buffer's sharp slice set the time step of runs that never read clk_out: 300 reference cycles of the high run took 27.7 s with it and 17.1 s with a soft slice (debugging runs at tt). The step was also held at 5 ps, and three runs each began with a cold start. The runs that do not read clk_out now give the buffer a 0.5 V slice, the step is 10 ps, and the FCW change joins the high run. Three FCW 16 windows on the same noise read 5.72, 5.77 and 5.83 MHz at 5 ps and 5.68, 5.88 and 5.73 MHz at 10 ps, and a 15 ps step saved nothing more (debugging runs at tt). The bench with the longer windows and the two extra windows at tt took 806 s, 398 s of it behavioural, on a machine shared with other runs, where the fixed-code and dither runs, which did not change, took 446 s against 317 s in a quieter run the same day (model bench at tt).
+
+**No lock at FCW 16 at the slow-cold corner.** At sc on the present circuits normalization measured K 35 and F 118 at FCW 16 (F/K of 25 codes, fine 19 to 20), cal_fail rose 305 cycles after reset and the loop never locked at FCW 16. FCW 12 locked in 1.32 µs and read 5.02 MHz, and 5.41 MHz after 16 to 12. The ripple run from a preset at the FCW 16 lock code never locked either. The bench printed failing figures for the rows it could not reach (bandwidth 0 MHz, relock 129 and 130 cycles, ripple jitter 4000 ps, cold lock 10.47 µs) and exited 0 (model bench at sc). The cause is the fine step against the thermometer's, which the unit-cell fine bank and the retargeted range are to fix.
+
+**Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
+
 ## Sequencer after the logic review
 
 The entries below come from the logic bench (model), run on the worktree while the sequencer fixes for design review R38 to R44 were built, and on throw-away copies where named.
@@ -174,12 +189,15 @@ The entries below come from the model bench at tt through `signoff sim` and from
 **Behavioural check read half the budget.** The first seeded behavioural run at FCW 16 gave 8.2 ps against 16.3 ps from the budget over the same band, and a reference-cycle loop in Python on the same samples gave 21 ps. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down through the header and slows again, which keeps 0.41 of an offset on the noise input at tt. The prediction now takes that share from the fit and reads 6.9 ps, a ratio of 1.19 for one window of one seed.
 
 **Extra crossing at sc.** The budget alone on the fit of the sc model bench gave 11.5 ps for the ring at FCW 12 against 0.7 to 1.1 ps elsewhere, with an ISF rms of 3.9. One a2 rising crossing came half a cycle after the one before it, so the edge fit counted a period too many from there on. A crossing that comes within 0.75 of the median period of the last one kept is now dropped, and more than 5% of such crossings on a node stop the budget. The same run then gave 0.81 ps, and the tt figures did not move.
-**Bandwidth read high and moved with the seeds.** At tt the windows read 6.04 (FCW 16), 6.48 (FCW 12) and 6.94 MHz (after 16 to 12) against the 4 MHz the gains were set for (model bench at tt, commit 7679eb9). The gains gave 4 MHz through the proportional path alone, and the loop's two cycles of latency lift the corner further, to about 6 MHz in a z-domain model of the PI loop. Three FCW 16 windows after one cold start, with tone seeds 7, 8 and 9 and the old window (seven tones of 0.25 LSB over 384 cycles), read 5.59, 6.27 and 5.73 MHz, a scatter of 11.5% (debugging run of the model at tt on the tt fit of that bench run). The window now runs 768 cycles with six tones, the three that bracket the corner at 0.7 LSB at FCW 12, and the gains are 0.91 (proportional) and 0.83 (integral) of the old ones, which keeps the damping. The three FCW 16 windows read 5.18, 5.01 and 5.23 MHz (`bw_scatter_pct` 4.4), FCW 12 5.00 MHz and after 16 to 12 5.26 MHz (model bench at tt). Windows of 512 cycles at 0.5 LSB still scattered by 2 to 8% in debugging runs.
 
-**d_cosim stalled at park with a 10 ps step.** With the longer step the high run stopped at the first park, printing "XSPICE time is behind vtime" without end. The temperature drift's corners sat exactly on reference edges. They now sit 0.7 ns after the edge, between the reference's and the noise's corners.
+## Integration of the retargeted oscillator
 
-**Model bench over its CPU budget.** The model bench took 882 s of CPU at tt, 537 s of it in the behavioural runs (model bench at tt, commit 7679eb9). The output buffer's sharp slice set the time step of runs that never read clk_out: 300 reference cycles of the high run took 27.7 s with it and 17.1 s with a soft slice (debugging runs at tt). The step was also held at 5 ps, and three runs each began with a cold start. The runs that do not read clk_out now give the buffer a 0.5 V slice, the step is 10 ps, and the FCW change joins the high run. Three FCW 16 windows on the same noise read 5.72, 5.77 and 5.83 MHz at 5 ps and 5.68, 5.88 and 5.73 MHz at 10 ps, and a 15 ps step saved nothing more (debugging runs at tt). The bench with the longer windows and the two extra windows at tt took 806 s, 398 s of it behavioural, on a machine shared with other runs, where the fixed-code and dither runs, which did not change, took 446 s against 317 s in a quieter run the same day (model bench at tt).
+**Temperature fit out of range after the gate filter.** The first model bench runs at tt and sc on the retargeted ring and the reworked bias stopped with "temperature coefficient is not within 0.01 1/K" (`signoff sim` of the model bench on the merged tree). The run 20 °C away from the corner took its bias initial conditions from an operating point at the corner's temperature, and the 100 pF gate filter held the header gate there for microseconds, 44 mV off at tt against 105 °C. The bias operating point is now found at the run's own temperature, and both benches then fitted and ran to their end.
 
-**No lock at FCW 16 at the slow-cold corner.** At sc on the present circuits normalization measured K 35 and F 118 at FCW 16 (F/K of 25 codes, fine 19 to 20), cal_fail rose 305 cycles after reset and the loop never locked at FCW 16. FCW 12 locked in 1.32 µs and read 5.02 MHz, and 5.41 MHz after 16 to 12. The ripple run from a preset at the FCW 16 lock code never locked either. The bench printed failing figures for the rows it could not reach (bandwidth 0 MHz, relock 129 and 130 cycles, ripple jitter 4000 ps, cold lock 10.47 µs) and exited 0 (model bench at sc). The cause is the fine step against the thermometer's, which the unit-cell fine bank and the retargeted range are to fix.
+**Thermometer bench without an operating point.** On the merged tree the thermometer bench's band search stopped at its first run with "Timestep too small; initial timepoint: trouble with node vring", because the whole oscillator's operating point fails now and then with the varactor nodes. The runs now start from the parked ring and the bias at its own operating point with `uic`, as the macro runs do.
 
-**Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
+**Same subcircuit twice in the bench netlist.** signoff writes a listed child (`coarse_unit`, `fine_unit`) again inside its listed parent bank, and the thermometer bench's netlist reader refused the second copy. An identical copy is now taken once, and a copy that differs still fails.
+
+**Healthy cold start refused at F/K above 12 codes.** With the 12-code limit in the sequencer, the logic bench's case `fcw_change_16_to_12` ended in cal_fail at coarse 6, fine 15 (K 1.69 MHz, F 21.0 MHz) on the first ring's table. The tables are now drawn from the retargeted ring's model fits at tt and sc (`make logic-tables`), where F/K is about 6 codes, and the bench passes.
+
+**Band overlap short at the slowest band at sc.** With 8-fin fine units the oscillator bench read an overlap of 0.175 of a step between coarse 14 and 15 at sc (`signoff sim` of the dco bench at sc), because the coarse capacitors grow with cscale and the fine varactors do not. At 9 fins the same run reads 0.313, and therm_reach 1.09 there.
