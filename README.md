@@ -138,7 +138,7 @@ In lock the phase error is R − D − ½ plus the delay of the dither code in T
 
 Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW runs the whole start-up in any state, the wake's supply wait included, and every change of the active FCW clears the calibrated flag on the same edge, so a standby that cuts the start-up short still leads to the whole start-up on wake. A wake also runs it when the calibrated flag is clear or cal_fail is set. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error. A preset start written in standby is held, and runs after the wake's supply wait at the FCW written last.
 
-The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` from the tt loop bench fit, and an ss-like table), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
+The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` and `logic_macro_ss.json`, drawn by `make logic-tables` from the model bench fits at tt and at sc, the slow devices at -10 °C), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
 
 ## How the loop bench works
 
