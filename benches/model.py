@@ -265,7 +265,7 @@ DRIFT_START, DRIFT_STOP = 4, 36
 DRIFT_OFFSET_NS = 0.7
 # One cycle more than the latest hold start that meets 128 cycles, plus the hold
 RELOCK_SPAN = 128 + HOLD + 1
-RIPPLE_SETTLE = 96
+RIPPLE_SETTLE = 128
 
 
 def fcw_schedule(changes):
@@ -340,7 +340,10 @@ def ripple_run(oscillator, lock, corner):
     f_mid = fit.model_frequency(oscillator, coarse, fine, 7, corner.vdd, corner.temp)[0]
     k_mhz = (f_high - f_low) / 15 / 1e6
     f_mhz = abs(f_mid - f_next) / 1e6
-    events = [(0.3, "fcw", FCW_HIGH), (0.3, "preset", {"coarse": coarse, "fine": fine, "integral": 7.5, "k": k_mhz, "f": f_mhz})]
+    # The integral starts where the fit puts the target, so the loop locks well before the window
+    integral = min(max((FCW_HIGH * macro.FREF - f_low) / (k_mhz * 1e6), 1.0), 14.0)
+    events = [(0.3, "fcw", FCW_HIGH),
+              (0.3, "preset", {"coarse": coarse, "fine": fine, "integral": integral, "k": k_mhz, "f": f_mhz})]
     quiet = RIPPLE_SETTLE
     rippled = quiet + RIPPLE_WINDOW_CYCLES + RAMP_CYCLES
     stimulus = Stimulus(rippled + RIPPLE_WINDOW_CYCLES + 2, fcw_schedule([(0, FCW_HIGH)]), [], events,
