@@ -128,7 +128,7 @@ and the tests are
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 
-Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the bias's supply-compensation resistor to the follower's gate instead of its source, which raises the pushing at tt from 0.17 to 0.81 %/% (model bench supply steps at tt on a patched copy, at commit 95731b0) and the ripple jitter at tt from 17.0 to 61.6 ps (the fault run of the `.ci/run` of commit dbd0d9f, as of f118dca before it). It is caught by `ripple_jitter_typical`, a project row that holds the ripple limit at tt alone, so that the fault reruns the model bench at one corner and not three.
+Three planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the header gate filter's capacitor to vss instead of vdd, so that every supply step and ripple cycle reaches the header's gate-source voltage in full. It is caught by `ripple_jitter_typical`, a project row of the short ripple bench at tt, so that the fault reruns one bench at one corner. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency, which the thermometer bench catches (120 falling steps of 120 on a patched copy before the retarget).
 
 ## How the logic works
 
