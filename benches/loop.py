@@ -260,15 +260,6 @@ def settled_segments(state, guess_hz):
     return [macro.Segment(code + (t,), guess_hz, weight=macro.LOCK_WEIGHT, sampled=True) for t in sorted({therm, far})]
 
 
-def step_sign_ok(response, therm, small):
-    """The first correction after the step has the step's sign: a later reference edge gives a
-    negative error and lowers the thermometer, and the error shrinks over the window."""
-    line = edge_line(SMALL_STEP_EDGE)
-    sign = -int(np.sign(small))
-    return int(np.sign(response[0]) == sign and np.sign(therm[line] - therm[line - 1]) == sign
-               and abs(response[-1]) < abs(response[0]))
-
-
 def main():
     corner = macro.Corner("loop")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
