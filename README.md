@@ -15,51 +15,31 @@ bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   sear
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 5170f57, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
 
-| Figure | tt | ss | ff | Limit | Run | Source |
+| Figure | tt | ss | ff | sc | Limit | Source |
 |---|---|---|---|---|---|---|
-| Lock: behavioural settle, then 12 reference cycles on transistors with the dither running | 1 | 1 | 1 | 1 | loop bench, `signoff sim` (see below) | model and schematic |
-| Settle held lock from reference cycle | 119 | 129 | 110 | none | the same, settle run | model |
-| Count errors in the transistor run | 0 | 0 | 0 | 0 | the same, transistor run | schematic |
-| Model against transistors after the step | 0.78 % | 7.30 % | 5.43 % | ≤ 20 % | the same | model and schematic |
-| The same on the detector's output, for reference | 0 % | 21.5 % | 18.3 % | none | the same | model and schematic |
-| Ring frequency in the loop against the fit, before the loop closes | 0.010 % | 0.006 % | −0.006 % | none | the same, open-loop periods | model and schematic |
-| Supply power of the analog macro at 4 GHz, 7 cycles after the step | 1.65 mW | 1.34 mW | 2.08 mW | ≤ 30 mW at tt | the same, transistor run | schematic |
-| Cold lock from reset, the worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | ≤ 3 µs (stretch) | model bench | model |
-| Bandwidth at FCW 12 / 16 / after 16 to 12 | 6.48 / 6.03 / 6.94 MHz | 5.49 / 5.71 / 6.19 MHz | 6.38 / 5.56 / 5.58 MHz | 3 to 8 MHz | model bench | model |
-| Bandwidth at FCW 16 with the dither off | 6.56 MHz | 6.24 MHz | 6.72 MHz | none | model bench | model |
-| Relock after 20 °C of drift in standby, the worse direction | 26 | 28 | 26 | ≤ 128 | model bench | model |
-| Relock after a 3% supply droop in lock | 67 | 34 | 0 | ≤ 128 (project) | model bench | model |
-| Deterministic jitter, 5 mV pp at 20 MHz on VDD, peak-to-peak | 17.0 ps | 48.1 ps | 8.7 ps | ≤ 35 ps (stretch 20) | model bench | model |
-| The same run's window without ripple | 10.8 ps | 11.1 ps | 10.2 ps | none | model bench | model |
-| Dither delay, codes 0 to 62 | 171 ps | 277 ps | 101 ps | ≥ 84 ps | model bench, dither run | schematic |
-| Dither delay, mean step of one code | 2.77 ps | 4.49 ps | 1.64 ps | none | model bench, dither run | schematic |
-| Lock codes (coarse, fine) for 4 GHz, and the codes the settle ended on | 3, 18 and 3, 19 | 2, 6 and 2, 8 | 6, 10 and 6, 10 | none | loop bench, `signoff sim` (see below) | schematic and model |
-| Mean thermometer step at the settled code, no mismatch | 3.07 MHz | 3.05 MHz | 3.37 MHz | ≤ 4 MHz at tt | the same, fit of the sampled points | schematic |
-| Frequency change for +1% supply at the lock code | 0.16 %/% | 0.58 %/% | -0.04 %/% | ≤ 0.5 %/% | loop bench in the `.ci/run` of dbd0d9f, which no longer steps the supply | schematic |
+| Lowest frequency, every bank on | 2.23 GHz | 1.78 GHz | 2.82 GHz | 2.48 GHz | ≤ 3.0 GHz | schematic, dco bench |
+| Highest frequency, every bank off | 5.35 GHz | 4.84 GHz | 5.86 GHz | 6.80 GHz | ≥ 4.0 GHz | schematic, dco bench |
+| Least overlap of adjacent coarse bands | 1.22 | 0.41 | 2.71 | 0.31 | ≥ 0.25 of a step | schematic, dco bench |
+| Supply pushing, worst code | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | ≤ 0.5 %/% | schematic, dco bench |
+| Thermometer reach 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.09 | ≥ 1 (project) | schematic, dco bench |
+| Largest thermometer step, 8 mismatch seeds at 10 mV | 3.80 MHz | | | | ≤ 4 MHz | schematic, therm bench |
+| Thermometer steps that do not raise the frequency | 0 | | | | 0 | schematic, therm bench |
+| Lock: behavioural settle, then 12 reference cycles on transistors | 1 | 1 | 1 | | 1 | model and schematic, loop bench |
+| Model against transistors after the small step | 2.1 % | 5.8 % | 6.5 % | | ≤ 20 % | model and schematic, loop bench |
+| Supply power of the analog macro at 4 GHz | 1.67 mW | 1.38 mW | 2.13 mW | | ≤ 30 mW at tt | schematic, loop bench |
+| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.78 ps | 3.60 ps | 4.19 ps | 3.54 ps | ≤ 5 ps | estimate, model bench |
+| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 10.4 ps | 13.5 ps | 8.1 ps | 11.6 ps | ≤ 35 ps (stretch 20) | model bench |
+| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 5.04 MHz | 5.06 MHz | 5.02 MHz | 4.64 MHz | 3 to 8 MHz | model bench |
+| Scatter of three FCW 16 windows | 3.7 % | | | | ≤ 5 % (project) | model bench |
+| Relock after 20 °C of drift in standby, worse direction | 29 | 26 | 56 | 31 | ≤ 128 cycles | model bench |
+| Relock after a 3% supply droop in lock | 59 | 70 | 60 | 47 | ≤ 128 cycles (project) | model bench |
+| Cold lock from reset, worse of FCW 16 and 12 | 1.30 µs | 1.36 µs | 1.31 µs | 1.32 µs | ≤ 3 µs (stretch) | model bench |
+| Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 50.1 % | 49.5 % | 50.1 % | 50.1 % | 45 to 55 % (project) | schematic, dco bench |
+| Logic bench failed cases, of 146; outputs unknown after reset | 0; 0 | | | | 0 | logic bench |
 
-The loop bench's figures come from `signoff sim` runs where the model takes no offset from the transistor run (`doc/failures.md`): tt from commit e1f0104 at the bench's 2 ps step, ss and ff from commit f3dcf3c, which ran the transistor and sampled runs at 3 ps (ff at 1.5 ps after two collapses). The 3 ps run at tt gave 3.16 % and 13.45 % for the two comparisons. Every other figure in this table comes from the `.ci/run` on a clean clone of commit dbd0d9f, on this machine's ngspice. The model bench at every corner gave the same figures in `signoff sim` runs before that commit. Against the earlier runs, the bandwidth after the FCW change and the supply-step relock moved because the change now has a run of its own. The pushing figure is a single point at the lock code and the thermometer step a fit at the settled code, and neither replaces the oscillator and thermometer benches, which are not built yet. The thermometer step of 1.20 MHz given for ff before this work came from the broken ff fit (see `doc/failures.md`), and the logic's own normalization read 3.39 MHz there.
-
-| Figure | tt | ss | ff | Limit | Run | Source |
-|---|---|---|---|---|---|---|
-| Logic bench failed cases, of 110 | 0 | | | 0 | logic bench | logic |
-| Outputs unknown after reset in Icarus | 0 | | | 0 | logic bench | logic |
-| Dither delay, codes 0 to 62, block testbench | 171 ps | 277 ps | 101 ps | ≥ 84 ps | `benches/ref_dither.sp` | schematic |
-| Dither delay, step of one bit, block testbench | 2.65 to 2.78 ps | 4.27 to 4.51 ps | 1.55 to 1.64 ps | none | `benches/ref_dither.sp` | schematic |
-| Dither delay jitter at code 62 | 0.13 ps | 0.31 ps | 0.08 ps | ≤ 0.3 ps | `benches/ref_dither_jitter.sp`, 16 edges, ±18% | estimate |
-| Frequency, every bank off (first loop, no dither) | 7.29 GHz | 6.52 GHz | 7.86 GHz | ≥ 4.0 GHz | `make spread` | schematic |
-| Frequency, every bank on (first loop, no dither) | 1.59 GHz | 1.13 GHz | 2.25 GHz | ≤ 3.0 GHz | `make spread` | schematic |
-
-The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this one.
-
-The corner spread, run by `make spread` with therm at 7 (GHz):
-
-| Corner | coarse 0, fine 0 | coarse 0, fine 31 | coarse 15, fine 0 | coarse 15, fine 31 |
-|---|---|---|---|---|
-| tt | 7.294 | 5.614 | 1.701 | 1.586 |
-| ss | 6.521 | 4.689 | 1.218 | 1.130 |
-| ff | 7.856 | 6.509 | 2.400 | 2.254 |
+The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this design.
 
 ## Ports
 
