@@ -244,25 +244,25 @@ L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_N
 
 As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
 
-The budget by corner (estimate, ps rms, 10 kHz to 100 MHz). tt comes from the model bench at tt through `signoff sim` at commit bf27079 (the same figures again at commit 6023071, 63.2 s of budget CPU), ss and ff from the same bench at commit e19fdf8. At sc the model bench stops before the budget with "the loop did not lock", so its column comes from the budget alone on that bench's fit at sc, with the crossing filter of the last commit.
+The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit 5170f57.
 
 | Source | tt | ss | ff | sc |
 |---|---|---|---|---|
-| ring | 0.80 | 1.02 | 0.67 | 0.81 |
-| header | 18.04 | 16.55 | 17.28 | 7.86 |
-| therm | 0.63 | 0.62 | 0.69 | 0.46 |
-| tdc | 3.22 | 3.26 | 3.26 | 3.22 |
-| dither | 0.06 | 0.11 | 0.03 | 0.14 |
+| ring | 0.70 | 0.87 | 0.61 | 0.54 |
+| header | 2.03 | 1.53 | 2.70 | 1.63 |
+| therm | 0.56 | 0.52 | 0.62 | 0.35 |
+| tdc | 3.05 | 3.09 | 3.08 | 3.07 |
+| dither | 0.06 | 0.10 | 0.03 | 0.14 |
 | refpath | 0.03 | 0.08 | 0.02 | 0.08 |
-| Total at FCW 12 (`rj_fcw12_ps`) | 18.35 | 16.91 | 17.61 | 8.54 |
-| Total at FCW 16 (`rj_fcw16_ps`) | 17.99 | 16.61 | 17.49 | 8.22 |
-| `rj_ps`, limit 5 | 18.35 | 16.91 | 17.61 | 8.54 |
-| Behavioural run at FCW 16 (`rj_model_ps`) | 8.24 | 10.08 | 19.47 | 60.4, not locked |
-| Budget for that run (`rj_model_budget_ps`) | 6.94 | 6.51 | 15.89 | 4.34 |
-| Ratio | 1.19 | 1.55 | 1.22 | 13.9 |
-| CPU of the budget (`rj_cpu_s`) | 62.8 s | 63.2 s | 61.5 s | 65.0 s |
+| Total at FCW 12 (`rj_fcw12_ps`) | 3.78 | 3.60 | 4.19 | 3.54 |
+| Total at FCW 16 (`rj_fcw16_ps`) | 3.18 | 2.93 | 3.67 | 2.91 |
+| `rj_ps`, limit 5 | 3.78 | 3.60 | 4.19 | 3.54 |
+| Behavioural run at FCW 16 (`rj_model_ps`) | 4.04 | 3.05 | 6.18 | 3.92 |
+| Budget for that run (`rj_model_budget_ps`) | 2.20 | 2.17 | 2.25 | 2.03 |
+| Ratio | 1.83 | 1.41 | 2.75 | 1.93 |
+| CPU of the budget (`rj_cpu_s`) | 136 s | 146 s | 127 s | 150 s |
 
-The sources are those at FCW 12, the worse FCW at every corner. The header and bias line sets the total at every corner, because the header gate has no filter yet (design review R20). At ff the fit has no supply coefficient (the frequency falls with VDD), so the model's noise input sees no supply feedback there. The phase noise by source at tt is in `doc/random_jitter_tt.png` (`make jitter-plot` on the tt run above).
+The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line, now behind the 12 kΩ and 100 pF gate filter, comes second (it read 16.5 to 18.0 ps before the filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). The behavioural check reads 1.4 to 2.7 times the budget's own figure for that run (2.0 to 2.3 ps), so it does not confirm the budget's loop shaping. The cause is not found, and the budget stays an estimate that no run has checked.
 
 The estimate leaves out the reference buffer's own edges, the TDC flops' noise, and the part of a kick's charge that reaches the ring supply and moves the phase over the next nanosecond, since the kicks are only about one settling time of the ring supply apart. The kick run holds the `dco` level without the TDC, counter and output buffer loads, so its ring runs fast of the lock frequency by up to 0.7% at sc, 0.3% at ss and 0.2% at tt and ff.
 

@@ -90,7 +90,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 | Total, FCW 16 | 3.18 | 2.93 | 3.67 | 2.91 |
 | Seeded behavioural run sized from the budget | 4.04 | 3.05 | 6.18 | 3.92 |
 
-All figures are estimates from the model bench in the same run. The last line is a short behavioural run whose oscillator carries seeded noise sized from the budget, as a check on the loop shaping. At ff it reads 1.5 times the budget, which is not explained yet. The plot below was drawn by `make jitter-plot` from a `signoff sim` run of the model bench at tt before the fine unit went from 8 to 9 fins, with the same total to 0.01 ps.
+All figures are estimates from the model bench in the same run. The last line is a short behavioural run at FCW 16 whose oscillator carries seeded ring and header noise sized from the budget, as a check on the loop shaping. The budget's own figure for that run is 2.0 to 2.3 ps, so the run reads 1.4 to 2.7 times it. The cause is not found, and the check does not confirm the budget. The plot below was drawn by `make jitter-plot` from a `signoff sim` run of the model bench at tt before the fine unit went from 8 to 9 fins, with the same total to 0.01 ps.
 
 ![Phase noise by source at tt](random_jitter_tt.png)
 
