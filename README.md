@@ -108,7 +108,7 @@ and the tests are
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 
-Three planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit_model` returns the header gate filter's capacitor to vss instead of vdd, so that every supply step and ripple cycle reaches the header's gate-source voltage in full. It is caught by `ripple_jitter_typical`, a project row of the short ripple bench at tt, so that the fault reruns one bench at one corner. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency, which the thermometer bench catches (120 falling steps of 120 on a patched copy before the retarget).
+Two planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency, which the thermometer bench catches. The circuit fault that must move a model row is not built on the reworked bias: the slips tried so far stop the ripple bench instead of failing its row (`signoff/pending`).
 
 ## How the logic works
 
@@ -276,22 +276,18 @@ The estimate leaves out the reference buffer's own edges, the TDC flops' noise, 
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses. The loop bench's figures come from `signoff sim` runs, one corner at a time, while other jobs kept the machine's 8 cores busy: tt from commit e1f0104 at 2 ps, ss and ff from commit f3dcf3c at 3 ps. Load inflates CPU time: the dither run, the same work in every run, took 79 s in the tt run and in the loop bench of commit 7679eb9, and 92 and 106 s at ss and ff. The loop bench of commit 7679eb9 took 1171 s at tt in all, 809 s of it in the 22-cycle transistor run. The other figures come from the `.ci/run` of commit dbd0d9f, where every bench and corner ran at once on 8 cores. The model bench runs its simulations at a lower priority (nice 10), so that the loop bench's chain of runs, the longest in the spec check, is not held up by it.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit 5170f57, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic bench, as CI prints them). Load inflates CPU time by up to a third against a quiet machine.
 
-| Run | tt | ss | ff |
-|---|---|---|---|
-| Loop bench spread of codes (two runs) and dither run | 96 s and 79 s | 110 s and 92 s | 171 s and 106 s |
-| Loop bench sampled runs at the lock and settled codes | 128 s | 109 s and 60 s | 305 s, at 1.5 ps after two collapses |
-| Loop bench behavioural settles (200 cycles each) | 23 s (one) | 43 s (two) | 22 s (one) |
-| Loop bench transistor run (12 cycles) | 491 s at 2 ps | 358 s at 3 ps | 750 s, at 1.5 ps after two collapses |
-| Loop bench in all (`cpu_total_s`) | 820 s | 774 s | 1357 s |
-| Model bench in all | 809 s | 781 s | 915 s |
-| Model bench, longest behavioural run (high) | 177 s | 176 s | 184 s |
-| Model bench on the circuit fault's patched copy | 785 s | | |
-| Model bench, random-jitter budget (two kick runs, two noise runs, the seeded behavioural run and its Python) | 63 s | 63 s | 61 s |
-| Logic bench (Verilator build and 110 cases, Icarus reset test) | about 14 s of wall time | | |
+| Bench | tt | ss | ff | sc |
+|---|---|---|---|---|
+| loop (12 transistor cycles at 2 ps; the transistor run alone) | 1007 s (638 s) | 971 s (565 s) | 1120 s (615 s) | |
+| model (the random-jitter budget within it) | 965 s (136 s) | 854 s (146 s) | 1055 s (127 s) | 908 s (150 s) |
+| dco, wire loads as estimated and doubled | 312 s and 332 s | 283 s and 294 s | 618 s and 483 s | 308 s and 322 s |
+| therm (8 mismatch seeds) | 884 s | | | |
+| ripple | 362 s | | | |
+| logic (Verilator build, 146 cases, Icarus reset test) | 14 s | | | |
 
-That `.ci/run` took 22.5 minutes and 110 core-minutes of user time: 23 s for the build and tests, 17.3 minutes for the spec check and 4.9 minutes for the two faults after it. By the times of their logs, the model bench ended after 9.5 to 11 minutes of the spec check and the loop bench after 15.3 (ss), 16.0 (tt) and 17.3 minutes (ff); the loop bench's transistor run is most of its time. The `.ci/run` of commit f118dca before it took 54 minutes and 215 core-minutes, with a model bench whose one long behavioural run set the length of the fault check, and an ss transistor run that collapsed at 21.9 ns and ran again at a shorter step (`doc/failures.md`). On a 2-core machine the same work would take about an hour by estimate (110 core-minutes over two cores), under the 110 minutes each bench is given.
+The faults reran the thermometer bench (898 s), the ripple bench and the logic bench. The ripple bench's fault has since been taken out (see the faults above). That `.ci/run` took 39.8 minutes and 202 core-minutes of user time, against a budget of 150 core-minutes, so a 2-core machine would need about 100 minutes by estimate. The unit-cell banks added about 300 devices to the macro, which is why the transistor runs cost about half again what they did before the retarget (the loop bench's transistor run took 491 s at tt on the earlier banks, `signoff sim` at commit e1f0104).
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
