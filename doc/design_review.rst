@@ -413,7 +413,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - One small step in 12 transistor cycles, fixed-code points only at the codes each bench uses, a ripple
        bench of its own for the circuit fault, and CPU seconds printed by every bench.
      - The whole ``.ci/run`` on a clean clone.
-     - Built. The figures of the last run are in the datasheet and the README's bench times.
+     - Open. The ``.ci/run`` on a clean clone of commit 5170f57 took 39.8 minutes and 202 core-minutes against
+       150, because the unit-cell banks raised the cost of every transistor run by about half.
    * - R48
      - At ss devices, 0.665 V and −10 °C, F/K read 16.5 codes across a major fine carry at FCW 12, and
        calibration failed on a healthy part.
@@ -421,7 +422,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Retargeted ring with 40 nm stages, unit-cell coarse bits and a fine bank of repeated MOS varactor units,
        which follow the thermometer's varactors over the corners, so F/K is about 6 codes at every corner.
      - Model bench at ``sc``; the oscillator bench's ``therm_reach`` at every corner.
-     - Built. See the datasheet for the figures at ``sc``.
+     - Built. The model bench at ``sc`` locks at FCW 12 and 16 with a bandwidth of 4.64 MHz, and ``therm_reach`` is
+       1.05 to 1.10 at every corner (``.ci/run`` of commit 5170f57).
    * - R49
      - The fixed-code runs sliced a1 at VDD/2, which lies within a few millivolts of the ring node's peak at ff
        devices with slow passives.
