@@ -231,7 +231,7 @@ def test_raw_file_and_device_vectors(tmp_path):
 
 def test_garbled_or_missing_raw_file_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="not a binary raw"):
-        budget.read_raw(CASES / "noise_garbled.raw")
+        budget.read_raw(CASES / "noise_garbled.txt")
     with pytest.raises(budget.BudgetError, match="missing"):
         budget.read_raw(tmp_path / "none.raw")
     write_raw(tmp_path / "short.raw", ["frequency", "onoise_spectrum"], [[1e3, 1.0]])
