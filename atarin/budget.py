@@ -657,7 +657,7 @@ def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_
     cycles = MODEL_SETTLE_CYCLES + MODEL_WINDOW_CYCLES + 2
     period = 1 / fref
     f_mid = fit.model_frequency(model, code[0], code[1], 7, corner.vdd, corner.temp)[0]
-    f_next = fit.model_frequency(model, code[0], min(code[1] + 1, 31), 7, corner.vdd, corner.temp)[0]
+    f_next = fit.model_frequency(model, code[0], macro.fine_neighbour(code[1]), 7, corner.vdd, corner.temp)[0]
     events = [(0.3, "fcw", fcw), (0.3, "preset", {"coarse": code[0], "fine": code[1], "integral": 7.5,
                                                   "k": k_hz / 1e6, "f": abs(f_mid - f_next) / 1e6,
                                                   "step_ps": fit.dither_step_s(model) * 1e12})]

@@ -241,7 +241,7 @@ def gains_mhz(model, code, corner):
         return fit.model_frequency(model, code[0], fine, therm, corner.vdd, corner.temp)[0]
 
     k_mhz = (frequency(code[1], 15) - frequency(code[1], 0)) / 15 / 1e6
-    f_mhz = abs(frequency(code[1], 7) - frequency(min(code[1] + 1, 31), 7)) / 1e6
+    f_mhz = abs(frequency(code[1], 7) - frequency(macro.fine_neighbour(code[1]), 7)) / 1e6
     return k_mhz, f_mhz
 
 

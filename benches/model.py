@@ -336,7 +336,7 @@ def ripple_run(oscillator, lock, corner):
     coarse, fine = lock
     f_low = fit.model_frequency(oscillator, coarse, fine, 0, corner.vdd, corner.temp)[0]
     f_high = fit.model_frequency(oscillator, coarse, fine, 15, corner.vdd, corner.temp)[0]
-    f_next = fit.model_frequency(oscillator, coarse, min(fine + 1, 31), 7, corner.vdd, corner.temp)[0]
+    f_next = fit.model_frequency(oscillator, coarse, macro.fine_neighbour(fine), 7, corner.vdd, corner.temp)[0]
     f_mid = fit.model_frequency(oscillator, coarse, fine, 7, corner.vdd, corner.temp)[0]
     k_mhz = (f_high - f_low) / 15 / 1e6
     f_mhz = abs(f_mid - f_next) / 1e6

@@ -171,3 +171,7 @@ def test_lock_segments_sampled_keep_the_supply_steps_first(monkeypatch):
     assert segments[3].settle_ns == macro.SUPPLY_SETTLE_NS
     with pytest.raises(ValueError, match="unknown lock points"):
         macro.lock_segments(corner, {}, 4e9, supply_steps=True, lock_points=("therm_middle",))
+
+
+def test_fine_neighbour_steps_down_from_the_top_code_as_the_logic_does():
+    assert [macro.fine_neighbour(fine) for fine in (0, 17, 30, 31)] == [1, 18, 31, 30]
