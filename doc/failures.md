@@ -203,3 +203,7 @@ The entries below come from the model bench at tt through `signoff sim` and from
 **Band overlap short at the slowest band at sc.** With 8-fin fine units the oscillator bench read an overlap of 0.175 of a step between coarse 14 and 15 at sc (`signoff sim` of the dco bench at sc), because the coarse capacitors grow with cscale and the fine varactors do not. At 9 fins the same run reads 0.313, and therm_reach 1.09 there.
 
 **Circuit fault that stopped the bench instead of failing its row.** The first `.ci/run` of the retargeted design (clean clone of commit 5170f57) ended in SIGNOFF FAIL, because `fault_circuit_model`, the header gate filter's capacitor returned to vss, made the ripple bench's fit refuse a ring supply that follows VDD by 2.1 V/V, which the model's supply node cannot represent. signoff counts a bench that cannot run as an error, not as a row that went from pass to fail, so the fault was not caught. Two more slips were tried on patched copies with the ripple bench at tt: the same capacitor entered as 100 fF, and the capacitor placed on the mirror side of the filter resistor. In both the ring did not start in the first fixed-code run, so the bench stopped again. The fault is taken out and listed as not built. The same CI run also showed that the script's CPU listing stopped at the first log without a CPU line, which `|| true` now mends.
+
+Four more slips were then run through the ripple bench at tt (`signoff sim` on patched copies). The header at 20 nm length read 23.3 ps and the reference diode at 24 fins 16.6 ps, both within the 35 ps limit, because the ring supply follows VDD more but the ring still locks. The second resistor of the Vgs/R leg at a tenth of its value and the reference diode at 16 fins both raise the header current so far that the ring no longer tunes down to 4 GHz, and both stopped the bench with "F of 0.0 MHz is outside 1.0 to 124 MHz".
+
+**F taken across no step at the top fine code.** That stop was a bench fault, not the slip's. The ripple run, the loop bench's settle and the random-jitter budget took F as the step from the lock code to the next fine code up, clipped at 31, so a lock code at fine 31 gave F = 0. The logic measures F toward code 30 from the top code, and the benches now do the same. With that, the 16-fin reference diode gives an unlocked ripple run and 4000 ps, and it is the model fault (`fault_circuit_model`).
