@@ -1,6 +1,7 @@
 """Oscillator bench: range, band overlap, fine and thermometer steps, supply pushing, start-up,
 count and clock duty cycle of the macro's oscillator on transistors, codes stepped within each run."""
 
+import copy
 import json
 import os
 import re
@@ -44,9 +45,12 @@ SUPPLY_RAMP_PS = 50
 GROUP_SPREAD = 1.25
 
 # The time step can collapse at the bias's pcore node in the first 1.5 ns after the ring
-# starts (tt at 9.2 and 6.5 ps, ff at 4.3 and 3.9 ps), and a step a few percent shorter
-# moves every later time point and passes. A failed try costs only that start, so the
-# step is shortened in small stages before the run is given up. Slow runs take at most 5 ps.
+# starts (tt at 9.2 and 6.5 ps, ff at 4.3 and 3.9 ps), and at ff also late in a run, and a
+# step a few percent shorter moves every later time point and passes. The segments that
+# completed before a collapse are kept, and the rest run again from park at the next step
+# of the list. Segments read against each other (a code and its supply steps, the fine
+# window and the thermometer ends) are joined, so that they always share one run and one
+# time grid. Slow runs take at most 5 ps.
 MAX_STEP_PS = 5
 RETRY_STEPS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.7, 0.6, 0.5)
 
@@ -66,11 +70,11 @@ COUNT_LEAD = 0.1
 
 
 class Segment:
-    def __init__(self, code, f_guess_hz, supply=1.0, settle_ns=SETTLE_NS, cycles=None, hold_ns=None):
+    def __init__(self, code, f_guess_hz, supply=1.0, settle_ns=SETTLE_NS, cycles=None, hold_ns=None, joined=False):
         if cycles is None:
             cycles = max(1, min(CYCLES, int(f_guess_hz * WINDOW_NS * 1e-9)))
         self.code, self.supply, self.settle_ns, self.cycles = code, supply, settle_ns, cycles
-        self.f_guess_hz, self.fixed_hold_ns = f_guess_hz, hold_ns
+        self.f_guess_hz, self.fixed_hold_ns, self.joined = f_guess_hz, hold_ns, joined
 
     @property
     def hold_ns(self):
@@ -176,23 +180,21 @@ def code_bit(code, port):
     return int(index < therm)
 
 
-def stepped_run(corner, slice_, tag, segments, start="park", step_ps=None, vring=None):
-    """One transient through the segments, the ring started from park or from every oscillator
-    node at 0. Returns the waves, the segment start times and whether the ring started.
-    vring, where given, presets the ring supply for a park start."""
+def write_run(corner, slice_, tag, segments, start="park", vring=None):
+    """Run folder of one transient through the segments, the ring started from park or from every
+    oscillator node at 0. Returns the folder, the deck lines without the .tran line, the segment
+    start times and the hold of each segment. vring, where given, presets the ring supply for a
+    park start."""
     text, ports, _ = slice_
     folder = corner.run_dir / tag
     macro.spice_setup(folder, corner, levels=("circuits/dco.sp",))
     (folder / "oscillator.inc").write_text(text)
     with open(folder / "levels.inc", "a") as levels:
         levels.write(".include oscillator.inc\n")
+    for old in ("waves.txt", "dco.log"):
+        (folder / old).unlink(missing_ok=True)
 
-    lead_ns = (PARK_NS if start == "park" else 0.0) + START_NS
-    holds = np.array([segment.hold_ns for segment in segments])
-    holds[0] += lead_ns
-    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]]) * 1e-9
-    stop_ns = round(float(holds.sum()), 4)
-
+    starts, holds = timeline(segments, start)
     lines = [f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} oscillator"]
     for port in ports:
         if re.fullmatch(r"[cft]\d+", port):
@@ -211,28 +213,133 @@ def stepped_run(corner, slice_, tag, segments, start="park", step_ps=None, vring
     else:
         lines.append("Vpark park 0 0")
         lines.append(f".ic {conditions}")
+    return folder, lines, starts, holds
 
-    if step_ps is None:
-        step_ps = min(time_step_ps(segment) for segment in segments)
-    run_with_retry(folder, lines, f".tran 0.5p {stop_ns:.4f}n 0 {{:.3g}}p uic", step_ps, stop_ns * 1e-9)
+
+def timeline(segments, start="park"):
+    """Start time in seconds and hold in ns of each segment, the first one lengthened by the start."""
+    lead_ns = (PARK_NS if start == "park" else 0.0) + START_NS
+    holds = np.array([segment.hold_ns for segment in segments])
+    holds[0] += lead_ns
+    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]]) * 1e-9
+    return starts, holds
+
+
+def stop_ns(holds):
+    return round(float(holds.sum()), 4)
+
+
+def tran_line(holds, step_ps):
+    return f".tran 0.5p {stop_ns(holds):.4f}n 0 {step_ps:.3g}p uic"
+
+
+def zero_start_run(corner, slice_, segment):
+    """Waves of one segment with every oscillator node started at 0. A collapse runs the whole
+    segment again at a shorter step, as there is nothing before it to keep."""
+    folder, lines, _, holds = write_run(corner, slice_, "zero", [segment], start="zero")
+    run_with_retry(folder, lines, holds, time_step_ps(segment))
+    waves = read_waves(folder)
+    macro.check_length(waves["time"], stop_ns(holds) * 1e-9, folder / "waves.txt")
+    return waves
+
+
+def park_run(corner, slice_, tag, segments, step_ps, vring=None):
+    """One try of a run from park. A time-step collapse is returned with the waves that ngspice
+    wrote up to it; any other failure stops the bench."""
+    folder, lines, starts, holds = write_run(corner, slice_, tag, segments, vring=vring)
+    (folder / "run.inc").write_text("\n".join(lines + [tran_line(holds, step_ps)]) + "\n")
+    try:
+        macro.run_ngspice(folder, "dco.sp", stop_s=stop_ns(holds) * 1e-9)
+    except SimulationError:
+        if "Timestep too small" not in log_text(folder):
+            raise
+        return partial_waves(folder), starts, holds, True
+    waves = read_waves(folder)
+    macro.check_length(waves["time"], stop_ns(holds) * 1e-9, folder / "waves.txt")
+    return waves, starts, holds, False
+
+
+def log_text(folder):
+    log = folder / "dco.log"
+    return log.read_text(errors="replace") if log.exists() else ""
+
+
+def read_waves(folder):
     waves = measure.read_wrdata(folder / "waves.txt", VECTORS)
     keep = measure.distinct_times(waves["time"])
-    waves = {name: values[keep] for name, values in waves.items()}
-    macro.check_length(waves["time"], stop_ns * 1e-9, folder / "waves.txt")
-
-    first = starts[0] + (lead_ns + segments[0].settle_ns) * 1e-9
-    started = ring_started(waves, first, min(starts[0] + holds[0] * 1e-9, waves["time"][-1]))
-    return waves, starts, holds, started
+    return {name: values[keep] for name, values in waves.items()}
 
 
-def run_with_retry(folder, lines, tran, step_ps, stop_s):
+def partial_waves(folder):
+    """Waves of a collapsed run, which must end at the last time point of its log."""
+    try:
+        waves = read_waves(folder)
+    except (OSError, ValueError) as failure:
+        raise SimulationError(f"collapsed run {folder.name} left no readable waves: {failure}") from None
+    reached = macro.last_time_point(log_text(folder))
+    end = waves["time"][-1]
+    if reached is None or abs(end - reached) > 1e-6 * reached:
+        shown = "no last time" if reached is None else f"{reached * 1e9:.4f} ns"
+        raise SimulationError(f"waves of collapsed run {folder.name} end at {end * 1e9:.4f} ns, its log at {shown}")
+    return waves
+
+
+def whole_segments(time, starts, holds, segments):
+    """Segments at the head of a run that the waves hold to their end, cut back so that no segment
+    kept is joined to one that is not."""
+    ends = starts + holds * 1e-9
+    whole = int(np.count_nonzero(ends * (1 - 1e-6) <= time[-1])) if len(time) else 0
+    while 0 < whole < len(segments) and segments[whole].joined:
+        whole -= 1
+    return whole
+
+
+def runs_in_parts(segments, run, read, step_ps):
+    """Runs the segments from park and returns their results and whether the ring started in
+    every run whose segments were kept. After a time-step collapse the segments that completed
+    are read from the partial waves, and the rest go to a new run from park at the next shorter
+    step. run(attempt, segments, step_ps) gives the waves, starts, holds and whether the run
+    collapsed, read(waves, starts, holds, segments) the results."""
+    results, remaining = [], list(segments)
+    for attempt, factor in enumerate(RETRY_STEPS):
+        part = [copy.copy(segment) for segment in remaining]
+        part[0].settle_ns = SETTLE_NS
+        waves, starts, holds, collapsed = run(attempt, part, step_ps * factor)
+        whole = whole_segments(waves["time"], starts, holds, part) if collapsed else len(part)
+        if whole:
+            t_start, t_stop = segment_window(waves, starts, holds, part, 0)
+            if not ring_started(waves, t_start, t_stop):
+                return results, False
+            results += read(waves, starts[:whole], holds[:whole], part[:whole])
+        remaining = remaining[whole:]
+        if not remaining:
+            return results, True
+    raise SimulationError(f"the time step collapsed {len(RETRY_STEPS)} times, last at "
+                          f"{RETRY_STEPS[-1]:g} of {step_ps:.3g} ps, with {len(remaining)} segments to run")
+
+
+def park_runs(corner, slice_, tag, segments, step_ps=None, vring=None):
+    """The segments from park, resumed after each collapse in a run folder of its own."""
+    if step_ps is None:
+        step_ps = min(time_step_ps(segment) for segment in segments)
+
+    def run(attempt, part, step):
+        return park_run(corner, slice_, tag if attempt == 0 else f"{tag}_try{attempt + 1}", part, step, vring)
+
+    def read(waves, starts, holds, part):
+        return measure_segments(waves, starts, holds, part, corner, slice_[2])
+
+    return runs_in_parts(segments, run, read, step_ps)
+
+
+def run_with_retry(folder, lines, holds, step_ps):
     """Runs the deck, shortening the step after each time-step collapse; any other failure stops."""
     for attempt, factor in enumerate(RETRY_STEPS):
-        (folder / "run.inc").write_text("\n".join(lines + [tran.format(step_ps * factor)]) + "\n")
+        (folder / "run.inc").write_text("\n".join(lines + [tran_line(holds, step_ps * factor)]) + "\n")
         try:
-            return macro.run_ngspice(folder, "dco.sp", stop_s=stop_s)
+            return macro.run_ngspice(folder, "dco.sp", stop_s=stop_ns(holds) * 1e-9)
         except SimulationError:
-            log = (folder / "dco.log").read_text(errors="replace") if (folder / "dco.log").exists() else ""
+            log = log_text(folder)
             if attempt == len(RETRY_STEPS) - 1 or "Timestep too small" not in log:
                 raise
             (folder / f"dco.collapsed{attempt + 1}.log").write_text(log)
@@ -247,11 +354,17 @@ def ring_started(waves, t_start, t_stop):
     return runs and tuning.opposed(waves["time"], waves["a1"], waves["b1"], t_start, t_stop)
 
 
+def segment_window(waves, starts, holds, segments, index):
+    """Reading window of a segment, from the end of its settle to the end of its hold."""
+    segment = segments[index]
+    t_stop = min(starts[index] + holds[index] * 1e-9, waves["time"][-1])
+    return starts[index] + (holds[index] - segment.hold_ns + segment.settle_ns) * 1e-9, t_stop
+
+
 def measure_segments(waves, starts, holds, segments, corner, clock_net):
     results = []
     for index, segment in enumerate(segments):
-        t_stop = min(starts[index] + holds[index] * 1e-9, waves["time"][-1])
-        t_start = starts[index] + (holds[index] - segment.hold_ns + segment.settle_ns) * 1e-9
+        t_start, t_stop = segment_window(waves, starts, holds, segments, index)
         nodes = {node: waves[node] for node in RING_NODES}
         try:
             f_hz = tuning.ring_frequency(waves["time"], nodes, t_start, t_stop, segment.cycles)
@@ -293,15 +406,13 @@ def run_groups(corner, slice_, tag, segments, vring):
             current = []
         current.append(segment)
     groups.append(current)
-    results, started = [], True
+    results = []
     for number, group in enumerate(groups):
-        group[0].settle_ns = SETTLE_NS
-        waves, starts, holds, ok = stepped_run(corner, slice_, f"{tag}{number}", group, vring=vring)
-        started = started and ok
-        if not ok:
+        measured, started = park_runs(corner, slice_, f"{tag}{number}", group, vring=vring)
+        results += measured
+        if not started:
             return results, False
-        results += measure_segments(waves, starts, holds, group, corner, slice_[2])
-    return results, started
+    return results, True
 
 
 def with_settles(segments):
@@ -312,7 +423,8 @@ def with_settles(segments):
 
 
 def pushed(code, f_guess_hz):
-    return [Segment(code, f_guess_hz, supply=1 + SUPPLY_STEP), Segment(code, f_guess_hz, supply=1 - SUPPLY_STEP)]
+    return [Segment(code, f_guess_hz, supply=1 + SUPPLY_STEP, joined=True),
+            Segment(code, f_guess_hz, supply=1 - SUPPLY_STEP, joined=True)]
 
 
 def find(results, code, supply=1.0):
@@ -336,11 +448,10 @@ def main():
     windows = [PROBE_WINDOW_NS["fastest band"]] * 2 + [PROBE_WINDOW_NS["slowest band"]]
     probe = [Segment(code, 1e9, hold_ns=SETTLE_NS + window, cycles=PROBE_CYCLES)
              for code, window in zip(probe_codes, windows)]
-    waves, starts, holds, start_park = stepped_run(corner, slice_, "probe", probe, step_ps=PROBE_STEP_PS)
+    probe_results, start_park = park_runs(corner, slice_, "probe", probe, step_ps=PROBE_STEP_PS)
     print(f"start_park = {int(start_park)}")
     if not start_park:
         raise SimulationError("the ring did not start from park")
-    probe_results = measure_segments(waves, starts, holds, probe, corner, slice_[2])
     periods = {(result["coarse"], result["fine"]): 1 / result["f_hz"] for result in probe_results}
     vring = float(np.mean([result["vring"] for result in probe_results]))
 
@@ -375,10 +486,10 @@ def main():
 
     coarse4, fine4 = codes["4g"]
     window = range(max(0, fine4 - FINE_WINDOW), min(top_fine, fine4 + FINE_WINDOW) + 1)
-    code_segments = [Segment((coarse4, fine, middle), guess(coarse4, fine)) for fine in window]
+    code_segments = [Segment((coarse4, fine, middle), guess(coarse4, fine), joined=fine > window[0]) for fine in window]
     code4 = (coarse4, fine4, middle)
-    code_segments += [Segment((coarse4, fine4, 0), guess(coarse4, fine4)),
-                      Segment((coarse4, fine4, therm_cells), guess(coarse4, fine4))]
+    code_segments += [Segment((coarse4, fine4, 0), guess(coarse4, fine4), joined=True),
+                      Segment((coarse4, fine4, therm_cells), guess(coarse4, fine4), joined=True)]
     code_segments += pushed(code4, guess(coarse4, fine4))
     code3 = codes["3g"] + (middle,)
     code_segments += [Segment(code3, guess(*codes["3g"]))] + pushed(code3, guess(*codes["3g"]))
@@ -389,7 +500,7 @@ def main():
 
     # start from every oscillator node at 0
     zero = [Segment(code4, guess(coarse4, fine4), hold_ns=ZERO_RUN_NS - START_NS, settle_ns=0.0)]
-    zero_waves, _, _, _ = stepped_run(corner, slice_, "zero", zero, start="zero")
+    zero_waves = zero_start_run(corner, slice_, zero[0])
     end = zero_waves["time"][-1]
     start_zero = ring_started(zero_waves, end - ZERO_WINDOW_NS * 1e-9, end)
 
