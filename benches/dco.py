@@ -310,7 +310,8 @@ def runs_in_parts(segments, run, read, step_ps):
             t_start, t_stop = segment_window(waves, starts, holds, part, 0)
             if not ring_started(waves, t_start, t_stop):
                 return results, False
-            results += read(waves, starts[:whole], holds[:whole], part[:whole])
+            for result in read(waves, starts[:whole], holds[:whole], part[:whole]):
+                results.append({**result, "try": attempt + 1})
         remaining = remaining[whole:]
         if not remaining:
             return results, True

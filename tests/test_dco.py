@@ -116,6 +116,7 @@ def test_a_collapsed_run_is_resumed_from_its_first_unfinished_segment():
     assert resumed[0][2] == dco.SETTLE_NS
     assert segments[2].settle_ns == dco.SUPPLY_SETTLE_NS
     assert codes_of(results) == [(0, 1.0), (1, 1.0), (2, 1.01), (3, 1.0), (4, 1.0)]
+    assert [result["try"] for result in results] == [1, 1, 2, 2, 2]
     for result, segment in zip(results, segments):
         assert result["f_hz"] == pytest.approx(true_hz(segment), rel=1e-4)
         assert result["count_errors"] == 0

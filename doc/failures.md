@@ -30,6 +30,17 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Time step collapse after the ring starts.** The dco bench's runs stopped on "Timestep too small" at `xbias.pcore` within 1.5 ns of the park release or the zero start, at tt with a 9.2 or 6.5 ps maximum step and at ff at 4.3 and 3.9 ps, and the shared retry fell back to half the step for the whole run, which cost up to 45 s of a corner. The bench caps its step at 5 ps and retries in steps of 5 to 10% before it halves the step, because a failed try usually costs only the start. At ff the collapse also comes later in a run (6.3 and 8.4 ns into the run at the 3 and 4 GHz codes), and the retries take about half of the bench's time there. A larger iteration limit (`itl4=100`), trapezoidal damping (`xmu` 0.45 and 0.4) and looser `trtol` or `abstol` did not clear the ff start, and a tighter `chgtol` cleared one of three cases. 0.1 fF on every node (`cshunt=1e-16`) cleared all three ff cases and the tt case at 6.5 ps, but it lowered the fastest band by 1.1% at tt (7.135 against 7.215 GHz over the same window), so the bench keeps 0.01 fF (trial decks copied from the dco bench runs at tt and ff).
 
+**Whole runs repeated after a late collapse at ff.** At ff the dco bench took 618 s of CPU against 312 s at tt (CI run of commit 5170f57). Each collapse started the whole run again from 0 at the next step, and bands4 collapsed five times, the last at 27.9 ns of its 36.7 ns, so it cost 262 s where its passing try took about 131 s. The collapses come from an iteration of the BSIM-CMG devices that returns NaN, after which every shorter step at that time point fails too. ngspice's own options only move them to another time, and nothing in the bias moves at the collapse. ngspice still writes the waves up to the collapse, so the bench now reads the segments that completed before it with the same measurement as a whole run, and runs only the rest as a new run from park at the next step, in a folder of its own (`bands4_try2` and so on). The ring start is judged in every run whose segments are kept. Segments that a figure reads against each other stay in one run, because a code read in another run, or first after a start, moves by 40 to 370 ppm at ff. These are a code and its two supply steps, and the fine window with the thermometer ends at the 4 GHz code. The probe keeps its segments the same way, and the zero-start run, a single segment, is run again whole.
+
+| dco bench through `signoff sim` (schematic) | CPU before | CPU after |
+|---|---|---|
+| ff | 623 s | 522 s |
+| ff, wire 2 | 433 s | 348 s |
+| tt | 312 s (CI) | 314 s |
+| tt, wire 2 | 332 s (CI) | 293 s |
+
+The run before the change (commit e3786e0) gave the CI figures exactly. After it (commit f260d5e) ff gave the same fmax and overlap, duty cycles within 0.01 points, fmin 2.8187 against 2.8188 GHz, pushing 0.0950 at both, fine steps within 0.02 MHz and therm_reach 1.0494 against 1.0493. At ff with wire 2 the slowest band was read first after a start and came out 374 ppm lower (fmin 2.8157 against 2.8167 GHz). Coarse 8 moved by 100 ppm with the step, which moved the 4 GHz code from fine 2 to fine 1 (9.7 and 11.5 MHz from 4 GHz), and the thermometer step read there is 3.059 against 3.032 MHz. tt ran without a collapse and gave the CI figures exactly. The CPU times depend on the machine's load by about 10%.
+
 ## Bias and header
 
 The figures in this section come from block decks of the bias, header, ring and banks at fixed codes (6 ns transients, 4 ns measured after 2 ns), one deck for each supply at VDD ±1%, and from operating points of the bias and header into a ring load fitted to those runs. All are schematic.
