@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,7 +32,6 @@ NOISE_PS_PER_CYCLE = 0.3
 NOISE_SEED = 20260
 NOISE_OFFSET_NS = 1.3
 HOLD = 16
-NICE = 10
 
 # Phase modulation of the reference over a window, tones on multiples of the resolution of
 # TONE_GRID_CYCLES. The tones that bracket the corner are the largest, because their noise
@@ -470,8 +468,6 @@ def print_figures(figures):
 
 
 def main():
-    # In a full run the loop bench's transistor chain is the longest, so this bench yields to it.
-    os.nice(NICE)
     corner = macro.Corner("model")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}

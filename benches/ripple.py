@@ -1,6 +1,5 @@
 """Ripple bench: the model bench's ripple run on a fit of the FCW 16 lock code alone."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,11 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from atarin import fit, macro  # noqa: E402
 from atarin.macro import FCW_HIGH, SimulationError, lock_code, measure_oscillator  # noqa: E402
 from model import (  # noqa: E402
-    NICE, cpu_figures, fitted_model, jitter_step_ps, loop_run, print_figures, ripple_figures, ripple_run)
+    cpu_figures, fitted_model, jitter_step_ps, loop_run, print_figures, ripple_figures, ripple_run)
 
 
 def main():
-    os.nice(NICE)
     corner = macro.Corner("ripple")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}
