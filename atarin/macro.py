@@ -300,17 +300,17 @@ def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
 
 
 # Maximum step of each try, against the one asked for
-RETRY_STEPS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.7, 0.6, 0.5)
+RETRY_STEPS = (1.0, 0.9, 0.5)
 
 
 def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s, outputs=()):
     """Runs a deck whose include ends with the .tran line that tran(max_step_ps) gives. A run
-    whose time step collapses is run again at a step shorter in small stages, down to half.
-    The collapses come from a time point that lands next to a breakpoint of the start-up or of
-    a d_cosim output bridge, and a step a few percent shorter moves every later time point.
-    At ff the fixed-code runs collapse in the first 30 ps, so a failed try costs little, and
-    a run that passed at half the step cost twice as much. Any other failure, or a collapse
-    at every step, stops the bench. With outputs
+    whose time step collapses is run again at 0.9 and then half of the maximum step. The
+    collapses come from a time point that lands next to a breakpoint of the start-up or of a
+    d_cosim output bridge, and a slightly shorter step moves every later time point, at
+    little more cost. Finer stages cost more at ff, where a run that gets past the first
+    30 ps at 0.7 or 0.8 of the step still collapses some nanoseconds later. Any other
+    failure, or a third collapse, stops the bench. With outputs
     named, an identical run of another bench at this corner lends its files (shared_run)."""
     (folder / include).write_text("\n".join(lines + [tran(max_step_ps)]) + "\n")
     if outputs:

@@ -218,3 +218,5 @@ The entries below come from the model bench at tt through `signoff sim` and from
 Four more slips were then run through the ripple bench at tt (`signoff sim` on patched copies). The header at 20 nm length read 23.3 ps and the reference diode at 24 fins 16.6 ps, both within the 35 ps limit, because the ring supply follows VDD more but the ring still locks. The second resistor of the Vgs/R leg at a tenth of its value and the reference diode at 16 fins both raise the header current so far that the ring no longer tunes down to 4 GHz, and both stopped the bench with "F of 0.0 MHz is outside 1.0 to 124 MHz".
 
 **F taken across no step at the top fine code.** That stop was a bench fault, not the slip's. The ripple run, the loop bench's settle and the random-jitter budget took F as the step from the lock code to the next fine code up, clipped at 31, so a lock code at fine 31 gave F = 0. The logic measures F toward code 30 from the top code, and the benches now do the same. With that, the 16-fin reference diode gives an unlocked ripple run and 4000 ps, and it is the model fault (`fault_circuit_model`).
+
+**Finer retries of the fixed-code runs cost more at ff.** With the retry step lowered in stages of 5 to 10% (1.0, 0.95 ... 0.5 of the step) the model bench at ff took 1111 s against 1055 s in CI (`signoff sim` of the model bench at ff). The runs collapse in the first 30 ps at 0.8 to 1.0 of the step, and a try that got past that collapsed again 1.9 to 8.7 ns in at 0.7 to 0.85, so spread1 cost 191 s and lock12 184 s against 131 and 132 s at half the step. A start with forced time points every picosecond over the first 60 ps cleared the early collapse but not the later one (copies of the ff lock16 and spread1 decks at 4 ps, 2.5 and 2.8 ns). The retry is back at 0.9 and then half of the step.
