@@ -205,11 +205,11 @@ def mismatch_subckt(subckts, top, name, seed, sigma=SIGMA_V):
 MIN_SWING_V = 0.1
 
 
-def window_frequency(time, v, t_start, t_stop):
-    """Frequency over the whole cycles of rising edges inside t_start..t_stop. Edges are taken
-    at half of the node's swing inside the window, because a ring node swings to the ring
-    supply and not to VDD."""
-    time, v = np.asarray(time, dtype=float), np.asarray(v, dtype=float)
+def window_frequency(time, v, t_start, t_stop, rising=True):
+    """Frequency over the whole cycles of rising (or falling) edges inside t_start..t_stop.
+    Edges are taken at half of the node's swing inside the window, because a ring node swings
+    to the ring supply and not to VDD."""
+    time, v = measure._waveform(time, v)
     if not t_start < t_stop:
         raise ValueError(f"empty window {t_start:.6g} s to {t_stop:.6g} s")
     if len(time) == 0 or t_start < time[0] or t_stop > time[-1]:
@@ -218,11 +218,28 @@ def window_frequency(time, v, t_start, t_stop):
     low, high = float(v[inside].min()), float(v[inside].max())
     if high - low < MIN_SWING_V:
         raise ValueError(f"swing of {(high - low) * 1e3:.1f} mV from {t_start:.6g} s, the ring is not running")
-    edges = measure.crossings(time, v, (low + high) / 2, rising=True)
+    edges = measure.crossings(time, v, (low + high) / 2, rising=rising)
     edges = edges[(edges >= t_start) & (edges <= t_stop)]
     if len(edges) < 2:
-        raise ValueError(f"{len(edges)} rising edges from {t_start:.6g} s to {t_stop:.6g} s, no whole cycle")
+        kind = "rising" if rising else "falling"
+        raise ValueError(f"{len(edges)} {kind} edges from {t_start:.6g} s to {t_stop:.6g} s, no whole cycle")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ring_window_frequency(time, nodes, t_start, t_stop):
+    """Mean of window_frequency over the rising and the falling edges of every ring node.
+    nodes maps a node name to its waveform. The nodes' edges are spread over the cycle, so
+    their errors from the time grid largely average out."""
+    if not nodes:
+        raise ValueError("no ring nodes to measure")
+    estimates = []
+    for name, v in nodes.items():
+        for rising in (True, False):
+            try:
+                estimates.append(window_frequency(time, v, t_start, t_stop, rising))
+            except ValueError as failure:
+                raise ValueError(f"{name}: {failure}") from None
+    return float(np.mean(estimates))
 
 
 # Steps of a code sweep

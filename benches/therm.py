@@ -19,6 +19,7 @@ LEVEL = ROOT / "circuits" / "dco.sp"
 DECK = "therm.sp"
 OSCILLATOR = "dco"
 DRAWN = "dco_drawn"
+RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
 
 TARGET_HZ = 4.0e9
 BAND_TOLERANCE = 0.01
@@ -32,22 +33,27 @@ PARK_RELEASE_S = 0.2e-9
 TAIL_S = 20e-12
 
 # Band search at the nominal thresholds. The fit run's first code runs near 7 GHz, so its
-# step is 50 a cycle of 8 GHz; the check runs stay within 15% of the target.
+# step is 50 a cycle of 8 GHz; the check runs stay within 15% of the target. A span holds at
+# least one whole cycle of the slowest fit code (3.3 GHz at tt) with room for ss.
 FIT_STEP_PS = 2.5
 FIT_SETTLE_S = 0.4e-9
-FIT_SPAN_S = 1.0e-9
+FIT_SPAN_S = 0.6e-9
 CHECK_STEP_PS = 4.3
 CHECK_SETTLE_S = 0.6e-9
-CHECK_SPAN_S = 1.5e-9
+CHECK_SPAN_S = 0.75e-9
 SEARCH_START_S = 2.0e-9
 SEARCH_TRIES = 4
 
 # Seed runs hold every thermometer code in one transient. The ring's frequency drifts for
 # about 6 ns after park is released (2.4 MHz, most of it in the first 4 ns), so the first
 # code is measured just before 6 ns. A code step settles within two cycles.
+# Every code is read from the rising and falling edges of all eight ring nodes. Their time-grid
+# errors partly cancel, so five cycles read as closely as ten cycles of a1's rising edges did.
+# The ring keeps drifting up by about 0.024 MHz a ns for the whole run, so every step reads
+# high by that rate times the hold (0.05 MHz at 8.5 cycles).
 START_S = 6.0e-9
 SETTLE_CYCLES = 3
-MEASURE_CYCLES = 10
+MEASURE_CYCLES = 5
 
 
 class SimulationError(RuntimeError):
@@ -130,13 +136,13 @@ def run_codes(corner, folder, oscillator, all_ports, ports, codes, settles, span
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
 
     cpu = run_ngspice(folder, stop)
-    waves = measure.read_wrdata(folder / "therm.txt", ["a1"])
+    waves = measure.read_wrdata(folder / "therm.txt", RING_NODES, single_scale=True)
     keep = measure.distinct_times(waves["time"])
-    time, a1 = waves["time"][keep], waves["a1"][keep]
+    time, nodes = waves["time"][keep], {node: waves[node][keep] for node in RING_NODES}
     frequencies = []
     for code, start, settle, span in zip(codes, starts, settles, spans):
         try:
-            frequencies.append(mismatch.window_frequency(time, a1, start + settle, start + settle + span))
+            frequencies.append(mismatch.ring_window_frequency(time, nodes, start + settle, start + settle + span))
         except ValueError as failure:
             raise SimulationError(f"{folder.name}, code {code}: {failure}") from None
     return frequencies, cpu
@@ -269,6 +275,9 @@ def main():
         raise SimulationError(f"no .subckt {OSCILLATOR} in {LEVEL}")
     all_ports = subckts[OSCILLATOR].ports
     ports = code_ports(all_ports)
+    missing = [node for node in RING_NODES if node not in all_ports]
+    if missing:
+        raise SimulationError(f"ring nodes {', '.join(missing)} are not ports of {OSCILLATOR}")
 
     nominal, _ = mismatch.mismatch_subckt(subckts, OSCILLATOR, DRAWN, 0, sigma=0.0)
     band = search_band(corner, nominal, all_ports, ports)

@@ -12,8 +12,9 @@ Cw_vring vring 0 {0.15f*wire}
 * KLU, because Sparse 1.3 took three to four times its CPU on two of the eight seeds, with equal results
 .option method=trap rshunt=1e12 klu
 .control
+set wr_singlescale
 run
-wrdata therm.txt v(a1)
+wrdata therm.txt v(a1) v(a2) v(a3) v(a4) v(b1) v(b2) v(b3) v(b4)
 let last_time = time[length(time) - 1]
 print last_time
 .endc

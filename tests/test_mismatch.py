@@ -215,6 +215,80 @@ def test_window_outside_the_wave_fails():
         mismatch.window_frequency(time, v, 2.0e-9, 1.0e-9)
 
 
+def pulse_wave(rises, falls, low=0.0, high=0.4, stop=4e-9, step=1e-12):
+    """Square wave that rises and falls at the given times (each edge 10 ps long)."""
+    time = np.arange(0.0, stop, step)
+    v = np.full_like(time, low if rises[0] < falls[0] else high)
+    for edge in sorted([(t, high) for t in rises] + [(t, low) for t in falls]):
+        start, level = edge
+        before = v[np.searchsorted(time, start) - 1]
+        ramp = np.clip((time - start) / 10e-12, 0.0, 1.0)
+        after = time >= start
+        v[after] = before + (level - before) * ramp[after]
+    return time, v
+
+
+def test_window_frequency_reads_the_falling_edges_apart_from_the_rising():
+    # rising edges every 0.25 ns, falling edges that spread to 3 cycles in 0.8 ns
+    rises = [0.6e-9, 0.85e-9, 1.1e-9, 1.35e-9]
+    falls = [0.7e-9, 0.95e-9, 1.2e-9, 1.5e-9]
+    time, v = pulse_wave(rises, falls)
+    assert mismatch.window_frequency(time, v, 0.5e-9, 1.6e-9) == pytest.approx(4.0e9, rel=1e-4)
+    assert mismatch.window_frequency(time, v, 0.5e-9, 1.6e-9, rising=False) == pytest.approx(3 / 0.8e-9, rel=1e-4)
+
+
+def test_ring_frequency_averages_both_edges_of_every_node():
+    ring = {name: ring_wave(4.0e9, 0.0, 0.41)[1] for name in ("a1", "b1")}
+    time, _ = ring_wave(4.0e9, 0.0, 0.41)
+    ring["a1"] = np.roll(ring["a1"], 31)
+    assert mismatch.ring_window_frequency(time, ring, 0.5e-9, 3.5e-9) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_ring_frequency_is_the_mean_of_the_nodes_in_both_orders():
+    time, fast = ring_wave(4.0e9, 0.0, 0.41)
+    _, slow = ring_wave(3.0e9, 0.0, 0.41)
+    for nodes in ({"a1": fast, "a2": slow}, {"a2": slow, "a1": fast}):
+        assert mismatch.ring_window_frequency(time, nodes, 0.5e-9, 3.5e-9) == pytest.approx(3.5e9, rel=1e-4)
+
+
+def test_ring_frequency_spreads_the_time_grid_error():
+    # 50 steps a cycle: the eight phases' sixteen edge sets read closer than a1's rising edges
+    step = 5e-12
+    time = np.arange(0.0, 6e-9, step)
+    f_hz = 3.9e9
+    nodes = {f"n{index}": 0.2 + 0.2 * np.tanh(4 * np.sin(2 * math.pi * f_hz * time - index * math.pi / 8))
+             for index in range(8)}
+    errors_a1, errors_ring = [], []
+    for start in np.arange(0.5e-9, 4.5e-9, 0.1e-9):
+        stop = start + 4.5 / f_hz
+        errors_a1.append(mismatch.window_frequency(time, nodes["n0"], start, stop) / f_hz - 1)
+        errors_ring.append(mismatch.ring_window_frequency(time, nodes, start, stop) / f_hz - 1)
+    assert np.sqrt(np.mean(np.square(errors_ring))) < 0.5 * np.sqrt(np.mean(np.square(errors_a1)))
+
+
+def test_ring_frequency_names_the_node_that_stopped():
+    time, v = ring_wave(4.0e9, 0.0, 0.41)
+    with pytest.raises(ValueError, match="b2: .*not running"):
+        mismatch.ring_window_frequency(time, {"a1": v, "b2": np.full_like(v, 0.2)}, 0.5e-9, 3.5e-9)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda v: {}, "no ring nodes"),
+    (lambda v: {"a1": v, "a2": v[:-1]}, "a2: .*differ in length"),
+    (lambda v: {"a1": v, "a2": np.where(v > 0.3, np.nan, v)}, "a2: .*NaN"),
+])
+def test_ring_frequency_refuses_missing_or_garbled_nodes(garble, message):
+    time, v = ring_wave(4.0e9, 0.0, 0.41)
+    with pytest.raises(ValueError, match=message):
+        mismatch.ring_window_frequency(time, garble(v), 0.5e-9, 3.5e-9)
+
+
+def test_ring_frequency_needs_a_whole_cycle_of_every_edge_set():
+    time, v = ring_wave(4.0e9, 0.0, 0.41)
+    with pytest.raises(ValueError, match="falling edges"):
+        mismatch.ring_window_frequency(time, {"a1": v}, 0.49e-9, 0.76e-9)
+
+
 # band of the target
 
 CASE_INCREMENTS = {"constant": 140e-12, "coarse": [8e-12, 16e-12, 32e-12, 64e-12],
