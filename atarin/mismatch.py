@@ -229,7 +229,7 @@ def window_frequency(time, v, t_start, t_stop, rising=True):
 def ring_window_frequency(time, nodes, t_start, t_stop):
     """Mean of window_frequency over the rising and the falling edges of every ring node.
     nodes maps a node name to its waveform. The nodes' edges are spread over the cycle, so
-    their errors from the time grid largely average out."""
+    their interpolation errors on the time grid partly average out."""
     if not nodes:
         raise ValueError("no ring nodes to measure")
     estimates = []
