@@ -411,10 +411,13 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - CI took 38.9 minutes and 198.5 core-minutes on a clean clone before four benches were added.
      - Serious
      - One small step in 12 transistor cycles, fixed-code points only at the codes each bench uses, a ripple
-       bench of its own for the circuit fault, and CPU seconds printed by every bench.
+       bench of its own for the circuit fault, and CPU seconds printed by every bench. Later: the benches at
+       one corner share identical fixed-code and dither runs, a collapsed dco run resumes from its last
+       finished segment, the thermometer reads every node over five cycles, and the thermometer fault is read
+       on the dco bench at tt.
      - The whole ``.ci/run`` on a clean clone.
-     - Open. The ``.ci/run`` on a clean clone of commit 5170f57 took 39.8 minutes and 202 core-minutes against
-       150, because the unit-cell banks raised the cost of every transistor run by about half.
+     - Open. The ``.ci/run`` on a clean clone of commit fbcab1c took 26.9 minutes and 161 core-minutes against
+       150 (202 at commit 5170f57). The unit-cell banks raised the cost of every transistor run by about half.
    * - R48
      - At ss devices, 0.665 V and −10 °C, F/K read 16.5 codes across a major fine carry at FCW 12, and
        calibration failed on a healthy part.

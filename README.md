@@ -15,7 +15,7 @@ bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   sear
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 5170f57, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit fbcab1c, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
 
 | Figure | tt | ss | ff | sc | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Least overlap of adjacent coarse bands | 1.22 | 0.41 | 2.71 | 0.31 | ≥ 0.25 of a step | schematic, dco bench |
 | Supply pushing, worst code | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | ≤ 0.5 %/% | schematic, dco bench |
 | Thermometer reach 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.09 | ≥ 1 (project) | schematic, dco bench |
-| Largest thermometer step, 8 mismatch seeds at 10 mV | 3.80 MHz | | | | ≤ 4 MHz | schematic, therm bench |
+| Largest thermometer step, 8 mismatch seeds at 10 mV | 3.73 MHz | | | | ≤ 4 MHz | schematic, therm bench |
 | Thermometer steps that do not raise the frequency | 0 | | | | 0 | schematic, therm bench |
 | Lock: behavioural settle, then 12 reference cycles on transistors | 1 | 1 | 1 | | 1 | model and schematic, loop bench |
 | Model against transistors after the small step | 2.1 % | 5.8 % | 6.5 % | | ≤ 20 % | model and schematic, loop bench |
@@ -204,24 +204,24 @@ A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with
 | `start_park`, `start_zero` | 1 when a1 and b1 swing by half the ring supply, complete two cycles and move in opposition |
 | `cpu_total_s`, `cpu_ngspice_s` | CPU time of the bench and of its ngspice runs |
 
-Figures of the dco bench through `signoff sim` at each corner and wire load, one run at a time (`make dco-runs` and the same at `--at wire=2`), on the level-restored counter and output buffer (schematic):
+Figures of the dco bench at each corner and wire load from the `.ci/run` on a clean clone of commit fbcab1c, where every run shared the machine's 8 cores with the others (schematic):
 
 | Figure | tt | ss | ff | sc | tt, wire 2 | ss, wire 2 | ff, wire 2 | sc, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|---|---|
-| Lowest frequency, every bank on | 1.584 GHz | 1.129 GHz | 2.251 GHz | 1.417 GHz | 1.583 GHz | 1.128 GHz | 2.250 GHz | 1.417 GHz | ≤ 3.0 GHz |
-| Highest frequency, every bank off | 7.243 GHz | 6.472 GHz | 7.804 GHz | 8.312 GHz | 7.109 GHz | 6.338 GHz | 7.682 GHz | 8.134 GHz | ≥ 4.0 GHz |
-| Least band overlap (at coarse 7 to 8) | 0.333 | 0.345 | 0.314 | 0.357 | 0.277 | 0.297 | 0.247 | 0.311 | ≥ 0.25 |
-| Supply pushing, worst code and side | 0.23 %/% | 0.62 %/% | 0.17 %/% | 1.68 %/% | 0.23 %/% | 0.62 %/% | 0.16 %/% | 1.68 %/% | ≤ 0.5 %/% |
-| Largest / smallest fine step near 4 GHz | 38.3 / 18.0 MHz | 47.4 / 28.1 MHz | 21.3 / 11.2 MHz | 35.3 / 22.8 MHz | 48.2 / 15.5 MHz | 54.8 / 23.9 MHz | 25.3 / 9.4 MHz | 56.7 / 19.6 MHz | none |
-| Mean thermometer step at the 4 GHz code | 3.07 MHz | 3.05 MHz | 3.40 MHz | 2.24 MHz | 3.06 MHz | 3.08 MHz | 3.43 MHz | 2.25 MHz | none |
-| Thermometer reach, 15K over twice the largest fine step | 0.60 | 0.48 | 1.20 | 0.48 | 0.48 | 0.42 | 1.02 | 0.30 | ≥ 1 (project) |
-| Duty cycle at the spine, 3 / 4 GHz | 50.0 / 50.0 % | 49.6 / 49.5 % | 50.1 / 50.1 % | 50.1 / 50.1 % | 50.4 / 50.5 % | 50.1 / 50.2 % | 50.3 / 50.4 % | 50.6 / 50.8 % | 45 to 55 % (project) |
+| Lowest frequency, every bank on | 2.225 GHz | 1.776 GHz | 2.819 GHz | 2.484 GHz | 2.224 GHz | 1.775 GHz | 2.816 GHz | 2.483 GHz | ≤ 3.0 GHz |
+| Highest frequency, every bank off | 5.345 GHz | 4.841 GHz | 5.864 GHz | 6.804 GHz | 5.233 GHz | 4.730 GHz | 5.759 GHz | 6.644 GHz | ≥ 4.0 GHz |
+| Least band overlap (coarse pair) | 1.223 (8 to 9) | 0.408 (12 to 13) | 2.707 (0 to 1) | 0.313 (14 to 15) | 1.257 (2 to 3) | 0.428 (12 to 13) | 2.787 (0 to 1) | 0.331 (14 to 15) | ≥ 0.25 |
+| Supply pushing, worst code and side | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | 0.10 %/% | 0.13 %/% | 0.09 %/% | 0.16 %/% | ≤ 0.5 %/% |
+| Largest / smallest fine step near 4 GHz | 19.4 / 18.0 MHz | 17.5 / 16.1 MHz | 21.7 / 20.3 MHz | 11.7 / 11.0 MHz | 19.0 / 18.1 MHz | 17.2 / 15.8 MHz | 21.5 / 20.6 MHz | 11.7 / 11.1 MHz | none |
+| Mean thermometer step at the 4 GHz code | 2.74 MHz | 2.55 MHz | 3.04 MHz | 1.70 MHz | 2.75 MHz | 2.51 MHz | 3.06 MHz | 1.70 MHz | none |
+| Thermometer reach, 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.09 | 1.09 | 1.09 | 1.07 | 1.09 | ≥ 1 (project) |
+| Duty cycle at the spine, 3 / 4 GHz | 50.0 / 50.1 % | 49.6 / 49.5 % | 50.0 / 50.1 % | 50.1 / 50.1 % | 50.4 / 50.5 % | 50.1 / 50.2 % | 50.3 / 50.4 % | 50.6 / 50.8 % | 45 to 55 % (project) |
 | Counter errors at the fastest code | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (project) |
 | Start from park / from every node at 0 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) |
-| 4 GHz code (coarse, fine) | 3, 19 | 2, 8 | 6, 9 | 3, 20 | 3, 18 | 2, 7 | 6, 7 | 3, 19 | none |
-| CPU time of the bench | 215 s | 162 s | 316 s | 190 s | 209 s | 154 s | 262 s | 162 s | none |
+| 4 GHz code (coarse, fine) | 4, 4 | 2, 4 | 8, 3 | 6, 20 | 4, 1 | 1, 19 | 8, 1 | 6, 17 | none |
+| CPU time of the bench | 313 s | 288 s | 520 s | 307 s | 287 s | 266 s | 343 s | 288 s | none |
 
-The CPU times were taken while other work loaded the machine's 8 cores (load average about 10), which makes them longer than on a quiet machine, and most of the ff time goes to runs that collapsed at `xbias.pcore` and were run again at a shorter step (`doc/failures.md`). The same bench at tt took 166 s in an earlier run with fewer band runs.
+At ff most of the time goes to runs whose time step collapses. A collapsed run keeps the segments that finished and starts the ring again for the rest at a shorter step, so the bench costs about 1.7 times what it does at tt (`doc/failures.md`).
 
 `make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` (band ends against the coarse code and the fine steps near 4 GHz at tt, ss, ff and sc) from them.
 
@@ -246,7 +246,7 @@ L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_N
 
 As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
 
-The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit 5170f57.
+The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit fbcab1c.
 
 | Source | tt | ss | ff | sc |
 |---|---|---|---|---|
@@ -278,18 +278,18 @@ The estimate leaves out the reference buffer's own edges, the TDC flops' noise, 
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit 5170f57, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic bench, as CI prints them). Load inflates CPU time by up to a third against a quiet machine.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit fbcab1c, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic bench, as CI prints them). The loop bench reached the shared spread and dither runs first at tt, ss and ff, so the model bench at those corners and the ripple bench show 0 s for them, and the model bench at sc made its own.
 
 | Bench | tt | ss | ff | sc |
 |---|---|---|---|---|
-| loop (12 transistor cycles at 2 ps; the transistor run alone) | 1007 s (638 s) | 971 s (565 s) | 1120 s (615 s) | |
-| model (the random-jitter budget within it) | 965 s (136 s) | 854 s (146 s) | 1055 s (127 s) | 908 s (150 s) |
-| dco, wire loads as estimated and doubled | 312 s and 332 s | 283 s and 294 s | 618 s and 483 s | 308 s and 322 s |
-| therm (8 mismatch seeds) | 884 s | | | |
-| ripple | 362 s | | | |
-| logic (Verilator build, 146 cases, Icarus reset test) | 14 s | | | |
+| loop (12 transistor cycles at 2 ps; the transistor run alone) | 991 s (593 s) | 984 s (569 s) | 1105 s (629 s) | |
+| model (the random-jitter budget within it) | 699 s (128 s) | 583 s (134 s) | 714 s (126 s) | 846 s (132 s) |
+| dco, wire loads as estimated and doubled | 313 s and 287 s | 288 s and 266 s | 520 s and 343 s | 307 s and 288 s |
+| therm (8 mismatch seeds) | 604 s | | | |
+| ripple (the ripple run alone, the rest shared) | 63 s | | | |
+| logic (Verilator build, 146 cases, Icarus reset test) | 10 s | | | |
 
-The faults reran the thermometer bench (898 s), the ripple bench and the logic bench. The ripple bench's fault has since been taken out (see the faults above). That `.ci/run` took 39.8 minutes and 202 core-minutes of user time, against a budget of 150 core-minutes, so a 2-core machine would need about 100 minutes by estimate. The unit-cell banks added about 300 devices to the macro, which is why the transistor runs cost about half again what they did before the retarget (the loop bench's transistor run took 491 s at tt on the earlier banks, `signoff sim` at commit e1f0104).
+The faults ran the dco bench at tt (280 s), the ripple bench at tt on the patched bias (315 s, none of it shared) and the logic bench (10 s). That `.ci/run` took 26.9 minutes and 161 core-minutes of user time (9664 s, with 231 s of system time), against a budget of 150 core-minutes, so a 2-core machine would need about 85 minutes by estimate. Most of the ff time in the dco bench still goes to runs that collapse and are resumed from the segment where they stopped (`doc/failures.md`). The unit-cell banks added about 300 devices to the macro, which is why the transistor runs cost about half again what they did before the retarget (the loop bench's transistor run took 491 s at tt on the earlier banks, `signoff sim` at commit e1f0104).
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 

@@ -223,3 +223,5 @@ Four more slips were then run through the ripple bench at tt (`signoff sim` on p
 **Thermometer steps read from one node.** The thermometer bench read each code from a1's rising edges over 10 cycles, with each code held for 13.5 cycles. We checked that read against trial sweeps that held every code for 40 cycles (seeds 808, 101, 303 and 707 at tt, schematic, run from the bench's own functions). Taken within one run, the 10-cycle a1 read was off the smooth course of its code by 0.034 to 0.064 MHz rms and by up to 0.16 MHz, worst at seed 303, because the end edges of one edge set are interpolated on the 5 ps grid. The mean of the rising and falling edges of all eight ring nodes reads 5 cycles with 0.034 to 0.048 MHz rms (0.039 against 0.045 MHz over the four seeds), so the bench now reads that way and holds each code for 8.5 cycles. The whole bench then took 614 s of CPU against 884 s, and the largest step was 3.73 MHz against 3.80 MHz, both at seed 808 (`signoff sim` of the therm bench at tt on commit 8509891, against the CI run of commit 5170f57).
 
 The same trial runs show two effects that no read removes. The ring drifts up by about 0.024 MHz a ns through the whole sweep, so every step reads high by the drift over one hold: 0.08 MHz at the old hold, 0.05 MHz at the new one and 0.26 MHz in the trial runs, whose largest step at seed 808 was 3.93 MHz. The ring's period also wanders on the time grid, by up to 0.2 MHz over two cycles where a code runs 0.1 to 0.2% off 4 GHz, and the schedule changes that wander from run to run. With the drift taken out, seed 707's step from therm 9 to 10 sits 0.28 MHz above the trial run's in the new bench run, and seed 303's steps scattered by up to 0.41 MHz about the trial run's in the CI run. The wander goes with the grid: at 100 steps a cycle the same 5-cycle read of seeds 707 and 808 lies within 0.018 and 0.037 MHz rms of the trial runs' steps, for twice the CPU (trial sweeps at tt, schematic).
+
+**CI over its CPU budget after the retarget.** The `.ci/run` on a clean clone of commit 5170f57 took 202 core-minutes against 150. The loop, model and ripple benches at one corner now share their identical spread, dither and FCW 16 lock runs, the dco bench resumes a collapsed run from its last finished segment, the thermometer bench reads every code from all eight ring nodes over five cycles, and the thermometer fault is read on the dco bench at tt instead of the whole thermometer bench. The `.ci/run` on a clean clone of commit fbcab1c then took 161 core-minutes (9664 s of user time) and 26.9 minutes on 8 cores, still over the budget. Three more cuts gave nothing: finer retries of the fixed-code runs (above), a 7 ps step cap for the slow codes of the dco bench, where the ring did not start from park in a band run at tt (`signoff sim` of the dco bench at tt), and the KLU solver, which took the same CPU as the default on a spread run and a dco band run (copies of the CI decks at tt).
