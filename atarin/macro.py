@@ -5,8 +5,8 @@ import hashlib
 import os
 import re
 import shutil
-import sys
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -337,9 +337,6 @@ def _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
 # others take its files. A run is identified by the digest of everything ngspice reads for
 # it, and a lock file makes a second bench wait for the first instead of running it again.
 
-SHARED_RUNS = {}
-
-
 def shared_folder():
     """Folder of the runs shared by the benches of one signoff run, beside their own folders,
     or None outside signoff."""
@@ -403,7 +400,6 @@ def shared_run(folder, deck, outputs, run):
             for name in (*outputs, log_name):
                 shutil.copyfile(made / name, folder / name)
             source = (made / "done").read_text().strip()
-            SHARED_RUNS[folder.name] = source
             CPU_SECONDS.setdefault(folder.name, 0.0)
             print(f"{folder.name}: files of the identical run in {source}", file=sys.stderr)
             return folder / log_name

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from atarin import measure
+from atarin import measure, tuning
 
 SIGMA_V = 0.010
 
@@ -227,19 +227,18 @@ def window_frequency(time, v, t_start, t_stop, rising=True):
 
 
 def ring_window_frequency(time, nodes, t_start, t_stop):
-    """Mean of window_frequency over the rising and the falling edges of every ring node.
+    """Mean frequency over the rising and the falling edges of every ring node, as the
+    oscillator bench reads it (tuning.ring_frequency), once every node is seen to swing.
     nodes maps a node name to its waveform. The nodes' edges are spread over the cycle, so
     their interpolation errors on the time grid partly average out."""
     if not nodes:
         raise ValueError("no ring nodes to measure")
-    estimates = []
     for name, v in nodes.items():
-        for rising in (True, False):
-            try:
-                estimates.append(window_frequency(time, v, t_start, t_stop, rising))
-            except ValueError as failure:
-                raise ValueError(f"{name}: {failure}") from None
-    return float(np.mean(estimates))
+        try:
+            window_frequency(time, v, t_start, t_stop)
+        except ValueError as failure:
+            raise ValueError(f"{name}: {failure}") from None
+    return tuning.ring_frequency(time, nodes, t_start, t_stop, cycles=1)
 
 
 # Steps of a code sweep

@@ -285,7 +285,7 @@ def test_ring_frequency_refuses_missing_or_garbled_nodes(garble, message):
 
 def test_ring_frequency_needs_a_whole_cycle_of_every_edge_set():
     time, v = ring_wave(4.0e9, 0.0, 0.41)
-    with pytest.raises(ValueError, match="falling edges"):
+    with pytest.raises(ValueError, match="a1 has 0 whole cycles"):
         mismatch.ring_window_frequency(time, {"a1": v}, 0.49e-9, 0.76e-9)
 
 

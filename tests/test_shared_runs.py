@@ -58,7 +58,7 @@ def test_digest_of_a_missing_include_fails(tmp_path):
         macro.run_digest(folder, DECK)
 
 
-def test_second_identical_run_takes_the_first_ones_files(tmp_path, monkeypatch):
+def test_second_identical_run_takes_the_first_ones_files(tmp_path, monkeypatch, capsys):
     calls = []
     first = run_folder(tmp_path, "spread0", bench="loop")
     second = run_folder(tmp_path, "spread0", bench="model")
@@ -68,7 +68,7 @@ def test_second_identical_run_takes_the_first_ones_files(tmp_path, monkeypatch):
     macro.shared_run(second, DECK, ("point.txt",), fake_run(second, calls))
     assert calls == [first]
     assert (second / "point.txt").read_text() == "waves of loop\n"
-    assert macro.SHARED_RUNS["spread0"] == str(first)
+    assert f"identical run in {first}" in capsys.readouterr().err
 
 
 def test_different_runs_are_both_made(tmp_path, monkeypatch):
