@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atarin import fit, measure
+from atarin import fit, measure, merge
 
 ROOT = Path.cwd()
 FREF = 250e6
@@ -45,6 +45,22 @@ class Corner:
             self.run_dir = Path(env["SIGNOFF_DIR"])
         except KeyError as missing:
             raise SystemExit(f"{bench}: {missing} is not set; run this bench through signoff")
+        self._merged = None
+        self._merged_lock = threading.Lock()
+
+    def simulated_netlist(self):
+        """signoff's cells with each group of parallel unit cells merged (atarin.merge), written
+        once into the run folder. The runs of these benches carry no mismatch."""
+        with self._merged_lock:
+            if self._merged is None:
+                self.run_dir.mkdir(parents=True, exist_ok=True)
+                path = self.run_dir / "cells_merged.spice"
+                try:
+                    path.write_text(merge.merge_parallel(self.netlist.read_text()))
+                except ValueError as failure:
+                    raise SimulationError(f"{self.netlist}: {failure}") from None
+                self._merged = path
+            return self._merged
 
 
 def model_osdi():
@@ -69,7 +85,7 @@ def spice_setup(folder, corner, levels=LEVELS, driver="kit"):
             link.symlink_to(library)
     (folder / "kit_cells.inc").write_text(kit_driver(pdk) if driver == "kit" else DRIVER_MODEL)
     (folder / "signoff.inc").write_text(
-        f".include {corner.header}\n.include {corner.netlist}\n.include kit_cells.inc\n")
+        f".include {corner.header}\n.include {corner.simulated_netlist()}\n.include kit_cells.inc\n")
     (folder / "levels.inc").write_text(
         "".join(f".include {ROOT / part}\n" for part in levels))
 

@@ -151,6 +151,10 @@ The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp
 
 The loop, model and ripple benches at one corner start from the same spread of codes and the same dither run, and the ripple bench from the same FCW 16 lock run. Within one signoff run the first bench to reach such a run makes it, and the others take its files (`shared_runs/` beside the benches' own folders), after a lock file has made them wait. A run is known by the digest of everything that ngspice reads for it, so a run of a patched copy or of another corner is never taken. A bench prints 0 CPU seconds for a run whose files it took, and names the folder that made them.
 
+The coarse and fine banks and the dither delay are built from unit cells, 2^k copies of one cell on the same nodes for bit k. The loop, model, ripple and dco benches simulate each such group as one copy whose transistors carry m = 2^k and whose capacitors are 2^k times as large (`atarin/merge.py`, which writes `cells_merged.spice` into the bench's folder); the netlist keeps the repeated instances. The copies see the same voltages, so the group's currents, charges and noise are those of the one weighted copy, and a small bank of unit cells draws the same current either way on ngspice to 1 part in 10^6 (`tests/test_merge.py`). The merge leaves 353 fewer transistors in the macro, and a transistor run takes 31 to 45% less CPU. The thermometer bench draws a threshold for every device, so it simulates the netlist as written.
+
+Each node carries the 0.01 fF of `cshunt`, and the merge removes the inner nodes of the merged devices, so the ring runs up to 0.1% faster in the merged runs: fmax 5.3497 against 5.3445 GHz and the 4 GHz code 3.9921 against 3.9899 GHz at tt (`signoff sim` of the dco bench at tt against the `.ci/run` of commit fbcab1c). With 1e-19 F in place of 0.01 fF, a dco band run at tt cut to 8 ns gave periods within 0.003 ps and edges within 0.05 ps merged and as written, while 0.01 fF slowed the run as written by 0.12% (copies of the CI deck, schematic).
+
 The model differs from the macro in two inputs that only a testbench drives:
 
 | Port or parameter of `atarin_model` | Meaning |

@@ -32,6 +32,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Whole runs repeated after a late collapse at ff.** At ff the dco bench took 618 s of CPU against 312 s at tt (CI run of commit 5170f57). Each collapse started the whole run again from 0 at the next step, and bands4 collapsed five times, the last at 27.9 ns of its 36.7 ns, so it cost 262 s where its passing try took about 131 s. The collapses come from an iteration of the BSIM-CMG devices that returns NaN, after which every shorter step at that time point fails too. ngspice's own options only move them to another time, and nothing in the bias moves at the collapse. ngspice still writes the waves up to the collapse, so the bench now reads the segments that completed before it with the same measurement as a whole run, and runs only the rest as a new run from park at the next step, in a folder of its own (`bands4_try2` and so on). The ring start is judged in every run whose segments are kept. Segments that a figure reads against each other stay in one run, because a code read in another run, or first after a start, moves by 40 to 370 ppm at ff. These are a code and its two supply steps, and the fine window with the thermometer ends at the 4 GHz code. The probe keeps its segments the same way, and the zero-start run, a single segment, is run again whole.
 
+Later trials on the ff band run that collapsed first in that CI run (bands4, cut to 10 or 14 ns) narrowed it down. With `itl4=50`, `xmu` of 0.45 to 0.3, gear (maxord 2 too), `trtol` from 1 to 50, `chgtol` from 1e-16 to 1e-12, `abstol` of 1e-11 and 1e-9, `vntol=1e-5`, `pivrel=1e-2`, `pivtol=1e-20`, KLU, `nobypass`, `rshunt=1e9` or no shunts, the run still collapsed, between 0.55 and 5.5 ns. Every varactor replaced by a fixed capacitor, the bias replaced by a source at its operating point, or 1 fF on the counter's clock and the flops' and buffer's inner nodes did not clear it either, while 1 fF on each node of the two level restorers ran 14 ns through. With the counter and the output buffer both removed, this run and the 3 and 4 GHz code run (codes0) ran 14 ns through, and so did both with the counter's level restorer alone put back; with either the counter or the buffer kept, they collapsed. The collapses thus need the full-swing logic behind the level restorers. The logs name the bias, the ring supply or an inner node of a varactor, which is where the iteration last failed rather than what failed (copies of the CI decks, schematic).
+
 | dco bench through `signoff sim` (schematic) | CPU before | CPU after |
 |---|---|---|
 | ff | 623 s | 522 s |
