@@ -73,59 +73,51 @@ def test_unclosed_subcircuit_fails():
         merge.merge_parallel(".subckt unit a b\nC1 a b 1f\n")
 
 
-def run_bank(folder, netlist):
-    """Supply current of the bank with its node ramped and two bits on, from ngspice."""
+def run_bank(folder, netlist, stimulus):
+    """ngspice on the bank of merge_bank.sp, in one folder, with the kit's models; its output."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder.mkdir()
     (folder / ".spiceinit").write_text(f"osdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
     (folder / "bank.sp").write_text(
-        "bank of unit cells\n"
-        f".include {pdk / 'asap7/models/ngspice/7nm_TT.pm'}\n"
-        ".param cscale=1\n" + netlist +
-        "\nXdut 0 node c0 c1 c2 bank\n"
-        "Vnode node 0 PWL(0 0 50p 0.7 100p 0.2)\nVc0 c0 0 0\nVc1 c1 0 0.7\nVc2 c2 0 0.7\n"
-        ".tran 1p 100p 0 1p\n.control\nrun\nwrdata current.txt i(vnode)\n.endc\n.end\n")
+        f"bank of unit cells\n.include {pdk / 'asap7/models/ngspice/7nm_TT.pm'}\n.param cscale=1\n"
+        f"{netlist}\nXdut 0 node c0 c1 c2 bank\n{stimulus}.end\n")
     result = subprocess.run(["ngspice", "-b", "bank.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    return np.loadtxt(folder / "current.txt")
+    return result.stdout
+
+
+# node ramped with two bits on, supply current written out
+RAMP = ("Vnode node 0 PWL(0 0 50p 0.7 100p 0.2)\nVc0 c0 0 0\nVc1 c1 0 0.7\nVc2 c2 0 0.7\n"
+        ".tran 1p 100p 0 1p\n.control\nrun\nwrdata current.txt i(vnode)\n.endc\n")
+
+# every bit on, node loaded by a resistor, total output noise printed
+NOISE = ("Vg g 0 dc 0.45 ac 1\nEc0 c0 0 g 0 1\nEc1 c1 0 g 0 1\nEc2 c2 0 g 0 1\nVdd vdd 0 0.7\n"
+         "Rload vdd node 2k\n.noise v(node) vg dec 5 1e3 1e9\n.control\nrun\nsetplot noise2\n"
+         "print onoise_total\n.endc\n")
 
 
 def test_merged_bank_draws_the_same_current(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
     text = (CASES / "merge_bank.sp").read_text()
-    (tmp_path / "plain").mkdir()
-    (tmp_path / "merged").mkdir()
-    plain = run_bank(tmp_path / "plain", text)
-    both = run_bank(tmp_path / "merged", merge.merge_parallel(text))
+    run_bank(tmp_path / "plain", text, RAMP)
+    run_bank(tmp_path / "merged", merge.merge_parallel(text), RAMP)
+    plain, both = (np.loadtxt(tmp_path / name / "current.txt") for name in ("plain", "merged"))
     np.testing.assert_array_equal(plain[:, 0], both[:, 0])
     scale = np.max(np.abs(plain[:, 1]))
     assert scale > 1e-6
     np.testing.assert_allclose(both[:, 1], plain[:, 1], rtol=0, atol=1e-6 * scale)
 
 
-def output_noise(folder, netlist):
-    """Total output noise of a resistor-loaded bank whose bits are all on, from ngspice .noise."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (folder / ".spiceinit").write_text(f"osdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
-    (folder / "noise.sp").write_text(
-        "bank noise\n"
-        f".include {pdk / 'asap7/models/ngspice/7nm_TT.pm'}\n"
-        ".param cscale=1\n" + netlist +
-        "\nXdut 0 node c0 c1 c2 bank\n"
-        "Vg g 0 dc 0.45 ac 1\nEc0 c0 0 g 0 1\nEc1 c1 0 g 0 1\nEc2 c2 0 g 0 1\n"
-        "Vdd vdd 0 0.7\nRload vdd node 2k\n"
-        ".noise v(node) vg dec 5 1e3 1e9\n.control\nrun\nsetplot noise2\nprint onoise_total\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("onoise_total")]
-    assert len(values) == 1, result.stdout
+
+def output_noise(stdout):
+    values = [line.split("=")[1] for line in stdout.splitlines() if line.startswith("onoise_total")]
+    assert len(values) == 1, stdout
     return float(values[0])
 
 
 def test_merged_bank_has_the_same_noise(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
     text = (CASES / "merge_bank.sp").read_text()
-    (tmp_path / "plain").mkdir()
-    (tmp_path / "merged").mkdir()
-    plain = output_noise(tmp_path / "plain", text)
+    plain = output_noise(run_bank(tmp_path / "plain", text, NOISE))
     assert plain > 0
-    assert output_noise(tmp_path / "merged", merge.merge_parallel(text)) == pytest.approx(plain, rel=1e-6)
+    assert output_noise(run_bank(tmp_path / "merged", merge.merge_parallel(text), NOISE)) == pytest.approx(plain, rel=1e-6)
