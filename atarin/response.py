@@ -197,6 +197,91 @@ def loop_bandwidth(ref_phase_in, dco_phase_out, sample_rate_hz, tone_hz, unity_d
     return LoopBandwidth(corner.bandwidth_hz, corner.peaking_db, transfer)
 
 
+
+# Bandwidth from a fitted loop
+
+class LoopFit(NamedTuple):
+    bandwidth_hz: float
+    peaking_db: float
+    proportional: float
+    integral: float
+    delay_cycles: int
+    misfit: float
+
+
+FIT_DELAYS = (1, 2, 3)
+FIT_PROPORTIONAL = (1e-3, 3.0)
+FIT_INTEGRAL = (1e-5, 1.0)
+FIT_GRID = 61
+FIT_ROUNDS = 6
+FIT_MISFIT_MAX = 0.2
+
+
+def pi_loop_response(tone_hz, sample_rate_hz, proportional, integral, delay_cycles):
+    """Closed-loop phase transfer of a sampled loop with a proportional and an integral path,
+    an integrating oscillator and a delay of whole cycles: open loop
+    L(z) = (P + I / (1 - 1/z)) z^-D / (1 - 1/z), and H = L / (1 + L)."""
+    w = np.exp(-2j * np.pi * np.asarray(tone_hz, dtype=float) / sample_rate_hz)
+    proportional, integral = np.asarray(proportional, dtype=float), np.asarray(integral, dtype=float)
+    open_loop = (proportional[..., None] + integral[..., None] / (1 - w)) * w ** delay_cycles / (1 - w)
+    return open_loop / (1 + open_loop)
+
+
+def _stable(proportional, integral, delay_cycles):
+    """Every root of (1 - w)^2 + (P (1 - w) + I) w^D in w lies outside the unit circle."""
+    poly = np.zeros(delay_cycles + 2)
+    poly[:3] += [1.0, -2.0, 1.0]
+    poly[delay_cycles] += proportional + integral
+    poly[delay_cycles + 1] -= proportional
+    roots = np.roots(poly[::-1])
+    return bool(np.all(np.abs(roots) > 1.0))
+
+
+def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS):
+    """Loop gains and delay whose response pi_loop_response fits the complex transfer at the
+    tones best, by least squares over a grid refined about its best point, and the half-power
+    frequency and peaking of that fitted response. Every tone takes part, so the corner
+    carries less of the noise of the two tones that bracket it. A fit whose rms misfit
+    exceeds FIT_MISFIT_MAX of the rms transfer, or an unstable fit, is refused."""
+    tones = _increasing(tone_hz, "tone_hz", minimum=3)
+    transfer = _record(transfer, "transfer", complex_ok=True)
+    if transfer.size != tones.size:
+        raise ValueError(f"tone_hz and transfer differ in length ({tones.size} against {transfer.size})")
+    sample_rate_hz = _positive(sample_rate_hz, "sample_rate_hz")
+    if tones[0] <= 0 or tones[-1] >= sample_rate_hz / 2:
+        raise ValueError(f"tones must lie between 0 and half the sample rate ({sample_rate_hz / 2:.6g} Hz)")
+    best = None
+    for delay in delays:
+        low = np.log([FIT_PROPORTIONAL[0], FIT_INTEGRAL[0]])
+        high = np.log([FIT_PROPORTIONAL[1], FIT_INTEGRAL[1]])
+        for _ in range(FIT_ROUNDS):
+            p_grid, i_grid = (np.exp(np.linspace(low[k], high[k], FIT_GRID)) for k in (0, 1))
+            p_mesh, i_mesh = np.meshgrid(p_grid, i_grid, indexing="ij")
+            error = pi_loop_response(tones, sample_rate_hz, p_mesh, i_mesh, delay) - transfer
+            cost = np.sum(np.abs(error) ** 2, axis=-1)
+            k, m = np.unravel_index(int(np.argmin(cost)), cost.shape)
+            centre = np.log([p_grid[k], i_grid[m]])
+            half = (high - low) / 8
+            low, high = centre - half, centre + half
+        if best is None or cost[k, m] < best[0]:
+            best = (float(cost[k, m]), float(p_grid[k]), float(i_grid[m]), delay)
+    cost, proportional, integral, delay = best
+    misfit = math.sqrt(cost / tones.size) / math.sqrt(float(np.mean(np.abs(transfer) ** 2)))
+    if misfit > FIT_MISFIT_MAX:
+        raise ValueError(f"no loop fits the transfer: rms misfit {misfit:.3g} of the rms transfer")
+    if not _stable(proportional, integral, delay):
+        raise ValueError(f"the fitted loop (P {proportional:.4g}, I {integral:.4g}, delay {delay}) is unstable")
+    grid = np.geomspace(tones[0] / 10, sample_rate_hz / 2, 20000)
+    level_db = 20 * np.log10(np.abs(pi_loop_response(grid, sample_rate_hz, proportional, integral, delay)))
+    below = np.flatnonzero(level_db < HALF_POWER_DB)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the fitted response has no half-power frequency within the grid")
+    j = int(below[0])
+    share = (level_db[j - 1] - HALF_POWER_DB) / (level_db[j - 1] - level_db[j])
+    corner = math.exp(math.log(grid[j - 1]) + share * math.log(grid[j] / grid[j - 1]))
+    peaking = max(0.0, float(level_db[:j].max()))
+    return LoopFit(corner, peaking, proportional, integral, delay, misfit)
+
 # Clock phase
 
 def dco_phase_at(edge_times_s, sample_times_s, f_nominal_hz):

@@ -190,7 +190,8 @@ def dco_edges(phase, first_s, last_s):
 
 
 def window_bandwidth(window, phase):
-    """Closed-loop bandwidth from the DCO phase at the reference edges of a window."""
+    """Closed-loop bandwidth and peaking from the DCO phase at the reference edges of a window,
+    of the sampled PI loop fitted to the transfer at every tone."""
     cycles = np.arange(window.start, window.start + window.cycles)
     delays = np.array([window.delay_s(k) for k in cycles])
     samples = np.array([edge_ns(k) * 1e-9 for k in cycles]) + delays
@@ -199,7 +200,8 @@ def window_bandwidth(window, phase):
     output = response.dco_phase_at(edges, samples, f_dco)
     reference = -f_dco * delays
     try:
-        result = response.loop_bandwidth(reference, output, macro.FREF, window.tones_hz, unity_dc=True)
+        transfer = response.tone_transfer(reference, output, macro.FREF, window.tones_hz)
+        result = response.fit_pi_loop(window.tones_hz, transfer, macro.FREF)
     except ValueError as failure:
         raise SimulationError(f"bandwidth of window {window.name}: {failure}") from None
     return result.bandwidth_hz / 1e6, result.peaking_db

@@ -181,6 +181,72 @@ def test_type_two_corner_and_peaking(fn, zeta):
     assert result.peaking_db == pytest.approx(peak, abs=0.05)
 
 
+def sampled_pi_loop(proportional, integral, delay):
+    """(b, a) in powers of 1/z of H = L / (1 + L), L = (P (1 - 1/z) + I) z^-D / (1 - 1/z)^2."""
+    b = np.zeros(delay + 2)
+    b[delay:] = [proportional + integral, -proportional]
+    a = np.zeros(delay + 2)
+    a[:3] = [1.0, -2.0, 1.0]
+    return b, a + b
+
+
+FIT_TONES = np.array([2, 4, 6, 9, 14, 27]) * FREF / 256
+
+
+@pytest.mark.parametrize("proportional, integral, delay", [(0.09, 0.002, 2), (0.15, 0.004, 1), (0.05, 0.001, 3)])
+def test_fit_recovers_a_sampled_pi_loop(proportional, integral, delay):
+    b, a = sampled_pi_loop(proportional, integral, delay)
+    x = multitone(FIT_TONES, settle=4096)
+    y = lfilter(b, a, x)[4096:]
+    transfer = response.tone_transfer(x[4096:], y, FREF, FIT_TONES)
+    fit = response.fit_pi_loop(FIT_TONES, transfer, FREF)
+    assert fit.delay_cycles == delay
+    assert fit.proportional == pytest.approx(proportional, rel=0.01)
+    assert fit.integral == pytest.approx(integral, rel=0.02)
+    grid = np.geomspace(1e5, FREF / 2, 200001)
+    level = np.abs(response.pi_loop_response(grid, FREF, proportional, integral, delay))
+    corner = grid[np.flatnonzero(level < math.sqrt(0.5))[0]]
+    assert fit.bandwidth_hz == pytest.approx(corner, rel=2e-3)
+    assert fit.peaking_db == pytest.approx(20 * math.log10(level.max()), abs=0.02)
+    assert fit.misfit < 1e-3
+
+
+def test_fit_is_steadier_than_two_tones_under_noise():
+    b, a = sampled_pi_loop(0.09, 0.002, 2)
+    fits, pairs = [], []
+    for seed in range(12):
+        x = multitone(FIT_TONES, settle=4096, seed=seed)
+        y = lfilter(b, a, x) + np.random.default_rng(100 + seed).normal(0, 0.004, x.size)
+        transfer = response.tone_transfer(x[4096:], y[4096:], FREF, FIT_TONES)
+        fits.append(response.fit_pi_loop(FIT_TONES, transfer, FREF).bandwidth_hz)
+        pairs.append(response.bandwidth_3db(FIT_TONES, transfer, unity_dc=True).bandwidth_hz)
+    assert np.std(fits) < np.std(pairs)
+
+
+def test_stability_of_the_fitted_loop():
+    assert response._stable(0.09, 0.002, 2)
+    assert not response._stable(1.5, 0.5, 3)
+
+
+def test_fit_refuses_a_transfer_no_loop_makes():
+    transfer = np.array([1.0, -1.0, 1.0, -1.0, 1.0, -1.0]) * (1 + 0.5j)
+    with pytest.raises(ValueError, match="misfit"):
+        response.fit_pi_loop(FIT_TONES, transfer, FREF)
+
+
+def test_fit_refuses_garbled_input():
+    good = response.pi_loop_response(FIT_TONES, FREF, 0.09, 0.002, 2)
+    with pytest.raises(ValueError, match="differ in length"):
+        response.fit_pi_loop(FIT_TONES, good[:-1], FREF)
+    with pytest.raises(ValueError, match="at least 3"):
+        response.fit_pi_loop(FIT_TONES[:2], good[:2], FREF)
+    with pytest.raises(ValueError, match="NaN"):
+        response.fit_pi_loop(FIT_TONES, np.where(np.arange(6) == 3, np.nan, good), FREF)
+    with pytest.raises(ValueError, match="half the sample rate"):
+        response.fit_pi_loop(FIT_TONES * 20, good, FREF)
+    with pytest.raises(ValueError, match="not increasing"):
+        response.fit_pi_loop(FIT_TONES[::-1], good, FREF)
+
 # Bandwidth from tabulated responses
 
 def levels(db):
