@@ -71,6 +71,11 @@ class Corner:
         except KeyError as missing:
             raise SystemExit(f"therm: {missing} is not set; run this bench through signoff")
 
+    def simulated_netlist(self):
+        """signoff's cells as written: every device draws its own threshold, so the unit cells
+        stay apart (atarin.merge)."""
+        return self.netlist
+
 
 # Oscillator ports and code sources
 

@@ -393,7 +393,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - 768-cycle windows with six tones, the three near the corner at 0.7 of a TDC step at FCW 12 growing with
        the square root of FCW. Gains re-centred to 11241/K and 16454/K (0.91 and 0.83 of the first design),
-       which keeps the damping and puts the measured −3 dB point near 5 MHz.
+       which keeps the damping and puts the measured −3 dB point near 5 MHz. Later: the corner of the sampled
+       PI loop fitted at all six tones, because the −3 dB point read between the two tones around it
+       scattered by 3.7 and 8.2 % on two runs of the same design.
      - ``bw_scatter_pct`` (three FCW 16 windows at tt) and the bandwidth row at every corner.
      - Built. The scatter reads 4.4 % against 11.5 % before, and the bandwidth 5.00 / 5.13 / 5.03 MHz at tt, ss
        and ff (model bench through ``signoff sim`` on the first ring, before the retarget). Figures on the
@@ -414,7 +416,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
        bench of its own for the circuit fault, and CPU seconds printed by every bench. Later: the benches at
        one corner share identical fixed-code and dither runs, a collapsed dco run resumes from its last
        finished segment, the thermometer reads every node over five cycles, and the thermometer fault is read
-       on the dco bench at tt.
+       on the dco bench at tt. Then each group of parallel unit cells is simulated as one weighted copy.
      - The whole ``.ci/run`` on a clean clone.
      - Open. The ``.ci/run`` on a clean clone of commit fbcab1c took 26.9 minutes and 161 core-minutes against
        150 (202 at commit 5170f57). The unit-cell banks raised the cost of every transistor run by about half.

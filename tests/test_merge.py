@@ -121,3 +121,13 @@ def test_merged_bank_has_the_same_noise(tmp_path):
     plain = output_noise(run_bank(tmp_path / "plain", text, NOISE))
     assert plain > 0
     assert output_noise(run_bank(tmp_path / "merged", merge.merge_parallel(text), NOISE)) == pytest.approx(plain, rel=1e-6)
+
+
+def test_mismatch_bench_simulates_the_netlist_as_written(tmp_path, monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import therm
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_HEADER", str(tmp_path / "h")),
+                       ("SIGNOFF_NETLIST", str(CASES / "merge_bank.sp")), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(key, value)
+    corner = therm.Corner()
+    assert corner.simulated_netlist() == CASES / "merge_bank.sp"
