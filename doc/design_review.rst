@@ -398,8 +398,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
        scattered by 3.7 and 8.2 % on two runs of the same design.
      - ``bw_scatter_pct`` (three FCW 16 windows at tt) and the bandwidth row at every corner.
      - Built. The scatter reads 4.4 % against 11.5 % before, and the bandwidth 5.00 / 5.13 / 5.03 MHz at tt, ss
-       and ff (model bench through ``signoff sim`` on the first ring, before the retarget). Figures on the
-       retargeted ring are in the datasheet.
+       and ff (model bench through ``signoff sim`` on the first ring, before the retarget). With the fit, the
+       ``.ci/run`` of commit 651629a gave a scatter of 3.6 % and 5.21 / 5.36 / 5.46 / 4.75 MHz at tt, ss, ff
+       and sc.
    * - R46
      - The loop bench gave the model a 0.1 % frequency offset read from the transistor run it was compared with.
      - Serious
@@ -418,8 +419,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
        finished segment, the thermometer reads every node over five cycles, and the thermometer fault is read
        on the dco bench at tt. Then each group of parallel unit cells is simulated as one weighted copy.
      - The whole ``.ci/run`` on a clean clone.
-     - Open. The ``.ci/run`` on a clean clone of commit fbcab1c took 26.9 minutes and 161 core-minutes against
-       150 (202 at commit 5170f57). The unit-cell banks raised the cost of every transistor run by about half.
+     - Met. The ``.ci/run`` on a clean clone of commit 651629a took 21.4 minutes and 133 core-minutes against
+       150 (161 at commit fbcab1c, 202 at commit 5170f57).
    * - R48
      - At ss devices, 0.665 V and −10 °C, F/K read 16.5 codes across a major fine carry at FCW 12, and
        calibration failed on a healthy part.

@@ -15,27 +15,27 @@ bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   sear
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit fbcab1c, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 651629a, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
 
 | Figure | tt | ss | ff | sc | Limit | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency, every bank on | 2.23 GHz | 1.78 GHz | 2.82 GHz | 2.48 GHz | ≤ 3.0 GHz | schematic, dco bench |
-| Highest frequency, every bank off | 5.35 GHz | 4.84 GHz | 5.86 GHz | 6.80 GHz | ≥ 4.0 GHz | schematic, dco bench |
+| Highest frequency, every bank off | 5.35 GHz | 4.85 GHz | 5.87 GHz | 6.81 GHz | ≥ 4.0 GHz | schematic, dco bench |
 | Least overlap of adjacent coarse bands | 1.22 | 0.41 | 2.71 | 0.31 | ≥ 0.25 of a step | schematic, dco bench |
 | Supply pushing, worst code | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | ≤ 0.5 %/% | schematic, dco bench |
-| Thermometer reach 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.09 | ≥ 1 (project) | schematic, dco bench |
+| Thermometer reach 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.10 | ≥ 1 (project) | schematic, dco bench |
 | Largest thermometer step, 8 mismatch seeds at 10 mV | 3.73 MHz | | | | ≤ 4 MHz | schematic, therm bench |
 | Thermometer steps that do not raise the frequency | 0 | | | | 0 | schematic, therm bench |
 | Lock: behavioural settle, then 12 reference cycles on transistors | 1 | 1 | 1 | | 1 | model and schematic, loop bench |
-| Model against transistors after the small step | 2.1 % | 5.8 % | 6.5 % | | ≤ 20 % | model and schematic, loop bench |
+| Model against transistors after the small step | 1.4 % | 3.1 % | 3.9 % | | ≤ 20 % | model and schematic, loop bench |
 | Supply power of the analog macro at 4 GHz | 1.67 mW | 1.38 mW | 2.13 mW | | ≤ 30 mW at tt | schematic, loop bench |
-| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.78 ps | 3.60 ps | 4.19 ps | 3.54 ps | ≤ 5 ps | estimate, model bench |
-| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 10.4 ps | 13.5 ps | 8.1 ps | 11.6 ps | ≤ 35 ps (stretch 20) | model bench |
-| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 5.04 MHz | 5.06 MHz | 5.02 MHz | 4.64 MHz | 3 to 8 MHz | model bench |
-| Scatter of three FCW 16 windows | 3.7 % | | | | ≤ 5 % (project) | model bench |
-| Relock after 20 °C of drift in standby, worse direction | 29 | 26 | 56 | 31 | ≤ 128 cycles | model bench |
-| Relock after a 3% supply droop in lock | 59 | 70 | 60 | 47 | ≤ 128 cycles (project) | model bench |
-| Cold lock from reset, worse of FCW 16 and 12 | 1.30 µs | 1.36 µs | 1.31 µs | 1.32 µs | ≤ 3 µs (stretch) | model bench |
+| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.78 ps | 3.60 ps | 4.18 ps | 3.53 ps | ≤ 5 ps | estimate, model bench |
+| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 9.4 ps | 11.4 ps | 8.4 ps | 13.3 ps | ≤ 35 ps (stretch 20) | model bench |
+| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 5.21 MHz | 5.36 MHz | 5.46 MHz | 4.75 MHz | 3 to 8 MHz | model bench |
+| Scatter of three FCW 16 windows | 3.6 % | | | | ≤ 5 % (project) | model bench |
+| Relock after 20 °C of drift in standby, worse direction | 26 | 26 | 30 | 34 | ≤ 128 cycles | model bench |
+| Relock after a 3% supply droop in lock | 55 | 70 | 60 | 54 | ≤ 128 cycles (project) | model bench |
+| Cold lock from reset, worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | 1.32 µs | ≤ 3 µs (stretch) | model bench |
 | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 50.1 % | 49.5 % | 50.1 % | 50.1 % | 45 to 55 % (project) | schematic, dco bench |
 | Logic bench failed cases, of 146; outputs unknown after reset | 0; 0 | | | | 0 | logic bench |
 
@@ -151,7 +151,7 @@ The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp
 
 The loop, model and ripple benches at one corner start from the same spread of codes and the same dither run, and the ripple bench from the same FCW 16 lock run. Within one signoff run the first bench to reach such a run makes it, and the others take its files (`shared_runs/` beside the benches' own folders), after a lock file has made them wait. A run is known by the digest of everything that ngspice reads for it, so a run of a patched copy or of another corner is never taken. A bench prints 0 CPU seconds for a run whose files it took, and names the folder that made them.
 
-The coarse and fine banks and the dither delay are built from unit cells, 2^k copies of one cell on the same nodes for bit k. The loop, model, ripple and dco benches simulate each such group as one copy whose transistors carry m = 2^k and whose capacitors are 2^k times as large (`atarin/merge.py`, which writes `cells_merged.spice` into the bench's folder); the netlist keeps the repeated instances. The copies see the same voltages, so the group's currents, charges and noise are those of the one weighted copy, and a small bank of unit cells draws the same current either way on ngspice to 1 part in 10^6 (`tests/test_merge.py`). The merge leaves 353 fewer transistors in the macro, and a transistor run takes 31 to 45% less CPU. The thermometer bench draws a threshold for every device, so it simulates the netlist as written.
+The coarse and fine banks and the dither delay are built from unit cells, 2^k copies of one cell on the same nodes for bit k. The loop, model, ripple and dco benches simulate each such group as one copy whose transistors carry m = 2^k and whose capacitors are 2^k times as large (`atarin/merge.py`, which writes `cells_merged.spice` into the bench's folder); the netlist keeps the repeated instances. The copies see the same voltages, so the group's currents, charges and noise are those of the one weighted copy, and a small bank of unit cells draws the same current either way on ngspice to 1 part in 10^6 (`tests/test_merge.py`). The merge leaves 353 fewer transistors in the macro. Copies of CI decks at tt cut to 8 ns, run side by side, took 12.8 against 21.6 s for a dco band run and 66 against 96 s for the loop's transistor run, merged against as written. The thermometer bench draws a threshold for every device, so it simulates the netlist as written.
 
 Each node carries the 0.01 fF of `cshunt`, and the merge removes the inner nodes of the merged devices, so the ring runs up to 0.1% faster in the merged runs: fmax 5.3497 against 5.3445 GHz and the 4 GHz code 3.9921 against 3.9899 GHz at tt (`signoff sim` of the dco bench at tt against the `.ci/run` of commit fbcab1c). With 1e-19 F in place of 0.01 fF, a dco band run at tt cut to 8 ns gave periods within 0.003 ps and edges within 0.05 ps merged and as written, while 0.01 fF slowed the run as written by 0.12% (copies of the CI deck, schematic).
 
@@ -208,24 +208,24 @@ A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with
 | `start_park`, `start_zero` | 1 when a1 and b1 swing by half the ring supply, complete two cycles and move in opposition |
 | `cpu_total_s`, `cpu_ngspice_s` | CPU time of the bench and of its ngspice runs |
 
-Figures of the dco bench at each corner and wire load from the `.ci/run` on a clean clone of commit fbcab1c, where every run shared the machine's 8 cores with the others (schematic):
+Figures of the dco bench at each corner and wire load from the `.ci/run` on a clean clone of commit 651629a, where every run shared the machine's 8 cores with the others (schematic):
 
 | Figure | tt | ss | ff | sc | tt, wire 2 | ss, wire 2 | ff, wire 2 | sc, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|---|---|
-| Lowest frequency, every bank on | 2.225 GHz | 1.776 GHz | 2.819 GHz | 2.484 GHz | 2.224 GHz | 1.775 GHz | 2.816 GHz | 2.483 GHz | ≤ 3.0 GHz |
-| Highest frequency, every bank off | 5.345 GHz | 4.841 GHz | 5.864 GHz | 6.804 GHz | 5.233 GHz | 4.730 GHz | 5.759 GHz | 6.644 GHz | ≥ 4.0 GHz |
-| Least band overlap (coarse pair) | 1.223 (8 to 9) | 0.408 (12 to 13) | 2.707 (0 to 1) | 0.313 (14 to 15) | 1.257 (2 to 3) | 0.428 (12 to 13) | 2.787 (0 to 1) | 0.331 (14 to 15) | ≥ 0.25 |
-| Supply pushing, worst code and side | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | 0.10 %/% | 0.13 %/% | 0.09 %/% | 0.16 %/% | ≤ 0.5 %/% |
-| Largest / smallest fine step near 4 GHz | 19.4 / 18.0 MHz | 17.5 / 16.1 MHz | 21.7 / 20.3 MHz | 11.7 / 11.0 MHz | 19.0 / 18.1 MHz | 17.2 / 15.8 MHz | 21.5 / 20.6 MHz | 11.7 / 11.1 MHz | none |
-| Mean thermometer step at the 4 GHz code | 2.74 MHz | 2.55 MHz | 3.04 MHz | 1.70 MHz | 2.75 MHz | 2.51 MHz | 3.06 MHz | 1.70 MHz | none |
-| Thermometer reach, 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.09 | 1.09 | 1.09 | 1.07 | 1.09 | ≥ 1 (project) |
+| Lowest frequency, every bank on | 2.225 GHz | 1.776 GHz | 2.818 GHz | 2.484 GHz | 2.224 GHz | 1.775 GHz | 2.816 GHz | 2.483 GHz | ≤ 3.0 GHz |
+| Highest frequency, every bank off | 5.350 GHz | 4.847 GHz | 5.869 GHz | 6.811 GHz | 5.238 GHz | 4.735 GHz | 5.764 GHz | 6.651 GHz | ≥ 4.0 GHz |
+| Least band overlap (coarse pair) | 1.223 (8 to 9) | 0.408 (12 to 13) | 2.708 (0 to 1) | 0.313 (14 to 15) | 1.257 (2 to 3) | 0.428 (12 to 13) | 2.789 (0 to 1) | 0.331 (14 to 15) | ≥ 0.25 |
+| Supply pushing, worst code and side | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | ≤ 0.5 %/% |
+| Largest / smallest fine step near 4 GHz | 19.4 / 18.0 MHz | 17.5 / 16.1 MHz | 21.7 / 20.3 MHz | 11.7 / 11.1 MHz | 19.0 / 18.1 MHz | 17.2 / 15.9 MHz | 21.5 / 20.3 MHz | 11.7 / 11.0 MHz | none |
+| Mean thermometer step at the 4 GHz code | 2.74 MHz | 2.56 MHz | 3.04 MHz | 1.71 MHz | 2.75 MHz | 2.52 MHz | 3.04 MHz | 1.70 MHz | none |
+| Thermometer reach, 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.10 | 1.09 | 1.09 | 1.06 | 1.09 | ≥ 1 (project) |
 | Duty cycle at the spine, 3 / 4 GHz | 50.0 / 50.1 % | 49.6 / 49.5 % | 50.0 / 50.1 % | 50.1 / 50.1 % | 50.4 / 50.5 % | 50.1 / 50.2 % | 50.3 / 50.4 % | 50.6 / 50.8 % | 45 to 55 % (project) |
 | Counter errors at the fastest code | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (project) |
 | Start from park / from every node at 0 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) |
-| 4 GHz code (coarse, fine) | 4, 4 | 2, 4 | 8, 3 | 6, 20 | 4, 1 | 1, 19 | 8, 1 | 6, 17 | none |
-| CPU time of the bench | 313 s | 288 s | 520 s | 307 s | 287 s | 266 s | 343 s | 288 s | none |
+| 4 GHz code (coarse, fine) | 4, 4 | 2, 4 | 8, 3 | 6, 20 | 4, 1 | 1, 19 | 8, 2 | 6, 17 | none |
+| CPU time of the bench | 169 s | 156 s | 326 s | 170 s | 160 s | 162 s | 226 s | 179 s | none |
 
-At ff most of the time goes to runs whose time step collapses. A collapsed run keeps the segments that finished and starts the ring again for the rest at a shorter step, so the bench costs about 1.7 times what it does at tt (`doc/failures.md`).
+At ff most of the time goes to runs whose time step collapses. A collapsed run keeps the segments that finished and starts the ring again for the rest at a shorter step, so the bench costs about 1.9 times what it does at tt (`doc/failures.md`).
 
 `make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` (band ends against the coarse code and the fine steps near 4 GHz at tt, ss, ff and sc) from them.
 
@@ -250,25 +250,25 @@ L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_N
 
 As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
 
-The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit fbcab1c.
+The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit 651629a.
 
 | Source | tt | ss | ff | sc |
 |---|---|---|---|---|
-| ring | 0.70 | 0.87 | 0.61 | 0.54 |
-| header | 2.03 | 1.53 | 2.70 | 1.63 |
+| ring | 0.70 | 0.87 | 0.58 | 0.54 |
+| header | 2.03 | 1.53 | 2.68 | 1.64 |
 | therm | 0.56 | 0.52 | 0.62 | 0.35 |
-| tdc | 3.05 | 3.09 | 3.08 | 3.07 |
+| tdc | 3.05 | 3.09 | 3.09 | 3.06 |
 | dither | 0.06 | 0.10 | 0.03 | 0.14 |
 | refpath | 0.03 | 0.08 | 0.02 | 0.08 |
-| Total at FCW 12 (`rj_fcw12_ps`) | 3.78 | 3.60 | 4.19 | 3.54 |
-| Total at FCW 16 (`rj_fcw16_ps`) | 3.18 | 2.93 | 3.67 | 2.91 |
-| `rj_ps`, limit 5 | 3.78 | 3.60 | 4.19 | 3.54 |
-| Behavioural run at FCW 16 (`rj_model_ps`) | 4.04 | 3.05 | 6.18 | 3.92 |
-| Budget for that run (`rj_model_budget_ps`) | 2.20 | 2.17 | 2.25 | 2.03 |
-| Ratio | 1.83 | 1.41 | 2.75 | 1.93 |
-| CPU of the budget (`rj_cpu_s`) | 136 s | 146 s | 127 s | 150 s |
+| Total at FCW 12 (`rj_fcw12_ps`) | 3.78 | 3.60 | 4.18 | 3.53 |
+| Total at FCW 16 (`rj_fcw16_ps`) | 3.18 | 2.93 | 3.67 | 2.92 |
+| `rj_ps`, limit 5 | 3.78 | 3.60 | 4.18 | 3.53 |
+| Behavioural run at FCW 16 (`rj_model_ps`) | 4.81 | 5.71 | 6.40 | 2.79 |
+| Budget for that run (`rj_model_budget_ps`) | 2.21 | 2.14 | 2.25 | 2.08 |
+| Ratio | 2.18 | 2.67 | 2.84 | 1.35 |
+| CPU of the budget (`rj_cpu_s`) | 65 s | 74 s | 72 s | 69 s |
 
-The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line, now behind the 12 kΩ and 100 pF gate filter, comes second (it read 16.5 to 18.0 ps before the filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). The behavioural check reads 1.4 to 2.7 times the budget's own figure for that run (2.0 to 2.3 ps), so it does not confirm the budget's loop shaping. The cause is not found, and the budget stays an estimate that no run has checked.
+The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line, now behind the 12 kΩ and 100 pF gate filter, comes second (it read 16.5 to 18.0 ps before the filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). The behavioural check reads 1.35 to 2.84 times the budget's own figure for that run (2.1 to 2.3 ps), so it does not confirm the budget's loop shaping. The cause is not found, and the budget stays an estimate that no run has checked.
 
 The estimate leaves out the reference buffer's own edges, the TDC flops' noise, and the part of a kick's charge that reaches the ring supply and moves the phase over the next nanosecond, since the kicks are only about one settling time of the ring supply apart. The kick run holds the `dco` level without the TDC, counter and output buffer loads, so its ring runs fast of the lock frequency by up to 0.7% at sc, 0.3% at ss and 0.2% at tt and ff.
 
@@ -282,18 +282,18 @@ The estimate leaves out the reference buffer's own edges, the TDC flops' noise, 
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit fbcab1c, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic bench, as CI prints them). The loop bench reached the shared spread and dither runs first at tt, ss and ff, so the model bench at those corners and the ripple bench show 0 s for them, and the model bench at sc made its own.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit 651629a, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic bench, as CI prints them). The loop bench reached the shared spread and dither runs first at tt, ss and ff, so the model bench at those corners and the ripple bench show 0 s for them, and the model bench at sc made its own.
 
 | Bench | tt | ss | ff | sc |
 |---|---|---|---|---|
-| loop (12 transistor cycles at 2 ps; the transistor run alone) | 991 s (593 s) | 984 s (569 s) | 1105 s (629 s) | |
-| model (the random-jitter budget within it) | 699 s (128 s) | 583 s (134 s) | 714 s (126 s) | 846 s (132 s) |
-| dco, wire loads as estimated and doubled | 313 s and 287 s | 288 s and 266 s | 520 s and 343 s | 307 s and 288 s |
-| therm (8 mismatch seeds) | 604 s | | | |
-| ripple (the ripple run alone, the rest shared) | 63 s | | | |
-| logic (Verilator build, 146 cases, Icarus reset test) | 10 s | | | |
+| loop (12 transistor cycles at 2 ps; the transistor run alone) | 834 s (504 s) | 818 s (480 s) | 918 s (527 s) | |
+| model (the random-jitter budget within it) | 665 s (65 s) | 560 s (74 s) | 687 s (72 s) | 764 s (69 s) |
+| dco, wire loads as estimated and doubled | 169 s and 160 s | 156 s and 162 s | 326 s and 226 s | 170 s and 179 s |
+| therm (8 mismatch seeds) | 700 s | | | |
+| ripple (the ripple run alone, the rest shared) | 73 s | | | |
+| logic (Verilator build, 146 cases, Icarus reset test) | 12 s | | | |
 
-The faults ran the dco bench at tt (280 s), the ripple bench at tt on the patched bias (315 s, none of it shared) and the logic bench (10 s). That `.ci/run` took 26.9 minutes and 161 core-minutes of user time (9664 s, with 231 s of system time), against a budget of 150 core-minutes, so a 2-core machine would need about 85 minutes by estimate. Most of the ff time in the dco bench still goes to runs that collapse and are resumed from the segment where they stopped (`doc/failures.md`). The unit-cell banks added about 300 devices to the macro, which is why the transistor runs cost about half again what they did before the retarget (the loop bench's transistor run took 491 s at tt on the earlier banks, `signoff sim` at commit e1f0104).
+The faults ran the dco bench at tt (191 s), the ripple bench at tt on the patched bias (331 s, none of it shared) and the logic bench (12 s). That `.ci/run` took 21.4 minutes and 133 core-minutes of user time (7984 s, with 214 s of system time), against a budget of 150 core-minutes, so a 2-core machine would need about 67 minutes by estimate. CPU seconds move with the machine's load and from day to day: the model bench's FCW 16 lock point at tt took 78 s in this `.ci/run` and 62 s beside one other run, and as written, with every unit cell, 88 s beside one other run on the same day and 79 s in the `.ci/run` of commit fbcab1c. The thermometer bench simulates every unit cell, because each device draws its own threshold. At ff the dco bench spent 141 of its 326 s in runs that collapsed, whose finished segments are kept while the rest runs again (`doc/failures.md`).
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 

@@ -226,6 +226,6 @@ Four more slips were then run through the ripple bench at tt (`signoff sim` on p
 
 The same trial runs show two effects that no read removes. The ring drifts up by about 0.024 MHz a ns through the whole sweep, so every step reads high by the drift over one hold: 0.08 MHz at the old hold, 0.05 MHz at the new one and 0.26 MHz in the trial runs, whose largest step at seed 808 was 3.93 MHz. The ring's period also wanders on the time grid, by up to 0.2 MHz over two cycles where a code runs 0.1 to 0.2% off 4 GHz, and the schedule changes that wander from run to run. With the drift taken out, seed 707's step from therm 9 to 10 sits 0.28 MHz above the trial run's in the new bench run, and seed 303's steps scattered by up to 0.41 MHz about the trial run's in the CI run. The wander goes with the grid: at 100 steps a cycle the same 5-cycle read of seeds 707 and 808 lies within 0.018 and 0.037 MHz rms of the trial runs' steps, for twice the CPU (trial sweeps at tt, schematic).
 
-**CI over its CPU budget after the retarget.** The `.ci/run` on a clean clone of commit 5170f57 took 202 core-minutes against 150. The loop, model and ripple benches at one corner now share their identical spread, dither and FCW 16 lock runs, the dco bench resumes a collapsed run from its last finished segment, the thermometer bench reads every code from all eight ring nodes over five cycles, and the thermometer fault is read on the dco bench at tt instead of the whole thermometer bench. The `.ci/run` on a clean clone of commit fbcab1c then took 161 core-minutes (9664 s of user time) and 26.9 minutes on 8 cores, still over the budget. Three more cuts gave nothing: finer retries of the fixed-code runs (above), a 7 ps step cap for the slow codes of the dco bench, where the ring did not start from park in a band run at tt (`signoff sim` of the dco bench at tt), and the KLU solver, which took the same CPU as the default on a spread run and a dco band run (copies of the CI decks at tt).
+**CI over its CPU budget after the retarget.** The `.ci/run` on a clean clone of commit 5170f57 took 202 core-minutes against 150. The loop, model and ripple benches at one corner now share their identical spread, dither and FCW 16 lock runs, the dco bench resumes a collapsed run from its last finished segment, the thermometer bench reads every code from all eight ring nodes over five cycles, and the thermometer fault is read on the dco bench at tt instead of the whole thermometer bench. The `.ci/run` on a clean clone of commit fbcab1c then took 161 core-minutes (9664 s of user time) and 26.9 minutes on 8 cores, still over the budget. Three more cuts gave nothing: finer retries of the fixed-code runs (above), a 7 ps step cap for the slow codes of the dco bench, where the ring did not start from park in a band run at tt (`signoff sim` of the dco bench at tt), and the KLU solver, which took the same CPU as the default on a spread run and a dco band run (copies of the CI decks at tt). Most of a transistor run's time goes to evaluating the BSIM-CMG devices, and the unit-cell banks and the dither delay put 2^k copies of one cell on the same nodes, 353 more transistors than one weighted copy of each group. The benches other than the thermometer's now simulate each group as that copy (README, model bench), and the `.ci/run` on a clean clone of commit 651629a took 133 core-minutes (7984 s) and 21.4 minutes.
 
 **Bandwidth scatter read from two tones.** After the unit cells were merged in the benches, the fitted model at tt ran 0.1% faster and the three FCW 16 windows read 5.195, 5.073 and 5.503 MHz, a scatter of 8.2% against 3.7% (5.315, 5.184 and 5.378 MHz) in the `.ci/run` of commit fbcab1c (model bench at tt through `signoff sim`). The −3 dB point came from the two tones either side of it, 3.9 and 5.9 MHz, so the noise of two tones set it, and a range of three such windows moved by more than the 5% limit from one run to the next: 3.3% rms within a run, pooled over both runs. The bench now fits the sampled PI loop to all six tones and takes the corner of the fit. On the same waves that gives 5.421, 5.224 and 5.179 MHz (4.6%) and 5.402, 5.212 and 5.228 MHz (3.6%), 2.2% rms within a run, and in a known-answer test on a sampled loop with noise the fit scatters less than the two-tone read over 12 seeds. The seed-7 window reads 3 to 4% above the other two in both runs, with a fitted integral gain 30% higher, so part of the scatter goes with the tones' phases and not with the noise; its cause is not found. The window after the change from FCW 16 to 12 moved from 4.80 to 5.30 MHz between the two runs with the fit (5.04 and 5.55 MHz by the two-tone read), as that window has before (above).
