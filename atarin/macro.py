@@ -34,7 +34,7 @@ class SimulationError(RuntimeError):
 
 
 class Corner:
-    def __init__(self, bench="macro"):
+    def __init__(self, bench="macro", merge_units=True):
         env = os.environ
         try:
             self.name = env["SIGNOFF_CORNER"]
@@ -45,12 +45,15 @@ class Corner:
             self.run_dir = Path(env["SIGNOFF_DIR"])
         except KeyError as missing:
             raise SystemExit(f"{bench}: {missing} is not set; run this bench through signoff")
+        self.merge_units = merge_units
         self._merged = None
         self._merged_lock = threading.Lock()
 
     def simulated_netlist(self):
         """signoff's cells with each group of parallel unit cells merged (atarin.merge), written
-        once into the run folder. The runs of these benches carry no mismatch."""
+        once into the run folder; as written where every device draws its own threshold."""
+        if not self.merge_units:
+            return self.netlist
         with self._merged_lock:
             if self._merged is None:
                 self.run_dir.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,7 @@ are those of the N copies. The netlist itself keeps the repeated instances. A th
 for each device (mismatch) makes the copies differ, so runs with mismatch take the netlist as
 it is."""
 
-from atarin.mismatch import read_subckts
+from atarin.mismatch import _net, read_subckts
 
 MERGED_HEADER = "* Repeated unit cells on the same nodes merged by atarin/merge.py (generated)\n"
 
@@ -29,10 +29,7 @@ def _inline(cell, nodes, instance, count):
     prefix = instance.lower()
 
     def net(name):
-        name = name.lower()
-        if name in ("0", "gnd"):
-            return "0"
-        return nets.get(name, f"{prefix}_{name}")
+        return _net(name, nets, f"{prefix}_")
 
     lines = []
     for number, words in cell.lines:

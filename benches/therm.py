@@ -60,23 +60,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.run_dir = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"therm: {missing} is not set; run this bench through signoff")
-
-    def simulated_netlist(self):
-        """signoff's cells as written: every device draws its own threshold, so the unit cells
-        stay apart (atarin.merge)."""
-        return self.netlist
-
-
 # Oscillator ports and code sources
 
 def code_ports(ports):
@@ -273,7 +256,7 @@ def seed_sweep(corner, oscillator, all_ports, ports, codes, tag):
 
 
 def main():
-    corner = Corner()
+    corner = macro.Corner("therm", merge_units=False)
     text = corner.netlist.read_text() + LEVEL.read_text()
     subckts = mismatch.read_subckts(text)
     if OSCILLATOR not in subckts:

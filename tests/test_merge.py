@@ -124,10 +124,12 @@ def test_merged_bank_has_the_same_noise(tmp_path):
 
 
 def test_mismatch_bench_simulates_the_netlist_as_written(tmp_path, monkeypatch):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import therm
-    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_HEADER", str(tmp_path / "h")),
-                       ("SIGNOFF_NETLIST", str(CASES / "merge_bank.sp")), ("SIGNOFF_DIR", str(tmp_path))):
+    from atarin import macro
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_TEMP", "25"),
+                       ("SIGNOFF_HEADER", str(tmp_path / "h")), ("SIGNOFF_NETLIST", str(CASES / "merge_bank.sp")),
+                       ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(key, value)
-    corner = therm.Corner()
-    assert corner.simulated_netlist() == CASES / "merge_bank.sp"
+    assert macro.Corner("therm", merge_units=False).simulated_netlist() == CASES / "merge_bank.sp"
+    merged = macro.Corner("dco").simulated_netlist()
+    assert merged == tmp_path / "cells_merged.spice"
+    assert merged.read_text() == merge.merge_parallel((CASES / "merge_bank.sp").read_text())
