@@ -230,6 +230,9 @@ class Bench {
     for (int k = 0; k < cycles; ++k) step();
   }
 
+  // Phase step of the reference against the DCO, in LSB of the error
+  void jump(double lsb) { phase_ -= lsb / 8; }
+
   // Runs until the predicate holds on the last record; false if it never did
   bool run_until(const std::function<bool(const Record &)> &done, int limit) {
     for (int k = 0; k < limit; ++k) {
@@ -530,6 +533,176 @@ std::vector<Case> estimate_cases(const Table &tt) {
                     bench.log()[track].step, bench.log()[track].true_step);
     return step_tracked(bench);
   }, STEP_RATIO_SS});
+  return cases;
+}
+
+// Large-signal recovery. A 16-LSB phase step from a preset start before lock and in lock, a
+// frequency error beyond the thermometer from a preset start, and a preset start that cannot
+// reach its target, on the tt and sc tables.
+constexpr int RECOVERY_LIMIT = 64;
+constexpr int STEP_EDGE = 7;  // record of the eighth edge after reset
+constexpr double STEP_LSB = 16;
+constexpr double PRESET_INTEGRAL = 5.0;
+
+struct Recovery {
+  int cycles = -1;     // from the step to the lock record, -1 if none
+  int changes = 0;     // coarse or fine changes up to lock, or to the end of the run
+  int own = 0;         // of them, fine steps of a re-acquisition
+  int reacquired = 0;  // entries into the wake measurement
+};
+
+Recovery recover(Bench &bench, size_t from, int limit) {
+  Recovery result;
+  bench.run_until(locked, limit);
+  const auto &log = bench.log();
+  if (log.back().lock) result.cycles = static_cast<int>(log.size() - 1 - from);
+  for (size_t k = from + 1; k < log.size(); ++k) {
+    if (log[k].state == WAKE_MEASURE && log[k - 1].state == TRACK) ++result.reacquired;
+    if (log[k].coarse == log[k - 1].coarse && log[k].fine == log[k - 1].fine) continue;
+    ++result.changes;
+    if (log[k].state == WAKE_CHECK && log[k - 1].state == WAKE_MEASURE) ++result.own;
+  }
+  return result;
+}
+
+std::string report(const Recovery &result, int limit) {
+  std::string lock = result.cycles < 0 ? format("no lock within %d cycles", limit)
+                                       : format("lock %d cycles after the step", result.cycles);
+  std::printf("  %s: %s, %d code changes (%d by re-acquisition), %d re-acquisitions\n",
+              case_name.c_str(), lock.c_str(), result.changes, result.own, result.reacquired);
+  if (result.cycles < 0 || result.cycles > RECOVERY_LIMIT)
+    return format("lock %d cycles after the step, limit %d", result.cycles, RECOVERY_LIMIT);
+  if (result.changes != result.own)
+    return format("%d code changes besides re-acquisition", result.changes - result.own);
+  return "";
+}
+
+// Lock kept for 300 cycles after the lock record, with no cal_fail and valid claims
+std::string held(Bench &bench, size_t from) {
+  size_t locked_at = bench.now();
+  bench.run(300);
+  if (any_of(bench, locked_at, [](const Record &r) { return !r.lock || r.lol; }) >= 0)
+    return "lock was not held for 300 cycles";
+  if (any_of(bench, from, [](const Record &r) { return r.cal_fail; }) >= 0)
+    return "cal_fail was raised";
+  return lock_claims(bench, from);
+}
+
+// Preset start with the integral at 5.0 and the target at (band, fine 16, therm 7)
+void recovery_start(Bench &bench, const Table &table, int fcw) {
+  int coarse = band_for(table, fcw);
+  bench.shift = place(table, fcw, coarse, 16, 0);
+  bench.top().fcw = fcw;
+  bench.reset();
+  bench.preset(coarse, 16, PRESET_INTEGRAL, therm_step(bench, coarse, 16) / 1e6,
+               fine_step(bench, coarse, 16) / 1e6);
+}
+
+std::vector<Case> recovery_cases(const Table &tt, const Table *ss) {
+  std::vector<Case> cases;
+  std::vector<const Table *> tables = {&tt};
+  if (ss) tables.push_back(ss);
+
+  for (const Table *table : tables) {
+    std::string label = table == &tt ? "tt" : "sc";
+    for (int fcw : {13, 16}) {
+      for (int sign : {1, -1}) {
+        std::string suffix = format("%s_fcw%d_%s", label.c_str(), fcw, sign > 0 ? "plus" : "minus");
+        unsigned seed = 800 + fcw * 2 + (sign > 0) + (table == &tt ? 0 : 100);
+
+        cases.push_back({"step_before_lock_" + suffix, [table, fcw, sign, seed] {
+          Bench bench(*table, seed);
+          recovery_start(bench, *table, fcw);
+          bench.run(STEP_EDGE);
+          bench.jump(sign * STEP_LSB);
+          Recovery result = recover(bench, STEP_EDGE, 1000);
+          std::string reason = report(result, 1000);
+          if (!reason.empty()) return reason;
+          return held(bench, STEP_EDGE);
+        }});
+
+        cases.push_back({"step_in_lock_" + suffix, [table, fcw, sign, seed] {
+          Bench bench(*table, seed + 50);
+          recovery_start(bench, *table, fcw);
+          std::string reason = settle(bench, 0, 600);
+          if (!reason.empty()) return "first lock: " + reason;
+          size_t from = bench.now();
+          bench.jump(sign * STEP_LSB);
+          bench.step();
+          if (!bench.log().back().lock) return std::string("lock dropped on the step's own edge");
+          bench.run_until([](const Record &r) { return !r.lock; }, 40);
+          Recovery result = recover(bench, from, 1000);
+          reason = report(result, 1000);
+          if (!reason.empty()) return reason;
+          return held(bench, from);
+        }});
+
+        // Target two fine steps beyond the thermometer's end on the side of the sign
+        cases.push_back({"beyond_bank_" + suffix, [table, fcw, sign, seed] {
+          int coarse = band_for(*table, fcw);
+          Bench bench(*table, seed + 150);
+          double top = std::max(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+          double bottom = std::min(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+          double middle = bench.frequency(coarse, 16, 7);
+          double gap = sign > 0 ? top + 2 * fine_step(bench, coarse, 16) - middle
+                                : bottom - 2 * fine_step(bench, coarse, 16) - middle;
+          bench.shift = place(*table, fcw, coarse, 16, -gap);
+          bench.top().fcw = fcw;
+          bench.reset();
+          bench.preset(coarse, 16, 7.0, therm_step(bench, coarse, 16) / 1e6,
+                       fine_step(bench, coarse, 16) / 1e6);
+          Recovery result = recover(bench, 0, 1000);
+          const auto &log = bench.log();
+          int carries = 0;
+          for (size_t k = 1; k < log.size(); ++k)
+            if (log[k].state == TRACK && log[k - 1].state == TRACK && log[k].fine != log[k - 1].fine)
+              ++carries;
+          std::string lock = result.cycles < 0 ? "no lock within 1000 cycles"
+                                               : format("lock at cycle %d", result.cycles);
+          std::printf("  %s: %s, %d code changes (%d carries, %d by re-acquisition), "
+                      "%d re-acquisitions, %s\n", case_name.c_str(), lock.c_str(),
+                      result.changes, carries, result.own, result.reacquired,
+                      summary(bench).c_str());
+          if (result.cycles < 0) return std::string("no lock");
+          if (any_of(bench, 0, [](const Record &r) { return r.state == START; }) >= 0)
+            return std::string("the start-up was rerun");
+          if (log.back().coarse != coarse)
+            return format("coarse %d, expected %d", log.back().coarse, coarse);
+          if (carries == 0) return std::string("no carry");
+          std::string reason = held(bench, 0);
+          if (!reason.empty()) return reason;
+          double miss = frequency_miss(bench, fcw, 300);
+          if (std::fabs(miss) > 1e-3)
+            return format("ring %.2f%% off FCW %d in lock (%s)", 100 * miss, fcw, summary(bench).c_str());
+          return std::string();
+        }});
+      }
+    }
+
+    // Preset start on a ring 30 MHz short at its fastest codes, so it can never lock
+    cases.push_back({"short_ring_" + label + "_fcw16", [table] {
+      Bench bench(*table, 890);
+      double period = 1 / bench.frequency(0, 0, 15);
+      bench.shift = 1 / (16 * FREF - 30e6) - period;
+      bench.top().fcw = 16;
+      bench.reset();
+      bench.preset(0, 0, 15.0, therm_step(bench, 0, 0) / 1e6, fine_step(bench, 0, 0) / 1e6);
+      bool failed = bench.run_until([](const Record &r) { return r.cal_fail; }, 2000);
+      const auto &log = bench.log();
+      int reacquired = 0;
+      for (size_t k = 1; k < log.size(); ++k)
+        if (log[k].state == WAKE_MEASURE && log[k - 1].state == TRACK) ++reacquired;
+      int rerun = any_of(bench, 0, [](const Record &r) { return r.state == START; });
+      std::string end = failed ? format("cal_fail at cycle %zu", log.size() - 1)
+                               : std::string("no cal_fail within 2000 cycles");
+      std::printf("  %s: %s, start-up rerun at cycle %d, %d re-acquisitions, lock %d\n",
+                  case_name.c_str(), end.c_str(), rerun, reacquired,
+                  any_of(bench, 0, locked) >= 0 ? 1 : 0);
+      if (!failed) return end;
+      if (any_of(bench, 0, locked) >= 0) return std::string("lock was claimed");
+      return std::string();
+    }});
+  }
   return cases;
 }
 
@@ -1074,6 +1247,10 @@ int main(int argc, char **argv) {
     }
   }
   for (Case &test : estimate_cases(tt)) cases.push_back(test);
+  for (Case &test : recovery_cases(tt, ss.get())) {
+    cases.push_back(test);
+    cases.back().ratio = STEP_RATIO_NEAR;
+  }
 
   int failures = 0;
   const char *dump_case = std::getenv("LOGIC_BENCH_DUMP");
