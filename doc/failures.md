@@ -97,6 +97,8 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Step estimate ran to its clamp.** The first LMS update of the dither step had its sign reversed. A later TDC edge reads a larger DCO phase, so the error falls as the code rises, and the estimate ran to half or twice the nominal step. The cold starts at the ff-like and ss-like steps of the logic bench caught it.
 
+**Hunting after a phase step before lock.** A preset start with the integral at 5.0 and the target at thermometer 7, with a 16-LSB phase step on the eighth edge, locked 79 to 193 cycles after the step with 2 to 15 fine changes (tt and sc tables, FCW 13 and 16, both signs). The proportional term asks for far more than the bank, so the output clamps, and a clamp held for 8 cycles started a carry although the frequency was right. The integral then shifted by F/K the wrong way and the next carry stepped back. Lock had not been declared, so loss of lock could not end the hunting. The same step taken in lock relocked in 44 to 49 cycles through loss of lock. A frequency error two fine steps beyond the thermometer's end locked after 159 to 224 cycles with 8 to 19 carries, and a preset start at FCW 16 on a ring 30 MHz short at its fastest codes raised cal_fail at cycle 351 after the watchdog's rerun (logic bench, reference-cycle model, commit c1caf7a). The fix is that a carry follows the integral's position only, a phase error beyond 4 LSB for 4 cycles before lock starts re-acquisition as loss of lock does, re-acquisition forces the code of the integral kept from the last cycle within 4 LSB, and re-acquisition leaves the watchdog running.
+
 ## Loop bench
 
 **Thermometer at its end after the step.** The fine search ended on the last code above 4 GHz, which left the lock point two codes above the bottom of the thermometer. The 8 LSB step then drove the code into its clamp, the phase did not recover in 10 cycles and the sign check failed. The bench now takes whichever of the last code and the next one is nearer the target, so the lock point sits near the middle of the thermometer.
