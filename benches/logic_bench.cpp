@@ -676,6 +676,51 @@ std::vector<Case> recovery_cases(const Table &tt, const Table *ss) {
             return format("ring %.2f%% off FCW %d in lock (%s)", 100 * miss, fcw, summary(bench).c_str());
           return std::string();
         }});
+
+        // The same error reached by a slow drift in lock, so that the phase stays near and the
+        // integral runs to its end and carries
+        cases.push_back({"beyond_bank_drift_" + suffix, [table, fcw, sign, seed] {
+          int coarse = band_for(*table, fcw);
+          Bench bench(*table, seed + 250);
+          double top = std::max(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+          double bottom = std::min(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+          double middle = bench.frequency(coarse, 16, 7);
+          double gap = sign > 0 ? top + 2 * fine_step(bench, coarse, 16) - middle
+                                : bottom - 2 * fine_step(bench, coarse, 16) - middle;
+          bench.shift = place(*table, fcw, coarse, 16, 0);
+          std::string reason = preset_lock(bench, fcw, coarse, 16);
+          if (!reason.empty()) return "preset lock: " + reason;
+          size_t from = bench.now();
+          int cycles = 6000;
+          for (int k = 0; k < cycles; ++k) {
+            bench.speed *= std::pow(1 - gap / (fcw * FREF), 1.0 / cycles);
+            bench.step();
+          }
+          reason = settle(bench, from, 1000, nullptr, false);
+          const auto &log = bench.log();
+          int carries = 0, drops = 0, reacquired = 0;
+          double peak = 0;
+          for (size_t k = from + 1; k < log.size(); ++k) {
+            if (log[k].state == TRACK && log[k - 1].state == TRACK && log[k].fine != log[k - 1].fine)
+              ++carries;
+            if (!log[k].lock && log[k - 1].lock) ++drops;
+            if (log[k].state == WAKE_MEASURE && log[k - 1].state == TRACK) ++reacquired;
+            if (log[k].lock && std::fabs(log[k].true_error) > std::fabs(peak)) peak = log[k].true_error;
+          }
+          std::printf("  %s: %d carries, %d lock drops, %d re-acquisitions, peak true error in "
+                      "lock %+.2f LSB, %s\n", case_name.c_str(), carries, drops, reacquired, peak,
+                      summary(bench).c_str());
+          if (!reason.empty()) return reason;
+          if (log.back().coarse != coarse)
+            return format("coarse %d, expected %d", log.back().coarse, coarse);
+          if (carries < 2) return format("%d carries", carries);
+          if (any_of(bench, from, [](const Record &r) { return r.state == START; }) >= 0)
+            return std::string("the start-up was rerun");
+          double miss = frequency_miss(bench, fcw, 300);
+          if (std::fabs(miss) > 1e-3)
+            return format("ring %.2f%% off FCW %d in lock (%s)", 100 * miss, fcw, summary(bench).c_str());
+          return std::string();
+        }});
       }
     }
 
