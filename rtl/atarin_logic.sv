@@ -68,6 +68,8 @@ module atarin_logic #(
   logic        dither_enable;
   logic        lock_enable;
   logic        loss;
+  logic        slip;
+  logic        near;
   logic [3:0]  therm_force;
   logic        therm_track;
   logic [5:0]  dither_applied;
@@ -81,8 +83,6 @@ module atarin_logic #(
   logic signed [7:0]  frequency;
   logic [19:0]        integral;
   logic [19:0]        control;
-  logic               clamp_high;
-  logic               clamp_low;
   logic [3:0]         therm_code;
 
   atarin_reset_sync reset_sync (
@@ -165,9 +165,9 @@ module atarin_logic #(
     .frequency       (frequency),
     .lock            (lock),
     .loss            (loss),
+    .slip            (slip),
+    .near            (near),
     .integral        (integral),
-    .clamp_high      (clamp_high),
-    .clamp_low       (clamp_low),
     .coarse          (coarse),
     .fine            (fine),
     .therm_force     (therm_force),
@@ -234,7 +234,9 @@ module atarin_logic #(
     .enable (lock_enable),
     .error  (error),
     .lock   (lock),
-    .loss   (loss)
+    .loss   (loss),
+    .slip   (slip),
+    .near   (near)
   );
 
   atarin_loop_filter filter (
@@ -252,8 +254,8 @@ module atarin_logic #(
     .ratio      (ratio),
     .integral   (integral),
     .control    (control),
-    .clamp_high (clamp_high),
-    .clamp_low  (clamp_low)
+    .clamp_high (),
+    .clamp_low  ()
   );
 
   atarin_sigma_delta modulator (

@@ -28,9 +28,9 @@ module atarin_sequencer #(
   input  logic signed [7:0] frequency,
   input  logic              lock,
   input  logic              loss,
+  input  logic              slip,
+  input  logic              near,
   input  logic [19:0]       integral,
-  input  logic              clamp_high,
-  input  logic              clamp_low,
 
   output logic [3:0]        coarse,
   output logic [4:0]        fine,
@@ -307,12 +307,17 @@ module atarin_sequencer #(
   assign fine_wide      = total[15] ? $signed({2'd0, fine}) - $signed({2'd0, step_small})
                                     : $signed({2'd0, fine}) + $signed({2'd0, step_small});
 
-  // Thermometer code nearest the integral
+  // Thermometer code nearest the integral, and nearest its copy from the last cycle within 4 LSB
   logic [20:0] integral_rounded;
   logic [3:0]  integral_code;
+  logic [19:0] integral_kept;
+  logic [20:0] kept_rounded;
+  logic [3:0]  kept_code;
 
   assign integral_rounded = {1'b0, integral} + 21'd32768;
   assign integral_code    = (integral_rounded[20:16] > 5'd15) ? 4'd15 : integral_rounded[19:16];
+  assign kept_rounded     = {1'b0, integral_kept} + 21'd32768;
+  assign kept_code        = (kept_rounded[20:16] > 5'd15) ? 4'd15 : kept_rounded[19:16];
 
   // Tracking: carry, boost and watchdog
   logic       carry_high;
@@ -322,6 +327,7 @@ module atarin_sequencer #(
   logic [4:0] boost_count;
   logic [7:0] watchdog;
   logic       watchdog_armed;
+  logic       reacquiring;
   logic       miss;
   logic       preset_last;
   logic       preset_held;
@@ -329,8 +335,8 @@ module atarin_sequencer #(
   logic       fine_carry;
   logic       fine_carry_up;
 
-  assign carry_high = (integral >= CODE_FOURTEEN) || clamp_high;
-  assign carry_low  = (integral <= CODE_ONE) || clamp_low;
+  assign carry_high = (integral >= CODE_FOURTEEN);
+  assign carry_low  = (integral <= CODE_ONE);
 
   assign therm_track   = (state == STATE_TRACK);
   assign pi_run        = (state == STATE_TRACK);
@@ -393,6 +399,8 @@ module atarin_sequencer #(
       boost_count     <= 5'd0;
       watchdog        <= 8'd0;
       watchdog_armed  <= 1'b0;
+      reacquiring     <= 1'b0;
+      integral_kept   <= CODE_SEVEN;
       miss            <= 1'b0;
       preset_last     <= 1'b0;
       preset_held     <= 1'b0;
@@ -423,6 +431,9 @@ module atarin_sequencer #(
         f_inverse       <= f_inverse_quotient[14:0];
         inverse_pending <= 1'b0;
       end
+
+      // Watchdog, held in park and saturated until tracking can act on it
+      if (watchdog_armed && !park && watchdog != 8'd255) watchdog <= watchdog + 8'd1;
 
       // FCW port
       fcw_sample   <= fcw;
@@ -488,12 +499,14 @@ module atarin_sequencer #(
             calibrated  <= 1'b0;
             cal_fail    <= 1'b0;
             lol         <= 1'b0;
-            preset_held <= 1'b0;
-            band_moved  <= 1'b0;
-            resume      <= 1'b0;
-            count       <= 7'd0;
-            sum         <= 16'sd0;
-            state       <= STATE_SETTLE;
+            preset_held    <= 1'b0;
+            band_moved     <= 1'b0;
+            resume         <= 1'b0;
+            reacquiring    <= 1'b0;
+            watchdog_armed <= 1'b0;
+            count          <= 7'd0;
+            sum            <= 16'sd0;
+            state          <= STATE_SETTLE;
           end
 
           STATE_SETTLE: begin
@@ -653,12 +666,14 @@ module atarin_sequencer #(
               divide_start    <= 1'b1;
               inverse_pending <= 1'b1;
               integral_value  <= (integral_preset > 14'd15360) ? CODE_MAX : {integral_preset, 6'd0};
+              integral_kept   <= (integral_preset > 14'd15360) ? CODE_MAX : {integral_preset, 6'd0};
               integral_load   <= 1'b1;
               realign         <= 1'b1;
               calibrated      <= 1'b1;
               boost_count     <= 5'd0;
               watchdog        <= 8'd0;
               watchdog_armed  <= 1'b1;
+              reacquiring     <= 1'b0;
               carry_count     <= 4'd0;
               state           <= STATE_ALIGN;
             end
@@ -687,14 +702,19 @@ module atarin_sequencer #(
               end
             end else begin
               integral_value <= preset_value;
+              integral_kept  <= preset_value;
               integral_load  <= 1'b1;
               realign        <= 1'b1;
               calibrated     <= 1'b1;
               // The residual of an 8-cycle window is good to 1 LSB, up to a code of integral at
               // 4 GHz, so a resumed PI runs boosted until it has pulled that in
               boost_count    <= boost_next ? 5'd31 : 5'd0;
-              watchdog       <= 8'd0;
-              watchdog_armed <= 1'b1;
+              // A re-acquisition keeps the watchdog running, or a loop that slips before lock
+              // would clear it on every round and never reach cal_fail
+              if (!reacquiring) begin
+                watchdog       <= 8'd0;
+                watchdog_armed <= 1'b1;
+              end
               carry_count    <= 4'd0;
               state          <= STATE_ALIGN;
             end
@@ -711,23 +731,20 @@ module atarin_sequencer #(
               watchdog_armed <= 1'b0;
               miss           <= 1'b0;
               lol            <= 1'b0;
-            end else if (watchdog_armed) watchdog <= watchdog + 8'd1;
+            end
+            if (near) integral_kept <= integral;
 
-            // Thermometer held at an end for 8 cycles steps fine, with no phase condition
+            // Integral held in a carry zone for 8 cycles steps fine. The clamped output starts
+            // no carry, because a phase step clamps it while the frequency is right.
             if (carry_high || carry_low) begin
               carry_side_high <= carry_high;
               carry_count <= (carry_count != 4'd0 && carry_side_high == carry_high) ? carry_count + 4'd1 : 4'd1;
             end else carry_count <= 4'd0;
 
-            // The last dither code set here reaches the next edge, so the window opens later
-            if (loss) begin
-              lol         <= 1'b1;
-              therm_force <= integral_code;
-              step        <= 2'd0;
-              count       <= 7'd127;
-              sum         <= 16'sd0;
-              state       <= STATE_WAKE_MEASURE;
-            end else if (watchdog_armed && watchdog == 8'd255 && !lock) begin
+            // Loss of lock, or a slip before lock, re-acquires from the integral kept before the
+            // error grew, not from its windup. The last dither code set here reaches the next
+            // edge, so the window opens later.
+            if (watchdog_armed && watchdog == 8'd255 && !lock) begin
               if (miss) begin
                 cal_fail <= 1'b1;
                 state    <= STATE_FAIL;
@@ -735,6 +752,14 @@ module atarin_sequencer #(
                 miss  <= 1'b1;
                 state <= STATE_START;
               end
+            end else if (loss || slip) begin
+              if (loss) lol <= 1'b1;
+              reacquiring <= 1'b1;
+              therm_force <= kept_code;
+              step        <= 2'd0;
+              count       <= 7'd127;
+              sum         <= 16'sd0;
+              state       <= STATE_WAKE_MEASURE;
             end else if ((carry_high || carry_low) && carry_count == 4'd7 && carry_side_high == carry_high) begin
               // The shift uses the ratio measured at one code, and the fine bank's DNL leaves
               // the step at another code off by a code or so. The PI runs boosted for 16 cycles
@@ -749,6 +774,7 @@ module atarin_sequencer #(
                   therm_force <= 4'd7;
                   band_moved  <= 1'b1;
                   resume      <= 1'b1;
+                  reacquiring <= 1'b1;
                   fine        <= 5'd16;
                   fine_result <= 5'd0;
                   bit_index   <= 3'd4;
@@ -766,6 +792,7 @@ module atarin_sequencer #(
                   therm_force <= 4'd7;
                   band_moved  <= 1'b1;
                   resume      <= 1'b1;
+                  reacquiring <= 1'b1;
                   fine        <= 5'd16;
                   fine_result <= 5'd0;
                   bit_index   <= 3'd4;
@@ -791,9 +818,10 @@ module atarin_sequencer #(
           // Ring supply settles, then a held preset, the whole start-up or the short correction
           STATE_WAKE_WAIT: begin
             if (count == 7'd1) begin
-              count <= 7'd0;
-              sum   <= 16'sd0;
-              step  <= 2'd0;
+              count       <= 7'd0;
+              sum         <= 16'sd0;
+              step        <= 2'd0;
+              reacquiring <= 1'b0;
               if (preset_held) begin
                 fcw_active <= fcw_target;
                 calibrated <= 1'b0;
