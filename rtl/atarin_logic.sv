@@ -253,9 +253,7 @@ module atarin_logic #(
     .carry_down (carry_down),
     .ratio      (ratio),
     .integral   (integral),
-    .control    (control),
-    .clamp_high (),
-    .clamp_low  ()
+    .control    (control)
   );
 
   atarin_sigma_delta modulator (

@@ -4,8 +4,9 @@
 // Boost doubles alpha and quadruples rho, which doubles the natural frequency at the same
 // damping, so a wake pulls in the frequency left by its 8-cycle residual twice as fast. The
 // integral holds while the PI is stopped, loads the sequencer's preset, and moves by the
-// fine-to-thermometer ratio when the carry steps fine. The clamp flags tell the carry that the
-// output was cut at an end of the bank.
+// fine-to-thermometer ratio when the carry steps fine. The output is clamped to the bank and the
+// integral to its ends, and the integral keeps running while the output is clamped, so a
+// frequency error beyond the bank still takes it to a carry zone.
 module atarin_loop_filter (
   input  logic               clk,
   input  logic               rst_n,
@@ -20,9 +21,7 @@ module atarin_loop_filter (
   input  logic               carry_down,
   input  logic [13:0]        ratio,
   output logic [19:0]        integral,
-  output logic [19:0]        control,
-  output logic               clamp_high,
-  output logic               clamp_low
+  output logic [19:0]        control
 );
 
   localparam logic signed [24:0] CODE_MAX = 25'sd983040;  // 15.0
@@ -66,16 +65,10 @@ module atarin_loop_filter (
   assign control_sum = $signed({12'd0, integral}) + 32'(proportional);
 
   always_comb begin
-    clamp_high = 1'b0;
-    clamp_low  = 1'b0;
     if (!run) control = integral;
-    else if (control_sum < 0) begin
-      control   = 20'd0;
-      clamp_low = 1'b1;
-    end else if (control_sum > 32'(CODE_MAX)) begin
-      control    = CODE_MAX[19:0];
-      clamp_high = 1'b1;
-    end else control = control_sum[19:0];
+    else if (control_sum < 0) control = 20'd0;
+    else if (control_sum > 32'(CODE_MAX)) control = CODE_MAX[19:0];
+    else control = control_sum[19:0];
   end
 
 endmodule

@@ -4,9 +4,11 @@
 // F and sets the PI gains from them. Every measurement sums the detector's frequency word over
 // a window that opens one cycle after the codes change. The dither is held at its middle code
 // through the search and normalization, because a running code would add the error of its
-// estimated delay to each end reading of a window. Wake and loss of lock correct fine from a
-// short frequency measurement and preset the integral from the residual, so the PI resumes near
-// lock.
+// estimated delay to each end reading of a window. In tracking, fine is carried when the
+// integral rests in a carry zone, whatever the clamped output does. Wake, loss of lock and a
+// slip before lock correct fine from a short frequency measurement and preset the integral from
+// the residual, so the PI resumes near lock. A re-acquisition starts from the integral of the
+// last cycle within 4 LSB and leaves the watchdog running, so only lock stops it.
 module atarin_sequencer #(
   parameter int K_LOW_KHZ     = 2600,  // lowest K of the corners at 4 GHz
   parameter int SETTLE_CYCLES = 16
