@@ -321,6 +321,16 @@ module atarin_sequencer #(
   assign kept_rounded     = {1'b0, integral_kept} + 21'd32768;
   assign kept_code        = (kept_rounded[20:16] > 5'd15) ? 4'd15 : kept_rounded[19:16];
 
+  // The copy moves with a carry's shift as the filter's integral does, because the fine step
+  // can land while the error is beyond 4 LSB and the copy is not taken
+  logic [19:0]        kept_base;
+  logic signed [21:0] kept_next;
+
+  assign kept_base = (state == STATE_TRACK && near) ? integral : integral_kept;
+  assign kept_next = carry_up   ? $signed({2'd0, kept_base}) + $signed({2'd0, ratio, 6'd0})
+                   : carry_down ? $signed({2'd0, kept_base}) - $signed({2'd0, ratio, 6'd0})
+                   : $signed({2'd0, kept_base});
+
   // Tracking: carry, boost and watchdog
   logic       carry_high;
   logic       carry_low;
@@ -445,14 +455,17 @@ module atarin_sequencer #(
 
       // Fine step of a carry, two edges after its pulse. The filter shifts the integral on the
       // next edge and the modulator puts it on the thermometer one edge later, so both reach
-      // the ring together. Outside tracking (a standby or loss of lock in between) the forced
-      // code follows the shifted integral.
+      // the ring together. Outside tracking (a standby or re-acquisition in between) the forced
+      // code follows the kept integral, which takes the same shift.
       fine_carry    <= carry_up || carry_down;
       fine_carry_up <= carry_up;
       if (fine_carry) begin
         fine <= fine_carry_up ? fine + 5'd1 : fine - 5'd1;
-        if (state != STATE_TRACK) therm_force <= integral_code;
+        if (state != STATE_TRACK) therm_force <= kept_code;
       end
+
+      integral_kept <= (kept_next < 0) ? 20'd0
+                     : (kept_next > $signed({2'd0, CODE_MAX})) ? CODE_MAX : kept_next[19:0];
 
       if (standby && state != STATE_STANDBY) begin
         // Standby keeps every code and the integral; therm holds the integral's code
@@ -734,7 +747,6 @@ module atarin_sequencer #(
               miss           <= 1'b0;
               lol            <= 1'b0;
             end
-            if (near) integral_kept <= integral;
 
             // Integral held in a carry zone for 8 cycles steps fine. The clamped output starts
             // no carry, because a phase step clamps it while the frequency is right.
