@@ -97,7 +97,11 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Step estimate ran to its clamp.** The first LMS update of the dither step had its sign reversed. A later TDC edge reads a larger DCO phase, so the error falls as the code rises, and the estimate ran to half or twice the nominal step. The cold starts at the ff-like and ss-like steps of the logic bench caught it.
 
-**Hunting after a phase step before lock.** A preset start with the integral at 5.0 and the target at thermometer 7, with a 16-LSB phase step on the eighth edge, locked 79 to 193 cycles after the step with 2 to 15 fine changes (tt and sc tables, FCW 13 and 16, both signs). The proportional term asks for far more than the bank, so the output clamps, and a clamp held for 8 cycles started a carry although the frequency was right. The integral then shifted by F/K the wrong way and the next carry stepped back. Lock had not been declared, so loss of lock could not end the hunting. The same step taken in lock relocked in 44 to 49 cycles through loss of lock. A frequency error two fine steps beyond the thermometer's end locked after 159 to 224 cycles with 8 to 19 carries, and a preset start at FCW 16 on a ring 30 MHz short at its fastest codes raised cal_fail at cycle 351 after the watchdog's rerun (logic bench, reference-cycle model, commit c1caf7a). The fix is that a carry follows the integral's position only, a phase error beyond 4 LSB for 4 cycles before lock starts re-acquisition as loss of lock does, re-acquisition forces the code of the integral kept from the last cycle within 4 LSB, and re-acquisition leaves the watchdog running.
+**Hunting after a phase step before lock.** A preset start with the integral at 5.0 and the target at thermometer 7, with a 16-LSB phase step on the eighth edge, locked 79 to 193 cycles after the step with 2 to 15 fine changes (tt and sc tables, FCW 13 and 16, both signs). The proportional term asks for far more than the bank, so the output clamps, and a clamp held for 8 cycles started a carry although the frequency was right. The integral then shifted by F/K the wrong way and the next carry stepped back. Lock had not been declared, so loss of lock could not end the hunting. The same step taken in lock relocked in 44 to 49 cycles through loss of lock. A frequency error two fine steps beyond the thermometer's end locked after 159 to 224 cycles with 8 to 19 carries, and a preset start at FCW 16 on a ring 30 MHz short at its fastest codes raised cal_fail at cycle 351 after the watchdog's rerun (logic bench, reference-cycle model, commit c1caf7a).
+
+A carry now follows the integral's position only. Before lock, a phase error beyond 4 LSB for 4 cycles starts re-acquisition as loss of lock does, and re-acquisition forces the code of the integral kept from the last cycle within 4 LSB, so the window measures the frequency and not the windup. Re-acquisition leaves the watchdog running. With these rules the step before lock relocks 44 to 46 cycles after the step with one re-acquisition and no code change, the step in lock relocks in 44 to 49 cycles with no code change, and the short ring reruns the start-up at cycle 263 or 264 and raises cal_fail at cycle 353 or 354, after 8 re-acquisitions. The same frequency error reached by a slow drift in lock (6000 cycles) carries 3 or 4 times with lock held, before and after (logic bench, reference-cycle model, commit cb9b3a1).
+
+Two expectations fail under the new rules. From a preset start, the frequency error beyond the thermometer is caught by re-acquisition within a few cycles, so fine moves by 4 in one step and the loop locks at cycle 52 to 58, but no carry runs (one carry at sc, FCW 13, upward), and the case that asks for a carry fails at 7 of 8 points. In lock, a frequency step one code past the thermometer's end (`therm_clamp_step`) no longer carries from the clamp. The integral takes about 20 cycles to reach 14, the carry comes 8 cycles later, and by then the error has passed 4 LSB, so lock drops 33 to 35 cycles after the step and re-acquisition relocks at fine 16. Lock was held there before, with the carry 20 or 21 cycles after the step at a peak error of 3.2 to 3.3 LSB. A shorter path from the carry zone to the carry would be needed to hold lock, and it is not done yet.
 
 ## Loop bench
 
