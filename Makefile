@@ -17,7 +17,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
   rtl/atarin_loop_filter.sv rtl/atarin_sigma_delta.sv rtl/atarin_logic.sv
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
-.PHONY: all setup build model logic test loop model-bench logic-bench therm therm-wire2 signoff ci ring-start \
+.PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
   tdc-sweep spread dither plots dco-plot dco-runs jitter-plot logic-tables clean
 
 all: build
@@ -81,6 +81,14 @@ loop: build
 
 model-bench: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Behavioural settle of the loop bench at sc, FCW 13 and 16, each in its own report folder. The
+# transistor loop run is left out, so the rows that read it have no figure in these reports.
+settle-sc: build
+	status=0; for fcw in 13 16; do \
+	  ATARIN_SETTLE_FCW=$$fcw ATARIN_SETTLE_ONLY=1 $(SIGNOFF) sim $(CONFIG) loop --corner sc \
+	    --out build/settle-sc/fcw$$fcw || status=1; \
+	done; exit $$status
 
 logic-bench:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt

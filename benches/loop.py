@@ -2,6 +2,7 @@
 reference cycles on transistors against the model."""
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -12,7 +13,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from atarin import fit, logicio, macro, measure  # noqa: E402
 from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
 
-FCW = 16
+
+
+def bench_fcw(environment):
+    """FCW of the run, 16 unless ATARIN_SETTLE_FCW names another of 12 to 16."""
+    text = environment.get("ATARIN_SETTLE_FCW", "16")
+    if not text.isdigit() or not 12 <= int(text) <= 16:
+        raise ValueError(f"ATARIN_SETTLE_FCW={text!r} is not an FCW of 12 to 16")
+    return int(text)
+
+
+FCW = bench_fcw(os.environ)
+# The behavioural settle alone, without the transistor loop run and the comparison
+SETTLE_ONLY = os.environ.get("ATARIN_SETTLE_ONLY") == "1"
 SETTLE_CYCLES = 200
 SETTLE_STEP_EDGE = 8
 SETTLE_STEP_LSB = 16
@@ -65,6 +78,12 @@ def loop_run(corner, tag, dut, fit_params, events, cycles, steps, max_step_ps):
     macro.check_length(waves["time"], stop, folder / "waves.txt")
     trace = logicio.read_trace(folder / "logic_trace.csv")
     return waves, trace
+
+
+def code_changes(trace, first):
+    """Changes of the coarse or fine code from trace line `first` on."""
+    codes = list(zip(trace["coarse"], trace["fine"]))[first:]
+    return sum(1 for before, after in zip(codes, codes[1:]) if before != after)
 
 
 def held_lock(errors, first, hold=HOLD):
@@ -288,7 +307,7 @@ def main():
     # A later settle starts on the code that the one before it ended on.
     code = macro.lock_code(model, target, corner.vdd, corner.temp)
     for round_index in range(SETTLE_ROUNDS):
-        _, lock_line, state = settle_run(corner, model, code)
+        trace, lock_line, state = settle_run(corner, model, code)
         code = (state["coarse"], state["fine"])
         if code in measured:
             break
@@ -303,6 +322,19 @@ def main():
         raise SimulationError(f"the settle still ends on an unmeasured code after {SETTLE_ROUNDS} rounds")
     print(f"settle_lock_cycle = {lock_line + 1 if lock_line is not None else -1}")
     settled = (state["coarse"], state["fine"])
+    if SETTLE_ONLY:
+        print(f"settle_fcw = {FCW}")
+        print(f"settle_code_changes = {code_changes(trace, edge_line(SETTLE_STEP_EDGE))}")
+        print(f"settled_coarse = {settled[0]}")
+        print(f"settled_fine = {settled[1]}")
+        summary = {"fcw": FCW, "lock": lock, "settled": settled, "fit": model, "settle_lock_line": lock_line,
+                   "error_lsb": trace["error_lsb"], "coarse": trace["coarse"], "fine": trace["fine"],
+                   "therm": trace["therm"], "cpu_seconds": CPU_SECONDS}
+        (corner.run_dir / "settle_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+        for run, seconds in CPU_SECONDS.items():
+            print(f"cpu_{run}_s = {seconds:.1f}")
+        print(f"cpu_total_s = {sum(CPU_SECONDS.values()):.1f}")
+        return
     k_mhz, f_mhz = gains_mhz(model, settled, corner)
     base = fit.model_frequency(model, *settled, 7, corner.vdd, corner.temp)[0]
     print(f"f_base_ghz = {base / 1e9:.4f}")

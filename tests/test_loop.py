@@ -168,3 +168,18 @@ def test_settled_segments_take_the_code_in_use_and_the_far_end():
     assert [segment.code for segment in high] == [(3, 19, 0), (3, 19, 9)]
     low = loop.settled_segments({"coarse": 3, "fine": 19, "integral": 4.6}, 4e9)
     assert [segment.code for segment in low] == [(3, 19, 5), (3, 19, 15)]
+
+
+def test_bench_fcw_reads_the_settle_fcw_and_refuses_others():
+    assert loop.bench_fcw({}) == 16
+    assert loop.bench_fcw({"ATARIN_SETTLE_FCW": "13"}) == 13
+    for text in ("11", "17", "", "13.0", "-13", "sc"):
+        with pytest.raises(ValueError):
+            loop.bench_fcw({"ATARIN_SETTLE_FCW": text})
+
+
+def test_code_changes_counts_coarse_and_fine_steps_after_first():
+    trace = {"coarse": [8, 3, 3, 3, 3, 4, 4], "fine": [0, 16, 16, 17, 16, 16, 16]}
+    assert loop.code_changes(trace, 0) == 4
+    assert loop.code_changes(trace, 1) == 3
+    assert loop.code_changes(trace, 5) == 0
