@@ -103,6 +103,8 @@ A carry now follows the integral's position only. Before lock, a phase error bey
 
 Two expectations fail under the new rules. From a preset start, the frequency error beyond the thermometer is caught by re-acquisition within a few cycles, so fine moves by 4 in one step and the loop locks at cycle 52 to 58, but no carry runs (one carry at sc, FCW 13, upward), and the case that asks for a carry fails at 7 of 8 points. In lock, a frequency step one code past the thermometer's end (`therm_clamp_step`) no longer carries from the clamp. The integral takes about 20 cycles to reach 14, the carry comes 8 cycles later, and by then the error has passed 4 LSB, so lock drops 33 to 35 cycles after the step and re-acquisition relocks at fine 16. Lock was held there before, with the carry 20 or 21 cycles after the step at a peak error of 3.2 to 3.3 LSB. A shorter path from the carry zone to the carry would be needed to hold lock, and it is not done yet.
 
+The loop bench's behavioural settle at sc with FCW 13 (`make settle-sc`, first of its two runs, model on the fitted oscillator, commit 50f5cd8) still ends with "the settle still ends on an unmeasured code after 3 rounds", because each refit moves the settled code (the last round started at coarse 10, fine 11). That last round no longer hunts. The integral preset of 5.0 sits about 3.7 codes below lock at fine 11, the 16-LSB step on the eighth edge starts re-acquisition at the kept code 5, the window reads a frequency error just over half a fine step, fine steps once to 10, and the loop locks 42 cycles after the step and holds to the end of the 198 traced cycles within 0.61 LSB. The FCW 16 run was not made.
+
 ## Loop bench
 
 **Thermometer at its end after the step.** The fine search ended on the last code above 4 GHz, which left the lock point two codes above the bottom of the thermometer. The 8 LSB step then drove the code into its clamp, the phase did not recover in 10 cycles and the sign check failed. The bench now takes whichever of the last code and the next one is nearer the target, so the lock point sits near the middle of the thermometer.
