@@ -18,7 +18,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots dco-plot dco-runs jitter-plot logic-tables clean
+  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables clean
 
 all: build
 
@@ -144,6 +144,10 @@ dither:
 	  > $(DITHER_RUN)/signoff.inc
 	cd $(DITHER_RUN) && ngspice -b ../../benches/ref_dither.sp > ref_dither.log 2>&1
 	grep -E '^[a-z_0-9]+ = ' $(DITHER_RUN)/ref_dither.log
+
+# synthesis of the logic and its setup and hold at the slow and fast libraries, 5% derate
+synth-timing:
+	$(PYTHON) benches/synth_timing.py build/synth_timing
 
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep

@@ -229,3 +229,9 @@ The same trial runs show two effects that no read removes. The ring drifts up by
 **CI over its CPU budget after the retarget.** The `.ci/run` on a clean clone of commit 5170f57 took 202 core-minutes against 150. The loop, model and ripple benches at one corner now share their identical spread, dither and FCW 16 lock runs, the dco bench resumes a collapsed run from its last finished segment, the thermometer bench reads every code from all eight ring nodes over five cycles, and the thermometer fault is read on the dco bench at tt instead of the whole thermometer bench. The `.ci/run` on a clean clone of commit fbcab1c then took 161 core-minutes (9664 s of user time) and 26.9 minutes on 8 cores, still over the budget. Three more cuts gave nothing: finer retries of the fixed-code runs (above), a 7 ps step cap for the slow codes of the dco bench, where the ring did not start from park in a band run at tt (`signoff sim` of the dco bench at tt), and the KLU solver, which took the same CPU as the default on a spread run and a dco band run (copies of the CI decks at tt). Most of a transistor run's time goes to evaluating the BSIM-CMG devices, and the unit-cell banks and the dither delay put 2^k copies of one cell on the same nodes, 353 more transistors than one weighted copy of each group. The benches other than the thermometer's now simulate each group as that copy (README, model bench), and the `.ci/run` on a clean clone of commit 651629a took 133 core-minutes (7984 s) and 21.4 minutes.
 
 **Bandwidth scatter read from two tones.** After the unit cells were merged in the benches, the fitted model at tt ran 0.1% faster and the three FCW 16 windows read 5.195, 5.073 and 5.503 MHz, a scatter of 8.2% against 3.7% (5.315, 5.184 and 5.378 MHz) in the `.ci/run` of commit fbcab1c (model bench at tt through `signoff sim`). The −3 dB point came from the two tones either side of it, 3.9 and 5.9 MHz, so the noise of two tones set it, and a range of three such windows moved by more than the 5% limit from one run to the next: 3.3% rms within a run, pooled over both runs. The bench now fits the sampled PI loop to all six tones and takes the corner of the fit. On the same waves that gives 5.421, 5.224 and 5.179 MHz (4.6%) and 5.402, 5.212 and 5.228 MHz (3.6%), 2.2% rms within a run, and in a known-answer test on a sampled loop with noise the fit scatters less than the two-tone read over 12 seeds. The seed-7 window reads 3 to 4% above the other two in both runs, with a fitted integral gain 30% higher, so part of the scatter goes with the tones' phases and not with the noise; its cause is not found. The window after the change from FCW 16 to 12 moved from 4.80 to 5.30 MHz between the two runs with the fit (5.04 and 5.55 MHz by the two-tone read), as that window has before (above).
+
+## Datapath timing
+
+The figures below come from `make synth-timing`: Yosys maps the logic onto the ASAP7 RVT cells with the slow libraries and the flow's ABC script, and OpenSTA times the netlist at the slow and the fast libraries with a 4 ns clock on ref_clk, a 5% derate, and 400 ps of input and output delay on the macro's ports. There is no placement, wiring or clock tree, so hold is pre-CTS and the synchronised reset drives every flop unbuffered.
+
+**Setup missed by 1.2 ns at the slow libraries.** On the RTL of commit e6c45a6 the worst setup path runs from `detector.tdc_sample[3]` (falling edge) through the octant decode, the frequency word, the window sum and the fine search's end rules to `sequencer.bit_index[0]`, with a data arrival of 5.20 ns and a slack of −1.21 ns at the slow libraries. At the fast libraries it ends on `sequencer.coarse[0]` with an arrival of 3.54 ns and +0.45 ns of slack. The worst path to the thermometer, from the same sample through the error, the dither correction, the PI, the clamp and the sigma-delta to `modulator.therm[13]`, arrives at 4.58 ns, −0.62 ns of slack at the slow libraries. Hold is met at both corners (+0.063 ns slow, +0.029 ns fast, from `dither_source.lfsr[5]` to `lfsr[10]`). The reset's recovery reads −1.42 ns slow and +0.65 ns fast, and removal +1.89 ns and +0.86 ns, from the one unbuffered flop. This mapping is faster than the routed trial of R62 (−3.02 ns), because ABC sizes for the 4 ns target at the slow libraries.
