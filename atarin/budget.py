@@ -22,9 +22,10 @@ GRID_POINTS = 801
 FREF = macro.FREF
 SEQUENCER = Path("rtl/atarin_sequencer.sv")
 
-# Loop model: the error of reference edge n reaches the thermometer on edge n + 1, and the
-# ring's phase at edge n + 2 carries it, so two reference cycles pass around the loop.
-LATENCY_CYCLES = 2
+# Loop model: the error of reference edge n is registered on edge n + 1 and reaches the
+# thermometer on edge n + 2, and the ring's phase at edge n + 3 carries it, so three reference
+# cycles pass around the loop.
+LATENCY_CYCLES = 3
 ALPHA_SCALE = 2 ** -8
 RHO_SCALE = 2 ** -14
 K_REGISTER_PER_HZ = 15.36e-6

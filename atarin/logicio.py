@@ -23,9 +23,9 @@ F_PER_MHZ = 2.048
 F_OVER_K = 6.8
 INTEGRAL_ONE = 1 << 10
 # Gains the logic derives from K for a 5 MHz bandwidth, in 2^-8 and 2^-14
-# code per LSB: alpha = 11241/K, rho = 16454/K, rounded
-ALPHA_NUMERATOR = 11241
-RHO_NUMERATOR = 16454
+# code per LSB: alpha = 9892/K, rho = 12742/K, rounded
+ALPHA_NUMERATOR = 9892
+RHO_NUMERATOR = 12742
 
 TRACE_COLUMNS = ["cycle", "state", "lock", "lol", "cal_fail", "calibrated", "fcw_error", "fcw",
                  "park", "dco_phase", "ref_phase", "error_q8", "dither", "step_q16",

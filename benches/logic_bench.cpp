@@ -167,8 +167,8 @@ class Bench {
     int k = static_cast<int>(std::lround(k_mhz * 15.36));
     write(5, k);
     write(6, static_cast<int>(std::lround(f_mhz * 2.048)));
-    int alpha = (11241 + k / 2) / k;
-    int rho = (16454 + k / 2) / k;
+    int alpha = (9892 + k / 2) / k;
+    int rho = (12742 + k / 2) / k;
     write(8, alpha & 0xff);
     write(9, alpha >> 8);
     write(10, rho & 0xff);

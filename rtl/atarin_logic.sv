@@ -2,7 +2,9 @@
 // The phase detector compares the reference accumulator with the DCO phase read from the edge
 // count and the TDC, less the delay of the dither code on the TDC's copy of ref, which it
 // estimates on line. The PI filter turns that error into a thermometer word with 16 fraction
-// bits, and a first-order sigma-delta modulator puts it on the 15-bit thermometer. The sequencer
+// bits, and a first-order sigma-delta modulator puts it on the 15-bit thermometer. The error is
+// registered once more after its falling-edge sample, so a reading reaches the thermometer two
+// edges after its own and the ring's phase three edges after it. The sequencer
 // finds the band and fine codes from reset, measures K and F, and runs standby, wake and the fine
 // carry.
 module atarin_logic #(
@@ -78,6 +80,7 @@ module atarin_logic #(
   logic [7:0]         dco_phase;
   logic [7:0]         ref_phase;
   logic signed [16:0] error;
+  logic signed [16:0] error_registered;
   logic signed [7:0]  frequency;
   logic [19:0]        integral;
   logic [19:0]        control;
@@ -206,33 +209,35 @@ module atarin_logic #(
   );
 
   atarin_phase_detector detector (
-    .clk            (ref_clk),
-    .rst_n          (rst_sync_n),
-    .tdc            (tdc),
-    .cnt2           (cnt2),
-    .cnt6           (cnt6),
-    .fcw            (fcw_active),
-    .realign        (realign),
-    .freeze         (freeze),
-    .check          (pi_run),
-    .dither_applied (dither_applied),
-    .dither_step    (dither_step),
-    .step_load      (step_load),
-    .step_adapt     (pi_run),
-    .dco_phase      (dco_phase),
-    .ref_phase      (ref_phase),
-    .error          (error),
-    .frequency      (frequency),
-    .tdc_fault      (tdc_fault),
-    .step_estimate  (step_estimate),
-    .step_lsb       (step_lsb)
+    .clk              (ref_clk),
+    .rst_n            (rst_sync_n),
+    .tdc              (tdc),
+    .cnt2             (cnt2),
+    .cnt6             (cnt6),
+    .fcw              (fcw_active),
+    .realign          (realign),
+    .freeze           (freeze),
+    .check            (pi_run),
+    .dither_applied   (dither_applied),
+    .dither_next      (dither),
+    .dither_step      (dither_step),
+    .step_load        (step_load),
+    .step_adapt       (pi_run),
+    .dco_phase        (dco_phase),
+    .ref_phase        (ref_phase),
+    .error            (error),
+    .error_registered (error_registered),
+    .frequency        (frequency),
+    .tdc_fault        (tdc_fault),
+    .step_estimate    (step_estimate),
+    .step_lsb         (step_lsb)
   );
 
   atarin_lock_detector lock_detector (
     .clk    (ref_clk),
     .rst_n  (rst_sync_n),
     .enable (lock_enable),
-    .error  (error),
+    .error  (error_registered),
     .lock   (lock),
     .loss   (loss)
   );
@@ -242,7 +247,7 @@ module atarin_logic #(
     .rst_n      (rst_sync_n),
     .run        (pi_run),
     .boost      (pi_boost),
-    .error      (error),
+    .error      (error_registered),
     .alpha      (alpha),
     .rho        (rho),
     .load       (integral_load),

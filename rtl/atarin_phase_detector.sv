@@ -6,6 +6,9 @@
 // 8 fraction bits. That delay comes from an on-line estimate of the dither step, the correlation
 // of the corrected error with the centred code, kept in picoseconds so that it holds across FCW.
 // The frequency word is the phase advance over the last cycle less 8*FCW.
+// The samples are taken on the falling edge, so the error and the frequency word are registered
+// again on the next rising edge and reach the filter, the lock detector and the sequencer one
+// cycle after their reading. The step in LSB and the dither correction are formed a cycle ahead.
 module atarin_phase_detector (
   input  logic               clk,
   input  logic               rst_n,
@@ -17,12 +20,14 @@ module atarin_phase_detector (
   input  logic               freeze,
   input  logic               check,
   input  logic [5:0]         dither_applied,
+  input  logic [5:0]         dither_next,
   input  logic [7:0]         dither_step,
   input  logic               step_load,
   input  logic               step_adapt,
   output logic [7:0]         dco_phase,
   output logic [7:0]         ref_phase,
   output logic signed [16:0] error,
+  output logic signed [16:0] error_registered,
   output logic signed [7:0]  frequency,
   output logic               tdc_fault,
   output logic [20:0]        step_estimate,
@@ -70,15 +75,20 @@ module atarin_phase_detector (
   assign dco_phase = {count, octant};
 
   // Dither delay per code in LSB with 16 fraction bits, from the estimate in 2^-16 ps:
-  // ps * FCW * 8 * 250 MHz = ps * FCW * 0.002, taken as 131/65536
+  // ps * FCW * 8 * 250 MHz = ps * FCW * 0.002, taken as 131/65536. The step is registered, and
+  // the correction of the next reading is formed from the code that the dither source applies
+  // on the coming edge, so neither product sits in the path from the samples.
   logic [33:0]        step_product;
   logic signed [6:0]  code_offset;
-  logic signed [23:0] correction;
+  logic signed [6:0]  code_offset_next;
+  logic signed [6:0]  code_offset_registered;
+  logic signed [23:0] correction_next;
+  logic signed [16:0] correction;
 
-  assign step_product = step_estimate * fcw * 8'd131;
-  assign step_lsb     = step_product[31:16];
-  assign code_offset  = $signed({1'b0, dither_applied}) - 7'sd31;
-  assign correction   = code_offset * $signed({1'b0, step_lsb});
+  assign step_product     = step_estimate * fcw * 8'd131;
+  assign code_offset      = $signed({1'b0, dither_applied}) - 7'sd31;
+  assign code_offset_next = $signed({1'b0, dither_next}) - 7'sd31;
+  assign correction_next  = code_offset_next * $signed({1'b0, step_lsb});
 
   // Error in LSB with 8 fraction bits. A discarded reading gives no error and no frequency.
   logic               discard;
@@ -88,14 +98,10 @@ module atarin_phase_detector (
 
   assign difference = ref_phase - dco_phase;
   assign error_raw  = $signed({difference, 8'd0}) - 17'sd128;
-  assign error      = discard ? 17'sd0 : error_raw + 17'((correction + 24'sd128) >>> 8);
+  assign error      = discard ? 17'sd0 : error_raw + correction;
 
-  // Frequency over the last cycle, in LSB
-  assign frequency = (discard || last_discarded) ? 8'sd0
-                   : dco_phase - dco_phase_last - {fcw, 3'b000};
-
-  // Step estimate: LMS on error x (code - 31) with a gain of 2^-8 ps per LSB and code, which
-  // gives a time constant of 47 cycles at FCW 16 and 63 at FCW 12. A later edge reads a larger D,
+  // Step estimate: LMS on the registered error x (code - 31) with a gain of 2^-8 ps per LSB and
+  // code, which gives a time constant of 47 cycles at FCW 16 and 63 at FCW 12. A later edge reads a larger D,
   // so an estimate above the true step leaves a positive correlation. The update runs only
   // within 4 LSB, because a slipping or slewing loop gives large errors whose correlation with
   // the code is noise, and it is held within half and twice the nominal step.
@@ -107,12 +113,12 @@ module atarin_phase_detector (
   logic [20:0]        step_ceiling;
   logic               adapt_now;
 
-  assign gradient     = error * code_offset;
+  assign gradient     = error_registered * code_offset_registered;
   assign step_next    = $signed({2'd0, step_estimate}) - 23'(gradient);
   assign step_floor   = {2'd0, dither_step, 11'd0} >> 1;
   assign step_ceiling = {1'b0, dither_step, 12'd0};
-  assign adapt_now    = step_adapt && !discard && code_offset != 7'sd0
-                        && error >= -ADAPT_LIMIT && error <= ADAPT_LIMIT;
+  assign adapt_now    = step_adapt && !last_discarded && code_offset_registered != 7'sd0
+                        && error_registered >= -ADAPT_LIMIT && error_registered <= ADAPT_LIMIT;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) step_estimate <= 21'd0;
@@ -126,11 +132,16 @@ module atarin_phase_detector (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ref_phase      <= 8'd0;
-      dco_phase_last <= 8'd0;
-      tdc_fault      <= 1'b0;
-      discard        <= 1'b1;
-      last_discarded <= 1'b1;
+      ref_phase              <= 8'd0;
+      dco_phase_last         <= 8'd0;
+      tdc_fault              <= 1'b0;
+      discard                <= 1'b1;
+      last_discarded         <= 1'b1;
+      step_lsb               <= 16'd0;
+      correction             <= 17'sd0;
+      error_registered       <= 17'sd0;
+      code_offset_registered <= 7'sd0;
+      frequency              <= 8'sd0;
     end else begin
       dco_phase_last <= dco_phase;
       discard        <= freeze;
@@ -138,6 +149,16 @@ module atarin_phase_detector (
       if (realign)     ref_phase <= dco_phase + {fcw, 3'b000};
       else if (!freeze) ref_phase <= ref_phase + {fcw, 3'b000};
       if (check && (!johnson_legal || tdc_sample[7:4] != ~tdc_sample[3:0])) tdc_fault <= 1'b1;
+
+      // Formed a cycle ahead
+      step_lsb   <= step_product[31:16];
+      correction <= 17'((correction_next + 24'sd128) >>> 8);
+
+      // The reading of this cycle, for the filter, the lock detector and the sequencer
+      error_registered       <= error;
+      code_offset_registered <= code_offset;
+      frequency              <= (discard || last_discarded) ? 8'sd0
+                                : dco_phase - dco_phase_last - {fcw, 3'b000};
     end
   end
 

@@ -2,7 +2,8 @@
 // The start-up runs the ring at coarse 8, fine 0, therm 7, waits for it to settle, finds the
 // band by a 4-bit SAR at fine 0 and the fine code by a 5-bit SAR at therm 7, then measures K and
 // F and sets the PI gains from them. Every measurement sums the detector's frequency word over
-// a window that opens one cycle after the codes change. The dither is held at its middle code
+// a window that opens one cycle after the codes change. The word is registered a cycle after its
+// reading, so each window is summed and decided one edge later than its readings. The dither is held at its middle code
 // through the search and normalization, because a running code would add the error of its
 // estimated delay to each end reading of a window. Wake and loss of lock correct fine from a
 // short frequency measurement and preset the integral from the residual, so the PI resumes near
@@ -80,11 +81,12 @@ module atarin_sequencer #(
 
   // Gains for a measured -3 dB bandwidth near 5 MHz. K is measured as the phase gained over 32
   // cycles at therm 15 against therm 0, so the gain per code and cycle is K/480 LSB. The
-  // proportional path alone would give 2*pi*3.6 MHz with alpha = 43.91/K, and the two cycles of
-  // latency lift the closed loop's -3 dB point to about 5 MHz with 1.6 to 2 dB of peaking. rho
-  // is scaled with alpha squared, so the damping of the first design is kept.
-  localparam int ALPHA_NUMERATOR = 11241;  // 43.91 in 2^-8
-  localparam int RHO_NUMERATOR   = 16454;  // 1.004 in 2^-14
+  // proportional path alone would give 2*pi*3.2 MHz with alpha = 38.64/K, and the three cycles
+  // of latency lift the closed loop's -3 dB point to 5.0 MHz with 1.5 dB of peaking and 64
+  // degrees of phase margin (52 boosted) in the budget's linear model. rho is scaled with alpha
+  // squared, so the damping of the first design is kept.
+  localparam int ALPHA_NUMERATOR = 9892;   // 38.64 in 2^-8
+  localparam int RHO_NUMERATOR   = 12742;  // 0.778 in 2^-14
 
   // Thermometer reach of 6K over an 8-cycle window, in 2^-4 LSB: 6e-6 * K_kHz * FCW^2 * 16
   localparam int REACH_SCALE = (K_LOW_KHZ * 100663 + 500) / 1000;  // 2^20 * 96e-6 * K_kHz
@@ -138,7 +140,7 @@ module atarin_sequencer #(
   end
 
   assign total        = sum + 16'(frequency);
-  assign measure_done = (count == window + 7'd1);
+  assign measure_done = (count == window + 7'd2);
 
   // Acceptance window of the fine search, low K scaled by FCW^2 until normalized
   logic [9:0]  fcw_square;
@@ -328,14 +330,17 @@ module atarin_sequencer #(
   logic       inverse_pending;
   logic       fine_carry;
   logic       fine_carry_up;
+  logic       track_last;
 
   assign carry_high = (integral >= CODE_FOURTEEN) || clamp_high;
   assign carry_low  = (integral <= CODE_ONE) || clamp_low;
 
   assign therm_track   = (state == STATE_TRACK);
-  assign pi_run        = (state == STATE_TRACK);
-  assign pi_boost      = (state == STATE_TRACK) && (boost_count != 5'd0);
-  assign lock_enable   = (state == STATE_TRACK);
+  // The PI and the lock detector start one edge into tracking, when the registered error holds
+  // the first reading after the realign
+  assign pi_run        = (state == STATE_TRACK) && track_last;
+  assign pi_boost      = pi_run && (boost_count != 5'd0);
+  assign lock_enable   = pi_run;
   assign freeze        = park;
   assign dither_enable = ((state == STATE_ALIGN) || (state == STATE_TRACK)) && !dither_off;
 
@@ -399,6 +404,7 @@ module atarin_sequencer #(
       inverse_pending <= 1'b0;
       fine_carry      <= 1'b0;
       fine_carry_up   <= 1'b0;
+      track_last      <= 1'b0;
     end else begin
       realign       <= 1'b0;
       integral_load <= 1'b0;
@@ -406,6 +412,7 @@ module atarin_sequencer #(
       carry_down    <= 1'b0;
       divide_start  <= 1'b0;
       preset_last   <= preset_start;
+      track_last    <= (state == STATE_TRACK);
 
       // Measurement window
       if (measure_done) begin
@@ -413,7 +420,7 @@ module atarin_sequencer #(
         sum   <= 16'sd0;
       end else begin
         count <= count + 7'd1;
-        if (count >= 7'd2 && count != 7'd127) sum <= total;
+        if (count >= 7'd3 && count != 7'd127) sum <= total;
       end
 
       // Ratio and inverses of a preset start, latched when the dividers finish
@@ -462,7 +469,7 @@ module atarin_sequencer #(
         case (state)
           // The FCW port and the presets are written before the first ref edge, so the first
           // edges after reset take them without the two-edge check and the synchroniser. The
-          // ring then runs at the preset codes from the second edge, and the PI from the sixth.
+          // ring then runs at the preset codes from the second edge, and the PI from the seventh.
           STATE_RESET: begin
             if (preset_written) begin
               coarse      <= coarse_preset;
@@ -706,7 +713,7 @@ module atarin_sequencer #(
           end
 
           STATE_TRACK: begin
-            if (boost_count != 5'd0) boost_count <= boost_count - 5'd1;
+            if (pi_run && boost_count != 5'd0) boost_count <= boost_count - 5'd1;
             if (lock) begin
               watchdog_armed <= 1'b0;
               miss           <= 1'b0;

@@ -154,6 +154,15 @@ def test_normalized_loop_bandwidth_near_the_design():
     assert 4e6 < bandwidth < 8e6
 
 
+def test_sequencer_gains_give_five_megahertz_at_three_cycles():
+    assert budget.LATENCY_CYCLES == 3
+    numerators = budget.read_numerators()
+    for k_hz in (2.6e6, 3.1e6, 4.0e6):
+        assert budget.bandwidth_hz(budget.loop_gains(k_hz, numerators)) == pytest.approx(5.0e6, rel=0.03)
+    # the gains before the retiming read about 5.8 MHz with the added cycle
+    assert budget.bandwidth_hz(budget.loop_gains(3.1e6, (11241, 16454))) == pytest.approx(5.84e6, rel=0.02)
+
+
 def test_quantizer_sizes():
     assert budget.tdc_sigma(12) == pytest.approx(1 / (12 * FREF * 8) / math.sqrt(12))
     assert budget.tdc_sigma(12) * 1e12 == pytest.approx(12.03, abs=0.01)

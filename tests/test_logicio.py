@@ -61,7 +61,7 @@ def test_script_reset_first_and_preset(tmp_path):
     assert fields(lines[1]) == (0.0, ["1"] + ["0"] * 14)
     assert fields(lines[2])[1][0] == "0"
     found = writes(lines)
-    alpha, rho = (11241 + 24) // 48, (16454 + 24) // 48
+    alpha, rho = (9892 + 24) // 48, (12742 + 24) // 48
     assert [(a, d) for _, a, d in found] == [
         (31, 12), (1, 9), (2, 13), (3, 7680 & 0xFF), (4, 7680 >> 8), (5, 48), (6, 43),
         (8, alpha & 0xFF), (9, alpha >> 8), (10, rho & 0xFF), (11, rho >> 8), (0, 4)]
