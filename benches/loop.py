@@ -210,10 +210,12 @@ def difference_pct(response_t, response_m):
 
 def step_sign_ok(response, therm, small):
     """The first correction after the step has the step's sign: a later reference edge gives a
-    negative error and lowers the thermometer, and the error shrinks over the window."""
+    negative error and lowers the thermometer, and the error shrinks over the window. The logic
+    registers the error before the filter, so the thermometer answers on the line after the
+    step's own."""
     line = edge_line(SMALL_STEP_EDGE)
     sign = -int(np.sign(small))
-    return int(np.sign(response[0]) == sign and np.sign(therm[line] - therm[line - 1]) == sign
+    return int(np.sign(response[0]) == sign and np.sign(therm[line + 1] - therm[line]) == sign
                and abs(response[-1]) < abs(response[0]))
 
 

@@ -137,10 +137,12 @@ def test_loop_offset_reads_the_open_loop_periods(monkeypatch):
 def test_step_sign_follows_the_step_in_both_directions():
     line = loop.edge_line(loop.SMALL_STEP_EDGE)
     later = np.array([-3.0, -2.2, -1.5, -1.0, -0.6, -0.4, -0.2, -0.1])
-    therm = [9] * line + [6, 6, 7, 8, 8, 9, 9, 9, 9]
+    therm = [9] * (line + 1) + [6, 6, 7, 8, 8, 9, 9, 9, 9]
     assert loop.step_sign_ok(later, therm, 3) == 1
-    earlier_therm = [4] * line + [7, 7, 6, 5, 5, 4, 4, 4, 4]
+    earlier_therm = [4] * (line + 1) + [7, 7, 6, 5, 5, 4, 4, 4, 4]
     assert loop.step_sign_ok(-later, earlier_therm, -3) == 1
+    # a thermometer that answers on the step's own line would need a loop of two cycles
+    assert loop.step_sign_ok(later, therm[1:], 3) == 0
     # a thermometer that moves the wrong way, a swapped sign, or an error that grows
     assert loop.step_sign_ok(later, earlier_therm, 3) == 0
     assert loop.step_sign_ok(-later, therm, 3) == 0

@@ -74,7 +74,7 @@ The DCO phase at a reference edge is read in TDC steps of a DCO period over 8. T
 | integral | 3, 4 | integral preset, 4.10 fixed point |
 | K, F | 5, 6 | preset K (LSB gained in 32 cycles at therm 15 against therm 0, 15.36 per MHz) and F (LSB gained in 64 cycles by one fine code, 2.048 per MHz) |
 | dither step | 7 | nominal delay step of one dither code in 1/32 ps, reset 87 (2.72 ps); the step estimate starts here at reset, a preset start and a watchdog rerun |
-| alpha, rho | 8, 9 and 10, 11 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (11241/K and 16454/K, rounded, for the preset K) |
+| alpha, rho | 8, 9 and 10, 11 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (9892/K and 12742/K, rounded, for the preset K) |
 | status | 16 | fcw_error (bit 0), tdc_fault (1), lock (2), lol (3), cal_fail (4), calibrated (5), read only |
 | state, FCW | 17, 18 | sequencer state, FCW in use (read only) |
 | coarse, fine, therm | 19, 20, 21 | live codes (read only) |
@@ -107,14 +107,15 @@ and the tests are
 | `dither` | block testbench of the dither delay at tt |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
+| `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
 
 Three planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 
 ## How the logic works
 
-After reset the sequencer starts the ring at coarse 8, fine 0 and thermometer 7, waits for it to settle, and runs a 4-bit coarse search at fine 0 (one reference cycle a trial) and a 5-bit fine search at thermometer 7 (eight cycles a trial). The fine search ends on the code nearest the target. A residual within the thermometer's reach is accepted at any code, and only an end code with the ring beyond reach moves the band, once, before cal_fail is judged. Normalization then measures K from thermometer 0 against 15 (32 cycles each) and F from one fine code at the lock code (64 cycles), and sets the proportional and integral gains for a 4 MHz bandwidth with a damping of 1. An F/K above 12 thermometer codes raises cal_fail, because a carry from one carry zone would then land beyond the other. The reference phase is realigned to the measured DCO phase and the PI starts. A watchdog reruns the start-up if there is no lock 256 cycles later and raises cal_fail on the second miss.
+After reset the sequencer starts the ring at coarse 8, fine 0 and thermometer 7, waits for it to settle, and runs a 4-bit coarse search at fine 0 (one reference cycle a trial) and a 5-bit fine search at thermometer 7 (eight cycles a trial). The fine search ends on the code nearest the target. A residual within the thermometer's reach is accepted at any code, and only an end code with the ring beyond reach moves the band, once, before cal_fail is judged. Normalization then measures K from thermometer 0 against 15 (32 cycles each) and F from one fine code at the lock code (64 cycles), and sets the proportional and integral gains from K for a 5 MHz bandwidth (alpha = 9892/K in 2^-8 and rho = 12742/K in 2^-14 code per LSB, which the budget's linear model puts at 5.0 MHz with 64° of phase margin, 52° boosted). An F/K above 12 thermometer codes raises cal_fail, because a carry from one carry zone would then land beyond the other. The reference phase is realigned to the measured DCO phase and the PI starts. A watchdog reruns the start-up if there is no lock 256 cycles later and raises cal_fail on the second miss.
 
-In lock the phase error is R − D − ½ plus the delay of the dither code in TDC steps. The dither code is the first difference of a uniform 5-bit sequence plus 31, and the logic estimates the delay of one code by correlating the error with the centred code, so the subtraction follows the real step at every corner. When the integral rests at 1 or 14, or the thermometer is clamped, for 8 cycles, fine steps by one and the integral moves by F/K. The filter shifts the integral one edge after the carry's decision and the modulator puts it on the thermometer one edge later, so fine is stepped on that second edge and the two changes reach the ring together. The fine bank's steps differ from code to code, so the shifted integral can still be a code or so off, and the PI runs with boosted gains for 16 cycles after each carry to pull that in quickly. Lock is declared after 16 cycles within one TDC step, and loss of lock after 4 cycles beyond 4 steps, which starts a re-acquisition.
+In lock the phase error is R − D − ½ plus the delay of the dither code in TDC steps. The TDC and the counts are sampled on the falling edge of ref, and the error and the frequency word are registered again on the next rising edge, so a reading reaches the thermometer two edges after its own and the loop has three cycles of latency. The step in TDC steps and the next reading's dither correction are formed a cycle ahead, and every measurement window is decided one edge after its last reading. The PI and the lock detector start one edge after the realign. The dither code is the first difference of a uniform 5-bit sequence plus 31, and the logic estimates the delay of one code by correlating the error with the centred code, so the subtraction follows the real step at every corner. When the integral rests at 1 or 14, or the thermometer is clamped, for 8 cycles, fine steps by one and the integral moves by F/K. The filter shifts the integral one edge after the carry's decision and the modulator puts it on the thermometer one edge later, so fine is stepped on that second edge and the two changes reach the ring together. The fine bank's steps differ from code to code, so the shifted integral can still be a code or so off, and the PI runs with boosted gains for 16 cycles after each carry to pull that in quickly. Lock is declared after 16 cycles within one TDC step, and loss of lock after 4 cycles beyond 4 steps, which starts a re-acquisition.
 
 Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW runs the whole start-up in any state, the wake's supply wait included, and every change of the active FCW clears the calibrated flag on the same edge, so a standby that cuts the start-up short still leads to the whole start-up on wake. A wake also runs it when the calibrated flag is clear or cal_fail is set. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error. A preset start written in standby is held, and runs after the wake's supply wait at the FCW written last.
 
@@ -246,7 +247,7 @@ The noise deck (`benches/jitter_noise.sp`, default solver because KLU breaks `.n
 | `dither` | sampling edge, through L/(1+L) | the dither delay's fitted bits less the straight line the logic's estimate settles on, over the triangular spread of the code |
 | `refpath` | sampling edge, through L/(1+L) | the dither delay's edge jitter of 0.13 / 0.31 / 0.08 ps at tt / ss / ff from its jitter deck (code 62); sc takes the ss figure. The reference buffer's own edges are not in this line. |
 
-L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_NUMERATOR/K in 2^-8 code per LSB and rho = RHO_NUMERATOR/K in 2^-14, rounded as the logic rounds them, with K in the logic's register units from the fit's thermometer step at the lock code. The two numerators are read from `rtl/atarin_sequencer.sv` at run time. The error of reference edge n sets the thermometer on edge n + 1, and the ring's phase at edge n + 2 carries it, so two cycles pass around the loop. Each source's output timing density is integrated from 10 kHz to 100 MHz, and the sources add as a root sum of squares. The table by source at both FCWs goes to `jitter/budget.md` in the run folder and the spectra to `jitter/spectra.json`, which `make jitter-plot` draws (it needs matplotlib, which CI does not install).
+L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_NUMERATOR/K in 2^-8 code per LSB and rho = RHO_NUMERATOR/K in 2^-14, rounded as the logic rounds them, with K in the logic's register units from the fit's thermometer step at the lock code. The two numerators are read from `rtl/atarin_sequencer.sv` at run time. The error of reference edge n is registered on edge n + 1 and sets the thermometer on edge n + 2, and the ring's phase at edge n + 3 carries it, so three cycles pass around the loop. Each source's output timing density is integrated from 10 kHz to 100 MHz, and the sources add as a root sum of squares. The table by source at both FCWs goes to `jitter/budget.md` in the run folder and the spectra to `jitter/spectra.json`, which `make jitter-plot` draws (it needs matplotlib, which CI does not install).
 
 As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
 
