@@ -20,7 +20,9 @@ Cspine clk_out 0 {40f*cscale}
 run
 let last_time = time[length(time) - 1]
 print last_time
-linearize v(n.xdut.ndco#phase)
+* The phase is written at the solver's own points. linearize fits a line through the nearest
+* two points, and where a breakpoint stacks points a femtosecond apart it threw one grid value
+* 0.07 cycles off.
 wrdata phase.txt v(n.xdut.ndco#phase)
 .endc
 .end

@@ -235,3 +235,9 @@ The same trial runs show two effects that no read removes. The ring drifts up by
 The figures below come from `make synth-timing`: Yosys maps the logic onto the ASAP7 RVT cells with the slow libraries and the flow's ABC script, and OpenSTA times the netlist at the slow and the fast libraries with a 4 ns clock on ref_clk, a 5% derate, and 400 ps of input and output delay on the macro's ports. There is no placement, wiring or clock tree, so hold is pre-CTS and the synchronised reset drives every flop unbuffered.
 
 **Setup missed by 1.2 ns at the slow libraries.** On the RTL of commit e6c45a6 the worst setup path runs from `detector.tdc_sample[3]` (falling edge) through the octant decode, the frequency word, the window sum and the fine search's end rules to `sequencer.bit_index[0]`, with a data arrival of 5.20 ns and a slack of −1.21 ns at the slow libraries. At the fast libraries it ends on `sequencer.coarse[0]` with an arrival of 3.54 ns and +0.45 ns of slack. The worst path to the thermometer, from the same sample through the error, the dither correction, the PI, the clamp and the sigma-delta to `modulator.therm[13]`, arrives at 4.58 ns, −0.62 ns of slack at the slow libraries. Hold is met at both corners (+0.063 ns slow, +0.029 ns fast, from `dither_source.lfsr[5]` to `lfsr[10]`). The reset's recovery reads −1.42 ns slow and +0.65 ns fast, and removal +1.89 ns and +0.86 ns, from the one unbuffered flop. This mapping is faster than the routed trial of R62 (−3.02 ns), because ABC sizes for the 4 ns target at the slow libraries.
+
+**Retimed datapath meets 4 ns.** The step in LSB is now registered and the dither correction of the next reading is formed from the code the dither source is about to apply, so neither product sits behind the samples. The error and the frequency word are registered on the rising edge after their falling-edge sample, and the PI, the lock detector and the step estimate's update take the registered error. With the RTL of commit bc7ca07 the worst setup path runs from `detector.tdc_sample[0]` to `detector.error_registered[16]` with an arrival of 2.89 ns and +1.07 ns of slack at the slow libraries (2.43 ns and +1.55 ns at the fast ones, to `error_registered[15]`). The path from the registered error through the PI, the clamp and the sigma-delta to `modulator.therm[14]` arrives at 2.12 ns (+1.84 ns). Hold is unchanged at +0.063 ns slow and +0.029 ns fast (pre-CTS). The reset's recovery reads −1.76 ns slow and +0.51 ns fast, from the same unbuffered net, and is left to the flow's buffering.
+
+**Model bench stopped on a phase that stepped back.** The first model bench at tt on the retimed RTL stopped in the FCW 12 window of the low run: the phase written by ngspice read 8700.997 cycles at 2895.30 ns, 0.070 above its neighbours, and fell back by 0.040 on the next point, beyond the bench's 0.01-cycle limit for solver noise (`signoff sim` of the model bench at tt). The solver's own points were smooth there. The point sits on a corner of the noise source, where the solver stacks several points within a femtosecond, and `linearize` fits its line through two of them. The loop deck now writes the solver's points, which the bench already reads with repeated times dropped, and the limit stays.
+
+**Model bench after the retiming.** With three cycles of latency and the gains at 9892/K and 12742/K, the model bench at tt read 5.20, 4.90 and 5.08 MHz in the three FCW 16 windows, 4.94 MHz at FCW 12 and 4.71 MHz after the change from 16 to 12, with up to 1.92 dB of peaking, and every window fitted best with a delay of 3 cycles at an rms misfit of 2.9 to 8.7% (a fit allowed 4 cycles gave the same). The relocks took 43 and 28 cycles and the supply step 69, and the cold lock 1.39 µs (`signoff sim` of the model bench at tt on commit bc7ca07 with the deck fix above). The scatter of the three FCW 16 windows is 6.0% against the project's 5%, and is not fixed. Before the retiming the same windows read 5.18 to 5.50 MHz with a scatter of 3.6 to 4.6% (above), and the lower gains now put the two windows of seeds 8 and 9 below the seed-7 window by 2 to 6%.
