@@ -175,7 +175,7 @@ Three behavioural runs share three workers, with a 10 ps step for the first two 
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the fitted FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
-A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. At tt every window of the two high runs compared in `doc/failures.md` fitted best with a delay of 2 cycles, at an rms misfit of 3 to 6%. At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
+A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
 
 | Figure | Meaning |
 |---|---|
