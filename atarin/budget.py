@@ -546,10 +546,12 @@ def write_table(path, corner_name, results):
 
 
 def write_spectra(path, results):
-    """Output timing PSD of each source at each FCW, for the plot."""
+    """Output timing PSD of each source at each FCW for the plot, and the free-running ring and
+    header input with K for the seeded runs outside the bench."""
     data = {str(fcw): {"f_hz": result["f_hz"].tolist(),
                        "outputs": {name: psd.tolist() for name, psd in result["outputs"].items()},
-                       "figures_ps": result["figures_ps"]}
+                       "free": (result["inputs"]["ring"] + result["inputs"]["header"]).tolist(),
+                       "k_hz": result["k_hz"], "figures_ps": result["figures_ps"]}
             for fcw, result in results.items()}
     Path(path).write_text(json.dumps(data))
 
@@ -585,14 +587,19 @@ def random_jitter(corner, model, locks):
     fcw = max(locks)
     result = results[fcw]
     free = result["inputs"]["ring"] + result["inputs"]["header"]
-    measured = seeded_model_run(corner, folder / f"model{fcw}", model, locks[fcw], fcw, result["k_hz"], free,
-                                result["f_hz"])
+    integral = lock_integral(model, locks[fcw], fcw, corner)
+    windows = seeded_model_run(corner, folder / f"model{fcw}", model, locks[fcw], fcw, result["k_hz"], free,
+                               result["f_hz"], integral)
+    measured = window_average(windows)
     predicted = model_prediction(fcw, result["k_hz"], dither, free, result["f_hz"], numerators,
                                  MODEL_WINDOW_CYCLES, supply_feedback(model))
     runs.append(f"model{fcw}")
     figures["rj_model_ps"] = measured * 1e12
     figures["rj_model_budget_ps"] = predicted * 1e12
     figures["rj_model_ratio"] = measured / predicted
+    for index, window in enumerate(windows):
+        figures[f"rj_model_window{index}_ps"] = window * 1e12
+    figures["rj_model_integral"] = integral
     figures["rj_model_feedback"] = supply_feedback(model)
     figures["rj_cpu_s"] = sum(macro.CPU_SECONDS.get(name, 0.0) for name in runs) + clock.process_time() - started
     return figures, results
@@ -603,6 +610,7 @@ def random_jitter(corner, model, locks):
 MODEL_LEVELS = ("model/atarin_model.inc", "model/logic.inc")
 MODEL_SETTLE_CYCLES = 48
 MODEL_WINDOW_CYCLES = 128
+MODEL_WINDOWS = 4
 MODEL_MAX_STEP_PS = 5
 MODEL_SEED = 41017
 # The noise samples sit between the reference's own corners, because corners of two sources
@@ -650,18 +658,52 @@ def model_prediction(fcw, k_hz, dither, free_timing_psd, f_hz, numerators, windo
     return math.sqrt(sum(rms_seconds(f, psd, band) ** 2 for psd in outputs.values()))
 
 
-def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, fref=FREF):
-    """Behavioural loop from a preset start at the code, with seeded frequency noise. Returns the
-    rms of the ring's timing at the reference edges over the window, less its mean and slope."""
+def lock_integral(model, code, fcw, corner, fref=FREF):
+    """Fractional thermometer code that puts the fitted oscillator at FCW times the reference at
+    the coarse and fine code given. The sigma-delta's mean frequency lies on the straight line
+    between the two thermometer codes about it."""
+    target = fcw * fref
+    therm = np.arange(fit.THERM_BITS + 1)
+    f = np.array([fit.model_frequency(model, code[0], code[1], int(t), corner.vdd, corner.temp)[0] for t in therm])
+    if np.any(np.diff(f) <= 0):
+        raise BudgetError(f"the fit's frequency does not rise with the thermometer at code {code}")
+    if not f[0] <= target <= f[-1]:
+        raise BudgetError(f"{target / 1e9:.4f} GHz lies outside the thermometer's {f[0] / 1e9:.4f} to "
+                          f"{f[-1] / 1e9:.4f} GHz at code {code}")
+    return float(np.interp(target, f, therm))
+
+
+def window_average(windows):
+    """Rms over the windows of their rms figures."""
+    windows = np.asarray(windows, dtype=float)
+    if windows.size < MODEL_WINDOWS or not np.all(np.isfinite(windows)) or np.any(windows <= 0):
+        raise BudgetError(f"{windows.size} window figures, {MODEL_WINDOWS} finite positive ones needed")
+    return float(np.sqrt(np.mean(windows ** 2)))
+
+
+def window_jitter(time_s, phase_cycles, edges_s, f0_hz):
+    """Rms of the ring's timing at the reference edges, less its mean and slope, from the model
+    oscillator's own phase in cycles."""
+    kept = measure.distinct_times(time_s)
+    cycles_at = np.interp(edges_s, time_s[kept], phase_cycles[kept])
+    timing = (cycles_at - f0_hz * edges_s) / f0_hz
+    trend = np.polyval(np.polyfit(edges_s, timing, 1), edges_s)
+    return float(np.sqrt(np.mean((timing - trend) ** 2)))
+
+
+def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, integral, fref=FREF,
+                     seed=MODEL_SEED, windows=MODEL_WINDOWS):
+    """Behavioural loop from the lock state (the code and the integral at lock), with seeded
+    frequency noise. Returns the timing jitter of each window after the settle."""
     first_edge = macro.FIRST_EDGE_S
-    cycles = MODEL_SETTLE_CYCLES + MODEL_WINDOW_CYCLES + 2
+    cycles = MODEL_SETTLE_CYCLES + windows * MODEL_WINDOW_CYCLES + 2
     period = 1 / fref
     f_mid = fit.model_frequency(model, code[0], code[1], 7, corner.vdd, corner.temp)[0]
     f_next = fit.model_frequency(model, code[0], macro.fine_neighbour(code[1]), 7, corner.vdd, corner.temp)[0]
-    events = [(0.3, "fcw", fcw), (0.3, "preset", {"coarse": code[0], "fine": code[1], "integral": 7.5,
+    events = [(0.3, "fcw", fcw), (0.3, "preset", {"coarse": code[0], "fine": code[1], "integral": integral,
                                                   "k": k_hz / 1e6, "f": abs(f_mid - f_next) / 1e6,
                                                   "step_ps": fit.dither_step_s(model) * 1e12})]
-    samples = frequency_noise(f_hz, free_timing_psd, cycles + 1, fref)
+    samples = frequency_noise(f_hz, free_timing_psd, cycles + 1, fref, seed)
 
     macro.spice_setup(folder, corner, MODEL_LEVELS, driver="model")
     reference = [(0.0, 0.0)]
@@ -685,9 +727,9 @@ def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_
     phase = measure.read_wrdata(folder / "phase.txt", ["phase"])
     macro.check_length(phase["time"], stop, folder / "phase.txt")
 
-    edges = first_edge + np.arange(MODEL_SETTLE_CYCLES, MODEL_SETTLE_CYCLES + MODEL_WINDOW_CYCLES) * period
-    kept = measure.distinct_times(phase["time"])
-    cycles_at = np.interp(edges, phase["time"][kept], phase["phase"][kept])
-    timing = (cycles_at - fcw * fref * edges) / (fcw * fref)
-    trend = np.polyval(np.polyfit(edges, timing, 1), edges)
-    return float(np.sqrt(np.mean((timing - trend) ** 2)))
+    figures = []
+    for window in range(windows):
+        start = MODEL_SETTLE_CYCLES + window * MODEL_WINDOW_CYCLES
+        edges = first_edge + np.arange(start, start + MODEL_WINDOW_CYCLES) * period
+        figures.append(window_jitter(phase["time"], phase["phase"], edges, fcw * fref))
+    return figures

@@ -282,6 +282,51 @@ def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS):
     peaking = max(0.0, float(level_db[:j].max()))
     return LoopFit(corner, peaking, proportional, integral, delay, misfit)
 
+# Step correction
+
+MIN_CORRECTION_CYCLES = 3
+
+
+def first_response_line(codes, first_line, sign):
+    """First trace line from first_line on whose code has moved in the direction of sign from
+    the code on the line before first_line. The sigma-delta toggles the code in lock, so only a
+    move the step's way counts."""
+    codes = _record(codes, "codes")
+    first_line = _count(first_line, "first_line", 1)
+    if sign not in (-1, 1):
+        raise ValueError(f"sign must be -1 or 1, got {sign!r}")
+    if first_line >= codes.size:
+        raise ValueError(f"first_line {first_line} is past the last of {codes.size} trace lines")
+    moved = np.flatnonzero(sign * (codes[first_line:] - codes[first_line - 1]) > 0)
+    if moved.size == 0:
+        raise ValueError(f"the code never moves the step's way after line {first_line}")
+    return first_line + int(moved[0])
+
+
+def correction_difference_pct(error_reference, error_compared, step, first, stop):
+    """Difference of two loops' corrections of the same phase step, in percent of the reference's.
+
+    The correction at an edge is the step less the phase error left there, taken from the edge
+    where the loop first acts (first) up to stop. The error itself is mostly the step until the
+    loop has caught up, and a gain error of two hides in it, so only the correction is compared."""
+    error_reference = _record(error_reference, "reference error")
+    error_compared = _record(error_compared, "compared error")
+    step = measure._finite(step, "step")
+    if step == 0:
+        raise ValueError("the step is zero")
+    first = _count(first, "first", 0)
+    stop = _count(stop, "stop", first + MIN_CORRECTION_CYCLES)
+    for name, record in (("reference error", error_reference), ("compared error", error_compared)):
+        if record.size < stop:
+            raise ValueError(f"{name} has {record.size} edges, the comparison needs {stop}")
+    correction_reference = step - error_reference[first:stop]
+    correction_compared = step - error_compared[first:stop]
+    scale = np.linalg.norm(correction_reference)
+    if scale == 0:
+        raise ValueError("the reference loop makes no correction in the window")
+    return float(100 * np.linalg.norm(correction_compared - correction_reference) / scale)
+
+
 # Clock phase
 
 def dco_phase_at(edge_times_s, sample_times_s, f_nominal_hz):

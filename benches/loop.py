@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from atarin import fit, logicio, macro, measure  # noqa: E402
+from atarin import fit, logicio, macro, measure, response  # noqa: E402
 from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
 
 FCW = 16
@@ -324,7 +324,15 @@ def main():
     errors = count_errors(waves, transistor, corner.vdd)
     phase_t = phase_error_lsb(waves, corner.vdd, FCW)
     phase_m = phase_error_lsb(model_waves, corner.vdd, FCW)
-    agreement_pct, response_t, response_m = agreement(phase_t, phase_m, SMALL_STEP_EDGE)
+    residual_pct, response_t, response_m = agreement(phase_t, phase_m, SMALL_STEP_EDGE)
+
+    # The code on trace line L drives the ring from edge L + 2, so edge L + 3 is the first to
+    # carry the loop's correction, whatever the datapath's latency.
+    direction = -int(np.sign(small))
+    acting_edge = min(response.first_response_line(trace["therm"], edge_line(SMALL_STEP_EDGE), direction)
+                      for trace in (transistor, behavioural)) + 3
+    agreement_pct = response.correction_difference_pct(phase_t, phase_m, -small, acting_edge,
+                                                       SMALL_STEP_EDGE + RESPONSE_CYCLES)
     detector_pct = detector_agreement(transistor, behavioural, SMALL_STEP_EDGE)
     therm = transistor["therm"]
     sign_ok = step_sign_ok(response_t, therm, small)
@@ -342,6 +350,7 @@ def main():
 
     summary = {"lock": lock, "settled": settled, "first_fit": first_fit, "fit": model, "points": points,
                "dither_delays_s": delays, "settle_lock_line": lock_line, "small_step_lsb": small,
+               "agreement_acting_edge": acting_edge,
                "phase_lsb_transistor": response_t.tolist(), "phase_lsb_model": response_m.tolist(),
                "error_lsb_transistor": transistor["error_lsb"], "error_lsb_model": behavioural["error_lsb"],
                "therm_transistor": therm, "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS}
@@ -356,6 +365,8 @@ def main():
     print(f"small_step_lsb = {small}")
     print(f"small_step_therm_clear = {therm_clear}")
     print(f"agreement_pct = {agreement_pct:.2f}")
+    print(f"agreement_residual_pct = {residual_pct:.2f}")
+    print(f"agreement_acting_edge = {acting_edge}")
     print(f"agreement_detector_pct = {detector_pct:.2f}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"locked = {locked}")

@@ -326,3 +326,55 @@ def test_an_extra_crossing_is_dropped_and_many_fail():
     many = np.sort(np.concatenate([times, times[:10] + 120e-12]))
     with pytest.raises(isf.IsfError, match="extra crossings"):
         isf.regular(many, "a2")
+
+
+# Seeded behavioural run
+
+class FixedCorner:
+    vdd = 0.7
+    temp = 25.0
+
+
+def known_fit():
+    import json
+    return dict(json.loads((CASES / "fit_known.json").read_text())["parameters"], i_head=1e-3)
+
+
+def test_lock_integral_is_the_fractional_code_at_the_target():
+    model = known_fit()
+    code = (5, 10)
+    f5, f6 = (budget.fit.model_frequency(model, *code, therm, 0.7, 25.0)[0] for therm in (5, 6))
+    target = f5 + 0.25 * (f6 - f5)
+    assert budget.lock_integral(model, code, 16, FixedCorner, fref=target / 16) == pytest.approx(5.25, abs=1e-9)
+    f0 = budget.fit.model_frequency(model, *code, 0, 0.7, 25.0)[0]
+    with pytest.raises(budget.BudgetError, match="outside"):
+        budget.lock_integral(model, code, 16, FixedCorner, fref=0.99 * f0 / 16)
+
+
+def test_lock_integral_refuses_a_falling_thermometer():
+    model = known_fit()
+    for k in range(15):
+        model[f"dtt{k}"] = -model[f"dtt{k}"]
+    with pytest.raises(budget.BudgetError, match="does not rise"):
+        budget.lock_integral(model, (5, 10), 16, FixedCorner)
+
+
+def test_window_jitter_reads_a_sine_and_drops_a_drift():
+    f0 = 4e9
+    edges = 2e-9 + np.arange(128) * 4e-9
+    time = np.linspace(0, 520e-9, 200001)
+    amplitude = 2e-12
+    wobble = amplitude * np.sin(2 * np.pi * time / (16 * 4e-9))
+    drift = 1e-15 * time / 4e-9
+    phase = f0 * (time - wobble - drift)
+    assert budget.window_jitter(time, phase, edges, f0) == pytest.approx(amplitude / math.sqrt(2), rel=0.02)
+    assert budget.window_jitter(time, f0 * (time - drift), edges, f0) == pytest.approx(0, abs=1e-16)
+
+
+def test_window_average_is_an_rms_and_needs_every_window():
+    assert budget.window_average([1.0, 1.0, 1.0, 1.0]) == pytest.approx(1.0)
+    assert budget.window_average([1.0, 1.0, 1.0, 7.0]) == pytest.approx(math.sqrt(13))
+    with pytest.raises(budget.BudgetError):
+        budget.window_average([1.0, 1.0, 1.0])
+    with pytest.raises(budget.BudgetError):
+        budget.window_average([1.0, 1.0, float("nan"), 1.0])

@@ -518,3 +518,87 @@ def test_nearest_limit_refuses_garbled_input():
         response.nearest_limit([0.2, 0.3], high=1.0)
     with pytest.raises(ValueError, match="low"):
         response.nearest_limit([("a", 0.2)], low=math.nan)
+
+
+# Step correction
+
+STEP_EDGE = 5
+EDGES = 13
+
+
+def stepped_loop(kd, latency, step=-3.0, alpha=1.6, rho=0.05, edges=EDGES):
+    """Phase error at each reference edge and the code on each trace line of a sampled PI loop
+    after a reference step on STEP_EDGE. The code formed from the error of edge n is on trace
+    line n - 1 and drives the ring from edge n + latency - 1, so edge n + latency first
+    carries it."""
+    error = np.zeros(edges)
+    code = np.zeros(edges)
+    phase = 0.0
+    integral = 0.0
+    for n in range(edges):
+        if n >= latency:
+            phase += kd * code[n - latency]
+        error[n] = (step if n >= STEP_EDGE else 0.0) - phase
+        code[n] = alpha * error[n] + integral
+        integral += rho * error[n]
+    lines = np.round(7 + code[1:])
+    return error, lines
+
+
+@pytest.mark.parametrize("latency", [2, 3])
+def test_correction_of_a_loop_against_itself_reads_zero(latency):
+    error, lines = stepped_loop(0.12, latency)
+    first = response.first_response_line(lines, STEP_EDGE - 1, -1) + 1 + latency
+    assert first == STEP_EDGE + latency
+    assert response.correction_difference_pct(error, error, -3.0, first, EDGES) == 0
+
+
+@pytest.mark.parametrize("latency", [2, 3])
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_correction_catches_a_gain_error_of_two(latency, factor):
+    error, lines = stepped_loop(0.12, latency)
+    other, other_lines = stepped_loop(0.12 * factor, latency)
+    first = min(response.first_response_line(trace, STEP_EDGE - 1, -1) for trace in (lines, other_lines)) + 1 + latency
+    assert response.correction_difference_pct(error, other, -3.0, first, EDGES) > 20
+    assert response.correction_difference_pct(other, error, -3.0, first, EDGES) > 20
+
+
+def test_correction_known_values():
+    step = 2.0
+    reference = np.array([2.0, 1.0, 1.0])
+    compared = np.array([2.0, 0.0, 0.0])
+    # corrections [0, 1, 1] against [0, 2, 2]
+    assert response.correction_difference_pct(reference, compared, step, 0, 3) == pytest.approx(100)
+    assert response.correction_difference_pct(compared, reference, step, 0, 3) == pytest.approx(50)
+    # a swapped sign of the compared correction
+    assert response.correction_difference_pct(reference, 4.0 - reference, step, 0, 3) == pytest.approx(200)
+
+
+def test_correction_refuses_bad_input():
+    error, _ = stepped_loop(0.12, 2)
+    with pytest.raises(ValueError, match="needs 20"):
+        response.correction_difference_pct(error, error, -3.0, 7, 20)
+    with pytest.raises(ValueError, match="at least"):
+        response.correction_difference_pct(error, error, -3.0, 7, 8)
+    gap = error.copy()
+    gap[9] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        response.correction_difference_pct(error, gap, -3.0, 7, EDGES)
+    with pytest.raises(ValueError, match="empty"):
+        response.correction_difference_pct([], error, -3.0, 7, EDGES)
+    with pytest.raises(ValueError, match="zero"):
+        response.correction_difference_pct(error, error, 0.0, 7, EDGES)
+    with pytest.raises(ValueError, match="no correction"):
+        response.correction_difference_pct(np.full(EDGES, -3.0), error, -3.0, 7, EDGES)
+
+
+def test_first_response_line_skips_a_toggle_the_other_way():
+    codes = [8, 7, 8, 8, 9, 6, 5]
+    assert response.first_response_line(codes, 2, -1) == 5
+    assert response.first_response_line(codes, 2, 1) == 2
+    with pytest.raises(ValueError, match="never moves"):
+        response.first_response_line([7, 7, 7, 7], 1, 1)
+    with pytest.raises(ValueError, match="sign"):
+        response.first_response_line(codes, 2, 0)
+    with pytest.raises(ValueError, match="past the last"):
+        response.first_response_line(codes, 7, 1)
