@@ -691,12 +691,11 @@ def window_jitter(time_s, phase_cycles, edges_s, f0_hz):
     return float(np.sqrt(np.mean((timing - trend) ** 2)))
 
 
-def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, integral, fref=FREF,
-                     seed=MODEL_SEED, windows=MODEL_WINDOWS):
-    """Behavioural loop from the lock state (the code and the integral at lock), with seeded
-    frequency noise. Returns the timing jitter of each window after the settle."""
+def seeded_deck(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, integral, cycles, fref=FREF,
+                seed=MODEL_SEED, saved=("v(clk_out)", "v(n.xdut.ndco#phase)")):
+    """Writes a behavioural loop from the lock state (the code and the integral at lock), with
+    seeded frequency noise, into its folder. Returns the stop time."""
     first_edge = macro.FIRST_EDGE_S
-    cycles = MODEL_SETTLE_CYCLES + windows * MODEL_WINDOW_CYCLES + 2
     period = 1 / fref
     f_mid = fit.model_frequency(model, code[0], code[1], 7, corner.vdd, corner.temp)[0]
     f_next = fit.model_frequency(model, code[0], macro.fine_neighbour(code[1]), 7, corner.vdd, corner.temp)[0]
@@ -719,10 +718,19 @@ def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_
              f"Vdd vdd 0 {corner.vdd:.6g}",
              f"Vfshift fshift 0 {macro.pwl(noise)}",
              f"Vref refsrc 0 {macro.pwl(reference)}",
-             ".save v(clk_out) v(n.xdut.ndco#phase)",
+             ".save " + " ".join(saved),
              f".tran 10p {stop * 1e9:.3f}n 0 {MODEL_MAX_STEP_PS}p uic"]
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
     logicio.write_script(folder, events)
+    return stop
+
+
+def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, integral, fref=FREF,
+                     seed=MODEL_SEED, windows=MODEL_WINDOWS):
+    """Behavioural loop from the lock state with seeded frequency noise. Returns the timing
+    jitter of each window after the settle."""
+    cycles = MODEL_SETTLE_CYCLES + windows * MODEL_WINDOW_CYCLES + 2
+    stop = seeded_deck(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_hz, integral, cycles, fref, seed)
     macro.run_ngspice(folder, "jitter_model.sp", stop_s=stop)
     phase = measure.read_wrdata(folder / "phase.txt", ["phase"])
     macro.check_length(phase["time"], stop, folder / "phase.txt")
@@ -730,6 +738,47 @@ def seeded_model_run(corner, folder, model, code, fcw, k_hz, free_timing_psd, f_
     figures = []
     for window in range(windows):
         start = MODEL_SETTLE_CYCLES + window * MODEL_WINDOW_CYCLES
-        edges = first_edge + np.arange(start, start + MODEL_WINDOW_CYCLES) * period
+        edges = macro.FIRST_EDGE_S + np.arange(start, start + MODEL_WINDOW_CYCLES) / fref
         figures.append(window_jitter(phase["time"], phase["phase"], edges, fcw * fref))
     return figures
+
+
+# Seeded runs outside the benches, on a model bench run's fit and budget
+
+class RecordedCorner:
+    """The corner of a model bench run folder, for runs of our own in another folder."""
+
+    def __init__(self, run_dir, out_dir):
+        run_dir = Path(run_dir).resolve()
+        self.header = run_dir / "header.spice"
+        self.netlist = run_dir / "cells.spice"
+        self.run_dir = Path(out_dir)
+        if not self.header.is_file() or not (run_dir / "cells_merged.spice").is_file():
+            raise BudgetError(f"{run_dir} holds no model bench run")
+        text = self.header.read_text()
+        name = re.match(r"\*\s*(\w+)", text)
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, flags=re.MULTILINE)
+        temp = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, flags=re.MULTILINE)
+        if not (name and vdd and temp):
+            raise BudgetError(f"{self.header}: no corner name, vdd or temperature")
+        self.name, self.vdd, self.temp = name.group(1), float(vdd.group(1)), float(temp.group(1))
+        self._merged = run_dir / "cells_merged.spice"
+
+    def simulated_netlist(self):
+        return self._merged
+
+
+def recorded_jitter_inputs(run_dir, fcw=16):
+    """Fit with the dither delay, lock code, K, free-running timing PSD and its grid at an FCW,
+    from a model bench run folder."""
+    run_dir = Path(run_dir)
+    try:
+        recorded = json.loads((run_dir / "oscillator.json").read_text())
+        spectra = json.loads((run_dir / "jitter" / "spectra.json").read_text())[str(fcw)]
+        delays = {int(code): value for code, value in recorded["dither_delays_s"].items()}
+        model = dict(recorded["fit"])
+        model.update(fit.dither_params(delays))
+        lock = tuple(recorded["locks"][str(fcw)])
+        return model, lock, float(spectra["k_hz"]), np.array(spectra["free"]), np.array(spectra["f_hz"])
+    except (OSError, KeyError, ValueError, TypeError) as failure:
+        raise BudgetError(f"{run_dir}: no fit or budget to run from ({failure})") from None

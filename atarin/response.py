@@ -327,6 +327,32 @@ def correction_difference_pct(error_reference, error_compared, step, first, stop
     return float(100 * np.linalg.norm(correction_compared - correction_reference) / scale)
 
 
+# Detector reads
+
+PHASE_LSB_WRAP = 256
+
+
+def phase_read_misses(decoded_lsb, ideal_lsb, wrap=PHASE_LSB_WRAP):
+    """Difference of each detector read (0 to wrap - 1 LSB) from the ideal phase (LSB, unwrapped),
+    after the constant offset between them, which is the circular median of the differences.
+    A read that truncates the ideal phase misses by -0.5 to 0.5 LSB."""
+    decoded = _record(decoded_lsb, "decoded phase", minimum=8)
+    ideal = _record(ideal_lsb, "ideal phase", minimum=8)
+    if decoded.size != ideal.size:
+        raise ValueError(f"{decoded.size} reads against {ideal.size} ideal phases")
+    if np.any(decoded < 0) or np.any(decoded >= wrap) or np.any(decoded != np.round(decoded)):
+        raise ValueError(f"a decoded phase is not a whole LSB from 0 to {wrap - 1}")
+    difference = np.mod(decoded - ideal, wrap)
+    centre = np.bincount(np.floor(difference).astype(int) % wrap, minlength=wrap).argmax()
+    around = np.mod(difference - centre + wrap / 2, wrap) - wrap / 2
+    return around - np.median(around)
+
+
+def phase_read_errors(decoded_lsb, ideal_lsb, limit_lsb=1.0, wrap=PHASE_LSB_WRAP):
+    """Detector reads that differ from the ideal phase by more than limit_lsb."""
+    return int(np.count_nonzero(np.abs(phase_read_misses(decoded_lsb, ideal_lsb, wrap)) > limit_lsb))
+
+
 # Clock phase
 
 def dco_phase_at(edge_times_s, sample_times_s, f_nominal_hz):

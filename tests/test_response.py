@@ -602,3 +602,43 @@ def test_first_response_line_skips_a_toggle_the_other_way():
         response.first_response_line(codes, 2, 0)
     with pytest.raises(ValueError, match="past the last"):
         response.first_response_line(codes, 7, 1)
+
+
+# Detector reads
+
+def truncated_reads(count=400, offset=37.3, seed=3):
+    rng = np.random.default_rng(seed)
+    ideal = np.cumsum(rng.uniform(120, 136, count)) + rng.uniform(0, 1, count)
+    return np.mod(np.floor(ideal + offset), 256), ideal
+
+
+def test_clean_reads_count_no_error_across_the_wrap():
+    decoded, ideal = truncated_reads()
+    misses = response.phase_read_misses(decoded, ideal)
+    assert np.max(np.abs(misses)) <= 0.51
+    assert response.phase_read_errors(decoded, ideal) == 0
+
+
+def test_misreads_are_counted_either_way():
+    decoded, ideal = truncated_reads()
+    wrong = decoded.copy()
+    wrong[[10, 50, 51]] = np.mod(wrong[[10, 50, 51]] + [3, -5, 2], 256)
+    assert response.phase_read_errors(wrong, ideal) == 3
+    assert response.phase_read_errors(wrong, ideal, limit_lsb=4) == 1
+    assert response.phase_read_misses(wrong, ideal)[50] == pytest.approx(-5, abs=0.51)
+
+
+def test_detector_reads_refuse_bad_input():
+    decoded, ideal = truncated_reads()
+    with pytest.raises(ValueError, match="against"):
+        response.phase_read_errors(decoded[:-1], ideal)
+    with pytest.raises(ValueError, match="whole LSB"):
+        response.phase_read_errors(decoded + 0.5, ideal)
+    with pytest.raises(ValueError, match="whole LSB"):
+        response.phase_read_errors(decoded + 256, ideal)
+    gap = ideal.copy()
+    gap[3] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        response.phase_read_errors(decoded, gap)
+    with pytest.raises(ValueError, match="at least"):
+        response.phase_read_errors(decoded[:4], ideal[:4])
