@@ -75,6 +75,8 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Capture off centre again after the level restorer.** With the counter clocked through the level restorer, the count still comes out right and every capture is correct, but the capture moved toward p6: at tt the margins read 70.9 ps (cnt2 setup) and 50.0 ps (cnt6 hold) at 4 GHz, and 58.2 and 37.7 ps at 5 GHz, with a counter settle of 27.8 ps (`benches/count_capture.sp` at tt with full-swing ideal phases). The cnt6 side is below the T/4 − 10 ps target (52.5 ps at 4 GHz). The counter path must become about 10 ps faster, or the retime be centred again, and both sides checked at ss and ff.
 
+**Behavioural TDC misreads with the noise on.** `make detector-errors` runs the model in lock at FCW 16 from the fit's lock state (tt fit of the model bench at commit 9741453, code 4, 3, integral 4.90) with seeded ring and header noise sized from the budget, in six runs of 3350 counted edges after a 48-cycle settle (seeds 5101, 5202, 5303, 5404, 5505 and 5606, three at a time). Each read of the logic is compared with eight times the model oscillator's own phase at the dithered edge that clocks the detector, after the constant offset between the two. With today's sense model 31 of 20,100 reads are off by more than one LSB, by up to 5.55 LSB (3, 3, 2, 3 and 5 in five seeds, and 15 in seed 5101, 10 of them between edges 2530 and 2550). The six runs took 2159 s of CPU. The sense model is not mended yet, so there is no count after.
+
 **No DC operating point for TSPC logic.** The dynamic nodes of the counter and retime float, so the operating point fails. Every deck with the macro starts from `uic` with the ring nodes set by `.ic`.
 
 ## Logic and co-simulation
@@ -140,6 +142,8 @@ The first two entries come from characterisation runs at tt, ss and ff made duri
 **Measurements that failed without an error.** The first runs of `benches/ref_dither.sp` saved no supply vector, so every `meas` failed while ngspice exited 0 and the deck printed the arrays' initial values. `let delay[k] = ...` with k a vector also assigned nothing. The deck now saves the supply, indexes with `$&k`, starts every array at −1 and prints `edges_ok = 0` unless every edge was measured.
 
 **Dither levels bunched with a 3-bit code.** The first cell took a 3-bit code, d = u(k) − u(k−1) + 3 with u on 0 to 3, at a step of 28.3 ps at tt and 45.6 ps at ss (`benches/ref_dither.sp`). At ss, FCW 12, that step is 1.09 TDC steps, so the seven dither levels, taken modulo one TDC step, fell within a small fraction of a step and the detector stayed close to bang-bang. No single step worked at every corner and FCW with 8 codes. The code was widened to 6 bits, with u on 0 to 31 and 63 unit cells of 6 fF, for a step of 2.8 ps at tt and 4.5 ps at ss, and the logic now estimates the step on line instead of subtracting a fixed one.
+
+**Behavioural check read the pull-in.** The seeded run at FCW 16 read 1.35 to 2.84 times the budget's figure for it across the corners (CI run of commit 651629a), and 4.81 ps against 2.21 ps at tt (model bench at tt through `signoff sim`, commit e6c45a6). It preset the integral at 7.5 codes, while the fit puts lock at 4.90 codes at tt, so its single window after 48 cycles held the end of the pull-in. The run now starts at the fit's lock integral and takes the rms of four 128-cycle windows. At tt it reads 2.95 ps, 1.34 times the budget (model bench at tt through `signoff sim`, commit 9741453), and 2.09 to 3.46 ps over six seeds (`make jitter-seeds` on the fit of that run). The first window still scatters most, from 1.7 to 5.2 ps, so a longer settle would narrow the check further. The seeded run's CPU went from 15.7 s to 50.7 s, and the whole bench took 742 s before and 713 s after on a shared machine.
 
 ## Model
 
