@@ -132,7 +132,9 @@ From the settled codes, integral and step estimate the whole analog macro runs o
 |---|---|
 | `locked` | 1 only if the settle held lock, the decoded count was right at every reference edge against the ring waveform at the dithered edge, and the first correction after the step had the right sign |
 | `count_errors`, `sign_ok` | the two transistor checks inside `locked` |
-| `agreement_pct` | RMS difference of the two phase-error responses over the 8 edges from the step, as a share of the transistor response |
+| `agreement_pct` | RMS difference of the two loops' corrections (the step less the phase error) from the first edge that carries the loop's response to the 8th edge after the step, as a share of the transistor's correction. The first edge is found from the thermometer code in the logic's trace, so it follows the loop's latency |
+| `agreement_residual_pct` | the earlier figure, the RMS difference of the two phase-error responses over the 8 edges from the step as a share of the transistor response, for reference. A gain error of two can pass it, because most of the response is the step itself |
+| `agreement_acting_edge` | the first edge that carries the loop's correction, counted from edge 0 at 2 ns |
 | `agreement_detector_pct` | the same comparison on the logic's own error over the 6 cycles that it traces, which carries the detector's quantization, for reference |
 | `loop_offset_pct` | frequency of the transistor run over edges 3 to 5, before the loop closes, against the final fit at the same code, for reference |
 | `small_step_lsb`, `small_step_therm_clear`, `codes_held` | the step, and whether the thermometer stayed off its ends and the coarse and fine codes held |
@@ -248,7 +250,7 @@ The noise deck (`benches/jitter_noise.sp`, default solver because KLU breaks `.n
 
 L is a reference-rate model of the loop at the normalized gains: alpha = ALPHA_NUMERATOR/K in 2^-8 code per LSB and rho = RHO_NUMERATOR/K in 2^-14, rounded as the logic rounds them, with K in the logic's register units from the fit's thermometer step at the lock code. The two numerators are read from `rtl/atarin_sequencer.sv` at run time. The error of reference edge n sets the thermometer on edge n + 1, and the ring's phase at edge n + 2 carries it, so two cycles pass around the loop. Each source's output timing density is integrated from 10 kHz to 100 MHz, and the sources add as a root sum of squares. The table by source at both FCWs goes to `jitter/budget.md` in the run folder and the spectra to `jitter/spectra.json`, which `make jitter-plot` draws (it needs matplotlib, which CI does not install).
 
-As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from a preset at the lock code with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. After 48 cycles it takes the rms of the model's timing at 128 reference edges, less its mean and slope, and compares it with the same budget over the band that the window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). In a reference-cycle loop in Python, windows of this length spread from 0.72 to 1.41 of their mean (5% to 95%), so one window of one seed checks the shaping to within a few tens of percent only.
+As a check of the loop shaping, a behavioural run at FCW 16 (`benches/jitter_model.sp`) starts from the lock state with the ring and header noise of the budget injected on the model's fractional frequency input, one seeded sample a reference cycle. The coarse and fine codes are the fit's lock code, and the integral is the fractional thermometer code that puts the fitted oscillator at FCW x 250 MHz (`rj_model_integral`). After 48 cycles it takes the rms of the model's timing in each of four windows of 128 reference edges, less each window's mean and slope, and reports the rms of the four (`rj_model_ps`). It compares that with the same budget over the band that a window resolves (2 to 122 MHz) with the loop's own quantizers. The model's ring draws a current in step with its frequency, so a faster ring pulls its own supply down and slows again; the prediction takes that share of the injected noise from the fit (`rj_model_feedback`). `make jitter-seeds` repeats the run over six fixed seeds on a model bench run's fit and budget, outside CI, and the limits of `random_jitter_model_check` come from that scatter (datasheet, random jitter by source).
 
 The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench in the `.ci/run` on a clean clone of commit 651629a.
 
@@ -268,7 +270,7 @@ The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench
 | Ratio | 2.18 | 2.67 | 2.84 | 1.35 |
 | CPU of the budget (`rj_cpu_s`) | 65 s | 74 s | 72 s | 69 s |
 
-The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line, now behind the 12 kΩ and 100 pF gate filter, comes second (it read 16.5 to 18.0 ps before the filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). The behavioural check reads 1.35 to 2.84 times the budget's own figure for that run (2.1 to 2.3 ps), so it does not confirm the budget's loop shaping. The cause is not found, and the budget stays an estimate that no run has checked.
+The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line, now behind the 12 kΩ and 100 pF gate filter, comes second (it read 16.5 to 18.0 ps before the filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). The behavioural figures in this table are from the run before it started at lock, which read the end of the pull-in (1.35 to 2.84 times the budget). From the lock state it reads 2.95 ps against 2.21 ps at tt (model bench at tt through `signoff sim`, commit 9741453); the other corners have not been rerun.
 
 The estimate leaves out the reference buffer's own edges, the TDC flops' noise, and the part of a kick's charge that reaches the ring supply and moves the phase over the next nanosecond, since the kicks are only about one settling time of the ring supply apart. The kick run holds the `dco` level without the TDC, counter and output buffer loads, so its ring runs fast of the lock frequency by up to 0.7% at sc, 0.3% at ss and 0.2% at tt and ff.
 
@@ -277,7 +279,8 @@ The estimate leaves out the reference buffer's own edges, the TDC flops' noise, 
 | `rj_ps` | random jitter, 10 kHz to 100 MHz, the worse of FCW 12 and 16 (estimate) |
 | `rj_fcw12_ps`, `rj_fcw16_ps` | the same at each FCW |
 | `rj_ring_ps`, `rj_header_ps`, `rj_therm_ps`, `rj_tdc_ps`, `rj_dither_ps`, `rj_refpath_ps` | each source at the worse FCW |
-| `rj_model_ps`, `rj_model_budget_ps`, `rj_model_ratio` | the behavioural run's jitter, the budget's figure for it, and their ratio |
+| `rj_model_ps`, `rj_model_budget_ps`, `rj_model_ratio` | the behavioural run's jitter over four windows, the budget's figure for it, and their ratio |
+| `rj_model_window0_ps` to `rj_model_window3_ps`, `rj_model_integral` | each window's figure, and the integral the run starts from |
 | `rj_cpu_s` | CPU of the budget's runs and its own Python |
 
 ## Bench times

@@ -129,6 +129,8 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Time step collapsed at 3 ps at ff.** To save CPU, the transistor run and the sampled runs were moved to a 3 ps step, which cost about 16% less on a tt deck cut to 20 ns. At tt the agreement went from 0.35 to 3.16% and at ss it was 7.30% (loop bench through `signoff sim`, commit f3dcf3c). At ff both runs collapsed at 3 ps and at 2.7 ps (time steps of 4e-24 s, the sampled run on `xdut.xbias.pcore`) and ran through only at 1.5 ps, so the bench took 1357 s against 872 s at tt (same commit). Both runs are back at 2 ps, where every corner ran before. At tt the bench then gave 0.78% and took 820 s (loop bench at tt through `signoff sim`, commit e1f0104).
 
+**Agreement that could not see a gain error of two.** The model agreement compared the phase error after the step, which is mostly the step itself until the loop has caught up, so a response with the oscillator gain halved or doubled could still read under the 20% limit. The row now compares the loops' corrections (the step less the error) from the first edge that carries the loop's response, found from the thermometer code in the logic's trace, to the 8th edge after the step. On a sampled PI loop with a latency of two or three cycles, the gain halved and doubled reads 44% to 87% (known-answer tests). At tt the new figure is 5.08% against 1.35% for the old one, now printed as `agreement_residual_pct`, with the correction first seen at edge 7 (loop bench at tt through `signoff sim`, commit a495ea4, 778 s of CPU). ss and ff have not been rerun.
+
 ## Dither delay
 
 The first two entries come from characterisation runs at tt, ss and ff made during design, with the switch gates held by ideal sources. The others name their testbench.
