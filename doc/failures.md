@@ -75,7 +75,7 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Capture off centre again after the level restorer.** With the counter clocked through the level restorer, the count still comes out right and every capture is correct, but the capture moved toward p6: at tt the margins read 70.9 ps (cnt2 setup) and 50.0 ps (cnt6 hold) at 4 GHz, and 58.2 and 37.7 ps at 5 GHz, with a counter settle of 27.8 ps (`benches/count_capture.sp` at tt with full-swing ideal phases). The cnt6 side is below the T/4 − 10 ps target (52.5 ps at 4 GHz). The counter path must become about 10 ps faster, or the retime be centred again, and both sides checked at ss and ff.
 
-**Behavioural TDC misreads with the noise on.** `make detector-errors` runs the model in lock at FCW 16 from the fit's lock state (tt fit of the model bench at commit 9741453, code 4, 3, integral 4.90) with seeded ring and header noise sized from the budget, in six runs of 3350 counted edges after a 48-cycle settle (seeds 5101, 5202, 5303, 5404, 5505 and 5606, three at a time). Each read of the logic is compared with eight times the model oscillator's own phase at the dithered edge that clocks the detector, after the constant offset between the two. With today's sense model 31 of 20,100 reads are off by more than one LSB, by up to 5.55 LSB (3, 3, 2, 3 and 5 in five seeds, and 15 in seed 5101, 10 of them between edges 2530 and 2550). The six runs took 2159 s of CPU. The sense model is not mended yet, so there is no count after.
+**Behavioural TDC misreads with the noise on.** `make detector-errors` runs the model in lock at FCW 16 from the fit's lock state (tt fit of the model bench at commit 9741453, code 4, 3, integral 4.90) with seeded ring and header noise sized from the budget, in six runs of 3350 counted edges after a 48-cycle settle (seeds 5101, 5202, 5303, 5404, 5505 and 5606, three at a time). Each read of the logic is compared with eight times the model oscillator's own phase at the dithered edge that clocks the detector, after the constant offset between the two. With today's sense model 31 of 20,100 reads are off by more than one LSB, by up to 5.55 LSB (3, 3, 2, 3 and 5 in five seeds, and 15 in seed 5101, 10 of them between edges 2530 and 2550). The six runs took 2159 s of CPU. In the wrong reads we looked at, the read sits about 8 LSB (one ring cycle) from the neighbouring reads less the dither's move, so the count that goes with the octant is off by one rather than the octant itself. A trial sense model in which a retime edge from the same event as the reference edge waited for the next one, so that the retime agreed with the TDC's sign of pair 3, read 33 errors on the same runs (2290 s of CPU), so that was not the cause, and the trial was not kept. The sense model is not mended yet.
 
 **No DC operating point for TSPC logic.** The dynamic nodes of the counter and retime float, so the operating point fails. Every deck with the macro starts from `uic` with the ring nodes set by `.ic`.
 
