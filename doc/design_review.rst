@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed against the requirements before any circuit was drawn (R1 to R15), read again
 against the specification (R16 to R21), reviewed after the first closed loop (R22 to R28, R34) and after its revised
 operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). R37 came from the loop
-bench's comparison. Each finding was worked
+bench's comparison. The corners and wire loads were reviewed after they landed (R51 to R63), and the recovery
+and retiming changes before they were built (R64, R65). Each finding was worked
 through with numbers at a concrete failing case, and its fix is part of the design. The last column says what
 covers the finding today. "Open" means the test or run that must cover it does not exist yet.
 
@@ -448,3 +449,125 @@ covers the finding today. "Open" means the test or run that must cover it does n
        corners and crossings (DC operating points of block decks).
      - The oscillator bench's pushing row and the model bench at ``sc``.
      - Built. See the datasheet for the pushing and ripple figures at every corner.
+   * - R51
+     - The seeded behavioural run that checks the random-jitter budget started with the integral at 7.5 codes,
+       while lock needs 4.6 to 9.9, so its window held the pull-in: 4.95 ps at tt with the noise at zero, and
+       1.35 to 2.84 times the budget over the corners.
+     - Serious
+     - The run starts from the fit's lock state (codes and lock integral) and takes the rms of four 128-cycle
+       windows. The bench prints the figure, the budget's figure for the same run and their ratio.
+     - Project row ``random_jitter_model_check`` on the ratio at every corner, limits 0.55 to 1.6 from six seeds at
+       tt on the retimed logic (``make jitter-seeds``).
+     - Built. At tt the ratio read 1.34 against 2.18 before the retiming and 1.25 after it, and 0.96 to 1.35
+       over the six seeds on the retimed logic (model bench through ``signoff sim`` and ``make jitter-seeds``).
+       The first window still carries some settling.
+   * - R52
+     - The dco bench reads pushing 1.5 ns after a supply step, while the gate filter holds the header's gate, so
+       the static pushing is not measured.
+     - Minor
+     - Measure the static pushing too and hold the row to the worse.
+     - Open.
+     - Open.
+   * - R53
+     - The agreement figure read 15.8 and 35.5 % for a transistor response with the oscillator gain halved and
+       doubled, so a factor of two in gain passed the 20 % row.
+     - Serious
+     - The model is compared on the loop's correction (the step less the error) from the first edge on which
+       the loop acts, found from the thermometer code in each trace. The residual figure is printed beside it.
+     - Known-answer tests on a sampled PI loop at two and three cycles of latency (0 against itself, 44 to
+       87 % with the gain halved or doubled); ``model_agreement`` at tt, ss and ff.
+     - Built. At tt the new figure read 5.08 % against 1.35 % on the residual before the retiming, and 9.26 %
+       against 1.61 % after it (loop bench through ``signoff sim``).
+   * - R54
+     - A 16-LSB phase step before lock clamped the proportional term, the clamp started carries, and the loop
+       hunted: 79 to 217 cycles to lock with 2 to 15 code changes on the tt and ``sc`` tables, and the loop
+       bench's settle at ``sc`` never locked at FCW 13.
+     - Serious
+     - A carry follows the integral's position only. Before lock, 4 cycles beyond 4 LSB start re-acquisition as
+       loss of lock does. The integral still runs to an end for a frequency error beyond the bank.
+     - Logic-bench cases ``step_before_lock_*``, ``step_in_lock_*``, ``beyond_bank_*`` and
+       ``beyond_bank_drift_*`` on the tt and ``sc`` tables at FCW 13 and 16; ``make settle-sc``.
+     - Built. The step before lock relocks 44 to 46 cycles after the step with no code change, and the loop
+       bench's settle at tt locks at cycle 41 (109 to 138 before). A frequency step
+       one code past the bank in lock now loses lock for about 60 cycles (``therm_clamp_step``), where the
+       clamp's carry held it before.
+   * - R55
+     - The model bench stopped at ff devices with slow passives because a segment's window was planned from a
+       guessed frequency.
+     - Minor
+     - Plan every window from a measured frequency.
+     - Open.
+     - Open.
+   * - R56
+     - The behavioural TDC misreads about one edge in 250 with the noise on.
+     - Serious
+     - Resolve the sense model's small inputs as the StrongARM flops do.
+     - ``make detector-errors`` (20,100 edges over six seeds at tt).
+     - Open. 31 reads in 20,100 differ from the ideal phase by more than one LSB, worst 5.55 LSB. The wrong
+       reads are one ring cycle off, so the count that goes with the octant is at fault, not the octant. A
+       retime that waits for the next edge when it coincides with ref read 33 and was not kept.
+   * - R57
+     - The lock transient and the step response in ``doc/`` show the first loop.
+     - Minor
+     - Redraw both from today's runs.
+     - Open.
+     - Open.
+   * - R58
+     - Power and area cover the analog macro only.
+     - Minor
+     - Logic power from the flow, area by block, the supply's ``.ic`` in the benches.
+     - Open.
+     - Open.
+   * - R59
+     - The ripple bench and the model bench give 14.42 and 9.40 ps for the same row at tt.
+     - Minor
+     - One figure with its run named, and a transistor ripple transfer at a fixed code.
+     - Open.
+     - Open.
+   * - R60
+     - The loop, model and ripple benches take each other's runs from a store beside their folders.
+     - Serious
+     - Every bench makes its own runs, and the CPU is won back by trimming points.
+     - Open.
+     - Open.
+   * - R61
+     - Mismatch is run on the thermometer alone.
+     - Minor
+     - Reference-phase sweep and output duty cycle over 8 seeds, outside CI.
+     - Open.
+     - Open.
+   * - R62
+     - The logic's datapath from the falling-edge samples to the thermometer register took 7.1 ns at the slow
+       libraries with a 5 % derate on a trial routing.
+     - Serious
+     - The step in LSB and the next edge's dither correction are registered a cycle ahead, and the error and
+       the frequency word are registered on the rising edge after their sample, so the loop has three cycles
+       of latency. The gains are re-centred to 9892/K and 12742/K (5.0 MHz, 64° of phase margin, 52° boosted,
+       by the budget's linear model), the PI and the lock detector start one edge into tracking, and each
+       window is decided one edge later.
+     - ``make synth-timing`` until the flow bench exists; the bandwidth row at every corner.
+     - Built. Synthesis timing at the slow libraries with the 5 % derate: −1.21 ns before, +1.07 ns after,
+       worst path from a TDC sample to the registered error (pre-placement, no clock tree). Recovery on the
+       unbuffered reset net reads −1.76 ns there, which is left to the flow's buffering.
+   * - R63
+     - The flow's default activity puts the logic at 13.3 mW, which is not a figure.
+     - Serious
+     - Logic power from a zero-delay gate-level replay of a locked run.
+     - Open.
+     - Open.
+   * - R64
+     - Re-acquisition before lock passed through GAINS, which cleared the watchdog, so a ring 30 MHz short at
+       its fastest codes would neither lock nor raise cal_fail.
+     - Serious
+     - The watchdog counts from the PI's start after a start-up, a preset start or a wake, and only lock clears
+       it.
+     - Logic-bench cases ``short_ring_tt_fcw16`` and ``short_ring_sc_fcw16``.
+     - Built. Both rerun the start-up at cycle 263 or 264 and raise cal_fail at cycle 353 or 354.
+   * - R65
+     - Re-acquisition measured the integral's windup, so at ``sc`` and FCW 13 a 16-LSB step stepped fine and
+       preset the integral 6.8 codes from lock.
+     - Serious
+     - The integral of the last cycle within 4 LSB is kept and sets the forced code and the preset's centre; a
+       carry shifts it too.
+     - The logic-bench step cases on the ``sc`` table.
+     - Built. No step case changes a code besides re-acquisition's own step.

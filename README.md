@@ -108,6 +108,9 @@ and the tests are
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
+| `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
+| `jitter-seeds` | the seeded behavioural jitter run over six fixed seeds on the fit of a model bench run (`JITTER_RUN`), the scatter behind the limits of `random_jitter_model_check` |
+| `detector-errors` | seeded runs in lock, 20,100 reference edges in all, counting detector reads more than one LSB from the model oscillator's phase (`JITTER_RUN`) |
 
 Three planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 

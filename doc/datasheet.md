@@ -95,16 +95,16 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 All figures are estimates from the model bench. The totals by source come from the CI run above. The seeded behavioural run at FCW 16 checks the loop shaping: its oscillator carries seeded ring and header noise sized from the budget, and the run's timing at the reference edges is compared with the budget's figure for the same noise, band and quantizers.
 
-The first version of that run read 1.35 to 2.84 times the budget (the first of the last three lines). It preset the integral at 7.5 codes, while lock needs 4.9 codes at tt, so its window after 48 cycles still held the pull-in. With the noise scaled to zero the same run read 4.95 ps at tt (a trial run recorded in the design review, finding R51). The run now starts from the lock state, with the integral at the fractional thermometer code that puts the fitted oscillator at FCW x 250 MHz, and it takes the rms of four windows of 128 cycles after the same 48-cycle settle. At tt it reads 2.95 ps against a budget of 2.21 ps, a ratio of 1.34 (model bench at tt through `signoff sim`, seed 41017). The other corners have not been rerun with the new start.
+The first version of that run read 1.35 to 2.84 times the budget (the first of the last three lines). It preset the integral at 7.5 codes, while lock needs 4.9 codes at tt, so its window after 48 cycles still held the pull-in. With the noise scaled to zero the same run read 4.95 ps at tt (a trial run recorded in the design review, finding R51). The run now starts from the lock state, with the integral at the fractional thermometer code that puts the fitted oscillator at FCW x 250 MHz, and it takes the rms of four windows of 128 cycles after the same 48-cycle settle. At tt it read 2.95 ps against a budget of 2.21 ps, a ratio of 1.34, before the retiming, and 2.68 ps against 2.15 ps, a ratio of 1.25, after it (model bench at tt through `signoff sim`, seed 41017). The CI run gives it at every corner.
 
-The scatter of the averaged figure was measured outside CI by `make jitter-seeds` on the fit and budget of that model bench run, with six fixed seeds at tt:
+The scatter of the averaged figure was measured outside CI by `make jitter-seeds` on the fit and budget of a model bench run at tt on the retimed logic (`signoff sim` at tt, merge commit a9ec933), with six fixed seeds:
 
 | Seed | 41017 | 1201 | 2402 | 3603 | 4804 | 6005 |
 |---|---|---|---|---|---|---|
-| Averaged figure (ps) | 2.954 | 2.182 | 3.456 | 2.092 | 2.429 | 2.596 |
-| Ratio to the budget (2.208 ps) | 1.338 | 0.988 | 1.565 | 0.947 | 1.100 | 1.176 |
+| Averaged figure (ps) | 2.684 | 2.082 | 2.104 | 2.915 | 2.292 | 2.065 |
+| Ratio to the budget (2.155 ps) | 1.246 | 0.966 | 0.977 | 1.353 | 1.064 | 0.958 |
 
-The ratio has a mean of 1.19 and a standard deviation of 0.23 over the six seeds. The row `random_jitter_model_check` holds the ratio between 0.5 and 1.9, the mean less and plus three standard deviations. Most of the scatter is in the first window, which reads 1.7 to 5.2 ps against 1.6 to 3.2 ps for the other three, so the run has not fully settled after 48 cycles and the check reads high by that much. The six runs took 300 s of CPU.
+The ratio has a mean of 1.09 and a standard deviation of 0.17 over the six seeds. The row `random_jitter_model_check` holds the ratio between 0.55 and 1.6, the mean less and plus three standard deviations rounded outward. Before the retiming the same six seeds read a mean of 1.19 and a standard deviation of 0.23. Single windows read 1.5 to 3.9 ps, and the first window scatters most, so the run has not fully settled after 48 cycles and the check reads a little high. The six runs took 367 s of CPU.
 
 The plot below was drawn by `make jitter-plot` from a `signoff sim` run of the model bench at tt before the fine unit went from 8 to 9 fins, with the same total to 0.01 ps.
 

@@ -107,6 +107,8 @@ Two expectations of the bench changed with the rules. From a preset start, the f
 
 The loop bench's behavioural settle at sc with FCW 13 (`make settle-sc`, first of its two runs, model on the fitted oscillator, commit 50f5cd8) still ends with "the settle still ends on an unmeasured code after 3 rounds", because each refit moves the settled code (the last round started at coarse 10, fine 11). That last round no longer hunts. The integral preset of 5.0 sits about 3.7 codes below lock at fine 11, the 16-LSB step on the eighth edge starts re-acquisition at the kept code 5, the window reads a frequency error just over half a fine step, fine steps once to 10, and the loop locks 42 cycles after the step and holds to the end of the 198 traced cycles within 0.61 LSB. The FCW 16 run was not made.
 
+After the retimed datapath was merged, `make settle-sc` settled at sc with FCW 13 in its first round: lock at cycle 39 of the trace with no code change, on coarse 10, fine 10 (433 CPU-seconds). With FCW 16 the bench stopped again after three rounds on an unmeasured code. The last round started at coarse 6, fine 18 with the integral at 5.0, the step started re-acquisition at the kept code 5, the window read about 0.6 of a fine step, fine stepped to 19, and the loop locked at cycle 56, 48 cycles after the step, with the integral at 2.8 and no further code change. The loop no longer hunts there. The bench's refit rounds do not converge because each settle starts 3 to 4 codes off lock and re-acquisition rounds the fine code to the side the fit has not measured. Both runs used the fitted model at sc on the merged logic (commit 43d5622).
+
 ## Loop bench
 
 **Thermometer at its end after the step.** The fine search ended on the last code above 4 GHz, which left the lock point two codes above the bottom of the thermometer. The 8 LSB step then drove the code into its clamp, the phase did not recover in 10 cycles and the sign check failed. The bench now takes whichever of the last code and the next one is nearer the target, so the lock point sits near the middle of the thermometer.
