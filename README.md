@@ -15,7 +15,7 @@ bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   sear
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 651629a, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 76d00a8, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
 
 | Figure | tt | ss | ff | sc | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -27,17 +27,18 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Largest thermometer step, 8 mismatch seeds at 10 mV | 3.73 MHz | | | | ≤ 4 MHz | schematic, therm bench |
 | Thermometer steps that do not raise the frequency | 0 | | | | 0 | schematic, therm bench |
 | Lock: behavioural settle, then 12 reference cycles on transistors | 1 | 1 | 1 | | 1 | model and schematic, loop bench |
-| Model against transistors after the small step | 1.4 % | 3.1 % | 3.9 % | | ≤ 20 % | model and schematic, loop bench |
+| Model against transistors, correction after the small step | 9.3 % | 2.7 % | 25.6 % | | ≤ 20 % (pending at ff) | model and schematic, loop bench |
 | Supply power of the analog macro at 4 GHz | 1.67 mW | 1.38 mW | 2.13 mW | | ≤ 30 mW at tt | schematic, loop bench |
-| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.78 ps | 3.60 ps | 4.18 ps | 3.53 ps | ≤ 5 ps | estimate, model bench |
-| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 9.4 ps | 11.4 ps | 8.4 ps | 13.3 ps | ≤ 35 ps (stretch 20) | model bench |
-| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 5.21 MHz | 5.36 MHz | 5.46 MHz | 4.75 MHz | 3 to 8 MHz | model bench |
-| Scatter of three FCW 16 windows | 3.6 % | | | | ≤ 5 % (project) | model bench |
-| Relock after 20 °C of drift in standby, worse direction | 26 | 26 | 30 | 34 | ≤ 128 cycles | model bench |
-| Relock after a 3% supply droop in lock | 55 | 70 | 60 | 54 | ≤ 128 cycles (project) | model bench |
-| Cold lock from reset, worse of FCW 16 and 12 | 1.30 µs | 1.32 µs | 1.31 µs | 1.32 µs | ≤ 3 µs (stretch) | model bench |
+| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.96 ps | 3.68 ps | 4.50 ps | 3.63 ps | ≤ 5 ps | estimate, model bench |
+| Seeded behavioural run over the budget's figure for it | 1.25 | 1.24 | 0.97 | 1.30 | 0.55 to 1.6 (project) | model against estimate, model bench |
+| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 12.5 ps | 10.8 ps | 9.8 ps | 11.4 ps | ≤ 35 ps (stretch 20) | model bench |
+| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 4.71 MHz | 4.89 MHz | 5.02 MHz | 4.73 MHz | 3 to 8 MHz | model bench |
+| Scatter of three FCW 16 windows | 6.0 % | | | | ≤ 5 % (project, pending) | model bench |
+| Relock after 20 °C of drift in standby, worse direction | 43 | 28 | 33 | 31 | ≤ 128 cycles | model bench |
+| Relock after a 3% supply droop in lock | 69 | 85 | 76 | 128 | ≤ 128 cycles (project) | model bench |
+| Cold lock from reset, worse of FCW 16 and 12 | 1.39 µs | 1.50 µs | 1.37 µs | 1.50 µs | ≤ 3 µs (stretch) | model bench |
 | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 50.1 % | 49.5 % | 50.1 % | 50.1 % | 45 to 55 % (project) | schematic, dco bench |
-| Logic bench failed cases, of 146; outputs unknown after reset | 0; 0 | | | | 0 | logic bench |
+| Logic bench failed cases, of 180; outputs unknown after reset | 0; 0 | | | | 0 | logic bench |
 
 The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this design.
 
