@@ -598,6 +598,15 @@ void recovery_start(Bench &bench, const Table &table, int fcw) {
                fine_step(bench, coarse, 16) / 1e6);
 }
 
+// Frequency from thermometer 7 at fine 16 to two fine steps beyond the thermometer's end
+double beyond_bank_gap(Bench &bench, int coarse, int sign) {
+  double top = std::max(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+  double bottom = std::min(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
+  double middle = bench.frequency(coarse, 16, 7);
+  return sign > 0 ? top + 2 * fine_step(bench, coarse, 16) - middle
+                  : bottom - 2 * fine_step(bench, coarse, 16) - middle;
+}
+
 std::vector<Case> recovery_cases(const Table &tt, const Table *ss) {
   std::vector<Case> cases;
   std::vector<const Table *> tables = {&tt};
@@ -643,11 +652,7 @@ std::vector<Case> recovery_cases(const Table &tt, const Table *ss) {
         cases.push_back({"beyond_bank_" + suffix, [table, fcw, sign, seed] {
           int coarse = band_for(*table, fcw);
           Bench bench(*table, seed + 150);
-          double top = std::max(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
-          double bottom = std::min(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
-          double middle = bench.frequency(coarse, 16, 7);
-          double gap = sign > 0 ? top + 2 * fine_step(bench, coarse, 16) - middle
-                                : bottom - 2 * fine_step(bench, coarse, 16) - middle;
+          double gap = beyond_bank_gap(bench, coarse, sign);
           bench.shift = place(*table, fcw, coarse, 16, -gap);
           bench.top().fcw = fcw;
           bench.reset();
@@ -684,11 +689,7 @@ std::vector<Case> recovery_cases(const Table &tt, const Table *ss) {
         cases.push_back({"beyond_bank_drift_" + suffix, [table, fcw, sign, seed] {
           int coarse = band_for(*table, fcw);
           Bench bench(*table, seed + 250);
-          double top = std::max(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
-          double bottom = std::min(bench.frequency(coarse, 16, 0), bench.frequency(coarse, 16, 15));
-          double middle = bench.frequency(coarse, 16, 7);
-          double gap = sign > 0 ? top + 2 * fine_step(bench, coarse, 16) - middle
-                                : bottom - 2 * fine_step(bench, coarse, 16) - middle;
+          double gap = beyond_bank_gap(bench, coarse, sign);
           bench.shift = place(*table, fcw, coarse, 16, 0);
           std::string reason = preset_lock(bench, fcw, coarse, 16);
           if (!reason.empty()) return "preset lock: " + reason;
