@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither plots synth-timing logic-power dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -161,6 +161,10 @@ dither:
 # synthesis of the logic and its setup and hold at the slow and fast libraries, 5% derate
 synth-timing:
 	$(PYTHON) benches/synth_timing.py build/synth_timing
+
+# logic power at tt from a gate-level replay of locked runs at FCW 16 and 12, on a fresh synthesis
+logic-power: synth-timing
+	$(PYTHON) benches/logic_power.py build/logic_power --netlist build/synth_timing/atarin_logic.v
 
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep

@@ -46,7 +46,8 @@ def write_table(name, folder):
     return path
 
 
-def loop_cases(folder, rtl):
+def build_bench(folder, rtl):
+    """The reference-cycle bench, built in the run folder; returns its path."""
     for tool in ("verilator", "g++", "make"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -57,8 +58,13 @@ def loop_cases(folder, rtl):
          "-CFLAGS", "-O1", str(ROOT / "benches" / "logic_bench.cpp"),
          str(ROOT / "benches" / "logic_harness.sv")] + [str(rtl / name) for name in RTL],
         folder, "verilator.log")
+    return build / "logic_bench"
+
+
+def loop_cases(folder, rtl):
+    bench = build_bench(folder, rtl)
     tables = [str(write_table(name, folder)) for name in TABLES]
-    output = run([str(build / "logic_bench")] + tables, folder, "cases.log")
+    output = run([str(bench)] + tables, folder, "cases.log")
     lines = [line for line in output.splitlines() if line.strip()]
     unparsed = [line for line in lines if not RESULT.match(line)]
     if unparsed:

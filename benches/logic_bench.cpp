@@ -6,6 +6,7 @@
 // with the true step near the nominal and again at 0.6 and 1.6 times it.
 #include <cmath>
 #include <cstdarg>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -124,6 +125,9 @@ class Bench {
   double jitter = JITTER;
   double white = 0;  // white noise on each reading, seconds rms
 
+  // Called after reset and after each clock edge (true for the falling edge and reset)
+  std::function<void(bool)> on_edge;
+
   // Frequency of the ring at the given codes
   double frequency(int coarse, int fine, int therm) const {
     double period = table_.period0 + shift;
@@ -138,6 +142,7 @@ class Bench {
     top_->eval();
     top_->rst_n = 1;
     top_->eval();
+    if (on_edge) on_edge(true);
   }
 
   void write(int address, int data) {
@@ -183,6 +188,7 @@ class Bench {
     first_edge_ = false;
     top_->ref_clk = 1;
     top_->eval();
+    if (on_edge) on_edge(false);
     int therm = count_therm(top_->therm);
     bool parked = top_->park;
     double frequency_now = parked ? 0.0 : frequency(top_->coarse, top_->fine, therm);
@@ -217,6 +223,7 @@ class Bench {
 
     top_->ref_clk = 0;
     top_->eval();
+    if (on_edge) on_edge(true);
     record.error = static_cast<int32_t>(top_->error << 15) / 32768.0 / 256.0;
     log_.push_back(record);
 
@@ -1341,11 +1348,78 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
   return cases;
 }
 
+// Output ports in one word: coarse from bit 0, then fine, therm, park, dither, reg_read_data,
+// lock, lol, cal_fail, calibrated, fcw_error and state at bit 44
+uint64_t output_word(const Vlogic_harness &top) {
+  uint64_t word = top.coarse;
+  word |= uint64_t(top.fine) << 4;
+  word |= uint64_t(top.therm) << 9;
+  word |= uint64_t(top.park) << 24;
+  word |= uint64_t(top.dither) << 25;
+  word |= uint64_t(top.reg_read_data) << 31;
+  word |= uint64_t(top.lock) << 39;
+  word |= uint64_t(top.lol) << 40;
+  word |= uint64_t(top.cal_fail) << 41;
+  word |= uint64_t(top.calibrated) << 42;
+  word |= uint64_t(top.fcw_error) << 43;
+  word |= uint64_t(top.state) << 44;
+  return word;
+}
+
+// The run of the cold_start_fcw case, held in lock for some more cycles and written out for
+// the gate-level replay. The first line is the state after reset and each further line is one
+// reference cycle: the inputs as they stand at the falling edge, then the outputs after the
+// rising and after the falling edge, in hex. Register writes fall between edges and would be
+// lost, so the run makes none.
+int write_replay(const Table &table, int fcw, int hold, const char *path) {
+  FILE *file = std::fopen(path, "w");
+  if (!file) {
+    std::fprintf(stderr, "logic bench: cannot write %s\n", path);
+    return 2;
+  }
+  step_ratio = STEP_RATIO_NEAR;
+  Bench bench(table, 100 + fcw);
+  int rises = 0;
+  uint64_t rise = 0;
+  bench.on_edge = [&](bool falling) {
+    const Vlogic_harness &top = bench.top();
+    if (!falling) {
+      ++rises;
+      rise = output_word(top);
+      return;
+    }
+    if (rises == 0) rise = output_word(top);
+    std::fprintf(file, "%x %02x %02x %02x %02x %x %02x %02x %012llx %012llx\n", top.rst_n, top.fcw,
+                 top.tdc, top.cnt2, top.cnt6, top.reg_write, top.reg_address, top.reg_write_data,
+                 static_cast<unsigned long long>(rise),
+                 static_cast<unsigned long long>(output_word(top)));
+  };
+
+  std::string reason = cold_start(bench, fcw);
+  size_t held_from = bench.now();
+  if (reason.empty()) {
+    bench.run(hold);
+    if (any_of(bench, held_from, [](const Record &r) { return !r.lock || r.lol; }) >= 0)
+      reason = "lock was not held";
+  }
+  std::fclose(file);
+  if (!reason.empty()) {
+    std::printf("FAIL replay_fcw%d: %s\n", fcw, reason.c_str());
+    return 1;
+  }
+  std::printf("PASS replay_fcw%d\n", fcw);
+  std::printf("cycles = %zu\n", bench.now());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
+  if (argc == 6 && std::string(argv[1]) == "--replay")
+    return write_replay(read_table(argv[5]), std::atoi(argv[2]), std::atoi(argv[3]), argv[4]);
   if (argc < 2) {
-    std::fprintf(stderr, "usage: %s TABLE [TABLE...]\n", argv[0]);
+    std::fprintf(stderr, "usage: %s TABLE [TABLE...]\n       %s --replay FCW HOLD FILE TABLE\n",
+                 argv[0], argv[0]);
     return 2;
   }
   Table tt = read_table(argv[1]);
