@@ -95,6 +95,8 @@ def record(folder, bench, table, fcw):
     if f"PASS replay_fcw{fcw}" not in output.splitlines():
         raise PowerError(f"the cold start at FCW {fcw} did not lock and hold")
     rows = read_record(path)
+    if any(row[1] != fcw for row in rows):
+        raise PowerError(f"{path.name} holds an FCW other than {fcw}")
     return path, len(rows) - 1, locked_window(rows)
 
 
@@ -220,7 +222,7 @@ def cpu_seconds():
 
 
 def replay_power(folder, netlist, liberty_files, spef=None, odb=None, fcws=FCWS):
-    """Power figures in mW of a gate netlist (with its SPEF or parasitic .odb) at TT, the highest over FCWs in power_mw."""
+    """Figures of the netlist's replay and its power at TT (SPEF, and .odb in place of the netlist, for the report)."""
     start = cpu_seconds()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,6 +271,8 @@ def main():
     parser.add_argument("--odb")
     arguments = parser.parse_args()
     figures = replay_power(arguments.folder, arguments.netlist, tt_libraries(), arguments.spef, arguments.odb)
+    print(f"netlist = {Path(arguments.netlist).resolve()}")
+    print(f"parasitics = {Path(arguments.spef).resolve() if arguments.spef else 'none'}")
     for name, value in figures.items():
         if name.endswith("_share"):
             print(f"{name} = {value:.4f}")
