@@ -14,6 +14,7 @@ if {[info exists ::env(POWER_SPEF)]} {
 
 set_cmd_units -time ns -capacitance fF
 create_clock -name ref_clk -period 4.0 [get_ports ref_clk]
+set_propagated_clock [all_clocks]
 
 # Same drive and load as the timing check
 set data_inputs [get_ports {fcw[*] tdc[*] cnt2[*] cnt6[*] reg_write reg_address[*] reg_write_data[*]}]

@@ -109,7 +109,7 @@ and the tests are
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
-| `logic-power` | the synthesis of `synth-timing` replayed in Icarus at zero delay on the recorded inputs of the logic bench's cold starts at FCW 16 and 12, checked against the RTL's outputs every cycle, and the power of the last 2,000 locked cycles in OpenSTA at the TT libraries (`benches/logic_power.py`) |
+| `logic-power` | the synthesis of `synth-timing` replayed in Icarus at zero delay on the recorded inputs of the logic bench's cold starts at FCW 16 and 12, checked against the RTL's outputs every cycle, and the power of the last 2,000 locked cycles in OpenSTA at the TT libraries (`benches/logic_power.py`). Zero delay counts no glitches, so the switching figures are a floor |
 | `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
 | `jitter-seeds` | the seeded behavioural jitter run over six fixed seeds on the fit of a model bench run (`JITTER_RUN`), the scatter behind the limits of `random_jitter_model_check` |
 | `detector-errors` | seeded runs in lock, 20,100 reference edges in all, counting detector reads more than one LSB from the model oscillator's phase (`JITTER_RUN`) |
