@@ -29,7 +29,7 @@ RHO_NUMERATOR = 12742
 
 TRACE_COLUMNS = ["cycle", "state", "lock", "lol", "cal_fail", "calibrated", "fcw_error", "fcw",
                  "park", "dco_phase", "ref_phase", "error_q8", "dither", "step_q16",
-                 "integral_q16", "therm", "fine", "coarse", "k_sum", "f_sum"]
+                 "integral_q16", "therm", "fine", "coarse", "k_sum", "f_sum", "boost"]
 # Nominal dither step register, in 1/32 ps
 STEP_PER_PS = 32
 DITHER_CODE_MIDDLE = 31
@@ -183,7 +183,8 @@ def read_trace(path):
     a DCO period over 8, after subtracting the estimated dither delay), step_lsb (the dither
     step estimate in LSB per code at the FCW in use), integral (thermometer code), k and f (the
     logic's measured or preset K and F in MHz at the DCO frequency), and therm as the integer
-    code 0 to 15. dco_phase and ref_phase are 0 to 255 LSB, dither is the code 0 to 62.
+    code 0 to 15. dco_phase and ref_phase are 0 to 255 LSB, dither is the code 0 to 62, and boost
+    is 1 where the PI runs at doubled gain.
     """
     path = Path(path)
     if not path.exists():

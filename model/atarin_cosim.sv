@@ -105,7 +105,7 @@ module atarin_cosim (
     trace = $fopen("logic_trace.csv", "w");
     $fwrite(trace, "cycle,state,lock,lol,cal_fail,calibrated,fcw_error,fcw,park,dco_phase,");
     $fwrite(trace, "ref_phase,error_q8,dither,step_q16,integral_q16,therm,fine,coarse,k_sum,");
-    $fwrite(trace, "f_sum\n");
+    $fwrite(trace, "f_sum,boost\n");
     $fflush(trace);
   end
 
@@ -131,9 +131,9 @@ module atarin_cosim (
     if (cycle > 0) begin
       $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,", cycle - 1, state, lock, lol,
               cal_fail, calibrated, fcw_error, logic_core.fcw_active, park, trace_dco_phase);
-      $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", trace_ref_phase, trace_error,
+      $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", trace_ref_phase, trace_error,
               trace_dither, trace_step, logic_core.integral, logic_core.therm_code, fine, coarse,
-              logic_core.k_measured, logic_core.f_measured);
+              logic_core.k_measured, logic_core.f_measured, logic_core.pi_boost);
       $fflush(trace);
     end
   end

@@ -20,6 +20,7 @@ def test_trace_columns_and_units():
     assert trace["therm"] == [7, 7, 6]
     assert trace["state"][1] == logicio.STATE_TRACK
     assert trace["lock"] == [0, 0, 1]
+    assert trace["boost"] == [0, 1, 1]
     assert trace["k"][0] == pytest.approx(3.125)
     assert trace["f"][0] == pytest.approx(20.996, abs=1e-3)
 
