@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot wake-plot logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -143,6 +143,11 @@ dco-runs: build
 # phase noise of the random-jitter budget by source from the last model bench at tt; needs matplotlib
 jitter-plot:
 	$(PYTHON) -m atarin.jitter_plot --run build/signoff/atarin.sim.model/spec/model/tt --out doc/random_jitter_tt.png
+
+# park, wake and relock of a model bench run folder with the cycles of each phase; needs matplotlib
+WAKE_RUN ?= build/signoff/atarin.sim.model/spec/model/tt
+wake-plot:
+	$(PYTHON) -m atarin.wake_plot --run $(WAKE_RUN) --out doc/wake_timing.png
 
 # block testbench of the dither delay at tt
 DITHER_RUN := build/dither_block

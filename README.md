@@ -15,32 +15,43 @@ bias ──► header ──► ring ──► counter (5-bit TSPC on p0)   sear
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The figures below come from the `.ci/run` on a clean clone of commit 62c1e06, and `doc/datasheet.md` gives every row at every corner with its margin and the doubled-wire margins.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model (the fitted Verilog-A loop) or an estimate. Limits are the specification's. Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The table holds every row of the specification, with the same figures as the datasheet (`doc/datasheet.md`), which adds the project's own rows, each row's condition and margin, and the doubled-wire margins. Both are written by one generator from the same values.csv, and a test checks that they agree. A dash marks a corner where a row is not held.
 
-| Figure | tt | ss | ff | sc | Limit | Source |
-|---|---|---|---|---|---|---|
-| Lowest frequency, every bank on | 2.23 GHz | 1.78 GHz | 2.82 GHz | 2.48 GHz | ≤ 3.0 GHz | schematic, dco bench |
-| Highest frequency, every bank off | 5.35 GHz | 4.85 GHz | 5.87 GHz | 6.81 GHz | ≥ 4.0 GHz | schematic, dco bench |
-| Least overlap of adjacent coarse bands | 1.22 | 0.41 | 2.71 | 0.31 | ≥ 0.25 of a step | schematic, dco bench |
-| Supply pushing, worst code | 0.10 %/% | 0.13 %/% | 0.10 %/% | 0.16 %/% | ≤ 0.5 %/% | schematic, dco bench |
-| Thermometer reach 15K over twice the largest fine step | 1.06 | 1.10 | 1.05 | 1.10 | ≥ 1 (project) | schematic, dco bench |
-| Largest thermometer step, 8 mismatch seeds at 10 mV | 3.73 MHz | | | | ≤ 4 MHz | schematic, therm bench |
-| Thermometer steps that do not raise the frequency | 0 | | | | 0 | schematic, therm bench |
-| Lock: behavioural settle, then 12 reference cycles on transistors | 1 | 1 | 1 | | 1 | model and schematic, loop bench |
-| Model against transistors, correction after the small step | 10.7 % | 2.8 % | 15.0 % | | ≤ 20 % | model and schematic, loop bench |
-| Supply power of the analog macro at 4 GHz | 1.67 mW | 1.38 mW | 2.13 mW | | ≤ 30 mW at tt | schematic, loop bench |
-| Random jitter, 10 kHz to 100 MHz, worse of FCW 12 and 16 | 3.96 ps | 3.68 ps | 4.50 ps | 3.63 ps | ≤ 5 ps | estimate, model bench |
-| Seeded behavioural run over the budget's figure for it | 1.08 | 1.17 | 0.93 | 1.32 | 0.55 to 1.6 (project) | model against estimate, model bench |
-| Ripple jitter, 5 mV pp at 20 MHz, peak-to-peak | 10.8 ps | 11.1 ps | 12.0 ps | 13.6 ps | ≤ 35 ps (stretch 20) | model bench |
-| Bandwidth, the one nearest a limit of FCW 12, 16 and 16 to 12 | 4.84 MHz | 4.90 MHz | 5.12 MHz | 4.97 MHz | 3 to 8 MHz | model bench |
-| Scatter of three FCW 16 windows | 6.7 % | | | | ≤ 5 % (project, pending) | model bench |
-| Relock after 20 °C of drift in standby, worse direction | 30 | 41 | 44 | 31 | ≤ 128 cycles | model bench |
-| Relock after a 3% supply droop in lock | 66 | 89 | 70 | 70 | ≤ 128 cycles (project) | model bench |
-| Cold lock from reset, worse of FCW 16 and 12 | 1.39 µs | 1.50 µs | 1.46 µs | 1.50 µs | ≤ 3 µs (stretch) | model bench |
-| Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 50.1 % | 49.5 % | 50.1 % | 50.1 % | 45 to 55 % (project) | schematic, dco bench |
-| Logic bench failed cases, of 180; outputs unknown after reset | 0; 0 | | | | 0 | logic bench |
+<!-- atarin.datasheet readme -->
+| Row | Limit | tt | ss | ff | sc | Source | Run |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | schematic | dco |
+| range_high | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | schematic | dco |
+| band_overlap | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | schematic | dco |
+| pushing | ≤ 0.5 %/% | 0.104 | 0.1334 | 0.09503 | 0.1607 | schematic | dco |
+| therm_step | ≤ 4 MHz | 3.725 | – | – | – | schematic | therm |
+| therm_monotonic | ≤ 0 steps | 0 | – | – | – | schematic | therm |
+| power | ≤ 30 mW | 1.67 | – | – | – | schematic | loop |
+| lock_typical | ≥ 1 | 1 | – | – | – | schematic and model | loop |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | – | schematic and model | loop |
+| model_agreement | ≤ 20 % | 10.74 | 2.79 | 15.01 | – | model and schematic | loop |
+| random_jitter | ≤ 5 ps | 3.957 | 3.683 | 4.501 | 3.635 | estimate | model |
+| ripple_jitter | ≤ 35 ps | 10.83 | 11.07 | 12.04 | 13.62 | model | model |
+| relock | ≤ 128 cycles | 30 | 41 | 44 | 31 | model | model |
+| bandwidth | 3 to 8 MHz | 4.84 | 4.897 | 5.115 | 4.966 | model | model |
+| logic_bench | ≤ 0 | 0 | – | – | – | RTL | logic |
+| logic_reset | ≤ 0 | 0 | – | – | – | RTL | logic |
+| flow_violations | ≤ 0 | pending | – | – | – | routed logic | flow |
+| flow_setup | ≥ 0 ns | pending | – | – | – | routed logic | flow |
+| flow_hold | ≥ 0 ns | pending | – | – | – | routed logic | flow |
+| ripple_jitter_stretch (stretch) | ≤ 20 ps | 10.83 | 11.07 | 12.04 | 13.62 | model | model |
+| cold_lock (stretch) | ≤ 3 us | 1.39 | 1.498 | 1.462 | 1.498 | model | model |
+| range_low_wire2 (stretch) | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | schematic | dco, wire = 2 |
+| range_high_wire2 (stretch) | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | schematic | dco, wire = 2 |
+| band_overlap_wire2 (stretch) | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | schematic | dco, wire = 2 |
+| pushing_wire2 (stretch) | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | schematic | dco, wire = 2 |
 
-The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this design.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the `.ci/run` on a clean clone of commit 62c1e06 (retyped from its printed table, four digits).
+<!-- end atarin.datasheet readme -->
+
+The same run gave the analog macro's supply power at ss and ff as 1.38 and 2.13 mW, and a scatter of 6.7% among the three FCW 16 bandwidth windows at tt, against the project's 5% (pending).
+
+The lock transient of the behavioural settle (`doc/lock_transient.png`) and the phase-step response of transistors against the model (`doc/step_response.png`) were drawn by `make plots` from the first loop's bench and are not redrawn for this design. The wake-up timing (`doc/wake_timing.png`) is drawn by `make wake-plot` from a model bench run.
 
 ## Ports
 
@@ -108,6 +119,7 @@ and the tests are
 | `dither` | block testbench of the dither delay at tt |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
+| `wake-plot` | park, wake and relock with the cycles of each phase, from a model bench run folder (`WAKE_RUN`), into `doc/wake_timing.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
 | `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
 | `jitter-seeds` | the seeded behavioural jitter run over six fixed seeds on the fit of a model bench run (`JITTER_RUN`), the scatter behind the limits of `random_jitter_model_check` |

@@ -17,64 +17,187 @@ The ring has four pseudo-differential stages of 40 nm devices. A 4-bit coarse ba
 
 ## Results
 
-The table below holds every row of the specification and of the project, with its limit, its figure at each corner, and the worst margin (distance to the nearer limit, in the row's unit, negative when missed). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, resistors and capacitors 20% high), ff (0.735 V, -10 °C, both 20% low) and sc (ss devices, 0.665 V, -10 °C, resistors 20% low and capacitors 20% high). The last column says whether a figure comes from the schematic, the model or an estimate. A blank cell is a corner where the row is not held (the transistor loop runs at tt, ss and ff, and the thermometer rows, power and the logic at tt).
+The table holds every row of the specification and of the project with its condition, its limit, its figure at each corner, the worst margin (distance to the nearer limit, in the row's unit, negative when missed), the source of the figure and the bench that made it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, resistors and capacitors 20% high), ff (0.735 V, -10 °C, both 20% low) and sc (ss devices, 0.665 V, -10 °C, resistors 20% low and capacitors 20% high). A dash marks a corner where the row is not held (the transistor loop runs at tt, ss and ff, and the thermometer rows, power and the logic at tt alone). A row listed in `signoff/pending` reads "pending" until its bench is built. Rows marked stretch gate nothing.
 
-| Row | Limit | tt | ss | ff | sc | Worst margin | Source |
-|---|---|---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.182 | schematic |
-| range_high | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | 0.847 | schematic |
-| band_overlap | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | 0.063 | schematic |
-| pushing | ≤ 0.5 %/% | 0.104 | 0.1334 | 0.09503 | 0.1607 | 0.339 | schematic |
-| therm_step | ≤ 4 MHz | 3.725 |  |  |  | 0.275 | schematic |
-| therm_monotonic | ≤ 0 steps | 0 |  |  |  | 0 | schematic |
-| power | ≤ 30 mW | 1.67 |  |  |  | 28.3 | schematic |
-| lock_typical | ≥ 1 | 1 |  |  |  | 0 | schematic |
-| lock_corners | ≥ 1 | 1 | 1 | 1 |  | 0 | schematic |
-| model_agreement | ≤ 20 % | 10.74 | 2.79 | 15.01 |  | 4.99 | model and schematic |
-| random_jitter | ≤ 5 ps | 3.957 | 3.683 | 4.501 | 3.635 | 0.499 | estimate |
-| ripple_jitter | ≤ 35 ps | 10.83 | 11.07 | 12.04 | 13.62 | 21.4 | model |
-| relock | ≤ 128 cycles | 30 | 41 | 44 | 31 | 84 | model |
-| bandwidth | 3 to 8 MHz | 4.84 | 4.897 | 5.115 | 4.966 | 1.84 | model |
-| logic_bench | ≤ 0 | 0 |  |  |  | 0 | logic |
-| logic_reset | ≤ 0 | 0 |  |  |  | 0 | logic |
-| flow_violations | ≤ 0 |  |  |  |  | not measured | flow |
-| flow_setup | ≥ 0 ns |  |  |  |  | not measured | flow |
-| flow_hold | ≥ 0 ns |  |  |  |  | not measured | flow |
-| ripple_jitter_stretch (stretch) | ≤ 20 ps | 10.83 | 11.07 | 12.04 | 13.62 | 6.38 | model |
-| cold_lock (stretch) | ≤ 3 us | 1.39 | 1.498 | 1.462 | 1.498 | 1.5 | model |
-| range_low_wire2 (stretch) | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | 0.184 | schematic |
-| range_high_wire2 (stretch) | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic |
-| band_overlap_wire2 (stretch) | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic |
-| pushing_wire2 (stretch) | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | 0.339 | schematic |
-| supply_step_relock | ≤ 128 cycles | 66 | 89 | 70 | 70 | 39 | model |
-| random_jitter_model_check | 0.55 to 1.6 | 1.082 | 1.168 | 0.9329 | 1.32 | 0.28 | model |
-| therm_reach | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.0504 | schematic |
-| therm_reach_typical | ≥ 1 | 1.058 |  |  |  | 0.0575 | schematic |
-| clock_duty_3g | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic |
-| clock_duty_4g | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic |
-| counter_fmax | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| ring_start_park | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic |
-| ring_start_zero | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic |
-| ripple_jitter_typical | ≤ 35 ps | 15.15 |  |  |  | 19.8 | model |
+<!-- atarin.datasheet results -->
+| Row | Condition | Limit | tt | ss | ff | sc | Worst margin | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | Lowest frequency, every bank on | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.182 | schematic | dco |
+| range_high | Highest frequency, every bank off | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | 0.847 | schematic | dco |
+| band_overlap | Least overlap of adjacent coarse bands, as a share of the coarse step | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | 0.063 | schematic | dco |
+| pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.104 | 0.1334 | 0.09503 | 0.1607 | 0.339 | schematic | dco |
+| therm_step | Largest thermometer step over codes and mismatch seeds | ≤ 4 MHz | 3.725 | – | – | – | 0.275 | schematic | therm |
+| therm_monotonic | Thermometer steps that do not raise the frequency, over codes and mismatch seeds | ≤ 0 steps | 0 | – | – | – | 0 | schematic | therm |
+| power | Supply power at 4 GHz, every analog block | ≤ 30 mW | 1.67 | – | – | – | 28.3 | schematic | loop |
+| lock_typical | Loop locks: settling run on fitted blocks and ten reference cycles on transistors | ≥ 1 | 1 | – | – | – | 0 | schematic and model | loop |
+| lock_corners | Loop locks at every corner | ≥ 1 | 1 | 1 | 1 | – | 0 | schematic and model | loop |
+| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 10.74 | 2.79 | 15.01 | – | 4.99 | model and schematic | loop |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.957 | 3.683 | 4.501 | 3.635 | 0.499 | estimate | model |
+| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 10.83 | 11.07 | 12.04 | 13.62 | 21.4 | model | model |
+| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 30 | 41 | 44 | 31 | 84 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.84 | 4.897 | 5.115 | 4.966 | 1.84 | model | model |
+| logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
+| logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
+| flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | pending | – | – | – | pending | routed logic | flow |
+| flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | pending | – | – | – | pending | routed logic | flow |
+| flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | pending | – | – | – | pending | routed logic | flow |
+| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 10.83 | 11.07 | 12.04 | 13.62 | 6.38 | model | model |
+| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.39 | 1.498 | 1.462 | 1.498 | 1.5 | model | model |
+| range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | 0.184 | schematic | dco, wire = 2 |
+| range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic | dco, wire = 2 |
+| band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic | dco, wire = 2 |
+| pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | 0.339 | schematic | dco, wire = 2 |
+| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 66 | 89 | 70 | 70 | 39 | model | model |
+| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.082 | 1.168 | 0.9329 | 1.32 | 0.28 | model against estimate | model |
+| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.05 | schematic | dco |
+| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.058 | schematic | dco |
+| clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic | dco |
+| clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic | dco |
+| counter_fmax | Counter steps other than +1 at the fastest code, at the nominal and the 1% high and low supply | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic | dco |
+| ring_start_park | Ring starts in its differential mode when park is released | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
+| ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
+| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 15.15 | – | – | – | 19.9 | model | ripple |
 
-The table was generated by `python3 -m atarin.datasheet --values build/signoff/atarin/spec/values.csv` from the `.ci/run` on a clean clone of commit 62c1e06. The tightest rows are the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15), the thermometer's reach at ff (1.050 against 1) and the lowest frequency at ff (2.82 GHz against 3.0). The supply-step relock, which read 128 against 128 at sc in the run of commit 76d00a8, was a loop that never held after the droop, read at the end of a span one cycle too short. With the thermometer held at an end for 16 cycles starting a re-acquisition, and a preset in a carry zone stepping fine at once, it reads 66 to 89 cycles, the worst at ss. `model_agreement` compares the loop's correction from the first edge it acts on, and reads 15.01 % at ff since the model's reference buffer delay is fitted to the transistor path (15.70 ps at ff against the 30 ps default). The residual figure of the old comparison reads 1.84, 0.70 and 3.10 % at tt, ss and ff in the same run.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the `.ci/run` on a clean clone of commit 62c1e06 (retyped from its printed table, four digits).
+<!-- end atarin.datasheet results -->
 
-The logic's flow rows (violations, setup and hold slack) are not measured yet, because the flow bench is not built.
+The tables are regenerated with `python3 -m atarin.datasheet --values build/signoff/atarin/spec/values.csv --run "RUN" --write`, which also writes the README's table. It fails on a garbled line of values.csv and on a row with no figure at a corner where it is held, unless the row is pending.
+
+The tightest rows are the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15), the thermometer's reach at ff (1.050 against 1) and the lowest frequency at ff (2.82 GHz against 3.0). `model_agreement` compares the loop's correction from the first edge it acts on, and reads 15.01% at ff since the model's reference buffer delay is fitted to the transistor path (15.70 ps at ff against the 30 ps default). The supply-step relock, which read 128 against 128 at sc in the run of commit 76d00a8, was a loop that never held after the droop, read at the end of a span one cycle too short. With the thermometer held at an end for 16 cycles starting a re-acquisition, and a preset in a carry zone stepping fine at once, it reads 66 to 89 cycles, the worst at ss.
+
+The logic's flow rows (violations, setup and hold slack) are not in yet, because the flow bench is still being built.
 
 ## Doubled wire loads
 
 Nothing analog is drawn, so range, band overlap and pushing are rerun with every wire load doubled (`wire = 2`). Each cell gives the margin with the wire loads as estimated, the margin with them doubled, and the move.
 
+<!-- atarin.datasheet wire -->
 | Row | Limit | tt ×1 / ×2 (move) | ss ×1 / ×2 (move) | ff ×1 / ×2 (move) | sc ×1 / ×2 (move) |
 |---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.0012) | 1.22 / 1.23 (+0.0008) | 0.182 / 0.184 (+0.0015) | 0.516 / 0.517 (+0.0009) |
-| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.11) | 2.81 / 2.65 (-0.16) |
+| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.001) | 1.22 / 1.23 (+0.001) | 0.182 / 0.184 (+0.002) | 0.516 / 0.517 (+0.001) |
+| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.1) | 2.81 / 2.65 (-0.16) |
 | band_overlap | ≥ 0.25 steps | 0.973 / 1.01 (+0.034) | 0.158 / 0.178 (+0.02) | 2.46 / 2.54 (+0.081) | 0.063 / 0.0813 (+0.018) |
-| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.00021) | 0.367 / 0.366 (-0.00052) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.00063) |
+| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.0002) | 0.367 / 0.366 (-0.0005) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.0006) |
 
-Generated by the same command from the same run. Doubling the wire loads lowers the highest frequency by 0.11 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.02 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the `.ci/run` on a clean clone of commit 62c1e06 (retyped from its printed table, four digits).
+<!-- end atarin.datasheet wire -->
+
+Doubling the wire loads lowers the highest frequency by 0.10 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.1 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net. The overlap grows by 0.02 to 0.08 of a step.
 
 The thermometer step with doubled wire loads is a make target outside CI (`make therm-wire2`). On this design it gave a largest step of 3.77 MHz against 4 MHz and no step that fails to raise the frequency, over the same 8 seeds at tt (`signoff sim` of the therm bench at `wire = 2`, commit fbcab1c, schematic), against 3.73 MHz with the wire loads as estimated in the `.ci/run` above.
+
+## Crossings
+
+Each block's shortest bench is run once outside CI at the crossings that the specification's ranges allow: slow devices and cold, fast devices hot at the low supply, and the passives spread against the devices. The slow-cold crossing bound (design review, R48 and R50), so it became the fourth corner (sc) and is in the results table.
+
+The table of the other crossings, failures included, is not in yet. It will be taken from `doc/crossings.md` once those runs are recorded. So far only the loop bench's behavioural settle at sc is recorded outside CI (`make settle-sc`, model). At FCW 16 the loop holds lock from cycle 39 after one re-acquisition step (coarse 6, fine 20 to 19), and at FCW 13 from cycle 39 after one re-acquisition step of two fine codes (coarse 10, fine 12 to 10).
+
+## Power
+
+The macro draws its power from one 0.70 V supply, and the logic runs from the same supply at 250 MHz.
+
+| Block | tt | ss | ff | Source and run |
+|---|---|---|---|---|
+| Analog macro (bias, header, ring and banks, reference buffer, dither delay, TDC, counter, retime, output buffer into 40 fF) | 1.67 mW | 1.38 mW | 2.13 mW | schematic, loop bench transistor run at 4 GHz, mean over the reference cycles after the phase step |
+| Logic | not in yet | | | gate-level replay of the routed logic in a locked run (`benches/logic_power.py`) |
+| Total | not in yet | | | |
+
+The analog figures come from the `.ci/run` on a clean clone of commit 62c1e06. The loop bench measures the macro as one supply, so the split among the analog blocks is not measured. The specification's limit of 30 mW applies at tt, and the logic's figure will be added from the final CI run.
+
+## Ports
+
+| Analog macro port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.70 V ±5% |
+| ref_in | in | 250 MHz reference, driven from a kit buffer through 200 Ω in every testbench |
+| ref | out | buffered reference, the logic's clock (not dithered) |
+| clk_out | out | FCW × 250 MHz to the 40 fF clock spine |
+| c0..c3, f0..f4 | in | coarse and fine bank codes, the same on all eight ring nodes |
+| t0..t14 | in | thermometer code (code n has t0 to t(n-1) high) |
+| park | in | stops the ring, codes are kept |
+| d0..d5 | in | dither code, 0 to 62 around 31, which delays the TDC's and the retime's copy of ref by about 2.7 ps a code at tt |
+| tdc0..tdc7 | out | StrongARM decisions of a_k against b_k (0 to 3) and b_k against a_k (4 to 7), held until the next ref edge |
+| cnt2_0..4, cnt6_0..4 | out | edge count captured on the first p2 and p6 edge after ref |
+
+| Logic port | Direction | Function |
+|---|---|---|
+| ref_clk, rst_n | in | reference clock, asynchronous reset with synchronous release |
+| fcw[4:0] | in | 12 to 16, taken when equal on two edges; other values set fcw_error and the last legal value is kept |
+| tdc[7:0], cnt2[4:0], cnt6[4:0] | in | sampled on the falling edge of ref |
+| coarse[3:0], fine[4:0], therm[14:0], park, dither[5:0] | out | registered on the rising edge of ref, to the analog macro |
+| reg_write, reg_address[4:0], reg_write_data[7:0] | in | register port, written on the rising edge of reg_write |
+| reg_read_data[7:0] | out | readback of the addressed register |
+| lock, lol, cal_fail, calibrated, fcw_error, state[3:0] | out | status, also in registers 16 and 17 |
+
+## Registers
+
+The fields are quasi-static. Writes are clocked by reg_write, so the presets can be written before the reference starts, and the control bits are synchronised into the reference domain by two flops.
+
+| Register | Address | Reset | Content |
+|---|---|---|---|
+| control | 0 | 0 | standby (bit 0), dither off (bit 1), preset start (bit 2, a rise starts the PI from the presets) |
+| coarse, fine | 1, 2 | 8, 0 | preset codes |
+| integral | 3, 4 | 7.0 | integral preset, 4.10 fixed point (low byte, then the upper 6 bits) |
+| K, F | 5, 6 | 48, 43 | preset K (LSB gained in 32 cycles at therm 15 against therm 0, 15.36 per MHz) and F (LSB gained in 64 cycles by one fine code, 2.048 per MHz) |
+| dither step | 7 | 87 (2.72 ps) | nominal delay of one dither code in 1/32 ps, where the step estimate starts at reset, a preset start and a watchdog rerun |
+| alpha, rho | 8, 9 and 10, 11 | 258, 414 | preset gains, proportional in 2^-8 and integral in 2^-14 code per LSB (9892/K and 12742/K, rounded) |
+| status | 16 | | fcw_error (bit 0), tdc_fault (1), lock (2), lol (3), cal_fail (4), calibrated (5), read only |
+| state | 17 | | sequencer state, read only (table below) |
+| FCW | 18 | | FCW in use, read only |
+| coarse, fine, therm | 19, 20, 21 | | live codes, read only |
+| K, F measured | 22, 23 | | K and F in use, in the units of registers 5 and 6, read only |
+| integral | 24, 25 | | live integral, 4.10 fixed point, read only |
+| step estimate | 26 | | dither step in use, in the unit of register 7, 255 when beyond, read only |
+
+The live values are not synchronised to the register port, so they should be read twice while the loop tracks.
+
+| State | Code | State | Code |
+|---|---|---|---|
+| reset | 0 | track | 8 |
+| settle | 1 | standby | 9 |
+| coarse search | 2 | wake wait | 10 |
+| fine search | 3 | wake measure | 11 |
+| measure K | 4 | wake check | 12 |
+| measure F | 5 | fail | 13 |
+| gains | 6 | preset | 14 |
+| align | 7 | start | 15 |
+
+## Wake-up timing
+
+Standby parks the ring and keeps every code and the integral. On wake the logic waits for the ring supply, measures the frequency error over 8 readings, steps fine by the rounded error over F, checks once over 8 more readings, presets the integral from the residual over K, realigns the reference phase, and resumes the PI with doubled gains. The diagram shows this in the model bench's high run at tt, where the ring is parked for 48 cycles while its temperature is ramped by 20 °C, once up and then back down.
+
+![Park, wake and relock at tt](wake_timing.png)
+
+Drawn by `make wake-plot WAKE_RUN=build/sheet_model/spec/model/tt` from the model bench at tt (`signoff sim -j 1 --out build/sheet_model signoff/atarin.toml model --corner tt`, commit 2d09100, model, 816 s of CPU). Cycles are reference edges after the one that the standby write follows, and the trace line of an edge holds the state after it.
+
+| Phase | From cycle | Cycles | Note |
+|---|---|---|---|
+| park | 2 | 48 | standby seen after the two-flop synchroniser, ring parked, lock cleared |
+| supply wait | 50 | 2 | wake written after cycle 48, ring supply settles |
+| frequency measure | 52 | 11 | 8 readings summed, the window opens one edge after the codes change and is decided one edge after its last reading |
+| fine step | 63 | 0 | fine 3 to 2 (+20 °C) or 2 to 3 (-20 °C) on the measure's decision edge |
+| check | 63 | 11 | 8 more readings at the new fine code, whose residual presets the integral |
+| integral preset and realign | 74 | 2 | gains state, then the reference phase realigned to the DCO phase |
+| first tracking edge | 76 | 1 | the PI starts on the next edge |
+| doubled-gain PI | 77 | 31 | proportional gain doubled and integral gain four times |
+| hold within one LSB starts | 79 (+20 °C), 77 (-20 °C) | 16 | relock of 30 and 28 cycles from the wake write |
+| lock flag | 95 (+20 °C), 93 (-20 °C) | | asserted after the 16-cycle hold |
+
+The PI resumes on cycle 77, 29 cycles after the wake write, whatever the drift, unless the fine step would pass an end of the bank. Coarse is then stepped and the fine search runs again, which takes longer. The specification's relock limit is 128 cycles.
+
+## Tuning curves
+
+![Tuning curves](tuning_curves.png)
+
+Drawn by `make dco-plot` from `signoff sim` runs of the dco bench on this design, one corner each (schematic). The left panel gives both ends of every coarse band and the right one the fine steps around the 4 GHz code.
+
+## Lock transient and step response
+
+![Lock transient](lock_transient.png)
+
+![Phase-step response](step_response.png)
+
+Both were drawn by `make plots` from the first loop's bench and are not redrawn for this design. The lock transient is the behavioural settle at tt and FCW 16 (model), and the step response compares the transistor loop (schematic) with the fitted model after an 8 LSB step.
 
 ## Random jitter by source
 
@@ -120,12 +243,6 @@ The plot below was drawn by `make jitter-plot` from a `signoff sim` run of the m
 
 ![Phase noise by source at tt](random_jitter_tt.png)
 
-## Tuning curves
+## Layout
 
-![Tuning curves](tuning_curves.png)
-
-Drawn by `make dco-plot` from `signoff sim` runs of the dco bench on this design, one corner each (schematic). The left panel gives both ends of every coarse band and the right one the fine steps around the 4 GHz code.
-
-## Power
-
-The analog macro draws its power from one 0.70 V supply. The figure in the results table is the mean supply power of the whole analog macro on transistors over 8 reference cycles at 4 GHz in the loop bench's transistor run. The logic's share comes from the flow, which is not built yet.
+The layout plot of the logic from the stock flow (`doc/layout.png`), its area and its routed slack are not in yet. They will come from the flow bench in the final CI run. The analog macro is not drawn.
