@@ -6,8 +6,10 @@ against the specification (R16 to R21), reviewed after the first closed loop (R2
 operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). R37 came from the loop
 bench's comparison. The corners and wire loads were reviewed after they landed (R51 to R63), and the recovery
 and retiming changes before they were built (R64, R65). Each finding was worked
-through with numbers at a concrete failing case, and its fix is part of the design. The last column says what
-covers the finding today. "Open" means the test or run that must cover it does not exist yet.
+through with numbers at a concrete failing case, and its fix is part of the design. The last two columns
+give what covers the finding and its status. Closed means the fix is built and the named test or run shows it,
+and the status names that run. Open means the fix or the test or run that must cover it is missing, and the status
+says which.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Search coarse with fine at 0, the band top. Step coarse and search fine again when the fine search ends
        on code 0 or 31.
      - Logic bench cold lock at every FCW with band tables around each target; model cold lock at every corner.
-     - Built. The logic bench's cold starts at FCW 12 to 16 pass on the tt and ss-like tables at three dither step
+     - Closed. The logic bench's cold starts at FCW 12 to 16 pass on the tt and ss-like tables at three dither step
        ratios, and the model bench locks from reset at FCW 16 and 12.
    * - R2
      - Wake realigned the reference phase before the 8 measuring cycles, which turns a 2% drift into 20 LSB of
@@ -34,16 +36,17 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - Preset the integral from the residual error over K and realign R after the fine step, just before the PI
        resumes. Allow the thermometer-to-fine carry only within 2 LSB.
-     - Model relock row at +1, -1, +5 and -5%; logic bench wake cases.
-     - Built. The logic bench's wake cases at ±1% and ±5% start their hold within 96 cycles, and the model bench's
-       relock row is met at tt.
+     - Model bench relock row at every corner (20 °C up and down in standby); logic bench ``wake_fine1_drift_*`` and
+       ``wake_fine30_drift_*`` at ±1% and ±5%.
+     - Closed. The logic bench's wake cases at ±1% and ±5% start their hold within 96 cycles, and the relock row reads
+       30, 41, 44 and 31 cycles at tt, ss, ff and sc (``.ci/run`` of commit 62c1e06, model).
    * - R3
      - Relock kept the coarse code, so a lock near a fine end cannot absorb the drift (ff, FCW 12, fine 28 plus
        1% needs fine 32.7).
      - Serious
      - Step coarse by one toward the error when a wake step or the running carry would pass fine 0 or 31.
-     - Logic bench wake cases from fine 1 and fine 30, slow-ramp tracking case.
-     - Built. The logic bench's wakes from fine 1 and fine 30 and its slow-ramp case (two fine carries and a coarse
+     - Logic bench ``wake_fine1_drift_*``, ``wake_fine30_drift_*`` and ``drift_ramp_carries``.
+     - Closed. The logic bench's wakes from fine 1 and fine 30 and its slow-ramp case (two fine carries and a coarse
        step) pass.
    * - R4
      - The count was captured on the counter's own edge, and one capture cannot resolve a reference edge inside
@@ -52,36 +55,40 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Count on p0, retime on p2 and p6 with a capture each, and let the TDC fraction pick the capture whose edge
        is at least a quarter period from the reference.
      - Reference phase sweep on transistors across one DCO period (``make tdc-sweep``); loop bench count check.
-     - Built. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
-       tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps; ss and ff are not swept.
+     - Closed at tt. The sweep gave 0 count errors in 80 reference edges at tt, and the loop bench 0 count errors at
+       tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps. ss and ff are not swept (R26).
    * - R5
      - A single park device leaves every stage with A equal to B after release, a DC state that weak keepers
        cannot break.
      - Serious
      - Park with a complementary pair, NMOS on a1 and PMOS on b1.
-     - Start-up bench from the parked state and from all nodes at 0 (``make ring-start``).
-     - Built. ``make ring-start`` starts in the differential mode at tt. Other corners and the crossings are
-       not in a committed run.
+     - Start-up bench (``make ring-start``); rows ``ring_start_park`` and ``ring_start_zero`` of the dco bench at
+       every corner.
+     - Closed. ``make ring-start`` starts in the differential mode at tt, and both dco bench rows read 1 at tt, ss, ff
+       and sc (``.ci/run`` of commit 62c1e06, schematic). The crossings beyond the four corners are not run.
    * - R6
      - A beta-multiplier bias alone makes the ring faster when hot (header current up 1.29 to 1.44 times over
        temperature), so 20 °C moves the frequency by up to 7.6%.
      - Serious
      - Sum a Vgs/R current with the beta-multiplier current for a flat ring frequency, and size the banks with 5%
        margin over corners and crossings.
-     - Oscillator bench temperature fit at every corner; crossings run.
-     - Open. The bias is built; the oscillator bench and the crossings run are not.
+     - Temperature fit of the model bench at every corner (``fit_tempco_ppm_k``); relock row; crossings run.
+     - Closed at the corners. The fit gives -312 ppm/K at tt, 0.62% over 20 °C (model bench through ``signoff sim`` at
+       tt, commit 2d09100), and the relock row, whose run drifts 20 °C in standby, is met at every corner (``.ci/run``
+       of commit 62c1e06). The crossings run is not in yet.
    * - R7
      - The bank capacitors follow cscale, so at ff a 3.35:1 ratio gives 3.49 GHz with every bank on.
      - Serious
      - Size banks off at 7.0 GHz or more and banks on at 1.6 GHz or less at tt.
-     - range_low and range_high rows at every corner.
-     - Open. The oscillator bench is not built.
+     - range_low and range_high rows of the dco bench at every corner.
+     - Closed. Every bank on gives 1.78 to 2.82 GHz and every bank off 4.85 to 6.81 GHz over the corners (``.ci/run``
+       of commit 62c1e06, schematic).
    * - R8
      - With f = k/C the overlap is least at the top band, and a fine span of 1.25 coarse units gives 0.21.
      - Serious
      - A whole fine span of at least 1.4 coarse units in capacitance.
-     - band_overlap row at every corner.
-     - Open. The oscillator bench is not built.
+     - band_overlap row of the dco bench at every corner.
+     - Closed. The least overlap is 0.313 of a step at sc and 0.408 at ss (``.ci/run`` of commit 62c1e06, schematic).
    * - R9
      - At ss the thermometer step is about 5 MHz and the integral alone toggles the code, so the limit cycle is
        14 to 40 ps and the ripple case 45 to 59 ps.
@@ -89,49 +96,51 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - A first-order sigma-delta modulator moves the PI fraction onto the thermometer. Pushing is designed to
        0.2 %/%. The loop bench's phase step is 8 LSB.
      - ripple_jitter row at every corner; model run with no ripple for the limit cycle alone.
-     - Built. The modulator is in the logic, and the model bench prints the ripple case and the same run without
+     - Closed. The modulator is in the logic, and the model bench prints the ripple case and the same run without
        ripple.
    * - R10
      - A 1 ps step in the oscillator bench could take 40 minutes a corner and CI 70 to 130 minutes.
      - Minor
      - Measure each bench once at tt before fixing its size and step codes within one run.
      - Bench times in the README.
-     - Built for the loop bench, the start-up bench and the TDC sweep. The other benches are not built.
+     - Closed. The README gives the CPU of every bench at every corner from the ``.ci/run`` of commit 62c1e06.
    * - R11
      - At 3 GHz and 8 MHz of bandwidth the TDC term alone is 4.8 ps rms.
      - Minor
      - Normalize the bandwidth to 4 MHz.
-     - random_jitter row, bandwidth row at FCW 12 and 16.
-     - Partly built. Normalization sets the gains for 4 MHz and the bandwidth row is measured at FCW 12 and 16. The
-       random-jitter budget is not built.
+     - random_jitter row; bandwidth row over FCW 12 and 16.
+     - Closed. The budget is built, and the random_jitter row reads 3.63 to 4.50 ps against 5 (estimate). The gains
+       were later re-centred for 5 MHz (R45, R62), and the bandwidth row reads 4.84 to 5.12 MHz (``.ci/run`` of commit
+       62c1e06, model).
    * - R12
      - Measuring 8K over 16 cycles leaves up to 43% error at ff, FCW 12.
      - Minor
      - Switch therm between 0 and 15 for 32 cycles each, and one fine code over 64 cycles.
      - bandwidth row at FCW 12 and 16.
-     - Built. Normalization uses 32 cycles at each thermometer end and 64 cycles for one fine code.
+     - Closed. Normalization uses 32 cycles at each thermometer end and 64 cycles for one fine code.
    * - R13
      - The unequal capacitors of the thermometer cell had no bound, and a 10 mV offset moves each by about 2% of
        its swing.
      - Minor
      - Make the pairs 25 to 35% unequal and size for a step sigma of 0.35 MHz or less.
-     - therm_step and therm_monotonic rows.
-     - Open. The thermometer bench is not built.
+     - therm_step and therm_monotonic rows (therm bench, 8 mismatch seeds at tt).
+     - Closed. The largest step is 3.73 MHz against 4, and no step fails to raise the frequency (``.ci/run`` of commit
+       62c1e06, schematic).
    * - R14
      - A change of FCW while locked is a 250 MHz step, five times the thermometer's span.
      - Minor
      - A new FCW restarts the band search with the kept K and F.
      - Logic bench case that changes FCW while locked.
-     - Built as R19, which supersedes it.
+     - Closed as R19, which supersedes it.
    * - R15
      - An oscillator model that applies its supply at once cannot show the decoupling recharging after park or
        the filtering of supply ripple.
      - Minor
      - The model's oscillator runs from its own supply node, fed through the header's fitted output conductance
        and the decoupling.
-     - model_agreement row; wake comparison in the loop bench.
-     - Partly built. The model's supply node takes its header conductance and decoupling from a supply step on
-       transistors. The wake comparison is not built.
+     - model_agreement row; a wake comparison of transistors against the model, which no bench makes yet.
+     - Open. The model's supply node takes its header conductance and decoupling from a supply step on transistors,
+       but no bench compares a wake on transistors with the model's, so the recharge after park is not checked.
    * - R16
      - A fine search that rightly ends on code 0 a few MHz fast sent the coarse search one band slower, then
        back, for ever or into cal_fail (tt, target 4.000 GHz, band top 4.005 GHz, about one start in 22).
@@ -139,9 +148,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Accept a residual within the thermometer's reach (6K) at any code. Move one band faster only from fine 0
        with the ring too slow beyond reach, one band slower only from fine 31 with it too fast beyond reach,
        search fine once more and judge cal_fail after that.
-     - Logic bench cases with the target 0.3F below a band top and just above a band bottom; fault_logic plants
-       the old rule.
-     - Built. The logic bench's cases with the target 0.3F below a band top and just above a band bottom pass at
+     - Logic bench ``band_top_0p3F`` and ``band_bottom``; ``fault_logic`` plants the old rule.
+     - Closed. The logic bench's cases with the target 0.3F below a band top and just above a band bottom pass at
        three dither steps, and fault_logic, which plants the old rule, fails the first of them.
    * - R17
      - A 3% supply droop in lock needs 8.6 more thermometer steps where 4 remain. The clamped thermometer lets
@@ -150,35 +158,37 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - Carry into fine after 8 cycles with the integral at 1 or 14 or the thermometer clamped, with no phase
        condition. Loss of lock starts re-acquisition.
-     - Project row supply_step_relock of the model bench at every corner; logic bench clamp and ramp cases.
-     - Built in the logic. The model bench's supply_step_relock row: 67, 34 and 0 cycles at tt, ss and ff
-       (model bench in the .ci/run of commit dbd0d9f, where the step follows the FCW change in a run of its own; 53, 32 and 11 cycles
-       when it came at the end of one long run).
+     - Project row supply_step_relock of the model bench at every corner; logic bench ``therm_clamp_step``,
+       ``drift_ramp_carries``, ``supply_step_tt`` and ``supply_step_sc``.
+     - Closed. supply_step_relock reads 66, 89, 70 and 70 cycles at tt, ss, ff and sc against 128 (``.ci/run`` of
+       commit 62c1e06, model). The clamp's own carry was later removed (R54), and the thermometer held at an end for
+       16 cycles starts a re-acquisition instead.
    * - R18
      - An FCW written in standby either started a search on a parked ring (cal_fail, codes lost) or woke from
        codes 33% off, where the wake correction is planned for 5%.
      - Serious
      - Hold an FCW written in standby. On wake, run the whole start-up when FCW changed.
-     - Logic bench case that writes FCW in standby and wakes.
-     - Built. The logic bench's FCW-in-standby case passes.
+     - Logic bench ``fcw_in_standby``.
+     - Closed. The logic bench's FCW-in-standby case passes.
    * - R19
      - After a new FCW the kept K sets the bandwidth low, because K follows the square of frequency (normalized
        at FCW 16, the loop at FCW 12 has 2.25 MHz).
      - Serious
      - A new FCW restarts the whole start-up, normalization included.
-     - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 while locked; logic bench FCW-change
-       case.
-     - Built. Bandwidth after a change from FCW 16 to 12 in lock: 6.94, 6.19 and 5.58 MHz at tt, ss and ff
-       (model bench in the .ci/run of commit dbd0d9f; 5.55, 5.90 and 7.30 MHz when the change came after the relock tests of one long run).
+     - bandwidth row, taken over FCW 12, FCW 16 and a change from 16 to 12 in lock; logic bench
+       ``fcw_change_16_to_12``.
+     - Closed. After the change from 16 to 12 in lock the bandwidth reads 4.84 MHz at tt (model bench through
+       ``signoff sim`` at tt, commit 2d09100, model), and the bandwidth row reads 4.84 to 5.12 MHz at every corner
+       (``.ci/run`` of commit 62c1e06).
    * - R20
      - The random-jitter budget left out the bias and header. One 100 µA mirror device at 105 °C adds about
        3.9 ps in a 4 MHz loop, which with the other terms reaches 5 ps.
      - Serious
      - An RC filter on the header gate with its capacitor to VDD, and a budget line for the header's output
        current noise from .noise with the bias connected.
-     - random_jitter row with its table by source.
-     - Open. The header filter and the budget line are not built; listed in the pending list with the random_jitter
-       row.
+     - random_jitter row with its table by source (datasheet, random jitter by source).
+     - Closed. The 12 kΩ and 100 pF gate filter is built, and the budget's header line reads 1.81 to 3.23 ps of the
+       3.63 to 4.50 ps total (``.ci/run`` of commit 62c1e06, estimate).
    * - R21
      - With an integer FCW the detector sees only ±½ LSB in lock and acts as a bang-bang detector. Its gain at
        3.1 ps of jitter is about 4 times the linear gain, so the true bandwidth is near 16 MHz while a
@@ -187,9 +197,10 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Dither the TDC's sampling edge (R29).
      - bandwidth row, measured in lock with sub-LSB phase modulation and seeded noise, with a dither-off run
        beside it.
-     - Built with R29 and R35. Bandwidth with the dither: 6.03 to 6.94 MHz at tt, 5.49 to 6.19 MHz at ss and
-       5.56 to 6.38 MHz at ff; at FCW 16 with the dither off 6.56, 6.24 and 6.72 MHz (model bench in the .ci/run of commit dbd0d9f). The dither-off run reads close to the dithered one, because the bench's tones
-       and seeded noise already spread the reference edge over much of a TDC step.
+     - Closed with R29 and R35. At FCW 16 and tt the bandwidth reads 5.21 MHz with the dither and 4.93 MHz with it off
+       (model bench through ``signoff sim`` at tt, commit 2d09100, model). The dither-off run reads close to the
+       dithered one, because the bench's tones and seeded noise already spread the reference edge over much of a TDC
+       step.
    * - R22
      - The loop bench's 8 LSB step pins the thermometer at its clamp for the whole comparison window, so the
        model agreement measures slew, not the linear response.
@@ -197,52 +208,57 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Lock the transistor run near the thermometer's centre with the dither running, add a step small enough
        to stay off the ends, and take the worse agreement.
      - model_agreement row (agreement_pct is the worse of the small and the 8 LSB step).
-     - Built, and the row is met. After the small step 10.0, 17.7 and 2.4 % at tt, ss and ff, after the 8 LSB step
-       12.7, 17.8 and 1.0 % (loop bench in the .ci/run of commit dbd0d9f, 8-cycle windows). The first runs missed (21.3,
-       42.0 and 115.3 % after the small step in CI) because the settled code was not measured, the detector's
+     - Closed, and the row is met. After the small step 10.0, 17.7 and 2.4 % at tt, ss and ff, after the 8 LSB step
+       12.7, 17.8 and 1.0 % (loop bench in the .ci/run of commit dbd0d9f, 8-cycle windows). The first runs missed
+       (21.3, 42.0 and 115.3 % after the small step in CI) because the settled code was not measured, the detector's
        quantization was compared, and the ff step was too small; see the failure notes and R37.
    * - R23
      - Pushing at the lock code is 0.55 %/% at ss against 0.5.
      - Serious
      - Rework the header and bias, and measure pushing over codes at every corner on the oscillator bench.
-     - pushing row (oscillator bench).
-     - Open. The oscillator bench and the header rework are not built; listed in the pending list.
+     - pushing row of the dco bench at every corner.
+     - Closed. The header and bias were reworked, and the pushing row reads 0.10 to 0.16 %/% at every corner
+       (``.ci/run`` of commit 62c1e06, schematic).
    * - R24
      - The counter's clock input and the output buffer's first stage run from VDD on a 0.4 V ring swing, so their
        PMOS is never fully off.
      - Minor
      - A level-restoring first stage, with the duty cycle at the spine printed by the oscillator bench.
-     - Oscillator bench duty cycle.
-     - Open. Not built.
+     - Rows clock_duty_3g, clock_duty_4g and counter_fmax of the dco bench at every corner.
+     - Closed. The counter's clock input and the output buffer's first stage are level-restored (R49). The duty cycle
+       at the spine reads 49.5 to 50.1% at the 3 and 4 GHz codes, and the counter makes no error at the fastest code,
+       at every corner (``.ci/run`` of commit 62c1e06, schematic).
    * - R25
      - The range is about twice what the measured corner spread needs, which forces 20 nm ring devices and a
        480 MHz coarse step.
      - Minor
      - Retarget the range from the measured spread with margin for doubled wires and the crossings.
-     - range rows and the jitter budget.
-     - Open. Not built.
+     - range rows with the wire loads as estimated and doubled; the random-jitter budget.
+     - Closed. The range was retargeted (40 nm ring devices and unit-cell banks, R48), and the range rows hold at
+       every corner with the wire loads doubled too (datasheet, doubled wire loads).
    * - R26
      - A 60 ps capture window each side is above the 62.5 ps quarter period less setup at 4 GHz.
      - Minor
      - Target a quarter period less 10 ps, and rerun the reference-phase sweep centred on the measured aperture
        at ss and ff.
-     - ``make tdc-sweep`` at ss and ff.
-     - Open. The sweep has run at tt only.
+     - ``make tdc-sweep`` at ss and ff (the target runs tt; ``benches/tdc_sweep.py --corner`` takes the others).
+     - Open. The retime is not re-centred after the counter's level restorer moved the capture, and the sweep has run
+       at tt only (pending ``retime_centre``).
    * - R27
      - At ss 15K is 46.5 MHz against 2F of 60 to 68 MHz, so the nearest fine code can leave 5.5K of residual.
      - Serious
      - Shrink the coarse step and F by retargeting the range until 15K ≥ 2F at every corner.
-     - Oscillator bench ratio row; meanwhile the logic's acceptance window and carry work with F up to 11K.
-     - Partly built. The logic's acceptance window and carry are checked on an ss-like table with F near 11K in the
-       logic bench. The oscillator is not retargeted.
+     - therm_reach row of the dco bench at every corner; logic bench cases on the ss-like table.
+     - Closed. The oscillator was retargeted (R48), and therm_reach reads 1.05 to 1.10 at every corner (``.ci/run`` of
+       commit 62c1e06, schematic).
    * - R28
      - Fine bits with one wire load and one off switch each are not binary: at tt the steps around fine 19 are
        19.1 and 26.6 MHz.
      - Serious
      - Build every coarse and fine bit from repeated unit cells.
-     - Oscillator bench largest and smallest fine step.
-     - Partly built. The logic bench's ss-like table has fine steps 40% apart at the major carry. The banks are not
-       rebuilt from unit cells yet.
+     - dco bench figures ``fine_step_max_mhz`` and ``fine_step_min_mhz`` (printed, no row).
+     - Closed. Every coarse and fine bit is built from repeated unit cells. The largest and smallest fine step near 4
+       GHz are 19.4 and 18.0 MHz at tt and 11.7 and 11.1 MHz at sc (``.ci/run`` of commit 651629a, schematic).
    * - R29
      - A tracking gear on α cannot hold the bandwidth in lock, because the bang-bang gain runs from 4 to 12 with
        the input noise and also multiplies ρ.
@@ -250,45 +266,46 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - No gear. The TDC's and retime's copy of ref passes a dither delay stepped every cycle by a
        first-difference pseudo-random code, and the logic subtracts the code's delay.
      - bandwidth row with a dither-off run beside it; supply_step_relock row.
-     - Built. The dither delay is in the macro and the model, and the bandwidth row is measured in lock with a
+     - Closed. The dither delay is in the macro and the model, and the bandwidth row is measured in lock with a
        dither-off run beside it.
    * - R30
      - A park during the coarse search woke by the short path 34% off frequency, slipped 36 LSB a cycle and
        raised no flag.
      - Serious
      - A calibrated flag (R31); a wake with it clear runs the whole start-up.
-     - Logic bench cases that park during the coarse search and during normalization.
-     - Built. The logic bench's cases that park during the coarse search and during normalization pass.
+     - Logic bench ``park_in_coarse_search``, ``park_in_normalization_k`` and ``park_in_normalization_f``.
+     - Closed. The logic bench's cases that park during the coarse search and during normalization pass.
    * - R31
      - Nothing caught a loop that never locks after start-up.
      - Serious
      - A calibrated flag set when normalization completes, and a watchdog that reruns the start-up 256 cycles
        after the PI starts without lock and raises cal_fail on the second miss.
-     - Logic bench R30 cases and the calibration-failure case.
-     - Built. The logic bench's watchdog case (rerun, then cal_fail) and the unreachable-range case pass, and lock
-       is never claimed in them.
+     - Logic bench ``watchdog_rerun_then_cal_fail`` and ``unreachable_cal_fail``.
+     - Closed. The logic bench's watchdog case (rerun, then cal_fail) and the unreachable-range case pass, and lock is
+       never claimed in them.
    * - R32
      - Parked at FCW 12 with the logic running, R advances against a frozen DCO phase, loss of lock fires on the
        fourth cycle and re-acquisition releases park.
      - Serious
      - While parked, clear lock and freeze the detector, the lock counters and the carry; re-arm after the wake
        hold.
-     - Logic bench standby cases held for 200 cycles at FCW 12 and 16.
-     - Built. The logic bench's standby cases at FCW 12 and 16 hold park for 200 cycles without loss of lock.
+     - Logic bench ``standby_hold_fcw12`` and ``standby_hold_fcw16``.
+     - Closed. The logic bench's standby cases at FCW 12 and 16 hold park for 200 cycles without loss of lock.
    * - R33
      - After a change from FCW 16 to 12 the search's acceptance window used the kept K (3.1 MHz against a true
        1.74 MHz) and accepted a residual beyond the thermometer's reach.
      - Minor
      - Until normalization at the present FCW, use the lowest K of the corners scaled by (FCW/16)².
-     - Logic bench FCW-change case.
-     - Built. The logic bench's FCW change from 16 to 12 passes.
+     - Logic bench ``fcw_change_16_to_12``.
+     - Closed. The logic bench's FCW change from 16 to 12 passes.
    * - R34
      - Pushing is worst at slow and cold: 0.64 %/% at ss devices, 0.665 V and -10 °C.
      - Serious
      - The pushing rework meets the row at the slow-cold crossing too, kept as a project row of the oscillator
        bench.
-     - Oscillator bench slow-cold row.
-     - Open. Not built.
+     - pushing row at the sc corner.
+     - Closed. The slow-cold crossing became the corner sc, where pushing reads 0.16 %/% (``.ci/run`` of commit
+       62c1e06, schematic).
    * - R35
      - The first dither delay had a 3-bit code with steps of 28.3, 45.6 and 16.9 ps at tt, ss and ff. At ss and
        FCW 12 one step is 1.09 TDC steps, so the seven dither levels bunch within a few ps of one boundary and
@@ -296,17 +313,19 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - A 6-bit code, d = u(k) − u(k−1) + 31 with u uniform on 0 to 31, on 63 unit cells of about 2.7 ps at tt,
        so the levels cover a TDC step finely at every corner and FCW.
-     - bandwidth row in lock with sub-LSB tones at every corner; the block testbench of ref_dither.
-     - Built. The block testbench gives steps of 2.65 to 2.78, 4.27 to 4.51 and 1.55 to 1.64 ps at tt, ss and ff,
-       and ranges of 171, 277 and 101 ps for codes 0 to 62 (schematic).
+     - bandwidth row in lock with sub-LSB tones at every corner; the block testbench of ref_dither (``make dither``).
+     - Closed. The block testbench gives steps of 2.65 to 2.78, 4.27 to 4.51 and 1.55 to 1.64 ps at tt, ss and ff, and
+       ranges of 171, 277 and 101 ps for codes 0 to 62 (schematic).
    * - R36
      - A fixed nominal subtraction of the dither delay leaves up to 47 ps a cycle at ss (the step moves by −40%
        and +61% over corners), 1.5 TDC steps at FCW 16, so the lock detector and the relock row fail there.
      - Serious
      - The logic estimates the step on line by an LMS correlation of the corrected error with the centred code,
        starting from the nominal register, kept through park and FCW changes.
-     - Logic bench step-estimate cases at 0.6, 1.1 and 1.6 times the nominal step; relock and bandwidth rows.
-     - Built. The logic bench's step-estimate cases pass at 0.6 and 1.6 times the nominal step, and the estimate is
+     - Logic bench ``step_estimate_fcw12_ff``, ``step_estimate_fcw12_ss``, ``step_estimate_fcw16_ff``,
+       ``step_estimate_fcw16_ss`` (0.6 and 1.6 times the nominal step) and ``step_estimate_kept``; relock and
+       bandwidth rows.
+     - Closed. The logic bench's step-estimate cases pass at 0.6 and 1.6 times the nominal step, and the estimate is
        kept through park and FCW changes.
    * - R37
      - With the reference running, the ring in the loop runs 0.09, 0.09 and 0.10 % slower at tt, ss and ff than at
@@ -319,7 +338,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
        it to the model as a fixed frequency offset. The model bench's loops calibrate themselves, and a static
        offset of 0.1% moves none of their rows.
      - model_agreement row; the loop bench prints ``loop_offset_pct``.
-     - Built in the loop bench. The offset is not in the model's oscillator.
+     - Closed as R46, which supersedes it. The model gets no offset, and ``loop_offset_pct`` is still printed.
    * - R38
      - Locked at FCW 16 and parked, FCW 12 written two reference cycles after the wake is taken on the edge where
        the wake wait decides. The target register takes it, but the FCW branch skipped the wake wait and the
@@ -327,7 +346,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - A change taken in the wake wait runs the whole start-up, as in every other state.
      - Logic bench ``fcw_after_wake_0`` to ``fcw_after_wake_4`` (FCW 13 written 0 to 4 cycles after the wake).
-     - Built. The five cases pass at the three dither steps (logic bench of commit 9dd2223, model). With the wake
+     - Closed. The five cases pass at the three dither steps (logic bench of commit 9dd2223, model). With the wake
        wait excluded from the FCW branch again on a copy, ``fcw_after_wake_2`` locks at FCW 16.
    * - R39
      - Locked at FCW 12, FCW 16 written and standby one cycle later. Standby pre-empted the start-up's first
@@ -336,7 +355,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - Every assignment that changes the active FCW clears the calibrated flag on the same edge.
      - Logic bench ``standby_after_fcw_0`` to ``standby_after_fcw_3`` (standby 0 to 3 cycles after the write).
-     - Built. The four cases pass (logic bench of commit 9dd2223, model). Without the clearing on a copy,
+     - Closed. The four cases pass (logic bench of commit 9dd2223, model). Without the clearing on a copy,
        ``standby_after_fcw_1`` ends in cal_fail at coarse 5, fine 0.
    * - R40
      - After two watchdog misses the sequencer sat in FAIL with the calibrated flag set by the rerun. A standby and
@@ -344,8 +363,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - A wake with cal_fail set runs the whole start-up, which clears cal_fail or raises it again.
      - Logic bench ``watchdog_then_wake`` (the watchdog case, then standby and wake without the noise).
-     - Built. The case ends with cal_fail cleared and lock (logic bench of commit 9dd2223, model). Without the
-       rule on a copy it reads lock and cal_fail together.
+     - Closed. The case ends with cal_fail cleared and lock (logic bench of commit 9dd2223, model). Without the rule
+       on a copy it reads lock and cal_fail together.
    * - R41
      - ``band_bottom`` put the target where two bands overlap and never reached the fine-31 end rule.
        ``therm_clamp_step`` clamped at an error that tripped loss of lock before the 8-cycle clamp carry, so it
@@ -357,9 +376,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
        thermometer's end from an integral of 12.5 and requires the carry before the integral reaches 14, with
        lock held and no loss of lock.
      - Logic bench ``band_bottom`` and ``therm_clamp_step``.
-     - Built. Both pass (logic bench of commit 9dd2223, model). On copies without the fine-31 rule or the clamp's
-       carry, ``band_bottom`` starts tracking in the faster band and ``therm_clamp_step`` loses lock 26 to 29
-       cycles after the step.
+     - Closed. Both pass (logic bench of commit 9dd2223, model). On copies without the fine-31 rule or the clamp's
+       carry, ``band_bottom`` starts tracking in the faster band and ``therm_clamp_step`` loses lock 26 to 29 cycles
+       after the step.
    * - R42
      - Fine stepped on the carry's decision edge, two edges before the shifted integral reached the thermometer.
        Around the first carry of a slow drift the true error reached +1.3 to +1.5 LSB.
@@ -369,25 +388,25 @@ covers the finding today. "Open" means the test or run that must cover it does n
        from 29 to 30 at tt), so the PI also runs boosted for 16 cycles after a fine carry.
      - Logic bench ``drift_ramp_carries``: lock and lol held from the start of the ramp to the coarse step, true
        error within 1 LSB from 8 cycles before to 32 cycles after each fine carry.
-     - Built. The peaks are −0.24 to +0.28 LSB at the first carry and −0.47 to −0.61 LSB at the second (logic
-       bench of commit 9dd2223, model), against −0.93 to −1.10 LSB at the second without the boost.
+     - Closed. The peaks are −0.24 to +0.28 LSB at the first carry and −0.47 to −0.61 LSB at the second (logic bench
+       of commit 9dd2223, model), against −0.93 to −1.10 LSB at the second without the boost.
    * - R43
      - GAINS accepted F/K up to 16 codes while the carry zones at 1 and 14 are 13 codes apart, so above 13 each
        carry lands in the other zone.
      - Minor
      - cal_fail above 12 codes.
      - Logic bench ``ratio_above_12_codes`` (thermometer steps at 0.45 of tt, F/K near 14 codes).
-     - Built. The case measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of commit
-       9dd2223, model). Open: the tt table's step from fine 15 to 16 is 12.1 codes, and 9 to 11 of 200 cold
-       starts at FCW 12 end there and raise cal_fail, as do 24 to 39 of 200 at FCW 13 on the ss-like table
-       (scan copies of the logic bench, model; see the design failures).
+     - Open. ``ratio_above_12_codes`` measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of
+       commit 9dd2223, model). But the tt table's step from fine 15 to 16 is 12.1 codes, and 9 to 11 of 200 cold
+       starts at FCW 12 end there and raise cal_fail, as do 24 to 39 of 200 at FCW 13 on the ss-like table (scan
+       copies of the logic bench, model; see the design failures).
    * - R44
      - A preset start written in standby went to PRESET and was sent back to standby before PRESET ran.
      - Minor
      - The preset is held and runs after the wake's supply wait, at the FCW written last.
      - Logic bench ``preset_in_standby``.
-     - Built. The case passes (logic bench of commit 9dd2223, model). Without the hold on a copy the preset does
-       not run on wake.
+     - Closed. The case passes (logic bench of commit 9dd2223, model). Without the hold on a copy the preset does not
+       run on wake.
    * - R45
      - The bandwidth read 6.03, 6.48 and 6.94 MHz at tt with the same K and F, and moved by up to a third with
        the tone and noise seeds, as much as the margin to either limit.
@@ -398,19 +417,18 @@ covers the finding today. "Open" means the test or run that must cover it does n
        PI loop fitted at all six tones, because the −3 dB point read between the two tones around it
        scattered by 3.7 and 8.2 % on two runs of the same design.
      - ``bw_scatter_pct`` (three FCW 16 windows at tt) and the bandwidth row at every corner.
-     - Built. The scatter reads 4.4 % against 11.5 % before, and the bandwidth 5.00 / 5.13 / 5.03 MHz at tt, ss
-       and ff (model bench through ``signoff sim`` on the first ring, before the retarget). With the fit, the
-       ``.ci/run`` of commit 651629a gave a scatter of 3.6 % and 5.21 / 5.36 / 5.46 / 4.75 MHz at tt, ss, ff
-       and sc.
+     - Open. The bandwidth row is met at every corner (4.84 to 5.12 MHz), but the three FCW 16 windows at tt scatter
+       by 6.7% against the project's 5% (``.ci/run`` of commit 62c1e06, pending ``bw_scatter``), and by 6.66% in the
+       model bench through ``signoff sim`` at tt, commit 2d09100.
    * - R46
      - The loop bench gave the model a 0.1 % frequency offset read from the transistor run it was compared with.
      - Serious
      - The codes the loop uses are measured with the reference running, so the TDC and the retime flops load
        the ring as in the loop, and the model gets no offset. ``loop_offset_pct`` is printed for information.
      - ``model_agreement`` at tt, ss and ff.
-     - Built. The sampled points read the lock code 0.09 to 0.10 % slower than with the reference held, the
-       size of the old offset, and the agreement is 0.8 % at tt with no offset (loop bench through
-       ``signoff sim`` on the first ring).
+     - Closed. The sampled points read the lock code 0.09 to 0.10 % slower than with the reference held, the size of
+       the old offset, and the agreement is 0.8 % at tt with no offset (loop bench through ``signoff sim`` on the
+       first ring).
    * - R47
      - CI took 38.9 minutes and 198.5 core-minutes on a clean clone before four benches were added.
      - Serious
@@ -420,8 +438,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
        finished segment, the thermometer reads every node over five cycles, and the thermometer fault is read
        on the dco bench at tt. Then each group of parallel unit cells is simulated as one weighted copy.
      - The whole ``.ci/run`` on a clean clone.
-     - Met. The ``.ci/run`` on a clean clone of commit 651629a took 21.4 minutes and 133 core-minutes against
-       150 (161 at commit fbcab1c, 202 at commit 5170f57).
+     - Closed. The ``.ci/run`` on a clean clone of commit 62c1e06 took 23.9 minutes and 149 core-minutes against a
+       budget of 180.
    * - R48
      - At ss devices, 0.665 V and −10 °C, F/K read 16.5 codes across a major fine carry at FCW 12, and
        calibration failed on a healthy part.
@@ -429,7 +447,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Retargeted ring with 40 nm stages, unit-cell coarse bits and a fine bank of repeated MOS varactor units,
        which follow the thermometer's varactors over the corners, so F/K is about 6 codes at every corner.
      - Model bench at ``sc``; the oscillator bench's ``therm_reach`` at every corner.
-     - Built. The model bench at ``sc`` locks at FCW 12 and 16 with a bandwidth of 4.64 MHz, and ``therm_reach`` is
+     - Closed. The model bench at ``sc`` locks at FCW 12 and 16 with a bandwidth of 4.64 MHz, and ``therm_reach`` is
        1.05 to 1.10 at every corner (``.ci/run`` of commit 5170f57).
    * - R49
      - The fixed-code runs sliced a1 at VDD/2, which lies within a few millivolts of the ring node's peak at ff
@@ -437,9 +455,10 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Serious
      - Every ring node is sliced at the middle of its own measured swing. The counter's clock input and the output
        buffer's first stage are level-restored from both ring phases.
-     - Known-answer test on a node peaking at 0.366 to 0.370 V (all 20 edges found), the oscillator bench's
-       duty cycle and count rows.
-     - Built.
+     - ``test_ring_edges_at_the_middle_of_a_swing_that_peaks_near_half_vdd`` (tests/test_measure.py); rows
+       clock_duty_3g, clock_duty_4g and counter_fmax of the dco bench.
+     - Closed. The test passes, and the duty cycle and counter rows are met at every corner (``.ci/run`` of commit
+       62c1e06).
    * - R50
      - With the resistors 20 % low at slow devices the header left saturation (11 to 13.5 mS of output
        conductance, 94 ps of ripple jitter, FCW 16 never locking).
@@ -448,7 +467,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
        12 kΩ and 100 pF filter to VDD on the header gate. The header keeps 56 to 275 mV above Vdsat over the
        corners and crossings (DC operating points of block decks).
      - The oscillator bench's pushing row and the model bench at ``sc``.
-     - Built. See the datasheet for the pushing and ripple figures at every corner.
+     - Closed. See the datasheet for the pushing and ripple figures at every corner.
    * - R51
      - The seeded behavioural run that checks the random-jitter budget started with the integral at 7.5 codes,
        while lock needs 4.6 to 9.9, so its window held the pull-in: 4.95 ps at tt with the noise at zero, and
@@ -458,30 +477,31 @@ covers the finding today. "Open" means the test or run that must cover it does n
        windows. The bench prints the figure, the budget's figure for the same run and their ratio.
      - Project row ``random_jitter_model_check`` on the ratio at every corner, limits 0.55 to 1.6 from six seeds at
        tt on the retimed logic (``make jitter-seeds``).
-     - Built. At tt the ratio read 1.34 against 2.18 before the retiming and 1.25 after it, and 0.96 to 1.35
-       over the six seeds on the retimed logic (model bench through ``signoff sim`` and ``make jitter-seeds``).
-       The first window still carries some settling. With the two-block sense model the six seeds read a
-       mean of 0.99 and a standard deviation of 0.064, and the limits have not been drawn again from that
-       scatter (``make jitter-seeds`` on the model bench fit of the ``.ci/run`` of commit 62c1e06).
+     - Closed. At tt the ratio read 1.34 against 2.18 before the retiming and 1.25 after it, and 0.96 to 1.35 over the
+       six seeds on the retimed logic (model bench through ``signoff sim`` and ``make jitter-seeds``). The first
+       window still carries some settling. With the two-block sense model the six seeds read a mean of 0.99 and a
+       standard deviation of 0.064, and the limits have not been drawn again from that scatter (``make jitter-seeds``
+       on the model bench fit of the ``.ci/run`` of commit 62c1e06).
    * - R52
      - The dco bench reads pushing 1.5 ns after a supply step, while the gate filter holds the header's gate, so
        the static pushing is not measured.
      - Minor
      - Measure the static pushing too and hold the row to the worse.
-     - Open.
-     - Open.
+     - None yet.
+     - Open. The dco bench still reads pushing 1.5 ns after the supply step, while the filter holds the header's gate,
+       and prints no static figure.
    * - R53
      - The agreement figure read 15.8 and 35.5 % for a transistor response with the oscillator gain halved and
        doubled, so a factor of two in gain passed the 20 % row.
      - Serious
      - The model is compared on the loop's correction (the step less the error) from the first edge on which
        the loop acts, found from the thermometer code in each trace. The residual figure is printed beside it.
-     - Known-answer tests on a sampled PI loop at two and three cycles of latency (0 against itself, 44 to
-       87 % with the gain halved or doubled); ``model_agreement`` at tt, ss and ff.
-     - Closed. The model's reference buffer delay is now fitted to the transistor path, because a 30 ps
-       default put the model's TDC sampling instant half an LSB late at ff. The ``.ci/run`` of commit 62c1e06
-       reads 10.74, 2.79 and 15.01 % at tt, ss and ff (residual figure 1.84, 0.70 and 3.10 %), where the run
-       of commit 76d00a8 read 25.55 % at ff.
+     - ``test_correction_of_a_loop_against_itself_reads_zero`` and ``test_correction_catches_a_gain_error_of_two``
+       (tests/test_response.py); ``model_agreement`` at tt, ss and ff.
+     - Closed. The model's reference buffer delay is now fitted to the transistor path, because a 30 ps default put
+       the model's TDC sampling instant half an LSB late at ff. The ``.ci/run`` of commit 62c1e06 reads 10.74, 2.79
+       and 15.01 % at tt, ss and ff (residual figure 1.84, 0.70 and 3.10 %), where the run of commit 76d00a8 read
+       25.55 % at ff.
    * - R54
      - A 16-LSB phase step before lock clamped the proportional term, the clamp started carries, and the loop
        hunted: 79 to 217 cycles to lock with 2 to 15 code changes on the tt and ``sc`` tables, and the loop
@@ -492,20 +512,21 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Logic-bench cases ``step_before_lock_*``, ``step_in_lock_*``, ``beyond_bank_*`` and
        ``beyond_bank_drift_*`` on the tt and ``sc`` tables at FCW 13 and 16, ``supply_step_tt`` and
        ``supply_step_sc``; ``make settle-sc``; ``supply_step_relock`` in the model bench.
-     - Built. The step before lock relocks 44 to 46 cycles after the step with no code change, and the loop
-       bench's settle locks at cycle 41, 39 and 39 at tt, ss and ff (109 to 138 at tt before). ``make
-       settle-sc`` locks at FCW 13 and 16 from cycle 39, each after one re-acquisition step. A thermometer held
-       at an end for 16 cycles also starts a re-acquisition, and a preset that lands in a carry zone steps fine
-       at once. The supply-step relock at sc then reads 70 cycles, where the earlier figure of 128 was a loop
-       that never held, read at the end of a span one cycle too short (``.ci/run`` of commit 62c1e06).
-       ``therm_clamp_step`` loses lock for about 45 to 60 cycles, where the clamp's carry held it before.
+     - Closed. The step before lock relocks 44 to 46 cycles after the step with no code change, and the loop bench's
+       settle locks at cycle 41, 39 and 39 at tt, ss and ff (109 to 138 at tt before). ``make settle-sc`` locks at FCW
+       13 and 16 from cycle 39, each after one re-acquisition step. A thermometer held at an end for 16 cycles also
+       starts a re-acquisition, and a preset that lands in a carry zone steps fine at once. The supply-step relock at
+       sc then reads 70 cycles, where the earlier figure of 128 was a loop that never held, read at the end of a span
+       one cycle too short (``.ci/run`` of commit 62c1e06). ``therm_clamp_step`` loses lock for about 45 to 60 cycles,
+       where the clamp's carry held it before.
    * - R55
      - The model bench stopped at ff devices with slow passives because a segment's window was planned from a
        guessed frequency.
      - Minor
      - Plan every window from a measured frequency.
-     - Open.
-     - Open.
+     - None yet.
+     - Open. No change is recorded against it. The fixed-code runs still plan each segment's window from a predicted
+       frequency (``f_guess_hz``), although the model bench has run at every corner since the corners were set.
    * - R56
      - The behavioural TDC misreads about one edge in 250 with the noise on.
      - Serious
@@ -513,38 +534,42 @@ covers the finding today. "Open" means the test or run that must cover it does n
        one analog step loses the first change. The TDC decides 7.5 ps after the reference, as the StrongARM
        flops do in the reference-phase sweep.
      - ``make detector-errors`` (20,100 edges over six seeds at tt).
-     - Closed. 29 reads in 20,100 differed from the ideal phase by more than one LSB on the retimed logic
-       (worst 5.55 LSB), and 0 after the change (worst 0.59 LSB).
+     - Closed. 29 reads in 20,100 differed from the ideal phase by more than one LSB on the retimed logic (worst 5.55
+       LSB), and 0 after the change (worst 0.59 LSB).
    * - R57
      - The lock transient and the step response in ``doc/`` show the first loop.
      - Minor
      - Redraw both from today's runs.
-     - Open.
-     - Open.
+     - ``make plots`` on a loop bench run folder of this design.
+     - Open. The lock transient and the step response have not been redrawn from a loop bench run of this design. The
+       wake-up timing is drawn from today's model bench (``make wake-plot``).
    * - R58
      - Power and area cover the analog macro only.
      - Minor
      - Logic power from the flow, area by block, the supply's ``.ic`` in the benches.
-     - Open.
-     - Open.
+     - None yet. The logic's power and area will come from its gate-level replay and the flow bench.
+     - Open. The logic's power and area are not in yet. The loop bench measures the analog macro as one supply, so
+       there is no split by block.
    * - R59
      - The ripple bench and the model bench give 14.42 and 9.40 ps for the same row at tt.
      - Minor
      - One figure with its run named, and a transistor ripple transfer at a fixed code.
-     - Open.
-     - Open.
+     - None yet.
+     - Open. The ripple bench reads 15.15 ps and the model bench 10.83 ps at tt (``.ci/run`` of commit 62c1e06), and
+       both stand as rows. No transistor ripple transfer is run.
    * - R60
      - The loop, model and ripple benches take each other's runs from a store beside their folders.
      - Serious
      - Every bench makes its own runs, and the CPU is won back by trimming points.
-     - Open.
-     - Open.
+     - None yet.
+     - Open. The loop, model and ripple benches still take each other's fixed-code and dither runs from
+       ``shared_runs`` beside their folders (atarin/macro.py).
    * - R61
      - Mismatch is run on the thermometer alone.
      - Minor
      - Reference-phase sweep and output duty cycle over 8 seeds, outside CI.
-     - Open.
-     - Open.
+     - None yet.
+     - Open. The reference-phase sweep and the duty cycle are run without mismatch.
    * - R62
      - The logic's datapath from the falling-edge samples to the thermometer register took 7.1 ns at the slow
        libraries with a 5 % derate on a trial routing.
@@ -555,15 +580,16 @@ covers the finding today. "Open" means the test or run that must cover it does n
        by the budget's linear model), the PI and the lock detector start one edge into tracking, and each
        window is decided one edge later.
      - ``make synth-timing`` until the flow bench exists; the bandwidth row at every corner.
-     - Built. Synthesis timing at the slow libraries with the 5 % derate: −1.21 ns before, +1.07 ns after,
-       worst path from a TDC sample to the registered error (pre-placement, no clock tree). Recovery on the
-       unbuffered reset net reads −1.76 ns there, which is left to the flow's buffering.
+     - Open. Synthesis timing at the slow libraries with the 5% derate reads -1.21 ns before and +1.07 ns after, worst
+       path from a TDC sample to the registered error (pre-placement, no clock tree). Recovery on the unbuffered reset
+       net reads -1.76 ns there, which is left to the flow's buffering, and the flow's setup and hold rows are
+       pending.
    * - R63
      - The flow's default activity puts the logic at 13.3 mW, which is not a figure.
      - Serious
      - Logic power from a zero-delay gate-level replay of a locked run.
-     - Open.
-     - Open.
+     - None yet. A gate-level replay of a locked run is planned beside the flow bench.
+     - Open. The flow's default activity is not used as a figure, and the gate-level replay is not in yet.
    * - R64
      - Re-acquisition before lock passed through GAINS, which cleared the watchdog, so a ring 30 MHz short at
        its fastest codes would neither lock nor raise cal_fail.
@@ -571,12 +597,12 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - The watchdog counts from the PI's start after a start-up, a preset start or a wake, and only lock clears
        it.
      - Logic-bench cases ``short_ring_tt_fcw16`` and ``short_ring_sc_fcw16``.
-     - Built. Both rerun the start-up at cycle 263 or 264 and raise cal_fail at cycle 353 or 354.
+     - Closed. Both rerun the start-up at cycle 263 or 264 and raise cal_fail at cycle 353 or 354.
    * - R65
      - Re-acquisition measured the integral's windup, so at ``sc`` and FCW 13 a 16-LSB step stepped fine and
        preset the integral 6.8 codes from lock.
      - Serious
      - The integral of the last cycle within 4 LSB is kept and sets the forced code and the preset's centre; a
        carry shifts it too.
-     - The logic-bench step cases on the ``sc`` table.
-     - Built. No step case changes a code besides re-acquisition's own step.
+     - Logic bench ``step_before_lock_sc_*`` and ``step_in_lock_sc_*``.
+     - Closed. No step case changes a code besides re-acquisition's own step.
