@@ -168,7 +168,7 @@ Standby parks the ring and keeps every code and the integral. On wake the logic 
 
 ![Park, wake and relock at tt](wake_timing.png)
 
-Drawn by `make wake-plot WAKE_RUN=build/sheet_model/spec/model/tt` from the model bench at tt (`signoff sim -j 1 --out build/sheet_model signoff/atarin.toml model --corner tt`, commit 2d09100, model, 816 s of CPU). Cycles are reference edges after the one that the standby write follows, and the trace line of an edge holds the state after it.
+Drawn by `make wake-plot WAKE_RUN=build/sheet_model/spec/model/tt` from the model bench at tt (`signoff sim -j 1 --out build/sheet_model signoff/atarin.toml model --corner tt`, commit 2d09100, model, 816 s of CPU). Cycle 0 is the reference edge that the standby write follows, and each row gives the first edge after which the logic's trace shows the phase.
 
 | Phase | From cycle | Cycles | Note |
 |---|---|---|---|
