@@ -16,33 +16,47 @@ from atarin import logicio  # noqa: E402
 def lock_transient(run, out):
     trace = logicio.read_trace(run / "settle" / "logic_trace.csv")
     # the first tracked line still holds the error from before the realignment
-    tracked = [i for i, state in enumerate(trace["state"]) if state == logicio.STATE_TRACK][1:]
-    cycles = [trace["cycle"][i] for i in tracked]
+    tracked = [i for i, state in enumerate(trace["state"]) if state == logicio.STATE_TRACK]
+    lines = range(tracked[1], len(trace["state"]))
+    stale = {i for i in lines if trace["state"][i] == logicio.STATE_TRACK and trace["state"][i - 1] != logicio.STATE_TRACK}
+    cycles = [trace["cycle"][i] for i in lines]
+    error = [trace["error_lsb"][i] if trace["state"][i] == logicio.STATE_TRACK and i not in stale else float("nan")
+             for i in lines]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    top.step(cycles, [trace["error_lsb"][i] for i in tracked], where="post")
+    top.step(cycles, error, where="post")
     top.axhspan(-1, 1, color="0.85")
     top.set_ylabel("phase error (LSB)")
-    bottom.step(cycles, [trace["therm"][i] for i in tracked], where="post", label="thermometer")
-    bottom.plot(cycles, [trace["integral"][i] for i in tracked], label="integral")
+    bottom.step(cycles, [trace["therm"][i] for i in lines], where="post", label="thermometer")
+    bottom.plot(cycles, [trace["integral"][i] for i in lines], label="integral")
     bottom.set_ylabel("code")
     bottom.set_xlabel("reference cycle")
     bottom.legend(loc="lower right")
-    top.set_title("Behavioural settle at tt, FCW 16 (model)")
+    # re-acquisition, where the error is not tracked
+    away = [i for i in lines if trace["state"][i] != logicio.STATE_TRACK]
+    for axis in (top, bottom):
+        for i in away:
+            axis.axvspan(trace["cycle"][i], trace["cycle"][i] + 1, color="tab:orange", alpha=0.2, linewidth=0)
+    lock = next((trace["cycle"][i] for i in lines if trace["lock"][i]), None)
+    if lock is not None:
+        top.axvline(lock, color="tab:green", linewidth=1)
+    top.set_title("Behavioural settle at tt, FCW 16 (model); shaded: re-acquisition; line: lock flag", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
 
 def step_response(run, out):
     summary = json.loads((run / "loop_summary.json").read_text())
-    transistor = summary["step_error_lsb_transistor"]
-    model = summary["step_error_lsb_model"]
+    transistor = summary["phase_lsb_transistor"]
+    model = summary["phase_lsb_model"]
+    if not transistor or len(transistor) != len(model):
+        raise SystemExit(f"{run}: the two phase responses are missing or of unequal length")
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.step(range(len(transistor)), transistor, where="post", label="transistors (schematic)")
     axis.step(range(len(model)), model, where="post", label="fitted model")
-    axis.set_xlabel("reference cycle after the 8 LSB step")
+    axis.set_xlabel(f"reference edge from the {summary['small_step_lsb']:g} LSB step")
     axis.set_ylabel("phase error (LSB)")
-    axis.legend(loc="lower right")
-    axis.set_title("Phase-step response at tt, FCW 16")
+    axis.legend(loc="best", fontsize=8)
+    axis.set_title("Phase-step response in lock at tt, FCW 16")
     figure.tight_layout()
     figure.savefig(out)
 

@@ -541,8 +541,10 @@ says which.
      - Minor
      - Redraw both from today's runs.
      - ``make plots`` on a loop bench run folder of this design.
-     - Open. The lock transient and the step response have not been redrawn from a loop bench run of this design. The
-       wake-up timing is drawn from today's model bench (``make wake-plot``).
+     - Closed. Both are redrawn by ``make plots`` from the loop bench at tt through ``signoff sim`` at commit
+       3d76841, and the wake-up timing by ``make wake-plot`` from the model bench at tt at commit 2d09100
+       (datasheet). The loop run read the same power, lock and agreement figures as the ``.ci/run`` of commit
+       62c1e06.
    * - R58
      - Power and area cover the analog macro only.
      - Minor

@@ -197,7 +197,7 @@ Drawn by `make dco-plot` from `signoff sim` runs of the dco bench on this design
 
 ![Phase-step response](step_response.png)
 
-Both were drawn by `make plots` from the first loop's bench and are not redrawn for this design. The lock transient is the behavioural settle at tt and FCW 16 (model), and the step response compares the transistor loop (schematic) with the fitted model after an 8 LSB step.
+Both were drawn by `python3 -m atarin.plots --run build/sheet_loop/spec/loop/tt --out doc` (what `make plots` runs on its default folder) from the loop bench at tt through `signoff sim` at commit 3d76841 (726 s of CPU), which read the same power, lock and agreement figures as the CI run in the results table. The lock transient is the behavioural settle at FCW 16 from preset codes, with a 16 LSB step of the reference phase at cycle 7 (model). The thermometer clamps at 0, and after 4 cycles beyond 4 LSB the logic re-acquires (shaded) from the integral kept before the step. Tracking resumes at cycle 37, the 16-cycle hold within one LSB starts at cycle 41, and the lock flag follows at cycle 56. The step response is the phase error at the reference edges from the ring waveform after the small step of -4 LSB in lock, for the transistor loop (schematic) and the fitted model (model), the comparison behind `model_agreement`.
 
 ## Random jitter by source
 
@@ -239,7 +239,7 @@ With the two-block sense model the detector no longer misreads, and the same six
 
 The ratio now has a mean of 0.99 and a standard deviation of 0.064, so three standard deviations span 0.80 to 1.18. The row's limits of 0.55 and 1.6 still come from the scatter before the sense model was mended, and have not been drawn again. The same CI run reads 1.32 at sc, outside that narrower span, so the budget's figure at sc or the scatter at sc needs a look before the limits are tightened.
 
-The plot below was drawn by `make jitter-plot` from a `signoff sim` run of the model bench at tt before the fine unit went from 8 to 9 fins, with the same total to 0.01 ps.
+The plot below was drawn by `python3 -m atarin.jitter_plot --run build/sheet_model/spec/model/tt` (what `make jitter-plot` runs on its default folder) from the model bench at tt through `signoff sim` at commit 2d09100, the same run as the wake-up timing above. Its totals, 3.96 ps at FCW 12 and 3.40 ps at FCW 16, are those of the CI run in the table above (estimate).
 
 ![Phase noise by source at tt](random_jitter_tt.png)
 
