@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot wake-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot wake-plot datasheet-tables logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -148,6 +148,14 @@ jitter-plot:
 WAKE_RUN ?= build/signoff/atarin.sim.model/spec/model/tt
 wake-plot:
 	$(PYTHON) -m atarin.wake_plot --run $(WAKE_RUN) --out doc/wake_timing.png
+
+# results tables of the datasheet and the README from a sign-off run's values.csv, which RUN names.
+# RUN is read from the environment, because its text can hold backquotes that the shell would run.
+VALUES ?= build/signoff/atarin/spec/values.csv
+datasheet-tables: export RUN := $(value RUN)
+datasheet-tables:
+	test -n "$$RUN"
+	$(PYTHON) -m atarin.datasheet --values $(VALUES) --run "$$RUN" --write
 
 # block testbench of the dither delay at tt
 DITHER_RUN := build/dither_block

@@ -119,6 +119,7 @@ and the tests are
 | `dither` | block testbench of the dither delay at tt |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
+| `datasheet-tables` | the results tables of the datasheet and of this README from a sign-off run's values.csv (`VALUES`), captioned with the run named by `RUN` |
 | `wake-plot` | park, wake and relock with the cycles of each phase, from a model bench run folder (`WAKE_RUN`), into `doc/wake_timing.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
 | `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
