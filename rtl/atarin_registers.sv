@@ -40,7 +40,7 @@ module atarin_registers (
   input  logic [19:0] integral
 );
 
-  // Dither step in 1/32 ps, 2.3 ps
+  // Dither step in 1/32 ps, 2.72 ps
   localparam logic [7:0] DITHER_STEP_DEFAULT = 8'd87;
 
   // Register addresses
