@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither plots synth-timing flow layout-plot dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -161,6 +161,16 @@ dither:
 # synthesis of the logic and its setup and hold at the slow and fast libraries, 5% derate
 synth-timing:
 	$(PYTHON) benches/synth_timing.py build/synth_timing
+
+# stock ORFS flow of the logic through routing, in build/flow (ATARIN_FLOW_CORES caps its threads)
+FLOW_WORK ?= build/flow
+flow:
+	flow/run_flow.sh $(FLOW_WORK)
+
+# plot of the routed logic from the last 'make flow'
+PYTHON_EXE ?= python3
+layout-plot:
+	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/atarin/base/6_final.gds --out doc/layout.png
 
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Stock ORFS flow of the loop logic into a work folder: run_flow.sh WORK_HOME [TARGET...]
+set -euo pipefail
+
+if [ $# -lt 1 ]; then
+  echo "usage: $0 WORK_HOME [TARGET...]" >&2
+  exit 2
+fi
+work=$(realpath -m "$1")
+shift
+here=$(cd "$(dirname "$0")" && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+# Threads for placement and routing, capped by ATARIN_FLOW_CORES
+cores=$(nproc)
+if [ -n "${ATARIN_FLOW_CORES:-}" ] && [ "$ATARIN_FLOW_CORES" -lt "$cores" ]; then
+  cores=$ATARIN_FLOW_CORES
+fi
+
+mkdir -p "$work"
+export TMPDIR=/tmp
+exec make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
+  WORK_HOME="$work" NUM_CORES="$cores" "$@"

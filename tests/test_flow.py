@@ -1,0 +1,70 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_known_report_gives_slack_area_and_antennas():
+    result = flow.parse_timing((CASES / "flow_report_known.txt").read_text(), antennas=True)
+    assert result["setup"]["slack_ns"] == pytest.approx(0.029)
+    assert result["setup"]["end"] == "sequencer.integral_kept[8]$_DFF_PP0_"
+    assert result["hold"]["slack_ns"] == pytest.approx(0.064)
+    assert result["recovery"]["slack_ns"] == pytest.approx(1.855)
+    assert result["removal"]["slack_ns"] == pytest.approx(0.095)
+    assert result["antenna_nets"] == 3
+    area = result["area"]
+    assert area["cells"] == 12631
+    assert area["cell_area_um2"] == pytest.approx(1475.554)
+    assert area["die_area_um2"] == pytest.approx(3396.792)
+    assert area["die_width_um"] == pytest.approx(58.282)
+
+
+def test_missing_area_section_fails():
+    with pytest.raises(flow.TimingError, match="no area section"):
+        flow.parse_timing((CASES / "flow_report_no_area.txt").read_text(), antennas=True)
+
+
+def test_missing_antenna_section_fails_only_where_asked():
+    text = (CASES / "flow_report_known.txt").read_text()
+    text = text[:text.index("== antennas")] + "== end\n"
+    assert flow.parse_timing(text)["setup"]["slack_ns"] == pytest.approx(0.029)
+    with pytest.raises(flow.TimingError, match="no antennas section"):
+        flow.parse_timing(text, antennas=True)
+
+
+def test_unparsed_antenna_count_fails():
+    text = (CASES / "flow_report_known.txt").read_text().replace("antenna_nets 3", "antenna_nets three")
+    with pytest.raises(flow.TimingError, match="antenna_nets"):
+        flow.parse_timing(text, antennas=True)
+
+
+def test_area_that_does_not_nest_fails():
+    text = (CASES / "flow_report_known.txt").read_text().replace("core_area_um2 2927.664", "core_area_um2 9927.664")
+    with pytest.raises(flow.TimingError, match="nest"):
+        flow.parse_timing(text, antennas=True)
+
+
+def test_known_drc_report_counts_its_violations():
+    report = (CASES / "flow_drc_known.rpt").read_text()
+    log = (CASES / "flow_route_known.log").read_text()
+    assert flow.parse_drc(report, log) == 2
+
+
+def test_clean_route_has_no_violations():
+    assert flow.parse_drc("", "[INFO DRT-0199]   Number of violations = 0.\n") == 0
+
+
+def test_drc_report_against_its_log_fails():
+    report = (CASES / "flow_drc_known.rpt").read_text()
+    with pytest.raises(flow.TimingError, match="agree|lists"):
+        flow.parse_drc(report, "[INFO DRT-0199]   Number of violations = 0.\n")
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(flow.TimingError, match="no violation count"):
+        flow.parse_drc("", "[INFO DRT-0194] Start detail routing.\n")
