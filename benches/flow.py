@@ -98,15 +98,22 @@ def required(path):
 
 
 def power(results, folder):
-    """Power at 250 MHz from a gate-level replay of a locked run on the routed netlist, where that is built."""
+    """Power at 250 MHz from a gate-level replay of locked runs on the routed netlist, at the TT libraries."""
     try:
-        from logic_power import replay_power
-    except ImportError:
+        import logic_power
+    except ModuleNotFoundError as missing:
+        if missing.name != "logic_power":
+            raise
         print("flow: no power figure, because the gate-level replay (benches/logic_power.py) is not there",
               file=sys.stderr)
         return {}
-    return replay_power(netlist=results / "6_final.v", spef=results / "6_final.spef",
-                        liberty=libraries("ss") + libraries("ff"), folder=folder / "power")
+    try:
+        figures = logic_power.replay_power(folder / "power", required(results / "6_final.v"),
+                                           logic_power.tt_libraries(), spef=required(results / "6_final.spef"))
+    except logic_power.PowerError as failure:
+        raise TimingError(f"power: {failure}") from None
+    return {name if name.startswith("power") else f"power_{name}": value
+            for name, value in figures.items() if name != "cpu_s"}
 
 
 def main():
@@ -147,8 +154,6 @@ def main():
         timing[corner] = parse_timing(output, antennas=environment["FLOW_ANTENNAS"] == "1")
         for section in TIMING_SECTIONS:
             figures[f"{section}_slack_{corner}_ns"] = timing[corner][section]["slack_ns"]
-        figures[f"setup_end_{corner}"] = timing[corner]["setup"]["end"]
-        figures[f"hold_end_{corner}"] = timing[corner]["hold"]["end"]
 
     # Setup rows take recovery too, and hold rows removal
     figures["setup_slack_ns"] = min(min(timing[corner]["setup"]["slack_ns"], timing[corner]["recovery"]["slack_ns"])
@@ -174,6 +179,10 @@ def main():
     if not arguments.placed:
         figures.update(power(results, folder))
 
+    for corner in CORNERS:
+        for section in ("setup", "hold"):
+            path = timing[corner][section]
+            print(f"worst {section} path at {corner}: {path['start']} to {path['end']}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

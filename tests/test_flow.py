@@ -68,3 +68,45 @@ def test_drc_report_against_its_log_fails():
 def test_route_log_without_a_count_fails():
     with pytest.raises(flow.TimingError, match="no violation count"):
         flow.parse_drc("", "[INFO DRT-0194] Start detail routing.\n")
+
+
+class FakePower:
+    """Stand-in for the gate-level replay, with its interface."""
+
+    class PowerError(Exception):
+        pass
+
+    def __init__(self, figures=None, failure=None):
+        self.figures = figures
+        self.failure = failure
+        self.calls = []
+
+    def tt_libraries(self):
+        return ["tt.lib"]
+
+    def replay_power(self, folder, netlist, liberty_files, spef=None, odb=None):
+        self.calls.append((folder, netlist, liberty_files, spef))
+        if self.failure:
+            raise self.PowerError(self.failure)
+        return self.figures
+
+
+def routed_results(folder):
+    for name in ("6_final.v", "6_final.spef"):
+        (folder / name).write_text("")
+    return folder
+
+
+def test_power_figures_come_from_the_replay(tmp_path, monkeypatch):
+    fake = FakePower({"power_mw": 0.84, "fcw16_power_mw": 0.83, "cpu_s": 140.0})
+    monkeypatch.setitem(sys.modules, "logic_power", fake)
+    figures = flow.power(routed_results(tmp_path), tmp_path)
+    assert figures == {"power_mw": 0.84, "power_fcw16_power_mw": 0.83}
+    assert fake.calls[0][1] == tmp_path / "6_final.v"
+    assert fake.calls[0][3] == tmp_path / "6_final.spef"
+
+
+def test_power_replay_failure_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "logic_power", FakePower(failure="FCW 16: no power section"))
+    with pytest.raises(flow.TimingError, match="power: FCW 16"):
+        flow.power(routed_results(tmp_path), tmp_path)

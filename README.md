@@ -1,6 +1,6 @@
 # Atarin
 
-Atarin is an all-digital PLL that clocks the core clusters of a many-core accelerator. It runs at FCW × 250 MHz, 3.0 to 4.0 GHz for an integer FCW of 12 to 16, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -10 to 105 °C. It is a pre-layout design. The oscillator is a four-stage pseudo-differential ring tuned by three capacitor banks, and its finest bank is a thermometer of cells that each switch two slightly unequal MOS varactor pairs in opposite directions, so that only their difference moves the frequency. The loop reads the ring's phase with an edge counter and a phase-sampling TDC, and a PI filter with a first-order sigma-delta modulator steers the thermometer. The TDC's copy of the reference passes a 6-bit dither delay that the logic steps every cycle, so the detector stays linear in lock although FCW is an integer. From reset the logic searches its bands, measures its own gains, locks, tracks drift, parks and wakes without help.
+Atarin is an all-digital PLL that clocks the core clusters of a many-core accelerator. It runs at FCW × 250 MHz, 3.0 to 4.0 GHz for an integer FCW of 12 to 16, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -10 to 105 °C. The analog macro is a pre-layout design, and the logic is placed and routed by the stock ORFS flow. The oscillator is a four-stage pseudo-differential ring tuned by three capacitor banks, and its finest bank is a thermometer of cells that each switch two slightly unequal MOS varactor pairs in opposite directions, so that only their difference moves the frequency. The loop reads the ring's phase with an edge counter and a phase-sampling TDC, and a PI filter with a first-order sigma-delta modulator steers the thermometer. The TDC's copy of the reference passes a 6-bit dither delay that the logic steps every cycle, so the detector stays linear in lock although FCW is an integer. From reset the logic searches its bands, measures its own gains, locks, tracks drift, parks and wakes without help.
 
 ```
 REF_IN ─► refbuf ──┬───────────────────────────────────────────────► ref ───────┐
@@ -109,11 +109,13 @@ and the tests are
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
+| `flow` | the stock ORFS flow of the logic from the RTL through routing into `build/flow` (`flow/run_flow.sh`, threads from `nproc`, capped by `ATARIN_FLOW_CORES`) |
+| `layout-plot` | `doc/layout.png`, metals 3 to 7 of the routed logic from the last `make flow`, drawn by `flow/layout_plot.py` with the klayout module and the platform's layer colours (run with `$PYTHON_EXE`) |
 | `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
 | `jitter-seeds` | the seeded behavioural jitter run over six fixed seeds on the fit of a model bench run (`JITTER_RUN`), the scatter behind the limits of `random_jitter_model_check` |
 | `detector-errors` | seeded runs in lock, 20,100 reference edges in all, counting detector reads more than one LSB from the model oscillator's phase (`JITTER_RUN`) |
 
-Three planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
+Four planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_layout` drops the corner settings from the flow's configuration, so the flow maps and repairs the logic at the platform's default, the fast libraries, alone. The placed bench then reads −0.071 ns of setup slack at the slow libraries (`flow_placed_setup`), against +0.162 ns without the fault. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 
 ## How the logic works
 
@@ -124,6 +126,33 @@ In lock the phase error is R − D − ½ plus the delay of the dither code in T
 Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW runs the whole start-up in any state, the wake's supply wait included, and every change of the active FCW clears the calibrated flag on the same edge, so a standby that cuts the start-up short still leads to the whole start-up on wake. A wake also runs it when the calibrated flag is clear or cal_fail is set. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error. A preset start written in standby is held, and runs after the wake's supply wait at the FCW written last.
 
 The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` and `logic_macro_ss.json`, drawn by `make logic-tables` from the model bench fits at tt and at sc, the slow devices at -10 °C), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
+
+## Logic layout
+
+The logic is placed and routed by the stock ORFS flow on the ASAP7 RVT cells (`flow/config.mk`, run by `flow/run_flow.sh` or `make flow`). Synthesis reads the SystemVerilog through slang and maps at the slow libraries, because the platform's default is the fast corner. Placement, the clock tree and routing repair at the slow and the fast corner with a setup margin of 100 ps and a hold margin of 20 ps, at 50% core utilization. The constraints (`flow/atarin_logic.sdc`) are in the kit's units, ps and fF. They set 4000 ps on `ref_clk`, a 5% derate early and late, and 400 ps of input and output delay on the macro's ports against the rising edge of ref, so the TDC and count inputs, sampled on the falling edge, have 1600 ps. `rst_n` is a false path, and the register file's flops, clocked by `reg_write`, are left untimed as in `make synth-timing`.
+
+The flow bench (`benches/flow.py`, bench `flow`) runs the whole flow into its own folder and times `6_final.odb` with the flow's extracted `6_final.spef` in OpenROAD, one session for each corner with only that corner's libraries loaded. It checks antennas on the routed design and counts the detailed router's remaining violations, whose report must agree with its log. `flow_placed` (`benches/flow.py --placed`) stops the same flow after the clock tree and its repair, and times `4_cts.odb` with placement parasitics. A missing result, report or section, or a line that does not parse, stops either bench with an error. Power is printed only from the gate-level replay of `benches/logic_power.py` on the routed netlist, and the bench says so where that module is absent.
+
+| Figure | Meaning |
+|---|---|
+| `setup_slack_ns`, `hold_slack_ns` | worst of both corners, setup with recovery and hold with removal |
+| `setup_slack_ss_ns`, `hold_slack_ff_ns` and the like | each check at each corner |
+| `violations` | routing violations (`drc_violations`) plus nets with antenna violations (`antenna_nets`), routed bench only |
+| `area_um2`, `cells` | area and count of the logic's cells, fill, decap and tap cells left out |
+| `core_area_um2`, `die_area_um2`, `die_width_um` | floorplan |
+| `power_mw` | power at 250 MHz and the TT libraries from the replay, where it is built |
+| `cpu_s` | CPU time of the bench and every tool it ran |
+
+Run by `signoff sim` of the flow bench on commit 1fff34b (2 threads):
+
+| Figure | Slow libraries | Fast libraries | Limit |
+|---|---|---|---|
+| Setup slack, 5% derate | +0.280 ns | +1.437 ns | ≥ 0 |
+| Hold slack, 5% derate | +0.062 ns | +0.027 ns | ≥ 0 |
+| Recovery, removal of the synchronised reset | +1.855 ns, +0.094 ns | +1.932 ns, +0.043 ns | ≥ 0, read with setup and hold |
+| Routing and antenna violations | 0 | | 0 |
+
+The logic takes 1,478 µm² of cells (12,650 cells) in a core of 2,928 µm² and a die of 58.3 × 58.3 µm (3,397 µm²). The worst setup path runs from `sequencer.residual[1]` to `sequencer.integral_kept[8]` at the slow libraries, and the worst hold path from `detector.correction[5]` to `detector.error_registered[5]` at the fast ones. After the clock tree the placed bench reads +0.162 ns of setup and +0.029 ns of hold. `doc/layout.png` shows metals 3 to 7 of this run (`make layout-plot`).
 
 ## How the loop bench works
 
@@ -302,8 +331,12 @@ CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/r
 | therm (8 mismatch seeds) | 792 s | | | |
 | ripple (the ripple run alone, the rest shared) | 72 s | | | |
 | logic (Verilator build, 186 cases, Icarus reset test) | 15 s | | | |
+| flow (synthesis 102 s, floorplan 26 s, placement 106 s, clock tree 34 s, global routing 250 s, detailed routing 1654 s, finish 63 s, timing 2 × 14 s; 2 threads, `signoff sim` on commit 1fff34b) | 2276 s | | | |
+| flow_placed (1 thread, `signoff sim` on commit 1fff34b) | 278 s | | | |
 
 The faults ran the dco bench at tt (195 s), the ripple bench at tt on the patched bias (322 s, none of it shared) and the logic bench (15 s). That `.ci/run` took 23.9 minutes and 149 core-minutes of user time (8966 s, with 244 s of system time), against a budget of 180 core-minutes, so a 2-core machine would need about 75 minutes by estimate. CPU seconds move with the machine's load and from day to day. Every bench took 12 to 33% more than in the `.ci/run` of commit d21578a (120 core-minutes), the dco and therm benches too, whose decks did not change, so most of the rise is the machine's. The model bench's FCW 16 lock point at tt took 78 s in the run of commit 651629a and 62 s beside one other run. The thermometer bench simulates every unit cell, because each device draws its own threshold. In the run of commit 651629a the dco bench at ff spent 141 of its 326 s in runs that collapsed, whose finished segments are kept while the rest runs again (`doc/failures.md`).
+
+The flow benches are not yet in a `.ci/run`. The layout fault ran `flow_placed` on the patched copy in 210 s. With both flow benches and the fault, a CI run adds about 46 core-minutes. Detailed routing takes the same CPU time on any number of threads, so the flow bench's wall time depends mostly on how busy the machine is (43 minutes beside other runs here).
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 

@@ -280,3 +280,9 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 **Model bench after the retiming.** With three cycles of latency and the gains at 9892/K and 12742/K, the model bench at tt read 5.20, 4.90 and 5.08 MHz in the three FCW 16 windows, 4.94 MHz at FCW 12 and 4.71 MHz after the change from 16 to 12, with up to 1.92 dB of peaking, and every window fitted best with a delay of 3 cycles at an rms misfit of 2.9 to 8.7% (a fit allowed 4 cycles gave the same). The relocks took 43 and 28 cycles and the supply step 69, and the cold lock 1.39 µs (`signoff sim` of the model bench at tt on commit bc7ca07 with the deck fix above). The scatter of the three FCW 16 windows is 6.0% against the project's 5%, and is not fixed. Before the retiming the same windows read 5.18 to 5.50 MHz with a scatter of 3.6 to 4.6% (above), and the lower gains now put the two windows of seeds 8 and 9 below the seed-7 window by 2 to 6%.
 
 **Relock read at the limit when the loop never held.** Where no 16-cycle hold starts after a wake or a supply step, the model bench reads the first cycle at which one could still start. The supply step's span held 143 traced readings, one short of what that reading needs to pass 128, so a loop that never held after the step read exactly 128 cycles and the row passed. That is what the sc run of the CI of commit 76d00a8 read (the trace holds no hold after the step). The spans now hold 148 cycles, a test checks the supply step's span against the trace's length, and a span too short to tell a failed relock from a relock of 128 cycles stops the bench.
+
+## Logic layout
+
+The figures below come from the stock ORFS flow of `flow/config.mk` and from OpenROAD's timing of its results at the slow and the fast libraries, one corner a session, with the 5% derate of `flow/atarin_logic.sdc` (the flow bench, `benches/flow.py`). Placed figures use placement parasitics after the clock tree, and routed figures the flow's extracted SPEF.
+
+**Setup 29 ps from the limit after the clock tree.** The first trial ran with no setup margin (`SETUP_SLACK_MARGIN = 0`). The flow's synthesis maps the adders onto the kit's full and half adders, the weak HAxp5 among them, and gave 12,883 cells and 1,473 µm² against 15,878 cells in `make synth-timing`. Its worst setup path at the slow libraries runs from `sequencer.residual[1]` through the residual's adder chain to `sequencer.integral_kept[8]`, with +0.33 ns of slack before placement and +0.029 ns after the clock tree. Repair at the clock tree saw no violation and changed nothing, so any later loss would have missed setup. The routed design still read +0.169 ns at the slow libraries (repair after global routing), hold +0.027 ns at the fast ones, no routing or antenna violation, in 40 CPU-minutes (trial with `flow/run_flow.sh` on 3 threads, before the margin). The flow now repairs with a setup margin of 100 ps, and the placed bench reads +0.162 ns after the clock tree (`signoff sim` of `flow_placed`, commit 1fff34b).
