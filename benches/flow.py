@@ -28,6 +28,7 @@ DRC_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
 AREA_LINE = re.compile(r"^(cells|cell_area_um2|core_area_um2|die_area_um2) (\S+)\s*$", re.MULTILINE)
 DIE_SIZE = re.compile(r"^die_size_um (\S+) (\S+)\s*$", re.MULTILINE)
 ANTENNA_LINE = re.compile(r"^antenna_nets (\S+)\s*$", re.MULTILINE)
+ANTENNA_LOG = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations")
 
 
 def parse_timing(text, antennas=False):
@@ -58,7 +59,11 @@ def parse_timing(text, antennas=False):
         counts = ANTENNA_LINE.findall(sections["antennas"])
         if len(counts) != 1:
             raise TimingError("section antennas: antenna_nets not found once")
-        result["antenna_nets"] = int(number(counts[0], "section antennas: antenna_nets"))
+        nets = int(number(counts[0], "section antennas: antenna_nets"))
+        logged = ANTENNA_LOG.findall(sections["antennas"])
+        if logged != [str(nets)]:
+            raise TimingError(f"section antennas: {nets} nets against the checker's own count {logged}")
+        result["antenna_nets"] = nets
     return result
 
 

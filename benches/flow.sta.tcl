@@ -4,8 +4,11 @@ foreach library [split $::env(FLOW_LIBERTY) " "] {
 }
 read_db $::env(FLOW_ODB)
 
-# The SDC is in the kit's ps; commands and reports below are in ns
+# The SDC is in the kit's ps; commands and reports below are in ns. The derate is set again after
+# it, so the check keeps 5% whatever the flow's own SDC says.
 read_sdc $::env(FLOW_SDC)
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 source $::env(FLOW_HOME)/platforms/asap7/setRC.tcl
 if { $::env(FLOW_SPEF) ne "" } {
   read_spef $::env(FLOW_SPEF)

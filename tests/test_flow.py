@@ -110,3 +110,9 @@ def test_power_replay_failure_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "logic_power", FakePower(failure="FCW 16: no power section"))
     with pytest.raises(flow.TimingError, match="power: FCW 16"):
         flow.power(routed_results(tmp_path), tmp_path)
+
+
+def test_antenna_count_against_the_checker_log_fails():
+    text = (CASES / "flow_report_known.txt").read_text().replace("Found 3 net violations", "Found 5 net violations")
+    with pytest.raises(flow.TimingError, match="checker"):
+        flow.parse_timing(text, antennas=True)
