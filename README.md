@@ -143,7 +143,7 @@ The flow bench (`benches/flow.py`, bench `flow`) runs the whole flow into its ow
 | `power_mw` | power at 250 MHz and the TT libraries from the replay, where it is built |
 | `cpu_s` | CPU time of the bench and every tool it ran |
 
-Run by `signoff sim` of the flow bench on commit 1fff34b (2 threads):
+Run by `signoff sim` of the flow bench on commits 1fff34b and 0eaa35e, which gave the same figures (2 threads):
 
 | Figure | Slow libraries | Fast libraries | Limit |
 |---|---|---|---|
@@ -152,7 +152,7 @@ Run by `signoff sim` of the flow bench on commit 1fff34b (2 threads):
 | Recovery, removal of the synchronised reset | +1.855 ns, +0.094 ns | +1.932 ns, +0.043 ns | ≥ 0, read with setup and hold |
 | Routing and antenna violations | 0 | | 0 |
 
-The logic takes 1,478 µm² of cells (12,650 cells) in a core of 2,928 µm² and a die of 58.3 × 58.3 µm (3,397 µm²). The worst setup path runs from `sequencer.residual[1]` to `sequencer.integral_kept[8]` at the slow libraries, and the worst hold path from `detector.correction[5]` to `detector.error_registered[5]` at the fast ones. After the clock tree the placed bench reads +0.162 ns of setup and +0.029 ns of hold. `doc/layout.png` shows metals 3 to 7 of this run (`make layout-plot`).
+The logic takes 1,478 µm² of cells (12,650 cells) in a core of 2,928 µm² and a die of 58.3 × 58.3 µm (3,397 µm²). The worst setup path runs from `sequencer.residual[3]` to `sequencer.integral_kept[8]` at the slow libraries, and the worst hold path from `detector.correction[5]` to `detector.error_registered[5]` at the fast ones. The flow's own final report, with both corners in one session, agrees within 1 ps (280.3 ps of setup and 26.4 ps of hold). After the clock tree the placed bench reads +0.162 ns of setup and +0.029 ns of hold. `doc/layout.png` shows metals 3 to 7 of this run (`make layout-plot`).
 
 ## How the loop bench works
 
@@ -331,12 +331,12 @@ CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/r
 | therm (8 mismatch seeds) | 792 s | | | |
 | ripple (the ripple run alone, the rest shared) | 72 s | | | |
 | logic (Verilator build, 186 cases, Icarus reset test) | 15 s | | | |
-| flow (synthesis 102 s, floorplan 26 s, placement 106 s, clock tree 34 s, global routing 250 s, detailed routing 1654 s, finish 63 s, timing 2 × 14 s; 2 threads, `signoff sim` on commit 1fff34b) | 2276 s | | | |
-| flow_placed (1 thread, `signoff sim` on commit 1fff34b) | 278 s | | | |
+| flow (synthesis 102 s, floorplan 26 s, placement 106 s, clock tree 34 s, global routing 250 s, detailed routing 1654 s, finish 63 s, timing 2 × 14 s; 2 threads, `signoff sim` on commit 1fff34b; 2232 s on commit 0eaa35e) | 2276 s | | | |
+| flow_placed (1 thread, `signoff sim` on commits 1fff34b and afe4e99) | 278 s and 290 s | | | |
 
 The faults ran the dco bench at tt (195 s), the ripple bench at tt on the patched bias (322 s, none of it shared) and the logic bench (15 s). That `.ci/run` took 23.9 minutes and 149 core-minutes of user time (8966 s, with 244 s of system time), against a budget of 180 core-minutes, so a 2-core machine would need about 75 minutes by estimate. CPU seconds move with the machine's load and from day to day. Every bench took 12 to 33% more than in the `.ci/run` of commit d21578a (120 core-minutes), the dco and therm benches too, whose decks did not change, so most of the rise is the machine's. The model bench's FCW 16 lock point at tt took 78 s in the run of commit 651629a and 62 s beside one other run. The thermometer bench simulates every unit cell, because each device draws its own threshold. In the run of commit 651629a the dco bench at ff spent 141 of its 326 s in runs that collapsed, whose finished segments are kept while the rest runs again (`doc/failures.md`).
 
-The flow benches are not yet in a `.ci/run`. The layout fault ran `flow_placed` on the patched copy in 210 s. With both flow benches and the fault, a CI run adds about 46 core-minutes. Detailed routing takes the same CPU time on any number of threads, so the flow bench's wall time depends mostly on how busy the machine is (43 minutes beside other runs here).
+The flow benches are not yet in a `.ci/run`. The layout fault ran `flow_placed` on patched copies of commits 1fff34b and afe4e99 in 210 s and 204 s, at −0.071 ns both times. With both flow benches and the fault, a CI run adds about 46 core-minutes. Detailed routing takes the same CPU time on any number of threads, so the flow bench's wall time depends mostly on how busy the machine is (43 minutes beside other runs here).
 
 Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
