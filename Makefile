@@ -19,7 +19,8 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing logic-power dco-plot dco-runs jitter-plot wake-plot datasheet-tables logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
+  datasheet-tables logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -178,6 +179,16 @@ synth-timing:
 # logic power at tt from a gate-level replay of locked runs at FCW 16 and 12, on a fresh synthesis
 logic-power: synth-timing
 	$(PYTHON) benches/logic_power.py build/logic_power --netlist build/synth_timing/atarin_logic.v
+
+# stock ORFS flow of the logic through routing, in build/flow (ATARIN_FLOW_CORES caps its threads)
+FLOW_WORK ?= build/flow
+flow:
+	flow/run_flow.sh $(FLOW_WORK)
+
+# plot of the routed logic from the last 'make flow'
+PYTHON_EXE ?= python3
+layout-plot:
+	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/atarin/base/6_final.gds --out doc/layout.png
 
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep
