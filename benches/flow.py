@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from synth_timing import TimingError, number, parse_path, split_sections  # noqa: E402
+import logic_power  # noqa: E402
 
 LIBRARY_FILES = ("asap7sc7p5t_AO_RVT_{corner}_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_{corner}_nldm_220122.lib.gz",
                  "asap7sc7p5t_OA_RVT_{corner}_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_{corner}_nldm_211120.lib.gz",
@@ -104,14 +105,6 @@ def required(path):
 
 def power(results, folder):
     """Power at 250 MHz from a gate-level replay of locked runs on the routed netlist, at the TT libraries."""
-    try:
-        import logic_power
-    except ModuleNotFoundError as missing:
-        if missing.name != "logic_power":
-            raise
-        print("flow: no power figure, because the gate-level replay (benches/logic_power.py) is not there",
-              file=sys.stderr)
-        return {}
     try:
         figures = logic_power.replay_power(folder / "power", required(results / "6_final.v"),
                                            logic_power.tt_libraries(), spef=required(results / "6_final.spef"))

@@ -99,7 +99,7 @@ def routed_results(folder):
 
 def test_power_figures_come_from_the_replay(tmp_path, monkeypatch):
     fake = FakePower({"power_mw": 0.84, "fcw16_power_mw": 0.83, "cpu_s": 140.0})
-    monkeypatch.setitem(sys.modules, "logic_power", fake)
+    monkeypatch.setattr(flow, "logic_power", fake)
     figures = flow.power(routed_results(tmp_path), tmp_path)
     assert figures == {"power_mw": 0.84, "power_fcw16_power_mw": 0.83}
     assert fake.calls[0][1] == tmp_path / "6_final.v"
@@ -107,7 +107,7 @@ def test_power_figures_come_from_the_replay(tmp_path, monkeypatch):
 
 
 def test_power_replay_failure_fails_the_bench(tmp_path, monkeypatch):
-    monkeypatch.setitem(sys.modules, "logic_power", FakePower(failure="FCW 16: no power section"))
+    monkeypatch.setattr(flow, "logic_power", FakePower(failure="FCW 16: no power section"))
     with pytest.raises(flow.TimingError, match="power: FCW 16"):
         flow.power(routed_results(tmp_path), tmp_path)
 
