@@ -20,9 +20,9 @@ KIT_NETLIST = PDK / "asap7/netlist/asap7sc7p5t_28_L.sp"
 DRIVER = "BUFx2_ASAP7_75t_L"
 
 CORNERS = {
-    "tt": dict(model="7nm_TT.pm", vdd=0.70, temp=25, scale=1.0),
-    "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=105, scale=1.2),
-    "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, scale=0.8),
+    "tt": dict(model="7nm_TT.pm", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
+    "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
+    "ff": dict(model="7nm_FF.pm", vdd=0.735, temp=-10, rscale=0.8, cscale=0.8),
 }
 CELLS = ("bias", "header", "ring", "coarse_unit", "fine_unit", "coarse_bank", "fine_bank", "therm_cell", "therm_dummy", "refbuf",
          "strongarm", "counter", "retime", "outbuf", "ref_dither", "dco", "atarin_analog")
@@ -42,9 +42,10 @@ HIGH_PS = 375.0
 EDGE_PS = 20.0
 OFFSETS_PS = range(-4, 5)
 # The TDC samples the ring later than ref crosses vdd/2, so the ring crossing this much after a
-# ref edge is the octant edge the TDC sees. Estimate from a tt schematic run at coarse 4 fine 0
-# therm 7 (edge 0 decided 7.6 to 9.5 ps ahead of its crossing, edge 4 5.3 to 8.3 ps).
-APERTURE_PS = 7.5
+# ref edge is the octant edge the TDC sees, and the sweep is centred there. Measured by this sweep
+# at coarse 4 fine 0 therm 7 on the schematic, by device corner (tt: edge 0 decided 7.6 to 9.5 ps
+# ahead of its crossing, edge 4 5.3 to 8.3 ps).
+APERTURE_PS = {"tt": 7.5, "ss": 7.5, "ff": 7.5}
 READ_BEFORE_PS = 30.0
 
 
@@ -114,15 +115,13 @@ def driver_netlist():
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, corner, codes, source_edges, high_s, stop_s):
+def write_run(folder, setting, codes, source_edges, high_s, stop_s):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         f"osdi {PDK / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
     (folder / "driver.sp").write_text(driver_netlist())
-    setting = CORNERS[corner]
-    scale = setting["scale"]
     lines = [f".include {PDK / 'asap7/models/ngspice' / setting['model']}",
-             f".param vdd={setting['vdd']} rscale={scale} cscale={scale} wire=1",
+             f".param vdd={setting['vdd']} rscale={setting['rscale']} cscale={setting['cscale']} wire=1",
              f".temp {setting['temp']}"]
     lines += [f".include {ROOT / 'circuits' / cell}.sp" for cell in CELLS]
     lines.append(".include driver.sp")
@@ -145,8 +144,8 @@ def reference_source(source_edges, high_s):
     return f"Vref refsource 0 PWL(\n+ {body})"
 
 
-def simulate(folder, corner, codes, source_edges, high_s, stop_s):
-    write_run(folder, corner, codes, source_edges, high_s, stop_s)
+def simulate(folder, setting, codes, source_edges, high_s, stop_s):
+    write_run(folder, setting, codes, source_edges, high_s, stop_s)
     run_ngspice(folder, "tdc_sweep.sp", stop_s)
     waves = measure.read_wrdata(folder / "sweep.txt", VECTORS, single_scale=True)
     check_length(waves["time"], stop_s, folder / "sweep.txt")
@@ -199,13 +198,13 @@ def sample(waves, names, t, vdd):
 
 # Plan
 
-def plan_phases(octant_edges_s, period_s, swept=range(8)):
+def plan_phases(octant_edges_s, period_s, swept=range(8), aperture_ps=APERTURE_PS["tt"]):
     """Target phases of ref after p0: 1 ps steps around each swept octant edge as the TDC sees it,
     and one point inside its octant. One offset is taken at every edge before the next offset, so
     that a slow drift of the prediction shifts every edge alike."""
     targets = []
     for n in swept:
-        edge = octant_edges_s[n] - APERTURE_PS * 1e-12
+        edge = octant_edges_s[n] - aperture_ps * 1e-12
         targets += [(n, offset, edge + offset * 1e-12) for offset in OFFSETS_PS]
         targets.append((n, None, edge + period_s / 16))
     return sorted(targets, key=lambda item: (99 if item[1] is None else item[1], item[2]))
@@ -233,10 +232,10 @@ def ring_start(waves, vdd):
             "warmup_ref": float(ref_edges[0]), "last_p0": float(p0[-1]), "kick": kick}
 
 
-def plan_sources(start, swept=range(8)):
+def plan_sources(start, swept, aperture_ps):
     """Source edges of the sweep run on the p0 edges predicted from the end of the warm-up run."""
     period = start["period"]
-    targets = plan_phases(start["octant_edges"], period, swept)
+    targets = plan_phases(start["octant_edges"], period, swept, aperture_ps)
     first_cycle = int(np.ceil((start["warmup_ref"] - start["last_p0"]) / period)) + CYCLES_PER_REF
     sources = [WARMUP_NS * 1e-9]
     cycle = first_cycle
@@ -249,7 +248,7 @@ def plan_sources(start, swept=range(8)):
     return targets, sources, stop
 
 
-def analyse(waves, targets, stop, vdd):
+def analyse(waves, targets, stop, vdd, aperture_ps):
     """Decodes every reference edge and compares each decoded step with the waveform's."""
     edges = phase_edges(waves)
     ref_edges = reference_edges(waves, vdd)
@@ -276,13 +275,13 @@ def analyse(waves, targets, stop, vdd):
             n, offset, _ = targets[k - 1]
             row["edge"], row["target_ps"] = n, offset
             crossing = edges[n][np.argmin(np.abs(edges[n] - t_ref))]
-            row["from_edge_ps"] = (t_ref - crossing) * 1e12 + APERTURE_PS
+            row["from_edge_ps"] = (t_ref - crossing) * 1e12 + aperture_ps
             if row["octant"] is not None and row["octant"] != octant_true:
                 figures["octant_errors"] += 1
                 wrong = (row["octant"] - octant_true + 4) % 8 - 4
                 figures["octant_error_max_lsb"] = max(figures["octant_error_max_lsb"], abs(wrong))
             # the same against the ring where the TDC samples it
-            octant_late = true_phase(edges, t_ref + APERTURE_PS * 1e-12)[1]
+            octant_late = true_phase(edges, t_ref + aperture_ps * 1e-12)[1]
             if row["octant"] is not None and row["octant"] != octant_late:
                 figures["octant_errors_at_aperture"] += 1
         rows.append(row)
@@ -297,9 +296,10 @@ def analyse(waves, targets, stop, vdd):
     placed = [row["from_edge_ps"] - row["target_ps"] for row in rows[1:] if row["target_ps"] is not None]
     figures["placement_error_max_ps"] = max(abs(value) for value in placed)
     # nan when a sweep did not straddle its edge
-    apertures = APERTURE_PS - np.array(list(decision_offsets(rows).values()))
+    apertures = aperture_ps - np.array(list(decision_offsets(rows).values()))
     figures["aperture_min_ps"] = float(np.min(apertures))
     figures["aperture_max_ps"] = float(np.max(apertures))
+    figures["aperture_mean_ps"] = float(np.mean(apertures))
     return figures, rows
 
 
@@ -318,7 +318,12 @@ def decision_offsets(rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="device corner and its defaults")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--rscale", type=float)
+    parser.add_argument("--cscale", type=float)
+    parser.add_argument("--aperture", type=float, help="centre of the sweep in ps (default: the device corner's)")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--coarse", type=int, default=4)
     parser.add_argument("--fine", type=int, default=0)
@@ -329,18 +334,25 @@ def main():
     swept = sorted({int(edge) for edge in args.edges.split(",")})
     if not swept or not set(swept) <= set(range(8)):
         parser.error(f"--edges must list octant edges 0..7, got {args.edges}")
-    vdd = CORNERS[args.corner]["vdd"]
+    setting = dict(CORNERS[args.corner])
+    for name in ("vdd", "temp", "rscale", "cscale"):
+        if getattr(args, name) is not None:
+            setting[name] = getattr(args, name)
+    vdd = setting["vdd"]
+    aperture = APERTURE_PS[args.corner] if args.aperture is None else args.aperture
     codes = (args.coarse, args.fine, args.therm)
     args.out.mkdir(parents=True, exist_ok=True)
 
     high = HIGH_PS * 1e-12
-    first = simulate(args.out / "warmup", args.corner, codes, [WARMUP_NS * 1e-9], high, WARMUP_END_NS * 1e-9)
+    first = simulate(args.out / "warmup", setting, codes, [WARMUP_NS * 1e-9], high, WARMUP_END_NS * 1e-9)
     start = ring_start(first, vdd)
-    targets, sources, stop = plan_sources(start, swept)
-    waves = simulate(args.out / "sweep", args.corner, codes, sources, high, stop)
-    figures, rows = analyse(waves, targets, stop, vdd)
+    targets, sources, stop = plan_sources(start, swept, aperture)
+    waves = simulate(args.out / "sweep", setting, codes, sources, high, stop)
+    figures, rows = analyse(waves, targets, stop, vdd, aperture)
 
-    summary = {"corner": args.corner, "codes": codes, "edges": swept, "start": start, "figures": figures,
+    summary = {"corner": args.corner, "setting": setting, "aperture_centre_ps": aperture, "codes": codes,
+               "edges": swept, "start": start, "figures": figures, "apertures_ps": {
+                   n: aperture - offset for n, offset in decision_offsets(rows).items()},
                "rows": rows, "cpu_seconds": CPU_SECONDS}
     (args.out / "tdc_sweep.json").write_text(json.dumps(summary, indent=1, default=float))
     print(f"f_ghz = {1e-9 / start['period']:.4f}")
