@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep crossings spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -162,8 +162,18 @@ dither:
 synth-timing:
 	$(PYTHON) benches/synth_timing.py build/synth_timing
 
+TDC_CORNER ?= tt
 tdc-sweep: build
-	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep
+	$(PYTHON) benches/tdc_sweep.py --corner $(TDC_CORNER) --out build/tdc_sweep/$(TDC_CORNER)
+
+# Shortest bench of each block, once, at each crossing (doc/crossings.md), three benches at once
+# with one ngspice run each. dco stands for the oscillator, banks, header, bias, counter and output
+# buffer, ripple for the bias against supply ripple, model for the loop on the blocks fitted at the
+# crossing, and the reference-phase sweep (edges 0 and 4) for the TDC and count capture. therm is not
+# run, because its mismatch rows hold at tt alone, and neither is the transistor loop, which is the
+# model bench followed by a long run. The whole target takes about CROSSINGS_CPU CPU-s.
+crossings: build
+	$(PYTHON) benches/crossings.py --out build/crossings --jobs 3
 
 clean:
 	rm -rf build

@@ -104,7 +104,8 @@ and the tests are
 | `signoff` | `signoff run signoff/atarin.toml` |
 | `ring-start` | ring start-up from the parked state and from all nodes at 0 |
 | `spread` | free-running ring at the band corners at tt, ss, ff and sc (`--wire 2` doubles the wire loads) |
-| `tdc-sweep` | reference phase swept across one DCO period on transistors |
+| `tdc-sweep` | reference phase swept across one DCO period on transistors, at tt or `TDC_CORNER` |
+| `crossings` | the shortest bench of each block once at each crossing, four crossings in all (`benches/crossings.py`, `doc/crossings.md`) |
 | `dither` | block testbench of the dither delay at tt |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
