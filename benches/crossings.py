@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -23,11 +24,13 @@ CROSSINGS = {
 
 # bench and the blocks it stands for
 BENCHES = {
-    "tdc": "TDC and count capture (reference-phase sweep, count-critical edges 0 and 4)",
-    "model": "loop on the blocks fitted at the crossing (model bench)",
     "dco": "oscillator, banks, header, bias, counter and output buffer",
     "ripple": "bias against supply ripple",
+    "model": "loop on the blocks fitted at the crossing",
+    "tdc": "TDC and count capture (reference-phase sweep)",
 }
+# longest first
+RUN_ORDER = ("tdc", "model", "dco", "ripple")
 
 # The sweep is the longest run, so it covers the two edges that the two flop polarities decide.
 TDC_EDGES = "0,4"
@@ -81,22 +84,35 @@ def run(crossing, bench, out_root, lock):
 
 # Results
 
-def limits():
-    """min, max and stretch of every spec row, from the limits and our own rows."""
-    rows = {}
+def spec_rows():
+    """Every spec row with one corner setting, from the limits and our own rows, in file order."""
+    rows = []
     for name in ("signoff/atarin.limits.toml", CONFIG):
         for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
-            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("stretch", False), spec.get("unit", ""))
+            if "at" not in spec:
+                rows.append(spec)
     return rows
 
 
-def signoff_figures(folder):
-    """Row name and value of one signoff sim run, from its values.csv."""
-    path = folder / "spec" / "values.csv"
-    if not path.exists():
+def printed_figures(folder, bench):
+    """Figures a signoff bench printed (name = value) in its command log, as bench.name."""
+    logs = sorted(folder.glob("spec/*/*/command.log"))
+    if len(logs) != 1:
         return None
-    with open(path, newline="") as stream:
-        return {row["row"]: float(row["value"]) for row in csv.DictReader(stream)}
+    figures = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        found = re.match(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$", line.strip())
+        if found:
+            figures[f"{bench}.{found.group(1)}"] = float(found.group(2))
+    return figures or None
+
+
+def signoff_figures(folder, bench):
+    """Value of every spec row on this bench's figures, by row name."""
+    figures = printed_figures(folder, bench)
+    if figures is None:
+        return None
+    return {spec["name"]: figures[spec["figure"]] for spec in spec_rows() if spec["figure"] in figures}
 
 
 def tdc_figures(folder):
@@ -132,9 +148,10 @@ def limit_text(low, high):
 
 def table(out_root):
     """Markdown tables of figures by crossing and of runs, and whether every run passed."""
-    bars = limits()
-    bars.update({name: (None, high, False, "") for name, _, high in TDC_ROWS})
-    bars["tdc_aperture"] = (None, None, False, "ps")
+    bars = {spec["name"]: (spec.get("min"), spec.get("max"), spec.get("stretch", False), spec.get("unit", ""),
+                           spec.get("corners")) for spec in spec_rows()}
+    bars.update({name: (None, high, False, "", None) for name, _, high in TDC_ROWS})
+    bars["tdc_aperture"] = (None, None, False, "ps", None)
     names = list(CROSSINGS)
     figures, runs, ok = {}, [], True
     for bench in BENCHES:
@@ -142,7 +159,7 @@ def table(out_root):
             folder = out_root / crossing / bench
             record_path = out_root / crossing / f"{bench}.json"
             record = json.loads(record_path.read_text()) if record_path.exists() else None
-            values = tdc_figures(folder) if bench == "tdc" else signoff_figures(folder)
+            values = tdc_figures(folder) if bench == "tdc" else signoff_figures(folder, bench)
             note = ""
             if record is None:
                 ok, note = False, "not run"
@@ -154,7 +171,7 @@ def table(out_root):
 
     lines = ["| Bench | Row | Limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for (bench, name), by_crossing in figures.items():
-        low, high, stretch, unit = bars.get(name, (None, None, False, ""))
+        low, high, stretch, unit, corners = bars[name]
         cells = []
         for crossing in names:
             if crossing not in by_crossing:
@@ -162,10 +179,11 @@ def table(out_root):
                 continue
             value = by_crossing[crossing]
             met = verdict(value, low, high)
-            ok = ok and (met or stretch)
+            # a row of one corner and a stretch row are shown and gate nothing here
+            ok = ok and (met or stretch or bool(corners))
             cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
         limit = limit_text(low, high) + (f" {unit}" if unit and limit_text(low, high) else "")
-        row = name + (" (stretch)" if stretch else "")
+        row = name + (" (stretch)" if stretch else "") + (f" ({', '.join(corners)} row)" if corners else "")
         lines.append(f"| {bench} | {row} | {limit} | " + " | ".join(cells) + " |")
 
     lines += ["", "| Crossing | Bench | CPU-s | Result | Commit | Command |", "|---|---|---|---|---|---|"]
@@ -193,7 +211,7 @@ def main():
         (args.out / "crossings.md").write_text(text)
         print(text, end="")
         sys.exit(0 if ok else 1)
-    pairs = [(crossing, bench) for bench in BENCHES for crossing in CROSSINGS]
+    pairs = [(crossing, bench) for bench in RUN_ORDER for crossing in CROSSINGS]
     if args.only is not None:
         wanted = {tuple(item.split("/")) for item in args.only}
         unknown = wanted - set(pairs)
