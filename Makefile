@@ -162,9 +162,11 @@ dither:
 synth-timing:
 	$(PYTHON) benches/synth_timing.py build/synth_timing
 
+# reference-phase sweep at one device corner; TDC_EDGES=0,2,4,6 is the count-critical half
 TDC_CORNER ?= tt
+TDC_EDGES ?= 0,1,2,3,4,5,6,7
 tdc-sweep: build
-	$(PYTHON) benches/tdc_sweep.py --corner $(TDC_CORNER) --out build/tdc_sweep/$(TDC_CORNER)
+	$(PYTHON) benches/tdc_sweep.py --corner $(TDC_CORNER) --edges $(TDC_EDGES) --out build/tdc_sweep/$(TDC_CORNER)
 
 # Shortest bench of each block, once, at each crossing (doc/crossings.md), three benches at once
 # with one ngspice run each. dco stands for the oscillator, banks, header, bias, counter and output

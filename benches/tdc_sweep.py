@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from atarin import measure  # noqa: E402
-from atarin.macro import CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
+from atarin.macro import BIAS_NODES, CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -115,20 +116,40 @@ def driver_netlist():
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, setting, codes, source_edges, high_s, stop_s):
+def corner_lines(setting):
+    lines = [f".include {PDK / 'asap7/models/ngspice' / setting['model']}",
+             f".param vdd={setting['vdd']} rscale={setting['rscale']} cscale={setting['cscale']} wire=1",
+             f".temp {setting['temp']}"]
+    return lines + [f".include {ROOT / 'circuits' / cell}.sp" for cell in CELLS]
+
+
+def bias_point(folder, setting):
+    """Bias nodes at their operating point. The header's gate filter (100 pF) holds pbias for
+    microseconds, so a run from 0 would keep the header fully on and the ring near VDD."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        f"osdi {PDK / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
+    (folder / "signoff.inc").write_text("\n".join(corner_lines(setting)) + "\n")
+    (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {setting['vdd']}\n")
+    log = run_ngspice(folder, "bias_op.sp")
+    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
+    return {node: float(found[node]) for node in BIAS_NODES}
+
+
+def write_run(folder, setting, codes, source_edges, high_s, stop_s, bias):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         f"osdi {PDK / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
     (folder / "driver.sp").write_text(driver_netlist())
-    lines = [f".include {PDK / 'asap7/models/ngspice' / setting['model']}",
-             f".param vdd={setting['vdd']} rscale={setting['rscale']} cscale={setting['cscale']} wire=1",
-             f".temp {setting['temp']}"]
-    lines += [f".include {ROOT / 'circuits' / cell}.sp" for cell in CELLS]
+    lines = corner_lines(setting)
     lines.append(".include driver.sp")
     levels = code_levels(*codes, level=1)
     lines += [f".param {name}={{{value}*vdd}}" for name, value in levels.items()]
     lines.append(reference_source(source_edges, high_s))
-    lines.append(".ic v(xdut.a1)=0 v(xdut.b1)={vdd}")
+    lines.append(".ic v(xdut.a1)=0 v(xdut.b1)={vdd} " + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
     lines.append(f".tran 1p {stop_s * 1e9:.4f}n 0 1p uic")
     (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
 
@@ -144,8 +165,10 @@ def reference_source(source_edges, high_s):
     return f"Vref refsource 0 PWL(\n+ {body})"
 
 
-def simulate(folder, setting, codes, source_edges, high_s, stop_s):
-    write_run(folder, setting, codes, source_edges, high_s, stop_s)
+def simulate(folder, setting, codes, source_edges, high_s, stop_s, bias):
+    # The deck gives the stop time to 0.1 ps, so round it up there, or the length check fails.
+    stop_s = math.ceil(stop_s * 1e13 - 1e-6) / 1e13
+    write_run(folder, setting, codes, source_edges, high_s, stop_s, bias)
     run_ngspice(folder, "tdc_sweep.sp", stop_s)
     waves = measure.read_wrdata(folder / "sweep.txt", VECTORS, single_scale=True)
     check_length(waves["time"], stop_s, folder / "sweep.txt")
@@ -344,10 +367,11 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
 
     high = HIGH_PS * 1e-12
-    first = simulate(args.out / "warmup", setting, codes, [WARMUP_NS * 1e-9], high, WARMUP_END_NS * 1e-9)
+    bias = bias_point(args.out / "bias_op", setting)
+    first = simulate(args.out / "warmup", setting, codes, [WARMUP_NS * 1e-9], high, WARMUP_END_NS * 1e-9, bias)
     start = ring_start(first, vdd)
     targets, sources, stop = plan_sources(start, swept, aperture)
-    waves = simulate(args.out / "sweep", setting, codes, sources, high, stop)
+    waves = simulate(args.out / "sweep", setting, codes, sources, high, stop, bias)
     figures, rows = analyse(waves, targets, stop, vdd, aperture)
 
     summary = {"corner": args.corner, "setting": setting, "aperture_centre_ps": aperture, "codes": codes,
