@@ -47,6 +47,8 @@ OFFSETS_PS = range(-4, 5)
 # at coarse 4 fine 0 therm 7 on the schematic, by device corner (tt: edge 0 decided 7.6 to 9.5 ps
 # ahead of its crossing, edge 4 5.3 to 8.3 ps).
 APERTURE_PS = {"tt": 7.5, "ss": 7.5, "ff": 7.5}
+# coarse code near 4 GHz at fine 0 therm 7, where the quarter period is shortest (ss: 3.47 GHz at coarse 4)
+COARSE = {"tt": 4, "ss": 2, "ff": 4}
 READ_BEFORE_PS = 30.0
 
 
@@ -348,7 +350,7 @@ def main():
     parser.add_argument("--cscale", type=float)
     parser.add_argument("--aperture", type=float, help="centre of the sweep in ps (default: the device corner's)")
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--coarse", type=int, default=4)
+    parser.add_argument("--coarse", type=int, help="default: the device corner's code near 4 GHz")
     parser.add_argument("--fine", type=int, default=0)
     parser.add_argument("--therm", type=int, default=7)
     parser.add_argument("--edges", default="0,1,2,3,4,5,6,7",
@@ -363,7 +365,7 @@ def main():
             setting[name] = getattr(args, name)
     vdd = setting["vdd"]
     aperture = APERTURE_PS[args.corner] if args.aperture is None else args.aperture
-    codes = (args.coarse, args.fine, args.therm)
+    codes = (COARSE[args.corner] if args.coarse is None else args.coarse, args.fine, args.therm)
     args.out.mkdir(parents=True, exist_ok=True)
 
     high = HIGH_PS * 1e-12
