@@ -15,11 +15,17 @@ from pathlib import Path
 ROOT = Path.cwd()
 CONFIG = "signoff/atarin.toml"
 
+# The sweep's coarse code is the FCW 16 lock code of the model bench at the crossing, at fine 0, so
+# that the ring runs just above 4 GHz. The model bench stops at ff_rc_high, and coarse 2 there is
+# an estimate (ss at 105 C with the same passives locks FCW 16 near coarse 2).
 CROSSINGS = {
-    "ss_cold": dict(about="ss devices at -10 C", corner="ss", at={"temp": -10}),
-    "ff_hot_low": dict(about="ff devices at 105 C and 0.665 V", corner="ff", at={"temp": 105, "vdd": 0.665}),
-    "ss_rc_low": dict(about="ss devices, rscale and cscale 0.8", corner="ss", at={"rscale": 0.8, "cscale": 0.8}),
-    "ff_rc_high": dict(about="ff devices, rscale and cscale 1.2", corner="ff", at={"rscale": 1.2, "cscale": 1.2}),
+    "ss_cold": dict(about="ss devices at -10 C", corner="ss", at={"temp": -10}, coarse=2),
+    "ff_hot_low": dict(about="ff devices at 105 C and 0.665 V", corner="ff", at={"temp": 105, "vdd": 0.665},
+                       coarse=7),
+    "ss_rc_low": dict(about="ss devices, rscale and cscale 0.8", corner="ss", at={"rscale": 0.8, "cscale": 0.8},
+                      coarse=9),
+    "ff_rc_high": dict(about="ff devices, rscale and cscale 1.2", corner="ff", at={"rscale": 1.2, "cscale": 1.2},
+                       coarse=2),
 }
 
 # bench and the blocks it stands for
@@ -44,7 +50,7 @@ def command(crossing, bench, out):
     setting = CROSSINGS[crossing]
     if bench == "tdc":
         line = [sys.executable, "benches/tdc_sweep.py", "--corner", setting["corner"], "--edges", TDC_EDGES,
-                "--out", str(out)]
+                "--coarse", str(setting["coarse"]), "--out", str(out)]
         for name, value in setting["at"].items():
             line += [f"--{name}", str(value)]
         return line
@@ -119,9 +125,11 @@ def tdc_figures(folder):
     path = folder / "tdc_sweep.json"
     if not path.exists():
         return None
-    figures = json.loads(path.read_text())["figures"]
+    summary = json.loads(path.read_text())
+    figures = summary["figures"]
     values = {name: figures[key] for name, key, _ in TDC_ROWS}
     values["tdc_aperture"] = figures["aperture_mean_ps"]
+    values["tdc_f_ghz"] = 1e-9 / summary["start"]["period"]
     return values
 
 
@@ -152,6 +160,7 @@ def table(out_root):
                            spec.get("corners")) for spec in spec_rows()}
     bars.update({name: (None, high, False, "", None) for name, _, high in TDC_ROWS})
     bars["tdc_aperture"] = (None, None, False, "ps", None)
+    bars["tdc_f_ghz"] = (None, None, False, "GHz", None)
     names = list(CROSSINGS)
     figures, runs, ok = {}, [], True
     for bench in BENCHES:

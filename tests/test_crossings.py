@@ -17,7 +17,7 @@ def test_signoff_command_moves_the_corner_one_setting_at_a_time():
 def test_sweep_command_takes_the_crossing_as_options():
     line = crossings.command("ss_rc_low", "tdc", Path("out"))
     assert line[1:] == ["benches/tdc_sweep.py", "--corner", "ss", "--edges", crossings.TDC_EDGES,
-                        "--out", "out", "--rscale", "0.8", "--cscale", "0.8"]
+                        "--coarse", "9", "--out", "out", "--rscale", "0.8", "--cscale", "0.8"]
 
 
 def record(root, crossing, bench, status=0):
