@@ -139,6 +139,10 @@ def last_error(log):
         return "no log"
     lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
     for line in reversed(lines):
+        found = re.search(r"exited with \d+: (.*?)(; see .*)?$", line)
+        if found:
+            return found.group(1)[:200]
+    for line in reversed(lines):
         if any(word in line.lower() for word in ("error", "fail", "stops", "ends at", "has ")):
             return line[:200]
     return lines[-1][:200] if lines else "empty log"
