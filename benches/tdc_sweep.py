@@ -209,7 +209,8 @@ def true_phase(edges, t_ref):
 
 
 def reference_edges(waves, vdd):
-    """Rising edges of ref at the TDC clock, past the start-up glitch that uic leaves on it."""
+    """Rising edges of the TDC clock, past the start-up glitch that uic leaves on it. The wave is
+    the dither delay's output (ref_tdc), because the flops decide 48 to 120 ps after ref at code 0."""
     edges = measure.crossings(waves["time"], waves["ref"], vdd / 2, rising=True)
     return edges[edges > SETTLE_NS * 1e-9 / 2]
 

@@ -69,14 +69,14 @@ Ccnt6_4 cnt6_4 0 1f
 
 .option method=trap
 .control
-save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(ref)
+save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.ref_tdc)
 + v(tdc0) v(tdc1) v(tdc2) v(tdc3) v(tdc4) v(tdc5) v(tdc6) v(tdc7)
 + v(cnt2_0) v(cnt2_1) v(cnt2_2) v(cnt2_3) v(cnt2_4) v(cnt6_0) v(cnt6_1) v(cnt6_2) v(cnt6_3) v(cnt6_4)
 run
 let last_time = time[length(time) - 1]
 print last_time
 set wr_singlescale
-wrdata sweep.txt v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(ref)
+wrdata sweep.txt v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.ref_tdc)
 + v(tdc0) v(tdc1) v(tdc2) v(tdc3) v(tdc4) v(tdc5) v(tdc6) v(tdc7)
 + v(cnt2_0) v(cnt2_1) v(cnt2_2) v(cnt2_3) v(cnt2_4) v(cnt6_0) v(cnt6_1) v(cnt6_2) v(cnt6_3) v(cnt6_4)
 .endc

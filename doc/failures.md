@@ -280,3 +280,15 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 **Model bench after the retiming.** With three cycles of latency and the gains at 9892/K and 12742/K, the model bench at tt read 5.20, 4.90 and 5.08 MHz in the three FCW 16 windows, 4.94 MHz at FCW 12 and 4.71 MHz after the change from 16 to 12, with up to 1.92 dB of peaking, and every window fitted best with a delay of 3 cycles at an rms misfit of 2.9 to 8.7% (a fit allowed 4 cycles gave the same). The relocks took 43 and 28 cycles and the supply step 69, and the cold lock 1.39 µs (`signoff sim` of the model bench at tt on commit bc7ca07 with the deck fix above). The scatter of the three FCW 16 windows is 6.0% against the project's 5%, and is not fixed. Before the retiming the same windows read 5.18 to 5.50 MHz with a scatter of 3.6 to 4.6% (above), and the lower gains now put the two windows of seeds 8 and 9 below the seed-7 window by 2 to 6%.
 
 **Relock read at the limit when the loop never held.** Where no 16-cycle hold starts after a wake or a supply step, the model bench reads the first cycle at which one could still start. The supply step's span held 143 traced readings, one short of what that reading needs to pass 128, so a loop that never held after the step read exactly 128 cycles and the row passed. That is what the sc run of the CI of commit 76d00a8 read (the trace holds no hold after the step). The spans now hold 148 cycles, a test checks the supply step's span against the trace's length, and a span too short to tell a failed relock from a relock of 128 cycles stops the bench.
+
+## Crossings
+
+**Reference-phase sweep rejected for a missing last time point.** The sweep's deck printed no `last_time`, so the check that every run reaches its stop time failed the warm-up run at ss and ff although ngspice had run through (386 and 242 CPU-s, `benches/tdc_sweep.py --corner ss` and `--corner ff`, commit 042956c). The sweep had not run since that check was added. The deck now prints `last_time` as the other decks do.
+
+**Sweep stop time rounded down.** The sweep deck gives its stop time to 0.1 ps, rounded to nearest, and the length check compares it with the unrounded time, so the first full run at ff stopped at "ends at 8.900 ns of 8.900 ns" after its whole transient. The stop time is now rounded up to the deck's grid before both are used.
+
+**Sweep ring at 15 GHz with the header fully on.** In the same ff run the ring ran at 66 ps a cycle with its nodes swinging to 0.727 V, because the deck started every node at 0 with `uic`, and the 100 pF gate filter of the header held pbias at 0 for microseconds. The sweep predates that filter. It now starts the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), as the fixed-code runs do, and the ring at ff, coarse 4, fine 0 runs at 4.80 GHz.
+
+**Sweep code too slow at ss.** At coarse 4 the ring at ss runs at 3.47 GHz, which leaves 7 settled cycles before the warm-up edge against the 8 that the period fit takes, so the run stopped there (430 CPU-s, `make tdc-sweep TDC_CORNER=ss`, commit 0803b95). Coarse 4 was the 4 GHz code at tt. The sweep now takes a code near 4 GHz at each device corner (coarse 2 at ss), where the quarter period is shortest, and the crossings give their own.
+
+**Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure.
