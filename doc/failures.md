@@ -291,4 +291,6 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 
 **Sweep code too slow at ss.** At coarse 4 the ring at ss runs at 3.47 GHz, which leaves 7 settled cycles before the warm-up edge against the 8 that the period fit takes, so the run stopped there (430 CPU-s, `make tdc-sweep TDC_CORNER=ss`, commit 0803b95). Coarse 4 was the 4 GHz code at tt. The sweep now takes a code near 4 GHz at each device corner (coarse 2 at ss), where the quarter period is shortest, and the crossings give their own.
 
-**Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure.
+**Sweep truth taken at ref instead of the TDC clock.** The sweep at ss on edges 0, 2, 4 and 6 read 0 count errors, 0 illegal codes and 0 undecided bits in 40 points, but every decoded octant was exactly 4 above the waveform's and no edge was straddled, so the aperture came out as nan (1852 CPU-s, `make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,2,4,6`, commit 31dea34). The sweep predates the dither delay and took its reference edges at ref, while the flops are clocked by the delay's output, 119.7 ps later at ss and code 0, which is 4 octants at 4.06 GHz. The count check compares steps only, so its figures stand. The sweep now takes its edges at `ref_tdc`.
+
+**Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
