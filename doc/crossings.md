@@ -32,4 +32,10 @@ APERTURE
 
 ### Misses and failures
 
-FAILURES
+Every row of the specification that the dco, ripple and model benches print is met at the three crossings where they ran. The closest is `range_low` at ss_rc_low, where the slowest band runs at 2.985 GHz against 3 GHz. The small capacitors shrink the banks' reach, and the low resistors raise the bias current. At every corner the margin is 0.18 GHz or more, so the crossing binds, and `range_low_rc_low` in `signoff/atarin.toml` now holds the dco bench there in every run.
+
+The same crossing takes the header's headroom. The fitted header conductance is 1.5 mS against 0.21 to 0.49 mS at the other crossings, the ring follows the supply (fit supply coefficient 3.5 against 1.0 to 2.1), and pushing reads 0.219 %/%. The ripple jitter rises to 19.8 ps on the ripple bench and 20.8 ps on the model bench. That meets `ripple_jitter` (35 ps) but misses the stretch row at 20 ps, which gates nothing. It is the case named in the design facts, where low resistors at slow devices take the most headroom from a current-source header, and it is not mended here.
+
+At ff_rc_high the model and ripple benches stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55). The segment's window is planned from a guessed frequency, while the ring runs normally there (the dco bench reads 1.68 to 4.37 GHz and meets every row). That repair is planned separately, so the loop, ripple and TDC rows at this crossing are open.
+
+The commit column gives the head of the tree when each run started. The dco, ripple and model benches, the circuits and the model are the same from commit ae37202 through every commit in the table, and the changes between them are in the sweep, the crossings script and the documents. `+changes` marks a run that started with uncommitted edits, which were in the sweep alone.
