@@ -38,7 +38,8 @@ BENCHES = {
 # longest first
 RUN_ORDER = ("tdc", "model", "dco", "ripple")
 
-# The sweep is the longest run, so it covers the two edges that the two flop polarities decide.
+# The sweep is the longest run, so it covers edges 0 and 4 alone, where the count steps and where
+# the logic switches between the two count captures.
 TDC_EDGES = "0,4"
 
 # rows of the sweep with their maximum, as the loop bench's count check reads them

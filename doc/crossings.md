@@ -28,7 +28,11 @@ The sweep's rows are our own. `tdc_count_errors` counts decoded phase steps that
 
 ### Aperture of the TDC
 
-APERTURE
+The aperture is the delay from the TDC clock (the dither delay's output, `ref_tdc`) crossing half supply to the ring state that the StrongARM flops decide on. The behavioural sense model decides at a fixed `tdc_aperture` of 7.5 ps. We measured it with the reference-phase sweep at fine 0 and thermometer 7 on a code near 4 GHz, where the quarter period is shortest. Edges 0 and 4 are the rising and falling crossings of pair 1. The count steps at edge 0, and the logic switches from the p6 capture to the p2 capture at edge 4. Each edge is swept in 1 ps steps over ±4 ps around the planned centre, and the aperture is the midpoint between the last point decoded in the octant below and the first decoded in the octant above.
+
+APERTURE_TABLE
+
+At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
 
 ### Misses and failures
 

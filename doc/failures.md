@@ -293,4 +293,6 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 
 **Sweep truth taken at ref instead of the TDC clock.** The sweep at ss on edges 0, 2, 4 and 6 read 0 count errors, 0 illegal codes and 0 undecided bits in 40 points, but every decoded octant was exactly 4 above the waveform's and no edge was straddled, so the aperture came out as nan (1852 CPU-s, `make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,2,4,6`, commit 31dea34). The sweep predates the dither delay and took its reference edges at ref, while the flops are clocked by the delay's output, 119.7 ps later at ss and code 0, which is 4 octants at 4.06 GHz. The count check compares steps only, so its figures stand. The sweep now takes its edges at `ref_tdc`.
 
+**Sweep centred early at ss.** With the edges taken at `ref_tdc`, the sweeps at ss (105 °C) and at ss devices and -10 °C, both centred on the 7.5 ps of tt, decided edges 0 and 4 at 11.05 to 11.13 ps, between the last two of their nine points (`make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4` and `make crossings`, commit ec5eda4). The sweep is now centred by device corner, at 11.0 ps for ss.
+
 **Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
