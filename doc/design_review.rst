@@ -53,7 +53,8 @@ covers the finding today. "Open" means the test or run that must cover it does n
        is at least a quarter period from the reference.
      - Reference phase sweep on transistors across one DCO period (``make tdc-sweep``); loop bench count check.
      - Built. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
-       tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps; ss and ff are not swept.
+       tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps. At ss (edges 0 and 4) and ff
+       (edge 0) the sweeps on this macro gave 0 count errors in 20 and 10 points (``doc/crossings.md``).
    * - R5
      - A single park device leaves every stage with A equal to B after release, a DC state that weak keepers
        cannot break.
@@ -227,7 +228,9 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Target a quarter period less 10 ps, and rerun the reference-phase sweep centred on the measured aperture
        at ss and ff.
      - ``make tdc-sweep`` at ss and ff.
-     - Open. The sweep has run at tt only.
+     - Open. The sweep now takes its edges at the TDC clock. The aperture is 11.05 to 11.13 ps at ss (edges 0
+       and 4, 4.06 GHz) and 6.0 ps at ff (edge 0, 4.80 GHz), against 7.5 ps at tt before the dither delay,
+       with 0 count errors, and the sweep is centred by corner. The capture window is not retargeted yet.
    * - R27
      - At ss 15K is 46.5 MHz against 2F of 60 to 68 MHz, so the nearest fine code can leave 5.5K of residual.
      - Serious

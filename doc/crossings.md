@@ -32,7 +32,7 @@ The aperture is the delay from the TDC clock (the dither delay's output, `ref_td
 
 APERTURE_TABLE
 
-At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
+At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. At ff they decide 1.5 ps earlier, at 6.0 ps on edge 0, well inside the sweep. The sweep is now centred at 11.0 ps for ss and 6.0 ps for ff. The rerun at ss on that centre is in the table, and a rerun at ff on its own centre was not made. The sense model's single 7.5 ps is therefore 3.6 ps early at ss and 1.5 ps late at ff. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
 
 ### Misses and failures
 
