@@ -168,12 +168,13 @@ TDC_EDGES ?= 0,1,2,3,4,5,6,7
 tdc-sweep: build
 	$(PYTHON) benches/tdc_sweep.py --corner $(TDC_CORNER) --edges $(TDC_EDGES) --out build/tdc_sweep/$(TDC_CORNER)
 
-# Shortest bench of each block, once, at each crossing (doc/crossings.md), three benches at once
+# Shortest bench of each block, once, at each crossing (Crossings in the datasheet), three benches at once
 # with one ngspice run each. dco stands for the oscillator, banks, header, bias, counter and output
 # buffer, ripple for the bias against supply ripple, model for the loop on the blocks fitted at the
 # crossing, and the reference-phase sweep (edges 0 and 4) for the TDC and count capture. therm is not
 # run, because its mismatch rows hold at tt alone, and neither is the transistor loop, which is the
-# model bench followed by a long run. The whole target takes about CROSSINGS_CPU CPU-s.
+# model bench followed by a long run. The whole target takes about 12,400 CPU-s, of which the two
+# sweeps at ff devices are about 2900 CPU-s each by estimate.
 crossings: build
 	$(PYTHON) benches/crossings.py --out build/crossings --jobs 3
 

@@ -54,7 +54,7 @@ covers the finding today. "Open" means the test or run that must cover it does n
      - Reference phase sweep on transistors across one DCO period (``make tdc-sweep``); loop bench count check.
      - Built. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
        tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps. At ss (edges 0 and 4) and ff
-       (edge 0) the sweeps on this macro gave 0 count errors in 20 and 10 points (``doc/crossings.md``).
+       (edge 0) the sweeps on this macro gave 0 count errors in 20 and 10 points (datasheet, Crossings).
    * - R5
      - A single park device leaves every stage with A equal to B after release, a DC state that weak keepers
        cannot break.

@@ -105,7 +105,7 @@ and the tests are
 | `ring-start` | ring start-up from the parked state and from all nodes at 0 |
 | `spread` | free-running ring at the band corners at tt, ss, ff and sc (`--wire 2` doubles the wire loads) |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors, at tt or `TDC_CORNER` |
-| `crossings` | the shortest bench of each block once at each crossing, four crossings in all (`benches/crossings.py`, `doc/crossings.md`) |
+| `crossings` | the shortest bench of each block once at each crossing, four crossings in all (`benches/crossings.py`, results under Crossings in the datasheet) |
 | `dither` | block testbench of the dither delay at tt |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
