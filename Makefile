@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
+  tdc-sweep crossings spread dither plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
   datasheet-tables logic-tables jitter-seeds detector-errors clean
 
 all: build
@@ -190,8 +190,21 @@ PYTHON_EXE ?= python3
 layout-plot:
 	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/atarin/base/6_final.gds --out doc/layout.png
 
+# reference-phase sweep at one device corner; TDC_EDGES=0,2,4,6 is the count-critical half
+TDC_CORNER ?= tt
+TDC_EDGES ?= 0,1,2,3,4,5,6,7
 tdc-sweep: build
-	$(PYTHON) benches/tdc_sweep.py --corner tt --out build/tdc_sweep
+	$(PYTHON) benches/tdc_sweep.py --corner $(TDC_CORNER) --edges $(TDC_EDGES) --out build/tdc_sweep/$(TDC_CORNER)
+
+# Shortest bench of each block, once, at each crossing (Crossings in the datasheet), three benches at once
+# with one ngspice run each. dco stands for the oscillator, banks, header, bias, counter and output
+# buffer, ripple for the bias against supply ripple, model for the loop on the blocks fitted at the
+# crossing, and the reference-phase sweep (edges 0 and 4) for the TDC and count capture. therm is not
+# run, because its mismatch rows hold at tt alone, and neither is the transistor loop, which is the
+# model bench followed by a long run. The whole target takes about 12,400 CPU-s, of which the two
+# sweeps at ff devices are about 2900 CPU-s each by estimate.
+crossings: build
+	$(PYTHON) benches/crossings.py --out build/crossings --jobs 3
 
 clean:
 	rm -rf build

@@ -286,3 +286,18 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 The figures below come from the stock ORFS flow of `flow/config.mk` and from OpenROAD's timing of its results at the slow and the fast libraries, one corner a session, with the 5% derate of `flow/atarin_logic.sdc` (the flow bench, `benches/flow.py`). Placed figures use placement parasitics after the clock tree, and routed figures the flow's extracted SPEF.
 
 **Setup 29 ps from the limit after the clock tree.** The first trial ran with no setup margin (`SETUP_SLACK_MARGIN = 0`). The flow's synthesis maps the adders onto the kit's full and half adders, the weak HAxp5 among them, and gave 12,883 cells and 1,473 µm² against 15,878 cells in `make synth-timing`. Its worst setup path at the slow libraries runs from `sequencer.residual[1]` through the residual's adder chain to `sequencer.integral_kept[8]`, with +0.33 ns of slack before placement and +0.029 ns after the clock tree. Repair at the clock tree saw no violation and changed nothing, so any later loss would have missed setup. The routed design still read +0.169 ns at the slow libraries (repair after global routing), hold +0.027 ns at the fast ones, no routing or antenna violation, in 40 CPU-minutes (trial with `flow/run_flow.sh` on 3 threads, before the margin). The flow now repairs with a setup margin of 100 ps, and the placed bench reads +0.162 ns after the clock tree (`signoff sim` of `flow_placed`, commit 1fff34b).
+## Crossings
+
+**Reference-phase sweep rejected for a missing last time point.** The sweep's deck printed no `last_time`, so the check that every run reaches its stop time failed the warm-up run at ss and ff although ngspice had run through (386 and 242 CPU-s, `benches/tdc_sweep.py --corner ss` and `--corner ff`, commit 042956c). The sweep had not run since that check was added. The deck now prints `last_time` as the other decks do.
+
+**Sweep stop time rounded down.** The sweep deck gives its stop time to 0.1 ps, rounded to nearest, and the length check compares it with the unrounded time, so the first full run at ff stopped at "ends at 8.900 ns of 8.900 ns" after its whole transient. The stop time is now rounded up to the deck's grid before both are used.
+
+**Sweep ring at 15 GHz with the header fully on.** In the same ff run the ring ran at 66 ps a cycle with its nodes swinging to 0.727 V, because the deck started every node at 0 with `uic`, and the 100 pF gate filter of the header held pbias at 0 for microseconds. The sweep predates that filter. It now starts the bias at its operating point from a short `.op` of the bias alone (`benches/bias_op.sp`), as the fixed-code runs do, and the ring at ff, coarse 4, fine 0 runs at 4.80 GHz.
+
+**Sweep code too slow at ss.** At coarse 4 the ring at ss runs at 3.47 GHz, which leaves 7 settled cycles before the warm-up edge against the 8 that the period fit takes, so the run stopped there (430 CPU-s, `make tdc-sweep TDC_CORNER=ss`, commit 0803b95). Coarse 4 was the 4 GHz code at tt. The sweep now takes a code near 4 GHz at each device corner (coarse 2 at ss), where the quarter period is shortest, and the crossings give their own.
+
+**Sweep truth taken at ref instead of the TDC clock.** The sweep at ss on edges 0, 2, 4 and 6 read 0 count errors, 0 illegal codes and 0 undecided bits in 40 points, but every decoded octant was exactly 4 above the waveform's and no edge was straddled, so the aperture came out as nan (1852 CPU-s, `make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,2,4,6`, commit 31dea34). The sweep predates the dither delay and took its reference edges at ref, while the flops are clocked by the delay's output, 119.7 ps later at ss and code 0, which is 4 octants at 4.06 GHz. The count check compares steps only, so its figures stand. The sweep now takes its edges at `ref_tdc`.
+
+**Sweep centred early at ss.** With the edges taken at `ref_tdc`, the sweeps at ss (105 °C) and at ss devices and -10 °C, both centred on the 7.5 ps of tt, decided edges 0 and 4 at 11.05 to 11.13 ps, between the last two of their nine points (`make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4` and `make crossings`, commit ec5eda4). The sweep is now centred by device corner, at 11.0 ps for ss.
+
+**Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
