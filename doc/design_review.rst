@@ -55,7 +55,7 @@ says which.
      - Count on p0, retime on p2 and p6 with a capture each, and let the TDC fraction pick the capture whose edge
        is at least a quarter period from the reference.
      - Reference phase sweep on transistors across one DCO period (``make tdc-sweep``); loop bench count check.
-     - Built. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
+     - Closed. At tt the sweep gave 0 count errors in 80 reference edges, and the loop bench 0 count errors at
        tt, ss and ff. The sweep covered each octant edge from -4 to +1.7 ps. At ss (edges 0 and 4) and ff
        (edge 0) the sweeps on this macro gave 0 count errors in 20 and 10 points (datasheet, Crossings).
    * - R5
