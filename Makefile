@@ -20,7 +20,7 @@ LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
   tdc-sweep crossings spread dither plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
-  datasheet-tables logic-tables jitter-seeds detector-errors clean
+  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap clean
 
 all: build
 
@@ -205,6 +205,18 @@ tdc-sweep: build
 # sweeps at ff devices are about 2900 CPU-s each by estimate.
 crossings: build
 	$(PYTHON) benches/crossings.py --out build/crossings --jobs 3
+
+# area estimate of the analog macro from the schematic, by block
+area:
+	$(PYTHON) -m atarin.area
+
+# capacitance per fin of the PMOS capacitor that the area estimate assumes for the header gate filter
+mos-cap:
+	mkdir -p build/mos_cap
+	$(SPICEINIT) > build/mos_cap/.spiceinit
+	ln -sfn ../../circuits build/mos_cap/circuits
+	cd build/mos_cap && ngspice -b ../../benches/mos_cap.sp > mos_cap.log 2>&1
+	grep -E '^(bias|vsg|farad_per_fin) =' build/mos_cap/mos_cap.log
 
 clean:
 	rm -rf build

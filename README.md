@@ -129,6 +129,8 @@ and the tests are
 | `settle-sc` | the loop bench's behavioural settle at sc with FCW 13 and 16, without the transistor loop run |
 | `jitter-seeds` | the seeded behavioural jitter run over six fixed seeds on the fit of a model bench run (`JITTER_RUN`), the scatter behind the limits of `random_jitter_model_check` |
 | `detector-errors` | seeded runs in lock, 20,100 reference edges in all, counting detector reads more than one LSB from the model oscillator's phase (`JITTER_RUN`) |
+| `area` | area estimate of the analog macro by block from the schematic's fins and capacitors (`atarin/area.py`) |
+| `mos-cap` | capacitance per fin of a 20 nm PMOS capacitor at the header gate filter's bias at tt, the figure behind the area estimate's MOS density (`benches/mos_cap.sp`) |
 
 Four planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_layout` drops the corner settings from the flow's configuration, so the flow maps and repairs the logic at the platform's default, the fast libraries, alone. The placed bench then reads −0.071 ns of setup slack at the slow libraries (`flow_placed_setup`), against +0.162 ns without the fault. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 
