@@ -280,7 +280,7 @@ def total(blocks):
 
 
 def table(blocks):
-    rows = ["| Block | Transistors | Fins | Device area (um2) | Capacitance (pF) | Capacitor area (um2) | Total (um2) |",
+    rows = ["| Block | Transistors | Fins | Device area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Total (µm²) |",
             "|---|---:|---:|---:|---:|---:|---:|"]
 
     def row(label, block):
@@ -317,8 +317,8 @@ def main(argv=None):
     print()
     print(f"Fin pitch {FIN_PITCH_UM * 1e3:.0f} nm, gate pitch {GATE_PITCH_UM * 1e3:.0f} nm, "
           f"layout overhead {LAYOUT_OVERHEAD}x.")
-    print(f"MOS capacitor {MOS_DENSITY * 1e15:.1f} fF/um2 ({whole.mos_farad * 1e12:.3f} pF), "
-          f"MOM capacitor {MOM_DENSITY * 1e15:.1f} fF/um2 ({whole.mom_farad * 1e12:.3f} pF).")
+    print(f"MOS capacitor {MOS_DENSITY * 1e15:.1f} fF/µm² ({whole.mos_farad * 1e12:.3f} pF), "
+          f"MOM capacitor {MOM_DENSITY * 1e15:.1f} fF/µm² ({whole.mom_farad * 1e12:.3f} pF).")
     print(f"{whole.resistors} resistors, {whole.ohms / 1e3:,.1f} kOhm in all, are not in the area.")
     return 0
 
