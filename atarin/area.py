@@ -27,7 +27,7 @@ MOS_FARAD_PER_FIN = 0.044e-15
 MOS_DENSITY = MOS_FARAD_PER_FIN / (FIN_PITCH_UM * GATE_PITCH_UM * LAYOUT_OVERHEAD)
 
 # Interdigitated metal fingers on the lower layers. The kit has no capacitor device and no
-# capacitance table to take this from, so it is an assumption on the low side.
+# capacitance table to take this from, so the figure is an assumption.
 MOM_DENSITY = 2e-15
 
 # Only the header's gate filter is a MOS capacitor. It holds a bias, so its voltage coefficient
