@@ -148,7 +148,7 @@ The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a re
 
 The logic is placed and routed by the stock ORFS flow on the ASAP7 RVT cells (`flow/config.mk`, run by `flow/run_flow.sh` or `make flow`). Synthesis reads the SystemVerilog through slang and maps at the slow libraries, because the platform's default is the fast corner. Placement, the clock tree and routing repair at the slow and the fast corner with a setup margin of 100 ps and a hold margin of 20 ps, at 50% core utilization. The constraints (`flow/atarin_logic.sdc`) are in the kit's units, ps and fF. They set 4000 ps on `ref_clk`, a 5% derate early and late, and 400 ps of input and output delay on the macro's ports against the rising edge of ref, so the TDC and count inputs, sampled on the falling edge, have 1600 ps. `rst_n` is a false path, and the register file's flops, clocked by `reg_write`, are left untimed as in `make synth-timing`.
 
-The flow bench (`benches/flow.py`, bench `flow`) runs the whole flow into its own folder and times `6_final.odb` with the flow's extracted `6_final.spef` in OpenROAD, one session for each corner with only that corner's libraries loaded. It checks antennas on the routed design and counts the detailed router's remaining violations, whose report must agree with its log. `flow_placed` (`benches/flow.py --placed`) stops the same flow after the clock tree and its repair, and times `4_cts.odb` with placement parasitics. A missing result, report or section, or a line that does not parse, stops either bench with an error. Power is printed only from the gate-level replay of `benches/logic_power.py` on the routed netlist, and the bench says so where that module is absent.
+The flow bench (`benches/flow.py`, bench `flow`) runs the whole flow into its own folder and times `6_final.odb` with the flow's extracted `6_final.spef` in OpenROAD, one session for each corner with only that corner's libraries loaded. It checks antennas on the routed design and counts the detailed router's remaining violations, whose report must agree with its log. `flow_placed` (`benches/flow.py --placed`) stops the same flow after the clock tree and its repair, and times `4_cts.odb` with placement parasitics. A missing result, report or section, or a line that does not parse, stops either bench with an error. Power comes from the gate-level replay of `benches/logic_power.py` on the routed netlist and its SPEF, and a replay that fails stops the bench.
 
 | Figure | Meaning |
 |---|---|
@@ -157,7 +157,7 @@ The flow bench (`benches/flow.py`, bench `flow`) runs the whole flow into its ow
 | `violations` | routing violations (`drc_violations`) plus nets with antenna violations (`antenna_nets`), routed bench only |
 | `area_um2`, `cells` | area and count of the logic's cells, fill, decap and tap cells left out |
 | `core_area_um2`, `die_area_um2`, `die_width_um` | floorplan |
-| `power_mw` | power at 250 MHz and the TT libraries from the replay, where it is built |
+| `power_mw` | power at 250 MHz and the TT libraries from the replay, the higher of FCW 16 and 12 (`power_fcw16_*` and `power_fcw12_*` give each part) |
 | `cpu_s` | CPU time of the bench and every tool it ran |
 
 Run by `signoff sim` of the flow bench on commits 1fff34b and 0eaa35e, which gave the same figures (2 threads):
