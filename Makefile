@@ -19,7 +19,7 @@ LOGIC_SOURCES := model/atarin_cosim.sv rtl/atarin_reset_sync.sv rtl/atarin_sync.
 LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-module atarin_cosim --CFLAGS -fpic
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
-  tdc-sweep spread dither plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
+  tdc-sweep spread dither count-capture plots synth-timing dco-plot dco-runs jitter-plot logic-tables jitter-seeds detector-errors clean
 
 all: build
 
@@ -157,6 +157,25 @@ dither:
 	  > $(DITHER_RUN)/signoff.inc
 	cd $(DITHER_RUN) && ngspice -b ../../benches/ref_dither.sp > ref_dither.log 2>&1
 	grep -E '^[a-z_0-9]+ = ' $(DITHER_RUN)/ref_dither.log
+
+# counter and retime capture on ideal full-swing ring phases at CAPTURE_CORNER (tt, ss or ff)
+CAPTURE_CORNER ?= tt
+CAPTURE_tt := TT 0.7 25 1.0
+CAPTURE_ss := SS 0.665 105 1.2
+CAPTURE_ff := FF 0.735 -10 0.8
+CAPTURE_SET = $(CAPTURE_$(CAPTURE_CORNER))
+CAPTURE_RUN = build/count_capture/$(CAPTURE_CORNER)
+count-capture:
+	test -n "$(CAPTURE_SET)"
+	mkdir -p $(CAPTURE_RUN)
+	$(SPICEINIT) > $(CAPTURE_RUN)/.spiceinit
+	printf '%s\n' '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_$(word 1,$(CAPTURE_SET)).pm' \
+	  '.param vdd=$(word 2,$(CAPTURE_SET)) rscale=$(word 4,$(CAPTURE_SET)) cscale=$(word 4,$(CAPTURE_SET)) wire=1' \
+	  '.temp $(word 3,$(CAPTURE_SET))' \
+	  $(foreach cell,counter retime,'.include $(CURDIR)/circuits/$(cell).sp') > $(CAPTURE_RUN)/signoff.inc
+	cd $(CAPTURE_RUN) && ngspice -b $(CURDIR)/benches/count_capture.sp > count_capture.log 2>&1
+	grep -E '^([a-z_0-9]+ = |simulation stopped)' $(CAPTURE_RUN)/count_capture.log
+	! grep -q 'simulation stopped' $(CAPTURE_RUN)/count_capture.log
 
 # synthesis of the logic and its setup and hold at the slow and fast libraries, 5% derate
 synth-timing:

@@ -62,8 +62,23 @@ def _positive(value, name):
 
 # Tone transfer
 
+class ToneFit(NamedTuple):
+    transfer: np.ndarray
+    spread: np.ndarray
+    known_gain: float
+
+
+# Residual bins each side of a tone that give its noise
+SPREAD_BINS = 6
+
+
 def tone_transfer(samples_in, samples_out, sample_rate_hz, tone_hz):
-    """Complex transfer out/in at each tone, one value per tone.
+    """Complex transfer out/in at each tone, one value per tone (see tone_fit)."""
+    return tone_fit(samples_in, samples_out, sample_rate_hz, tone_hz).transfer
+
+
+def tone_fit(samples_in, samples_out, sample_rate_hz, tone_hz, known=None):
+    """Complex transfer out/in at each tone, with its spread and the gain of a known record.
 
     Both records take one sample per reference cycle and are fitted by least
     squares with a constant, a linear trend and a sine and cosine per tone.
@@ -72,6 +87,12 @@ def tone_transfer(samples_in, samples_out, sample_rate_hz, tone_hz):
     tone needs at least two whole periods in the record, must lie below half
     the sample rate and at least one record resolution (rate / length) from
     the next, and must stand clear of the noise in the input record.
+
+    A known record (a disturbance whose shape is known, such as injected
+    noise through the loop) is fitted to the output beside the tones, so it
+    does not leak into them. The spread of each transfer is its standard
+    deviation from the output's fit residual in the SPREAD_BINS record bins
+    either side of the tone.
     """
     samples_in = _record(samples_in, "input record")
     samples_out = _record(samples_out, "output record")
@@ -107,6 +128,20 @@ def tone_transfer(samples_in, samples_out, sample_rate_hz, tone_hz):
     coefficients, _, rank, _ = np.linalg.lstsq(design, np.column_stack([samples_in, samples_out]), rcond=None)
     if rank < parameters:
         raise ValueError("tone fit is singular; check the tones against the record")
+    known_gain = 0.0
+    if known is not None:
+        known = _record(known, "known record")
+        if known.size != count:
+            raise ValueError(f"known record has {known.size} samples against {count}")
+        with_known = np.column_stack([design, known])
+        output, _, rank, _ = np.linalg.lstsq(with_known, samples_out, rcond=None)
+        if rank < parameters + 1:
+            raise ValueError("tone fit is singular with the known record")
+        coefficients[:, 1] = output[:-1]
+        known_gain = float(output[-1])
+        residual_out = samples_out - with_known @ output
+    else:
+        residual_out = samples_out - design @ coefficients[:, 1]
     phasors = coefficients[2:2 + tones.size] - 1j * coefficients[2 + tones.size:]
 
     # Each tone must stand clear of the input fit residual
@@ -120,7 +155,18 @@ def tone_transfer(samples_in, samples_out, sample_rate_hz, tone_hz):
         raise ValueError(
             f"tone {tones[k]:.6g} Hz is not in the input record (amplitude {amplitude[k]:.3g}, "
             f"fit residual {spread:.3g} rms)")
-    return phasors[:, 1] / phasors[:, 0]
+
+    # Spread of each transfer from the output residual beside its tone
+    spectrum = np.abs(np.fft.rfft(residual_out)) * 2 / count
+    tone_bins = np.rint(tones / resolution).astype(int)
+    spreads = []
+    for k, centre in enumerate(tone_bins):
+        near = [b for b in range(centre - SPREAD_BINS, centre + SPREAD_BINS + 1)
+                if 0 < b < spectrum.size and np.min(np.abs(tone_bins - b)) > 1]
+        if not near:
+            raise ValueError(f"tone {tones[k]:.6g} Hz has no residual bins beside it")
+        spreads.append(math.sqrt(float(np.mean(spectrum[near] ** 2))) / amplitude[k])
+    return ToneFit(phasors[:, 1] / phasors[:, 0], np.array(spreads), known_gain)
 
 
 # Closed-loop bandwidth
@@ -237,16 +283,23 @@ def _stable(proportional, integral, delay_cycles):
     return bool(np.all(np.abs(roots) > 1.0))
 
 
-def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS):
+def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS, spread=None):
     """Loop gains and delay whose response pi_loop_response fits the complex transfer at the
     tones best, by least squares over a grid refined about its best point, and the half-power
     frequency and peaking of that fitted response. Every tone takes part, so the corner
-    carries less of the noise of the two tones that bracket it. A fit whose rms misfit
-    exceeds FIT_MISFIT_MAX of the rms transfer, or an unstable fit, is refused."""
+    carries less of the noise of the two tones that bracket it. Given the spread of each
+    transfer, each tone is weighted by its inverse square. A fit whose rms misfit exceeds
+    FIT_MISFIT_MAX of the rms transfer, or an unstable fit, is refused."""
     tones = _increasing(tone_hz, "tone_hz", minimum=3)
     transfer = _record(transfer, "transfer", complex_ok=True)
     if transfer.size != tones.size:
         raise ValueError(f"tone_hz and transfer differ in length ({tones.size} against {transfer.size})")
+    weights = np.ones(tones.size)
+    if spread is not None:
+        spread = _record(spread, "spread")
+        if spread.size != tones.size or np.any(spread <= 0):
+            raise ValueError("spread must hold one positive value a tone")
+        weights = np.min(spread) ** 2 / spread ** 2
     sample_rate_hz = _positive(sample_rate_hz, "sample_rate_hz")
     if tones[0] <= 0 or tones[-1] >= sample_rate_hz / 2:
         raise ValueError(f"tones must lie between 0 and half the sample rate ({sample_rate_hz / 2:.6g} Hz)")
@@ -258,15 +311,16 @@ def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS):
             p_grid, i_grid = (np.exp(np.linspace(low[k], high[k], FIT_GRID)) for k in (0, 1))
             p_mesh, i_mesh = np.meshgrid(p_grid, i_grid, indexing="ij")
             error = pi_loop_response(tones, sample_rate_hz, p_mesh, i_mesh, delay) - transfer
-            cost = np.sum(np.abs(error) ** 2, axis=-1)
+            cost = np.sum(weights * np.abs(error) ** 2, axis=-1)
             k, m = np.unravel_index(int(np.argmin(cost)), cost.shape)
             centre = np.log([p_grid[k], i_grid[m]])
             half = (high - low) / 8
             low, high = centre - half, centre + half
         if best is None or cost[k, m] < best[0]:
             best = (float(cost[k, m]), float(p_grid[k]), float(i_grid[m]), delay)
-    cost, proportional, integral, delay = best
-    misfit = math.sqrt(cost / tones.size) / math.sqrt(float(np.mean(np.abs(transfer) ** 2)))
+    _, proportional, integral, delay = best
+    error = pi_loop_response(tones, sample_rate_hz, proportional, integral, delay) - transfer
+    misfit = math.sqrt(float(np.mean(np.abs(error) ** 2)) / float(np.mean(np.abs(transfer) ** 2)))
     if misfit > FIT_MISFIT_MAX:
         raise ValueError(f"no loop fits the transfer: rms misfit {misfit:.3g} of the rms transfer")
     if not _stable(proportional, integral, delay):
@@ -281,6 +335,26 @@ def fit_pi_loop(tone_hz, transfer, sample_rate_hz, delays=FIT_DELAYS):
     corner = math.exp(math.log(grid[j - 1]) + share * math.log(grid[j] / grid[j - 1]))
     peaking = max(0.0, float(level_db[:j].max()))
     return LoopFit(corner, peaking, proportional, integral, delay, misfit)
+
+def error_response(record, proportional, integral, delay_cycles):
+    """A record through 1 / (1 + L) of the sampled PI loop of pi_loop_response, from rest:
+    the part of a disturbance at the oscillator's phase that stays in its output."""
+    record = _record(record, "record")
+    _count(delay_cycles, "delay_cycles", 1)
+    output = np.zeros(record.size)
+    for k in range(record.size):
+        value = record[k]
+        if k >= 1:
+            value += 2 * output[k - 1] - 2 * record[k - 1]
+        if k >= 2:
+            value += record[k - 2] - output[k - 2]
+        if k >= delay_cycles:
+            value -= (proportional + integral) * output[k - delay_cycles]
+        if k >= delay_cycles + 1:
+            value += proportional * output[k - delay_cycles - 1]
+        output[k] = value
+    return output
+
 
 # Step correction
 

@@ -1,11 +1,7 @@
 Counter and retime count capture
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wire=1
-.temp 25
+* corner header and the counter and retime cells, written by make count-capture
+.include signoff.inc
 .option method=trap
-
-.include ../circuits/counter.sp
-.include ../circuits/retime.sp
 
 .param freq=4e9 period={1/freq} edge=20p start=100p
 .param refedge=8p

@@ -124,13 +124,29 @@ def noise_source(stimulus):
     vtime")."""
     if not stimulus.noise:
         return "Vfshift fshift 0 0"
+    return f"Vfshift fshift 0 {pwl(noise_points(stimulus))}"
+
+
+def noise_points(stimulus):
     rng = np.random.default_rng(stimulus.noise_seed)
     points = [(0.0, 0.0)]
     for k in range(stimulus.cycles + 1):
         t_dco = 1 / (stimulus.fcw_at(k) * macro.FREF)
         sigma = NOISE_PS_PER_CYCLE * 1e-12 / math.sqrt(t_dco / macro.FREF)
         points.append(((edge_ns(k) + NOISE_OFFSET_NS) * 1e-9, float(rng.normal(0.0, sigma))))
-    return f"Vfshift fshift 0 {pwl(points)}"
+    return points
+
+
+def noise_phase(stimulus, times_s, f_dco):
+    """Phase in DCO cycles that the injected noise alone adds by each time, the integral of
+    its piecewise-linear source times the DCO frequency."""
+    points = np.array(noise_points(stimulus))
+    time, value = points[:, 0], points[:, 1]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, times_s) - 1, 0, time.size - 2)
+    step = times_s - time[index]
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return f_dco * (area[index] + value[index] * step + 0.5 * slope * step ** 2)
 
 
 def loop_run(corner, tag, oscillator, stimulus, max_step_ps, deck="model_loop.sp"):
@@ -189,9 +205,18 @@ def dco_edges(phase, first_s, last_s):
     return np.interp(whole, cycles, time)
 
 
-def window_bandwidth(window, phase):
+# The injected noise is known, so its share of the output is fitted out beside the tones
+# through the loop's own error response. Its gain comes out near 0.5 at tt rather than 1,
+# because the model's ring pulls its own supply down as it speeds up.
+NOISE_SETTLE_CYCLES = 256
+NOISE_REFITS = 2
+
+
+def window_bandwidth(window, phase, stimulus=None):
     """Closed-loop bandwidth and peaking from the DCO phase at the reference edges of a window,
-    of the sampled PI loop fitted to the transfer at every tone."""
+    of the sampled PI loop fitted to the transfer at every tone, each tone weighted by its
+    spread. Where the stimulus carries noise, the noise's response through the last fit is
+    taken out of the output, and the fit is made again."""
     cycles = np.arange(window.start, window.start + window.cycles)
     delays = np.array([window.delay_s(k) for k in cycles])
     samples = np.array([edge_ns(k) * 1e-9 for k in cycles]) + delays
@@ -199,9 +224,19 @@ def window_bandwidth(window, phase):
     edges = dco_edges(phase, samples[0] - 2e-9, samples[-1] + 2e-9)
     output = response.dco_phase_at(edges, samples, f_dco)
     reference = -f_dco * delays
+    noisy = stimulus is not None and stimulus.noise
+    if noisy:
+        settle = np.arange(max(window.start - NOISE_SETTLE_CYCLES, 0), window.start)
+        times = np.concatenate([np.array([edge_ns(k) * 1e-9 for k in settle]), samples])
+        injected = noise_phase(stimulus, times, f_dco)
     try:
-        transfer = response.tone_transfer(reference, output, macro.FREF, window.tones_hz)
-        result = response.fit_pi_loop(window.tones_hz, transfer, macro.FREF)
+        tones = response.tone_fit(reference, output, macro.FREF, window.tones_hz)
+        result = response.fit_pi_loop(window.tones_hz, tones.transfer, macro.FREF, spread=tones.spread)
+        for _ in range(NOISE_REFITS if noisy else 0):
+            known = response.error_response(injected - injected[0], result.proportional, result.integral,
+                                            result.delay_cycles)[-window.cycles:]
+            tones = response.tone_fit(reference, output, macro.FREF, window.tones_hz, known=known)
+            result = response.fit_pi_loop(window.tones_hz, tones.transfer, macro.FREF, spread=tones.spread)
     except ValueError as failure:
         raise SimulationError(f"bandwidth of window {window.name}: {failure}") from None
     return result.bandwidth_hz / 1e6, result.peaking_db
@@ -405,15 +440,15 @@ def ripple_figures(corner, trace, clock, plan):
             "dj_pp_ps": clock_tie_pp(clock, corner.vdd, plan["rippled"], RIPPLE_WINDOW_CYCLES)}
 
 
-def window_figures(windows, trace, phase, failures):
+def window_figures(stimulus, trace, phase, failures):
     """{window name: (bandwidth MHz, peaking dB)} where the loop holds lock over the window,
     and the unlocked bandwidth with no peaking elsewhere. A locked window whose bandwidth
     can't be read goes to `failures`."""
     measured = {}
-    for window in windows:
+    for window in stimulus.windows:
         if locked_over(trace, window.lead_start, window.start + window.cycles):
             try:
-                measured[window.name] = window_bandwidth(window, phase)
+                measured[window.name] = window_bandwidth(window, phase, stimulus)
             except SimulationError as failure:
                 failures.append(str(failure))
         else:
@@ -503,11 +538,11 @@ def main():
     if not isinstance(runs["high"], Exception):
         trace, phase, _ = runs["high"]
         figures.update(high_figures(trace, high_plan))
-        windows.update(window_figures(high.windows, trace, phase, failures))
+        windows.update(window_figures(high, trace, phase, failures))
     if not isinstance(runs["low"], Exception):
         trace, phase, _ = runs["low"]
         figures["cold_lock_fcw12_us"] = lock_time_us(trace)
-        windows.update(window_figures(low.windows, trace, phase, failures))
+        windows.update(window_figures(low, trace, phase, failures))
     cold = [figures[name] for name in ("cold_lock_fcw16_us", "cold_lock_fcw12_us") if name in figures]
     if len(cold) == 2:
         figures["cold_lock_us"] = max(cold)

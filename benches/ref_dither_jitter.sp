@@ -63,8 +63,9 @@ Xsa4 vdd 0 out ringb ringa q4 strongarm
 Xsa5 vdd 0 out ringb ringa q5 strongarm
 Xsa6 vdd 0 out ringb ringa q6 strongarm
 Xsa7 vdd 0 out ringb ringa q7 strongarm
-Xsync2 vdd 0 ringa out cp2 cn2 retime_sync
-Xsync6 vdd 0 ringb out cp6 cn6 retime_sync
+Xrestorer vdd 0 ringa ringb ra rb retime_restorer
+Xsync2 vdd 0 ra out cp2 cn2 retime_sync
+Xsync6 vdd 0 rb out cp6 cn6 retime_sync
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 Cq2 q2 0 1f

@@ -1,13 +1,11 @@
 * Count retime on ring phases p2 and p6
 
-* Samples ref on one phase and makes the capture clock pair (cp rises once per ref cycle).
-* The buffer and flop follow the counter's, so the capture lands a quarter period after the count moves at every corner.
-.subckt retime_sync vdd vss phase ref cp cn
-* phase buffer
-Np1 pn phase vdd vdd pmos_lvt l=20n nfin=2 $ light ring node load
-Nn1 pn phase vss vss nmos_lvt l=20n nfin=2 $ light ring node load
-Np2 ck pn vdd vdd pmos_lvt l=20n nfin=1    $ matches counter fanout
-Nn2 ck pn vss vss nmos_lvt l=20n nfin=1    $ matches counter fanout
+* Samples ref on one phase's clock and makes the capture clock pair (cp rises once per ref cycle).
+* The clock comes from a level restorer like the counter's, so the capture lands a quarter period after the count moves at every corner.
+.subckt retime_sync vdd vss clkn ref cp cn
+* clock buffer
+Np2 ck clkn vdd vdd pmos_lvt l=20n nfin=2    $ fast rising edge clocks the flop
+Nn2 ck clkn vss vss nmos_lvt l=20n nfin=1    $ light on the restorer
 
 * TSPC flop on ref
 Np3 x1 ref vdd vdd pmos_lvt l=20n nfin=2  $ series pair pull-up
@@ -17,15 +15,14 @@ Np5 b ck vdd vdd pmos_lvt l=20n nfin=1    $ precharge, half period
 Nn4 b a x2 vss nmos_lvt l=20n nfin=3      $ fast discharge beats output glitch
 Nn5 x2 ck vss vss nmos_lvt l=20n nfin=3   $ fast discharge beats output glitch
 Np6 z b vdd vdd pmos_lvt l=20n nfin=2     $ drives clock buffer
-Nn6 z ck x3 vss nmos_lvt l=20n nfin=1     $ slowed to center capture
-Nn7 x3 b vss vss nmos_lvt l=20n nfin=1    $ slowed to center capture
+Nn6 z ck x3 vss nmos_lvt l=20n nfin=2     $ series pair pull-down, as the counter's
+Nn7 x3 b vss vss nmos_lvt l=20n nfin=2     $ series pair pull-down, as the counter's
 
 * capture clock pair
 Np7 cp z vdd vdd pmos_lvt l=20n nfin=3    $ sharp capture edge
 Nn8 cp z vss vss nmos_lvt l=20n nfin=3    $ sharp capture edge
 Np8 cn cp vdd vdd pmos_lvt l=20n nfin=4   $ sharp capture edge
 Nn9 cn cp vss vss nmos_lvt l=20n nfin=4   $ sharp capture edge
-Cw_pn pn vss {0.15f*wire}
 Cw_ck ck vss {0.15f*wire}
 Cw_x1 x1 vss {0.15f*wire}
 Cw_a a vss {0.15f*wire}
@@ -64,9 +61,22 @@ Cw_y3 y3 vss {0.15f*wire}
 Cw_y4 y4 vss {0.15f*wire}
 .ends retime_capture
 
+* Level restorer on p2 and p6, as in the counter: the ring phases swing only to the ring supply,
+* so they drive NMOS pull-downs alone. Each side falls when its phase rises.
+.subckt retime_restorer vdd vss p2 p6 p2n p6n
+Nn1 p2n p2 vss vss nmos_lvt l=20n nfin=10 $ as the counter's, so the two clocks track
+Nn2 p6n p6 vss vss nmos_lvt l=20n nfin=10 $ as Nn1
+Np1 p2n p6n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the pull-downs win quickly
+Np2 p6n p2n vdd vdd pmos_lvt l=20n nfin=1 $ as Np1
+Cw_p2n p2n vss {0.15f*wire}
+Cw_p6n p6n vss {0.15f*wire}
+.ends retime_restorer
+
 .subckt retime vdd vss ref p2 p6 q0 q1 q2 q3 q4 m0 m1 m2 m3 m4 n0 n1 n2 n3 n4
+Xrestorer vdd vss p2 p6 p2n p6n retime_restorer
+
 * count on p2 (cnt2)
-Xsync2 vdd vss p2 ref cp2 cn2 retime_sync
+Xsync2 vdd vss p2n ref cp2 cn2 retime_sync
 Xcnt2_0 vdd vss cp2 cn2 q0 m0 retime_capture
 Xcnt2_1 vdd vss cp2 cn2 q1 m1 retime_capture
 Xcnt2_2 vdd vss cp2 cn2 q2 m2 retime_capture
@@ -74,7 +84,7 @@ Xcnt2_3 vdd vss cp2 cn2 q3 m3 retime_capture
 Xcnt2_4 vdd vss cp2 cn2 q4 m4 retime_capture
 
 * count on p6 (cnt6)
-Xsync6 vdd vss p6 ref cp6 cn6 retime_sync
+Xsync6 vdd vss p6n ref cp6 cn6 retime_sync
 Xcnt6_0 vdd vss cp6 cn6 q0 n0 retime_capture
 Xcnt6_1 vdd vss cp6 cn6 q1 n1 retime_capture
 Xcnt6_2 vdd vss cp6 cn6 q2 n2 retime_capture

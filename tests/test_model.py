@@ -200,3 +200,14 @@ def test_run_all_keeps_other_results_when_one_fails():
     results = model.run_all([("a", good, 2), ("b", bad, 3), ("c", good, 4)])
     assert results["a"] == 4 and results["c"] == 8
     assert isinstance(results["b"], model.SimulationError)
+
+
+def test_noise_phase_integrates_the_source():
+    stimulus = model.Stimulus(40, model.fcw_schedule([(0, 16)]))
+    points = np.array(model.noise_points(stimulus))
+    times = np.linspace(0, points[-1, 0], 200001)
+    values = np.interp(times, points[:, 0], points[:, 1])
+    running = np.concatenate([[0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)])
+    probe = np.array([model.edge_ns(k) * 1e-9 for k in (3, 17, 38)])
+    expected = 4e9 * np.interp(probe, times, running)
+    assert model.noise_phase(stimulus, probe, 4e9) == pytest.approx(expected, rel=1e-4, abs=1e-7)

@@ -223,6 +223,55 @@ def test_fit_is_steadier_than_two_tones_under_noise():
     assert np.std(fits) < np.std(pairs)
 
 
+def test_error_response_is_one_less_the_closed_loop():
+    b, a = sampled_pi_loop(0.09, 0.002, 2)
+    x = np.random.default_rng(5).normal(0, 1.0, 600)
+    expected = lfilter(np.array([1.0, -2.0, 1.0]), a, x)
+    assert response.error_response(x, 0.09, 0.002, 2) == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(ValueError, match="delay_cycles"):
+        response.error_response(x, 0.09, 0.002, 0)
+
+
+def test_known_disturbance_is_fitted_out_beside_the_tones():
+    # A random walk at the oscillator, seen through the loop's error response, scaled by 0.5
+    b, a = sampled_pi_loop(0.09, 0.002, 2)
+    x = multitone(FIT_TONES, settle=4096)
+    walk = np.cumsum(np.random.default_rng(8).normal(0, 0.01, x.size))
+    disturbance = response.error_response(walk, 0.09, 0.002, 2)
+    y = lfilter(b, a, x) + 0.5 * disturbance
+    plain = response.tone_fit(x[4096:], y[4096:], FREF, FIT_TONES)
+    cleaned = response.tone_fit(x[4096:], y[4096:], FREF, FIT_TONES, known=disturbance[4096:])
+    exact = response.pi_loop_response(FIT_TONES, FREF, 0.09, 0.002, 2)
+    assert cleaned.known_gain == pytest.approx(0.5, rel=1e-6)
+    assert cleaned.transfer == pytest.approx(exact, rel=1e-6)
+    assert np.max(np.abs(plain.transfer - exact)) > 100 * np.max(np.abs(cleaned.transfer - exact))
+    with pytest.raises(ValueError, match="known record"):
+        response.tone_fit(x[4096:], y[4096:], FREF, FIT_TONES, known=disturbance[4097:])
+
+
+def test_spread_follows_the_noise_beside_each_tone():
+    b, a = sampled_pi_loop(0.09, 0.002, 2)
+    x = multitone(FIT_TONES, settle=4096)
+    rng = np.random.default_rng(9)
+    quiet = lfilter(b, a, x) + rng.normal(0, 0.001, x.size)
+    loud = lfilter(b, a, x) + rng.normal(0, 0.004, x.size)
+    spread_quiet = response.tone_fit(x[4096:], quiet[4096:], FREF, FIT_TONES).spread
+    spread_loud = response.tone_fit(x[4096:], loud[4096:], FREF, FIT_TONES).spread
+    assert np.mean(spread_loud / spread_quiet) == pytest.approx(4.0, rel=0.25)
+
+
+def test_weighted_fit_leans_on_the_quiet_tones():
+    exact = response.pi_loop_response(FIT_TONES, FREF, 0.09, 0.002, 2)
+    spoilt = exact.copy()
+    spoilt[0] *= 1.15
+    spread = np.array([1.0, 0.05, 0.05, 0.05, 0.05, 0.05])
+    plain = response.fit_pi_loop(FIT_TONES, spoilt, FREF)
+    weighted = response.fit_pi_loop(FIT_TONES, spoilt, FREF, spread=spread)
+    assert abs(weighted.integral / 0.002 - 1) < abs(plain.integral / 0.002 - 1)
+    with pytest.raises(ValueError, match="spread"):
+        response.fit_pi_loop(FIT_TONES, exact, FREF, spread=spread[:-1])
+
+
 def test_stability_of_the_fitted_loop():
     assert response._stable(0.09, 0.002, 2)
     assert not response._stable(1.5, 0.5, 3)

@@ -106,6 +106,7 @@ and the tests are
 | `spread` | free-running ring at the band corners at tt, ss, ff and sc (`--wire 2` doubles the wire loads) |
 | `tdc-sweep` | reference phase swept across one DCO period on transistors |
 | `dither` | block testbench of the dither delay at tt |
+| `count-capture` | counter and retime capture on ideal full-swing ring phases at 4 and 5 GHz, with the capture window at 4 GHz, at `CAPTURE_CORNER` (tt, ss or ff) |
 | `dco-runs`, `dco-plot` | the dco bench at each corner in its own folder, and the tuning curves drawn from those runs (needs matplotlib) |
 | `jitter-plot` | phase noise of the random-jitter budget by source from the last model bench at tt, into `doc/random_jitter_tt.png` (needs matplotlib) |
 | `synth-timing` | the logic synthesised by Yosys onto the ASAP7 RVT cells and timed in OpenSTA at the slow and fast libraries, 4 ns with a 5% derate, pre-layout (`benches/synth_timing.py`) |
@@ -183,7 +184,7 @@ Three behavioural runs share three workers, with a 10 ps step for the first two 
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the fitted FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
-A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
+A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. Each tone is weighted by the inverse square of its spread, which is read from the output's fit residual in the six record bins either side of it. The injected noise is known, so the bench integrates it into the phase it adds to the oscillator, passes that through the error response of the fitted loop, and fits the result to the output beside the tones with a gain of its own. The tones are then read again and the loop refitted, twice. The gain comes out near 0.5 at tt rather than 1, because the model's ring pulls its own supply down as it speeds up. Without this the injected noise set most of the spread of the low tones, which fix the integral gain. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
 
 | Figure | Meaning |
 |---|---|
