@@ -75,6 +75,20 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 **Capture off centre again after the level restorer.** With the counter clocked through the level restorer, the count still comes out right and every capture is correct, but the capture moved toward p6: at tt the margins read 70.9 ps (cnt2 setup) and 50.0 ps (cnt6 hold) at 4 GHz, and 58.2 and 37.7 ps at 5 GHz, with a counter settle of 27.8 ps (`benches/count_capture.sp` at tt with full-swing ideal phases). The cnt6 side is below the T/4 − 10 ps target (52.5 ps at 4 GHz). The counter path must become about 10 ps faster, or the retime be centred again, and both sides checked at ss and ff.
 
+**Capture re-centred on a level restorer of the retime's own.** The retime's phase buffers were still plain inverters on a ring node, sized to follow the counter's old clock buffer, so the counter's level restorer left the capture late against the count. We made three attempts, each read by `make count-capture` (`benches/count_capture.sp` on ideal full-swing phases, one ngspice thread), and give the margins at 4 GHz against the target of 52.5 ps each side.
+
+| Attempt | Change | cnt2 setup | cnt6 hold | Windows by bisection (setup, hold) | Run |
+|---|---|---|---|---|---|
+| before | none, the counter behind its level restorer | 70.9 ps | 50.0 ps | | entry above |
+| 1 | p2 and p6 drive one level restorer like the counter's (10-fin pull-downs, 1-fin cross-coupled PMOS), whose two sides clock the two sync flops through their old 1-fin inverters | 68.1 ps | 52.7 ps | 62 and 55 ps | tt, 830 CPU-s |
+| 2 | as 1, with each sync flop's clock inverter at a 2-fin PMOS and its output pull-down pair back at the counter flop's 2 fins, from the 1 fin that had slowed it to centre the old capture | 59.7 ps | 61.2 ps | 54 and 64 ps | tt, 866 CPU-s |
+
+The first attempt moved the capture by only 2.7 ps, so the restorer is only a little faster than the inverter it replaced. The second is kept. It centres the margins within 1.5 ps at tt, and at 5 GHz it reads 47.0 and 48.8 ps against 58.2 and 37.7 ps before. The counter settles in 27.8 ps and the count and every capture are right at 4 and 5 GHz. The bisection's windows are not centred the same way, because the capture flop's own setup takes about 6 ps from the p2 side while its hold gives the p6 side about 3 ps, so the setup window is the smaller one. The restorer also takes the static current out of the sync buffers, whose PMOS saw 0.3 V of gate drive in the high state on a real ring node. Each of a3 and b3 now carries one 10-fin NMOS gate instead of a 2-fin inverter, as a1 and b1 carry the counter's restorer. At ss and ff the kept design reads 59.0 and 60.6 ps, and 59.4 and 61.8 ps, at 4 GHz, and 46.4 and 48.4 ps, and 47.2 and 49.5 ps, at 5 GHz, with counter settles of 36.8 and 23.7 ps and the count and every capture right (`make count-capture` at ss and ff, 854 and 826 CPU-s). The bisection's windows read 51 and 64 ps at ss and 55 and 64 ps at ff, so at ss the p2 side of the window is 1.5 ps short of 52.5 ps although its margin is not. The tt runs and the model bench below were made on the tree of commit 6040593 before the restorer's devices were put in a subcircuit of their own (`retime_restorer`, same devices and loads), and ss and ff after.
+
+A third attempt aimed at the windows instead of the margins. With the sync flop's output pull-down pair back at 1 fin and the rest as in attempt 2, the bisection alone reads 57 and 58 ps at ss, 58 and 59 ps at tt and 59 and 59 ps at ff (copies of the deck without the 4 and 5 GHz runs, 250, 238 and 251 CPU-s). Its margins and the model bench were not run, so attempt 2 stays in the design. Attempt 3 is the better centre of the capture itself and needs the full `make count-capture` at tt, ss and ff before it replaces attempt 2.
+
+The model bench at tt, whose fixed-code runs load the ring with the retime, then read a ring supply coefficient of 2.50 against 2.39 and a header conductance of 0.338 against 0.330 mS in the fit. Random jitter read 3.95 ps (3.96 before), ripple jitter 11.6 ps (10.8), 9.6 ps without the ripple (8.3), the supply-step relock 63 cycles (66), the drift relocks 30 and 28 cycles as before, the cold lock 1.36 µs (1.39) and the seeded jitter check 1.11 (1.08). The same run carries the new bandwidth measurement, so its bandwidth figures are given in the entry on the scatter (`signoff sim` of the model bench at tt, `build/rows_model`, against `build/rows_model0` on commit ae37202, 794 and 827 CPU-s). The dco bench does not take the retime, and the loop bench and the dither delay's block testbenches, which do, were not rerun.
+
 **Behavioural TDC misreads with the noise on.** `make detector-errors` runs the model in lock at FCW 16 from the fit's lock state (tt fit of the model bench at commit 9741453, code 4, 3, integral 4.90) with seeded ring and header noise sized from the budget, in six runs of 3350 counted edges after a 48-cycle settle (seeds 5101, 5202, 5303, 5404, 5505 and 5606, three at a time). Each read of the logic is compared with eight times the model oscillator's own phase at the dithered edge that clocks the detector, after the constant offset between the two. With the sense model of that commit 31 of 20,100 reads were off by more than one LSB, by up to 5.55 LSB (3, 3, 2, 3 and 5 in five seeds, and 15 in seed 5101, 10 of them between edges 2530 and 2550). The six runs took 2159 s of CPU. We first took the wrong reads for a count off by one ring cycle, and a trial sense model in which a retime edge from the same event as the reference edge waited for the next one read 33 errors on the same runs (2290 s of CPU), so it was not kept.
 
 On the retimed logic (commit d21578a, tt fit of a model bench run on that commit, code 4, 3, integral 4.90) the same target read 29 errors in 20,100 reads, worst 5.55 LSB, in 2631 s of CPU. A run of seed 5101 over 2600 edges with every event of the sense model logged showed the cause. At edge 1426 the reference reached the TDC a few picoseconds before pair 3 fell, and the sense model latched octant 5 with a count of 1, and captured that count at the p6 edge right after. The logic read octant 1, the previous edge's TDC word, with the new count. The TDC's change and the count's change came out of one d_cosim instance within one analog step. d_cosim's code model (the public ngspice source) writes each output's changed flag on every output call in a step, so a second output in the same step marks the TDC bits unchanged, and their change never leaves the instance. The read is then off by the phase's move between the two edges, mostly the dither's, which reaches 5.4 LSB at FCW 16. The TDC and the counter are now two d_cosim blocks (`sense_tdc` and `sense_count`), so each block changes its outputs at most once in a step. Seed 5101 over 1400 edges then read edge 1426 within 0.6 LSB. The TDC block also decides on the ring as it stands 7.5 ps after the reference crosses half supply (`tdc_aperture`), which is where the StrongARM flops decide in the reference-phase sweep at tt. With both changes the target read 0 errors in 20,100 reads, worst 0.59 LSB, in 2683 s of CPU (`make detector-errors` on commit 6d66274 with the same fit).
@@ -278,5 +292,11 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 **Model bench stopped on a phase that stepped back.** The first model bench at tt on the retimed RTL stopped in the FCW 12 window of the low run: the phase written by ngspice read 8700.997 cycles at 2895.30 ns, 0.070 above its neighbours, and fell back by 0.040 on the next point, beyond the bench's 0.01-cycle limit for solver noise (`signoff sim` of the model bench at tt). The solver's own points were smooth there. The point sits on a corner of the noise source, where the solver stacks several points within a femtosecond, and `linearize` fits its line through two of them. The loop deck now writes the solver's points, which the bench already reads with repeated times dropped, and the limit stays.
 
 **Model bench after the retiming.** With three cycles of latency and the gains at 9892/K and 12742/K, the model bench at tt read 5.20, 4.90 and 5.08 MHz in the three FCW 16 windows, 4.94 MHz at FCW 12 and 4.71 MHz after the change from 16 to 12, with up to 1.92 dB of peaking, and every window fitted best with a delay of 3 cycles at an rms misfit of 2.9 to 8.7% (a fit allowed 4 cycles gave the same). The relocks took 43 and 28 cycles and the supply step 69, and the cold lock 1.39 µs (`signoff sim` of the model bench at tt on commit bc7ca07 with the deck fix above). The scatter of the three FCW 16 windows is 6.0% against the project's 5%, and is not fixed. Before the retiming the same windows read 5.18 to 5.50 MHz with a scatter of 3.6 to 4.6% (above), and the lower gains now put the two windows of seeds 8 and 9 below the seed-7 window by 2 to 6%.
+
+**Bandwidth scatter from the injected noise.** After the retiming and the split of the sense model the three FCW 16 windows read 5.21, 4.88 and 4.98 MHz at tt, a scatter of 6.7% against the project's 5% (`signoff sim` of the model bench at tt on commit ae37202, `build/rows_model0`, 827 CPU-s, the same figures as the CI run of commit 62c1e06). The fits of the three windows share their proportional gain within 0.7% (0.0782 to 0.0787), while the integral gain spreads from 0.00142 to 0.00205. The integral gain rests on the lowest tones, whose transfer has a spread of about 4% from the output's residual beside them. A good part of that comes from the oscillator's seeded noise, whose phase rises as 1/f² toward those tones, and the spread at the second tone fell by a third once the noise was taken out (attempt 2). The window lengths and the six-tone fit above were earlier changes to this figure, made before it failed and met the 5% when made. We made three attempts at the present failure, all measurement changes that cost no simulation. The first two were read on the waves of `build/rows_model0`.
+
+1. Each tone weighted by the inverse square of its spread in the PI fit: 5.24, 4.91 and 5.05 MHz, 6.5%. The spreads differ little among the low tones, so the weights barely move the integral gain.
+2. The injected noise taken out of the output. Its phase is known from the stimulus, so it is passed through the error response 1/(1 + L) of the fitted loop and fitted to the output beside the tones with a gain of its own, and the tones are read and fitted again: 5.06, 4.85 and 4.99 MHz, 4.3% (trial script on the bench's functions). The gain reads 0.48 to 0.58, because the model's ring pulls its own supply down as it speeds up, and a second refit moves no window by more than 0.01 MHz.
+3. Both together, as the bench now measures. On the same waves the three windows read 5.06, 4.87 and 5.01 MHz, 3.9%, and every other window reads 4.87 to 5.06 MHz where they read 4.84 to 5.21 MHz before. The model bench with this measurement and the retime of the entry on the capture read 5.08, 4.98 and 5.12 MHz, a scatter of 2.9%, with 4.97 MHz dither off, 4.93 MHz at FCW 12, 4.90 MHz after the change from 16 to 12 and 1.81 dB of peaking (`signoff sim` of the model bench at tt on the tree of commit 6040593, `build/rows_model`, 794 CPU-s against 827 CPU-s for the run before). The old measurement on the waves of that run reads 5.27, 5.00 and 5.10 MHz, 5.2%, so the retime's load on the ring moved the waves but did not clear the failure. This is one run of three windows, and the scatter moved by 1.5 points between two runs of the old measurement on different waves, so the margin to 5% is not large.
 
 **Relock read at the limit when the loop never held.** Where no 16-cycle hold starts after a wake or a supply step, the model bench reads the first cycle at which one could still start. The supply step's span held 143 traced readings, one short of what that reading needs to pass 128, so a loop that never held after the step read exactly 128 cycles and the row passed. That is what the sc run of the CI of commit 76d00a8 read (the trace holds no hold after the step). The spans now hold 148 cycles, a test checks the supply step's span against the trace's length, and a span too short to tell a failed relock from a relock of 128 cycles stops the bench.
