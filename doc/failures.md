@@ -87,7 +87,7 @@ The first attempt moved the capture by only 2.7 ps, so the restorer is only a li
 
 A third attempt aimed at the windows instead of the margins. With the sync flop's output pull-down pair back at 1 fin and the rest as in attempt 2, the bisection alone reads 57 and 58 ps at ss, 58 and 59 ps at tt and 59 and 59 ps at ff (copies of the deck without the 4 and 5 GHz runs, 250, 238 and 251 CPU-s). Its margins and the model bench were not run, so attempt 2 stays in the design. Attempt 3 is the better centre of the capture itself and needs the full `make count-capture` at tt, ss and ff before it replaces attempt 2.
 
-The model bench at tt, whose fixed-code runs load the ring with the retime, then read a ring supply coefficient of 2.50 against 2.39 and a header conductance of 0.338 against 0.330 mS in the fit. Random jitter read 3.95 ps (3.96 before), ripple jitter 11.6 ps (10.8), 9.6 ps without the ripple (8.3), the supply-step relock 63 cycles (66), the drift relocks 30 and 28 cycles as before, the cold lock 1.36 µs (1.39) and the seeded jitter check 1.11 (1.08). The same run carries the new bandwidth measurement, so its bandwidth figures are given in the entry on the scatter (`signoff sim` of the model bench at tt, `build/rows_model`, against `build/rows_model0` on commit ae37202, 794 and 827 CPU-s). The dco bench does not take the retime, and the loop bench and the dither delay's block testbenches, which do, were not rerun.
+The model bench at tt, whose fixed-code runs load the ring with the retime, then read a ring supply coefficient of 2.50 against 2.39 and a header conductance of 0.338 against 0.330 mS in the fit. Random jitter read 3.95 ps (3.96 before), ripple jitter 11.6 ps (10.8), 9.6 ps without the ripple (8.3), the supply-step relock 63 cycles (66), the drift relocks 30 and 28 cycles as before, the cold lock 1.36 µs (1.39) and the seeded jitter check 1.11 (1.08). The same run carries the new bandwidth measurement, so its bandwidth figures are given in the entry on the scatter (`signoff sim` of the model bench at tt, `build/rows_model`, against `build/rows_model0` on commit ae37202, 794 and 827 CPU-s). The dco bench does not take the retime, and at tt it met every row after the change (`signoff sim` of the dco bench at tt, 306 CPU-s). The loop bench and the dither delay's block testbenches, which do, were not rerun.
 
 **Behavioural TDC misreads with the noise on.** `make detector-errors` runs the model in lock at FCW 16 from the fit's lock state (tt fit of the model bench at commit 9741453, code 4, 3, integral 4.90) with seeded ring and header noise sized from the budget, in six runs of 3350 counted edges after a 48-cycle settle (seeds 5101, 5202, 5303, 5404, 5505 and 5606, three at a time). Each read of the logic is compared with eight times the model oscillator's own phase at the dithered edge that clocks the detector, after the constant offset between the two. With the sense model of that commit 31 of 20,100 reads were off by more than one LSB, by up to 5.55 LSB (3, 3, 2, 3 and 5 in five seeds, and 15 in seed 5101, 10 of them between edges 2530 and 2550). The six runs took 2159 s of CPU. We first took the wrong reads for a count off by one ring cycle, and a trial sense model in which a retime edge from the same event as the reference edge waited for the next one read 33 errors on the same runs (2290 s of CPU), so it was not kept.
 
