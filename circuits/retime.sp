@@ -15,8 +15,8 @@ Np5 b ck vdd vdd pmos_lvt l=20n nfin=1    $ precharge, half period
 Nn4 b a x2 vss nmos_lvt l=20n nfin=3      $ fast discharge beats output glitch
 Nn5 x2 ck vss vss nmos_lvt l=20n nfin=3   $ fast discharge beats output glitch
 Np6 z b vdd vdd pmos_lvt l=20n nfin=2     $ drives clock buffer
-Nn6 z ck x3 vss nmos_lvt l=20n nfin=2     $ series pair pull-down, as the counter's
-Nn7 x3 b vss vss nmos_lvt l=20n nfin=2     $ series pair pull-down, as the counter's
+Nn6 z ck x3 vss nmos_lvt l=20n nfin=1     $ weak series pull-down centres the capture
+Nn7 x3 b vss vss nmos_lvt l=20n nfin=1     $ as Nn6
 
 * capture clock pair
 Np7 cp z vdd vdd pmos_lvt l=20n nfin=3    $ sharp capture edge

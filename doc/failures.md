@@ -85,7 +85,7 @@ The figures in this section come from block decks of the bias, header, ring and 
 
 The first attempt moved the capture by only 2.7 ps, so the restorer is only a little faster than the inverter it replaced. The second is kept. It centres the margins within 1.5 ps at tt, and at 5 GHz it reads 47.0 and 48.8 ps against 58.2 and 37.7 ps before. The counter settles in 27.8 ps and the count and every capture are right at 4 and 5 GHz. The bisection's windows are not centred the same way, because the capture flop's own setup takes about 6 ps from the p2 side while its hold gives the p6 side about 3 ps, so the setup window is the smaller one. The restorer also takes the static current out of the sync buffers, whose PMOS saw 0.3 V of gate drive in the high state on a real ring node. Each of a3 and b3 now carries one 10-fin NMOS gate instead of a 2-fin inverter, as a1 and b1 carry the counter's restorer. At ss and ff the kept design reads 59.0 and 60.6 ps, and 59.4 and 61.8 ps, at 4 GHz, and 46.4 and 48.4 ps, and 47.2 and 49.5 ps, at 5 GHz, with counter settles of 36.8 and 23.7 ps and the count and every capture right (`make count-capture` at ss and ff, 854 and 826 CPU-s). The bisection's windows read 51 and 64 ps at ss and 55 and 64 ps at ff, so at ss the p2 side of the window is 1.5 ps short of 52.5 ps although its margin is not. The tt runs and the model bench below were made on the tree of commit 6040593 before the restorer's devices were put in a subcircuit of their own (`retime_restorer`, same devices and loads), and ss and ff after.
 
-A third attempt aimed at the windows instead of the margins. With the sync flop's output pull-down pair back at 1 fin and the rest as in attempt 2, the bisection alone reads 57 and 58 ps at ss, 58 and 59 ps at tt and 59 and 59 ps at ff (copies of the deck without the 4 and 5 GHz runs, 250, 238 and 251 CPU-s). Its margins and the model bench were not run, so attempt 2 stays in the design. Attempt 3 is the better centre of the capture itself and needs the full `make count-capture` at tt, ss and ff before it replaces attempt 2.
+A third attempt aimed at the windows instead of the margins, and is kept. With the sync flop's output pull-down pair back at 1 fin and the rest as in attempt 2, the bisection alone first read 57 and 58 ps at ss, 58 and 59 ps at tt and 59 and 59 ps at ff (copies of the deck without the 4 and 5 GHz runs, 250, 238 and 251 CPU-s). The full `make count-capture` then read margins of 64.6 and 56.2 ps at tt, 65.2 and 54.2 ps at ss and 63.4 and 57.6 ps at ff at 4 GHz, every one above 52.5 ps, with windows of 58 and 59, 57 and 58, and 59 and 59 ps. At 5 GHz the margins are 51.9 and 43.8, 52.6 and 42.1, and 51.3 and 45.3 ps. The count and every capture are right at 4 and 5 GHz at each corner. The margins counted from the counter's settle, which the row does not hold, read 58.4 and 54.2 ps at tt, 56.2 and 51.4 ps at ss and 57.9 and 56.5 ps at ff. The model bench at tt on this retime met every row, with the three FCW 16 windows at a scatter of 1.4%, relocks of 35 and 28 cycles, the supply-step relock 63 cycles, random jitter 3.95 ps and ripple jitter 11.6 ps (`make count-capture` at tt, ss and ff and `signoff sim` of the model bench at tt, on commit c903279 with this change, 792 CPU-s for the model bench).
 
 The model bench at tt, whose fixed-code runs load the ring with the retime, then read a ring supply coefficient of 2.50 against 2.39 and a header conductance of 0.338 against 0.330 mS in the fit. Random jitter read 3.95 ps (3.96 before), ripple jitter 11.6 ps (10.8), 9.6 ps without the ripple (8.3), the supply-step relock 63 cycles (66), the drift relocks 30 and 28 cycles as before, the cold lock 1.36 µs (1.39) and the seeded jitter check 1.11 (1.08). The same run carries the new bandwidth measurement, so its bandwidth figures are given in the entry on the scatter (`signoff sim` of the model bench at tt, `build/rows_model`, against `build/rows_model0` on commit ae37202, 794 and 827 CPU-s). The dco bench does not take the retime, and at tt it met every row after the change (`signoff sim` of the dco bench at tt, 306 CPU-s). The loop bench and the dither delay's block testbenches, which do, were not rerun.
 
