@@ -83,7 +83,7 @@ The figures in this section come from block decks of the bias, header, ring and 
 | 1 | p2 and p6 drive one level restorer like the counter's (10-fin pull-downs, 1-fin cross-coupled PMOS), whose two sides clock the two sync flops through their old 1-fin inverters | 68.1 ps | 52.7 ps | 62 and 55 ps | tt, 830 CPU-s |
 | 2 | as 1, with each sync flop's clock inverter at a 2-fin PMOS and its output pull-down pair back at the counter flop's 2 fins, from the 1 fin that had slowed it to centre the old capture | 59.7 ps | 61.2 ps | 54 and 64 ps | tt, 866 CPU-s |
 
-The first attempt moved the capture by only 2.7 ps, so the restorer is only a little faster than the inverter it replaced. The second is kept. It centres the margins within 1.5 ps at tt, and at 5 GHz it reads 47.0 and 48.8 ps against 58.2 and 37.7 ps before. The counter settles in 27.8 ps and the count and every capture are right at 4 and 5 GHz. The bisection's windows are not centred the same way, because the capture flop's own setup takes about 6 ps from the p2 side while its hold gives the p6 side about 3 ps, so the setup window is the smaller one. The restorer also takes the static current out of the sync buffers, whose PMOS saw 0.3 V of gate drive in the high state on a real ring node. Each of a3 and b3 now carries one 10-fin NMOS gate instead of a 2-fin inverter, as a1 and b1 carry the counter's restorer. At ss and ff the kept design reads 59.0 and 60.6 ps, and 59.4 and 61.8 ps, at 4 GHz, and 46.4 and 48.4 ps, and 47.2 and 49.5 ps, at 5 GHz, with counter settles of 36.8 and 23.7 ps and the count and every capture right (`make count-capture` at ss and ff, 854 and 826 CPU-s). The bisection's windows read 51 and 64 ps at ss and 55 and 64 ps at ff, so at ss the p2 side of the window is 1.5 ps short of 52.5 ps although its margin is not. The tt runs and the model bench below were made on the tree of commit 6040593 before the restorer's devices were put in a subcircuit of their own (`retime_restorer`, same devices and loads), and ss and ff after.
+The first attempt moved the capture by only 2.7 ps, so the restorer is only a little faster than the inverter it replaced. The second centres the margins within 1.5 ps at tt, and at 5 GHz it reads 47.0 and 48.8 ps against 58.2 and 37.7 ps before. The counter settles in 27.8 ps and the count and every capture are right at 4 and 5 GHz. The bisection's windows are not centred the same way, because the capture flop's own setup takes about 6 ps from the p2 side while its hold gives the p6 side about 3 ps, so the setup window is the smaller one. The restorer also takes the static current out of the sync buffers, whose PMOS saw 0.3 V of gate drive in the high state on a real ring node. Each of a3 and b3 now carries one 10-fin NMOS gate instead of a 2-fin inverter, as a1 and b1 carry the counter's restorer. At ss and ff it reads 59.0 and 60.6 ps, and 59.4 and 61.8 ps, at 4 GHz, and 46.4 and 48.4 ps, and 47.2 and 49.5 ps, at 5 GHz, with counter settles of 36.8 and 23.7 ps and the count and every capture right (`make count-capture` at ss and ff, 854 and 826 CPU-s). The bisection's windows read 51 and 64 ps at ss and 55 and 64 ps at ff, so at ss the p2 side of the window is 1.5 ps short of 52.5 ps although its margin is not. The tt runs and the model bench below were made on the tree of commit 6040593 before the restorer's devices were put in a subcircuit of their own (`retime_restorer`, same devices and loads), and ss and ff after.
 
 A third attempt aimed at the windows instead of the margins, and is kept. With the sync flop's output pull-down pair back at 1 fin and the rest as in attempt 2, the bisection alone first read 57 and 58 ps at ss, 58 and 59 ps at tt and 59 and 59 ps at ff (copies of the deck without the 4 and 5 GHz runs, 250, 238 and 251 CPU-s). The full `make count-capture` then read margins of 64.6 and 56.2 ps at tt, 65.2 and 54.2 ps at ss and 63.4 and 57.6 ps at ff at 4 GHz, every one above 52.5 ps, with windows of 58 and 59, 57 and 58, and 59 and 59 ps. At 5 GHz the margins are 51.9 and 43.8, 52.6 and 42.1, and 51.3 and 45.3 ps. The count and every capture are right at 4 and 5 GHz at each corner. The margins counted from the counter's settle, which the row does not hold, read 58.4 and 54.2 ps at tt, 56.2 and 51.4 ps at ss and 57.9 and 56.5 ps at ff. The model bench at tt on this retime met every row, with the three FCW 16 windows at a scatter of 1.4%, relocks of 35 and 28 cycles, the supply-step relock 63 cycles, random jitter 3.95 ps and ripple jitter 11.6 ps (`make count-capture` at tt, ss and ff and `signoff sim` of the model bench at tt, on commit c903279 with this change, 792 CPU-s for the model bench).
 
