@@ -9,7 +9,7 @@ import tomllib
 
 CORNERS = ("tt", "ss", "ff", "sc")
 # Rows of benches that state no source in their own words
-BENCH_SOURCES = {"logic": "RTL", "flow": "routed logic"}
+BENCH_SOURCES = {"logic": "RTL", "flow": "routed logic", "flow_placed": "placed logic"}
 NOT_HELD = "–"
 PENDING = "pending"
 BLOCK_START = "<!-- atarin.datasheet {name} -->"

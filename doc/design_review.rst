@@ -74,9 +74,10 @@ says which.
      - Sum a Vgs/R current with the beta-multiplier current for a flat ring frequency, and size the banks with 5%
        margin over corners and crossings.
      - Temperature fit of the model bench at every corner (``fit_tempco_ppm_k``); relock row; crossings run.
-     - Closed at the corners. The fit gives -312 ppm/K at tt, 0.62% over 20 °C (model bench through ``signoff sim`` at
-       tt, commit 2d09100), and the relock row, whose run drifts 20 °C in standby, is met at every corner (``.ci/run``
-       of commit 62c1e06). The crossings run is not in yet.
+     - Closed at the corners and at three of the four crossings. The fit gives -318 ppm/K at tt, 0.64% over 20 °C,
+       and the relock row, whose run drifts 20 °C in standby, is met at every corner (``.ci/run`` of commit
+       07d64a1). The crossings read relocks of 28 to 32 cycles at ss_cold, ff_hot_low and ss_rc_low, and the
+       model bench does not run at ff_rc_high (R55).
    * - R7
      - The bank capacitors follow cscale, so at ff a 3.35:1 ratio gives 3.49 GHz with every bank on.
      - Serious
@@ -243,9 +244,13 @@ says which.
      - Target a quarter period less 10 ps, and rerun the reference-phase sweep centred on the measured aperture
        at ss and ff.
      - ``make tdc-sweep`` at ss and ff.
-     - Open. The sweep now takes its edges at the TDC clock. The aperture is 11.05 to 11.13 ps at ss (edges 0
-       and 4, 4.06 GHz) and 6.0 ps at ff (edge 0, 4.80 GHz), against 7.5 ps at tt before the dither delay,
-       with 0 count errors, and the sweep is centred by corner. The capture window is not retargeted yet.
+     - Closed. The count capture is re-centred by the retime's own level restorer and a weaker output pull-down,
+       with margins of 64.6 and 56.2 ps at tt, 65.2 and 54.2 ps at ss and 63.4 and 57.6 ps at ff against 52.5 ps
+       at 4 GHz (``make count-capture`` at each corner, commit 142020f). The sweep takes its edges at the TDC clock
+       and is centred by device corner. The aperture is 10.8 to 11.1 ps at ss on its own 11.0 ps centre and 6.0 ps at
+       ff, and 7.5 ps at ff devices hot at the low supply on the 6.0 ps centre, all with 0 count errors
+       (datasheet, Crossings). The ff corner itself was not swept again on its own centre, where its first sweep
+       found 6.0 ps inside the span.
    * - R27
      - At ss 15K is 46.5 MHz against 2F of 60 to 68 MHz, so the nearest fine code can leave 5.5K of residual.
      - Serious
@@ -419,9 +424,10 @@ says which.
        PI loop fitted at all six tones, because the −3 dB point read between the two tones around it
        scattered by 3.7 and 8.2 % on two runs of the same design.
      - ``bw_scatter_pct`` (three FCW 16 windows at tt) and the bandwidth row at every corner.
-     - Open. The bandwidth row is met at every corner (4.84 to 5.12 MHz), but the three FCW 16 windows at tt scatter
-       by 6.7% against the project's 5% (``.ci/run`` of commit 62c1e06, pending ``bw_scatter``), and by 6.66% in the
-       model bench through ``signoff sim`` at tt, commit 2d09100.
+     - Closed. Each tone is weighted by its spread in the fit, and the injected noise is taken out through the fitted
+       loop before the refit. The three FCW 16 windows at tt scatter by 1.4% against the project's 5%, and the
+       bandwidth row reads 4.80 to 4.97 MHz at every corner (``.ci/run`` of commit 07d64a1). The scatter read 6.7%
+       before the change (``.ci/run`` of commit 62c1e06).
    * - R46
      - The loop bench gave the model a 0.1 % frequency offset read from the transistor run it was compared with.
      - Serious
@@ -526,9 +532,11 @@ says which.
        guessed frequency.
      - Minor
      - Plan every window from a measured frequency.
-     - None yet.
-     - Open. No change is recorded against it. The fixed-code runs still plan each segment's window from a predicted
-       frequency (``f_guess_hz``), although the model bench has run at every corner since the corners were set.
+     - ``make crossings`` (ff_rc_high).
+     - Open. The fixed-code runs still plan each segment's window from a predicted frequency (``f_guess_hz``). At
+       ff_rc_high the crossings stop the model and ripple benches with "code (5, 0, 7) has 1 whole cycles of 2",
+       and the reference-phase sweep with "only 7 settled ring cycles before the warm-up edge" (pending
+       ``crossing_ff_rc_high``).
    * - R56
      - The behavioural TDC misreads about one edge in 250 with the noise on.
      - Serious
@@ -543,17 +551,18 @@ says which.
      - Minor
      - Redraw both from today's runs.
      - ``make plots`` on a loop bench run folder of this design.
-     - Closed. Both are redrawn by ``make plots`` from the loop bench at tt through ``signoff sim`` at commit
-       3d76841, and the wake-up timing by ``make wake-plot`` from the model bench at tt at commit 2d09100
-       (datasheet). The loop run read the same power, lock and agreement figures as the ``.ci/run`` of commit
-       62c1e06.
+     - Closed. Both are redrawn by ``python3 -m atarin.plots`` from the loop bench at tt, and the wake-up timing by
+       ``make wake-plot`` from the model bench at tt, in the ``.ci/run`` on a clean clone of commit 07d64a1
+       (datasheet).
    * - R58
      - Power and area cover the analog macro only.
      - Minor
      - Logic power from the flow, area by block, the supply's ``.ic`` in the benches.
-     - None yet. The logic's power and area will come from its gate-level replay and the flow bench.
-     - Open. The logic's power and area are not in yet. The loop bench measures the analog macro as one supply, so
-       there is no split by block.
+     - The flow bench (``power_mw``, ``area_um2``); ``make area``.
+     - Open. The logic's power (0.825 mW) and area (1,478 µm² of cells, 3,397 µm² of die) come from the flow bench,
+       and the analog macro's area by block from ``make area`` (estimate, about 9,340 µm²). The loop bench measures
+       the analog macro as one supply, so there is no split of its power by block, and the supply's ``.ic`` is
+       still in the bias subcircuit.
    * - R59
      - The ripple bench and the model bench give 14.42 and 9.40 ps for the same row at tt.
      - Minor
@@ -583,17 +592,17 @@ says which.
        of latency. The gains are re-centred to 9892/K and 12742/K (5.0 MHz, 64° of phase margin, 52° boosted,
        by the budget's linear model), the PI and the lock detector start one edge into tracking, and each
        window is decided one edge later.
-     - ``make synth-timing`` until the flow bench exists; the bandwidth row at every corner.
-     - Open. Synthesis timing at the slow libraries with the 5% derate reads -1.21 ns before and +1.07 ns after, worst
-       path from a TDC sample to the registered error (pre-placement, no clock tree). Recovery on the unbuffered reset
-       net reads -1.76 ns there, which is left to the flow's buffering, and the flow's setup and hold rows are
-       pending.
+     - The flow bench (``flow_setup``, ``flow_hold``), ``make synth-timing``; the bandwidth row at every corner.
+     - Closed. The routed logic reads +0.280 ns of setup at the slow libraries and +0.027 ns of hold at the fast ones
+       with the 5% derate, and the reset's recovery +1.855 ns after the flow's buffering (flow bench, ``.ci/run`` of commit 07d64a1).
    * - R63
      - The flow's default activity puts the logic at 13.3 mW, which is not a figure.
      - Serious
      - Logic power from a zero-delay gate-level replay of a locked run.
-     - None yet. A gate-level replay of a locked run is planned beside the flow bench.
-     - Open. The flow's default activity is not used as a figure, and the gate-level replay is not in yet.
+     - The flow bench's ``power_mw`` (``benches/logic_power.py``), ``make logic-power``.
+     - Closed. The flow bench replays the logic bench's locked cold starts at FCW 16 and 12 on the routed netlist at
+       zero delay, checks its outputs against the RTL's every cycle, and reads 0.825 mW at the TT libraries over the
+       last 2,000 locked cycles with every pin annotated (flow bench, ``.ci/run`` of commit 07d64a1). Zero delay counts no glitches.
    * - R64
      - Re-acquisition before lock passed through GAINS, which cleared the watchdog, so a ring 30 MHz short at
        its fastest codes would neither lock nor raise cal_fail.

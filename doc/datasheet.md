@@ -31,41 +31,44 @@ The table holds every row of the specification and of the project with its condi
 | power | Supply power at 4 GHz, every analog block | ≤ 30 mW | 1.67 | – | – | – | 28.3 | schematic | loop |
 | lock_typical | Loop locks: settling run on fitted blocks and ten reference cycles on transistors | ≥ 1 | 1 | – | – | – | 0 | schematic and model | loop |
 | lock_corners | Loop locks at every corner | ≥ 1 | 1 | 1 | 1 | – | 0 | schematic and model | loop |
-| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 10.74 | 2.79 | 15.01 | – | 4.99 | model and schematic | loop |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.957 | 3.683 | 4.501 | 3.635 | 0.499 | estimate | model |
-| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 10.83 | 11.07 | 12.04 | 13.62 | 21.4 | model | model |
-| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 30 | 41 | 44 | 31 | 84 | model | model |
-| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.84 | 4.897 | 5.115 | 4.966 | 1.84 | model | model |
+| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 12.75 | 15.01 | 10.02 | – | 4.99 | model and schematic | loop |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.954 | 3.68 | 4.499 | 3.635 | 0.501 | estimate | model |
+| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 11.55 | 12.4 | 8.341 | 12.38 | 22.6 | model | model |
+| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 35 | 44 | 34 | 28 | 84 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.973 | 4.907 | 4.795 | 4.875 | 1.8 | model | model |
 | logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
-| flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | pending | – | – | – | pending | routed logic | flow |
-| flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | pending | – | – | – | pending | routed logic | flow |
-| flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | pending | – | – | – | pending | routed logic | flow |
-| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 10.83 | 11.07 | 12.04 | 13.62 | 6.38 | model | model |
-| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.39 | 1.498 | 1.462 | 1.498 | 1.5 | model | model |
+| flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | 0 | – | – | – | 0 | routed logic | flow |
+| flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.28 | – | – | – | 0.28 | routed logic | flow |
+| flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.027 | – | – | – | 0.027 | routed logic | flow |
+| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 11.55 | 12.4 | 8.341 | 12.38 | 7.6 | model | model |
+| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.362 | 1.558 | 1.462 | 1.498 | 1.44 | model | model |
 | range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | 0.184 | schematic | dco, wire = 2 |
 | range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic | dco, wire = 2 |
 | band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic | dco, wire = 2 |
 | pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | 0.339 | schematic | dco, wire = 2 |
-| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 66 | 89 | 70 | 70 | 39 | model | model |
-| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.082 | 1.168 | 0.9329 | 1.32 | 0.28 | model against estimate | model |
-| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.05 | schematic | dco |
-| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.058 | schematic | dco |
+| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 63 | 89 | 70 | 65 | 39 | model | model |
+| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.158 | 1.322 | 0.9965 | 1.299 | 0.278 | model against estimate | model |
+| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.0504 | schematic | dco |
+| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.0575 | schematic | dco |
 | clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic | dco |
 | clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic | dco |
 | counter_fmax | Counter steps other than +1 at the fastest code, at the nominal and the 1% high and low supply | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic | dco |
 | ring_start_park | Ring starts in its differential mode when park is released | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
 | ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
-| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 15.15 | – | – | – | 19.9 | model | ripple |
+| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.0149 | schematic | dco, rscale = 0.8, cscale = 0.8 |
+| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 12.64 | – | – | – | 22.4 | model | ripple |
+| flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.162 | – | – | – | 0.162 | placed logic | flow_placed |
+| flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.029 | – | – | – | 0.029 | placed logic | flow_placed |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the `.ci/run` on a clean clone of commit 62c1e06 (retyped from its printed table, four digits).
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 07d64a1.
 <!-- end atarin.datasheet results -->
 
 The tables are regenerated by `make datasheet-tables RUN="the .ci/run on a clean clone of commit X"` from `build/signoff/atarin/spec/values.csv`, which also writes the README's table. It fails on a garbled line of values.csv and on a row with no figure at a corner where it is held, unless the row is pending.
 
-The tightest rows are the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15), the thermometer's reach at ff (1.050 against 1) and the lowest frequency at ff (2.82 GHz against 3.0). `model_agreement` compares the loop's correction from the first edge it acts on, and reads 15.01% at ff since the model's reference buffer delay is fitted to the transistor path (15.70 ps at ff against the 30 ps default). The supply-step relock, which read 128 against 128 at sc in the run of commit 76d00a8, was a loop that never held after the droop, read at the end of a span one cycle too short. With the thermometer held at an end for 16 cycles starting a re-acquisition, and a preset in a carry zone stepping fine at once, it reads 66 to 89 cycles, the worst at ss.
+The tightest rows are the lowest frequency at ss devices with low passives (2.985 GHz against 3.0, a crossing held as `range_low_rc_low`), the thermometer's reach at ff (1.050 against 1), the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15) and the routed logic's hold slack (27 ps at the fast libraries). `model_agreement` compares the loop's correction from the first edge it acts on, and reads 10.0 to 15.0%, the worst at ss, with the model's reference buffer delay fitted to the transistor path (18.61, 23.08 and 15.70 ps at tt, ss and ff). The retime's re-centred capture moved the loop figures against the run of commit 62c1e06 (10.74, 2.79 and 15.01% then), and the relock after drift now reads 28 to 44 cycles.
 
-The logic's flow rows (violations, setup and hold slack) are not in yet, because the flow bench is still being built.
+The logic's rows come from the flow bench, which runs the stock ORFS flow from the RTL through routing and times the routed design one corner at a time (Layout, below). The placed rows are the same flow stopped after the clock tree, which the layout fault reruns.
 
 ## Doubled wire loads
 
@@ -74,12 +77,12 @@ Nothing analog is drawn, so range, band overlap and pushing are rerun with every
 <!-- atarin.datasheet wire -->
 | Row | Limit | tt ×1 / ×2 (move) | ss ×1 / ×2 (move) | ff ×1 / ×2 (move) | sc ×1 / ×2 (move) |
 |---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.001) | 1.22 / 1.23 (+0.001) | 0.182 / 0.184 (+0.002) | 0.516 / 0.517 (+0.001) |
-| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.1) | 2.81 / 2.65 (-0.16) |
+| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.0012) | 1.22 / 1.23 (+0.0008) | 0.182 / 0.184 (+0.0015) | 0.516 / 0.517 (+0.0009) |
+| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.11) | 2.81 / 2.65 (-0.16) |
 | band_overlap | ≥ 0.25 steps | 0.973 / 1.01 (+0.034) | 0.158 / 0.178 (+0.02) | 2.46 / 2.54 (+0.081) | 0.063 / 0.0813 (+0.018) |
-| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.0002) | 0.367 / 0.366 (-0.0005) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.0006) |
+| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.00021) | 0.367 / 0.366 (-0.00052) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.00063) |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the `.ci/run` on a clean clone of commit 62c1e06 (retyped from its printed table, four digits).
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 07d64a1.
 <!-- end atarin.datasheet wire -->
 
 Doubling the wire loads lowers the highest frequency by 0.10 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.1 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net. The overlap grows by 0.02 to 0.08 of a step.
@@ -90,19 +93,124 @@ The thermometer step with doubled wire loads is a make target outside CI (`make 
 
 Each block's shortest bench is run once outside CI at the crossings that the specification's ranges allow: slow devices and cold, fast devices hot at the low supply, and the passives spread against the devices. The slow-cold crossing bound (design review, R48 and R50), so it became the fourth corner (sc) and is in the results table.
 
-The table of the other crossings, failures included, is not in yet. It will be taken from `doc/crossings.md` once those runs are recorded. So far only the loop bench's behavioural settle at sc is recorded outside CI (`make settle-sc`, model). At FCW 16 the loop holds lock from cycle 39 after one re-acquisition step (coarse 6, fine 20 to 19), and at FCW 13 from cycle 39 after one re-acquisition step of two fine codes (coarse 10, fine 12 to 10).
+The four corners move the devices, the temperature, the supply and the passives together. A crossing takes one of them the other way, and each block's shortest bench is run once at each of the four below (`make crossings`, `benches/crossings.py`). Every figure is from the schematic with estimated wire loads, or from the model fitted to it at the crossing, as in the results table.
+
+| Crossing | Devices | Temperature | Supply | rscale | cscale | `signoff sim` settings |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | -10 °C | 0.665 V | 1.2 | 1.2 | `--corner ss --at temp=-10` |
+| ff_hot_low | ff | 105 °C | 0.665 V | 0.8 | 0.8 | `--corner ff --at temp=105 --at vdd=0.665` |
+| ss_rc_low | ss | 105 °C | 0.665 V | 0.8 | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
+| ff_rc_high | ff | -10 °C | 0.735 V | 1.2 | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
+
+The slow-cold crossing with low resistors (sc) bound and is a corner of its own, so it is not repeated here.
+
+| Bench | Blocks it stands for |
+|---|---|
+| `dco` | oscillator, coarse and fine banks, thermometer, header, bias, counter and output buffer (wire loads as estimated) |
+| `ripple` | bias and header against 5 mV of supply ripple at 20 MHz |
+| `model` | the loop on the blocks fitted at the crossing: bandwidth, relock, ripple, cold lock and random jitter |
+| `tdc_sweep` | TDC and count capture, the reference-phase sweep on transistors at the crossing's code near 4 GHz, octant edges 0 and 4 |
+
+Two benches are not run at the crossings. The thermometer bench is left out, because its mismatch rows (`therm_step`, `therm_monotonic`) are set at tt alone, and the thermometer's reach at every crossing comes from the dco bench. The transistor loop is left out too, because the loop bench is the model bench followed by a long transistor run, and its rows (`lock_corners`, `model_agreement`) are set at tt, ss and ff.
+
+### Results
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| dco | range_low | at most 3 GHz | 1.788 | 2.809 | 2.985 | 1.68 |
+| dco | range_high | at least 4 GHz | 5.087 | 5.652 | 6.338 | 4.368 |
+| dco | band_overlap | at least 0.25 steps | 0.3958 | 2.354 | 0.9812 | 1.546 |
+| dco | pushing | at most 0.5 %/% | 0.1106 | 0.09008 | 0.2194 | 0.1271 |
+| dco | therm_reach | at least 1 | 1.073 | 1.092 | 1.186 | 1.07 |
+| dco | therm_reach_typical (tt row) | at least 1 | 1.073 | 1.092 | 1.186 | 1.07 |
+| dco | clock_duty_3g | 45 to 55 % | 50.15 | 49.83 | 49.83 | 50 |
+| dco | clock_duty_4g | 45 to 55 % | 50.16 | 49.79 | 49.84 | 50.05 |
+| dco | counter_fmax | at most 0 | 0 | 0 | 0 | 0 |
+| dco | ring_start_park | at least 1 | 1 | 1 | 1 | 1 |
+| dco | ring_start_zero | at least 1 | 1 | 1 | 1 | 1 |
+| ripple | ripple_jitter_typical (tt row) | at most 35 ps | 8.466 | 11.35 | 19.79 |  |
+| model | random_jitter | at most 5 ps | 3.736 | 4.264 | 3.867 |  |
+| model | ripple_jitter | at most 35 ps | 6.979 | 8.004 | 20.84 |  |
+| model | relock | at most 128 cycles | 31 | 32 | 28 |  |
+| model | bandwidth | 3 to 8 MHz | 5.09 | 5.039 | 4.968 |  |
+| model | ripple_jitter_stretch (stretch) | at most 20 ps | 6.979 | 8.004 | 20.84 (missed) |  |
+| model | cold_lock (stretch) | at most 3 us | 1.498 | 1.406 | 1.374 |  |
+| model | supply_step_relock | at most 128 cycles | 0 | 70 | 42 |  |
+| model | random_jitter_model_check | 0.55 to 1.6 | 1.313 | 1.07 | 1.129 |  |
+| tdc | tdc_count_errors | at most 0 | 0 |  | 0 |  |
+| tdc | tdc_illegal_codes | at most 0 | 0 |  | 0 |  |
+| tdc | tdc_undecided_bits | at most 0 | 0 |  | 0 |  |
+| tdc | tdc_aperture |  | 11 |  | 11.45 |  |
+| tdc | tdc_f_ghz |  | 4.199 |  | 4.018 |  |
+
+| Crossing | Bench | CPU-s | Result | Commit | Command |
+|---|---|---|---|---|---|
+| ss_cold | dco | 151 | ran | 31dea34 | `signoff sim -j 1 --out build/crossings/ss_cold/dco signoff/atarin.toml dco --corner ss --at temp=-10 --at wire=1` |
+| ff_hot_low | dco | 157 | ran | 31dea34 | `signoff sim -j 1 --out build/crossings/ff_hot_low/dco signoff/atarin.toml dco --corner ff --at temp=105 --at vdd=0.665 --at wire=1` |
+| ss_rc_low | dco | 161 | ran | 31dea34 | `signoff sim -j 1 --out build/crossings/ss_rc_low/dco signoff/atarin.toml dco --corner ss --at rscale=0.8 --at cscale=0.8 --at wire=1` |
+| ff_rc_high | dco | 283 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ff_rc_high/dco signoff/atarin.toml dco --corner ff --at rscale=1.2 --at cscale=1.2 --at wire=1` |
+| ss_cold | ripple | 270 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ss_cold/ripple signoff/atarin.toml ripple --corner ss --at temp=-10` |
+| ff_hot_low | ripple | 292 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ff_hot_low/ripple signoff/atarin.toml ripple --corner ff --at temp=105 --at vdd=0.665` |
+| ss_rc_low | ripple | 290 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ss_rc_low/ripple signoff/atarin.toml ripple --corner ss --at rscale=0.8 --at cscale=0.8` |
+| ff_rc_high | ripple | 175 | ripple: spread1: code (5, 0, 7) has 1 whole cycles of 2 | 02b966d+changes | `signoff sim -j 1 --out build/crossings/ff_rc_high/ripple signoff/atarin.toml ripple --corner ff --at rscale=1.2 --at cscale=1.2` |
+| ss_cold | model | 687 | ran | ae37202 | `signoff sim -j 1 --out build/crossings/ss_cold/model signoff/atarin.toml model --corner ss --at temp=-10` |
+| ff_hot_low | model | 698 | ran | 910a635+changes | `signoff sim -j 1 --out build/crossings/ff_hot_low/model signoff/atarin.toml model --corner ff --at temp=105 --at vdd=0.665` |
+| ss_rc_low | model | 691 | ran | 0803b95 | `signoff sim -j 1 --out build/crossings/ss_rc_low/model signoff/atarin.toml model --corner ss --at rscale=0.8 --at cscale=0.8` |
+| ff_rc_high | model | 180 | model: spread1: code (5, 0, 7) has 1 whole cycles of 2 | 0803b95 | `signoff sim -j 1 --out build/crossings/ff_rc_high/model signoff/atarin.toml model --corner ff --at rscale=1.2 --at cscale=1.2` |
+| ss_cold | tdc | 1205 | ran | ec5eda4 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 2 --out build/crossings/ss_cold/tdc --temp -10` |
+| ff_hot_low | tdc | | not run | | |
+| ss_rc_low | tdc | 1387 | ran | 08af1a7 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 9 --out build/crossings/ss_rc_low/tdc --rscale 0.8 --cscale 0.8` |
+| ff_rc_high | tdc | | not run | | |
+
+Total CPU of the runs: 6627 s. With the two sweeps at ff devices, by estimate, the whole target takes about 12,400 CPU-s, a little over an hour on three cores.
+
+The sweep's rows are our own. `tdc_count_errors` counts decoded phase steps that are 4 LSB or more off the waveform's, `tdc_illegal_codes` counts TDC words that are not a Johnson code, and `tdc_undecided_bits` counts TDC and count bits between 20% and 80% of the supply when the logic reads them. `tdc_aperture` is the mean delay, over the swept edges, from the reference crossing half supply to the ring state that the flops decide on, and `tdc_f_ghz` is the ring frequency at the swept code.
+
+### Aperture of the TDC
+
+The aperture is the delay from the TDC clock (the dither delay's output, `ref_tdc`) crossing half supply to the ring state that the StrongARM flops decide on. The behavioural sense model decides at a fixed `tdc_aperture` of 7.5 ps. We measured it with the reference-phase sweep at fine 0 and thermometer 7 on a code near 4 GHz, where the quarter period is shortest. Edges 0 and 4 are the rising and falling crossings of pair 1. The count steps at edge 0, and the logic switches from the p6 capture to the p2 capture at edge 4. Each edge is swept in 1 ps steps over ±4 ps around the planned centre, and the aperture is the midpoint between the last point decoded in the octant below and the first decoded in the octant above.
+
+| Where | Code | Ring | Edges | Centre | Aperture, edge 0 / 4 | Count errors | CPU-s | Run, commit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4, 0, 7 | | 0 to 7 | | 7.5 ps (7.6 to 9.5 / 5.3 to 8.3) | 0 of 80 | | `make tdc-sweep` before the dither delay |
+| ss | 2, 0, 7 | 4.06 GHz | 0, 4 | 7.5 ps | 11.13 / 11.05 ps | 0 of 20 | 1455 | `make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4`, ec5eda4 |
+| ss | 2, 0, 7 | 4.06 GHz | 0, 4 | 11.0 ps | 10.79 / 10.83 ps | 0 of 20 | 1347 | `make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4`, 08af1a7 |
+| ff | 4, 0, 7 | 4.80 GHz | 0 | 7.5 ps | 6.01 ps | 0 of 10 | 1889 | `make tdc-sweep TDC_CORNER=ff TDC_EDGES=0`, d34f6a2 |
+| ss_cold | 2, 0, 7 | 4.20 GHz | 0, 4 | 7.5 ps | 11.00 / 11.00 ps | 0 of 20 | 1205 | `make crossings`, ec5eda4 |
+| ss_rc_low | 9, 0, 7 | 4.02 GHz | 0, 4 | 11.0 ps | 11.46 / 11.44 ps | 0 of 20 | 1387 | `make crossings`, 08af1a7 |
+| ff_hot_low | 7, 0, 7 | 4.12 GHz | 0, 4 | 6.0 ps | 7.46 / 7.48 ps | 0 of 20 | 3819 | `make crossings`, 90de2d3 |
+
+At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. At ff they decide 1.5 ps earlier, at 6.0 ps on edge 0, well inside the sweep. The sweep is now centred at 11.0 ps for ss and 6.0 ps for ff. The rerun at ss on that centre is in the table. At ff devices the sweep at ff_hot_low (105 °C, 0.665 V) ran on the 6.0 ps centre and found the decision at 7.5 ps, inside its span, while the ff corner itself was not swept again on its own centre. The sense model's single 7.5 ps is therefore 3.6 ps early at ss and 1.5 ps late at ff. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
+
+### Misses and failures
+
+Every row of the specification that the dco, ripple and model benches print is met at the three crossings where they ran. The closest is `range_low` at ss_rc_low, where the slowest band runs at 2.985 GHz against 3 GHz. The small capacitors shrink the banks' reach, and the low resistors raise the bias current. At every corner the margin is 0.18 GHz or more, so the crossing binds, and `range_low_rc_low` in `signoff/atarin.toml` now holds the dco bench there in every run.
+
+The same crossing takes the header's headroom. The fitted header conductance is 1.5 mS against 0.21 to 0.49 mS at the other crossings, the ring follows the supply (fit supply coefficient 3.5 against 1.0 to 2.1), and pushing reads 0.219 %/%. The ripple jitter rises to 19.8 ps on the ripple bench and 20.8 ps on the model bench. That meets `ripple_jitter` (35 ps) but misses the stretch row at 20 ps, which gates nothing. It is the case named in the design facts, where low resistors at slow devices take the most headroom from a current-source header, and it is not mended here.
+
+The supply-step relock reads 0 cycles at ss_cold, which the bench gives when the 16-cycle hold within one TDC step starts at the droop itself, so the loop there rides through the 3% step without leaving one step of error.
+
+At ff_rc_high the model and ripple benches stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55). The segment's window is planned from a guessed frequency, while the ring runs normally there (the dco bench reads 1.68 to 4.37 GHz and meets every row). That repair is planned separately, so the loop and ripple rows at this crossing are open.
+
+The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stops in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open with the loop's. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
+
+The commit column gives the head of the tree recorded with each run. The dco, ripple and model benches, the circuits and the model are the same from commit ae37202 through every commit in the table, and the changes between them are in the sweep, the crossings script and the documents. `+changes` marks a run recorded with uncommitted edits, which were in the sweep and the documents. The retime was re-centred after these runs (commit 142020f). The dco bench does not load the ring with the retime, and the ripple, model and sweep runs were not repeated on the new retime.
+
+The loop bench's behavioural settle at sc is recorded outside CI too (`make settle-sc`, model). At FCW 16 the loop holds lock from cycle 39 after one re-acquisition step (coarse 6, fine 20 to 19), and at FCW 13 from cycle 39 after one re-acquisition step of two fine codes (coarse 10, fine 12 to 10).
 
 ## Power
 
-The analog macro draws its power from one 0.70 V supply.
+The analog macro and the logic draw their power from 0.70 V supplies. The figures are at FCW 16 (4 GHz) for the macro and at the worse of FCW 16 and 12 for the logic.
 
 | Block | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | Analog macro (bias, header, ring and banks, reference buffer, dither delay, TDC, counter, retime, output buffer into 40 fF) | 1.67 mW | 1.38 mW | 2.13 mW | schematic, loop bench transistor run at 4 GHz, mean over the reference cycles after the phase step |
-| Logic | not in yet | | | gate-level replay of the routed logic in a locked run (`benches/logic_power.py`) |
-| Total | not in yet | | | |
+| Logic at 250 MHz | 0.825 mW | – | – | routed netlist with its extracted parasitics at the TT libraries, activity from a zero-delay replay of a locked run (flow bench) |
+| Total | 2.50 mW | – | – | |
 
-The analog figures come from the `.ci/run` on a clean clone of commit 62c1e06. The loop bench measures the macro as one supply, so the split among the analog blocks is not measured. The specification's limit of 30 mW applies at tt, and the logic's figure will be added from the final CI run.
+Both figures come from the `.ci/run` on a clean clone of commit 07d64a1. The loop bench measures the macro as one supply, so the split among the analog blocks is not measured. The specification's limit of 30 mW applies at tt.
+
+The logic's activity is that of its own nets. The flow bench records the logic bench's cold starts at FCW 16 and 12 around its reference-cycle model of the macro (2,642 and 2,708 cycles), replays their inputs into the routed netlist in Icarus with the kit's behavioural cells at zero delay, checks every output against the RTL's on every edge, and dumps the last 2,000 cycles, all of them in lock. OpenSTA reads that VCD with every one of the 44,454 pins annotated. At FCW 12 the logic takes 0.505 mW internal, 0.319 mW switching and 1 µW leakage, of which 0.268 mW is in the flops and 0.212 mW in the clock tree. Zero delay counts no glitches, so the switching power is a floor. The flow's default activity read 13.3 mW for this logic in the design review (R63), which is not a figure.
 
 ## Ports
 
@@ -168,7 +276,7 @@ Standby parks the ring and keeps every code and the integral. On wake the logic 
 
 ![Park, wake and relock at tt](wake_timing.png)
 
-Drawn by `make wake-plot WAKE_RUN=build/sheet_model/spec/model/tt` from the model bench at tt (`signoff sim -j 1 --out build/sheet_model signoff/atarin.toml model --corner tt`, commit 2d09100, model, 816 s of CPU). Cycle 0 is the reference edge that the standby write follows, and each row gives the first edge after which the logic's trace shows the phase.
+Drawn by `make wake-plot WAKE_RUN=build/signoff/atarin/spec/model/tt` from the model bench at tt in the `.ci/run` on a clean clone of commit 07d64a1 (model, 638 s of CPU). Cycle 0 is the reference edge that the standby write follows, and each row gives the first edge after which the logic's trace shows the phase.
 
 | Phase | From cycle | Cycles | Note |
 |---|---|---|---|
@@ -180,8 +288,8 @@ Drawn by `make wake-plot WAKE_RUN=build/sheet_model/spec/model/tt` from the mode
 | integral preset and realign | 74 | 2 | gains state, then the reference phase realigned to the DCO phase |
 | first tracking edge | 76 | 1 | the PI starts on the next edge |
 | doubled-gain PI | 77 | 31 | proportional gain doubled and integral gain four times |
-| hold within one LSB starts | 79 (+20 °C), 77 (-20 °C) | 16 | relock of 30 and 28 cycles from the wake write |
-| lock flag | 95 (+20 °C), 93 (-20 °C) | | asserted after the 16-cycle hold |
+| hold within one LSB starts | 84 (+20 °C), 77 (-20 °C) | 16 | relock of 35 and 28 cycles from the wake write |
+| lock flag | 100 (+20 °C), 93 (-20 °C) | | asserted after the 16-cycle hold |
 
 The PI resumes on cycle 77, 29 cycles after the wake write, whatever the drift, unless the fine step would pass an end of the bank. Coarse is then stepped and the fine search runs again, which takes longer. The specification's relock limit is 128 cycles.
 
@@ -197,7 +305,7 @@ Drawn by `make dco-plot` from `signoff sim` runs of the dco bench on this design
 
 ![Phase-step response](step_response.png)
 
-Both were drawn by `python3 -m atarin.plots --run build/sheet_loop/spec/loop/tt --out doc` (what `make plots` runs on its default folder) from the loop bench at tt through `signoff sim` at commit 3d76841 (726 s of CPU), which read the same power, lock and agreement figures as the CI run in the results table. The lock transient is the behavioural settle at FCW 16 from preset codes, with a 16 LSB step of the reference phase at cycle 7 (model). The thermometer clamps at 0, and after 4 cycles beyond 4 LSB the logic re-acquires (shaded) from the integral kept before the step. Tracking resumes at cycle 37, the 16-cycle hold within one LSB starts at cycle 41, and the lock flag follows at cycle 56. The step response is the phase error at the reference edges from the ring waveform after the small step of -4 LSB in lock, for the transistor loop (schematic) and the fitted model (model), the comparison behind `model_agreement`.
+Both were drawn by `python3 -m atarin.plots --run build/signoff/atarin/spec/loop/tt --out doc` (`make plots` runs the same on a `signoff sim` folder) from the loop bench at tt in the `.ci/run` on a clean clone of commit 07d64a1 (731 s of CPU), the run of the results table. The lock transient is the behavioural settle at FCW 16 from preset codes, with a 16 LSB step of the reference phase at cycle 7 (model). The thermometer clamps at 0, and after 4 cycles beyond 4 LSB the logic re-acquires (shaded) from the integral kept before the step. Tracking resumes at cycle 37, the 16-cycle hold within one LSB starts at cycle 39 (`settle_lock_cycle`), and the lock flag follows when the hold is complete. The step response is the phase error at the reference edges from the ring waveform after the small step of -4 LSB in lock, for the transistor loop (schematic) and the fitted model (model), the comparison behind `model_agreement`.
 
 ## Random jitter by source
 
@@ -206,16 +314,16 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 | Source, ps rms at FCW 12 (the worse FCW at every corner) | tt | ss | ff | sc |
 |---|---|---|---|---|
 | TDC quantization, T/8, white with the dither | 2.97 | 3.01 | 3.01 | 2.98 |
-| Header and bias current noise, after the gate filter | 2.44 | 1.81 | 3.23 | 1.96 |
-| Ring devices, thermal and flicker | 0.78 | 0.97 | 0.64 | 0.60 |
-| Thermometer quantization after the sigma-delta | 0.55 | 0.52 | 0.61 | 0.34 |
+| Header and bias current noise, after the gate filter | 2.44 | 1.82 | 3.22 | 1.95 |
+| Ring devices, thermal and flicker | 0.77 | 0.96 | 0.65 | 0.60 |
+| Thermometer quantization after the sigma-delta | 0.55 | 0.51 | 0.61 | 0.35 |
 | Dither delay left after the subtraction | 0.05 | 0.10 | 0.03 | 0.13 |
 | Reference path and dither delay edges | 0.03 | 0.08 | 0.02 | 0.08 |
-| Total, FCW 12 (`rj_ps`) | 3.96 | 3.68 | 4.50 | 3.63 |
-| Total, FCW 16 | 3.40 | 3.05 | 4.06 | 3.07 |
+| Total, FCW 12 (`rj_ps`) | 3.95 | 3.68 | 4.50 | 3.64 |
+| Total, FCW 16 | 3.39 | 3.05 | 4.06 | 3.08 |
 | Seeded behavioural run sized from the budget, before it started at lock | 4.81 | 5.71 | 6.40 | 2.79 |
-| Seeded behavioural run from the lock state, rms of four windows (`rj_model_ps`) | 2.33 | 2.43 | 2.06 | 2.65 |
-| Budget's figure for that run (`rj_model_budget_ps`) | 2.15 | 2.08 | 2.20 | 2.01 |
+| Seeded behavioural run from the lock state, rms of four windows (`rj_model_ps`) | 2.49 | 2.75 | 2.20 | 2.55 |
+| Budget's figure for that run (`rj_model_budget_ps`) | 2.15 | 2.08 | 2.21 | 1.96 |
 
 All figures are estimates from the model bench. The totals by source come from the CI run above. The seeded behavioural run at FCW 16 checks the loop shaping: its oscillator carries seeded ring and header noise sized from the budget, and the run's timing at the reference edges is compared with the budget's figure for the same noise, band and quantizers.
 
@@ -237,12 +345,37 @@ With the two-block sense model the detector no longer misreads, and the same six
 | Averaged figure (ps) | 2.332 | 2.141 | 2.130 | 2.183 | 2.136 | 1.905 |
 | Ratio to the budget (2.155 ps) | 1.082 | 0.994 | 0.989 | 1.013 | 0.991 | 0.884 |
 
-The ratio now has a mean of 0.99 and a standard deviation of 0.064, so three standard deviations span 0.80 to 1.18. The row's limits of 0.55 and 1.6 still come from the scatter before the sense model was mended, and have not been drawn again. The same CI run reads 1.32 at sc, outside that narrower span, so the budget's figure at sc or the scatter at sc needs a look before the limits are tightened.
+The ratio now has a mean of 0.99 and a standard deviation of 0.064, so three standard deviations span 0.80 to 1.18. The row's limits of 0.55 and 1.6 still come from the scatter before the sense model was mended, and have not been drawn again. The `.ci/run` of commit 07d64a1, with the re-centred retime, reads 1.16 at tt, 1.32 at ss, 1.00 at ff and 1.30 at sc. The tt figure lies within that span, and ss and sc lie outside it, so the budget's figure at the slow devices, or the scatter there, needs a look before the limits are tightened.
 
-The plot below was drawn by `python3 -m atarin.jitter_plot --run build/sheet_model/spec/model/tt` (what `make jitter-plot` runs on its default folder) from the model bench at tt through `signoff sim` at commit 2d09100, the same run as the wake-up timing above. Its totals, 3.96 ps at FCW 12 and 3.40 ps at FCW 16, are those of the CI run in the table above (estimate).
+The plot below was drawn by `python3 -m atarin.jitter_plot --run build/signoff/atarin/spec/model/tt` (`make jitter-plot` runs the same on a `signoff sim` folder) from the model bench at tt in the `.ci/run` on a clean clone of commit 07d64a1, the run of the wake-up timing above and of the table (estimate). Its totals are 3.95 ps at FCW 12 and 3.39 ps at FCW 16.
 
 ![Phase noise by source at tt](random_jitter_tt.png)
 
 ## Layout
 
-The layout plot of the logic from the stock flow (`doc/layout.png`), its area and its routed slack are not in yet. They will come from the flow bench in the final CI run. The analog macro is not drawn.
+The logic is placed and routed by the stock ORFS flow on the ASAP7 RVT cells (`flow/`, bench `flow`). It takes 1,478 µm² of cells (12,650 cells, without fill, decap and tap cells) in a core of 2,928 µm² and a die of 58.3 × 58.3 µm (3,397 µm²), with no routing or antenna violation. Timed from the routed database with the flow's extracted parasitics, one corner at a time with a 5% derate, it has +0.280 ns of setup slack (slow libraries) and +0.027 ns of hold slack (fast libraries), the worst of both corners, and the reset's recovery and removal read +1.855 and +0.043 ns at their worst (flow bench in the `.ci/run` on a clean clone of commit 07d64a1, 2738 CPU-s). The flow's own final report, with both corners in one session, agrees within 1 ps.
+
+![Routed logic](layout.png)
+
+Drawn by `make layout-plot` from the `6_final.gds` of `make flow` with the klayout module, metals 3 to 7 in the platform's colours.
+
+The analog macro is not drawn, so its area is an estimate from the schematic (`make area`, `atarin/area.py`). Each fin of a transistor takes one fin pitch (27 nm) by one contacted gate pitch (54 nm), from the ASAP7 PDK Design Rule Manual (sections 3.3 and 3.4), and a 40 nm device takes two gate pitches a fin, because the kit's gate is 20 nm long. We multiply this by 2.5 for wells, contacts, diffusion breaks and spacing, an assumption between the kit's INVx1 (about 5 times its fins) and a long multi-finger device (about 1.7 times). The header's 2 pF decoupling and the varactors of the banks and the thermometer are transistors and are counted in their fins.
+
+The header's 100 pF gate filter is taken as a PMOS capacitor to vdd. At the header's source-gate voltage of 0.265 V a 20 nm fin gives 0.044 fF in the kit model at tt (`make mos-cap`), which is 12.1 fF/µm² with the same overhead. The bank and dither capacitors must be linear, so they are taken as MOM capacitors at an assumed 2 fF/µm², because the kit has no capacitor device to take a density from. The estimated wire loads and the five bias resistors (1.28 MΩ in all) are left out, because the kit has no resistor device.
+
+| Block | Transistors | Fins | Device area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Total (µm²) |
+|---|---:|---:|---:|---:|---:|---:|
+| bias | 11 | 253 | 1.8 | 100.000 | 8,284.1 | 8,285.9 |
+| header | 2 | 23,840 | 173.8 | 0.000 | 0.0 | 173.8 |
+| ring | 36 | 7,156 | 51.2 | 0.000 | 0.0 | 51.2 |
+| banks | 368 | 2,952 | 18.9 | 1.068 | 534.0 | 552.9 |
+| thermometer | 102 | 3,750 | 27.2 | 0.000 | 0.0 | 27.2 |
+| refbuf | 4 | 62 | 0.2 | 0.000 | 0.0 | 0.2 |
+| ref_dither | 135 | 501 | 1.8 | 0.477 | 238.5 | 240.3 |
+| TDC (strongarm) | 200 | 608 | 2.2 | 0.000 | 0.0 | 2.2 |
+| counter | 121 | 271 | 1.0 | 0.000 | 0.0 | 1.0 |
+| retime | 194 | 268 | 1.0 | 0.000 | 0.0 | 1.0 |
+| outbuf | 12 | 186 | 0.7 | 0.000 | 0.0 | 0.7 |
+| **Macro** | 1,185 | 39,847 | 279.9 | 101.545 | 9,056.6 | 9,336.5 |
+
+The macro comes to about 9,340 µm², 2.7 times the logic's die. The gate filter takes 8,284 µm² of it (89%), and every transistor together takes 280 µm². The gate filter is therefore the block to revisit if area matters: a larger resistor with a smaller capacitor keeps the corner frequency, but the capacitor is sized for the filter's own kT/C noise.

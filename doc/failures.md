@@ -306,6 +306,9 @@ The figures below come from `make synth-timing`: Yosys maps the logic onto the A
 The figures below come from the stock ORFS flow of `flow/config.mk` and from OpenROAD's timing of its results at the slow and the fast libraries, one corner a session, with the 5% derate of `flow/atarin_logic.sdc` (the flow bench, `benches/flow.py`). Placed figures use placement parasitics after the clock tree, and routed figures the flow's extracted SPEF.
 
 **Setup 29 ps from the limit after the clock tree.** The first trial ran with no setup margin (`SETUP_SLACK_MARGIN = 0`). The flow's synthesis maps the adders onto the kit's full and half adders, the weak HAxp5 among them, and gave 12,883 cells and 1,473 µm² against 15,878 cells in `make synth-timing`. Its worst setup path at the slow libraries runs from `sequencer.residual[1]` through the residual's adder chain to `sequencer.integral_kept[8]`, with +0.33 ns of slack before placement and +0.029 ns after the clock tree. Repair at the clock tree saw no violation and changed nothing, so any later loss would have missed setup. The routed design still read +0.169 ns at the slow libraries (repair after global routing), hold +0.027 ns at the fast ones, no routing or antenna violation, in 40 CPU-minutes (trial with `flow/run_flow.sh` on 3 threads, before the margin). The flow now repairs with a setup margin of 100 ps, and the placed bench reads +0.162 ns after the clock tree (`signoff sim` of `flow_placed`, commit 1fff34b).
+
+**Flow on one thread under signoff.** In the first `.ci/run` with the flow bench (clean clone of commit 7cbe8a1), detailed routing ran on one thread, because `flow/run_flow.sh` took its thread count from `nproc`, and `nproc` follows the `OMP_NUM_THREADS=1` that signoff sets for every bench. Every other bench had finished after 36 minutes while the router was 10 minutes into about 27, so the run would have ended near 60 minutes against 45. The run was stopped, and the script now reads `nproc` without `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT`, still capped by `ATARIN_FLOW_CORES`.
+
 ## Crossings
 
 **Reference-phase sweep rejected for a missing last time point.** The sweep's deck printed no `last_time`, so the check that every run reaches its stop time failed the warm-up run at ss and ff although ngspice had run through (386 and 242 CPU-s, `benches/tdc_sweep.py --corner ss` and `--corner ff`, commit 042956c). The sweep had not run since that check was added. The deck now prints `last_time` as the other decks do.
