@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from synth_timing import TimingError, number, parse_path, split_sections  # noqa: E402
+from synth_timing import TimingError, number, parse_path, print_figures, split_sections  # noqa: E402
 import logic_power  # noqa: E402
 
 LIBRARY_FILES = ("asap7sc7p5t_AO_RVT_{corner}_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_{corner}_nldm_220122.lib.gz",
@@ -181,10 +180,7 @@ def main():
         for section in ("setup", "hold"):
             path = timing[corner][section]
             print(f"worst {section} path at {corner}: {path['start']} to {path['end']}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

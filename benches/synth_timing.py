@@ -104,6 +104,14 @@ def libraries(folder, corner):
     return paths
 
 
+def print_figures(figures):
+    """Figures as the bench prints them, then the CPU of this process and every tool it ran."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "build/synth_timing"))
     rtl = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "rtl"
@@ -139,10 +147,7 @@ def main():
                 figures[f"{section}_end_{corner}"] = path["end"]
                 figures[f"{section}_arrival_{corner}_ns"] = path["arrival_ns"]
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
