@@ -12,13 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from synth_timing import TimingError, number, parse_path, print_figures, split_sections  # noqa: E402
+from synth_timing import (CORNERS, LIBRARY_FILES, TimingError, number, parse_path, print_figures,  # noqa: E402
+                          split_sections)
 import logic_power  # noqa: E402
 
-LIBRARY_FILES = ("asap7sc7p5t_AO_RVT_{corner}_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_{corner}_nldm_220122.lib.gz",
-                 "asap7sc7p5t_OA_RVT_{corner}_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_{corner}_nldm_211120.lib.gz",
-                 "asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib")
-CORNERS = {"ss": "SS", "ff": "FF"}
 TIMING_SECTIONS = ("setup", "hold", "recovery", "removal")
 AREA_KEYS = ("cells", "cell_area_um2", "core_area_um2", "die_area_um2")
 FLOW_FOLDER = "asap7/atarin/base"
