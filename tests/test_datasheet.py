@@ -106,8 +106,8 @@ def test_wire_table_moves():
 
 
 def test_pending_rows_are_read():
-    names = datasheet.load_pending(ROOT / "signoff" / "pending")
-    assert all(name.startswith("flow_") for name in names)
+    names = datasheet.load_pending(ROOT / "tests" / "cases" / "pending_rows.txt")
+    assert names == {"range_low_crossing", "frac_lock"}
 
 
 def test_block_markers():

@@ -24,8 +24,6 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at every corner and at 3.9 to 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
 
-**Ring-to-logic interfaces not level-restored.** The counter's clock buffer and the output buffer's first stage were inverters on VDD driven from a ring node that swings only to the ring supply (about 0.4 V), so their PMOS kept 0.3 V of gate drive in the high state. Both now start with a restorer whose NMOS pull-downs take the ring phase and its complement (a1 and b1) and whose cross-coupled PMOS see full-swing gates, so every device is fully off at rest and a1 and b1 carry the same load. The restorer's output falls through one pull-down but rises only after the other side has fallen, which gave 57% duty cycle at the spine with ideal ring phases at sc (block testbench). A first inverter skewed 4:1 toward the NMOS centres it at 47.6 to 50% on ideal phases at tt, ss, ff, sc and ff hot, at 4 and 8 GHz. The dco bench reads 49.5 to 50.1% at 3 and 4 GHz and no counter error at the fastest code at tt, ss, ff and sc (dco bench through `signoff sim` at each corner).
-
 **Supply pushing read before the ring supply settled.** After a 1% supply step the frequency at the fastest code overshot by 0.4% and settled with a time constant of about 0.35 ns (dco bench at tt, first trial with a 0.6 ns settle), so a short settle reads the step response and not the static pushing. The dco bench waits 1.5 ns after each supply step.
 
 **Time step collapse after the ring starts.** The dco bench's runs stopped on "Timestep too small" at `xbias.pcore` within 1.5 ns of the park release or the zero start, at tt with a 9.2 or 6.5 ps maximum step and at ff at 4.3 and 3.9 ps, and the shared retry fell back to half the step for the whole run, which cost up to 45 s of a corner. The bench caps its step at 5 ps and retries in steps of 5 to 10% before it halves the step, because a failed try usually costs only the start. At ff the collapse also comes later in a run (6.3 and 8.4 ns into the run at the 3 and 4 GHz codes), and the retries take about half of the bench's time there. A larger iteration limit (`itl4=100`), trapezoidal damping (`xmu` 0.45 and 0.4) and looser `trtol` or `abstol` did not clear the ff start, and a tighter `chgtol` cleared one of three cases. 0.1 fF on every node (`cshunt=1e-16`) cleared all three ff cases and the tt case at 6.5 ps, but it lowered the fastest band by 1.1% at tt (7.135 against 7.215 GHz over the same window), so the bench keeps 0.01 fF (trial decks copied from the dco bench runs at tt and ff).
