@@ -62,13 +62,16 @@ def load_values(path):
 
 
 def load_pending(path):
-    """Names of the spec rows that signoff/pending lists."""
+    """Names of the spec rows that signoff/pending lists, under a spec key or, for a stretch row,
+    which gates nothing, under a key of the project's own with the row's name."""
     names = set()
     for line in pathlib.Path(path).read_text().splitlines():
         key = line.split(maxsplit=1)[0] if line.strip() else ""
         parts = key.split(":")
         if len(parts) == 3 and parts[1] == "spec":
             names.add(parts[2])
+        elif len(parts) == 1 and key:
+            names.add(key)
     return names
 
 

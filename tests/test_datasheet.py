@@ -107,7 +107,7 @@ def test_wire_table_moves():
 
 def test_pending_rows_are_read():
     names = datasheet.load_pending(ROOT / "tests" / "cases" / "pending_rows.txt")
-    assert names == {"range_low_crossing", "frac_lock"}
+    assert names == {"range_low_crossing", "frac_lock", "crossing_ff_rc_high"}
 
 
 def test_block_markers():

@@ -24,6 +24,7 @@ The table holds every row of the specification and of the project with its condi
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | Lowest frequency, every bank on | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.182 | schematic | dco |
 | range_high | Highest frequency, every bank off | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | 0.847 | schematic | dco |
+| range_low_crossing | Lowest frequency, every bank on, ss devices at -10 C and 0.735 V with rscale and cscale 0.8 | ≤ 3 GHz | – | pending | – | – | pending | schematic | dco, temp = -10, vdd = 0.735, rscale = 0.8, cscale = 0.8 |
 | band_overlap | Least overlap of adjacent coarse bands, as a share of the coarse step | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | 0.063 | schematic | dco |
 | pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.104 | 0.1334 | 0.09503 | 0.1607 | 0.339 | schematic | dco |
 | therm_step | Largest thermometer step over codes and mismatch seeds | ≤ 4 MHz | 3.725 | – | – | – | 0.275 | schematic | therm |
@@ -35,7 +36,7 @@ The table holds every row of the specification and of the project with its condi
 | random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.954 | 3.68 | 4.499 | 3.635 | 0.501 | estimate | model |
 | ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 11.55 | 12.4 | 8.341 | 12.38 | 22.6 | model | model |
 | relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 35 | 44 | 34 | 28 | 84 | model | model |
-| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.973 | 4.907 | 4.795 | 4.875 | 1.8 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.973 | 4.907 | 4.795 | 4.875 | 1.79 | model | model |
 | logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | 0 | – | – | – | 0 | routed logic | flow |
@@ -47,16 +48,23 @@ The table holds every row of the specification and of the project with its condi
 | range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic | dco, wire = 2 |
 | band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic | dco, wire = 2 |
 | pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | 0.339 | schematic | dco, wire = 2 |
+| random_jitter_margin (stretch) | Random jitter with a fifth of the limit to spare, stretch | ≤ 4 ps | 3.954 | 3.68 | 4.499 | 3.635 | -0.499 | estimate | model |
+| range_low_margin (stretch) | Lowest frequency with 5% to spare, stretch | ≤ 2.85 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.032 | schematic | dco |
+| frac_lock | Cold lock from reset at a fractional FCW, within 3 us | ≥ 1 | pending | pending | pending | pending | pending | model | model |
+| frac_random_jitter | Random jitter at a fractional FCW, 10 kHz to 100 MHz, rms | ≤ 5 ps | pending | pending | pending | pending | pending | estimate | model |
+| frac_spur | Worst fractional spur over the fraction set, decision points of the worst of 8 mismatch seeds after the logic's correction | ≤ -40 dBc | pending | pending | pending | pending | pending | estimate | model |
+| frac_spur_stretch (stretch) | Worst fractional spur, stretch | ≤ -50 dBc | pending | pending | pending | pending | pending | estimate | model |
+| frac_accuracy | Worst mean frequency error over 65,536 reference cycles across the fraction set (RTL) | ≤ 0.1 ppm | pending | – | – | – | pending | RTL | logic |
 | supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 63 | 89 | 70 | 65 | 39 | model | model |
 | random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.158 | 1.322 | 0.9965 | 1.299 | 0.278 | model against estimate | model |
-| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.0504 | schematic | dco |
-| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.0575 | schematic | dco |
+| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.05 | schematic | dco |
+| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.058 | schematic | dco |
 | clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic | dco |
 | clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic | dco |
 | counter_fmax | Counter steps other than +1 at the fastest code, at the nominal and the 1% high and low supply | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic | dco |
 | ring_start_park | Ring starts in its differential mode when park is released | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
 | ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
-| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.0149 | schematic | dco, rscale = 0.8, cscale = 0.8 |
+| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.015 | schematic | dco, rscale = 0.8, cscale = 0.8 |
 | ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 12.64 | – | – | – | 22.4 | model | ripple |
 | flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.162 | – | – | – | 0.162 | placed logic | flow_placed |
 | flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.029 | – | – | – | 0.029 | placed logic | flow_placed |
@@ -77,10 +85,10 @@ Nothing analog is drawn, so range, band overlap and pushing are rerun with every
 <!-- atarin.datasheet wire -->
 | Row | Limit | tt ×1 / ×2 (move) | ss ×1 / ×2 (move) | ff ×1 / ×2 (move) | sc ×1 / ×2 (move) |
 |---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.0012) | 1.22 / 1.23 (+0.0008) | 0.182 / 0.184 (+0.0015) | 0.516 / 0.517 (+0.0009) |
-| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.11) | 2.81 / 2.65 (-0.16) |
+| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.001) | 1.22 / 1.23 (+0.001) | 0.182 / 0.184 (+0.002) | 0.516 / 0.517 (+0.001) |
+| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.1) | 2.81 / 2.65 (-0.16) |
 | band_overlap | ≥ 0.25 steps | 0.973 / 1.01 (+0.034) | 0.158 / 0.178 (+0.02) | 2.46 / 2.54 (+0.081) | 0.063 / 0.0813 (+0.018) |
-| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.00021) | 0.367 / 0.366 (-0.00052) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.00063) |
+| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.0002) | 0.367 / 0.366 (-0.0005) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.0006) |
 
 Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 07d64a1.
 <!-- end atarin.datasheet wire -->
