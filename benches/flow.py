@@ -130,7 +130,10 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     targets = ["cts"] if arguments.placed else []
-    run([str(ROOT / "flow" / "run_flow.sh"), str(work)] + targets, folder, "flow.log", environment)
+    # Placement and the clock tree spend more CPU on more threads, and this short run gains
+    # little wall time from them, so the placed flow runs on one.
+    flow_environment = dict(environment, ATARIN_FLOW_CORES="1") if arguments.placed else environment
+    run([str(ROOT / "flow" / "run_flow.sh"), str(work)] + targets, folder, "flow.log", flow_environment)
     results = work / "results" / FLOW_FOLDER
     stage = "4_cts" if arguments.placed else "6_final"
     environment.update(FLOW_ODB=str(required(results / f"{stage}.odb")),
