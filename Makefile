@@ -128,8 +128,10 @@ spread:
 	$(PYTHON) benches/corner_spread.py build/spread
 
 # datasheet plots from the last 'make loop'; needs matplotlib, which CI does not install
+PLOT_RUN ?= build/signoff/atarin.sim.loop/spec/loop/tt
+PLOT_LABEL ?= loop bench at tt, signoff sim of the working tree
 plots:
-	$(PYTHON) -m atarin.plots --run build/signoff/atarin.sim.loop/spec/loop/tt --out doc
+	$(PYTHON) -m atarin.plots --run $(PLOT_RUN) --label "$(PLOT_LABEL)" --out doc
 
 # tuning curves from the dco bench runs under DCO_RUNS (one per corner, wire = 1); needs matplotlib
 DCO_RUNS ?= build/dco

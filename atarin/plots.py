@@ -13,7 +13,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 from atarin import logicio  # noqa: E402
 
 
-def lock_transient(run, out):
+def save_with_run(figure, out, label):
+    """Saves the figure with the run that made it written along its foot."""
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, f"Run: {label}", fontsize=7, color="0.3")
+    figure.savefig(out)
+
+
+def lock_transient(run, out, label):
     trace = logicio.read_trace(run / "settle" / "logic_trace.csv")
     # the first tracked line still holds the error from before the realignment
     tracked = [i for i, state in enumerate(trace["state"]) if state == logicio.STATE_TRACK]
@@ -40,11 +47,10 @@ def lock_transient(run, out):
     if lock is not None:
         top.axvline(lock, color="tab:green", linewidth=1)
     top.set_title("Behavioural settle at tt, FCW 16 (model); shaded: re-acquisition; line: lock flag", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out)
+    save_with_run(figure, out, label)
 
 
-def step_response(run, out):
+def step_response(run, out, label):
     summary = json.loads((run / "loop_summary.json").read_text())
     transistor = summary["phase_lsb_transistor"]
     model = summary["phase_lsb_model"]
@@ -57,8 +63,7 @@ def step_response(run, out):
     axis.set_ylabel("phase error (LSB)")
     axis.legend(loc="best", fontsize=8)
     axis.set_title("Phase-step response in lock at tt, FCW 16")
-    figure.tight_layout()
-    figure.savefig(out)
+    save_with_run(figure, out, label)
 
 
 CORNER_ORDER = ("tt", "ss", "ff", "sc")
@@ -102,14 +107,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/atarin.sim.loop/spec/loop/tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--label", help='the run, for the foot of the loop plots, e.g. "loop bench at tt, .ci/run of '
+                        'commit 07d64a1"')
     parser.add_argument("--dco", nargs="+", help="dco bench summaries (dco_summary.json); draws the tuning curves alone")
     args = parser.parse_args()
     if args.dco:
         tuning_curves(args.dco, Path(args.out) / "tuning_curves.png")
         return
+    if not args.label:
+        parser.error("the loop plots need --label, the run that made them")
     run, out = Path(args.run), Path(args.out)
-    lock_transient(run, out / "lock_transient.png")
-    step_response(run, out / "step_response.png")
+    lock_transient(run, out / "lock_transient.png", args.label)
+    step_response(run, out / "step_response.png", args.label)
 
 
 if __name__ == "__main__":
