@@ -1,12 +1,9 @@
 """Run folders, decks and fixed-code points of the analog macro, shared by the loop and model benches."""
 
-import fcntl
-import hashlib
 import os
 import re
 import shutil
 import subprocess
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -324,23 +321,14 @@ def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
 RETRY_STEPS = (1.0, 0.9, 0.5)
 
 
-def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s, outputs=()):
+def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
     """Runs a deck whose include ends with the .tran line that tran(max_step_ps) gives. A run
     whose time step collapses is run again at 0.9 and then half of the maximum step. The
     collapses come from a time point that lands next to a breakpoint of the start-up or of a
     d_cosim output bridge, and a slightly shorter step moves every later time point, at
     little more cost. Finer stages cost more at ff, where a run that gets past the first
     30 ps at 0.7 or 0.8 of the step still collapses some nanoseconds later. Any other
-    failure, or a third collapse, stops the bench. With outputs
-    named, an identical run of another bench at this corner lends its files (shared_run)."""
-    (folder / include).write_text("\n".join(lines + [tran(max_step_ps)]) + "\n")
-    if outputs:
-        return shared_run(folder, deck, outputs,
-                          lambda: _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s))
-    return _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s)
-
-
-def _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
+    failure, or a third collapse, stops the bench."""
     for attempt, factor in enumerate(RETRY_STEPS):
         (folder / include).write_text("\n".join(lines + [tran(max_step_ps * factor)]) + "\n")
         try:
@@ -351,88 +339,6 @@ def _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
                     or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
             (folder / f"{Path(deck).stem}.collapsed{attempt + 1}.log").write_text(log.read_text(errors="replace"))
-
-
-# Identical runs. The loop, model and ripple benches at one corner start from the same
-# fixed-code runs and dither run, so the first bench to reach such a run makes it and the
-# others take its files. A run is identified by the digest of everything ngspice reads for
-# it, and a lock file makes a second bench wait for the first instead of running it again.
-
-def shared_folder():
-    """Folder of the runs shared by the benches of one signoff run, beside their own folders,
-    or None outside signoff."""
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    return Path(run_dir).parent.parent / "shared_runs" if run_dir else None
-
-
-def _deck_lines(path):
-    """Lines of a SPICE file that a run depends on: comment lines and blank lines are left out,
-    because signoff's cell file names its bench in a comment."""
-    return [line for line in path.read_text(errors="replace").splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
-
-
-def run_digest(folder, deck):
-    """Digest of the deck, every file that it includes, directly or through another include,
-    and the OSDI libraries that the folder's .spiceinit loads. An include is taken by its
-    contents, because each bench has its own copy of signoff's files."""
-    digest = hashlib.sha256()
-    seen = set()
-
-    def add(path, base):
-        path = (path if path.is_absolute() else base / path).resolve()
-        if path in seen:
-            return
-        seen.add(path)
-        if not path.is_file():
-            raise SimulationError(f"{path}, included by a run in {folder}, is missing")
-        for line in _deck_lines(path):
-            words = line.split()
-            if words[0].lower() == ".include" and len(words) > 1:
-                digest.update(b".include\n")
-                add(Path(words[1].strip("'\"")), path.parent)
-            else:
-                digest.update((line + "\n").encode())
-
-    shutil.copy(ROOT / "benches" / deck, folder / deck)
-    add(folder / deck, folder)
-    for line in (folder / ".spiceinit").read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["osdi"]:
-            digest.update(Path(words[1]).read_bytes())
-        else:
-            digest.update((line + "\n").encode())
-    return digest.hexdigest()
-
-
-def shared_run(folder, deck, outputs, run):
-    """run() makes the outputs in folder, unless an identical run has made them already at this
-    corner, in which case they are copied and no CPU is spent here."""
-    store = shared_folder()
-    if store is None:
-        return run()
-    store.mkdir(parents=True, exist_ok=True)
-    key = run_digest(folder, deck)
-    made = store / key
-    log_name = Path(deck).stem + ".log"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (made / "done").is_file():
-            for name in (*outputs, log_name):
-                shutil.copyfile(made / name, folder / name)
-            source = (made / "done").read_text().strip()
-            CPU_SECONDS.setdefault(folder.name, 0.0)
-            print(f"{folder.name}: files of the identical run in {source}", file=sys.stderr)
-            return folder / log_name
-        log = run()
-        partial = store / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for name in (*outputs, log_name):
-            shutil.copyfile(folder / name, partial / name)
-        (partial / "done").write_text(f"{folder}\n")
-        partial.rename(made)
-        return log
 
 
 BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.drive", "xbias.gate_ref",
@@ -548,8 +454,7 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
         fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
         max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
     run_with_retry(folder, deck, "point.inc", lines,
-                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9,
-                   outputs=("point.txt",))
+                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
     waves = measure.read_wrdata(folder / "point.txt", names)
     check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
 
@@ -647,7 +552,7 @@ def measure_dither(corner):
     stop = round((first + (len(codes) - 1) * period + high + 0.3e-9) * 1e9, 4) * 1e-9
     lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {DITHER_MAX_STEP_PS}p")
     (folder / "dither.inc").write_text("\n".join(lines) + "\n")
-    shared_run(folder, "model_dither.sp", ("dither.txt",), lambda: run_ngspice(folder, "model_dither.sp", stop_s=stop))
+    run_ngspice(folder, "model_dither.sp", stop_s=stop)
     waves = measure.read_wrdata(folder / "dither.txt", DITHER_VECTORS)
     check_length(waves["time"], stop, folder / "dither.txt")
 

@@ -175,3 +175,27 @@ def test_lock_segments_sampled_keep_the_supply_steps_first(monkeypatch):
 
 def test_fine_neighbour_steps_down_from_the_top_code_as_the_logic_does():
     assert [macro.fine_neighbour(fine) for fine in (0, 17, 30, 31)] == [1, 18, 31, 30]
+
+
+# No run reads or writes outside its own folder
+
+def test_a_run_leaves_nothing_beside_the_bench_folders(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    folder = spec / "model" / "tt" / "points" / "spread"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "model" / "tt"))
+    calls = []
+
+    def fake_ngspice(run_folder, deck, stop_s=None):
+        calls.append(run_folder)
+        (run_folder / "point.txt").write_text("waves\n")
+        return run_folder / "model_point.log"
+
+    monkeypatch.setattr(macro, "run_ngspice", fake_ngspice)
+    for _ in range(2):
+        macro.run_with_retry(folder, "model_point.sp", "point.inc", ["Vdd vdd 0 0.7"],
+                             lambda step_ps: f".tran 0.5p 1n 0 {step_ps}p uic", 4, 1e-9)
+    assert calls == [folder, folder]
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()) == \
+        [Path("spec/model/tt/points/spread/point.inc"), Path("spec/model/tt/points/spread/point.txt")]
+    assert not hasattr(macro, "shared_run")

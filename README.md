@@ -204,7 +204,7 @@ The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied 
 
 The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
 
-The loop, model and ripple benches at one corner start from the same spread of codes and the same dither run, and the ripple bench from the same FCW 16 lock run. Within one signoff run the first bench to reach such a run makes it, and the others take its files (`shared_runs/` beside the benches' own folders), after a lock file has made them wait. A run is known by the digest of everything that ngspice reads for it, so a run of a patched copy or of another corner is never taken. A bench prints 0 CPU seconds for a run whose files it took, and names the folder that made them.
+Every bench makes each run that its figures come from, in folders under its own run folder, and writes nothing beside them. The loop, model and ripple benches at one corner therefore each run the spread of codes and the dither delay, and the CPU that each prints is its own.
 
 The coarse and fine banks and the dither delay are built from unit cells, 2^k copies of one cell on the same nodes for bit k. The loop, model, ripple and dco benches simulate each such group as one copy whose transistors carry m = 2^k and whose capacitors are 2^k times as large (`atarin/merge.py`, which writes `cells_merged.spice` into the bench's folder); the netlist keeps the repeated instances. The copies see the same voltages, so the group's currents, charges and noise are those of the one weighted copy, and a small bank of unit cells draws the same current either way on ngspice to 1 part in 10^6 (`tests/test_merge.py`). The merge leaves 353 fewer transistors in the macro. Copies of CI decks at tt cut to 8 ns, run side by side, took 12.8 against 21.6 s for a dco band run and 66 against 96 s for the loop's transistor run, merged against as written. The thermometer bench draws a threshold for every device, so it simulates the netlist as written.
 
