@@ -167,6 +167,29 @@ def model_frequency(params, coarse, fine, therm, vdd, temp):
     return speed / code_period(params, coarse, fine, therm), vring, current
 
 
+def supply_transfer(params, coarse, fine, therm, vdd, temp, tone_hz, step_v=1e-4):
+    """Small-signal frequency change per volt of VDD at a tone, as a phasor against the tone
+    on VDD, of the model's ring supply node linearized at its operating point: the header
+    feeds c_dec and the ring's load, and the speed follows the ring supply and VDD."""
+    vring, _ = ring_supply(params, vdd, temp)
+    f_hz = model_frequency(params, coarse, fine, therm, vdd, temp)[0]
+    speed = _speed(params, temp, vring, vdd)
+    if speed <= 0 or vring <= 0:
+        raise FitError(f"the model's ring does not run at {vdd} V and {temp} C")
+
+    def load(v_ring, v_dd):
+        return v_ring * (params["g_switch"] * _speed(params, temp, v_ring, v_dd) + params["g_leak"])
+
+    def slope(function, value):
+        return (function(value + step_v) - function(value - step_v)) / (2 * step_v)
+
+    g_header = -slope(lambda v: _header_current(params, vdd - v), vring)
+    g_load = slope(lambda v: load(v, vdd), vring)
+    g_vdd = slope(lambda v: _header_current(params, v - vring) - load(vring, v), vdd)
+    follow = g_vdd / (g_header + g_load + 2j * math.pi * tone_hz * params["c_dec"])
+    return f_hz / speed * (params["supplyco"] * follow + params.get("vddco", 0.0))
+
+
 def _fit_codes(rows):
     """Least squares on the period at one condition. Returns the increments."""
     design, therm_columns = [], []

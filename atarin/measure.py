@@ -341,3 +341,40 @@ def mean_between(time, value, t_start, t_stop):
     grid = np.concatenate([[t_start], time[inside], [t_stop]])
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (t_stop - t_start))
+
+
+# Frequency modulation by a known tone
+
+class FrequencyTone(NamedTuple):
+    mean_hz: float
+    deviation_hz: complex
+    cycles: int
+
+
+def frequency_tone(edges, tone_hz, min_cycles=16):
+    """Mean frequency and the tone's part of it from the cycle-by-cycle frequency of an edge
+    record. The deviation is a phasor against sin(2 pi tone_hz t) on the record's own time
+    axis, so f(t) = mean + |deviation| sin(2 pi tone_hz t + angle). Each cycle's frequency is
+    the mean over that cycle, which the fit takes into account, so a short window of a tone
+    period or less is enough."""
+    edges = np.asarray(edges, dtype=float)
+    tone_hz = _finite(tone_hz, "tone_hz")
+    if edges.ndim != 1 or edges.size < min_cycles + 1:
+        raise ValueError(f"a tone needs {min_cycles + 1} edges or more, got {edges.size}")
+    if not np.isfinite(edges).all():
+        raise ValueError("edge record holds a value that is not finite")
+    if not (np.diff(edges) > 0).all():
+        raise ValueError("edge times are not increasing")
+    if tone_hz <= 0:
+        raise ValueError(f"tone frequency must be positive, got {tone_hz}")
+    periods = np.diff(edges)
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    half = math.pi * tone_hz * periods
+    average = np.sin(half) / half
+    omega = 2 * math.pi * tone_hz
+    design = np.column_stack([np.ones_like(middles), average * np.sin(omega * middles),
+                              average * np.cos(omega * middles)])
+    if np.linalg.matrix_rank(design) < 3:
+        raise ValueError("the edge record is too short to separate the tone from the mean")
+    mean, in_phase, quadrature = np.linalg.lstsq(design, 1 / periods, rcond=None)[0]
+    return FrequencyTone(float(mean), complex(in_phase, quadrature), int(periods.size))

@@ -341,3 +341,39 @@ def test_single_pole_follows_a_ramp_by_its_time_constant():
     assert np.max(np.abs(response - expected)) < 1e-6
     # well into the ramp the output trails it by tau
     assert ramp[2000] - response[2000] == pytest.approx(10e-12 / 300e-12, rel=1e-3)
+
+
+# supply transfer
+
+def test_supply_transfer_at_low_tones_is_the_static_pushing():
+    _, params = known_case()
+    code = (3, 12, 7)
+    step = 1e-4
+    static = (fit.model_frequency(params, *code, 0.7 + step, 25.0)[0]
+              - fit.model_frequency(params, *code, 0.7 - step, 25.0)[0]) / (2 * step)
+    transfer = fit.supply_transfer(params, *code, 0.7, 25.0, 1e3)
+    assert transfer.real == pytest.approx(static, rel=1e-3)
+    assert abs(transfer.imag) < 1e-3 * abs(static)
+
+
+def test_supply_transfer_falls_past_the_ring_supply_pole():
+    _, params = known_case()
+    code = (3, 12, 7)
+    static = fit.supply_transfer(params, *code, 0.7, 25.0, 1e3)
+    # the pole from the header's and the load's conductance on c_dec, taken from the static follow
+    vring, _ = fit.ring_supply(params, 0.7, 25.0)
+    speed = 1 + params["tempco"] * (25.0 - params["tnom"]) + params["supplyco"] * (vring - params["vnom"])
+    g_total = params["g_head"] + params["g_switch"] * (speed + vring * params["supplyco"]) + params["g_leak"]
+    corner_hz = g_total / (2 * math.pi * params["c_dec"])
+    for ratio in (0.3, 1.0, 3.0):
+        expected = static / (1 + 1j * ratio)
+        assert fit.supply_transfer(params, *code, 0.7, 25.0, ratio * corner_hz) == \
+            pytest.approx(expected, rel=2e-3)
+
+
+def test_supply_transfer_of_a_ring_slowed_by_vdd_is_negative():
+    _, params = known_case()
+    params.update(supplyco=0.0, vddco=-0.05)
+    transfer = fit.supply_transfer(params, 3, 12, 7, 0.7, 25.0, 20e6)
+    f_hz = fit.model_frequency(params, 3, 12, 7, 0.7, 25.0)[0]
+    assert transfer == pytest.approx(-0.05 * f_hz, rel=1e-6)

@@ -417,3 +417,49 @@ def test_ring_crossings_refuse_a_garbled_time_axis():
         measure.ring_crossings(time[:-1], v)
     with pytest.raises(ValueError, match="not increasing"):
         measure.ring_crossings(time[::-1], v)
+
+
+# Frequency modulation by a tone
+
+def modulated_edges(f0, deviation, tone, phase, start, cycles):
+    """Edges of a ring whose frequency is f0 + deviation sin(2 pi tone t + phase), from its
+    integrated phase, solved by Newton's method."""
+    omega = 2 * math.pi * tone
+
+    def cycles_at(t):
+        return f0 * t - deviation / omega * (math.cos(omega * t + phase) - math.cos(phase))
+
+    edges, t = [], start
+    first = math.ceil(cycles_at(start))
+    for k in range(first, first + cycles + 1):
+        for _ in range(30):
+            t -= (cycles_at(t) - k) / (f0 + deviation * math.sin(omega * t + phase))
+        edges.append(t)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("phase", [0.2, 0.2 + math.pi])
+def test_frequency_tone_over_a_quarter_period(phase):
+    edges = modulated_edges(4e9, 0.8e6, 20e6, phase, 2e-9, 50)
+    tone = measure.frequency_tone(edges, 20e6)
+    assert tone.cycles == 50
+    assert tone.mean_hz == pytest.approx(4e9, rel=1e-8)
+    assert abs(tone.deviation_hz) == pytest.approx(0.8e6, rel=1e-3)
+    assert np.angle(tone.deviation_hz * np.exp(-1j * phase)) == pytest.approx(0, abs=1e-3)
+
+
+def test_frequency_tone_without_a_tone_reads_none():
+    edges = np.arange(60) * 250e-12 + 1e-9
+    tone = measure.frequency_tone(edges, 20e6)
+    assert tone.mean_hz == pytest.approx(4e9)
+    assert abs(tone.deviation_hz) < 1.0
+
+
+@pytest.mark.parametrize("edges, match", [
+    (np.arange(10) * 250e-12, "17 edges or more"),
+    (np.concatenate([np.arange(30) * 250e-12, [1e-9]]), "not increasing"),
+    (np.append(np.arange(30) * 250e-12, np.nan), "not finite"),
+])
+def test_frequency_tone_refuses_a_bad_record(edges, match):
+    with pytest.raises(ValueError, match=match):
+        measure.frequency_tone(edges, 20e6)
