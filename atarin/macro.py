@@ -277,14 +277,21 @@ RAMP_PS = 10
 
 class Segment:
     """One code and supply held in a fixed-code run, measured over whole cycles after a settle.
-    A sampled segment runs with the reference on and measures over whole reference periods."""
+    The window is planned from f_hz, a frequency measured earlier in the bench or predicted by
+    a fit of measured points. A segment without f_hz holds for window_ns and is measured over
+    every whole cycle in it. A sampled segment runs with the reference on and measures over
+    whole reference periods."""
 
-    def __init__(self, code, f_guess_hz, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None,
-                 sampled=False):
+    def __init__(self, code, f_hz=None, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None,
+                 sampled=False, window_ns=None):
+        if (f_hz is None) == (window_ns is None):
+            raise ValueError(f"segment {code}: give either a planned frequency or a fixed window")
+        if sampled and f_hz is None:
+            raise ValueError(f"segment {code}: a sampled segment needs a planned frequency")
         self.code, self.supply, self.settle_ns, self.cycles, self.weight = code, supply, settle_ns, cycles, weight
-        self.f_guess_hz = f_guess_hz
+        self.f_hz, self.window_ns = f_hz, window_ns
         self.sampled = sampled
-        self.hold_ns = settle_ns + (cycles + 1.3) / f_guess_hz * 1e9
+        self.hold_ns = settle_ns + (window_ns if f_hz is None else (cycles + 1.3) / f_hz * 1e9)
 
 
 # Sampled segments. The TDC and retime flops kick the ring at each edge of their clock, so a
@@ -385,7 +392,7 @@ def schedule(segments):
             continue
         if reference_ns is None:
             reference_ns = max(time, REFERENCE_LEAD_NS)
-        ring_ns = 1e9 / segment.f_guess_hz
+        ring_ns = 1e9 / segment.f_hz
         # planned window start: a settled code, clear of the kick at every half period
         anchor = time + segment.settle_ns
         phase = (anchor - reference_ns) % half_ns
@@ -450,8 +457,10 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     if temp is not None:
         lines.append(f".temp {temp:.6g}")
     lines.append(initial_conditions(corner, supplies[0], folder / "bias_op", temp))
-    if max_step_ps is None:
-        fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
+    if max_step_ps is None and any(segment.f_hz is None for segment in segments):
+        max_step_ps = PROBE_MAX_STEP_PS
+    elif max_step_ps is None:
+        fastest = 1.2 * max(segment.f_hz for segment in segments)
         max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
     run_with_retry(folder, deck, "point.inc", lines,
                    lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
@@ -472,7 +481,9 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
                                       "periods clear of the TDC clock edges")
             inside = edges[window[0]:window[1] + 1]
         else:
-            inside = edges[(edges >= first) & (edges <= end)][:segment.cycles + 1]
+            inside = edges[(edges >= first) & (edges <= end)]
+            if segment.f_hz is not None:
+                inside = inside[:segment.cycles + 1]
             if len(inside) < segment.cycles + 1:
                 raise SimulationError(f"{tag}: code {segment.code} has {max(len(inside) - 1, 0)} whole cycles "
                                       f"of {segment.cycles}")
@@ -586,22 +597,54 @@ def reference_delay(corner):
     return fit.edge_delay(waves["time"], drive, waves["ref"], corner.vdd / 2)
 
 
-# Codes to measure. The first set separates every bit; the second sits at and around the
-# lock codes that the first set predicts, and carries the supply steps.
+# Codes to measure. The probe and the spread together separate every bit; the lock runs sit at
+# and around the lock codes that their fit predicts, and carry the supply steps.
 
-SPREAD_CODES = [
-    [(0, 0, 7), (1, 0, 7), (2, 0, 7), (4, 0, 7), (8, 0, 7)],
-    [(5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7), (5, 8, 7), (5, 16, 7)],
-]
+# The probe holds the band's fastest code and coarse 8 for fixed windows, which give two whole
+# cycles down to 3.0 and 1.7 GHz, well below either code at any corner. Every later window is
+# planned from the probe's frequencies or from a fit of measured points.
+PROBE_CODES = ((0, 0, 7), (8, 0, 7))
+PROBE_WINDOWS_NS = (1.0, 1.8)
+# 50 steps a cycle up to 8 GHz, above any band top
+PROBE_MAX_STEP_PS = 2.5
+SPREAD_CODES = [(1, 0, 7), (2, 0, 7), (4, 0, 7), (5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7),
+                (5, 8, 7), (5, 16, 7)]
+# A fine unit against a coarse unit in period at tt. The fine varactor does not follow cscale and
+# the coarse capacitor does, so the ratio moves by up to 40% over the corners, which moves the
+# planned frequency of the spread's largest fine code by under 3%.
+FINE_PER_COARSE = 0.07
 
-# Rough period at tt (banks off 188 ps, 15.3 ps a coarse unit, 1.05 ps a fine unit), scaled
-# down so that a slow corner still gets its cycles into each segment
-PROCESS_SPEED = {"tt": 0.95, "ff": 0.95}
-SLOW_SPEED = 0.68
+
+def probe_segments():
+    settles = (SETTLE_NS, COARSE_SETTLE_NS)
+    return [Segment(code, settle_ns=settle, cycles=SPREAD_CYCLES, window_ns=window)
+            for code, settle, window in zip(PROBE_CODES, settles, PROBE_WINDOWS_NS)]
 
 
-def rough_frequency(corner, code):
-    return PROCESS_SPEED.get(corner.name, SLOW_SPEED) / (188e-12 + 15.3e-12 * code[0] + 1.05e-12 * code[1])
+def planned_frequency(probe, code):
+    """Frequency of a code from the probe's two points, with the period linear in the bank units
+    between them (coarse units and fine units at FINE_PER_COARSE)."""
+    fast, slow = (next(point for point in probe if (point["coarse"], point["fine"], point["therm"]) == code)
+                  for code in PROBE_CODES)
+    unit_s = (1 / slow["f_hz"] - 1 / fast["f_hz"]) / (PROBE_CODES[1][0] - PROBE_CODES[0][0])
+    if unit_s <= 0:
+        raise SimulationError(f"the probe's coarse {PROBE_CODES[1][0]} is not slower than coarse {PROBE_CODES[0][0]}")
+    return 1 / (1 / fast["f_hz"] + unit_s * (code[0] + FINE_PER_COARSE * code[1]))
+
+
+def spread_segments(probe):
+    segments = []
+    for index, code in enumerate(SPREAD_CODES):
+        settle = COARSE_SETTLE_NS if index and code[0] != SPREAD_CODES[index - 1][0] else SETTLE_NS
+        segments.append(Segment(code, planned_frequency(probe, code), settle_ns=settle, cycles=SPREAD_CYCLES))
+    return segments
+
+
+def measure_codes(corner):
+    """The probe and the spread planned from it, every point of both."""
+    probe, _, _ = segment_run(corner, "probe", probe_segments())
+    spread, _, _ = segment_run(corner, "spread", spread_segments(probe))
+    return probe + spread
 
 
 def lock_code(params, target_hz, vdd, temp):
@@ -664,28 +707,13 @@ def lock_segments(corner, params, target_hz, supply_steps, lock_points=LOCK_POIN
     return (coarse, fine), segments
 
 
-def spread_runs(corner):
-    """Segments of the runs that spread the codes over every bit."""
-    runs = []
-    for codes in SPREAD_CODES:
-        segments = []
-        for index, code in enumerate(codes):
-            settle = COARSE_SETTLE_NS if index and code[0] != codes[index - 1][0] else SETTLE_NS
-            segments.append(Segment(code, rough_frequency(corner, code), settle_ns=settle, cycles=SPREAD_CYCLES))
-        runs.append(segments)
-    return runs
-
-
 def measure_spread(corner):
-    """The spread of codes and the dither delay on transistors, side by side, and a first fit
-    of the spread. Returns the fit, the spread's points and the dither delays."""
+    """The probe and spread of codes and the dither delay on transistors, side by side, and a
+    first fit of the codes. Returns the fit, the points and the dither delays."""
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        jobs = [(segment_run, corner, f"spread{index}", segments)
-                for index, segments in enumerate(spread_runs(corner))]
-        spread = [point for points, _, _ in in_parallel(jobs) for point in points]
-        first_fit = fit.fit_oscillator(spread)
-        return first_fit, spread, dither.result()
+        spread = measure_codes(corner)
+        return fit.fit_oscillator(spread), spread, dither.result()
 
 
 def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None,
@@ -698,16 +726,13 @@ def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_
     # The dither run is needed only after the lock runs, so it runs beside both stages.
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        oscillator, locks, summary = _fixed_code_runs(corner, spread_runs(corner), fcws, temperature, lock_step_ps,
-                                                      lock_points, sampled)
+        oscillator, locks, summary = _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled)
         summary["dither_delays_s"] = dither.result()
     return oscillator, locks, summary
 
 
-def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps, lock_points, sampled):
-    jobs = [(segment_run, corner, f"spread{index}", segments) for index, segments in enumerate(spread_runs)]
-    results = in_parallel(jobs)
-    spread = [point for points, _, _ in results for point in points]
+def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled):
+    spread = measure_codes(corner)
     first_fit = fit.fit_oscillator(spread)
 
     locks, runs = {}, []

@@ -177,6 +177,51 @@ def test_fine_neighbour_steps_down_from_the_top_code_as_the_logic_does():
     assert [macro.fine_neighbour(fine) for fine in (0, 17, 30, 31)] == [1, 18, 31, 30]
 
 
+# Windows planned from measured frequencies
+
+def test_a_segment_is_planned_from_a_frequency_or_a_fixed_window():
+    planned = macro.Segment((3, 18, 7), 4e9, cycles=3)
+    assert planned.hold_ns == pytest.approx(macro.SETTLE_NS + 4.3 / 4e9 * 1e9)
+    fixed = macro.Segment((0, 0, 7), window_ns=1.0)
+    assert fixed.hold_ns == pytest.approx(macro.SETTLE_NS + 1.0)
+    with pytest.raises(ValueError, match="either"):
+        macro.Segment((3, 18, 7))
+    with pytest.raises(ValueError, match="either"):
+        macro.Segment((3, 18, 7), 4e9, window_ns=1.0)
+    with pytest.raises(ValueError, match="sampled"):
+        macro.Segment((3, 18, 7), window_ns=1.0, sampled=True)
+
+
+def probe_point(code, f_hz):
+    return {"coarse": code[0], "fine": code[1], "therm": code[2], "f_hz": f_hz}
+
+
+def test_spread_is_planned_between_the_probe_codes():
+    # 200 ps at coarse 0 and 320 ps at coarse 8, so 15 ps a coarse unit
+    probe = [probe_point((8, 0, 7), 1 / 320e-12), probe_point((0, 0, 7), 1 / 200e-12)]
+    assert macro.planned_frequency(probe, (4, 0, 7)) == pytest.approx(1 / 260e-12)
+    assert macro.planned_frequency(probe, (5, 16, 7)) == \
+        pytest.approx(1 / (275e-12 + 15e-12 * 16 * macro.FINE_PER_COARSE))
+    segments = macro.spread_segments(probe)
+    assert [segment.code for segment in segments] == macro.SPREAD_CODES
+    assert segments[0].f_hz == pytest.approx(1 / 215e-12)
+
+
+def test_a_probe_whose_slow_code_is_not_slower_stops_the_bench():
+    probe = [probe_point((0, 0, 7), 4e9), probe_point((8, 0, 7), 4e9)]
+    with pytest.raises(macro.SimulationError, match="not slower"):
+        macro.planned_frequency(probe, (4, 0, 7))
+
+
+def test_the_probe_and_spread_separate_every_bit():
+    codes = list(macro.PROBE_CODES) + macro.SPREAD_CODES
+    for bit in range(4):
+        assert len({code[0] >> bit & 1 for code in codes}) == 2
+    for bit in range(5):
+        assert len({code[1] >> bit & 1 for code in codes}) == 2
+    assert len({code[2] for code in codes}) > 1
+
+
 # No run reads or writes outside its own folder
 
 def test_a_run_leaves_nothing_beside_the_bench_folders(tmp_path, monkeypatch):

@@ -202,7 +202,7 @@ The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied 
 
 `benches/model.py` runs at each corner as bench `model`. It measures the analog macro on transistors, fits the Verilog-A model to it, and runs the behavioural loop with the real logic from reset. Every figure after the fit comes from the model.
 
-The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. Two runs spread the codes over every coarse and fine bit and the thermometer, and a first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
+The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. A short first run, the probe, holds the band top (coarse 0, fine 0) for 1.0 ns and coarse 8 for 1.8 ns and reads every whole cycle in each, which gives two cycles or more down to 3.0 and 1.7 GHz. The spread run then reads ten more codes, with each window planned from a period linear in the bank units between the probe's two frequencies, and the twelve codes together separate every coarse and fine bit and the thermometer. A first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Every later window is planned from that fit or a later one, so no window rests on a guessed frequency. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
 
 Every bench makes each run that its figures come from, in folders under its own run folder, and writes nothing beside them. The loop, model and ripple benches at one corner therefore each run the spread of codes and the dither delay, and the CPU that each prints is its own.
 
