@@ -524,6 +524,47 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
+# Ripple transfer on transistors. VDD carries the ripple from the start, so the ring supply and
+# the bias follow it in steady state once the window opens. A window opened 0.3 ns after the
+# start read a quarter lower at tt than one opened 1.4 ns after it.
+RIPPLE_PP_V = 5e-3
+RIPPLE_HZ = 20e6
+TRANSFER_SETTLE_NS = 1.4
+# The ring's period moves from cycle to cycle by about 0.2 MHz rms without the ripple, a pattern
+# that rising and falling edges share, so a short window reads it as part of the tone. At tt,
+# windows of 32, 64 and 80 cycles read the transfer with a scatter of 35, 8 and 4% (1 sigma).
+TRANSFER_CYCLES = 64
+
+
+def ripple_transfer(corner, code, f_hz):
+    """Frequency change per volt of VDD at a fixed code under the ripple, a phasor against the
+    ripple's sine (fit.supply_transfer gives the same from the model). Returns the phasor and
+    the tone fit."""
+    folder = corner.run_dir / "points" / "ripple_transfer"
+    spice_setup(folder, corner)
+    first_ns = START_NS + TRANSFER_SETTLE_NS
+    stop_ns = round(first_ns + (TRANSFER_CYCLES + 1.3) / f_hz * 1e9, 4)
+    lines = ["Vpark park 0 0"]
+    lines += [f"V{name[1:]} {name[1:]} 0 {level:.6g}" for name, level in code_levels(*code, corner.vdd).items()]
+    lines.append(f"Vdd vdd 0 SIN({corner.vdd:.6g} {RIPPLE_PP_V / 2:.6g} {RIPPLE_HZ:.6g} 0 0)")
+    lines.append(dut_line("atarin_analog"))
+    lines.append(initial_conditions(corner, corner.vdd, folder / "bias_op"))
+    max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * 1.2 * f_hz))
+    run_with_retry(folder, "model_point.sp", "point.inc", lines,
+                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
+    waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
+    check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
+    edges = measure.ring_crossings(waves["time"], waves["a1"], rising=True)
+    edges = edges[edges >= first_ns * 1e-9][:TRANSFER_CYCLES + 1]
+    if len(edges) < TRANSFER_CYCLES + 1:
+        raise SimulationError(f"ripple transfer at code {code}: {len(edges) - 1} whole cycles of {TRANSFER_CYCLES}")
+    try:
+        tone = measure.frequency_tone(edges, RIPPLE_HZ)
+    except ValueError as failure:
+        raise SimulationError(f"ripple transfer at code {code}: {failure}") from None
+    return tone.deviation_hz / (RIPPLE_PP_V / 2), tone
+
+
 # Dither delay on transistors
 
 DITHER_CODES = (0, 1, 2, 4, 8, 16, 32, 62, 31)
@@ -717,21 +758,24 @@ def measure_spread(corner):
 
 
 def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None,
-                       lock_points=LOCK_POINTS, sampled=False):
+                       lock_points=LOCK_POINTS, sampled=False, transfer=False):
     """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
     the first FCW's lock code, and lock_step_ps, where given, is the maximum time step of the
     runs at the lock codes. lock_points names the codes measured around each lock code
-    (LOCK_POINTS), and sampled runs them with the reference on. Returns the fit, the lock
-    codes and a summary."""
+    (LOCK_POINTS), and sampled runs them with the reference on. With transfer, the ripple
+    transfer is measured at the first FCW's lock code beside the lock runs. Returns the fit,
+    the lock codes and a summary, which also holds the fit of the spread and the first FCW's
+    lock run alone (first_lock_fit)."""
     # The dither run is needed only after the lock runs, so it runs beside both stages.
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        oscillator, locks, summary = _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled)
+        oscillator, locks, summary = _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled,
+                                                      transfer)
         summary["dither_delays_s"] = dither.result()
     return oscillator, locks, summary
 
 
-def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled):
+def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled, transfer):
     spread = measure_codes(corner)
     first_fit = fit.fit_oscillator(spread)
 
@@ -748,14 +792,24 @@ def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampl
             temperature_run.append(Segment(code, fit.model_frequency(first_fit, *code, corner.vdd, corner.temp)[0],
                                            settle_ns=COARSE_SETTLE_NS))
         jobs.append((segment_run, corner, "temperature", temperature_run, second_temperature(corner)))
+    transfer_code = locks[fcws[0]] + (7,)
+    if transfer:
+        jobs.append((ripple_transfer, corner, transfer_code,
+                     fit.model_frequency(first_fit, *transfer_code, corner.vdd, corner.temp)[0]))
     results = in_parallel(jobs)
+    transfer_result = results.pop() if transfer else None
     high, high_waves, high_starts = results[0]
     others = [point for points, _, _ in results[1:] for point in points]
 
     # Sampled, the first point of the supply steps has no reference running and stays out of the fit.
     supply = {"points": high[:3], "tau_s": supply_settling(corner, high_waves, high_starts, runs[0])}
-    points = spread + ([] if sampled else [high[0]]) + high[3:] + others
-    oscillator = fit.fit_oscillator(points, supply=supply)
-    summary = {"points": points, "supply_points": high[:3], "tau_s": supply["tau_s"],
-               "first_fit": first_fit, "locks": locks}
+    first_lock = spread + ([] if sampled else [high[0]]) + high[3:]
+    oscillator = fit.fit_oscillator(first_lock + others, supply=supply)
+    summary = {"points": first_lock + others, "supply_points": high[:3], "tau_s": supply["tau_s"],
+               "first_fit": first_fit, "locks": locks,
+               "first_lock_fit": fit.fit_oscillator(first_lock, supply=supply) if others else oscillator}
+    if transfer:
+        phasor = transfer_result[0]
+        summary["transfer"] = {"code": transfer_code, "phasor_hz_per_v": [phasor.real, phasor.imag],
+                               "mean_hz": transfer_result[1].mean_hz, "cycles": transfer_result[1].cycles}
     return oscillator, locks, summary

@@ -49,8 +49,8 @@ LEAD_CYCLES = 64
 RAMP_CYCLES = 16
 
 # Ripple and supply step
-RIPPLE_PP_V = 5e-3
-RIPPLE_HZ = 20e6
+RIPPLE_PP_V = macro.RIPPLE_PP_V
+RIPPLE_HZ = macro.RIPPLE_HZ
 RIPPLE_WINDOW_CYCLES = 64
 SUPPLY_STEP = 0.03
 SUPPLY_RAMP_NS = 0.1
@@ -426,9 +426,26 @@ def fitted_model(corner, oscillator, summary, figures):
     figures["fit_tempco_ppm_k"] = oscillator["tempco"] * 1e6
     figures["fit_g_head_ms"] = oscillator["g_head"] * 1e3
     figures["fit_c_dec_pf"] = oscillator["c_dec"] * 1e12
+    return with_dither(oscillator, delays)
+
+
+def with_dither(oscillator, delays):
     model = dict(oscillator)
-    model.update(dither)
+    model.update(fit.dither_params(delays))
     return model
+
+
+def transfer_figures(corner, summary, ripple_fit):
+    """Ripple transfer on transistors at the FCW 16 lock code, and the same from the fit that the
+    ripple run uses, in MHz per mV of ripple amplitude (both peak) and degrees against VDD."""
+    measured = summary["transfer"]
+    code = tuple(measured["code"])
+    transistor = complex(*measured["phasor_hz_per_v"])
+    model = fit.supply_transfer(ripple_fit, *code, corner.vdd, corner.temp, RIPPLE_HZ)
+    return {"ripple_transfer_mhz_per_mv": abs(transistor) * 1e-9,
+            "ripple_transfer_phase_deg": math.degrees(np.angle(transistor)),
+            "ripple_transfer_fit_mhz_per_mv": abs(model) * 1e-9,
+            "ripple_transfer_fit_phase_deg": math.degrees(np.angle(model))}
 
 
 def ripple_figures(corner, trace, clock, plan):
@@ -515,22 +532,29 @@ def main():
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    # transistors: spread of codes and the dither delay, then the lock codes
-    oscillator, locks, summary = measure_oscillator(corner)
+    # transistors: probe and spread of codes and the dither delay, then the lock codes and the
+    # ripple transfer at the FCW 16 lock code
+    oscillator, locks, summary = measure_oscillator(corner, transfer=True)
     model = fitted_model(corner, oscillator, summary, figures)
     for fcw in (FCW_HIGH, FCW_LOW):
         coarse, fine = lock_code(oscillator, fcw * macro.FREF, corner.vdd, corner.temp)
         figures[f"lock_coarse_fcw{fcw}"], figures[f"lock_fine_fcw{fcw}"] = coarse, fine
 
+    # The ripple run takes the fit of the spread and the FCW 16 lock run alone, as the ripple
+    # bench makes it, so that the two benches give one ripple figure.
+    ripple_fit = summary["first_lock_fit"]
+    ripple_model = with_dither(ripple_fit, summary["dither_delays_s"])
+    figures.update(transfer_figures(corner, summary, ripple_fit))
+
     # behavioural loop; the scatter of the FCW 16 window is measured at tt alone
     high, high_plan = high_run(corner, scatter=corner.name == "tt")
     low, _ = low_run()
-    ripple, ripple_plan = ripple_run(model, lock_code(oscillator, FCW_HIGH * macro.FREF, corner.vdd, corner.temp),
-                                     corner)
+    ripple, ripple_plan = ripple_run(ripple_model, lock_code(ripple_fit, FCW_HIGH * macro.FREF, corner.vdd,
+                                                             corner.temp), corner)
     runs = run_all([
         ("high", loop_run, corner, "high", model, high, LOOP_MAX_STEP_PS),
         ("low", loop_run, corner, "low", model, low, LOOP_MAX_STEP_PS),
-        ("ripple", loop_run, corner, "ripple", model, ripple, jitter_step_ps(), "model_ripple.sp")])
+        ("ripple", loop_run, corner, "ripple", ripple_model, ripple, jitter_step_ps(), "model_ripple.sp")])
     failures = [f"{name} run: {result}" for name, result in runs.items() if isinstance(result, Exception)]
 
     # cold lock, bandwidth, relock
@@ -558,7 +582,7 @@ def main():
     figures.update(budget.random_jitter(corner, model, rj_locks)[0])
 
     figures.update(cpu_figures())
-    summary.update({"fit": model, "figures": figures, "plans": [high_plan, ripple_plan]})
+    summary.update({"fit": model, "ripple_fit": ripple_model, "figures": figures, "plans": [high_plan, ripple_plan]})
     (corner.run_dir / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     print_figures(figures)
     for failure in failures:
