@@ -534,6 +534,8 @@ TRANSFER_SETTLE_NS = 1.4
 # that rising and falling edges share, so a short window reads it as part of the tone. At tt,
 # windows of 32, 64 and 80 cycles read the transfer with a scatter of 35, 8 and 4% (1 sigma).
 TRANSFER_CYCLES = 64
+# The window is planned from the spread's fit, which put the lock code 1.4% fast at sc
+TRANSFER_PLAN_MARGIN = 0.95
 
 
 def ripple_transfer(corner, code, f_hz):
@@ -543,7 +545,7 @@ def ripple_transfer(corner, code, f_hz):
     folder = corner.run_dir / "points" / "ripple_transfer"
     spice_setup(folder, corner)
     first_ns = START_NS + TRANSFER_SETTLE_NS
-    stop_ns = round(first_ns + (TRANSFER_CYCLES + 1.3) / f_hz * 1e9, 4)
+    stop_ns = round(first_ns + (TRANSFER_CYCLES + 1.3) / (TRANSFER_PLAN_MARGIN * f_hz) * 1e9, 4)
     lines = ["Vpark park 0 0"]
     lines += [f"V{name[1:]} {name[1:]} 0 {level:.6g}" for name, level in code_levels(*code, corner.vdd).items()]
     lines.append(f"Vdd vdd 0 SIN({corner.vdd:.6g} {RIPPLE_PP_V / 2:.6g} {RIPPLE_HZ:.6g} 0 0)")
@@ -794,7 +796,7 @@ def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampl
         jobs.append((segment_run, corner, "temperature", temperature_run, second_temperature(corner)))
     transfer_code = locks[fcws[0]] + (7,)
     if transfer:
-        jobs.append((ripple_transfer, corner, transfer_code,
+        jobs.append((_failure_kept, ripple_transfer, corner, transfer_code,
                      fit.model_frequency(first_fit, *transfer_code, corner.vdd, corner.temp)[0]))
     results = in_parallel(jobs)
     transfer_result = results.pop() if transfer else None
@@ -808,8 +810,18 @@ def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampl
     summary = {"points": first_lock + others, "supply_points": high[:3], "tau_s": supply["tau_s"],
                "first_fit": first_fit, "locks": locks,
                "first_lock_fit": fit.fit_oscillator(first_lock, supply=supply) if others else oscillator}
-    if transfer:
+    if isinstance(transfer_result, SimulationError):
+        summary["transfer"] = {"code": transfer_code, "failure": str(transfer_result)}
+    elif transfer:
         phasor = transfer_result[0]
         summary["transfer"] = {"code": transfer_code, "phasor_hz_per_v": [phasor.real, phasor.imag],
                                "mean_hz": transfer_result[1].mean_hz, "cycles": transfer_result[1].cycles}
     return oscillator, locks, summary
+
+
+def _failure_kept(function, *arguments):
+    """A run whose failure is returned, for a figure that the rest of the bench does not need."""
+    try:
+        return function(*arguments)
+    except SimulationError as failure:
+        return failure

@@ -544,7 +544,11 @@ def main():
     # bench makes it, so that the two benches give one ripple figure.
     ripple_fit = summary["first_lock_fit"]
     ripple_model = with_dither(ripple_fit, summary["dither_delays_s"])
-    figures.update(transfer_figures(corner, summary, ripple_fit))
+    failures = []
+    if "failure" in summary["transfer"]:
+        failures.append(f"ripple transfer: {summary['transfer']['failure']}")
+    else:
+        figures.update(transfer_figures(corner, summary, ripple_fit))
 
     # behavioural loop; the scatter of the FCW 16 window is measured at tt alone
     high, high_plan = high_run(corner, scatter=corner.name == "tt")
@@ -555,7 +559,7 @@ def main():
         ("high", loop_run, corner, "high", model, high, LOOP_MAX_STEP_PS),
         ("low", loop_run, corner, "low", model, low, LOOP_MAX_STEP_PS),
         ("ripple", loop_run, corner, "ripple", ripple_model, ripple, jitter_step_ps(), "model_ripple.sp")])
-    failures = [f"{name} run: {result}" for name, result in runs.items() if isinstance(result, Exception)]
+    failures += [f"{name} run: {result}" for name, result in runs.items() if isinstance(result, Exception)]
 
     # cold lock, bandwidth, relock
     windows = {}
