@@ -244,3 +244,16 @@ def test_a_run_leaves_nothing_beside_the_bench_folders(tmp_path, monkeypatch):
     assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()) == \
         [Path("spec/model/tt/points/spread/point.inc"), Path("spec/model/tt/points/spread/point.txt")]
     assert not hasattr(macro, "shared_run")
+
+
+def test_a_failed_transfer_run_is_kept_and_other_errors_stop_the_bench():
+    def collapsed():
+        raise macro.SimulationError("time step collapsed")
+
+    def broken():
+        raise OSError("no deck")
+
+    assert isinstance(macro._failure_kept(collapsed), macro.SimulationError)
+    assert macro._failure_kept(lambda value: value * 2, 21) == 42
+    with pytest.raises(OSError):
+        macro._failure_kept(broken)
