@@ -74,10 +74,10 @@ says which.
      - Sum a Vgs/R current with the beta-multiplier current for a flat ring frequency, and size the banks with 5%
        margin over corners and crossings.
      - Temperature fit of the model bench at every corner (``fit_tempco_ppm_k``); relock row; crossings run.
-     - Closed at the corners and at three of the four crossings. The fit gives -318 ppm/K at tt, 0.64% over 20 °C,
+     - Closed at the corners and at the four crossings. The fit gives -318 ppm/K at tt, 0.64% over 20 °C,
        and the relock row, whose run drifts 20 °C in standby, is met at every corner (``.ci/run`` of commit
-       07d64a1). The crossings read relocks of 28 to 32 cycles at ss_cold, ff_hot_low and ss_rc_low, and the
-       model bench does not run at ff_rc_high (R55).
+       07d64a1). The crossings read relocks of 28 to 32 cycles at ss_cold, ff_hot_low and ss_rc_low, and 88 cycles
+       at ff_rc_high (``signoff sim`` of commit cce9fb7).
    * - R7
      - The bank capacitors follow cscale, so at ff a 3.35:1 ratio gives 3.49 GHz with every bank on.
      - Serious
@@ -533,10 +533,11 @@ says which.
      - Minor
      - Plan every window from a measured frequency.
      - ``make crossings`` (ff_rc_high).
-     - Open. The fixed-code runs still plan each segment's window from a predicted frequency (``f_guess_hz``). At
-       ff_rc_high the crossings stop the model and ripple benches with "code (5, 0, 7) has 1 whole cycles of 2",
-       and the reference-phase sweep with "only 7 settled ring cycles before the warm-up edge" (pending
-       ``crossing_ff_rc_high``).
+     - Closed. The fixed-code runs start with a probe that holds the band top and coarse 8 for fixed windows, and
+       every later window is planned from the probe's frequencies or from a fit of measured points. At ff_rc_high the
+       model and ripple benches run through and meet every row: bandwidth 4.84 MHz, relock 88 cycles, ripple jitter
+       8.26 ps on both, random jitter 3.98 ps (``signoff sim`` of commit cce9fb7, model). The reference-phase sweep
+       still stops there on its own planned warm-up (pending ``crossing_ff_rc_high``).
    * - R56
      - The behavioural TDC misreads about one edge in 250 with the noise on.
      - Serious
@@ -567,16 +568,20 @@ says which.
      - The ripple bench and the model bench give 14.42 and 9.40 ps for the same row at tt.
      - Minor
      - One figure with its run named, and a transistor ripple transfer at a fixed code.
-     - None yet.
-     - Open. The ripple bench reads 15.15 ps and the model bench 10.83 ps at tt (``.ci/run`` of commit 62c1e06), and
-       both stand as rows. No transistor ripple transfer is run.
+     - ``ripple_transfer_mhz_per_mv`` and ``ripple_transfer_fit_mhz_per_mv`` of the model bench at every corner.
+     - Closed. The model bench's ripple run takes the fit of the probe, the spread and the FCW 16 lock run alone, which
+       the ripple bench makes too, so both read 9.778 ps at tt (``signoff sim`` of commit 4824067, model). The
+       transistor run at the FCW 16 lock code gives 0.251 MHz per mV of ripple amplitude at tt against 0.282 from that
+       fit, and 0.099 against 0.179 at ff_rc_high, so the fit overstates the transfer and the ripple row errs high.
    * - R60
      - The loop, model and ripple benches take each other's runs from a store beside their folders.
      - Serious
      - Every bench makes its own runs, and the CPU is won back by trimming points.
-     - None yet.
-     - Open. The loop, model and ripple benches still take each other's fixed-code and dither runs from
-       ``shared_runs`` beside their folders (atarin/macro.py).
+     - The CPU line of each bench in ``.ci/run``, and no store beside the benches' folders.
+     - Open. The store is gone and every bench makes its own runs (``test_a_run_leaves_nothing_beside_the_bench_folders``).
+       The CPU is not won back. At tt the loop, model and ripple benches take about 753, 904 and 278 s against 731, 638
+       and 62 s with the store, and the four benches' runs in CI about 6,400 s against 5,070 s (estimate from
+       ``signoff sim`` at tt, README bench times). No fixed-code point has been dropped, because each one feeds a figure or the fit that the rows rest on.
    * - R61
      - Mismatch is run on the thermometer alone.
      - Minor

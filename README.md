@@ -357,6 +357,17 @@ CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/r
 | flow (stock flow through routing on 8 threads, timing at both corners, power replay at FCW 16 and 12) | 2738 s | | | |
 | flow_placed (the same flow stopped after the clock tree, 8 threads) | 535 s | | | |
 
+Since then every bench makes its own runs, the fixed-code runs start with a probe, and the model bench adds the ripple-transfer run. The table gives the CPU of the loop, model and ripple benches on this branch (`signoff sim` at one corner, one thread a run, beside other work on the machine). A run whose deck did not change took 5 to 26% more CPU in these runs than in quieter runs of the same decks at tt, so the last column scales the new runs by that factor and adds the unchanged runs at their quieter figures (estimate).
+
+| Bench at tt | With the shared runs (`.ci/run`, 07d64a1) | Own runs, before the probe (same decks, quiet) | This branch, as run | This branch, at the quiet machine's rate |
+|---|---|---|---|---|
+| loop | 731 s | 742 s | 949 s | 753 s |
+| model | 638 s | 788 s | 1103 s | 904 s |
+| ripple | 62 s | 261 s (from the model bench's runs) | 291 s | 278 s |
+| ripple on the patched bias (fault) | 246 s | | 364 s | |
+
+Of the model bench's 904 s, the probe takes about 32 s, the spread 60 s and the ripple-transfer run about 98 s. At ff devices with rscale and cscale 1.2 the model bench took 1059 s and the ripple bench 404 s, because several fixed-code runs collapsed and ran again at half the step (170 s of the model bench went to the ripple-transfer run). The loop (tt, ss, ff), model (tt, ss, ff, sc), ripple (tt) and fault runs together come to about 6,400 s by estimate, against 5,070 s with the shared runs. No point of the fixed-code runs has been dropped to win that back.
+
 The faults ran the dco bench at tt (148 s), the ripple bench at tt on the patched bias (246 s, none of it shared), the logic bench (10 s) and the placed flow bench on the patched flow configuration (490 s). That `.ci/run` took 30.8 minutes of wall time and 181 core-minutes of user time (10,875 s, with 367 s of system time). The budget is 180 core-minutes without the flow and 210 with the flow and its layout fault, and the flow's three runs took 63 of the 181. A 2-core machine would need about 95 minutes by estimate, against CI's limit of 120.
 
 The flow's CPU depends on its threads outside detailed routing. On 2 threads beside other runs the flow bench took 2276 s (synthesis 102 s, floorplan 26 s, placement 106 s, clock tree 34 s, global routing 250 s, detailed routing 1654 s, finish 63 s, timing 2 × 14 s, `signoff sim` on commit 1fff34b) and the placed bench 278 s on one thread, against 2738 s and 535 s on 8 threads in CI. The first `.ci/run` with the flow (commit 7cbe8a1) ran the router on one thread, because signoff runs every bench with `OMP_NUM_THREADS=1` and `nproc` follows it. It was stopped after 36 minutes, with every other bench done and detailed routing 10 minutes into about 27 (`doc/failures.md`).

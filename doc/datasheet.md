@@ -128,15 +128,15 @@ Two benches are not run at the crossings. The thermometer bench is left out, bec
 | dco | counter_fmax | at most 0 | 0 | 0 | 0 | 0 |
 | dco | ring_start_park | at least 1 | 1 | 1 | 1 | 1 |
 | dco | ring_start_zero | at least 1 | 1 | 1 | 1 | 1 |
-| ripple | ripple_jitter_typical (tt row) | at most 35 ps | 8.466 | 11.35 | 19.79 |  |
-| model | random_jitter | at most 5 ps | 3.736 | 4.264 | 3.867 |  |
-| model | ripple_jitter | at most 35 ps | 6.979 | 8.004 | 20.84 |  |
-| model | relock | at most 128 cycles | 31 | 32 | 28 |  |
-| model | bandwidth | 3 to 8 MHz | 5.09 | 5.039 | 4.968 |  |
-| model | ripple_jitter_stretch (stretch) | at most 20 ps | 6.979 | 8.004 | 20.84 (missed) |  |
-| model | cold_lock (stretch) | at most 3 us | 1.498 | 1.406 | 1.374 |  |
-| model | supply_step_relock | at most 128 cycles | 0 | 70 | 42 |  |
-| model | random_jitter_model_check | 0.55 to 1.6 | 1.313 | 1.07 | 1.129 |  |
+| ripple | ripple_jitter_typical (tt row) | at most 35 ps | 8.466 | 11.35 | 19.79 | 8.26 |
+| model | random_jitter | at most 5 ps | 3.736 | 4.264 | 3.867 | 3.978 |
+| model | ripple_jitter | at most 35 ps | 6.979 | 8.004 | 20.84 | 8.26 |
+| model | relock | at most 128 cycles | 31 | 32 | 28 | 88 |
+| model | bandwidth | 3 to 8 MHz | 5.09 | 5.039 | 4.968 | 4.836 |
+| model | ripple_jitter_stretch (stretch) | at most 20 ps | 6.979 | 8.004 | 20.84 (missed) | 8.26 |
+| model | cold_lock (stretch) | at most 3 us | 1.498 | 1.406 | 1.374 | 1.382 |
+| model | supply_step_relock | at most 128 cycles | 0 | 70 | 42 | 41 |
+| model | random_jitter_model_check | 0.55 to 1.6 | 1.313 | 1.07 | 1.129 | 1.238 |
 | tdc | tdc_count_errors | at most 0 | 0 |  | 0 |  |
 | tdc | tdc_illegal_codes | at most 0 | 0 |  | 0 |  |
 | tdc | tdc_undecided_bits | at most 0 | 0 |  | 0 |  |
@@ -152,17 +152,17 @@ Two benches are not run at the crossings. The thermometer bench is left out, bec
 | ss_cold | ripple | 270 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ss_cold/ripple signoff/atarin.toml ripple --corner ss --at temp=-10` |
 | ff_hot_low | ripple | 292 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ff_hot_low/ripple signoff/atarin.toml ripple --corner ff --at temp=105 --at vdd=0.665` |
 | ss_rc_low | ripple | 290 | ran | 02b966d | `signoff sim -j 1 --out build/crossings/ss_rc_low/ripple signoff/atarin.toml ripple --corner ss --at rscale=0.8 --at cscale=0.8` |
-| ff_rc_high | ripple | 175 | ripple: spread1: code (5, 0, 7) has 1 whole cycles of 2 | 02b966d+changes | `signoff sim -j 1 --out build/crossings/ff_rc_high/ripple signoff/atarin.toml ripple --corner ff --at rscale=1.2 --at cscale=1.2` |
+| ff_rc_high | ripple | 404 | ran | cce9fb7 | `signoff sim --out build/a-ffrc-ripple signoff/atarin.toml ripple --corner ff --at rscale=1.2 --at cscale=1.2` |
 | ss_cold | model | 687 | ran | ae37202 | `signoff sim -j 1 --out build/crossings/ss_cold/model signoff/atarin.toml model --corner ss --at temp=-10` |
 | ff_hot_low | model | 698 | ran | 910a635+changes | `signoff sim -j 1 --out build/crossings/ff_hot_low/model signoff/atarin.toml model --corner ff --at temp=105 --at vdd=0.665` |
 | ss_rc_low | model | 691 | ran | 0803b95 | `signoff sim -j 1 --out build/crossings/ss_rc_low/model signoff/atarin.toml model --corner ss --at rscale=0.8 --at cscale=0.8` |
-| ff_rc_high | model | 180 | model: spread1: code (5, 0, 7) has 1 whole cycles of 2 | 0803b95 | `signoff sim -j 1 --out build/crossings/ff_rc_high/model signoff/atarin.toml model --corner ff --at rscale=1.2 --at cscale=1.2` |
+| ff_rc_high | model | 1059 | ran | cce9fb7 | `signoff sim --out build/a-ffrc signoff/atarin.toml model --corner ff --at rscale=1.2 --at cscale=1.2` |
 | ss_cold | tdc | 1205 | ran | ec5eda4 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 2 --out build/crossings/ss_cold/tdc --temp -10` |
 | ff_hot_low | tdc | | not run | | |
 | ss_rc_low | tdc | 1387 | ran | 08af1a7 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 9 --out build/crossings/ss_rc_low/tdc --rscale 0.8 --cscale 0.8` |
 | ff_rc_high | tdc | | not run | | |
 
-Total CPU of the runs: 6627 s. With the two sweeps at ff devices, by estimate, the whole target takes about 12,400 CPU-s, a little over an hour on three cores.
+Total CPU of the runs: 7735 s. With the two sweeps at ff devices, by estimate, the whole target takes about 13,500 CPU-s, a little over an hour on three cores.
 
 The sweep's rows are our own. `tdc_count_errors` counts decoded phase steps that are 4 LSB or more off the waveform's, `tdc_illegal_codes` counts TDC words that are not a Johnson code, and `tdc_undecided_bits` counts TDC and count bits between 20% and 80% of the supply when the logic reads them. `tdc_aperture` is the mean delay, over the swept edges, from the reference crossing half supply to the ring state that the flops decide on, and `tdc_f_ghz` is the ring frequency at the swept code.
 
@@ -184,15 +184,15 @@ At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at 
 
 ### Misses and failures
 
-Every row of the specification that the dco, ripple and model benches print is met at the three crossings where they ran. The closest is `range_low` at ss_rc_low, where the slowest band runs at 2.985 GHz against 3 GHz. The small capacitors shrink the banks' reach, and the low resistors raise the bias current. At every corner the margin is 0.18 GHz or more, so the crossing binds, and `range_low_rc_low` in `signoff/atarin.toml` now holds the dco bench there in every run.
+Every row of the specification that the dco, ripple and model benches print is met at the four crossings. The closest is `range_low` at ss_rc_low, where the slowest band runs at 2.985 GHz against 3 GHz. The small capacitors shrink the banks' reach, and the low resistors raise the bias current. At every corner the margin is 0.18 GHz or more, so the crossing binds, and `range_low_rc_low` in `signoff/atarin.toml` now holds the dco bench there in every run.
 
 The same crossing takes the header's headroom. The fitted header conductance is 1.5 mS against 0.21 to 0.49 mS at the other crossings, the ring follows the supply (fit supply coefficient 3.5 against 1.0 to 2.1), and pushing reads 0.219 %/%. The ripple jitter rises to 19.8 ps on the ripple bench and 20.8 ps on the model bench. That meets `ripple_jitter` (35 ps) but misses the stretch row at 20 ps, which gates nothing. It is the case named in the design facts, where low resistors at slow devices take the most headroom from a current-source header, and it is not mended here.
 
 The supply-step relock reads 0 cycles at ss_cold, which the bench gives when the 16-cycle hold within one TDC step starts at the droop itself, so the loop there rides through the 3% step without leaving one step of error.
 
-At ff_rc_high the model and ripple benches stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55). The segment's window is planned from a guessed frequency, while the ring runs normally there (the dco bench reads 1.68 to 4.37 GHz and meets every row). That repair is planned separately, so the loop and ripple rows at this crossing are open.
+At ff_rc_high the model and ripple benches used to stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55), because each segment's window was planned from a guessed frequency. With the windows planned from measured frequencies both run through there and meet every row (`signoff sim` of commit cce9fb7, model). The lock codes are coarse 1, fine 0 at FCW 16 and coarse 5, fine 1 at FCW 12, the relock after the warm drift takes 88 cycles, the longest of any crossing, and the ripple jitter reads 8.26 ps on both benches. The transistor ripple transfer at the FCW 16 lock code is 0.099 MHz/mV against 0.179 from the fit, so the model's ripple figure there errs on the high side. Several of its fixed-code runs collapsed and ran again at half the step, so the model bench took 1059 CPU-s, 170 of them in the ripple-transfer run.
 
-The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stops in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open with the loop's. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
+The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stops in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
 
 The commit column gives the head of the tree recorded with each run. The dco, ripple and model benches, the circuits and the model are the same from commit ae37202 through every commit in the table, and the changes between them are in the sweep, the crossings script and the documents. `+changes` marks a run recorded with uncommitted edits, which were in the sweep and the documents. The retime was re-centred after these runs (commit 142020f). The dco bench does not load the ring with the retime, and the ripple, model and sweep runs were not repeated on the new retime.
 

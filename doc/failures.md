@@ -228,6 +228,8 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 
 **Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
 
+**Fitted ripple transfer above the transistors.** A run of the macro at the FCW 16 lock code with the 20 MHz, 5 mV peak-to-peak ripple on VDD gives 0.251 MHz per mV of ripple amplitude at tt, lagging VDD by 11°, where the fit that the ripple run uses gives 0.282 MHz/mV and 0.7° (`signoff sim` of the model bench at tt, commit 4824067). At ff with rscale and cscale 1.2 the run gives 0.099 against 0.179 MHz/mV (commit cce9fb7). The fit takes its supply terms from ±1% steps read 0.6 ns after each step, and the ring's frequency overshoots a supply step and settles over about 0.35 ns (the oscillator entry on supply pushing), so the steps probably catch part of the overshoot that a 20 MHz ripple does not show. The fit is not changed. Its transfer is the higher one at both corners, so the model's ripple jitter errs high. The run reads 64 cycles, because windows of 50 cycles read 0.21 to 0.26 MHz/mV from different starts in one 27 ns run at tt (trial copy of the deck), where the ring's period also moves from cycle to cycle without the ripple.
+
 ## Sequencer after the logic review
 
 The entries below come from the logic bench (model), run on the worktree while the sequencer fixes for design review R38 to R44 were built, and on throw-away copies where named.
@@ -321,4 +323,4 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 
 **Sweep centred early at ss.** With the edges taken at `ref_tdc`, the sweeps at ss (105 °C) and at ss devices and -10 °C, both centred on the 7.5 ps of tt, decided edges 0 and 4 at 11.05 to 11.13 ps, between the last two of their nine points (`make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4` and `make crossings`, commit ec5eda4). The sweep is now centred by device corner, at 11.0 ps for ss.
 
-**Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
+**Model bench stopped at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The ripple bench stopped at the same code for the same reason (175 CPU-s). Each segment's window was planned from a frequency guessed from the corner's name, which took the ring at that code for 3.59 GHz where it ran near 3.0 GHz, and a window planned for 3.3 cycles then held 2.78 (design review R55). The fixed-code runs now start with a probe that holds the band top and coarse 8 for fixed windows, and every later window is planned from the probe's two frequencies or from a fit of measured points. Both benches now run through at that crossing (`signoff sim` on this branch), and the probe reads coarse 8 there at 2.55 GHz.
