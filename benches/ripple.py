@@ -1,4 +1,4 @@
-"""Ripple bench: the model bench's ripple run on a fit of the FCW 16 lock code alone."""
+"""Ripple bench: the model bench's ripple run, on the same fit of the probe, the spread and the FCW 16 lock run."""
 
 import sys
 from pathlib import Path
