@@ -572,7 +572,8 @@ says which.
      - Closed. The model bench's ripple run takes the fit of the probe, the spread and the FCW 16 lock run alone, which
        the ripple bench makes too, so both read 9.778 ps at tt (``signoff sim`` of commit 4824067, model). The
        transistor run at the FCW 16 lock code gives 0.251 MHz per mV of ripple amplitude at tt against 0.282 from that
-       fit, and 0.099 against 0.179 at ff_rc_high, so the fit overstates the transfer and the ripple row errs high.
+       fit, 0.571 against 0.624 at sc and 0.099 against 0.179 at ff_rc_high, so the fit overstates the transfer and the
+       ripple row errs high. At sc both benches read 11.59 ps.
    * - R60
      - The loop, model and ripple benches take each other's runs from a store beside their folders.
      - Serious

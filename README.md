@@ -366,7 +366,7 @@ Since then every bench makes its own runs, the fixed-code runs start with a prob
 | ripple | 62 s | 261 s (from the model bench's runs) | 291 s | 278 s |
 | ripple on the patched bias (fault) | 246 s | | 364 s | |
 
-Of the model bench's 904 s, the probe takes about 32 s, the spread 60 s and the ripple-transfer run about 98 s. At ff devices with rscale and cscale 1.2 the model bench took 1059 s and the ripple bench 404 s, because several fixed-code runs collapsed and ran again at half the step (170 s of the model bench went to the ripple-transfer run). The loop (tt, ss, ff), model (tt, ss, ff, sc), ripple (tt) and fault runs together come to about 6,400 s by estimate, against 5,070 s with the shared runs. No point of the fixed-code runs has been dropped to win that back.
+Of the model bench's 904 s, the probe takes about 32 s, the spread 60 s and the ripple-transfer run about 98 s. At sc the model bench took 844 s (715 s in the `.ci/run`, where it made its own runs too) and the ripple bench 318 s. At ff devices with rscale and cscale 1.2 the model bench took 1059 s and the ripple bench 404 s, because several fixed-code runs collapsed and ran again at half the step (170 s of the model bench went to the ripple-transfer run). The loop (tt, ss, ff), model (tt, ss, ff, sc), ripple (tt) and fault runs together come to about 6,400 s by estimate, against 5,070 s with the shared runs. No point of the fixed-code runs has been dropped to win that back.
 
 The faults ran the dco bench at tt (148 s), the ripple bench at tt on the patched bias (246 s, none of it shared), the logic bench (10 s) and the placed flow bench on the patched flow configuration (490 s). That `.ci/run` took 30.8 minutes of wall time and 181 core-minutes of user time (10,875 s, with 367 s of system time). The budget is 180 core-minutes without the flow and 210 with the flow and its layout fault, and the flow's three runs took 63 of the 181. A 2-core machine would need about 95 minutes by estimate, against CI's limit of 120.
 

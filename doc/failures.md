@@ -228,7 +228,7 @@ The entries below come from hand runs of the model bench at tt in build/model_wo
 
 **Ripple jitter over its limit at ss.** The ripple run read 48.1 ps peak-to-peak at ss against 35 ps, with 11.1 ps without the ripple, while tt read 17.0 ps and ff 8.7 ps (model bench at each corner). The ripple run starts from a preset and was not changed by the bandwidth work, so the miss comes from the supply pushing at ss through the fitted header conductance of 2.9 mS. It is open.
 
-**Fitted ripple transfer above the transistors.** A run of the macro at the FCW 16 lock code with the 20 MHz, 5 mV peak-to-peak ripple on VDD gives 0.251 MHz per mV of ripple amplitude at tt, lagging VDD by 11°, where the fit that the ripple run uses gives 0.282 MHz/mV and 0.7° (`signoff sim` of the model bench at tt, commit 4824067). At ff with rscale and cscale 1.2 the run gives 0.099 against 0.179 MHz/mV (commit cce9fb7). The fit takes its supply terms from ±1% steps read 0.6 ns after each step, and the ring's frequency overshoots a supply step and settles over about 0.35 ns (the oscillator entry on supply pushing), so the steps probably catch part of the overshoot that a 20 MHz ripple does not show. The fit is not changed. Its transfer is the higher one at both corners, so the model's ripple jitter errs high. The run reads 64 cycles, because windows of 50 cycles read 0.21 to 0.26 MHz/mV from different starts in one 27 ns run at tt (trial copy of the deck), where the ring's period also moves from cycle to cycle without the ripple.
+**Fitted ripple transfer above the transistors.** A run of the macro at the FCW 16 lock code with the 20 MHz, 5 mV peak-to-peak ripple on VDD gives 0.251 MHz per mV of ripple amplitude at tt, lagging VDD by 11°, where the fit that the ripple run uses gives 0.282 MHz/mV and 0.7° (`signoff sim` of the model bench at tt, commit 4824067). At sc it gives 0.571 against 0.624 MHz/mV, and at ff with rscale and cscale 1.2 0.099 against 0.179 MHz/mV (commits 4824067 and cce9fb7). The fit takes its supply terms from ±1% steps read 0.6 ns after each step, and the ring's frequency overshoots a supply step and settles over about 0.35 ns (the oscillator entry on supply pushing), so the steps probably catch part of the overshoot that a 20 MHz ripple does not show. The fit is not changed. Its transfer is the higher one at both corners, so the model's ripple jitter errs high. The run reads 64 cycles, because windows of 50 cycles read 0.21 to 0.26 MHz/mV from different starts in one 27 ns run at tt (trial copy of the deck), where the ring's period also moves from cycle to cycle without the ripple.
 
 ## Sequencer after the logic review
 
