@@ -1,12 +1,9 @@
 """Run folders, decks and fixed-code points of the analog macro, shared by the loop and model benches."""
 
-import fcntl
-import hashlib
 import os
 import re
 import shutil
 import subprocess
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -280,14 +277,21 @@ RAMP_PS = 10
 
 class Segment:
     """One code and supply held in a fixed-code run, measured over whole cycles after a settle.
-    A sampled segment runs with the reference on and measures over whole reference periods."""
+    The window is planned from f_hz, a frequency measured earlier in the bench or predicted by
+    a fit of measured points. A segment without f_hz holds for window_ns and is measured over
+    every whole cycle in it. A sampled segment runs with the reference on and measures over
+    whole reference periods."""
 
-    def __init__(self, code, f_guess_hz, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None,
-                 sampled=False):
+    def __init__(self, code, f_hz=None, supply=None, settle_ns=SETTLE_NS, cycles=CYCLES, weight=None,
+                 sampled=False, window_ns=None):
+        if (f_hz is None) == (window_ns is None):
+            raise ValueError(f"segment {code}: give either a planned frequency or a fixed window")
+        if sampled and f_hz is None:
+            raise ValueError(f"segment {code}: a sampled segment needs a planned frequency")
         self.code, self.supply, self.settle_ns, self.cycles, self.weight = code, supply, settle_ns, cycles, weight
-        self.f_guess_hz = f_guess_hz
+        self.f_hz, self.window_ns = f_hz, window_ns
         self.sampled = sampled
-        self.hold_ns = settle_ns + (cycles + 1.3) / f_guess_hz * 1e9
+        self.hold_ns = settle_ns + (window_ns if f_hz is None else (cycles + 1.3) / f_hz * 1e9)
 
 
 # Sampled segments. The TDC and retime flops kick the ring at each edge of their clock, so a
@@ -324,23 +328,14 @@ def stepped_source(name, values, starts, ramp=RAMP_PS * 1e-12):
 RETRY_STEPS = (1.0, 0.9, 0.5)
 
 
-def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s, outputs=()):
+def run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
     """Runs a deck whose include ends with the .tran line that tran(max_step_ps) gives. A run
     whose time step collapses is run again at 0.9 and then half of the maximum step. The
     collapses come from a time point that lands next to a breakpoint of the start-up or of a
     d_cosim output bridge, and a slightly shorter step moves every later time point, at
     little more cost. Finer stages cost more at ff, where a run that gets past the first
     30 ps at 0.7 or 0.8 of the step still collapses some nanoseconds later. Any other
-    failure, or a third collapse, stops the bench. With outputs
-    named, an identical run of another bench at this corner lends its files (shared_run)."""
-    (folder / include).write_text("\n".join(lines + [tran(max_step_ps)]) + "\n")
-    if outputs:
-        return shared_run(folder, deck, outputs,
-                          lambda: _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s))
-    return _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s)
-
-
-def _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
+    failure, or a third collapse, stops the bench."""
     for attempt, factor in enumerate(RETRY_STEPS):
         (folder / include).write_text("\n".join(lines + [tran(max_step_ps * factor)]) + "\n")
         try:
@@ -351,88 +346,6 @@ def _run_with_retry(folder, deck, include, lines, tran, max_step_ps, stop_s):
                     or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
             (folder / f"{Path(deck).stem}.collapsed{attempt + 1}.log").write_text(log.read_text(errors="replace"))
-
-
-# Identical runs. The loop, model and ripple benches at one corner start from the same
-# fixed-code runs and dither run, so the first bench to reach such a run makes it and the
-# others take its files. A run is identified by the digest of everything ngspice reads for
-# it, and a lock file makes a second bench wait for the first instead of running it again.
-
-def shared_folder():
-    """Folder of the runs shared by the benches of one signoff run, beside their own folders,
-    or None outside signoff."""
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    return Path(run_dir).parent.parent / "shared_runs" if run_dir else None
-
-
-def _deck_lines(path):
-    """Lines of a SPICE file that a run depends on: comment lines and blank lines are left out,
-    because signoff's cell file names its bench in a comment."""
-    return [line for line in path.read_text(errors="replace").splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
-
-
-def run_digest(folder, deck):
-    """Digest of the deck, every file that it includes, directly or through another include,
-    and the OSDI libraries that the folder's .spiceinit loads. An include is taken by its
-    contents, because each bench has its own copy of signoff's files."""
-    digest = hashlib.sha256()
-    seen = set()
-
-    def add(path, base):
-        path = (path if path.is_absolute() else base / path).resolve()
-        if path in seen:
-            return
-        seen.add(path)
-        if not path.is_file():
-            raise SimulationError(f"{path}, included by a run in {folder}, is missing")
-        for line in _deck_lines(path):
-            words = line.split()
-            if words[0].lower() == ".include" and len(words) > 1:
-                digest.update(b".include\n")
-                add(Path(words[1].strip("'\"")), path.parent)
-            else:
-                digest.update((line + "\n").encode())
-
-    shutil.copy(ROOT / "benches" / deck, folder / deck)
-    add(folder / deck, folder)
-    for line in (folder / ".spiceinit").read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["osdi"]:
-            digest.update(Path(words[1]).read_bytes())
-        else:
-            digest.update((line + "\n").encode())
-    return digest.hexdigest()
-
-
-def shared_run(folder, deck, outputs, run):
-    """run() makes the outputs in folder, unless an identical run has made them already at this
-    corner, in which case they are copied and no CPU is spent here."""
-    store = shared_folder()
-    if store is None:
-        return run()
-    store.mkdir(parents=True, exist_ok=True)
-    key = run_digest(folder, deck)
-    made = store / key
-    log_name = Path(deck).stem + ".log"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (made / "done").is_file():
-            for name in (*outputs, log_name):
-                shutil.copyfile(made / name, folder / name)
-            source = (made / "done").read_text().strip()
-            CPU_SECONDS.setdefault(folder.name, 0.0)
-            print(f"{folder.name}: files of the identical run in {source}", file=sys.stderr)
-            return folder / log_name
-        log = run()
-        partial = store / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for name in (*outputs, log_name):
-            shutil.copyfile(folder / name, partial / name)
-        (partial / "done").write_text(f"{folder}\n")
-        partial.rename(made)
-        return log
 
 
 BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.drive", "xbias.gate_ref",
@@ -479,7 +392,7 @@ def schedule(segments):
             continue
         if reference_ns is None:
             reference_ns = max(time, REFERENCE_LEAD_NS)
-        ring_ns = 1e9 / segment.f_guess_hz
+        ring_ns = 1e9 / segment.f_hz
         # planned window start: a settled code, clear of the kick at every half period
         anchor = time + segment.settle_ns
         phase = (anchor - reference_ns) % half_ns
@@ -544,12 +457,13 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
     if temp is not None:
         lines.append(f".temp {temp:.6g}")
     lines.append(initial_conditions(corner, supplies[0], folder / "bias_op", temp))
-    if max_step_ps is None:
-        fastest = 1.2 * max(segment.f_guess_hz for segment in segments)
+    if max_step_ps is None and any(segment.f_hz is None for segment in segments):
+        max_step_ps = PROBE_MAX_STEP_PS
+    elif max_step_ps is None:
+        fastest = 1.2 * max(segment.f_hz for segment in segments)
         max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * fastest))
     run_with_retry(folder, deck, "point.inc", lines,
-                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9,
-                   outputs=("point.txt",))
+                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
     waves = measure.read_wrdata(folder / "point.txt", names)
     check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
 
@@ -567,7 +481,9 @@ def segment_run(corner, tag, segments, temp=None, max_step_ps=None):
                                       "periods clear of the TDC clock edges")
             inside = edges[window[0]:window[1] + 1]
         else:
-            inside = edges[(edges >= first) & (edges <= end)][:segment.cycles + 1]
+            inside = edges[(edges >= first) & (edges <= end)]
+            if segment.f_hz is not None:
+                inside = inside[:segment.cycles + 1]
             if len(inside) < segment.cycles + 1:
                 raise SimulationError(f"{tag}: code {segment.code} has {max(len(inside) - 1, 0)} whole cycles "
                                       f"of {segment.cycles}")
@@ -606,6 +522,49 @@ def in_parallel(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(*job) for job in jobs]
         return [future.result() for future in futures]
+
+
+# Ripple transfer on transistors. VDD carries the ripple from the start, so the ring supply and
+# the bias follow it in steady state once the window opens. A window opened 0.3 ns after the
+# start read a quarter lower at tt than one opened 1.4 ns after it.
+RIPPLE_PP_V = 5e-3
+RIPPLE_HZ = 20e6
+TRANSFER_SETTLE_NS = 1.4
+# The ring's period moves from cycle to cycle by about 0.2 MHz rms without the ripple, a pattern
+# that rising and falling edges share, so a short window reads it as part of the tone. At tt,
+# windows of 32, 64 and 80 cycles read the transfer with a scatter of 35, 8 and 4% (1 sigma).
+TRANSFER_CYCLES = 64
+# The window is planned from the spread's fit, which put the lock code 1.4% fast at sc
+TRANSFER_PLAN_MARGIN = 0.95
+
+
+def ripple_transfer(corner, code, f_hz):
+    """Frequency change per volt of VDD at a fixed code under the ripple, a phasor against the
+    ripple's sine (fit.supply_transfer gives the same from the model). Returns the phasor and
+    the tone fit."""
+    folder = corner.run_dir / "points" / "ripple_transfer"
+    spice_setup(folder, corner)
+    first_ns = START_NS + TRANSFER_SETTLE_NS
+    stop_ns = round(first_ns + (TRANSFER_CYCLES + 1.3) / (TRANSFER_PLAN_MARGIN * f_hz) * 1e9, 4)
+    lines = ["Vpark park 0 0"]
+    lines += [f"V{name[1:]} {name[1:]} 0 {level:.6g}" for name, level in code_levels(*code, corner.vdd).items()]
+    lines.append(f"Vdd vdd 0 SIN({corner.vdd:.6g} {RIPPLE_PP_V / 2:.6g} {RIPPLE_HZ:.6g} 0 0)")
+    lines.append(dut_line("atarin_analog"))
+    lines.append(initial_conditions(corner, corner.vdd, folder / "bias_op"))
+    max_step_ps = min(POINT_MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * 1.2 * f_hz))
+    run_with_retry(folder, "model_point.sp", "point.inc", lines,
+                   lambda step_ps: f".tran 0.5p {stop_ns:.4f}n 0 {step_ps:.3g}p uic", max_step_ps, stop_ns * 1e-9)
+    waves = measure.read_wrdata(folder / "point.txt", ["a1", "vring", "idd"])
+    check_length(waves["time"], stop_ns * 1e-9, folder / "point.txt")
+    edges = measure.ring_crossings(waves["time"], waves["a1"], rising=True)
+    edges = edges[edges >= first_ns * 1e-9][:TRANSFER_CYCLES + 1]
+    if len(edges) < TRANSFER_CYCLES + 1:
+        raise SimulationError(f"ripple transfer at code {code}: {len(edges) - 1} whole cycles of {TRANSFER_CYCLES}")
+    try:
+        tone = measure.frequency_tone(edges, RIPPLE_HZ)
+    except ValueError as failure:
+        raise SimulationError(f"ripple transfer at code {code}: {failure}") from None
+    return tone.deviation_hz / (RIPPLE_PP_V / 2), tone
 
 
 # Dither delay on transistors
@@ -647,7 +606,7 @@ def measure_dither(corner):
     stop = round((first + (len(codes) - 1) * period + high + 0.3e-9) * 1e9, 4) * 1e-9
     lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {DITHER_MAX_STEP_PS}p")
     (folder / "dither.inc").write_text("\n".join(lines) + "\n")
-    shared_run(folder, "model_dither.sp", ("dither.txt",), lambda: run_ngspice(folder, "model_dither.sp", stop_s=stop))
+    run_ngspice(folder, "model_dither.sp", stop_s=stop)
     waves = measure.read_wrdata(folder / "dither.txt", DITHER_VECTORS)
     check_length(waves["time"], stop, folder / "dither.txt")
 
@@ -681,22 +640,54 @@ def reference_delay(corner):
     return fit.edge_delay(waves["time"], drive, waves["ref"], corner.vdd / 2)
 
 
-# Codes to measure. The first set separates every bit; the second sits at and around the
-# lock codes that the first set predicts, and carries the supply steps.
+# Codes to measure. The probe and the spread together separate every bit; the lock runs sit at
+# and around the lock codes that their fit predicts, and carry the supply steps.
 
-SPREAD_CODES = [
-    [(0, 0, 7), (1, 0, 7), (2, 0, 7), (4, 0, 7), (8, 0, 7)],
-    [(5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7), (5, 8, 7), (5, 16, 7)],
-]
+# The probe holds the band's fastest code and coarse 8 for fixed windows, which give two whole
+# cycles down to 3.0 and 1.7 GHz, well below either code at any corner. Every later window is
+# planned from the probe's frequencies or from a fit of measured points.
+PROBE_CODES = ((0, 0, 7), (8, 0, 7))
+PROBE_WINDOWS_NS = (1.0, 1.8)
+# 50 steps a cycle up to 8 GHz, above any band top
+PROBE_MAX_STEP_PS = 2.5
+SPREAD_CODES = [(1, 0, 7), (2, 0, 7), (4, 0, 7), (5, 0, 7), (5, 0, 15), (5, 1, 7), (5, 2, 7), (5, 4, 7),
+                (5, 8, 7), (5, 16, 7)]
+# A fine unit against a coarse unit in period at tt. The fine varactor does not follow cscale and
+# the coarse capacitor does, so the ratio moves by up to 40% over the corners, which moves the
+# planned frequency of the spread's largest fine code by under 3%.
+FINE_PER_COARSE = 0.07
 
-# Rough period at tt (banks off 188 ps, 15.3 ps a coarse unit, 1.05 ps a fine unit), scaled
-# down so that a slow corner still gets its cycles into each segment
-PROCESS_SPEED = {"tt": 0.95, "ff": 0.95}
-SLOW_SPEED = 0.68
+
+def probe_segments():
+    settles = (SETTLE_NS, COARSE_SETTLE_NS)
+    return [Segment(code, settle_ns=settle, cycles=SPREAD_CYCLES, window_ns=window)
+            for code, settle, window in zip(PROBE_CODES, settles, PROBE_WINDOWS_NS)]
 
 
-def rough_frequency(corner, code):
-    return PROCESS_SPEED.get(corner.name, SLOW_SPEED) / (188e-12 + 15.3e-12 * code[0] + 1.05e-12 * code[1])
+def planned_frequency(probe, code):
+    """Frequency of a code from the probe's two points, with the period linear in the bank units
+    between them (coarse units and fine units at FINE_PER_COARSE)."""
+    fast, slow = (next(point for point in probe if (point["coarse"], point["fine"], point["therm"]) == code)
+                  for code in PROBE_CODES)
+    unit_s = (1 / slow["f_hz"] - 1 / fast["f_hz"]) / (PROBE_CODES[1][0] - PROBE_CODES[0][0])
+    if unit_s <= 0:
+        raise SimulationError(f"the probe's coarse {PROBE_CODES[1][0]} is not slower than coarse {PROBE_CODES[0][0]}")
+    return 1 / (1 / fast["f_hz"] + unit_s * (code[0] + FINE_PER_COARSE * code[1]))
+
+
+def spread_segments(probe):
+    segments = []
+    for index, code in enumerate(SPREAD_CODES):
+        settle = COARSE_SETTLE_NS if index and code[0] != SPREAD_CODES[index - 1][0] else SETTLE_NS
+        segments.append(Segment(code, planned_frequency(probe, code), settle_ns=settle, cycles=SPREAD_CYCLES))
+    return segments
+
+
+def measure_codes(corner):
+    """The probe and the spread planned from it, every point of both."""
+    probe, _, _ = segment_run(corner, "probe", probe_segments())
+    spread, _, _ = segment_run(corner, "spread", spread_segments(probe))
+    return probe + spread
 
 
 def lock_code(params, target_hz, vdd, temp):
@@ -759,50 +750,35 @@ def lock_segments(corner, params, target_hz, supply_steps, lock_points=LOCK_POIN
     return (coarse, fine), segments
 
 
-def spread_runs(corner):
-    """Segments of the runs that spread the codes over every bit."""
-    runs = []
-    for codes in SPREAD_CODES:
-        segments = []
-        for index, code in enumerate(codes):
-            settle = COARSE_SETTLE_NS if index and code[0] != codes[index - 1][0] else SETTLE_NS
-            segments.append(Segment(code, rough_frequency(corner, code), settle_ns=settle, cycles=SPREAD_CYCLES))
-        runs.append(segments)
-    return runs
-
-
 def measure_spread(corner):
-    """The spread of codes and the dither delay on transistors, side by side, and a first fit
-    of the spread. Returns the fit, the spread's points and the dither delays."""
+    """The probe and spread of codes and the dither delay on transistors, side by side, and a
+    first fit of the codes. Returns the fit, the points and the dither delays."""
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        jobs = [(segment_run, corner, f"spread{index}", segments)
-                for index, segments in enumerate(spread_runs(corner))]
-        spread = [point for points, _, _ in in_parallel(jobs) for point in points]
-        first_fit = fit.fit_oscillator(spread)
-        return first_fit, spread, dither.result()
+        spread = measure_codes(corner)
+        return fit.fit_oscillator(spread), spread, dither.result()
 
 
 def measure_oscillator(corner, fcws=(FCW_HIGH, FCW_LOW), temperature=True, lock_step_ps=None,
-                       lock_points=LOCK_POINTS, sampled=False):
+                       lock_points=LOCK_POINTS, sampled=False, transfer=False):
     """Fixed-code runs on transistors, the dither delay and the fit. The supply steps sit at
     the first FCW's lock code, and lock_step_ps, where given, is the maximum time step of the
     runs at the lock codes. lock_points names the codes measured around each lock code
-    (LOCK_POINTS), and sampled runs them with the reference on. Returns the fit, the lock
-    codes and a summary."""
+    (LOCK_POINTS), and sampled runs them with the reference on. With transfer, the ripple
+    transfer is measured at the first FCW's lock code beside the lock runs. Returns the fit,
+    the lock codes and a summary, which also holds the fit of the spread and the first FCW's
+    lock run alone (first_lock_fit)."""
     # The dither run is needed only after the lock runs, so it runs beside both stages.
     with ThreadPoolExecutor(max_workers=1) as dither_pool:
         dither = dither_pool.submit(measure_dither, corner)
-        oscillator, locks, summary = _fixed_code_runs(corner, spread_runs(corner), fcws, temperature, lock_step_ps,
-                                                      lock_points, sampled)
+        oscillator, locks, summary = _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled,
+                                                      transfer)
         summary["dither_delays_s"] = dither.result()
     return oscillator, locks, summary
 
 
-def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps, lock_points, sampled):
-    jobs = [(segment_run, corner, f"spread{index}", segments) for index, segments in enumerate(spread_runs)]
-    results = in_parallel(jobs)
-    spread = [point for points, _, _ in results for point in points]
+def _fixed_code_runs(corner, fcws, temperature, lock_step_ps, lock_points, sampled, transfer):
+    spread = measure_codes(corner)
     first_fit = fit.fit_oscillator(spread)
 
     locks, runs = {}, []
@@ -818,14 +794,34 @@ def _fixed_code_runs(corner, spread_runs, fcws, temperature, lock_step_ps, lock_
             temperature_run.append(Segment(code, fit.model_frequency(first_fit, *code, corner.vdd, corner.temp)[0],
                                            settle_ns=COARSE_SETTLE_NS))
         jobs.append((segment_run, corner, "temperature", temperature_run, second_temperature(corner)))
+    transfer_code = locks[fcws[0]] + (7,)
+    if transfer:
+        jobs.append((_failure_kept, ripple_transfer, corner, transfer_code,
+                     fit.model_frequency(first_fit, *transfer_code, corner.vdd, corner.temp)[0]))
     results = in_parallel(jobs)
+    transfer_result = results.pop() if transfer else None
     high, high_waves, high_starts = results[0]
     others = [point for points, _, _ in results[1:] for point in points]
 
     # Sampled, the first point of the supply steps has no reference running and stays out of the fit.
     supply = {"points": high[:3], "tau_s": supply_settling(corner, high_waves, high_starts, runs[0])}
-    points = spread + ([] if sampled else [high[0]]) + high[3:] + others
-    oscillator = fit.fit_oscillator(points, supply=supply)
-    summary = {"points": points, "supply_points": high[:3], "tau_s": supply["tau_s"],
-               "first_fit": first_fit, "locks": locks}
+    first_lock = spread + ([] if sampled else [high[0]]) + high[3:]
+    oscillator = fit.fit_oscillator(first_lock + others, supply=supply)
+    summary = {"points": first_lock + others, "supply_points": high[:3], "tau_s": supply["tau_s"],
+               "first_fit": first_fit, "locks": locks,
+               "first_lock_fit": fit.fit_oscillator(first_lock, supply=supply) if others else oscillator}
+    if isinstance(transfer_result, SimulationError):
+        summary["transfer"] = {"code": transfer_code, "failure": str(transfer_result)}
+    elif transfer:
+        phasor = transfer_result[0]
+        summary["transfer"] = {"code": transfer_code, "phasor_hz_per_v": [phasor.real, phasor.imag],
+                               "mean_hz": transfer_result[1].mean_hz, "cycles": transfer_result[1].cycles}
     return oscillator, locks, summary
+
+
+def _failure_kept(function, *arguments):
+    """A run whose failure is returned, for a figure that the rest of the bench does not need."""
+    try:
+        return function(*arguments)
+    except SimulationError as failure:
+        return failure
