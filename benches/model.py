@@ -320,10 +320,10 @@ def fcw_schedule(changes):
     return fcw_at
 
 
-def high_run(corner, scatter=False):
+def high_run(corner, scatter=False, compare=False):
     """Cold start at FCW 16 and its bandwidth windows (three tone seeds where scatter is set),
-    a window with the dither off, relock after drift both ways, then FCW 12 written in lock,
-    its window and a supply step."""
+    a window with the dither off where compare is set, relock after drift both ways, then FCW 12
+    written in lock, its window and a supply step."""
     plan = {}
     events = [(0.3, "fcw", FCW_HIGH)]
     windows = []
@@ -331,13 +331,14 @@ def high_run(corner, scatter=False):
     for seed in TONE_SEEDS if scatter else TONE_SEEDS[:1]:
         windows.append(Window("bw16" if not windows else f"bw16_seed{seed}", cycle, FCW_HIGH, seed=seed))
         cycle += WINDOW_CYCLES + LEAD_CYCLES
-    cycle -= LEAD_CYCLES
-    events.append((after_edge_ns(cycle), "dither", 0))
-    cycle += DITHER_OFF_SETTLE
-    windows.append(Window("bw_dither_off", cycle, FCW_HIGH, cycles=COMPARE_CYCLES))
-    cycle += COMPARE_CYCLES
-    events.append((after_edge_ns(cycle), "dither", 1))
-    cycle += LEAD_CYCLES
+    if compare:
+        cycle -= LEAD_CYCLES
+        events.append((after_edge_ns(cycle), "dither", 0))
+        cycle += DITHER_OFF_SETTLE
+        windows.append(Window("bw_dither_off", cycle, FCW_HIGH, cycles=COMPARE_CYCLES))
+        cycle += COMPARE_CYCLES
+        events.append((after_edge_ns(cycle), "dither", 1))
+        cycle += LEAD_CYCLES
 
     tshift = [(0.0, 0.0)]
     for name, start_k, stop_k in (("up", 0.0, TEMP_STEP), ("down", TEMP_STEP, 0.0)):
@@ -550,8 +551,8 @@ def main():
     else:
         figures.update(transfer_figures(corner, summary, ripple_fit))
 
-    # behavioural loop; the scatter of the FCW 16 window is measured at tt alone
-    high, high_plan = high_run(corner, scatter=corner.name == "tt")
+    # behavioural loop; the scatter of the FCW 16 window and the dither-off comparison at tt alone
+    high, high_plan = high_run(corner, scatter=corner.name == "tt", compare=corner.name == "tt")
     low, _ = low_run()
     ripple, ripple_plan = ripple_run(ripple_model, lock_code(ripple_fit, FCW_HIGH * macro.FREF, corner.vdd,
                                                              corner.temp), corner)

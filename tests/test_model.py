@@ -176,9 +176,10 @@ class FakeCorner:
 
 
 def test_high_run_windows_and_spans():
-    for scatter, count in ((False, 3), (True, 5)):
-        stimulus, plan = model.high_run(FakeCorner(), scatter)
+    for scatter, compare, count in ((False, False, 2), (False, True, 3), (True, True, 5)):
+        stimulus, plan = model.high_run(FakeCorner(), scatter, compare)
         assert len(stimulus.windows) == count
+        assert ("bw_dither_off" in [window.name for window in stimulus.windows]) == compare
         for before, after in zip(stimulus.windows, stimulus.windows[1:]):
             assert after.lead_start >= before.start + before.cycles
         assert plan["wake_down"] - plan["wake_up"] >= model.RELOCK_SPAN
