@@ -242,6 +242,19 @@ def worst_pushing(table):
     return abs(value), label
 
 
+def worst_pushing_of(tables):
+    """Largest magnitude of pushing over several tables, {kind: {label: (up, down)}}, such as
+    the fast and the static pushing. Returns (magnitude, (kind, label, side))."""
+    if not hasattr(tables, "items") or not tables:
+        raise ValueError("no pushing tables given")
+    worst = None
+    for kind, table in tables.items():
+        value, (label, side) = worst_pushing(table)
+        if worst is None or value > worst[0]:
+            worst = (value, (kind, label, side))
+    return worst
+
+
 def therm_reach(k_hz, fine_step_max_hz, therm_cells):
     """Thermometer span against twice the largest fine step: one or more means a fine carry
     always lands inside the thermometer's reach."""

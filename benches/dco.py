@@ -1,5 +1,5 @@
-"""Oscillator bench: range, band overlap, fine and thermometer steps, supply pushing, start-up,
-count and clock duty cycle of the macro's oscillator on transistors, codes stepped within each run."""
+"""Oscillator bench: range, band overlap, fine and thermometer steps, fast and static supply pushing,
+start-up, count and clock duty cycle of the macro's oscillator on transistors, codes stepped within each run."""
 
 import copy
 import json
@@ -35,7 +35,8 @@ STEPS_PER_CYCLE = 50
 GUESS_MARGIN = 1.15
 
 # The ring supply overshoots a supply step and settles with a time constant of about
-# 0.35 ns (tt), so pushing is read 1.5 ns after the step, when the static shift remains.
+# 0.35 ns (tt), so the fast pushing is read 1.5 ns after the step. The gate filter still holds
+# the header's gate then, and the static pushing comes from runs of its own.
 SETTLE_NS = 0.5
 SUPPLY_SETTLE_NS = 1.5
 PARK_NS = 0.5
@@ -428,6 +429,36 @@ def pushed(code, f_guess_hz):
             Segment(code, f_guess_hz, supply=1 - SUPPLY_STEP, joined=True)]
 
 
+def static_segments(codes, f_hz, supply):
+    """One run's segments at a fixed supply, every code of codes ({label: code}) held in turn.
+    f_hz gives each label's measured frequency. The segments are joined, so a collapse runs them
+    again whole and every supply keeps one timeline."""
+    return [Segment(code, f_hz[label], supply=supply, joined=index > 0)
+            for index, (label, code) in enumerate(codes.items())]
+
+
+def static_pushing(results, codes, supply_step):
+    """Pushing at each code, {label: (up, down)}, from the static runs' results."""
+    return {label: tuning.pushing(find(results, code)["f_hz"], find(results, code, 1 + supply_step)["f_hz"],
+                                  find(results, code, 1 - supply_step)["f_hz"], supply_step)
+            for label, code in codes.items()}
+
+
+def static_runs(corner, slice_, codes, f_hz, vring):
+    """Static runs at the nominal supply and at either side of it. Each starts from the bias at its
+    own operating point at that supply, so the gate filter holds the gate where the bias puts it."""
+    results = []
+    supplies = {"static": 1.0, "static_up": 1 + SUPPLY_STEP, "static_down": 1 - SUPPLY_STEP}
+    step_ps = min(time_step_ps(segment) for segment in static_segments(codes, f_hz, 1.0))
+    for tag, supply in supplies.items():
+        measured, started = park_runs(corner, slice_, tag, static_segments(codes, f_hz, supply), step_ps, vring)
+        if not started:
+            print("start_park = 0")
+            raise SimulationError(f"the ring did not start from park in the static run at vdd x{supply:g}")
+        results += measured
+    return results
+
+
 def find(results, code, supply=1.0):
     for result in results:
         if (result["coarse"], result["fine"], result["therm"]) == tuple(code) and result["supply"] == supply:
@@ -505,14 +536,23 @@ def main():
     end = zero_waves["time"][-1]
     start_zero = ring_started(zero_waves, end - ZERO_WINDOW_NS * 1e-9, end)
 
-    # figures
+    # static pushing at the codes of the fast figures
     results = band_results + code_results
+    pushed_codes = {"fmax": fastest, "fmin": slowest, "4g": code4, "3g": code3}
+    measured_hz = {label: find(results, code)["f_hz"] for label, code in pushed_codes.items()}
+    static_results = static_runs(corner, slice_, pushed_codes, measured_hz, vring)
+
+    # figures
     pushing = {}
-    for name, code in (("fmax", fastest), ("fmin", slowest), ("4g", code4), ("3g", code3)):
+    for name, code in pushed_codes.items():
         f_nominal = find(results, code)["f_hz"]
         pushing[name] = tuning.pushing(f_nominal, find(results, code, 1 + SUPPLY_STEP)["f_hz"],
                                        find(results, code, 1 - SUPPLY_STEP)["f_hz"], SUPPLY_STEP)
-    pushing_max, (pushing_at, pushing_side) = tuning.worst_pushing(pushing)
+    pushing_static = static_pushing(static_results, pushed_codes, SUPPLY_STEP)
+    pushing_fast_max, _ = tuning.worst_pushing(pushing)
+    pushing_static_max, _ = tuning.worst_pushing(pushing_static)
+    pushing_max, (pushing_kind, pushing_at, pushing_side) = tuning.worst_pushing_of(
+        {"fast": pushing, "static": pushing_static})
     fine_sweep = {fine: find(code_results, (coarse4, fine, middle))["f_hz"] for fine in window}
     (step_max, step_max_pair), (step_min, step_min_pair) = tuning.step_extremes(fine_sweep)
     k_hz = (find(code_results, (coarse4, fine4, therm_cells))["f_hz"]
@@ -526,8 +566,12 @@ def main():
         "overlap_min": overlap,
         "overlap_min_coarse": pair[0],
         "pushing_max": pushing_max,
+        "pushing_fast_max": pushing_fast_max,
+        "pushing_static_max": pushing_static_max,
         **{f"pushing_{name}_up": values[0] for name, values in pushing.items()},
         **{f"pushing_{name}_down": values[1] for name, values in pushing.items()},
+        **{f"pushing_static_{name}_up": values[0] for name, values in pushing_static.items()},
+        **{f"pushing_static_{name}_down": values[1] for name, values in pushing_static.items()},
         "fine_step_max_mhz": step_max / 1e6,
         "fine_step_max_code": step_max_pair[0],
         "fine_step_min_mhz": step_min / 1e6,
@@ -537,7 +581,7 @@ def main():
         "duty_3g_pct": find(code_results, code3)["duty_pct"],
         "duty_4g_pct": find(code_results, code4)["duty_pct"],
         "count_errors_fmax": fmax_counts,
-        "count_errors_all": sum(result["count_errors"] for result in results),
+        "count_errors_all": sum(result["count_errors"] for result in results + static_results),
         "start_zero": int(start_zero),
         "code_4g_coarse": coarse4, "code_4g_fine": fine4,
         "code_3g_coarse": codes["3g"][0], "code_3g_fine": codes["3g"][1],
@@ -548,8 +592,9 @@ def main():
     summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                "wire": float(os.environ.get("SIGNOFF_WIRE", "1")), "bands": bands,
                "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
-               "pushing": pushing, "pushing_worst": [pushing_at, pushing_side], "fine_sweep": fine_sweep,
-               "figures": figures, "results": results, "cpu_seconds": CPU_SECONDS}
+               "pushing": pushing, "pushing_static": pushing_static,
+               "pushing_worst": [pushing_kind, pushing_at, pushing_side], "fine_sweep": fine_sweep,
+               "figures": figures, "results": results, "static_results": static_results, "cpu_seconds": CPU_SECONDS}
     (corner.run_dir / "dco_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")

@@ -200,3 +200,37 @@ def test_partial_waves_without_a_last_time_fail(tmp_path):
     (tmp_path / "dco.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
     with pytest.raises(SimulationError, match="no last time"):
         dco.partial_waves(tmp_path)
+
+
+# Static pushing
+
+def static_result(code, supply, f_hz):
+    return {"coarse": code[0], "fine": code[1], "therm": code[2], "supply": supply, "f_hz": f_hz}
+
+
+def test_static_pushing_reads_each_supply_at_each_code():
+    codes = {"4g": (4, 4, 7), "3g": (9, 10, 7)}
+    results = [static_result((4, 4, 7), 1.0, 4.0e9), static_result((4, 4, 7), 1.01, 4.004e9),
+               static_result((4, 4, 7), 0.99, 3.992e9), static_result((9, 10, 7), 1.01, 2.997e9),
+               static_result((9, 10, 7), 1.0, 3.0e9), static_result((9, 10, 7), 0.99, 2.9985e9)]
+    table = dco.static_pushing(results, codes, 0.01)
+    assert table["4g"] == (pytest.approx(0.1), pytest.approx(0.2))
+    assert table["3g"] == (pytest.approx(-0.1), pytest.approx(0.05))
+
+
+def test_static_pushing_without_a_supply_fails():
+    codes = {"4g": (4, 4, 7)}
+    results = [static_result((4, 4, 7), 1.0, 4.0e9), static_result((4, 4, 7), 1.01, 4.004e9)]
+    with pytest.raises(SimulationError):
+        dco.static_pushing(results, codes, 0.01)
+
+
+def test_static_segments_hold_one_supply_and_run_whole():
+    codes = {"fmax": (0, 0, 7), "4g": (4, 4, 7), "fmin": (15, 31, 7)}
+    segments = dco.static_segments(codes, {"fmax": 5.3e9, "4g": 4.0e9, "fmin": 2.2e9}, 1.01)
+    assert [segment.code for segment in segments] == list(codes.values())
+    assert {segment.supply for segment in segments} == {1.01}
+    assert [segment.joined for segment in segments] == [False, True, True]
+    assert segments[2].hold_ns > segments[1].hold_ns > segments[0].hold_ns
+    with pytest.raises(KeyError):
+        dco.static_segments(codes, {"fmax": 5.3e9, "4g": 4.0e9}, 1.0)

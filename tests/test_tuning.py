@@ -206,3 +206,20 @@ def test_count_errors():
         tuning.count_errors([1], 32)
     with pytest.raises(ValueError):
         tuning.count_errors([1, 32], 32)
+
+
+def test_worst_pushing_of_fast_and_static_in_both_orders():
+    fast = {"4g": (0.10, 0.08), "fmin": (0.12, 0.11)}
+    static = {"4g": (0.05, -0.16), "fmin": (0.04, 0.07)}
+    assert tuning.worst_pushing_of({"fast": fast, "static": static}) == (pytest.approx(0.16), ("static", "4g", "down"))
+    assert tuning.worst_pushing_of({"static": static, "fast": fast}) == (pytest.approx(0.16), ("static", "4g", "down"))
+    static = {"4g": (0.05, 0.06), "fmin": (0.04, 0.07)}
+    assert tuning.worst_pushing_of({"fast": fast, "static": static}) == (pytest.approx(0.12), ("fast", "fmin", "up"))
+    assert tuning.worst_pushing_of({"static": static, "fast": fast}) == (pytest.approx(0.12), ("fast", "fmin", "up"))
+
+
+@pytest.mark.parametrize("tables", [{}, {"fast": {"4g": (0.1, 0.1)}, "static": {}},
+                                    {"fast": {"4g": (0.1, 0.1)}, "static": {"4g": (math.nan, 0.1)}}, [("fast", {})]])
+def test_worst_pushing_of_refuses_missing_or_garbled_tables(tables):
+    with pytest.raises(ValueError):
+        tuning.worst_pushing_of(tables)
