@@ -20,7 +20,7 @@ LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
   tdc-sweep crossings spread dither count-capture plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
-  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap clean
+  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap detector-mismatch clean
 
 all: build
 
@@ -256,3 +256,8 @@ jitter-seeds: build
 # detector reads against the model oscillator's phase over seeded runs in lock, same run folder
 detector-errors: build
 	$(PYTHON) benches/detector_errors.py --run $(JITTER_RUN) --out build/detector_errors/$(notdir $(JITTER_RUN))
+
+# decision points of the TDC and the clock duty cycle at 3 and 4 GHz over 8 fixed seeds of
+# threshold mismatch at tt, against the same run without mismatch
+detector-mismatch:
+	$(PYTHON) benches/detector_mismatch.py --out build/detector_mismatch
