@@ -205,7 +205,10 @@ def write_run(corner, slice_, tag, segments, start="park", vring=None):
                                       ramp=SUPPLY_RAMP_PS * 1e-12))
     supply = corner.vdd * segments[0].supply
     bias = macro.bias_point(corner, supply, folder / "bias_op")
-    conditions = " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items())
+    # The bias's own .ic holds vdd at the corner's supply parameter in the initial state. A run
+    # that starts at another supply must set vdd here, or the gate filter starts off by the
+    # difference and the header's gate with it.
+    conditions = " ".join([f"v(vdd)={supply:.6g}"] + [f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()])
     if start == "park":
         release = PARK_NS * 1e-9
         lines.append(f"Vpark park 0 {macro.pwl([(0, corner.vdd), (release, corner.vdd), (release + RAMP_PS * 1e-12, 0)])}")

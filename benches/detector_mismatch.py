@@ -36,6 +36,11 @@ DUTY_TOLERANCE = 0.03
 DUTY_SETTLE_NS = 0.5
 DUTY_CYCLES = 5
 
+# The warm-up edge comes later than the sweep's, because mismatch slows some seeds' rings by
+# as much as 14%, and the period is fitted to 8 settled cycles before it
+WARMUP_NS = 4.6
+WARMUP_END_NS = 5.6
+
 # Bisection of each boundary, all eight in one run a pass. The lead of a reference edge is how
 # far it precedes its ring pair's crossing. The window covers the sweep's decision points at tt
 # (5.3 to 9.5 ps ahead of the crossing) with room for the offsets.
@@ -185,7 +190,7 @@ def plan(start, targets):
     period = start["period"]
     phases = [start["octant_edges"][boundary] - lead * 1e-12 for boundary, lead in targets]
     cycle = int(np.ceil((start["warmup_ref"] - start["last_p0"]) / period)) + sweep.CYCLES_PER_REF
-    sources = [sweep.WARMUP_NS * 1e-9]
+    sources = [WARMUP_NS * 1e-9]
     for k, phase in enumerate(phases):
         if k:
             cycle += sweep.CYCLES_PER_REF + int(phase < phases[k - 1])
@@ -232,15 +237,15 @@ def run_seed(out, setting, subckts, instances, loads, seed):
     bias = bias_point(folder / f"{tag}_bias_op", setting, copies)
 
     # warm-up edge, then the duty cycle at the 3 and 4 GHz codes
-    duty_start = sweep.WARMUP_END_NS * 1e-9
+    duty_start = WARMUP_END_NS * 1e-9
     duty_holds = {name: DUTY_SETTLE_NS * 1e-9 + (DUTY_CYCLES + 1.2) / f_hz for name, (_, f_hz) in DUTY_CODES.items()}
     codes = [(0.0, DETECTOR_CODE)]
     time = duty_start
     for name, (code, _) in DUTY_CODES.items():
         codes.append((time, code))
         time += duty_holds[name]
-    first = simulate(folder / f"{tag}_warmup", setting, copies, slice_, bias, [sweep.WARMUP_NS * 1e-9], time, codes)
-    start = sweep.ring_start(cut(first, duty_start), vdd)
+    first = simulate(folder / f"{tag}_warmup", setting, copies, slice_, bias, [WARMUP_NS * 1e-9], time, codes)
+    start = sweep.ring_start(cut(first, duty_start), vdd, WARMUP_NS)
     duty, frequency = {}, {}
     time = duty_start
     for name, (_, f_hz) in DUTY_CODES.items():
@@ -322,11 +327,20 @@ def main():
     instances, loads = kept_instances(subckts)
     args.out.mkdir(parents=True, exist_ok=True)
 
+    # A seed that fails is reported and the others run on, and the run fails at the end
     jobs = int(os.environ.get("ATARIN_NGSPICE_JOBS", "3"))
+    results, failed = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {seed: pool.submit(run_seed, args.out, setting, subckts, instances, loads, seed)
                    for seed in [None] + seeds}
-        results = {seed: future.result() for seed, future in futures.items()}
+        for seed, future in futures.items():
+            try:
+                results[seed] = future.result()
+            except (SimulationError, ValueError, OSError) as failure:
+                failed[seed] = str(failure)
+                print(f"{'nominal' if seed is None else f'seed {seed}'} failed: {failure}", flush=True)
+    if None in failed or len(results) < 3:
+        raise SimulationError(f"{len(failed)} of {len(futures)} runs failed, too few to compare")
     nominal = results.pop(None)
 
     for name, (_, target) in DUTY_CODES.items():
@@ -355,9 +369,13 @@ def main():
     figures["cpu_nominal_s"] = nominal["cpu_s"]
     figures["cpu_seeds_s"] = sum(result["cpu_s"] for result in results.values())
     (args.out / "detector_mismatch.json").write_text(json.dumps(
-        {"nominal": nominal, "seeds": results, "offsets": table, "figures": figures}, indent=1, default=float))
+        {"nominal": nominal, "seeds": results, "failed": failed, "offsets": table, "figures": figures},
+        indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if failed:
+        raise SimulationError(f"seeds {', '.join(str(seed) for seed in failed)} failed, the figures hold "
+                              f"{len(results)} of {len(seeds)} seeds")
 
 
 if __name__ == "__main__":

@@ -238,11 +238,12 @@ def plan_phases(octant_edges_s, period_s, swept=range(8), aperture_ps=APERTURE_P
     return sorted(targets, key=lambda item: (99 if item[1] is None else item[1], item[2]))
 
 
-def ring_start(waves, vdd):
-    """Ring period, octant edges after p0, reference delay and last p0 edge of the warm-up run."""
+def ring_start(waves, vdd, warmup_ns=WARMUP_NS):
+    """Ring period, octant edges after p0, reference delay and last p0 edge of the warm-up run,
+    whose reference edge is at warmup_ns."""
     edges = phase_edges(waves)
     p0 = edges[0]
-    settled = p0[(p0 > SETTLE_NS * 1e-9) & (p0 < WARMUP_NS * 1e-9)]
+    settled = p0[(p0 > SETTLE_NS * 1e-9) & (p0 < warmup_ns * 1e-9)]
     if len(settled) < 8:
         raise SimulationError(f"only {len(settled)} settled ring cycles before the warm-up edge")
     first_index = int(np.flatnonzero(p0 == settled[0])[0])
@@ -256,7 +257,7 @@ def ring_start(waves, vdd):
     ref_edges = reference_edges(waves, vdd)
     if len(ref_edges) != 1:
         raise SimulationError(f"warm-up run has {len(ref_edges)} reference edges, expected one")
-    return {"period": period, "octant_edges": octant_edges, "delay": float(ref_edges[0] - WARMUP_NS * 1e-9),
+    return {"period": period, "octant_edges": octant_edges, "delay": float(ref_edges[0] - warmup_ns * 1e-9),
             "warmup_ref": float(ref_edges[0]), "last_p0": float(p0[-1]), "kick": kick}
 
 

@@ -56,7 +56,7 @@ def test_plan_places_each_target_three_cycles_on():
     start = {"period": period, "octant_edges": [n * period / 8 for n in range(8)], "warmup_ref": 4.1e-9,
              "last_p0": 4.9e-9, "kick": 0.0, "delay": 0.1e-9}
     sources, stop = bench.plan(start, [(0, 7.5), (4, 7.5), (5, 10.0)])
-    assert sources[0] == pytest.approx(4e-9)
+    assert sources[0] == pytest.approx(bench.WARMUP_NS * 1e-9)
     # the warm-up edge is 3.2 cycles before the last p0 edge, so the first target is on that edge
     assert sources[1] + start["delay"] == pytest.approx(4.9e-9 - 7.5e-12)
     assert sources[2] - sources[1] == pytest.approx(3 * period + 4 * period / 8)

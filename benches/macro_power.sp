@@ -1,0 +1,14 @@
+Atarin analog macro at a fixed code with the reference running, supply current of every block
+* run.inc comes from benches/macro_power.py: cells, the macro's blocks, sources, probes and run length
+.include run.inc
+
+.option method=trap rshunt=1e12 klu
+.control
+run
+let last_time = time[length(time) - 1]
+print last_time
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt all
+.endc
+.end
