@@ -20,7 +20,7 @@ LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
   tdc-sweep crossings spread dither count-capture plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
-  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap detector-mismatch clean
+  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap detector-mismatch power-blocks clean
 
 all: build
 
@@ -261,3 +261,11 @@ detector-errors: build
 # threshold mismatch at tt, against the same run without mismatch
 detector-mismatch:
 	$(PYTHON) benches/detector_mismatch.py --out build/detector_mismatch
+
+# supply power of the analog macro by block near 4 GHz with the reference running, at tt, ss and ff
+# (make -j3 power-blocks runs the three corners at once)
+POWER_CORNERS := tt ss ff
+power-blocks: $(POWER_CORNERS:%=power-blocks-%)
+
+power-blocks-%:
+	$(PYTHON) benches/macro_power.py --corner $* --out build/macro_power/$*
