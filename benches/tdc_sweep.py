@@ -52,6 +52,7 @@ APERTURE_PS = {"tt": 7.5, "ss": 11.0, "ff": 6.0}
 # coarse code near 4 GHz at fine 0 therm 7, where the quarter period is shortest (ss: 3.47 GHz at coarse 4)
 COARSE = {"tt": 4, "ss": 2, "ff": 4}
 READ_BEFORE_PS = 30.0
+SETTLED_CYCLES = 8
 
 
 # Decoding, as the logic does it
@@ -244,7 +245,7 @@ def ring_start(waves, vdd, warmup_ns=WARMUP_NS):
     edges = phase_edges(waves)
     p0 = edges[0]
     settled = p0[(p0 > SETTLE_NS * 1e-9) & (p0 < warmup_ns * 1e-9)]
-    if len(settled) < 8:
+    if len(settled) < SETTLED_CYCLES:
         raise SimulationError(f"only {len(settled)} settled ring cycles before the warm-up edge")
     first_index = int(np.flatnonzero(p0 == settled[0])[0])
     fit = np.polyfit(np.arange(len(settled)), settled, 1)
@@ -261,12 +262,24 @@ def ring_start(waves, vdd, warmup_ns=WARMUP_NS):
             "warmup_ref": float(ref_edges[0]), "last_p0": float(p0[-1]), "kick": kick}
 
 
-def plan_sources(start, swept, aperture_ps):
+def warmup_edge_ns(waves, warmup_ns):
+    """Warm-up edge that leaves the fit its settled cycles at the ring's own period, in ns rounded
+    up to 0.1 ns, from a warm-up run whose edge at warmup_ns came too early. The period is the
+    mean of the settled p0 cycles before that edge."""
+    p0 = phase_edges(waves)[0]
+    settled = p0[(p0 > SETTLE_NS * 1e-9) & (p0 < warmup_ns * 1e-9)]
+    if len(settled) < 2:
+        raise SimulationError(f"{len(settled)} settled p0 edges before {warmup_ns:g} ns, no period to plan from")
+    period = float(np.mean(np.diff(settled)))
+    return math.ceil((SETTLE_NS * 1e-9 + (SETTLED_CYCLES + 1) * period) * 1e10 - 1e-6) / 10
+
+
+def plan_sources(start, swept, aperture_ps, warmup_ns=WARMUP_NS):
     """Source edges of the sweep run on the p0 edges predicted from the end of the warm-up run."""
     period = start["period"]
     targets = plan_phases(start["octant_edges"], period, swept, aperture_ps)
     first_cycle = int(np.ceil((start["warmup_ref"] - start["last_p0"]) / period)) + CYCLES_PER_REF
-    sources = [WARMUP_NS * 1e-9]
+    sources = [warmup_ns * 1e-9]
     cycle = first_cycle
     for k, (_, _, phase) in enumerate(targets):
         # one more ring cycle where the phase goes back, to keep ref low long enough for the retime flops
@@ -374,13 +387,26 @@ def main():
 
     high = HIGH_PS * 1e-12
     bias = bias_point(args.out / "bias_op", setting)
-    first = simulate(args.out / "warmup", setting, codes, [WARMUP_NS * 1e-9], high, WARMUP_END_NS * 1e-9, bias)
-    start = ring_start(first, vdd)
-    targets, sources, stop = plan_sources(start, swept, aperture)
+    # A ring slower than the warm-up was planned for runs it again with the edge placed from the
+    # period it measured
+    warmup_ns = WARMUP_NS
+    first = simulate(args.out / "warmup", setting, codes, [warmup_ns * 1e-9], high, WARMUP_END_NS * 1e-9, bias)
+    try:
+        start = ring_start(first, vdd)
+    except SimulationError as failure:
+        warmup_ns = warmup_edge_ns(first, WARMUP_NS)
+        if warmup_ns <= WARMUP_NS:
+            raise
+        print(f"{failure}, warm-up edge moved to {warmup_ns:g} ns")
+        first = simulate(args.out / "warmup_later", setting, codes, [warmup_ns * 1e-9], high,
+                         (warmup_ns + WARMUP_END_NS - WARMUP_NS) * 1e-9, bias)
+        start = ring_start(first, vdd, warmup_ns)
+    targets, sources, stop = plan_sources(start, swept, aperture, warmup_ns)
     waves = simulate(args.out / "sweep", setting, codes, sources, high, stop, bias)
     figures, rows = analyse(waves, targets, stop, vdd, aperture)
 
     summary = {"corner": args.corner, "setting": setting, "aperture_centre_ps": aperture, "codes": codes,
+               "warmup_ns": warmup_ns,
                "edges": swept, "start": start, "figures": figures, "apertures_ps": {
                    n: aperture - offset for n, offset in decision_offsets(rows).items()},
                "rows": rows, "cpu_seconds": CPU_SECONDS}

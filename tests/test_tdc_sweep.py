@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tdc_sweep  # noqa: E402
 from atarin.macro import SimulationError  # noqa: E402
 from tdc_sweep import (decision_offsets, decode_phase, driver_netlist, octant_of,  # noqa: E402
                               plan_phases, step_miss, true_phase)
@@ -118,3 +119,29 @@ def test_decision_offset_between_the_last_low_and_first_high():
     offsets = decision_offsets(rows)
     assert offsets[4] == pytest.approx(-0.3)
     assert np.isnan(offsets[2])
+
+
+# Warm-up edge from a measured period
+
+def ring_waves(period_s, end_s=5e-9, start_s=0.0):
+    time = np.arange(0.0, end_s, 1e-12)
+    phase = np.where(time > start_s, (time - start_s) / period_s, 0.0)
+    waves = {"time": time}
+    for stage in range(4):
+        swing = 0.2 * np.sin(2 * np.pi * phase - stage * np.pi / 4)
+        waves[f"a{stage + 1}"] = 0.2 + swing
+        waves[f"b{stage + 1}"] = 0.2 - swing
+    return waves
+
+
+@pytest.mark.parametrize("period_ps, edge_ns", [(300.0, 4.7), (310.0, 4.8), (240.0, 4.2)])
+def test_warmup_edge_leaves_the_fit_its_cycles(period_ps, edge_ns):
+    edge = tdc_sweep.warmup_edge_ns(ring_waves(period_ps * 1e-12), 4.0)
+    assert edge == pytest.approx(edge_ns)
+    p0 = tdc_sweep.phase_edges(ring_waves(period_ps * 1e-12, end_s=edge * 1e-9 + 1e-9))[0]
+    assert np.count_nonzero((p0 > tdc_sweep.SETTLE_NS * 1e-9) & (p0 < edge * 1e-9)) >= tdc_sweep.SETTLED_CYCLES
+
+
+def test_warmup_edge_without_a_running_ring_fails():
+    with pytest.raises(SimulationError):
+        tdc_sweep.warmup_edge_ns(ring_waves(300e-12, start_s=3.6e-9), 4.0)
