@@ -40,6 +40,8 @@ SEARCH_HOLD_NS = 1.2
 SEARCH_SETTLE_NS = 0.4
 SEARCH_TRIES = 3
 THERM = 7
+# first coarse code of the search: the 4 GHz code of the oscillator bench at each corner
+COARSE = {"tt": 4, "ss": 2, "ff": 8}
 
 # Power run: the first reference cycle settles the flops, the retime and the dither ramp, and
 # the next whole cycles are averaged. The dither code is written just after each rising edge,
@@ -274,7 +276,7 @@ def corner_power(out, corner, coarse=None):
     setting = dict(sweep.CORNERS[corner])
     lifted, instances = lifted_instances()
     probed = probes(instances)
-    code, step_hz = search_code(out, setting, instances, lifted, sweep.COARSE[corner] if coarse is None else coarse)
+    code, step_hz = search_code(out, setting, instances, lifted, COARSE[corner] if coarse is None else coarse)
     for attempt in range(CODE_TRIES):
         waves, window = power_run(out, setting, instances, lifted, code, f"power{attempt}")
         f_hz = ring_hz(waves, *window)
@@ -305,7 +307,7 @@ def check_sum(result):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(sweep.CORNERS), default="tt")
-    parser.add_argument("--coarse", type=int, help="first coarse code of the search (default: the sweep's)")
+    parser.add_argument("--coarse", type=int, help="first coarse code of the search (default: the corner's)")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)

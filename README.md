@@ -132,6 +132,8 @@ and the tests are
 | `detector-errors` | seeded runs in lock, 20,100 reference edges in all, counting detector reads more than one LSB from the model oscillator's phase (`JITTER_RUN`) |
 | `area` | area estimate of the analog macro by block from the schematic's fins and capacitors (`atarin/area.py`) |
 | `mos-cap` | capacitance per fin of a 20 nm PMOS capacitor at the header gate filter's bias at tt, the figure behind the area estimate's MOS density (`benches/mos_cap.sp`) |
+| `detector-mismatch` | the eight decision points of the TDC by bisection of the reference phase, and the clock duty cycle at the 3 and 4 GHz codes into 40 fF, over 8 fixed seeds of 10 mV threshold mismatch on every device at tt, against the same run without mismatch (`benches/detector_mismatch.py`, datasheet section on mismatch in the detector and the output buffer) |
+| `power-blocks` | supply power of the analog macro by block at tt, ss and ff, at a fixed code within a fine step of 4 GHz with the reference running through the kit driver and the dither code stepping, from ngspice's probes on each block's supply pin (`benches/macro_power.py`, `make -j3 power-blocks` runs the corners at once) |
 
 Four planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_layout` drops the corner settings from the flow's configuration, so the flow maps and repairs the logic at the platform's default, the fast libraries, alone. The placed bench then reads −0.071 ns of setup slack at the slow libraries (`flow_placed_setup`), against +0.162 ns without the fault. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 
@@ -252,11 +254,15 @@ A figure that cannot be found is printed at a value that fails its row: a bandwi
 
 A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with fine 0, and a period linear in the codes plans the others. The band runs then read fine 0 and 31 of every coarse code at thermometer 7, and the supply 1% above and below at the fastest and the slowest of these codes. From the band ends, the logic's search rule gives the 3 and 4 GHz codes, and one more run reads fine codes 4 either side of the 4 GHz code, thermometer 0 and 15 there, and the supply steps at both codes. Runs whose codes differ too much in speed are split, so that each takes 50 steps of its own fastest cycle (at most 5 ps). A last short run starts the ring at the 4 GHz code from every oscillator node at 0, the bias at its operating point.
 
+The supply steps inside a run give the fast pushing only, because the header's gate filter (12 kΩ and 100 pF, 1.2 µs) still holds the gate 1.5 ns after the step. Three more runs give the static pushing. Each holds the four pushing codes in turn at one supply (VDD, 1% above or 1% below), with the bias and its filter started at their own operating point at that supply. The three runs share one timeline, and the nominal one is not taken from the band or code runs, because the ring's frequency still moves by about 0.1% over the first few nanoseconds after park is released (3.998 GHz 2.7 ns after release against 3.992 GHz 7 ns after it at the 4 GHz code, tt), which is as much as the pushing itself. `pushing_max` is the worse of the fast and the static figure.
+
 | Figure | Meaning |
 |---|---|
 | `fmax_ghz`, `fmin_ghz` | every bank off (coarse 0, fine 0) and every bank on (coarse 15, fine 31), thermometer 7 |
 | `overlap_min`, `overlap_min_coarse` | least overlap of bands c and c + 1 (top of c + 1 less the fine-31 end of c) as a share of the step between their tops, and its c |
-| `pushing_max`, `pushing_*_up`, `pushing_*_down` | frequency change per 1% of VDD at the two range ends and the 3 and 4 GHz codes, each side, and the largest magnitude |
+| `pushing_*_up`, `pushing_*_down`, `pushing_fast_max` | fast pushing, the frequency change per 1% of VDD 1.5 ns after a supply step at the two range ends and the 3 and 4 GHz codes, each side, and the largest magnitude |
+| `pushing_static_*_up`, `pushing_static_*_down`, `pushing_static_max` | static pushing at the same codes, with the bias at its own operating point at each supply, and the largest magnitude |
+| `pushing_max` | the larger of `pushing_fast_max` and `pushing_static_max`, read by the pushing rows |
 | `fine_step_max_mhz`, `fine_step_min_mhz`, `fine_step_*_code` | largest and smallest fine step within 4 codes of the 4 GHz code, and the lower code of each |
 | `therm_step_mhz`, `therm_reach` | mean thermometer step K at the 4 GHz code, and 15K over twice the largest fine step |
 | `duty_3g_pct`, `duty_4g_pct` | duty cycle of clk_out at the 40 fF spine at VDD/2 |

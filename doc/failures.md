@@ -26,6 +26,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Supply pushing read before the ring supply settled.** After a 1% supply step the frequency at the fastest code overshot by 0.4% and settled with a time constant of about 0.35 ns (dco bench at tt, first trial with a 0.6 ns settle), so a short settle reads the step response and not the static pushing. The dco bench waits 1.5 ns after each supply step.
 
+**Static pushing of -11 %/% from the bias's initial state.** The first static runs of the dco bench, at 1% above and below VDD with the bias at its own operating point at that supply, read the ring 10% slow at the higher supply and 11% fast at the lower one (ring supply 0.394 and 0.423 V against 0.408 V, tt). The bias subcircuit holds vdd at the supply parameter in the initial state of a `uic` run, so the gate filter started charged for 0.70 V while the source gave 0.707 or 0.693 V, and the header's gate sat 7 mV off its operating point for the whole run. The bench now sets vdd to the run's own supply in its initial conditions, which overrides the bias's (a two-node check in ngspice), and a run at the nominal supply is unchanged.
+
 **Time step collapse after the ring starts.** The dco bench's runs stopped on "Timestep too small" at `xbias.pcore` within 1.5 ns of the park release or the zero start, at tt with a 9.2 or 6.5 ps maximum step and at ff at 4.3 and 3.9 ps, and the shared retry fell back to half the step for the whole run, which cost up to 45 s of a corner. The bench caps its step at 5 ps and retries in steps of 5 to 10% before it halves the step, because a failed try usually costs only the start. At ff the collapse also comes later in a run (6.3 and 8.4 ns into the run at the 3 and 4 GHz codes), and the retries take about half of the bench's time there. A larger iteration limit (`itl4=100`), trapezoidal damping (`xmu` 0.45 and 0.4) and looser `trtol` or `abstol` did not clear the ff start, and a tighter `chgtol` cleared one of three cases. 0.1 fF on every node (`cshunt=1e-16`) cleared all three ff cases and the tt case at 6.5 ps, but it lowered the fastest band by 1.1% at tt (7.135 against 7.215 GHz over the same window), so the bench keeps 0.01 fF (trial decks copied from the dco bench runs at tt and ff).
 
 **Whole runs repeated after a late collapse at ff.** At ff the dco bench took 618 s of CPU against 312 s at tt (CI run of commit 5170f57). Each collapse started the whole run again from 0 at the next step, and bands4 collapsed five times, the last at 27.9 ns of its 36.7 ns, so it cost 262 s where its passing try took about 131 s. The collapses come from an iteration of the BSIM-CMG devices that returns NaN, after which every shorter step at that time point fails too. ngspice's own options only move them to another time, and nothing in the bias moves at the collapse. ngspice still writes the waves up to the collapse, so the bench now reads the segments that completed before it with the same measurement as a whole run, and runs only the rest as a new run from park at the next step, in a folder of its own (`bands4_try2` and so on). The ring start is judged in every run whose segments are kept. Segments that a figure reads against each other stay in one run, because a code read in another run, or first after a start, moves by 40 to 370 ppm at ff. These are a code and its two supply steps, and the fine window with the thermometer ends at the 4 GHz code. The probe keeps its segments the same way, and the zero-start run, a single segment, is run again whole.
