@@ -37,9 +37,10 @@ DUTY_SETTLE_NS = 0.5
 DUTY_CYCLES = 5
 
 # The warm-up edge comes later than the sweep's, because mismatch slows some seeds' rings by
-# as much as 14%, and the period is fitted to 8 settled cycles before it
+# 11% or more and the period is fitted to 8 settled cycles before it. A slower ring runs its
+# warm-up again with the edge placed from the period it measured.
 WARMUP_NS = 4.6
-WARMUP_END_NS = 5.6
+WARMUP_TAIL_NS = 1.0
 
 # Bisection of each boundary, all eight in one run a pass. The lead of a reference edge is how
 # far it precedes its ring pair's crossing. The window covers the sweep's decision points at tt
@@ -184,13 +185,13 @@ def narrowed(bracket, lead_ps, past):
     return low, min(high, lead_ps)
 
 
-def plan(start, targets):
+def plan(start, targets, warmup_ns=WARMUP_NS):
     """Source edges of one pass, targets [(boundary, lead_ps)] in phase order, on the p0 edges
     predicted from the end of the warm-up run, as the sweep places them."""
     period = start["period"]
     phases = [start["octant_edges"][boundary] - lead * 1e-12 for boundary, lead in targets]
     cycle = int(np.ceil((start["warmup_ref"] - start["last_p0"]) / period)) + sweep.CYCLES_PER_REF
-    sources = [WARMUP_NS * 1e-9]
+    sources = [warmup_ns * 1e-9]
     for k, phase in enumerate(phases):
         if k:
             cycle += sweep.CYCLES_PER_REF + int(phase < phases[k - 1])
@@ -237,15 +238,28 @@ def run_seed(out, setting, subckts, instances, loads, seed):
     bias = bias_point(folder / f"{tag}_bias_op", setting, copies)
 
     # warm-up edge, then the duty cycle at the 3 and 4 GHz codes
-    duty_start = WARMUP_END_NS * 1e-9
     duty_holds = {name: DUTY_SETTLE_NS * 1e-9 + (DUTY_CYCLES + 1.2) / f_hz for name, (_, f_hz) in DUTY_CODES.items()}
-    codes = [(0.0, DETECTOR_CODE)]
-    time = duty_start
-    for name, (code, _) in DUTY_CODES.items():
-        codes.append((time, code))
-        time += duty_holds[name]
-    first = simulate(folder / f"{tag}_warmup", setting, copies, slice_, bias, [WARMUP_NS * 1e-9], time, codes)
-    start = sweep.ring_start(cut(first, duty_start), vdd, WARMUP_NS)
+
+    def warmup(name, warmup_ns):
+        duty_start = (warmup_ns + WARMUP_TAIL_NS) * 1e-9
+        codes, time = [(0.0, DETECTOR_CODE)], duty_start
+        for code_name, (code, _) in DUTY_CODES.items():
+            codes.append((time, code))
+            time += duty_holds[code_name]
+        waves = simulate(folder / name, setting, copies, slice_, bias, [warmup_ns * 1e-9], time, codes)
+        return waves, duty_start
+
+    warmup_ns = WARMUP_NS
+    first, duty_start = warmup(f"{tag}_warmup", warmup_ns)
+    try:
+        start = sweep.ring_start(cut(first, duty_start), vdd, warmup_ns)
+    except SimulationError as failure:
+        warmup_ns = sweep.warmup_edge_ns(first, WARMUP_NS)
+        if warmup_ns <= WARMUP_NS:
+            raise
+        print(f"{tag}: {failure}, warm-up edge moved to {warmup_ns:g} ns", flush=True)
+        first, duty_start = warmup(f"{tag}_warmup_later", warmup_ns)
+        start = sweep.ring_start(cut(first, duty_start), vdd, warmup_ns)
     duty, frequency = {}, {}
     time = duty_start
     for name, (_, f_hz) in DUTY_CODES.items():
@@ -259,14 +273,14 @@ def run_seed(out, setting, subckts, instances, loads, seed):
     history = []
     for number in range(PASSES):
         targets = [(boundary, sum(brackets[boundary]) / 2) for boundary in range(8)]
-        sources, stop = plan(start, targets)
+        sources, stop = plan(start, targets, warmup_ns)
         waves = simulate(folder / f"{tag}_pass{number}", setting, copies, slice_, bias, sources, stop, [(0.0, DETECTOR_CODE)])
         for boundary, lead, past in reads(waves, targets, stop, vdd):
             brackets[boundary] = narrowed(brackets[boundary], lead, past)
             history.append({"pass": number, "boundary": boundary, "lead_ps": lead, "past": past})
     points = decision_points(brackets, window)
     cpu = sum(seconds for name, seconds in CPU_SECONDS.items() if name.startswith(f"{tag}_"))
-    result = {"seed": seed, "period_ps": start["period"] * 1e12, "points_ps": points,
+    result = {"seed": seed, "period_ps": start["period"] * 1e12, "warmup_ns": warmup_ns, "points_ps": points,
               "resolution_ps": max((high - low) / 2 for low, high in brackets.values()),
               "duty_pct": duty, "duty_f_hz": frequency, "history": history, "cpu_s": cpu}
     (folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
