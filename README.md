@@ -254,7 +254,7 @@ A figure that cannot be found is printed at a value that fails its row: a bandwi
 
 A first run reads one cycle at coarse 0 with fine 0 and 31 and at coarse 15 with fine 0, and a period linear in the codes plans the others. The band runs then read fine 0 and 31 of every coarse code at thermometer 7, and the supply 1% above and below at the fastest and the slowest of these codes. From the band ends, the logic's search rule gives the 3 and 4 GHz codes, and one more run reads fine codes 4 either side of the 4 GHz code, thermometer 0 and 15 there, and the supply steps at both codes. Runs whose codes differ too much in speed are split, so that each takes 50 steps of its own fastest cycle (at most 5 ps). A last short run starts the ring at the 4 GHz code from every oscillator node at 0, the bias at its operating point.
 
-The supply steps inside a run give the fast pushing only, because the header's gate filter (12 kΩ and 100 pF, 1.2 µs) still holds the gate 1.5 ns after the step. Three more runs give the static pushing. Each holds the four pushing codes in turn at one supply (VDD, 1% above or 1% below), with the bias and its filter started at their own operating point at that supply. The three runs share one timeline, and the nominal one is not taken from the band or code runs, because the ring's frequency still moves by about 0.1% over the first few nanoseconds after park is released (3.998 GHz 2.7 ns after release against 3.992 GHz 7 ns after it at the 4 GHz code, tt), which is as much as the pushing itself. `pushing_max` is the worse of the fast and the static figure.
+The supply steps inside a run give the fast pushing only, because the header's gate filter (12 kΩ and 100 pF, 1.2 µs) still holds the gate 1.5 ns after the step. Three more runs give the static pushing. Each holds the four pushing codes in turn at one supply (VDD, 1% above or 1% below), with the bias and its filter started at their own operating point at that supply. The three runs share one timeline, and the nominal one is not taken from the band or code runs, because one code reads differently at another place in a run. At tt the 4 GHz code reads 3.998 GHz 4.3 ns after park is released in the static run and 3.992 GHz 7.1 ns after it in the code run, after four fine steps, a difference as large as the pushing itself. `pushing_max` is the worse of the fast and the static figure.
 
 | Figure | Meaning |
 |---|---|
