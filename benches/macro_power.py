@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tdc_sweep as sweep  # noqa: E402
 from atarin import measure, tuning  # noqa: E402
-from atarin.macro import CPU_SECONDS, FREF, SimulationError, code_levels, run_ngspice  # noqa: E402
+from atarin.macro import CPU_SECONDS, FREF, SimulationError, code_levels, kit_driver, run_ngspice  # noqa: E402
 from dco import subckt_body  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -178,7 +178,9 @@ def read_waves(path):
 def run(folder, setting, instances, lifted, codes, reference, dither, stop_s):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {sweep.PDK / 'asap7/models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
-    (folder / "driver.sp").write_text(sweep.driver_netlist())
+    # the kit's schematic view, because its extracted view stalls the solver at its input
+    # gate with the reference held low
+    (folder / "driver.sp").write_text(kit_driver(sweep.PDK))
     stop_s = math.ceil(stop_s * 1e13 - 1e-6) / 1e13
     lines = deck_lines(setting, instances, lifted, codes, reference, dither)
     bias = sweep.bias_point(folder / "bias_op", setting)
@@ -229,7 +231,7 @@ def search_code(out, setting, instances, lifted, coarse):
         measured = {}
         for (start, (_, fine, _)), end in zip(codes, ends):
             begin = (start if start else SEARCH_START_NS * 1e-9) + SEARCH_SETTLE_NS * 1e-9
-            measured[fine] = ring_hz(waves, begin, end)
+            measured[fine] = ring_hz(waves, begin, min(end, waves["time"][-1]))
         fine, step_hz = nearest_fine(measured, TARGET_HZ)
         print(f"search coarse {coarse}: " + ", ".join(f"fine {code} {hz / 1e9:.4f} GHz" for code, hz in measured.items()))
         if step_hz is not None:

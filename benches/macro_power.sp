@@ -5,10 +5,10 @@ Atarin analog macro at a fixed code with the reference running, supply current o
 .option method=trap rshunt=1e12 klu
 .control
 run
-let last_time = time[length(time) - 1]
-print last_time
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt all
+let last_time = time[length(time) - 1]
+print last_time
 .endc
 .end
