@@ -323,4 +323,8 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 
 **Sweep centred early at ss.** With the edges taken at `ref_tdc`, the sweeps at ss (105 °C) and at ss devices and -10 °C, both centred on the 7.5 ps of tt, decided edges 0 and 4 at 11.05 to 11.13 ps, between the last two of their nine points (`make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4` and `make crossings`, commit ec5eda4). The sweep is now centred by device corner, at 11.0 ps for ss.
 
+**Mismatch seeds too slow for the sweep's warm-up.** With 10 mV of threshold mismatch on every device, the detector mismatch run's seeds 202, 404 and 505 ran their rings slow enough at coarse 4, fine 0 to leave 5 to 7 settled cycles before the warm-up edge, against the 8 that the period fit takes, and the first try stopped there (`make detector-mismatch` at tt, commit aef16d6). The header is one device, so its single draw moves the ring current of a seed by several percent. The warm-up, in that run and in the reference-phase sweep, now runs again with its edge placed 9 measured periods after the settle (at 5.1 to 6.4 ns for those seeds).
+
+**Reference driver stalls with the reference held low.** The power run's code search holds the reference low, and with the kit's extracted view of the line driver the solver stopped at 1.29 ns with "Timestep too small" at the driver's gate node (`make power-blocks`, tt). The power runs take the kit's schematic view, as the loop bench does.
+
 **Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
