@@ -185,6 +185,14 @@ def narrowed(bracket, lead_ps, past):
     return low, min(high, lead_ps)
 
 
+def aim(bracket, miss_ps):
+    """Target lead of the next read: the bracket's midpoint, less the miss of the same boundary's
+    read in the pass before. Every pass places its edges the same way, so an edge lands about
+    as far from its target as in the pass before (up to 2 ps late on the eighth edge of a ring
+    at 2.1 GHz)."""
+    return (bracket[0] + bracket[1]) / 2 - miss_ps
+
+
 def plan(start, targets, warmup_ns=WARMUP_NS):
     """Source edges of one pass, targets [(boundary, lead_ps)] in phase order, on the p0 edges
     predicted from the end of the warm-up run, as the sweep places them."""
@@ -270,14 +278,16 @@ def run_seed(out, setting, subckts, instances, loads, seed):
 
     window = (LEAD_CENTRE_PS - LEAD_HALF_WINDOW_PS, LEAD_CENTRE_PS + LEAD_HALF_WINDOW_PS)
     brackets = {boundary: window for boundary in range(8)}
+    misses = dict.fromkeys(range(8), 0.0)
     history = []
     for number in range(PASSES):
-        targets = [(boundary, sum(brackets[boundary]) / 2) for boundary in range(8)]
+        targets = [(boundary, aim(brackets[boundary], misses[boundary])) for boundary in range(8)]
         sources, stop = plan(start, targets, warmup_ns)
         waves = simulate(folder / f"{tag}_pass{number}", setting, copies, slice_, bias, sources, stop, [(0.0, DETECTOR_CODE)])
-        for boundary, lead, past in reads(waves, targets, stop, vdd):
+        for (_, target), (boundary, lead, past) in zip(targets, reads(waves, targets, stop, vdd)):
             brackets[boundary] = narrowed(brackets[boundary], lead, past)
-            history.append({"pass": number, "boundary": boundary, "lead_ps": lead, "past": past})
+            misses[boundary] = lead - target
+            history.append({"pass": number, "boundary": boundary, "target_ps": target, "lead_ps": lead, "past": past})
     points = decision_points(brackets, window)
     cpu = sum(seconds for name, seconds in CPU_SECONDS.items() if name.startswith(f"{tag}_"))
     result = {"seed": seed, "period_ps": start["period"] * 1e12, "warmup_ns": warmup_ns, "points_ps": points,

@@ -126,3 +126,9 @@ def test_every_kept_instance_draws_its_own_thresholds():
     assert values(drawn["xsa0"][1]) != values(drawn["xsa1"][1])
     assert len(values(drawn["xdco"][1])) == 508
     assert 0.007 < np.std(values(drawn["xdco"][1])) < 0.013
+
+
+def test_the_next_target_makes_up_for_the_last_miss():
+    assert bench.aim((-0.5, 15.5), 0.0) == pytest.approx(7.5)
+    assert bench.aim((7.5, 13.5), 2.0) == pytest.approx(8.5)
+    assert bench.aim((7.5, 13.5), -0.5) == pytest.approx(11.0)
