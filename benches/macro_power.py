@@ -52,6 +52,7 @@ MEASURED_CYCLES = 3
 DITHER_CODES = (31, 7, 52, 18, 63, 0, 40, 25)
 DITHER_WRITE_NS = 0.05
 MAX_STEP_PS = 2
+RETRY_STEPS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.7)
 SUM_TOLERANCE = 1e-3
 CODE_TRIES = 2
 
@@ -185,9 +186,17 @@ def run(folder, setting, instances, lifted, codes, reference, dither, stop_s):
     lines = deck_lines(setting, instances, lifted, codes, reference, dither)
     bias = sweep.bias_point(folder / "bias_op", setting)
     lines.append(".ic v(a1)=0 v(b1)={vdd} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
-    lines.append(f".tran 1p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS}p uic")
-    (folder / "run.inc").write_text("\n".join(lines) + "\n")
-    run_ngspice(folder, DECK, stop_s)
+    # At ff the time step can collapse at the counter's clock, and a slightly shorter step passes
+    for factor in RETRY_STEPS:
+        (folder / "run.inc").write_text("\n".join(lines + [f".tran 1p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS * factor:.3g}p uic"]) + "\n")
+        try:
+            run_ngspice(folder, DECK, stop_s)
+            break
+        except SimulationError:
+            log = (folder / (Path(DECK).stem + ".log")).read_text(errors="replace")
+            if "Timestep too small" not in log or factor == RETRY_STEPS[-1]:
+                raise
+            print(f"{folder.name}: time step collapsed at {MAX_STEP_PS * factor:.3g} ps, run again shorter", flush=True)
     waves = read_waves(folder / "waves.txt")
     if waves["time"][-1] < stop_s * (1 - 1e-6):
         raise SimulationError(f"{folder / 'waves.txt'} ends at {waves['time'][-1] * 1e9:.3f} ns")
