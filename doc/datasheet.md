@@ -219,7 +219,28 @@ The analog macro and the logic draw their power from 0.70 V supplies. The figure
 | Logic at 250 MHz | 0.825 mW | – | – | routed netlist with its extracted parasitics at the TT libraries, activity from a zero-delay replay of a locked run (flow bench) |
 | Total | 2.50 mW | – | – | |
 
-Both figures come from the `.ci/run` on a clean clone of commit 07d64a1. The loop bench measures the macro as one supply, so the split among the analog blocks is not measured. The specification's limit of 30 mW applies at tt.
+The macro's and the logic's figures in this table come from the `.ci/run` on a clean clone of commit 07d64a1. The loop bench measures the macro as one supply, and the split by block below comes from a run of its own. The specification's limit of 30 mW applies at tt.
+
+The split by block is measured outside CI by `make power-blocks` (schematic). It runs the whole analog macro at a fixed code, with the reference through the kit's line driver and 200 Ω, the dither code written just after every reference edge as the logic writes it, so that the edges of the measured cycles are delayed by codes 7, 52 and 18, and the clock output into 40 fF. A first run at each corner reads four fine codes of the corner's 4 GHz band with the reference held low, and the code nearest 4 GHz is interpolated in period from them. The power run then reads the ring with the reference running and must be within one fine step of 4 GHz. Each block's figure is VDD times the mean current into its VDD pins over three whole reference cycles, after one cycle that settles the flops, the retime and the dither ramp. The currents come from ngspice's probes on the pins (`.probe`), so the bench places the macro's own instances at the top of its deck, read from the macro's netlist with the oscillator's instances in place of its own. The netlist is not edited, and no source stands between blocks. The header feeds the ring, so the power that the ring takes at its vring pin is counted as the ring's, and the header keeps the rest of its current's power (the drop across it). The blocks add up to the macro's own supply in the same run to better than one part in a million at every corner.
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Bias and header | 0.636 mW | 0.485 mW | FF_BIAS |
+| Ring, banks and thermometer | 0.844 mW | 0.710 mW | FF_RING |
+| Reference buffer | 0.9 µW | 0.8 µW | FF_REFBUF |
+| Dither delay | 50.0 µW | 54.5 µW | FF_DITHER |
+| TDC, 8 flops | 4.3 µW | 4.0 µW | FF_TDC |
+| Counter | 22.7 µW | 19.0 µW | FF_COUNT |
+| Retime | 10.3 µW | 8.7 µW | FF_RETIME |
+| Output buffer into 40 fF | 0.112 mW | 0.113 mW | FF_OUTBUF |
+| Sum of the blocks | 1.680 mW | 1.394 mW | FF_SUM |
+| Macro supply, same run | 1.680 mW | 1.394 mW | FF_TOTAL |
+| Code (coarse, fine, thermometer) | 4, 3, 7 | 2, 4, 7 | FF_CODE |
+| Ring with the reference running | 4.005 GHz | 3.989 GHz | FF_F |
+| Distance from 4 GHz | 0.27 fine step | 0.64 fine step | FF_MISS |
+| CPU of the run | 389 s | 268 s | FF_CPU |
+
+The runs are `make power-blocks` on commit POWER_COMMIT. They agree with the loop bench's transistor run within 1.2% (1.67 and 1.38 mW at tt and ss). The reference driver, a kit cell on a supply of its own outside the macro, takes 0.2 µW more. The blocks' input currents from the code lines are not counted, because the logic drives them, and they are static except for the dither code.
 
 The logic's activity is that of its own nets. The flow bench records the logic bench's cold starts at FCW 16 and 12 around its reference-cycle model of the macro (2,642 and 2,708 cycles), replays their inputs into the routed netlist in Icarus with the kit's behavioural cells at zero delay, checks every output against the RTL's on every edge, and dumps the last 2,000 cycles, all of them in lock. OpenSTA reads that VCD with every one of the 44,454 pins annotated. At FCW 12 the logic takes 0.505 mW internal, 0.319 mW switching and 1 µW leakage, of which 0.268 mW is in the flops and 0.212 mW in the clock tree. Zero delay counts no glitches, so the switching power is a floor. The flow's default activity read 13.3 mW for this logic in the design review (R63), which is not a figure.
 
