@@ -284,7 +284,7 @@ def run_isf(corner, folder, code, oscillator):
     lines = oscillator_lines(corner, code)
     lines.append(isf.kick_source("Ikick", KICK_NODE, kicks, charges))
     lines.append(f"Istep 0 vring PWL(0 0 {step_time:.6e} 0 {step_time + 1e-11:.6e} {step:.6g})")
-    lines.append(f".ic v(a1)=0 v(b1)={corner.vdd:.4g} v(vring)={v_ring:.4g} "
+    lines.append(f".ic v(vdd)={corner.vdd:.6g} v(a1)=0 v(b1)={corner.vdd:.4g} v(vring)={v_ring:.4g} "
                  + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
     max_step = period / STEPS_PER_CYCLE
     lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3g}p uic")

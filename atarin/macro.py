@@ -370,7 +370,7 @@ def initial_conditions(corner, supply, folder, temp=None):
     """Ring at a1 low and b1 high, the bias at its operating point (worked out in folder). A
     bias that starts from 0 with the supply already up stalled the solver at its start-up leg."""
     bias = bias_point(corner, supply, folder, temp)
-    return (f".ic v(xdut.a1)=0 v(xdut.b1)={supply:.4g} "
+    return (f".ic v(vdd)={supply:.6g} v(xdut.a1)=0 v(xdut.b1)={supply:.4g} "
             + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
 
 

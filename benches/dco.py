@@ -205,9 +205,9 @@ def write_run(corner, slice_, tag, segments, start="park", vring=None):
                                       ramp=SUPPLY_RAMP_PS * 1e-12))
     supply = corner.vdd * segments[0].supply
     bias = macro.bias_point(corner, supply, folder / "bias_op")
-    # The bias's own .ic holds vdd at the corner's supply parameter in the initial state. A run
-    # that starts at another supply must set vdd here, or the gate filter starts off by the
-    # difference and the header's gate with it.
+    # A run from initial conditions takes vdd as 0 unless it is set here, and the gate filter
+    # would then start charged to the whole supply, which leaves the header off for microseconds.
+    # It is set to the first segment's own supply, so a static run starts at its own bias.
     conditions = " ".join([f"v(vdd)={supply:.6g}"] + [f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()])
     if start == "park":
         release = PARK_NS * 1e-9

@@ -54,10 +54,8 @@ MAX_STEP_PS = 2
 # Netlists
 
 def cell_text():
-    """The macro's cells as one netlist. The bias's own .ic line is left out, because a drawn copy
-    is flat and the decks here set the supply's initial state themselves."""
-    text = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".ic"))
+    """The macro's cells as one netlist."""
+    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
 def kept_instances(subckts):

@@ -185,7 +185,7 @@ def run(folder, setting, instances, lifted, codes, reference, dither, stop_s):
     stop_s = math.ceil(stop_s * 1e13 - 1e-6) / 1e13
     lines = deck_lines(setting, instances, lifted, codes, reference, dither)
     bias = sweep.bias_point(folder / "bias_op", setting)
-    lines.append(".ic v(a1)=0 v(b1)={vdd} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
+    lines.append(".ic v(vdd)={vdd} v(a1)=0 v(b1)={vdd} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
     # At ff the time step can collapse at the counter's clock, and a slightly shorter step passes
     for factor in RETRY_STEPS:
         (folder / "run.inc").write_text("\n".join(lines + [f".tran 1p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS * factor:.3g}p uic"]) + "\n")

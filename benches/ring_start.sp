@@ -23,6 +23,8 @@ Atarin ring start-up from the parked state and from all nodes at 0
 Vbias vddb 0 {vdd}
 Vdco vddr 0 {vdd}
 Xbias vddb 0 pbias bias
+* the run from every node at 0 keeps the bias supply up, so its filter starts at the operating point
+.ic v(vddb)={vdd}
 Xdco vddr 0 pbias park c0 c1 c2 c3 f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + a1 a2 a3 a4 b1 b2 b3 b4 vring dco
 

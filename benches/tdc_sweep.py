@@ -154,7 +154,7 @@ def write_run(folder, setting, codes, source_edges, high_s, stop_s, bias):
     levels = code_levels(*codes, level=1)
     lines += [f".param {name}={{{value}*vdd}}" for name, value in levels.items()]
     lines.append(reference_source(source_edges, high_s))
-    lines.append(".ic v(xdut.a1)=0 v(xdut.b1)={vdd} " + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
+    lines.append(".ic v(vdd)={vdd} v(xdut.a1)=0 v(xdut.b1)={vdd} " + " ".join(f"v(xdut.{node})={volts:.5g}" for node, volts in bias.items()))
     lines.append(f".tran 1p {stop_s * 1e9:.4f}n 0 1p uic")
     (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
 

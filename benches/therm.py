@@ -119,7 +119,7 @@ def run_codes(corner, folder, oscillator, all_ports, ports, codes, settles, span
     # The whole oscillator's operating point fails now and then on the varactor nodes, so the
     # run starts from the parked ring and the bias at its own operating point, as the macro runs do.
     bias = macro.bias_point(corner, corner.vdd, folder / "bias_op")
-    lines.append(f".ic v(a1)=0 v(b1)={corner.vdd:.4g} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
+    lines.append(f".ic v(vdd)={corner.vdd:.6g} v(a1)=0 v(b1)={corner.vdd:.4g} " + " ".join(f"v({node})={volts:.5g}" for node, volts in bias.items()))
     lines.append(f".tran 0.5p {stop * 1e9:.4f}n 0 {max_step_ps:.3g}p uic")
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
 

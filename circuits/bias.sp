@@ -41,8 +41,4 @@ Cw_drive drive vss {0.15f*wire}
 Cw_gate_ref gate_ref vss {0.15f*wire}
 Cw_pmirror pmirror vss {0.15f*wire}
 Cw_kick kick vss {0.15f*wire}
-* Runs that start from initial conditions (uic) take vdd as 0 when they charge the
-* filter capacitor, which would leave the header off for microseconds. Holding vdd at
-* the supply parameter in that initial state charges it to the operating point.
-.ic v(vdd)={vdd}
 .ends bias
