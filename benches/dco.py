@@ -3,10 +3,12 @@ start-up, count and clock duty cycle of the macro's oscillator on transistors, c
 
 import copy
 import json
+import math
 import os
 import re
 import resource
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from atarin import macro, measure, tuning  # noqa: E402
 from atarin.macro import CPU_SECONDS, SimulationError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "atarin.toml"
 MACRO = "atarin_analog"
 KEPT = ("bias", "dco", "counter", "outbuf")
 RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
@@ -469,11 +473,61 @@ def find(results, code, supply=1.0):
     raise SimulationError(f"no result at code {code}, supply x{supply:g}")
 
 
+# Rows held away from a corner's own settings
+
+# At a point where the configuration holds nothing but these, only the band runs are made
+BAND_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_min"}
+POINT_KEYS = ("temp", "vdd", "rscale", "cscale", "wire")
+
+
+def configuration(path=CONFIG):
+    """Rows and corners ({name: table}) of a configuration and of every file that it includes."""
+    data = tomllib.loads(Path(path).read_text())
+    rows, corners = [], {}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        included_rows, included_corners = configuration(ROOT / name)
+        rows += included_rows
+        corners.update(included_corners)
+    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return rows + data.get("spec", []), corners
+
+
+def held_figures(rows, corners, environment):
+    """This bench's figures that the rows hold at the run's point, or None at the corner's own
+    settings or at a point that no row names, where every figure is measured."""
+    name = environment["SIGNOFF_CORNER"]
+    if name not in corners:
+        raise SimulationError(f"corner {name} is not in the configuration")
+    corner = corners[name]
+    own = {"temp": corner["temp"], "vdd": corner["vdd"], **corner.get("params", {})}
+    point = {key: float(environment[f"SIGNOFF_{key.upper()}"]) for key in POINT_KEYS}
+
+    def at(settings):
+        return all(any(math.isclose(point[key], float(value), abs_tol=1e-9)
+                       for value in (values if isinstance(values, list) else [values]))
+                   for key, values in settings.items())
+
+    if at(own):
+        return None
+    held = set()
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench == "dco" and name in row.get("corners", [name]) and at({**own, **row.get("at", {})}):
+            held.add(figure)
+    return held or None
+
+
 # Bench
 
 def main():
     corner = macro.Corner("dco")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
+    held = held_figures(*configuration(), os.environ)
+    bands_only = held is not None and held <= BAND_FIGURES
+    if bands_only:
+        print(f"dco: {', '.join(sorted(held))} alone held at this point, so the band runs alone are made",
+              file=sys.stderr)
     slice_ = oscillator_slice()
     coarse_bits, fine_bits, therm_cells = code_widths(slice_[1])
     top_coarse, top_fine, middle = (1 << coarse_bits) - 1, (1 << fine_bits) - 1, therm_cells // 2
@@ -502,7 +556,7 @@ def main():
         for fine in ((0, top_fine) if coarse % 2 == 0 else (top_fine, 0)):
             code = (coarse, fine, middle)
             band_segments.append(Segment(code, estimate(coarse, fine)))
-            if code in (fastest, slowest):
+            if code in (fastest, slowest) and not bands_only:
                 band_segments += pushed(code, estimate(coarse, fine))
     band_results, started = run_groups(corner, slice_, "bands", with_settles(band_segments), vring)
     if not started:
@@ -511,6 +565,13 @@ def main():
     bands = {coarse: (find(band_results, (coarse, 0, middle))["f_hz"],
                       find(band_results, (coarse, top_fine, middle))["f_hz"]) for coarse in range(top_coarse + 1)}
     overlap, pair, shares = tuning.band_overlap(bands)
+    if bands_only:
+        figures = {"fmax_ghz": bands[0][0] / 1e9, "fmin_ghz": bands[top_coarse][1] / 1e9,
+                   "overlap_min": overlap, "overlap_min_coarse": pair[0]}
+        summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "bands": bands,
+                   "figures": figures, "results": band_results, "cpu_seconds": CPU_SECONDS}
+        print_summary(corner, summary, figures)
+        return
 
     # 3 and 4 GHz codes: fine steps and thermometer ends around 4 GHz, pushing at both
     codes = {name: tuning.search_code(bands, target, top_fine + 1) for name, target in TARGETS_HZ.items()}
@@ -598,6 +659,10 @@ def main():
                "pushing": pushing, "pushing_static": pushing_static,
                "pushing_worst": [pushing_kind, pushing_at, pushing_side], "fine_sweep": fine_sweep,
                "figures": figures, "results": results, "static_results": static_results, "cpu_seconds": CPU_SECONDS}
+    print_summary(corner, summary, figures)
+
+
+def print_summary(corner, summary, figures):
     (corner.run_dir / "dco_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")

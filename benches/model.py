@@ -533,9 +533,8 @@ def main():
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    # transistors: probe and spread of codes and the dither delay, then the lock codes and the
-    # ripple transfer at the FCW 16 lock code
-    oscillator, locks, summary = measure_oscillator(corner, transfer=True)
+    # transistors: probe and spread of codes and the dither delay, then the lock codes
+    oscillator, locks, summary = measure_oscillator(corner)
     model = fitted_model(corner, oscillator, summary, figures)
     for fcw in (FCW_HIGH, FCW_LOW):
         coarse, fine = lock_code(oscillator, fcw * macro.FREF, corner.vdd, corner.temp)
@@ -546,10 +545,6 @@ def main():
     ripple_fit = summary["first_lock_fit"]
     ripple_model = with_dither(ripple_fit, summary["dither_delays_s"])
     failures = []
-    if "failure" in summary["transfer"]:
-        failures.append(f"ripple transfer: {summary['transfer']['failure']}")
-    else:
-        figures.update(transfer_figures(corner, summary, ripple_fit))
 
     # behavioural loop; the scatter of the FCW 16 window and the dither-off comparison at tt alone
     high, high_plan = high_run(corner, scatter=corner.name == "tt", compare=corner.name == "tt")

@@ -234,3 +234,55 @@ def test_static_segments_hold_one_supply_and_run_whole():
     assert segments[2].hold_ns > segments[1].hold_ns > segments[0].hold_ns
     with pytest.raises(KeyError):
         dco.static_segments(codes, {"fmax": 5.3e9, "4g": 4.0e9}, 1.0)
+
+
+# Rows held at a run's point
+
+POINT_CORNERS = {"ss": {"name": "ss", "temp": 105, "vdd": 0.665, "params": {"rscale": 1.2, "cscale": 1.2, "wire": 1}}}
+POINT_ROWS = [
+    {"name": "range_low", "figure": "dco.fmin_ghz"},
+    {"name": "pushing", "figure": "dco.pushing_max"},
+    {"name": "range_crossing", "figure": "dco.fmin_ghz", "corners": ["ss"],
+     "at": {"temp": -10, "vdd": 0.735, "rscale": 0.8, "cscale": 0.8}},
+    {"name": "pushing_wire2", "figure": "dco.pushing_max", "at": {"wire": 2}},
+    {"name": "range_wire2", "figure": "dco.fmin_ghz", "at": {"wire": 2}},
+    {"name": "bandwidth", "figure": "model.bw_mhz", "at": {"wire": 2}},
+]
+
+
+def point(**settings):
+    values = {"temp": 105, "vdd": 0.665, "rscale": 1.2, "cscale": 1.2, "wire": 1, **settings}
+    return {"SIGNOFF_CORNER": "ss", **{f"SIGNOFF_{key.upper()}": str(value) for key, value in values.items()}}
+
+
+def test_every_figure_at_a_corners_own_settings():
+    assert dco.held_figures(POINT_ROWS, POINT_CORNERS, point()) is None
+
+
+def test_figures_held_at_a_point():
+    crossing = point(temp=-10, vdd=0.735, rscale=0.8, cscale=0.8)
+    assert dco.held_figures(POINT_ROWS, POINT_CORNERS, crossing) == {"fmin_ghz"}
+    assert dco.held_figures(POINT_ROWS, POINT_CORNERS, point(wire=2)) == {"fmin_ghz", "pushing_max"}
+    # one setting short of the crossing is a point that no row names
+    assert dco.held_figures(POINT_ROWS, POINT_CORNERS, point(temp=-10, vdd=0.735, rscale=0.8)) is None
+
+
+def test_a_row_of_other_corners_is_not_held():
+    rows = [dict(POINT_ROWS[2], corners=["tt"])]
+    assert dco.held_figures(rows, POINT_CORNERS, point(temp=-10, vdd=0.735, rscale=0.8, cscale=0.8)) is None
+
+
+def test_an_unknown_corner_or_setting_fails():
+    with pytest.raises(SimulationError, match="corner nokit"):
+        dco.held_figures(POINT_ROWS, POINT_CORNERS, dict(point(), SIGNOFF_CORNER="nokit"))
+    missing = point()
+    del missing["SIGNOFF_WIRE"]
+    with pytest.raises(KeyError):
+        dco.held_figures(POINT_ROWS, POINT_CORNERS, missing)
+
+
+def test_the_configuration_holds_the_crossing_on_the_bands_alone():
+    rows, corners = dco.configuration()
+    environment = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "-10", "SIGNOFF_VDD": "0.735", "SIGNOFF_RSCALE": "0.8",
+                   "SIGNOFF_CSCALE": "0.8", "SIGNOFF_WIRE": "1"}
+    assert dco.held_figures(rows, corners, environment) <= dco.BAND_FIGURES
