@@ -77,7 +77,8 @@ def run(crossing, bench, out_root, lock):
     log.parent.mkdir(parents=True, exist_ok=True)
     line = command(crossing, bench, out)
     started_at = commit()
-    env = dict(os.environ, ATARIN_NGSPICE_JOBS="1")
+    # signoff sim holds every row at a crossing, so the oscillator bench measures every figure there
+    env = dict(os.environ, ATARIN_NGSPICE_JOBS="1", ATARIN_DCO_EVERY_FIGURE="1")
     with open(log, "w") as stream:
         process = subprocess.Popen(line, stdout=stream, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)

@@ -523,7 +523,8 @@ def held_figures(rows, corners, environment):
 def main():
     corner = macro.Corner("dco")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
-    held = held_figures(*configuration(), os.environ)
+    # signoff sim --at holds every row at its point, and ATARIN_DCO_EVERY_FIGURE says so
+    held = None if os.environ.get("ATARIN_DCO_EVERY_FIGURE") == "1" else held_figures(*configuration(), os.environ)
     bands_only = held is not None and held <= BAND_FIGURES
     if bands_only:
         print(f"dco: {', '.join(sorted(held))} alone held at this point, so the band runs alone are made",
