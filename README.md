@@ -212,7 +212,7 @@ The line drivers use the kit's schematic netlist of `BUFx2_ASAP7_75t_L`, copied 
 
 `benches/model.py` runs at each corner as bench `model`. It measures the analog macro on transistors, fits the Verilog-A model to it, and runs the behavioural loop with the real logic from reset. Every figure after the fit comes from the model.
 
-The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. A short first run, the probe, holds the band top (coarse 0, fine 0) for 1.0 ns and coarse 8 for 1.8 ns and reads every whole cycle in each, which gives two cycles or more down to 3.0 and 1.7 GHz. The spread run then reads ten more codes, with each window planned from a period linear in the bank units between the probe's two frequencies, and the twelve codes together separate every coarse and fine bit and the thermometer. A first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Every later window is planned from that fit or a later one, so no window rests on a guessed frequency. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop. One more run holds the FCW 16 lock code at thermometer 7 with the 20 MHz, 5 mV peak-to-peak ripple on VDD from the start, and fits a 20 MHz sine to the ring's cycle-by-cycle frequency over 64 cycles from 1.4 ns after the start-up. That is the oscillator's ripple transfer on transistors. The bench prints it beside the transfer of the fit that the ripple run uses, from the model's ring supply linearized at its operating point (`fit.supply_transfer`).
+The transistor runs hold the whole macro at fixed codes (`benches/model_point.sp`, driven by `atarin/macro.py`, which the loop bench shares). The supply rises over 200 ps and the ring starts once in each run and the codes are then stepped, so only the first code waits for the start-up. A short first run, the probe, holds the band top (coarse 0, fine 0) for 1.0 ns and coarse 8 for 1.8 ns and reads every whole cycle in each, which gives two cycles or more down to 3.0 and 1.7 GHz. The spread run then reads ten more codes, with each window planned from a period linear in the bank units between the probe's two frequencies, and the twelve codes together separate every coarse and fine bit and the thermometer. A first fit of them predicts the FCW 16 and FCW 12 lock codes by the logic's search rules. Every later window is planned from that fit or a later one, so no window rests on a guessed frequency. Two more runs sit at each predicted lock code with its thermometer ends, both fine neighbours and the band top nearest the target, and these points are weighted in the final fit. The FCW 16 run also steps VDD by +1% and −1%. How much of the step reaches the ring supply gives the header's output conductance, its settling time gives the decoupling, and the frequency gives the supply coefficient. A frequency that falls as VDD rises (ff) goes to a direct VDD term, because a ring that slowed with its own supply would give the model's ring supply a second operating point. A run 20 °C toward the middle of the range at both lock codes gives the temperature coefficient. A run beside all of these (`benches/model_dither.sp`) drives refbuf from a kit buffer through 200 Ω into `ref_dither`, loaded by the eight StrongARM flops and the retime, and writes a new code after each edge as the logic does (codes 0, 1, 2, 4, 8, 16, 32, 62 and 31), which gives the code-0 delay and the increment of each bit. Its reference is high for 0.7 ns and low for 2 ns, so the ramp recovers as it does in the loop.
 
 Every bench makes each run that its figures come from, in folders under its own run folder, and writes nothing beside them. The loop, model and ripple benches at one corner therefore each run the spread of codes and the dither delay, and the CPU that each prints is its own.
 
@@ -236,11 +236,19 @@ Three behavioural runs share three workers, with a 10 ps step for the first two 
 
 | Run | Content |
 |---|---|
-| high | reset at FCW 16, cold lock, bandwidth window (three windows with tone seeds 7, 8 and 9 at tt), dither off and a 512-cycle window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
+| high | reset at FCW 16, cold lock, bandwidth window (three windows with tone seeds 7, 8 and 9 at tt), at tt the dither off and a 512-cycle window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
 The ripple run takes a fit of its own, made from the probe, the spread and the FCW 16 lock run alone (no FCW 12 or temperature points), with the same dither delay. The ripple bench (`benches/ripple.py`) makes exactly these runs and this fit, so the two benches print one figure for the ripple jitter at tt, which `ripple_jitter` and `ripple_jitter_typical` both hold. The other behavioural runs and the budget take the fit of every point.
+
+The ripple bench also measures the oscillator's ripple transfer on transistors. One more run holds the FCW 16 lock code at thermometer 7 with the 20 MHz, 5 mV peak-to-peak ripple on VDD from the start, and fits a 20 MHz sine to the ring's cycle-by-cycle frequency over 64 cycles from 1.4 ns after the start-up. The bench prints it beside the transfer of the fit that the ripple run uses, from the model's ring supply linearized at its operating point (`fit.supply_transfer`). CI runs the ripple bench at tt, and the other corners come from `signoff sim` of the same bench (datasheet).
+
+| Ripple bench figure | Meaning |
+|---|---|
+| `dj_pp_ps`, `dj_noripple_pp_ps` | as in the model bench, from the same runs and fit |
+| `ripple_transfer_mhz_per_mv`, `ripple_transfer_phase_deg` | frequency change per mV of VDD under the ripple (both as amplitudes) at the FCW 16 lock code on transistors, and its phase against VDD |
+| `ripple_transfer_fit_mhz_per_mv`, `ripple_transfer_fit_phase_deg` | the same from the ripple run's fit |
 
 A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. Each tone is weighted by the inverse square of its spread, which is read from the output's fit residual in the six record bins either side of it. The injected noise is known, so the bench integrates it into the phase it adds to the oscillator, passes that through the error response of the fitted loop, and fits the result to the output beside the tones with a gain of its own. The tones are then read again and the loop refitted, twice. The gain comes out near 0.5 at tt rather than 1, because the model's ring pulls its own supply down as it speeds up. Without this the injected noise set most of the spread of the low tones, which fix the integral gain. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
 
@@ -248,13 +256,11 @@ A bandwidth window is 768 reference cycles with six tones on the reference edges
 |---|---|
 | `cold_lock_us`, `cold_lock_fcw16_us`, `cold_lock_fcw12_us` | reset to the logic's lock flag, the worse of the two |
 | `bw_mhz`, `bw_fcw16_mhz`, `bw_fcw12_mhz`, `bw_16to12_mhz` | closed-loop −3 dB bandwidth, `bw_mhz` the one nearest the 3 and 8 MHz limits |
-| `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison |
+| `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison, at tt |
 | `bw_scatter_pct` | spread of the three FCW 16 windows at tt over their mean |
 | `relock_cycles`, `relock_up_cycles`, `relock_down_cycles` | reference cycles from wake to the start of a 16-cycle hold within one TDC step |
 | `supply_step_relock_cycles` | the same from a 3% supply step down in lock |
 | `dj_pp_ps`, `dj_noripple_pp_ps` | peak-to-peak time interval error of clk_out over 64 cycles with and without the ripple |
-| `ripple_transfer_mhz_per_mv`, `ripple_transfer_phase_deg` | frequency change per mV of VDD under the ripple (both as amplitudes) at the FCW 16 lock code on transistors, and its phase against VDD |
-| `ripple_transfer_fit_mhz_per_mv`, `ripple_transfer_fit_phase_deg` | the same from the ripple run's fit |
 | `dither_range_ps`, `dither_step_ps`, `dither_step_min_ps`, `dither_step_max_ps` | dither delay on transistors: codes 0 to 62, the mean step, and the least and largest step of one bit |
 | `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run and of all of them |
 
@@ -300,6 +306,8 @@ Figures of the dco bench at each corner and wire load from the `.ci/run` on a cl
 | CPU time of the bench | 169 s | 156 s | 326 s | 170 s | 160 s | 162 s | 226 s | 179 s | none |
 
 At ff most of the time goes to runs whose time step collapses. A collapsed run keeps the segments that finished and starts the ring again for the rest at a shorter step, so the bench costs about 1.9 times what it does at tt (`doc/failures.md`).
+
+A run whose point is not its corner's own (a row's `at`) measures what the rows held there need. Where those are band figures alone (`range_low_rc_low` and `range_low_crossing`, both `fmin_ghz`), the bench reads the configuration's rows, makes the first run and the band runs, and prints `fmin_ghz`, `fmax_ghz` and the overlap, with a note on its error output. The doubled-wire points hold pushing as well and run the whole bench. `signoff sim --at` holds every row at its point, so `make crossings` sets `ATARIN_DCO_EVERY_FIGURE=1`, which makes every figure there.
 
 `make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` (band ends against the coarse code and the fine steps near 4 GHz at tt, ss, ff and sc) from them.
 
