@@ -203,11 +203,45 @@ The supply-step relock reads 0 cycles at ss_cold, which the bench gives when the
 
 At ff_rc_high the model and ripple benches stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55). The segment's window is planned from a guessed frequency, while the ring runs normally there (the dco bench reads 1.68 to 4.37 GHz and meets every row). That repair is planned separately, so the loop and ripple rows at this crossing are open.
 
-The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stops in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open with the loop's. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
+The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stopped in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open with the loop's. The sweep now runs such a warm-up again with its edge 9 measured periods after the settle, but it has not been rerun at that crossing. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
 
 The commit column gives the head of the tree recorded with each run. The dco, ripple and model benches, the circuits and the model are the same from commit ae37202 through every commit in the table, and the changes between them are in the sweep, the crossings script and the documents. `+changes` marks a run recorded with uncommitted edits, which were in the sweep and the documents. The retime was re-centred after these runs (commit 142020f). The dco bench does not load the ring with the retime, and the ripple, model and sweep runs were not repeated on the new retime.
 
 The loop bench's behavioural settle at sc is recorded outside CI too (`make settle-sc`, model). At FCW 16 the loop holds lock from cycle 39 after one re-acquisition step (coarse 6, fine 20 to 19), and at FCW 13 from cycle 39 after one re-acquisition step of two fine codes (coarse 10, fine 12 to 10).
+
+## Mismatch in the detector and the output buffer
+
+The TDC's eight decision points and the clock's duty cycle depend on matched pairs, in the StrongARM flops and in the output buffer's level restorer. `make detector-mismatch` measures both at tt over 8 fixed seeds of threshold mismatch (schematic, commit 34ee02a). Each seed draws a threshold shift of 10 mV sigma (`delvtrand`) for every device of the bias, the oscillator with its header, banks and thermometer, the reference buffer, the dither delay, the eight flops and the output buffer, from the seed and the instance's place in the macro. The same deck without mismatch is the reference. The counter and the retime are left out of the deck, so their load on p0, p2 and ref_tdc is missing in both.
+
+Each decision point is found by bisection of the reference phase rather than by the whole sweep, which takes about an hour of CPU a seed. A run places one reference edge near each of the eight octant boundaries, three ring cycles apart, after a warm-up that fits the ring's period, as the sweep does. The lead of an edge is how far ref_tdc precedes the crossing of its ring pair, read off the waveform, and the TDC word read before the next edge says on which side of the boundary the flops decided. Five runs halve a window of 16 ps around 7.5 ps for every boundary at once, each read aimed to make up for the same boundary's miss in the run before, and the decision point is the middle of what is left (within 0.29 ps at every boundary and seed). Without mismatch the flops decide 8.25 to 8.29 ps ahead of the crossing at coarse 4, fine 0, thermometer 7 (4.07 GHz). The offsets below are each seed's decision points less those, in ps and in LSB of the seed's own period at that code (the period over 8).
+
+| Seed | Ring | LSB | Edge 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Duty, 4 / 3 GHz code | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 101 | 3.62 GHz | 34.6 ps | +0.01 | +0.51 | -0.99 | -0.48 | -1.48 | -0.98 | +0.52 | +0.52 | 50.87 / 50.76 % | 594 s |
+| 202 | 2.91 GHz | 42.9 ps | -1.43 | +0.60 | -0.81 | -0.28 | +0.26 | -1.17 | -1.12 | -0.54 | 49.21 / 49.29 % | 762 s |
+| 303 | 5.51 GHz | 22.7 ps | -0.50 | -0.37 | -0.38 | +1.11 | +1.12 | +0.12 | +1.63 | +0.12 | 51.38 / 51.22 % | 664 s |
+| 404 | 2.09 GHz | 59.9 ps | -0.81 | -1.22 | +1.83 | -1.97 | +0.75 | +0.42 | -2.76 | +1.16 | 49.77 / 49.68 % | 1141 s |
+| 505 | 2.58 GHz | 48.4 ps | +0.11 | +0.70 | +1.28 | -1.60 | -0.41 | -1.95 | -2.41 | +0.83 | 49.02 / 49.28 % | 938 s |
+| 606 | 3.50 GHz | 35.7 ps | +0.01 | +0.03 | -0.45 | -0.43 | +0.59 | -1.40 | +0.09 | +0.57 | 49.90 / 49.91 % | 660 s |
+| 707 | 2.49 GHz | 50.3 ps | -1.37 | -1.26 | +0.37 | -1.00 | +0.65 | +0.80 | -1.72 | -0.46 | 45.33 / 45.74 % | 911 s |
+| 808 | 2.57 GHz | 48.6 ps | -2.40 | +0.23 | -0.14 | -0.02 | +2.41 | -0.30 | -1.87 | -1.23 | 47.83 / 48.22 % | 856 s |
+| none | 4.07 GHz | 30.7 ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49.98 / 49.98 % | 529 s |
+
+Edge offsets are in ps, and the ring is the frequency at the code of the decision points.
+
+| Figure, over the 8 seeds | Value |
+|---|---|
+| Largest offset in ps | 2.76 ps (seed 404, edge 6), 0.046 LSB |
+| Largest offset in LSB | 0.072 LSB (seed 303, edge 6), 1.63 ps |
+| rms offset of the 64 decision points | 1.12 ps, 0.026 LSB |
+| Duty cycle at the 4 GHz code, mean, sigma, worst | 49.16 %, 1.90 %, 45.33 % (seed 707) |
+| Duty cycle at the 3 GHz code, mean, sigma, worst | 49.26 %, 1.70 %, 45.74 % (seed 707) |
+
+The offsets agree with the design review's estimate of 1 to 3 ps and stay under 0.1 LSB. The duty cycle is read at the codes that give 4 and 3 GHz without mismatch (4, 4, 7 and 9, 10, 7, from the dco bench at tt), with the clock into 40 fF. The worst seed comes within 0.33 points of the project row's lower limit of 45%.
+
+Mismatch also moves the ring's frequency at one code much further than the thermometer bench's 14%, which leaves the bias without mismatch. At coarse 4, fine 0 the seeds run at 2.09 to 5.51 GHz against 4.07 GHz, so the LSB of a seed is 22.7 to 59.9 ps, and at the 4 GHz code the rings of the seeds run at 2.05 to 5.41 GHz. With every bank off five of the eight seeds would stay below 4 GHz, by the dco bench's 5.35 GHz at tt scaled with each seed's ratio to the run without mismatch (estimate), so the range under mismatch is open.
+
+The target ran the deck without mismatch and the 8 seeds, three at a time, in 7,056 CPU-s, 6,527 of them for the seeds (109 CPU-minutes). The slow seeds cost the most, because their runs hold more time for the same ring cycles.
 
 ## Power
 
