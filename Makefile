@@ -267,5 +267,7 @@ detector-mismatch:
 POWER_CORNERS := tt ss ff
 power-blocks: $(POWER_CORNERS:%=power-blocks-%)
 
+# At ff the time step collapses at the first reference edge from 2.0 ns, so the edge comes later there
+POWER_FIRST_EDGE_ff := 2.13
 power-blocks-%:
-	$(PYTHON) benches/macro_power.py --corner $* --out build/macro_power/$*
+	$(PYTHON) benches/macro_power.py --corner $* --first-edge $(or $(POWER_FIRST_EDGE_$*),2.0) --out build/macro_power/$*

@@ -52,7 +52,7 @@ MEASURED_CYCLES = 3
 DITHER_CODES = (31, 7, 52, 18, 63, 0, 40, 25)
 DITHER_WRITE_NS = 0.05
 MAX_STEP_PS = 2
-RETRY_STEPS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.7)
+RETRY_STEPS = (1.0, 0.95, 0.9)
 SUM_TOLERANCE = 1e-3
 CODE_TRIES = 2
 
@@ -271,9 +271,9 @@ def block_power(waves, probed, vdd, t_start, t_stop):
     return blocks, total
 
 
-def power_run(out, setting, instances, lifted, code, tag):
+def power_run(out, setting, instances, lifted, code, tag, first_edge_ns=FIRST_EDGE_NS):
     period = 1 / FREF
-    first = FIRST_EDGE_NS * 1e-9
+    first = first_edge_ns * 1e-9
     cycles = SETTLE_CYCLES + MEASURED_CYCLES
     reference = [first + k * period for k in range(cycles + 1)]
     dither = [(0.0, DITHER_CODES[0])] + [(first + k * period + DITHER_WRITE_NS * 1e-9, DITHER_CODES[(k + 1) % len(DITHER_CODES)])
@@ -283,13 +283,13 @@ def power_run(out, setting, instances, lifted, code, tag):
     return waves, (reference[SETTLE_CYCLES], reference[-1])
 
 
-def corner_power(out, corner, coarse=None):
+def corner_power(out, corner, coarse=None, first_edge_ns=FIRST_EDGE_NS):
     setting = dict(sweep.CORNERS[corner])
     lifted, instances = lifted_instances()
     probed = probes(instances)
     code, step_hz = search_code(out, setting, instances, lifted, COARSE[corner] if coarse is None else coarse)
     for attempt in range(CODE_TRIES):
-        waves, window = power_run(out, setting, instances, lifted, code, f"power{attempt}")
+        waves, window = power_run(out, setting, instances, lifted, code, f"power{attempt}", first_edge_ns)
         f_hz = ring_hz(waves, *window)
         miss = (TARGET_HZ - f_hz) / step_hz
         print(f"{corner} code {code}: {f_hz / 1e9:.4f} GHz with the reference running, {miss:+.2f} fine steps from the target")
@@ -319,10 +319,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(sweep.CORNERS), default="tt")
     parser.add_argument("--coarse", type=int, help="first coarse code of the search (default: the corner's)")
+    parser.add_argument("--first-edge", type=float, default=FIRST_EDGE_NS,
+                        help="first reference edge in ns; moving it moves a time-step collapse at an edge")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    result = corner_power(args.out, args.corner, args.coarse)
+    result = corner_power(args.out, args.corner, args.coarse, args.first_edge)
     error = check_sum(result)
     result["cpu_s"] = sum(CPU_SECONDS.values())
     (args.out / "macro_power.json").write_text(json.dumps(result, indent=1, default=float))
