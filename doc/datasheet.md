@@ -259,22 +259,22 @@ The split by block is measured outside CI by `make power-blocks` (schematic). It
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| Bias and header | 0.636 mW | 0.485 mW | FF_BIAS |
-| Ring, banks and thermometer | 0.844 mW | 0.710 mW | FF_RING |
-| Reference buffer | 0.9 µW | 0.8 µW | FF_REFBUF |
-| Dither delay | 50.0 µW | 54.5 µW | FF_DITHER |
-| TDC, 8 flops | 4.3 µW | 4.0 µW | FF_TDC |
-| Counter | 22.7 µW | 19.0 µW | FF_COUNT |
-| Retime | 10.3 µW | 8.7 µW | FF_RETIME |
-| Output buffer into 40 fF | 0.112 mW | 0.113 mW | FF_OUTBUF |
-| Sum of the blocks | 1.680 mW | 1.394 mW | FF_SUM |
-| Macro supply, same run | 1.680 mW | 1.394 mW | FF_TOTAL |
-| Code (coarse, fine, thermometer) | 4, 3, 7 | 2, 4, 7 | FF_CODE |
-| Ring with the reference running | 4.005 GHz | 3.989 GHz | FF_F |
-| Distance from 4 GHz | 0.27 fine step | 0.64 fine step | FF_MISS |
-| CPU of the run | 389 s | 268 s | FF_CPU |
+| Bias and header | 0.636 mW | 0.485 mW | 0.882 mW |
+| Ring, banks and thermometer | 0.844 mW | 0.710 mW | 1.054 mW |
+| Reference buffer | 0.9 µW | 0.8 µW | 1.1 µW |
+| Dither delay | 50.0 µW | 54.6 µW | 45.4 µW |
+| TDC, 8 flops | 4.4 µW | 4.0 µW | 4.8 µW |
+| Counter | 23.2 µW | 19.5 µW | 28.7 µW |
+| Retime | 10.6 µW | 8.8 µW | 13.3 µW |
+| Output buffer into 40 fF | 0.112 mW | 0.113 mW | 0.111 mW |
+| Sum of the blocks | 1.6805 mW | 1.3949 mW | 2.1401 mW |
+| Macro supply, same run | 1.6805 mW | 1.3949 mW | 2.1401 mW |
+| Code (coarse, fine, thermometer) | 4, 3, 7 | 2, 3, 7 | 8, 2, 7 |
+| Ring with the reference running | 4.002 GHz | 4.001 GHz | 4.007 GHz |
+| Distance from 4 GHz | 0.10 fine step | 0.08 fine step | 0.32 fine step |
+| CPU of the run | 405 s | 313 s | 512 s |
 
-The runs are `make power-blocks` on commit POWER_COMMIT. They agree with the loop bench's transistor run within 1.2% (1.67 and 1.38 mW at tt and ss). The reference driver, a kit cell on a supply of its own outside the macro, takes 0.2 µW more. The blocks' input currents from the code lines are not counted, because the logic drives them, and they are static except for the dither code.
+The runs are `make power-blocks` on commit 29b0ff9 at tt and ss and on commit 9d81dbc at ff, with the same deck and measurement. At ff the first reference edge comes at 2.13 ns instead of 2.0 ns, because the time step collapsed at every step from 2 down to 1.4 ps, the last time at 2.03 ns at a coarse bank's plate, just after the first edge. The totals agree with the loop bench's transistor runs within 1.1% (1.67, 1.38 and 2.13 mW). The reference driver, a kit cell on a supply of its own outside the macro, takes 0.2 to 0.3 µW more. The blocks' input currents from the code lines are not counted, because the logic drives them, and they are static except for the dither code.
 
 The logic's activity is that of its own nets. The flow bench records the logic bench's cold starts at FCW 16 and 12 around its reference-cycle model of the macro (2,642 and 2,708 cycles), replays their inputs into the routed netlist in Icarus with the kit's behavioural cells at zero delay, checks every output against the RTL's on every edge, and dumps the last 2,000 cycles, all of them in lock. OpenSTA reads that VCD with every one of the 44,454 pins annotated. At FCW 12 the logic takes 0.505 mW internal, 0.319 mW switching and 1 µW leakage, of which 0.268 mW is in the flops and 0.212 mW in the clock tree. Zero delay counts no glitches, so the switching power is a floor. The flow's default activity read 13.3 mW for this logic in the design review (R63), which is not a figure.
 

@@ -327,4 +327,6 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 
 **Reference driver stalls with the reference held low.** The power run's code search holds the reference low, and with the kit's extracted view of the line driver the solver stopped at 1.29 ns with "Timestep too small" at the driver's gate node (`make power-blocks`, tt). The power runs take the kit's schematic view, as the loop bench does.
 
+**Power run collapses at ff.** Without the 0.01 fF on every node that the macro's fixed-code runs use, the power target's code search at ff stopped at 3.25 ns on "Timestep too small" at the counter's clock. With it, the power run still collapsed at every maximum step from 2 down to 1.4 ps, the last time at 2.03 ns at a coarse bank's plate, just after the first reference edge at 2.0 ns. With the first edge at 2.13 ns it runs through at 2 ps (`make power-blocks`, commit 9d81dbc).
+
 **Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
