@@ -79,6 +79,7 @@ The pushing rows read the worse of two figures. The fast pushing is read 1.5 ns 
 | ss | 0.133 %/% | 0.222 %/% | 0.222 %/% |
 | ss, wire 2 | 0.134 %/% | 0.225 %/% | 0.225 %/% |
 | ss, -10 °C, 0.735 V, rscale and cscale 0.8 | 0.111 %/% | 0.169 %/% | 0.169 %/% |
+| ss, rscale and cscale 0.8 | 0.219 %/% | 0.331 %/% | 0.331 %/% |
 | sc | 0.161 %/% | 0.237 %/% | 0.237 %/% |
 | sc, wire 2 | 0.161 %/% | 0.237 %/% | 0.237 %/% |
 | sc, -10 °C, 0.735 V, rscale and cscale 0.8 | 0.111 %/% | 0.169 %/% | 0.169 %/% |
