@@ -34,14 +34,7 @@ PARAMETER_ORDER = (
        "c_dec", "g_switch", "g_leak", "vlogic"]
 )
 DITHER_ORDER = ["dither_base"] + [f"dither_bit{bit}" for bit in range(DITHER_BITS)]
-INSTANCE_ORDER = PARAMETER_ORDER + DITHER_ORDER + ["ref_delay", "tdc_aperture"]
-
-# The TDC samples the ring later than its clock crosses vdd/2, so the ring crossing this much after
-# a clock edge is the octant edge the TDC sees. Measured by the reference-phase sweep on the
-# schematic at fine 0 therm 7, by device corner. tt: coarse 4 on the macro before the dither delay
-# (edge 0 decided 7.6 to 9.5 ps ahead of its crossing, edge 4 5.3 to 8.3 ps). ss: 11.0 ps on edges 0
-# and 4 at -10 C, coarse 2 (make crossings), and 11.05 to 11.13 ps at 105 C. ff: 6.0 ps on edge 0.
-TDC_APERTURE_PS = {"tt": 7.5, "ss": 11.0, "ff": 6.0}
+INSTANCE_ORDER = PARAMETER_ORDER + DITHER_ORDER + ["ref_delay"]
 
 REQUIRED_KEYS = ("coarse", "fine", "therm", "vdd", "temp", "f_hz")
 CODE_LIMITS = {"coarse": 15, "fine": 31, "therm": 15}

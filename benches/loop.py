@@ -159,14 +159,6 @@ def edge_line(edge):
     return edge - 1
 
 
-def tdc_aperture_s(environment):
-    """Aperture of the StrongARM flops at the run's device corner, from the reference-phase sweep."""
-    process = environment.get("SIGNOFF_PROCESS")
-    if process not in fit.TDC_APERTURE_PS:
-        raise SimulationError(f"no TDC aperture is measured for device corner {process!r}")
-    return fit.TDC_APERTURE_PS[process] * 1e-12
-
-
 def small_step_lsb(integral, alpha_codes_per_lsb):
     """Signed reference step that moves the thermometer away from its nearer end, sized so
     that the proportional kick keeps one code from the far end. A later reference edge
@@ -309,15 +301,13 @@ def main():
     # transistors: the spread of codes, the dither delay and a first fit
     first_fit, points, delays = macro.measure_spread(corner)
     dither = fit.dither_params(delays)
-    # The buffer's delay and the flops' aperture set where the TDC samples the ring within an LSB
+    # The buffer's delay sets where the TDC samples the ring within an LSB
     dither["ref_delay"] = macro.reference_delay(corner)
-    dither["tdc_aperture"] = tdc_aperture_s(os.environ)
     lock = macro.lock_code(first_fit, FCW * macro.FREF, corner.vdd, corner.temp)
     print(f"coarse_code = {lock[0]}")
     print(f"fine_code = {lock[1]}")
     print(f"dither_step_ps = {fit.dither_step_s(dither) * 1e12:.3f}")
     print(f"ref_delay_ps = {dither['ref_delay'] * 1e12:.2f}")
-    print(f"tdc_aperture_ps = {dither['tdc_aperture'] * 1e12:.2f}")
 
     # The predicted code and its fine neighbour across the target, with the reference running,
     # because the spread of codes misses the lock frequency by up to a fine step.

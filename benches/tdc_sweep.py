@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from atarin import fit, measure  # noqa: E402
+from atarin import measure  # noqa: E402
 from atarin.macro import BIAS_NODES, CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
@@ -42,8 +42,13 @@ CYCLES_PER_REF = 3
 HIGH_PS = 375.0
 EDGE_PS = 20.0
 OFFSETS_PS = range(-4, 5)
-# The sweep is centred on the ring crossing that the TDC sees (fit.TDC_APERTURE_PS)
-APERTURE_PS = fit.TDC_APERTURE_PS
+# The TDC samples the ring later than its clock crosses vdd/2, so the ring crossing this much after
+# a clock edge is the octant edge the TDC sees, and the sweep is centred there. Measured by this
+# sweep on the schematic at fine 0 therm 7, by device corner. tt: coarse 4 on the macro before the
+# dither delay (edge 0 decided 7.6 to 9.5 ps ahead of its crossing, edge 4 5.3 to 8.3 ps). ss: 11.0 ps
+# on edges 0 and 4 at -10 C, coarse 2 (make crossings), at the edge of a sweep centred on 7.5 ps,
+# and 11.05 to 11.13 ps at 105 C. ff: 6.0 ps on edge 0, coarse 4.
+APERTURE_PS = {"tt": 7.5, "ss": 11.0, "ff": 6.0}
 # coarse code near 4 GHz at fine 0 therm 7, where the quarter period is shortest (ss: 3.47 GHz at coarse 4)
 COARSE = {"tt": 4, "ss": 2, "ff": 4}
 READ_BEFORE_PS = 30.0

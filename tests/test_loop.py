@@ -193,11 +193,3 @@ def test_code_changes_counts_coarse_and_fine_steps_after_first():
     assert loop.code_changes(trace, 0) == 4
     assert loop.code_changes(trace, 1) == 3
     assert loop.code_changes(trace, 5) == 0
-
-
-def test_aperture_by_device_corner():
-    assert loop.tdc_aperture_s({"SIGNOFF_PROCESS": "ss"}) == pytest.approx(11.0e-12)
-    assert loop.tdc_aperture_s({"SIGNOFF_PROCESS": "ff"}) == pytest.approx(6.0e-12)
-    for environment in ({"SIGNOFF_PROCESS": "nokit"}, {}):
-        with pytest.raises(loop.SimulationError, match="aperture"):
-            loop.tdc_aperture_s(environment)
