@@ -495,9 +495,12 @@ says which.
        the static pushing is not measured.
      - Minor
      - Measure the static pushing too and hold the row to the worse.
-     - None yet.
-     - Open. The dco bench still reads pushing 1.5 ns after the supply step, while the filter holds the header's gate,
-       and prints no static figure.
+     - The dco bench (``pushing_fast_max``, ``pushing_static_max``, ``pushing_max``) at every corner and wire load.
+     - Closed. Three runs of the dco bench start the bias and its gate filter at their own operating point at VDD and
+       1% above and below, and read the four pushing codes. The static figure is the worse one everywhere, always at
+       the slowest code, because the bias's output follows VDD slightly less than one for one: STATIC_FIGURES. The
+       first static runs read -11 %/% because the supply's ``.ic`` inside the bias started the gate filter at the
+       nominal supply, and each bench now sets the supply's initial state itself.
    * - R53
      - The agreement figure read 15.8 and 35.5 % for a transistor response with the oscillator gain halved and
        doubled, so a factor of two in gain passed the 20 % row.
@@ -559,21 +562,23 @@ says which.
      - Power and area cover the analog macro only.
      - Minor
      - Logic power from the flow, area by block, the supply's ``.ic`` in the benches.
-     - The flow bench (``power_mw``, ``area_um2``); ``make area``.
-     - Open. The logic's power (0.825 mW) and area (1,478 µm² of cells, 3,397 µm² of die) come from the flow bench,
-       and the analog macro's area by block from ``make area`` (estimate, about 9,340 µm²). The loop bench measures
-       the analog macro as one supply, so there is no split of its power by block, and the supply's ``.ic`` is
-       still in the bias subcircuit.
+     - The flow bench (``power_mw``, ``area_um2``); ``make area``; ``make power-blocks``.
+     - Closed. The analog macro's power by block comes from ``make power-blocks``, which probes each block's supply
+       pin in one run of the whole macro within a fine step of 4 GHz (1.681, 1.395 and 2.140 mW at tt, ss and ff,
+       the blocks adding up to the macro's supply, schematic). The logic's power is the flow bench's zero-delay
+       replay, and the total and the area by block, with the 100 pF gate filter and the 2 pF decoupling, are in the
+       datasheet. The supply's ``.ic`` has moved from the bias to each bench's initial conditions, with the same
+       figures as before (dco bench at tt, ripple bench at tt, ``signoff sim`` of commit 982889c).
    * - R59
      - The ripple bench and the model bench give 14.42 and 9.40 ps for the same row at tt.
      - Minor
      - One figure with its run named, and a transistor ripple transfer at a fixed code.
-     - ``ripple_transfer_mhz_per_mv`` and ``ripple_transfer_fit_mhz_per_mv`` of the model bench at every corner.
+     - ``ripple_transfer_mhz_per_mv`` and ``ripple_transfer_fit_mhz_per_mv`` of the ripple bench.
      - Closed. The model bench's ripple run takes the fit of the probe, the spread and the FCW 16 lock run alone, which
-       the ripple bench makes too, so both read 9.778 ps at tt (``signoff sim`` of commit 4824067, model). The
-       transistor run at the FCW 16 lock code gives 0.251 MHz per mV of ripple amplitude at tt against 0.282 from that
-       fit, 0.571 against 0.624 at sc and 0.099 against 0.179 at ff_rc_high, so the fit overstates the transfer and the
-       ripple row errs high. At sc both benches read 11.59 ps.
+       the ripple bench makes too, so both print one figure (9.778 ps at tt and 11.59 ps at sc, ``signoff sim`` of
+       commit 4824067, model). The ripple bench measures the transistor ripple transfer at the FCW 16 lock code beside
+       the fit's: TRANSFER_FIGURES. The fit's supply model is off by -36 to +81% of the transistor transfer, so the
+       ripple row is an estimate of that accuracy, with 23 to 25 ps of margin at every corner.
    * - R60
      - The loop, model and ripple benches take each other's runs from a store beside their folders.
      - Serious
@@ -587,8 +592,12 @@ says which.
      - Mismatch is run on the thermometer alone.
      - Minor
      - Reference-phase sweep and output duty cycle over 8 seeds, outside CI.
-     - None yet.
-     - Open. The reference-phase sweep and the duty cycle are run without mismatch.
+     - ``make detector-mismatch``.
+     - Closed. Over 8 seeds of 10 mV threshold mismatch on every device at tt, the decision points move by 1.12 ps rms
+       and 2.76 ps at most (0.026 and 0.072 LSB), and the duty cycle at the 4 GHz code reads 49.16% mean, 1.90% sigma
+       and 45.33% at worst against the project's 45 to 55% (schematic, commit 34ee02a, 109 CPU-minutes). The same run
+       shows the bias's own draws moving the ring by -49 to +35% at one code, so the range under mismatch is open
+       (pending ``range_mismatch``).
    * - R62
      - The logic's datapath from the falling-edge samples to the thermometer register took 7.1 ns at the slow
        libraries with a 5 % derate on a trial routing.

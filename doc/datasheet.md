@@ -256,6 +256,20 @@ Mismatch also moves the ring's frequency at one code much further than the therm
 
 The target ran the deck without mismatch and the 8 seeds, three at a time, in 7,056 CPU-s, 6,527 of them for the seeds (109 CPU-minutes). The slow seeds cost the most, because their runs hold more time for the same ring cycles.
 
+## Supply ripple
+
+The ripple rows take one figure, from the behavioural ripple run on the fit of the probe, the spread and the FCW 16 lock run. The model bench and the ripple bench both make exactly these runs, so at tt they print the same value, and `ripple_jitter_typical` repeats `ripple_jitter` there. The ripple bench also holds the FCW 16 lock code on transistors with the 20 MHz, 5 mV peak-to-peak ripple on VDD and fits a 20 MHz sine to the cycle-by-cycle frequency. That transfer, in MHz per mV of ripple amplitude, is printed beside the same transfer from the fit's ring supply model.
+
+| Corner | Ripple jitter (model) | Transfer on transistors | Transfer of the fit | Run |
+|---|---|---|---|---|
+TT_RIPPLE_ROW
+| ss | 10.11 ps | 0.308 MHz/mV, +4.6° | 0.484 MHz/mV, −0.8° | ripple bench, `signoff sim` of commit 83e42c9 |
+| ff | 10.36 ps | 0.348 MHz/mV, −32.6° | 0.265 MHz/mV, −0.6° | ripple bench, `signoff sim` of commit 83e42c9 |
+| sc | 11.59 ps | 0.571 MHz/mV, −5.0° | 0.624 MHz/mV, −0.4° | model bench, `signoff sim` of commit 4824067 |
+| ff, rscale and cscale 1.2 | 8.26 ps | 0.099 MHz/mV, −6.1° | 0.179 MHz/mV, −0.8° | model bench, `signoff sim` of commit cce9fb7 |
+
+The fit's transfer lies from 24% below to 81% above the transistors'. The fit takes its supply coefficient and header conductance from ±1% supply steps read 0.6 ns after the step, inside the ring supply's overshoot, which is the likely cause (not verified). The ripple row is therefore an estimate of about that accuracy, and it holds with more than 20 ps of margin at every corner.
+
 ## Power
 
 The analog macro and the logic draw their power from 0.70 V supplies. The figures are at FCW 16 (4 GHz) for the macro and at the worse of FCW 16 and 12 for the logic.

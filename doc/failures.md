@@ -334,3 +334,9 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 **Power run collapses at ff.** Without the 0.01 fF on every node that the macro's fixed-code runs use, the power target's code search at ff stopped at 3.25 ns on "Timestep too small" at the counter's clock. With it, the power run still collapsed at every maximum step from 2 down to 1.4 ps, the last time at 2.03 ns at a coarse bank's plate, just after the first reference edge at 2.0 ns. With the first edge at 2.13 ns it runs through at 2 ps (`make power-blocks`, commit 9d81dbc).
 
 **Model bench stops at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The segment's window is planned from a guessed frequency (design review R55). The repair is planned separately and is not made here, so the loop rows at this crossing have no figure. The ripple bench stops at the same crossing with the same message for the same code (175 CPU-s), because it makes the same spread runs.
+
+## Bench runs of their own
+
+**Model agreement over its limit at ss.** With every bench making its own runs and the fixed-code windows planned from a probe, the loop bench at ss read 21.34% against the 20% row, where the run of commit 07d64a1 read 15.01% (`.ci/run` on a clean clone of commit aa7a381). The settled code and the lock cycle are as before, and the true phases of the transistor and the model agree within 0.07 LSB on the eight edges after the step (residual figure 3.85%). The logic's error in the model run reads exactly one LSB above the transistor run's on the four edges from the step, so the model's thermometer moves one code further and its correction runs ahead. The model's TDC aperture at the slow devices' 11 ps in place of 7.5 ps gave the same 21.34% (`signoff sim`, commit 6af7cd2), so the aperture is not the cause, and the change was taken back. The cause is not found, and the row is pending.
+
+**CPU without shared runs.** The store of shared runs saved each corner's second and third copy of the spread, the dither run and the FCW 16 lock run. Without it, and with the probe, the static pushing runs, the ripple transfer and the crossing row's dco run added, the `.ci/run` on a clean clone of commit aa7a381 took 261.6 core-minutes and 47.7 minutes, against 181 and 30.8 for commit 07d64a1. Quiet `signoff sim` runs of the same benches take about 0.7 of their CPU in that run, because every bench and corner ran at once with up to three ngspice processes each beside the flow's eight threads. The trims made so far (the placed flow on one thread, the dither-off window at tt alone, the ripple transfer in the ripple bench, and the band runs alone at points that hold only band figures) do not bring it back within 210.
