@@ -498,7 +498,8 @@ says which.
      - The dco bench (``pushing_fast_max``, ``pushing_static_max``, ``pushing_max``) at every corner and wire load.
      - Closed. Three runs of the dco bench start the bias and its gate filter at their own operating point at VDD and
        1% above and below, and read the four pushing codes. The static figure is the worse one everywhere, always at
-       the slowest code, because the bias's output follows VDD slightly less than one for one: STATIC_FIGURES. The
+       the slowest code, because the bias's output follows VDD slightly less than one for one: fast and static 0.104 and 0.157 %/% at tt, 0.133 and 0.222 at ss, 0.095 and 0.146 at ff, and 0.161 and
+       0.237 at sc (``.ci/run`` on a clean clone of commit 0b574a4, schematic). The
        first static runs read -11 %/% because the supply's ``.ic`` inside the bias started the gate filter at the
        nominal supply, and each bench now sets the supply's initial state itself.
    * - R53
@@ -555,9 +556,9 @@ says which.
      - Minor
      - Redraw both from today's runs.
      - ``make plots`` on a loop bench run folder of this design.
-     - Closed. Both are redrawn by ``python3 -m atarin.plots`` from the loop bench at tt, and the wake-up timing by
-       ``make wake-plot`` from the model bench at tt, in the ``.ci/run`` on a clean clone of commit 07d64a1
-       (datasheet).
+     - Closed. Both are redrawn by ``make plots`` from the loop bench at tt in the ``.ci/run`` on a clean clone of
+       commit 0b574a4, and each names that run along its foot. The wake-up timing is still the model bench's at tt
+       in the run of commit 07d64a1 (datasheet).
    * - R58
      - Power and area cover the analog macro only.
      - Minor
@@ -577,7 +578,9 @@ says which.
      - Closed. The model bench's ripple run takes the fit of the probe, the spread and the FCW 16 lock run alone, which
        the ripple bench makes too, so both print one figure (9.778 ps at tt and 11.59 ps at sc, ``signoff sim`` of
        commit 4824067, model). The ripple bench measures the transistor ripple transfer at the FCW 16 lock code beside
-       the fit's: TRANSFER_FIGURES. The fit's supply model is off by -36 to +81% of the transistor transfer, so the
+       the fit's: 0.251 against 0.282 MHz per mV of ripple amplitude at tt (``.ci/run`` of commit
+       0b574a4), 0.308 against 0.484 at ss and 0.348 against 0.265 at ff (``signoff sim`` of commit 83e42c9), 0.571
+       against 0.624 at sc and 0.099 against 0.179 at ff with rscale and cscale 1.2 (model bench before the run moved). The fit's transfer lies 24% below to 81% above the transistors', so the
        ripple row is an estimate of that accuracy, with 23 to 25 ps of margin at every corner.
    * - R60
      - The loop, model and ripple benches take each other's runs from a store beside their folders.

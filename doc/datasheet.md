@@ -24,73 +24,70 @@ The table holds every row of the specification and of the project with its condi
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | Lowest frequency, every bank on | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.182 | schematic | dco |
 | range_high | Highest frequency, every bank off | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | 0.847 | schematic | dco |
-| range_low_crossing | Lowest frequency, every bank on, ss devices at -10 C and 0.735 V with rscale and cscale 0.8 | ≤ 3 GHz | – | pending | – | – | pending | schematic | dco, temp = -10, vdd = 0.735, rscale = 0.8, cscale = 0.8 |
+| range_low_crossing | Lowest frequency, every bank on, ss devices at -10 C and 0.735 V with rscale and cscale 0.8 | ≤ 3 GHz | – | 3.089 | – | – | -0.0894 | schematic | dco, temp = -10, vdd = 0.735, rscale = 0.8, cscale = 0.8 |
 | band_overlap | Least overlap of adjacent coarse bands, as a share of the coarse step | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | 0.063 | schematic | dco |
-| pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.104 | 0.1334 | 0.09503 | 0.1607 | 0.339 | schematic | dco |
+| pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.1573 | 0.222 | 0.146 | 0.2366 | 0.263 | schematic | dco |
 | therm_step | Largest thermometer step over codes and mismatch seeds | ≤ 4 MHz | 3.725 | – | – | – | 0.275 | schematic | therm |
 | therm_monotonic | Thermometer steps that do not raise the frequency, over codes and mismatch seeds | ≤ 0 steps | 0 | – | – | – | 0 | schematic | therm |
 | power | Supply power at 4 GHz, every analog block | ≤ 30 mW | 1.67 | – | – | – | 28.3 | schematic | loop |
 | lock_typical | Loop locks: settling run on fitted blocks and ten reference cycles on transistors | ≥ 1 | 1 | – | – | – | 0 | schematic and model | loop |
 | lock_corners | Loop locks at every corner | ≥ 1 | 1 | 1 | 1 | – | 0 | schematic and model | loop |
-| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 12.75 | 15.01 | 10.02 | – | 4.99 | model and schematic | loop |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.954 | 3.68 | 4.499 | 3.635 | 0.501 | estimate | model |
-| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 11.55 | 12.4 | 8.341 | 12.38 | 22.6 | model | model |
-| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 35 | 44 | 34 | 28 | 84 | model | model |
-| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.973 | 4.907 | 4.795 | 4.875 | 1.79 | model | model |
+| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 12.78 | 21.34 | 13.64 | – | -1.34 | model and schematic | loop |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.954 | 3.68 | 4.501 | 3.635 | 0.499 | estimate | model |
+| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 9.778 | 10.11 | 10.36 | 11.59 | 23.4 | model | model |
+| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 35 | 30 | 28 | 30 | 93 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.875 | 4.902 | 4.797 | 4.877 | 1.8 | model | model |
 | logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | 0 | – | – | – | 0 | routed logic | flow |
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.28 | – | – | – | 0.28 | routed logic | flow |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.027 | – | – | – | 0.027 | routed logic | flow |
-| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 11.55 | 12.4 | 8.341 | 12.38 | 7.6 | model | model |
-| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.362 | 1.558 | 1.462 | 1.498 | 1.44 | model | model |
+| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 9.778 | 10.11 | 10.36 | 11.59 | 8.41 | model | model |
+| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.362 | 1.498 | 1.394 | 1.558 | 1.44 | model | model |
 | range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | 0.184 | schematic | dco, wire = 2 |
 | range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic | dco, wire = 2 |
 | band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic | dco, wire = 2 |
-| pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1042 | 0.1339 | 0.09556 | 0.1613 | 0.339 | schematic | dco, wire = 2 |
-| random_jitter_margin (stretch) | Random jitter with a fifth of the limit to spare, stretch | ≤ 4 ps | 3.954 | 3.68 | 4.499 | 3.635 | -0.499 | estimate | model |
-| range_low_margin (stretch) | Lowest frequency with 5% to spare, stretch | ≤ 2.85 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.032 | schematic | dco |
+| pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1566 | 0.2247 | 0.1462 | 0.2367 | 0.263 | schematic | dco, wire = 2 |
+| random_jitter_margin (stretch) | Random jitter with a fifth of the limit to spare, stretch | ≤ 4 ps | 3.954 | 3.68 | 4.501 | 3.635 | -0.501 | estimate | model |
+| range_low_margin (stretch) | Lowest frequency with 5% to spare, stretch | ≤ 2.85 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.0323 | schematic | dco |
 | frac_lock | Cold lock from reset at a fractional FCW, within 3 us | ≥ 1 | pending | pending | pending | pending | pending | model | model |
 | frac_random_jitter | Random jitter at a fractional FCW, 10 kHz to 100 MHz, rms | ≤ 5 ps | pending | pending | pending | pending | pending | estimate | model |
 | frac_spur | Worst fractional spur over the fraction set, decision points of the worst of 8 mismatch seeds after the logic's correction | ≤ -40 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_spur_stretch (stretch) | Worst fractional spur, stretch | ≤ -50 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_accuracy | Worst mean frequency error over 65,536 reference cycles across the fraction set (RTL) | ≤ 0.1 ppm | pending | – | – | – | pending | RTL | logic |
-| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 63 | 89 | 70 | 65 | 39 | model | model |
-| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.158 | 1.322 | 0.9965 | 1.299 | 0.278 | model against estimate | model |
-| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.05 | schematic | dco |
-| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.058 | schematic | dco |
+| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 60 | 81 | 63 | 69 | 47 | model | model |
+| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.121 | 1.229 | 1.036 | 1.481 | 0.119 | model against estimate | model |
+| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.0504 | schematic | dco |
+| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.0575 | schematic | dco |
 | clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic | dco |
 | clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic | dco |
 | counter_fmax | Counter steps other than +1 at the fastest code, at the nominal and the 1% high and low supply | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic | dco |
 | ring_start_park | Ring starts in its differential mode when park is released | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
 | ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
-| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.015 | schematic | dco, rscale = 0.8, cscale = 0.8 |
-| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 12.64 | – | – | – | 22.4 | model | ripple |
+| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.0149 | schematic | dco, rscale = 0.8, cscale = 0.8 |
+| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 9.778 | – | – | – | 25.2 | model | ripple |
 | flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.162 | – | – | – | 0.162 | placed logic | flow_placed |
 | flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.029 | – | – | – | 0.029 | placed logic | flow_placed |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 07d64a1.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 0b574a4.
 <!-- end atarin.datasheet results -->
 
 The tables are regenerated by `make datasheet-tables RUN="the .ci/run on a clean clone of commit X"` from `build/signoff/atarin/spec/values.csv`, which also writes the README's table. It fails on a garbled line of values.csv and on a row with no figure at a corner where it is held, unless the row is pending.
 
-The tightest rows are the lowest frequency at ss devices with low passives (2.985 GHz against 3.0, a crossing held as `range_low_rc_low`), the thermometer's reach at ff (1.050 against 1), the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15) and the routed logic's hold slack (27 ps at the fast libraries). `model_agreement` compares the loop's correction from the first edge it acts on, and reads 10.0 to 15.0%, the worst at ss, with the model's reference buffer delay fitted to the transistor path (18.61, 23.08 and 15.70 ps at tt, ss and ff). The retime's re-centred capture moved the loop figures against the run of commit 62c1e06 (10.74, 2.79 and 15.01% then), and the relock after drift now reads 28 to 44 cycles.
+The tightest rows are the lowest frequency at ss devices with low passives (2.985 GHz against 3.0, a crossing held as `range_low_rc_low`), the thermometer's reach at ff (1.050 against 1), the band overlap at sc (0.313 of a step against 0.25, between coarse 14 and 15) and the routed logic's hold slack (27 ps at the fast libraries). `model_agreement` compares the loop's correction from the first edge it acts on, and reads 12.78, 21.34 and 13.64% at tt, ss and ff, so it misses at ss and is pending (`doc/failures.md`). The run of commit 07d64a1 read 12.75, 15.01 and 10.02% before the fixed-code runs were planned from a probe.
 
-The pushing rows read the worse of two figures. The fast pushing is read 1.5 ns after a 1% supply step, while the header's gate filter still holds the gate, and the static pushing comes from runs that start the bias and its filter at their own operating point at each supply. The static figure is the worse one in every run so far (ff was not run), because the bias's output follows VDD a little less than one for one. The header's Vsg then rises by about 0.04 mV per 1% of supply (tt), which adds about 0.05 %/% at every code. The runs below are the dco bench through `signoff sim` on the bench of commit 247f0ba (schematic). Both figures are worst at the slowest code (coarse 15, fine 31) in every run.
+The pushing rows read the worse of two figures. The fast pushing is read 1.5 ns after a 1% supply step, while the header's gate filter still holds the gate, and the static pushing comes from runs that start the bias and its filter at their own operating point at each supply. The static figure is the worse one at every corner and wire load, because the bias's output follows VDD a little less than one for one, which adds about 0.05 %/% at every code. Both figures are worst at the slowest code (coarse 15, fine 31). The table is the dco bench in the `.ci/run` on a clean clone of commit 0b574a4 (schematic). A `signoff sim` at ss devices with rscale and cscale 0.8 read 0.219 fast and 0.331 %/% static (commit 247f0ba).
 
 | Run | Fast pushing | Static pushing | Row reads |
 |---|---|---|---|
 | tt | 0.104 %/% | 0.157 %/% | 0.157 %/% |
 | tt, wire 2 | 0.104 %/% | 0.157 %/% | 0.157 %/% |
-| tt, rscale and cscale 0.8 | 0.102 %/% | 0.161 %/% | 0.161 %/% |
-| tt, -10 °C, 0.735 V, rscale and cscale 0.8 | 0.099 %/% | 0.150 %/% | 0.150 %/% |
 | ss | 0.133 %/% | 0.222 %/% | 0.222 %/% |
 | ss, wire 2 | 0.134 %/% | 0.225 %/% | 0.225 %/% |
-| ss, -10 °C, 0.735 V, rscale and cscale 0.8 | 0.111 %/% | 0.169 %/% | 0.169 %/% |
-| ss, rscale and cscale 0.8 | 0.219 %/% | 0.331 %/% | 0.331 %/% |
+| ff | 0.095 %/% | 0.146 %/% | 0.146 %/% |
+| ff, wire 2 | 0.096 %/% | 0.146 %/% | 0.146 %/% |
 | sc | 0.161 %/% | 0.237 %/% | 0.237 %/% |
 | sc, wire 2 | 0.161 %/% | 0.237 %/% | 0.237 %/% |
-| sc, -10 °C, 0.735 V, rscale and cscale 0.8 | 0.111 %/% | 0.169 %/% | 0.169 %/% |
 
 The logic's rows come from the flow bench, which runs the stock ORFS flow from the RTL through routing and times the routed design one corner at a time (Layout, below). The placed rows are the same flow stopped after the clock tree, which the layout fault reruns.
 
@@ -101,12 +98,12 @@ Nothing analog is drawn, so range, band overlap and pushing are rerun with every
 <!-- atarin.datasheet wire -->
 | Row | Limit | tt ×1 / ×2 (move) | ss ×1 / ×2 (move) | ff ×1 / ×2 (move) | sc ×1 / ×2 (move) |
 |---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.001) | 1.22 / 1.23 (+0.001) | 0.182 / 0.184 (+0.002) | 0.516 / 0.517 (+0.001) |
-| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.1) | 2.81 / 2.65 (-0.16) |
+| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.0012) | 1.22 / 1.23 (+0.0008) | 0.182 / 0.184 (+0.0015) | 0.516 / 0.517 (+0.0009) |
+| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.11) | 2.81 / 2.65 (-0.16) |
 | band_overlap | ≥ 0.25 steps | 0.973 / 1.01 (+0.034) | 0.158 / 0.178 (+0.02) | 2.46 / 2.54 (+0.081) | 0.063 / 0.0813 (+0.018) |
-| pushing | ≤ 0.5 %/% | 0.396 / 0.396 (-0.0002) | 0.367 / 0.366 (-0.0005) | 0.405 / 0.404 (-0.00053) | 0.339 / 0.339 (-0.0006) |
+| pushing | ≤ 0.5 %/% | 0.343 / 0.343 (+0.00063) | 0.278 / 0.275 (-0.0027) | 0.354 / 0.354 (-0.00025) | 0.263 / 0.263 (-8e-05) |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 07d64a1.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 0b574a4.
 <!-- end atarin.datasheet wire -->
 
 Doubling the wire loads lowers the highest frequency by 0.10 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.1 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net. The overlap grows by 0.02 to 0.08 of a step.
@@ -262,7 +259,7 @@ The ripple rows take one figure, from the behavioural ripple run on the fit of t
 
 | Corner | Ripple jitter (model) | Transfer on transistors | Transfer of the fit | Run |
 |---|---|---|---|---|
-TT_RIPPLE_ROW
+| tt | 9.78 ps | 0.251 MHz/mV, −10.9° | 0.282 MHz/mV, −0.7° | ripple bench, `.ci/run` on a clean clone of commit 0b574a4 |
 | ss | 10.11 ps | 0.308 MHz/mV, +4.6° | 0.484 MHz/mV, −0.8° | ripple bench, `signoff sim` of commit 83e42c9 |
 | ff | 10.36 ps | 0.348 MHz/mV, −32.6° | 0.265 MHz/mV, −0.6° | ripple bench, `signoff sim` of commit 83e42c9 |
 | sc | 11.59 ps | 0.571 MHz/mV, −5.0° | 0.624 MHz/mV, −0.4° | model bench, `signoff sim` of commit 4824067 |
@@ -398,7 +395,7 @@ Drawn by `make dco-plot` from `signoff sim` runs of the dco bench on this design
 
 ![Phase-step response](step_response.png)
 
-Both were drawn by `python3 -m atarin.plots --run build/signoff/atarin/spec/loop/tt --out doc` (`make plots` runs the same on a `signoff sim` folder) from the loop bench at tt in the `.ci/run` on a clean clone of commit 07d64a1 (731 s of CPU), the run of the results table. The lock transient is the behavioural settle at FCW 16 from preset codes, with a 16 LSB step of the reference phase at cycle 7 (model). The thermometer clamps at 0, and after 4 cycles beyond 4 LSB the logic re-acquires (shaded) from the integral kept before the step. Tracking resumes at cycle 37, the 16-cycle hold within one LSB starts at cycle 39 (`settle_lock_cycle`), and the lock flag follows when the hold is complete. The step response is the phase error at the reference edges from the ring waveform after the small step of -4 LSB in lock, for the transistor loop (schematic) and the fitted model (model), the comparison behind `model_agreement`.
+Both were drawn by `python3 -m atarin.plots --run build/signoff/atarin/spec/loop/tt --label ... --out doc` (`make plots` runs the same on a `signoff sim` folder) from the loop bench at tt in the `.ci/run` on a clean clone of commit 0b574a4 (964 s of CPU), the run of the results table, and each names that run along its foot. The lock transient is the behavioural settle at FCW 16 from preset codes, with a 16 LSB step of the reference phase at cycle 7 (model). The thermometer clamps at 0, and after 4 cycles beyond 4 LSB the logic re-acquires (shaded) from the integral kept before the step. Tracking resumes at cycle 37, the 16-cycle hold within one LSB starts at cycle 39 (`settle_lock_cycle`), and the lock flag follows when the hold is complete. The step response is the phase error at the reference edges from the ring waveform after the small step of -4 LSB in lock, for the transistor loop (schematic) and the fitted model (model), the comparison behind `model_agreement`.
 
 ## Random jitter by source
 
