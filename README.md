@@ -365,36 +365,26 @@ The estimate leaves out the reference buffer's own edges, the TDC flops' noise, 
 
 ## Bench times
 
-CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit 07d64a1, where every bench and corner ran at once on 8 cores (`cpu_total_s`, or `cpu_s` for the logic and flow benches, as CI prints them). The loop bench reached the shared spread and dither runs first at tt, ss and ff, so the model bench at those corners and the ripple bench show 0 s for them, and the model bench at sc made its own.
+CPU time of one thread on this machine's ngspice, which CI uses, from the `.ci/run` on a clean clone of commit 0b574a4, where every bench and corner ran at once on 8 cores with two ngspice processes a bench and four threads for the flow (`cpu_total_s`, or `cpu_s` for the logic and flow benches, as CI prints them). Every bench makes its own runs. The second column is the `.ci/run` of commit 07d64a1, where the loop, model and ripple benches took each other's spread, dither and lock runs from a shared store, so the model bench at tt, ss and ff and the ripple bench show less there.
 
-| Bench | tt | ss | ff | sc |
-|---|---|---|---|---|
-| loop (12 transistor cycles at 2 ps; the transistor run alone) | 731 s (431 s) | 716 s (418 s) | 781 s (451 s) | |
-| model (the random-jitter budget within it) | 638 s (96 s) | 529 s (101 s) | 655 s (96 s) | 715 s (92 s) |
-| dco, wire loads as estimated and doubled | 161 s and 142 s | 147 s and 136 s | 294 s and 187 s | 161 s and 152 s |
-| dco at ss with rscale and cscale 0.8 (`range_low_rc_low`) | | 148 s | | |
-| therm (8 mismatch seeds) | 617 s | | | |
-| ripple (the ripple run alone, the rest shared) | 62 s | | | |
-| logic (Verilator build, 186 cases, Icarus reset test) | 11 s | | | |
-| flow (stock flow through routing on 8 threads, timing at both corners, power replay at FCW 16 and 12) | 2738 s | | | |
-| flow_placed (the same flow stopped after the clock tree, 8 threads) | 535 s | | | |
+| Bench | tt | ss | ff | sc | Commit 07d64a1 (tt, ss, ff, sc) |
+|---|---|---|---|---|---|
+| loop | 964 s | 921 s | 994 s | | 731, 716, 781 s |
+| model | 941 s | 757 s | 955 s | 789 s | 638, 529, 655, 715 s |
+| dco, wire loads as estimated and doubled | 267 s and 240 s | 243 s and 224 s | 428 s and 317 s | 277 s and 263 s | 161 and 142, 147 and 136, 294 and 187, 161 and 152 s |
+| dco at ss with rscale and cscale 0.8 (`range_low_rc_low`, band runs alone) | | 116 s | | | 148 s |
+| dco at ss, -10 °C, 0.735 V, rscale and cscale 0.8 (`range_low_crossing`, band runs alone) | | 134 s | | | |
+| therm (8 mismatch seeds) | 772 s | | | | 617 s |
+| ripple (with the ripple transfer) | 540 s | | | | 62 s |
+| logic | 13 s | | | | 11 s |
+| flow (4 threads) | 3223 s | | | | 2738 s (8 threads) |
+| flow_placed (one thread) | 364 s | | | | 535 s (8 threads) |
 
-Since then every bench makes its own runs, the fixed-code runs start with a probe, and the model bench adds the ripple-transfer run. The table gives the CPU of the loop, model and ripple benches on this branch (`signoff sim` at one corner, one thread a run, beside other work on the machine). A run whose deck did not change took 5 to 26% more CPU in these runs than in quieter runs of the same decks at tt, so the last column scales the new runs by that factor and adds the unchanged runs at their quieter figures (estimate).
+The faults ran the dco bench at tt (236 s), the ripple bench at tt on the patched bias (455 s), the logic bench (12 s) and the placed flow bench on the patched flow configuration (244 s). That `.ci/run` took 44.7 minutes of wall time and 240.0 core-minutes of user time (with 6.9 minutes of system time), against 30.8 minutes and 181 core-minutes for commit 07d64a1. It is over the budget of 210 core-minutes with the flow and its layout fault, and a 2-core machine would need about 125 minutes by estimate, over CI's limit of 120 (pending `ci_cpu_budget`). The first `.ci/run` of this code (commit aa7a381), with three ngspice processes a bench and eight threads for the flow, took 261.6 core-minutes and 47.7 minutes.
 
-| Bench at tt | With the shared runs (`.ci/run`, 07d64a1) | Own runs, before the probe (same decks, quiet) | This branch, as run | This branch, at the quiet machine's rate |
-|---|---|---|---|---|
-| loop | 731 s | 742 s | 949 s | 753 s |
-| model | 638 s | 788 s | 1103 s | 904 s |
-| ripple | 62 s | 261 s (from the model bench's runs) | 291 s | 278 s |
-| ripple on the patched bias (fault) | 246 s | | 364 s | |
+The same benches take about 0.7 of this CPU when they run alone: the loop bench at tt took 742 to 753 s through `signoff sim` on a quiet machine, and the flow bench 2656 s on four threads. The flow benches have no corner, and signoff starts them after the benches with corners, so the flow sets the wall time's tail. The dither-off comparison window runs at tt alone, the ripple transfer runs in the ripple bench at tt alone, and the dco bench makes the band runs alone at the two crossings that hold only `fmin_ghz`.
 
-Of the model bench's 904 s, the probe takes about 32 s, the spread 60 s and the ripple-transfer run about 98 s. At sc the model bench took 844 s (715 s in the `.ci/run`, where it made its own runs too) and the ripple bench 318 s. At ff devices with rscale and cscale 1.2 the model bench took 1059 s and the ripple bench 404 s, because several fixed-code runs collapsed and ran again at half the step (170 s of the model bench went to the ripple-transfer run). The loop (tt, ss, ff), model (tt, ss, ff, sc), ripple (tt) and fault runs together come to about 6,400 s by estimate, against 5,070 s with the shared runs. No point of the fixed-code runs has been dropped to win that back.
-
-The faults ran the dco bench at tt (148 s), the ripple bench at tt on the patched bias (246 s, none of it shared), the logic bench (10 s) and the placed flow bench on the patched flow configuration (490 s). That `.ci/run` took 30.8 minutes of wall time and 181 core-minutes of user time (10,875 s, with 367 s of system time). The budget is 180 core-minutes without the flow and 210 with the flow and its layout fault, and the flow's three runs took 63 of the 181. A 2-core machine would need about 95 minutes by estimate, against CI's limit of 120.
-
-The flow's CPU depends on its threads outside detailed routing. On 2 threads beside other runs the flow bench took 2276 s (synthesis 102 s, floorplan 26 s, placement 106 s, clock tree 34 s, global routing 250 s, detailed routing 1654 s, finish 63 s, timing 2 × 14 s, `signoff sim` on commit 1fff34b) and the placed bench 278 s on one thread, against 2738 s and 535 s on 8 threads in CI. The first `.ci/run` with the flow (commit 7cbe8a1) ran the router on one thread, because signoff runs every bench with `OMP_NUM_THREADS=1` and `nproc` follows it. It was stopped after 36 minutes, with every other bench done and detailed routing 10 minutes into about 27 (`doc/failures.md`).
-
-Other runs, on the earlier macro without the dither delay: `make ring-start` 21 s and `make spread` 98 s on a faster ngspice build, and `make tdc-sweep` 882 s on that build, about 50 minutes on this one by estimate. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
+Other runs: `make detector-mismatch` took 7,056 CPU-s (8 seeds and the run without mismatch, three at a time), `make power-blocks` 389, 268 and about 400 s at tt, ss and ff, the ripple bench through `signoff sim` 447 and 617 s at ss and ff, and the crossings and sweeps as listed under Crossings in the datasheet. On the earlier macro without the dither delay, `make ring-start` took 21 s and `make spread` 98 s on a faster ngspice build. The dither delay's block testbench (`benches/ref_dither.sp`, at tt through `make dither`) took 462 to 477 s at each corner.
 
 ## Repository
 
