@@ -588,9 +588,10 @@ says which.
      - Every bench makes its own runs, and the CPU is won back by trimming points.
      - The CPU line of each bench in ``.ci/run``, and no store beside the benches' folders.
      - Open. The store is gone and every bench makes its own runs (``test_a_run_leaves_nothing_beside_the_bench_folders``).
-       The CPU is not won back. At tt the loop, model and ripple benches take about 753, 904 and 278 s against 731, 638
-       and 62 s with the store, and the four benches' runs in CI about 6,400 s against 5,070 s (estimate from
-       ``signoff sim`` at tt, README bench times). No fixed-code point has been dropped, because each one feeds a figure or the fit that the rows rest on.
+       The CPU is not won back: the ``.ci/run`` on a clean clone of commit 0b574a4 took 240.0 core-minutes and 44.7
+       minutes against 181 and 30.8 for commit 07d64a1, with the static pushing, the ripple transfer and the crossing
+       row's dco run added. The placed flow on one thread, the dither-off window and the ripple transfer at tt alone,
+       and the band runs alone at band-only points won back about 15 core-minutes (pending ``ci_cpu_budget``).
    * - R61
      - Mismatch is run on the thermometer alone.
      - Minor
