@@ -42,7 +42,7 @@ DUTY_CYCLES = 5
 WARMUP_NS = 4.6
 WARMUP_TAIL_NS = 1.0
 
-# Bisection of each boundary, all eight in one run a pass. The lead of a reference edge is how
+# Bisection of each boundary, all eight in one run a pass. The advance of a reference edge is how
 # far it precedes its ring pair's crossing. The window covers the sweep's decision points at tt
 # (5.3 to 9.5 ps ahead of the crossing) with room for the offsets.
 LEAD_CENTRE_PS = sweep.APERTURE_PS[CORNER]

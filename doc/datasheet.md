@@ -223,7 +223,7 @@ The loop bench's behavioural settle at sc is recorded outside CI too (`make sett
 
 The TDC's eight decision points and the clock's duty cycle depend on matched pairs, in the StrongARM flops and in the output buffer's level restorer. `make detector-mismatch` measures both at tt over 8 fixed seeds of threshold mismatch (schematic, commit 34ee02a). Each seed draws a threshold shift of 10 mV sigma (`delvtrand`) for every device of the bias, the oscillator with its header, banks and thermometer, the reference buffer, the dither delay, the eight flops and the output buffer, from the seed and the instance's place in the macro. The same deck without mismatch is the reference. The counter and the retime are left out of the deck, so their load on p0, p2 and ref_tdc is missing in both.
 
-Each decision point is found by bisection of the reference phase rather than by the whole sweep, which takes about an hour of CPU a seed. A run places one reference edge near each of the eight octant boundaries, three ring cycles apart, after a warm-up that fits the ring's period, as the sweep does. The lead of an edge is how far ref_tdc precedes the crossing of its ring pair, read off the waveform, and the TDC word read before the next edge says on which side of the boundary the flops decided. Five runs halve a window of 16 ps around 7.5 ps for every boundary at once, each read aimed to make up for the same boundary's miss in the run before, and the decision point is the middle of what is left (within 0.29 ps at every boundary and seed). Without mismatch the flops decide 8.25 to 8.29 ps ahead of the crossing at coarse 4, fine 0, thermometer 7 (4.07 GHz). The offsets below are each seed's decision points less those, in ps and in LSB of the seed's own period at that code (the period over 8).
+Each decision point is found by bisection of the reference phase rather than by the whole sweep, which takes about an hour of CPU a seed. A run places one reference edge near each of the eight octant boundaries, three ring cycles apart, after a warm-up that fits the ring's period, as the sweep does. The advance of an edge is how far ref_tdc precedes the crossing of its ring pair, read off the waveform, and the TDC word read before the next edge says on which side of the boundary the flops decided. Five runs halve a window of 16 ps around 7.5 ps for every boundary at once, each read aimed to make up for the same boundary's miss in the run before, and the decision point is the middle of what is left (within 0.29 ps at every boundary and seed). Without mismatch the flops decide 8.25 to 8.29 ps ahead of the crossing at coarse 4, fine 0, thermometer 7 (4.07 GHz). The offsets below are each seed's decision points less those, in ps and in LSB of the seed's own period at that code (the period over 8).
 
 | Seed | Ring | LSB | Edge 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Duty, 4 / 3 GHz code | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
