@@ -352,6 +352,15 @@ BIAS_NODES = ("pbias", "xbias.pcore", "xbias.ngate", "xbias.source", "xbias.driv
               "xbias.kick")
 
 
+def read_bias_point(log):
+    """Node voltages of the bias from a bias_op.sp log, {node: volts}; a missing node fails."""
+    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
+    return {node: float(found[node]) for node in BIAS_NODES}
+
+
 def bias_point(corner, supply, folder, temp=None):
     """Node voltages of the bias alone at its operating point, {node: volts}. The header's gate
     filter holds its node for microseconds, so a run at another temperature needs its own."""
@@ -359,11 +368,7 @@ def bias_point(corner, supply, folder, temp=None):
     (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {supply:.6g}\n"
                                         + (f".temp {temp:.6g}\n" if temp is not None else ""))
     log = run_ngspice(folder, "bias_op.sp")
-    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
-    missing = [node for node in BIAS_NODES if node not in found]
-    if missing:
-        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
-    return {node: float(found[node]) for node in BIAS_NODES}
+    return read_bias_point(log)
 
 
 def initial_conditions(corner, supply, folder, temp=None):

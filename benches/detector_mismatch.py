@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tdc_sweep as sweep  # noqa: E402
 from atarin import measure, mismatch, tuning  # noqa: E402
-from atarin.macro import BIAS_NODES, CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
+from atarin.macro import (  # noqa: E402
+    CPU_SECONDS, SimulationError, check_length, code_levels, read_bias_point, run_ngspice)
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = "atarin_analog"
@@ -111,11 +112,7 @@ def bias_point(folder, setting, copies):
     setup(folder, setting, text.replace(f".subckt {name} ", ".subckt bias ").replace(f".ends {name}", ".ends bias"))
     (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {setting['vdd']}\n")
     log = run_ngspice(folder, "bias_op.sp")
-    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
-    missing = [name for name in BIAS_NODES if name not in found]
-    if missing:
-        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
-    return {name: float(found[name]) for name in BIAS_NODES}
+    return read_bias_point(log)
 
 
 def stepped_codes(segments, vdd):

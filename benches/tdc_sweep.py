@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from atarin import measure  # noqa: E402
-from atarin.macro import BIAS_NODES, CPU_SECONDS, SimulationError, check_length, code_levels, run_ngspice  # noqa: E402
+from atarin.macro import (  # noqa: E402
+    CPU_SECONDS, SimulationError, check_length, code_levels, read_bias_point, run_ngspice)
 
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -137,11 +138,7 @@ def bias_point(folder, setting):
     (folder / "signoff.inc").write_text("\n".join(corner_lines(setting)) + "\n")
     (folder / "bias_op.inc").write_text(f"Vdd vdd 0 {setting['vdd']}\n")
     log = run_ngspice(folder, "bias_op.sp")
-    found = dict(re.findall(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), flags=re.M))
-    missing = [node for node in BIAS_NODES if node not in found]
-    if missing:
-        raise SimulationError(f"{log}: no operating point for {', '.join(missing)}")
-    return {node: float(found[node]) for node in BIAS_NODES}
+    return read_bias_point(log)
 
 
 def write_run(folder, setting, codes, source_edges, high_s, stop_s, bias):

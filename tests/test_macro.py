@@ -257,3 +257,13 @@ def test_a_failed_transfer_run_is_kept_and_other_errors_stop_the_bench():
     assert macro._failure_kept(lambda value: value * 2, 21) == 42
     with pytest.raises(OSError):
         macro._failure_kept(broken)
+
+
+def test_bias_point_is_read_from_its_log(tmp_path):
+    log = tmp_path / "bias_op.log"
+    volts = {node: 0.1 * (index + 1) for index, node in enumerate(macro.BIAS_NODES)}
+    log.write_text("".join(f"v({node}) = {value:.6e}\n" for node, value in volts.items()))
+    assert macro.read_bias_point(log) == pytest.approx(volts)
+    log.write_text("".join(f"v({node}) = {value:.6e}\n" for node, value in list(volts.items())[1:]))
+    with pytest.raises(macro.SimulationError, match="no operating point"):
+        macro.read_bias_point(log)
