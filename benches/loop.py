@@ -45,6 +45,14 @@ TRANSISTOR_CYCLES = SMALL_STEP_EDGE + RESPONSE_CYCLES - 1
 # Reference periods from edge 3 to edge 5, where the preset codes hold and the loop is open
 OFFSET_PERIODS = (3, 4)
 
+# The logic's reference phase takes the DCO phase read at the preset, and a read that sits on
+# a TDC threshold there goes either way on transistors and on the model, which then track one
+# LSB apart through the window. The whole reference is shifted by the part of an LSB, of
+# ALIGN_SHIFTS tried on the model, that puts that read farthest from a threshold: at least
+# 3/8 LSB, against the model's error of a few hundredths.
+ALIGN_SHIFTS = 8
+ALIGN_CYCLES = SMALL_STEP_EDGE + 2
+
 # The transistor run and the fixed-code runs at the codes it uses share one time step, because
 # the step biases the frequency (4 ps read about 0.1% low against 2 ps, a third of a
 # thermometer step). At 3 ps both runs collapsed at ff and ran again at 1.5 ps.
@@ -157,6 +165,36 @@ def count_errors(waves, trace, vdd):
 def edge_line(edge):
     """Trace line that holds the error measured at a reference edge (edge 0 at 2 ns)."""
     return edge - 1
+
+
+def realigned_phase(trace):
+    """Reference phase of the logic on the step's own line, which it took from the DCO phase
+    read at the preset."""
+    return trace["ref_phase"][edge_line(SMALL_STEP_EDGE)]
+
+
+def farthest_shift(reads, wrap=256):
+    """Index of the shift farthest from the TDC threshold, from the realigned phase read at
+    len(reads) equal shifts over one LSB. A later reference reads one LSB more once the shift
+    passes the threshold, so the reads step by one once, counting a shift of a whole LSB as the
+    first read plus one."""
+    count = len(reads)
+    rises = [(reads[(k + 1) % count] + (1 if k == count - 1 else 0) - reads[k]) % wrap for k in range(count)]
+    if sorted(rises) != [0] * (count - 1) + [1]:
+        raise SimulationError(f"the model's realigned phase reads {reads} over one LSB of shift, "
+                              f"not a single step of one LSB")
+    return (rises.index(1) + count // 2) % count
+
+
+def realign_shift_s(corner, model, events, lsb_s):
+    """Shift of every reference edge, in seconds, that puts the model's realign read farthest
+    from a TDC threshold, from short model runs at ALIGN_SHIFTS shifts over one LSB."""
+    reads = []
+    for k in range(ALIGN_SHIFTS):
+        _, trace = loop_run(corner, f"align{k}", "atarin_model", model, events, ALIGN_CYCLES,
+                            [(0, k * lsb_s / ALIGN_SHIFTS)], MAX_STEP_PS)
+        reads.append(realigned_phase(trace))
+    return farthest_shift(reads) * lsb_s / ALIGN_SHIFTS
 
 
 def small_step_lsb(integral, alpha_codes_per_lsb):
@@ -372,8 +410,9 @@ def main():
     start = dict(state, k=k_mhz, f=f_mhz)
     alpha = logicio.ALPHA_NUMERATOR / round(k_mhz * logicio.K_PER_MHZ) / 256
     small = small_step_lsb(state["integral"], alpha)
-    steps = [(SMALL_STEP_EDGE, small * lsb_s)]
     events = [(0.3, "fcw", FCW), (0.3, "preset", start)]
+    shift_s = realign_shift_s(corner, model, events, lsb_s)
+    steps = [(0, shift_s), (SMALL_STEP_EDGE, small * lsb_s)]
     waves, transistor = loop_run(corner, "transistor", "atarin_analog", model, events, TRANSISTOR_CYCLES, steps,
                                  MAX_STEP_PS)
     model_waves, behavioural = loop_run(corner, "model", "atarin_model", model, events, TRANSISTOR_CYCLES, steps,
@@ -409,7 +448,7 @@ def main():
 
     summary = {"lock": lock, "settled": settled, "first_fit": first_fit, "fit": model, "points": points,
                "dither_delays_s": delays, "settle_lock_line": lock_line, "small_step_lsb": small,
-               "agreement_acting_edge": acting_edge,
+               "agreement_acting_edge": acting_edge, "reference_shift_lsb": shift_s / lsb_s,
                "phase_lsb_transistor": response_t.tolist(), "phase_lsb_model": response_m.tolist(),
                "error_lsb_transistor": transistor["error_lsb"], "error_lsb_model": behavioural["error_lsb"],
                "therm_transistor": therm, "therm_model": behavioural["therm"], "cpu_seconds": CPU_SECONDS}
@@ -422,6 +461,7 @@ def main():
     print(f"count_errors = {errors}")
     print(f"sign_ok = {sign_ok}")
     print(f"small_step_lsb = {small}")
+    print(f"reference_shift_lsb = {shift_s / lsb_s:.3f}")
     print(f"small_step_therm_clear = {therm_clear}")
     print(f"agreement_pct = {agreement_pct:.2f}")
     print(f"agreement_residual_pct = {residual_pct:.2f}")

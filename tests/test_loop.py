@@ -79,6 +79,22 @@ def test_small_step_moves_the_thermometer_away_from_its_nearer_end():
     assert loop.small_step_lsb(2.2, 8.0) == -2
 
 
+def test_farthest_shift_lies_half_an_lsb_from_the_step_of_the_read():
+    # the read steps between shifts 2 and 3 of 8, so shift 6 lies 3.5/8 LSB away on either side
+    assert loop.farthest_shift([97, 97, 97, 98, 98, 98, 98, 98]) == 6
+    # no step within the sweep: the threshold lies between the last shift and a whole LSB
+    assert loop.farthest_shift([40, 40, 40, 40, 40, 40, 40, 40]) == 3
+    # the read wraps at 256
+    assert loop.farthest_shift([255, 0, 0, 0, 0, 0, 0, 0]) == 4
+
+
+def test_farthest_shift_refuses_reads_that_do_not_step_once():
+    with pytest.raises(loop.SimulationError):
+        loop.farthest_shift([97, 98, 97, 98, 97, 98, 97, 98])
+    with pytest.raises(loop.SimulationError):
+        loop.farthest_shift([97, 97, 97, 99, 99, 99, 99, 99])
+
+
 def test_phase_error_steps_with_a_later_reference_edge():
     period, fcw = 250e-12, 16
     edges = [2e-9 + 4e-9 * k + (31.25e-12 if k >= 6 else 0.0) for k in range(12)]
