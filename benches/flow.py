@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,15 +141,24 @@ def main():
                        FLOW_SDC=str(required(ROOT / "flow" / "atarin_logic.sdc")),
                        FLOW_SPEF="" if arguments.placed else str(required(results / "6_final.spef")))
 
-    # Each corner in its own OpenROAD, with only its own libraries loaded
-    figures = {}
-    timing = {}
-    for corner in CORNERS:
-        environment.update(FLOW_LIBERTY=" ".join(str(path) for path in libraries(corner)),
-                           FLOW_ANTENNAS="0" if arguments.placed or corner != "ss" else "1")
+    # Each corner in its own OpenROAD, with only its own libraries loaded, side by side with
+    # each other and with the power replay of the routed netlist
+    def corner_timing(corner):
+        antennas = not arguments.placed and corner == "ss"
+        corner_environment = dict(environment, FLOW_LIBERTY=" ".join(str(path) for path in libraries(corner)),
+                                  FLOW_ANTENNAS="1" if antennas else "0")
         output = run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "benches" / "flow.sta.tcl")],
-                     folder, f"sta_{corner}.log", environment)
-        timing[corner] = parse_timing(output, antennas=environment["FLOW_ANTENNAS"] == "1")
+                     folder, f"sta_{corner}.log", corner_environment)
+        return parse_timing(output, antennas=antennas)
+
+    with ThreadPoolExecutor(max_workers=len(CORNERS) + 1) as pool:
+        replay = None if arguments.placed else pool.submit(power, results, folder)
+        pending = {corner: pool.submit(corner_timing, corner) for corner in CORNERS}
+        timing = {corner: future.result() for corner, future in pending.items()}
+        replayed = None if replay is None else replay.result()
+
+    figures = {}
+    for corner in CORNERS:
         for section in TIMING_SECTIONS:
             figures[f"{section}_slack_{corner}_ns"] = timing[corner][section]["slack_ns"]
 
@@ -173,8 +183,8 @@ def main():
     for key in ("core_area_um2", "die_area_um2", "die_width_um", "die_height_um"):
         figures[key] = area[key]
 
-    if not arguments.placed:
-        figures.update(power(results, folder))
+    if replayed is not None:
+        figures.update(replayed)
 
     for corner in CORNERS:
         for section in ("setup", "hold"):

@@ -11,7 +11,7 @@ shift
 here=$(cd "$(dirname "$0")" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-# Threads for placement and routing, capped by ATARIN_FLOW_CORES. nproc is read without
+# Threads for detailed routing, capped by ATARIN_FLOW_CORES. nproc is read without
 # OMP_NUM_THREADS, which signoff sets to 1 for the numeric libraries; the router's CPU time is
 # the same on any number of threads.
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -21,5 +21,15 @@ fi
 
 mkdir -p "$work"
 export TMPDIR=/tmp
-exec make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
-  WORK_HOME="$work" NUM_CORES="$cores" "$@"
+flow() {
+  make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$@"
+}
+
+# A whole flow places and builds the clock tree on one thread, and routes on the rest. Placement
+# took 160 CPU-s and 100 s on 4 threads in CI, against 50 CPU-s and 50 s on one. Global routing
+# on one thread took 230 CPU-s against 350 on four, but twice the wall time, and the detailed
+# router's CPU is the same on 1 to 8 threads.
+if [ $# -eq 0 ]; then
+  flow NUM_CORES=1 cts
+fi
+flow NUM_CORES="$cores" "$@"
