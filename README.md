@@ -201,6 +201,7 @@ From the settled codes, integral and step estimate the whole analog macro runs o
 | `ref_delay_ps` | delay parameter of the model's reference buffer, fitted to the transistor buffer in the dither run |
 | `loop_offset_pct` | frequency of the transistor run over edges 3 to 5, before the loop closes, against the final fit at the same code, for reference |
 | `small_step_lsb`, `small_step_therm_clear`, `codes_held` | the step, and whether the thermometer stayed off its ends and the coarse and fine codes held |
+| `reference_shift_lsb` | shift of every reference edge, as a part of an LSB, that puts the model's DCO phase read at the preset farthest from a TDC threshold, chosen from eight short model runs over one LSB. The logic's reference phase takes that read, so a read on a threshold would put the two loops one LSB apart for the whole window |
 | `power_mw` | mean supply power of the analog macro over the reference cycles after the step |
 | `cpu_*_s`, `cpu_total_s` | CPU time of each ngspice run folder and of all of them |
 
