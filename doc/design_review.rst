@@ -541,7 +541,9 @@ says which.
        every later window is planned from the probe's frequencies or from a fit of measured points. At ff_rc_high the
        model and ripple benches run through and meet every row: bandwidth 4.84 MHz, relock 88 cycles, ripple jitter
        8.26 ps on both, random jitter 3.98 ps (``signoff sim`` of commit cce9fb7, model). The reference-phase sweep
-       still stops there on its own planned warm-up (pending ``crossing_ff_rc_high``).
+       there moves its warm-up edge from the measured period and runs through: 0 count errors, illegal codes and
+       undecided bits, aperture 5.52 ps at 3.71 GHz (``crossings.py --only ff_rc_high/tdc``, commit f85e2dd,
+       3256 CPU-s, schematic).
    * - R56
      - The behavioural TDC misreads about one edge in 250 with the noise on.
      - Serious

@@ -158,11 +158,11 @@ Two benches are not run at the crossings. The thermometer bench is left out, bec
 | model | cold_lock (stretch) | at most 3 us | 1.498 | 1.406 | 1.374 | 1.382 |
 | model | supply_step_relock | at most 128 cycles | 0 | 70 | 42 | 41 |
 | model | random_jitter_model_check | 0.55 to 1.6 | 1.313 | 1.07 | 1.129 | 1.238 |
-| tdc | tdc_count_errors | at most 0 | 0 |  | 0 |  |
-| tdc | tdc_illegal_codes | at most 0 | 0 |  | 0 |  |
-| tdc | tdc_undecided_bits | at most 0 | 0 |  | 0 |  |
-| tdc | tdc_aperture |  | 11 |  | 11.45 |  |
-| tdc | tdc_f_ghz |  | 4.199 |  | 4.018 |  |
+| tdc | tdc_count_errors | at most 0 | 0 | 0 | 0 | 0 |
+| tdc | tdc_illegal_codes | at most 0 | 0 | 0 | 0 | 0 |
+| tdc | tdc_undecided_bits | at most 0 | 0 | 0 | 0 | 0 |
+| tdc | tdc_aperture |  | 11 | 7.47 | 11.45 | 5.517 |
+| tdc | tdc_f_ghz |  | 4.199 | 4.12 | 4.018 | 3.713 |
 
 | Crossing | Bench | CPU-s | Result | Commit | Command |
 |---|---|---|---|---|---|
@@ -179,11 +179,11 @@ Two benches are not run at the crossings. The thermometer bench is left out, bec
 | ss_rc_low | model | 691 | ran | 0803b95 | `signoff sim -j 1 --out build/crossings/ss_rc_low/model signoff/atarin.toml model --corner ss --at rscale=0.8 --at cscale=0.8` |
 | ff_rc_high | model | 1059 | ran | cce9fb7 | `signoff sim --out build/a-ffrc signoff/atarin.toml model --corner ff --at rscale=1.2 --at cscale=1.2` |
 | ss_cold | tdc | 1205 | ran | ec5eda4 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 2 --out build/crossings/ss_cold/tdc --temp -10` |
-| ff_hot_low | tdc | | not run | | |
+| ff_hot_low | tdc | 3819 | ran | 90de2d3 | `benches/tdc_sweep.py --corner ff --edges 0,4 --coarse 7 --out build/crossings/ff_hot_low/tdc --temp 105 --vdd 0.665` |
 | ss_rc_low | tdc | 1387 | ran | 08af1a7 | `/root/.pyenv/versions/3.11.7/bin/python3 benches/tdc_sweep.py --corner ss --edges 0,4 --coarse 9 --out build/crossings/ss_rc_low/tdc --rscale 0.8 --cscale 0.8` |
-| ff_rc_high | tdc | | not run | | |
+| ff_rc_high | tdc | 3256 | ran | f85e2dd | `benches/tdc_sweep.py --corner ff --edges 0,4 --coarse 2 --out build/crossings/ff_rc_high/tdc --rscale 1.2 --cscale 1.2` |
 
-Total CPU of the runs: 7735 s. With the two sweeps at ff devices, by estimate, the whole target takes about 13,500 CPU-s, a little over an hour on three cores.
+Total CPU of the runs: 14,810 s, with the sweeps at ff_hot_low and ff_rc_high, which ran after the table was first drawn and were added to it by hand from their own run folders. The sweep at ff_rc_high moved its warm-up edge from the measured period ("only 7 settled ring cycles before the warm-up edge, warm-up edge moved to 4.5 ns") and ran through. Its coarse 2 is an estimate of the lock band and runs at 3.71 GHz, below the 4 GHz of the other sweeps, so its quarter period is 8% longer.
 
 The sweep's rows are our own. `tdc_count_errors` counts decoded phase steps that are 4 LSB or more off the waveform's, `tdc_illegal_codes` counts TDC words that are not a Johnson code, and `tdc_undecided_bits` counts TDC and count bits between 20% and 80% of the supply when the logic reads them. `tdc_aperture` is the mean delay, over the swept edges, from the reference crossing half supply to the ring state that the flops decide on, and `tdc_f_ghz` is the ring frequency at the swept code.
 
@@ -200,8 +200,9 @@ The aperture is the delay from the TDC clock (the dither delay's output, `ref_td
 | ss_cold | 2, 0, 7 | 4.20 GHz | 0, 4 | 7.5 ps | 11.00 / 11.00 ps | 0 of 20 | 1205 | `make crossings`, ec5eda4 |
 | ss_rc_low | 9, 0, 7 | 4.02 GHz | 0, 4 | 11.0 ps | 11.46 / 11.44 ps | 0 of 20 | 1387 | `make crossings`, 08af1a7 |
 | ff_hot_low | 7, 0, 7 | 4.12 GHz | 0, 4 | 6.0 ps | 7.46 / 7.48 ps | 0 of 20 | 3819 | `make crossings`, 90de2d3 |
+| ff_rc_high | 2, 0, 7 | 3.71 GHz | 0, 4 | 6.0 ps | 5.52 / 5.52 ps | 0 of 20 | 3256 | `benches/crossings.py --only ff_rc_high/tdc`, f85e2dd |
 
-At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. At ff they decide 1.5 ps earlier, at 6.0 ps on edge 0, well inside the sweep. The sweep is now centred at 11.0 ps for ss and 6.0 ps for ff. The rerun at ss on that centre is in the table. At ff devices the sweep at ff_hot_low (105 °C, 0.665 V) ran on the 6.0 ps centre and found the decision at 7.5 ps, inside its span, while the ff corner itself was not swept again on its own centre. The sense model's single 7.5 ps is therefore 3.6 ps early at ss and 1.5 ps late at ff. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
+At ss the flops decide 3.6 ps later than the 7.5 ps of tt, on both edges and at both temperatures, and the sweep centred on 7.5 ps found the decision between its last two points. At ff they decide 1.5 ps earlier, at 6.0 ps on edge 0, well inside the sweep. The sweep is now centred at 11.0 ps for ss and 6.0 ps for ff. The rerun at ss on that centre is in the table. At ff devices the sweep at ff_hot_low (105 °C, 0.665 V) ran on the 6.0 ps centre and found the decision at 7.5 ps, inside its span, and the sweep at ff_rc_high (-10 °C, slow passives) found it at 5.52 ps, while the ff corner itself was not swept again on its own centre. The sense model's single 7.5 ps is therefore 3.6 ps early at ss and 1.5 ps late at ff. Count errors, illegal codes and undecided bits were 0 in every sweep. The tt figure comes from a sweep of the macro before the dither delay, whose reference edges were taken at ref, which then clocked the flops. It was not rerun on this macro.
 
 ### Misses and failures
 
@@ -213,7 +214,7 @@ The supply-step relock reads 0 cycles at ss_cold, which the bench gives when the
 
 At ff_rc_high the model and ripple benches used to stop before any loop figure, with "spread1: code (5, 0, 7) has 1 whole cycles of 2" (design review R55), because each segment's window was planned from a guessed frequency. With the windows planned from measured frequencies both run through there and meet every row (`signoff sim` of commit cce9fb7, model). The lock codes are coarse 1, fine 0 at FCW 16 and coarse 5, fine 1 at FCW 12, the relock after the warm drift takes 88 cycles, the longest of any crossing, and the ripple jitter reads 8.26 ps on both benches. The transistor ripple transfer at the FCW 16 lock code is 0.099 MHz/mV against 0.179 from the fit, so the model's ripple figure there errs on the high side. Several of its fixed-code runs collapsed and ran again at half the step, so the model bench took 1059 CPU-s, 170 of them in the ripple-transfer run.
 
-The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep stopped in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55, so the TDC figures at that crossing are open. The sweep now runs such a warm-up again with its edge 9 measured periods after the settle, but it has not been rerun at that crossing. A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
+The sweep at ff_hot_low ran with 0 count errors, illegal codes and undecided bits in 3819 CPU-s. At ff_rc_high the sweep first stopped in its warm-up with "only 7 settled ring cycles before the warm-up edge" at coarse 2, the same kind of planning from a guessed frequency as R55. The sweep now runs such a warm-up again with its edge 9 measured periods after the settle, and rerun there it ran through with 0 count errors, illegal codes and undecided bits in 3256 CPU-s (commit f85e2dd). A sweep at ff devices takes about 170 CPU-s a simulated nanosecond against 50 to 90 at ss, for reasons not found.
 
 The commit column gives the head of the tree recorded with each run. The dco, ripple and model benches, the circuits and the model are the same from commit ae37202 through every commit in the table, and the changes between them are in the sweep, the crossings script and the documents. `+changes` marks a run recorded with uncommitted edits, which were in the sweep and the documents. The retime was re-centred after these runs (commit 142020f). The dco bench does not load the ring with the retime, and the ripple, model and sweep runs were not repeated on the new retime.
 

@@ -326,7 +326,7 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 **Sweep centred early at ss.** With the edges taken at `ref_tdc`, the sweeps at ss (105 °C) and at ss devices and -10 °C, both centred on the 7.5 ps of tt, decided edges 0 and 4 at 11.05 to 11.13 ps, between the last two of their nine points (`make tdc-sweep TDC_CORNER=ss TDC_EDGES=0,4` and `make crossings`, commit ec5eda4). The sweep is now centred by device corner, at 11.0 ps for ss.
 
 **Model bench stopped at ff devices with slow passives.** At ff with rscale and cscale 1.2 the model bench stopped after 180 CPU-s with "model: spread1: code (5, 0, 7) has 1 whole cycles of 2", while the ring runs normally there (the dco bench at the same crossing reads 1.68 to 4.37 GHz). The ripple bench stopped at the same code for the same reason (175 CPU-s). Each segment's window was planned from a frequency guessed from the corner's name, which took the ring at that code for 3.59 GHz where it ran near 3.0 GHz, and a window planned for 3.3 cycles then held 2.78 (design review R55). The fixed-code runs now start with a probe that holds the band top and coarse 8 for fixed windows, and every later window is planned from the probe's two frequencies or from a fit of measured points. Both benches now run through at that crossing (`signoff sim` on this branch), and the probe reads coarse 8 there at 2.55 GHz.
-**Mismatch seeds too slow for the sweep's warm-up.** With 10 mV of threshold mismatch on every device, the detector mismatch run's seeds 202, 404 and 505 ran their rings slow enough at coarse 4, fine 0 to leave 5 to 7 settled cycles before the warm-up edge, against the 8 that the period fit takes, and the first try stopped there (`make detector-mismatch` at tt, commit aef16d6). The header is one device, so its single draw moves the ring current of a seed by several percent. The warm-up, in that run and in the reference-phase sweep, now runs again with its edge placed 9 measured periods after the settle (at 5.1 to 6.4 ns for those seeds).
+
 **Mismatch seeds too slow for the sweep's warm-up.** With 10 mV of threshold mismatch on every device, the rings of the detector mismatch run's seeds run at 2.09 to 5.51 GHz at coarse 4, fine 0, against 4.07 GHz without mismatch. With the sweep's warm-up edge at 4.0 ns, seed 101 left 7 settled cycles before it, against the 8 that the period fit takes, and the run stopped there (`make detector-mismatch` at tt, commit aef16d6). With the edge at 4.6 ns, seeds 202, 404, 505, 707 and 808 still left 5 to 7. The warm-up, in that run and in the reference-phase sweep, now runs again with its edge placed 9 measured periods after the settle (5.1 to 6.4 ns for those seeds, commit 34ee02a).
 
 **Reference driver stalls with the reference held low.** The power run's code search holds the reference low, and with the kit's extracted view of the line driver the solver stopped at 1.29 ns with "Timestep too small" at the driver's gate node (`make power-blocks`, tt). The power runs take the kit's schematic view, as the loop bench does.
