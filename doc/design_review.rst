@@ -499,7 +499,7 @@ says which.
      - Closed. Three runs of the dco bench start the bias and its gate filter at their own operating point at VDD and
        1% above and below, and read the four pushing codes. The static figure is the worse one everywhere, always at
        the slowest code, because the bias's output follows VDD slightly less than one for one: fast and static 0.104 and 0.157 %/% at tt, 0.133 and 0.222 at ss, 0.095 and 0.146 at ff, and 0.161 and
-       0.237 at sc (``.ci/run`` on a clean clone of commit 0b574a4, schematic). The
+       0.237 at sc (``.ci/run`` on a clean clone of commit 0a1fd77, schematic, the same as commit 0b574a4). The
        first static runs read -11 %/% because the supply's ``.ic`` inside the bias started the gate filter at the
        nominal supply, and each bench now sets the supply's initial state itself.
    * - R53
@@ -559,7 +559,7 @@ says which.
      - Redraw both from today's runs.
      - ``make plots`` on a loop bench run folder of this design.
      - Closed. Both are redrawn by ``make plots`` from the loop bench at tt in the ``.ci/run`` on a clean clone of
-       commit 0b574a4, and each names that run along its foot. The wake-up timing is still the model bench's at tt
+       commit 0a1fd77, and each names that run along its foot. The wake-up timing is still the model bench's at tt
        in the run of commit 07d64a1 (datasheet).
    * - R58
      - Power and area cover the analog macro only.
@@ -589,11 +589,13 @@ says which.
      - Serious
      - Every bench makes its own runs, and the CPU is won back by trimming points.
      - The CPU line of each bench in ``.ci/run``, and no store beside the benches' folders.
-     - Open. The store is gone and every bench makes its own runs (``test_a_run_leaves_nothing_beside_the_bench_folders``).
-       The CPU is not won back: the ``.ci/run`` on a clean clone of commit 0b574a4 took 240.0 core-minutes and 44.7
-       minutes against 181 and 30.8 for commit 07d64a1, with the static pushing, the ripple transfer and the crossing
-       row's dco run added. The placed flow on one thread, the dither-off window and the ripple transfer at tt alone,
-       and the band runs alone at band-only points won back about 15 core-minutes (pending ``ci_cpu_budget``).
+     - Closed. The store is gone and every bench makes its own runs (``test_a_run_leaves_nothing_beside_the_bench_folders``).
+       The ``.ci/run`` on a clean clone of commit 0a1fd77 took 189.1 core-minutes and 35.1 minutes, within the 210
+       allowed with the flow and its layout fault and 9 over the aim of 180, against 240.0 and 44.7 for commit 0b574a4.
+       One ngspice process a bench run keeps the runnable processes at the cores (sixteen copies of one deck on 8 cores
+       took a quarter more CPU each than eight), and the flow places on one thread. Earlier trims: the placed flow on
+       one thread, the dither-off window and the ripple transfer at tt alone, and the band runs alone at band-only
+       points.
    * - R61
      - Mismatch is run on the thermometer alone.
      - Minor
