@@ -11,7 +11,7 @@ shift
 here=$(cd "$(dirname "$0")" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-# Threads for detailed routing, capped by ATARIN_FLOW_CORES. nproc is read without
+# Threads for routing, capped by ATARIN_FLOW_CORES. nproc is read without
 # OMP_NUM_THREADS, which signoff sets to 1 for the numeric libraries; the router's CPU time is
 # the same on any number of threads.
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
