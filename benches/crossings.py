@@ -16,8 +16,8 @@ ROOT = Path.cwd()
 CONFIG = "signoff/atarin.toml"
 
 # The sweep's coarse code is the FCW 16 lock code of the model bench at the crossing, at fine 0, so
-# that the ring runs just above 4 GHz. The model bench stops at ff_rc_high, and coarse 2 there is
-# an estimate (ss at 105 C with the same passives locks FCW 16 near coarse 2).
+# that the ring runs just above 4 GHz. Coarse 2 at ff_rc_high is an estimate (ss at 105 C with the
+# same passives locks FCW 16 near coarse 2), and the sweep there runs at 3.71 GHz.
 CROSSINGS = {
     "ss_cold": dict(about="ss devices at -10 C", corner="ss", at={"temp": -10}, coarse=2),
     "ff_hot_low": dict(about="ff devices at 105 C and 0.665 V", corner="ff", at={"temp": 105, "vdd": 0.665},
