@@ -87,18 +87,18 @@ def tuning_curves(summaries, out):
         line, = bands.plot(codes, tops, marker="o", markersize=3, label=f"{corner}, fine 0")
         bands.plot(codes, bottoms, marker="v", markersize=3, linestyle="--", color=line.get_color(),
                    label=f"{corner}, fine 31")
-        sweep = sorted((int(code), f_hz) for code, f_hz in summary["fine_sweep"].items())
-        coarse = summary["figures"]["code_4g_coarse"]
-        fine.plot([code for code, _ in sweep], [f_hz / 1e9 for _, f_hz in sweep], marker="o", markersize=3,
-                  color=line.get_color(), label=f"{corner}, coarse {coarse}")
+        for index, fcw in enumerate(sorted(summary["fine_sweeps"], key=int)):
+            sweep = sorted((int(code), f_hz) for code, f_hz in summary["fine_sweeps"][fcw].items())
+            fine.plot([code for code, _ in sweep], [f_hz / 1e9 for _, f_hz in sweep], marker="o", markersize=3,
+                      color=line.get_color(), label=None if index else corner)
     for axis in (bands, fine):
         axis.axhspan(3.0, 4.0, color="0.9")
         axis.set_ylabel("frequency (GHz)")
         axis.legend(fontsize=7)
     bands.set_xlabel("coarse code (thermometer 7)")
-    fine.set_xlabel("fine code around the 4 GHz code (thermometer 7)")
+    fine.set_xlabel("fine code beside the lock codes of FCW 12 to 16 (thermometer 7)")
     bands.set_title("Band ends (schematic, dco bench)")
-    fine.set_title("Fine steps near 4 GHz (schematic, dco bench)")
+    fine.set_title("Fine steps at the lock codes (schematic, dco bench)")
     figure.tight_layout()
     figure.savefig(out)
 

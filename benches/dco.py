@@ -26,9 +26,10 @@ RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
 COUNT_NETS = ("q0", "q1", "q2", "q3", "q4")
 VECTORS = RING_NODES + ("vring", "clk_out") + COUNT_NETS + ("idd",)
 
-TARGETS_HZ = {"3g": 3.0e9, "4g": 4.0e9}
+FREF_HZ = 250e6
+LOCK_FCWS = (12, 13, 14, 15, 16)
 SUPPLY_STEP = 0.01
-FINE_WINDOW = 4
+FINE_WINDOW = 1
 
 # Segments and runs. A segment reads two cycles, or one where a single cycle already spans
 # the 0.8 ns that keeps the edge error near 1e-4. Holds are sized for a ring 15% slower than
@@ -523,12 +524,14 @@ def held_figures(rows, corners, environment):
 def main():
     corner = macro.Corner("dco")
     corner.run_dir.mkdir(parents=True, exist_ok=True)
-    # signoff sim --at holds every row at its point, and ATARIN_DCO_EVERY_FIGURE says so
+    # signoff sim --at holds every row at its point, and ATARIN_DCO_EVERY_FIGURE says so; the range
+    # sweep asks for the band runs alone with ATARIN_DCO_BANDS_ONLY
     held = None if os.environ.get("ATARIN_DCO_EVERY_FIGURE") == "1" else held_figures(*configuration(), os.environ)
-    bands_only = held is not None and held <= BAND_FIGURES
+    bands_only = os.environ.get("ATARIN_DCO_BANDS_ONLY") == "1" or (held is not None and held <= BAND_FIGURES)
     if bands_only:
-        print(f"dco: {', '.join(sorted(held))} alone held at this point, so the band runs alone are made",
-              file=sys.stderr)
+        why = "ATARIN_DCO_BANDS_ONLY is set" if held is None or not held <= BAND_FIGURES else \
+            f"{', '.join(sorted(held))} alone held at this point"
+        print(f"dco: {why}, so the band runs alone are made", file=sys.stderr)
     slice_ = oscillator_slice()
     coarse_bits, fine_bits, therm_cells = code_widths(slice_[1])
     top_coarse, top_fine, middle = (1 << coarse_bits) - 1, (1 << fine_bits) - 1, therm_cells // 2
@@ -574,26 +577,33 @@ def main():
         print_summary(corner, summary, figures)
         return
 
-    # 3 and 4 GHz codes: fine steps and thermometer ends around 4 GHz, pushing at both
-    codes = {name: tuning.search_code(bands, target, top_fine + 1) for name, target in TARGETS_HZ.items()}
+    # lock codes of FCW 12 to 16: the fine steps beside each and its thermometer ends, pushing at
+    # the 3 and 4 GHz codes. Off the corner's own settings the middle three run only where
+    # therm_reach is held.
+    reach_held = held is None or "therm_reach" in held
+    lock_fcws = LOCK_FCWS if reach_held else (LOCK_FCWS[0], LOCK_FCWS[-1])
+    codes = {fcw: tuning.search_code(bands, fcw * FREF_HZ, top_fine + 1) for fcw in lock_fcws}
 
     def guess(coarse, fine):
         top, bottom = bands[coarse]
         return 1 / (1 / top + (1 / bottom - 1 / top) * fine / top_fine)
 
-    coarse4, fine4 = codes["4g"]
-    window = range(max(0, fine4 - FINE_WINDOW), min(top_fine, fine4 + FINE_WINDOW) + 1)
-    code_segments = [Segment((coarse4, fine, middle), guess(coarse4, fine), joined=fine > window[0]) for fine in window]
+    code_segments, windows = [], {}
+    for fcw, (coarse, fine) in codes.items():
+        windows[fcw] = range(max(0, fine - FINE_WINDOW), min(top_fine, fine + FINE_WINDOW) + 1)
+        code_segments += [Segment((coarse, step_fine, middle), guess(coarse, step_fine),
+                                  joined=step_fine > windows[fcw][0]) for step_fine in windows[fcw]]
+        code_segments += [Segment((coarse, fine, 0), guess(coarse, fine), joined=True),
+                          Segment((coarse, fine, therm_cells), guess(coarse, fine), joined=True)]
+        if fcw in (LOCK_FCWS[0], LOCK_FCWS[-1]):
+            code_segments += pushed((coarse, fine, middle), guess(coarse, fine))
+    coarse4, fine4 = codes[LOCK_FCWS[-1]]
     code4 = (coarse4, fine4, middle)
-    code_segments += [Segment((coarse4, fine4, 0), guess(coarse4, fine4), joined=True),
-                      Segment((coarse4, fine4, therm_cells), guess(coarse4, fine4), joined=True)]
-    code_segments += pushed(code4, guess(coarse4, fine4))
-    code3 = codes["3g"] + (middle,)
-    code_segments += [Segment(code3, guess(*codes["3g"]))] + pushed(code3, guess(*codes["3g"]))
+    code3 = codes[LOCK_FCWS[0]] + (middle,)
     code_results, started = run_groups(corner, slice_, "codes", with_settles(code_segments), vring)
     if not started:
         print("start_park = 0")
-        raise SimulationError("the ring did not start from park at the 3 and 4 GHz codes")
+        raise SimulationError("the ring did not start from park at the lock codes")
 
     # start from every oscillator node at 0
     zero = [Segment(code4, guess(coarse4, fine4), hold_ns=ZERO_RUN_NS - START_NS, settle_ns=0.0)]
@@ -618,8 +628,17 @@ def main():
     pushing_static_max, _ = tuning.worst_pushing(pushing_static)
     pushing_max, (pushing_kind, pushing_at, pushing_side) = tuning.worst_pushing_of(
         {"fast": pushing, "static": pushing_static})
-    fine_sweep = {fine: find(code_results, (coarse4, fine, middle))["f_hz"] for fine in window}
-    (step_max, step_max_pair), (step_min, step_min_pair) = tuning.step_extremes(fine_sweep)
+    reach, steps = {}, {}
+    for fcw, (coarse, fine) in codes.items():
+        sweep = {step_fine: find(code_results, (coarse, step_fine, middle))["f_hz"] for step_fine in windows[fcw]}
+        steps[fcw] = tuning.step_extremes(sweep)
+        k_fcw = (find(code_results, (coarse, fine, therm_cells))["f_hz"]
+                 - find(code_results, (coarse, fine, 0))["f_hz"]) / therm_cells
+        reach[fcw] = tuning.therm_reach(k_fcw, steps[fcw][0][0], therm_cells)
+    reach_fcw = min(reach, key=reach.get)
+    largest_fcw = max(steps, key=lambda fcw: steps[fcw][0][0])
+    smallest_fcw = min(steps, key=lambda fcw: steps[fcw][1][0])
+    (step_max, step_max_pair), (step_min, step_min_pair) = steps[largest_fcw][0], steps[smallest_fcw][1]
     k_hz = (find(code_results, (coarse4, fine4, therm_cells))["f_hz"]
             - find(code_results, (coarse4, fine4, 0))["f_hz"]) / therm_cells
     fmax_counts = sum(result["count_errors"] for result in results
@@ -639,17 +658,19 @@ def main():
         **{f"pushing_static_{name}_down": values[1] for name, values in pushing_static.items()},
         "fine_step_max_mhz": step_max / 1e6,
         "fine_step_max_code": step_max_pair[0],
+        "fine_step_max_fcw": largest_fcw,
         "fine_step_min_mhz": step_min / 1e6,
         "fine_step_min_code": step_min_pair[0],
         "therm_step_mhz": k_hz / 1e6,
-        "therm_reach": tuning.therm_reach(k_hz, step_max, therm_cells),
+        **({"therm_reach": reach[reach_fcw], "therm_reach_fcw": reach_fcw} if reach_held else {}),
+        **{f"therm_reach_fcw{fcw}": value for fcw, value in reach.items()},
         "duty_3g_pct": find(code_results, code3)["duty_pct"],
         "duty_4g_pct": find(code_results, code4)["duty_pct"],
         "count_errors_fmax": fmax_counts,
         "count_errors_all": sum(result["count_errors"] for result in results + static_results),
         "start_zero": int(start_zero),
         "code_4g_coarse": coarse4, "code_4g_fine": fine4,
-        "code_3g_coarse": codes["3g"][0], "code_3g_fine": codes["3g"][1],
+        "code_3g_coarse": code3[0], "code_3g_fine": code3[1],
         "f_4g_ghz": find(code_results, code4)["f_hz"] / 1e9,
         "f_3g_ghz": find(code_results, code3)["f_hz"] / 1e9,
         "vring_4g_v": find(code_results, code4)["vring"],
@@ -658,7 +679,9 @@ def main():
                "wire": float(os.environ.get("SIGNOFF_WIRE", "1")), "bands": bands,
                "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
                "pushing": pushing, "pushing_static": pushing_static,
-               "pushing_worst": [pushing_kind, pushing_at, pushing_side], "fine_sweep": fine_sweep,
+               "pushing_worst": [pushing_kind, pushing_at, pushing_side],
+               "fine_sweeps": {fcw: {step_fine: find(code_results, (coarse, step_fine, middle))["f_hz"]
+                                     for step_fine in windows[fcw]} for fcw, (coarse, fine) in codes.items()},
                "figures": figures, "results": results, "static_results": static_results, "cpu_seconds": CPU_SECONDS}
     print_summary(corner, summary, figures)
 

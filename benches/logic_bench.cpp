@@ -4,6 +4,7 @@
 // retime captures read the phase at the edge plus the dither delay (code x a true step that
 // differs from the logic's nominal one), as the macro presents them. The whole case list runs
 // with the true step near the nominal and again at 0.6 and 1.6 times it.
+#include <algorithm>
 #include <cmath>
 #include <cstdarg>
 #include <cstdint>
@@ -1412,14 +1413,53 @@ int write_replay(const Table &table, int fcw, int hold, const char *path) {
   return 0;
 }
 
+// Cold starts from reset over fixed seeds at each FCW of 12 to 16, counted rather than judged:
+// cal_fail, no lock within the limit, and the cycles to lock of those that locked.
+int cold_start_scan(const Table &table, int seeds, int limit) {
+  step_ratio = STEP_RATIO_NEAR;
+  int all_fails = 0, all_unlocked = 0;
+  for (int fcw = 12; fcw <= 16; ++fcw) {
+    int fails = 0, unlocked = 0, fastest = limit, slowest = 0;
+    for (int seed = 0; seed < seeds; ++seed) {
+      Bench bench(table, 20000 + 1000 * fcw + seed);
+      bench.top().fcw = fcw;
+      bench.reset();
+      int cycle = -1;
+      for (int k = 0; k < limit && cycle < 0; ++k) {
+        bench.step();
+        const Record &last = bench.log().back();
+        if (last.cal_fail) break;
+        if (last.lock) cycle = k + 1;
+      }
+      if (bench.log().back().cal_fail) {
+        ++fails;
+      } else if (cycle < 0) {
+        ++unlocked;
+      } else {
+        fastest = std::min(fastest, cycle);
+        slowest = std::max(slowest, cycle);
+      }
+    }
+    std::printf("scan %s fcw %d: starts %d, cal_fail %d, no_lock %d, lock_cycles %d to %d\n",
+                table.name.c_str(), fcw, seeds, fails, unlocked, fastest, slowest);
+    all_fails += fails;
+    all_unlocked += unlocked;
+  }
+  std::printf("scan %s: starts %d, cal_fail %d, no_lock %d\n", table.name.c_str(), 5 * seeds, all_fails,
+              all_unlocked);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
+  if (argc == 5 && std::string(argv[1]) == "--scan")
+    return cold_start_scan(read_table(argv[4]), std::atoi(argv[2]), std::atoi(argv[3]));
   if (argc == 6 && std::string(argv[1]) == "--replay")
     return write_replay(read_table(argv[5]), std::atoi(argv[2]), std::atoi(argv[3]), argv[4]);
   if (argc < 2) {
-    std::fprintf(stderr, "usage: %s TABLE [TABLE...]\n       %s --replay FCW HOLD FILE TABLE\n",
-                 argv[0], argv[0]);
+    std::fprintf(stderr, "usage: %s TABLE [TABLE...]\n       %s --replay FCW HOLD FILE TABLE\n"
+                 "       %s --scan SEEDS CYCLES TABLE\n", argv[0], argv[0], argv[0]);
     return 2;
   }
   Table tt = read_table(argv[1]);

@@ -15,7 +15,9 @@ def rows():
 
 def test_every_finding_has_one_row_with_a_status():
     table = rows()
-    assert list(table) == [f"R{k}" for k in range(1, 66)]
+    numbers = [int(ident[1:]) for ident in table]
+    assert numbers[:65] == list(range(1, 66))
+    assert numbers == sorted(set(numbers))
     for ident, cells in table.items():
         assert len(cells) == 5, ident
         assert cells[4].startswith(("Closed", "Open")), ident

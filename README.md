@@ -282,8 +282,8 @@ The supply steps inside a run give the fast pushing only, because the header's g
 | `pushing_*_up`, `pushing_*_down`, `pushing_fast_max` | fast pushing, the frequency change per 1% of VDD 1.5 ns after a supply step at the two range ends and the 3 and 4 GHz codes, each side, and the largest magnitude |
 | `pushing_static_*_up`, `pushing_static_*_down`, `pushing_static_max` | static pushing at the same codes, with the bias at its own operating point at each supply, and the largest magnitude |
 | `pushing_max` | the larger of `pushing_fast_max` and `pushing_static_max`, read by the pushing rows |
-| `fine_step_max_mhz`, `fine_step_min_mhz`, `fine_step_*_code` | largest and smallest fine step within 4 codes of the 4 GHz code, and the lower code of each |
-| `therm_step_mhz`, `therm_reach` | mean thermometer step K at the 4 GHz code, and 15K over twice the largest fine step |
+| `fine_step_max_mhz`, `fine_step_min_mhz`, `fine_step_*_code`, `fine_step_max_fcw` | largest and smallest fine step beside the lock codes of FCW 12 to 16 (the lock code and one code either side), the lower code of each, and the FCW of the largest |
+| `therm_step_mhz`, `therm_reach`, `therm_reach_fcw*` | mean thermometer step K at the 4 GHz code; at each lock code, 15K over twice the largest fine step beside it, K taken at that code, and `therm_reach` the least of these with its FCW |
 | `duty_3g_pct`, `duty_4g_pct` | duty cycle of clk_out at the 40 fF spine at VDD/2 |
 | `count_errors_fmax`, `count_errors_all` | counter steps other than +1 at the fastest code (nominal and both supply steps) and over every segment |
 | `start_park`, `start_zero` | 1 when a1 and b1 swing by half the ring supply, complete two cycles and move in opposition |
