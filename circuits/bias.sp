@@ -4,15 +4,15 @@
 * beta multiplier, its current rises with temperature
 Np1 pcore pcore vdd vdd pmos_lvt l=40n nfin=16        ; near weak inversion, Vdsat under 0.16 V at ss
 Np2 ngate pcore vdd vdd pmos_lvt l=40n nfin=16        ; unity copy into the unit diode
-Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=8         ; unit diode, wide so ngate leaves Np2 its headroom
-Nn2 pcore ngate source vss nmos_lvt l=40n nfin=64     ; 8x unit sets the delta Vgs
-R1 source vss {9.6k*rscale}                            ; about 8 uA at 25 C
+Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=32        ; unit diode, wide for weak inversion and Np2's headroom
+Nn2 pcore ngate source vss nmos_lvt l=40n nfin=256    ; 8x unit, weak inversion: current n Vt ln(8)/R, free of mobility
+R1 source vss {10.2k*rscale}                           ; about 6 uA at 25 C, 1/R rather than 1/R^2
 
 * Vgs/R leg, its current falls with temperature
 Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=4         ; quarter copy biases the Vgs device
 Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=16     ; weak inversion, low Vgs leaves the follower 35 mV at sc
 Nn4 pmirror drive gate_ref vss nmos_lvt l=40n nfin=64 ; follower, wide so that Np3 stays saturated at sc
-R2 gate_ref vss {10.4k*rscale}                         ; ratio to R1 keeps the sum flat in temperature
+R2 gate_ref vss {10.8k*rscale}                         ; ratio to R1 keeps the sum flat in temperature, level keeps cold ss low-R fmin near 2.75 GHz
 
 * Rinj feeds R2 from vdd, so the leg's current falls a little as vdd rises. It trims the
 * slow supply pushing; above the gate filter's corner only the header's own conductance acts.
@@ -20,7 +20,7 @@ Rinj vdd gate_ref {250k*rscale}
 
 * header reference diode sums both currents
 Np4 pmirror pmirror vdd vdd pmos_lvt l=40n nfin=48    ; header is 80x, same Vsg
-Nn5 pmirror ngate vss vss nmos_lvt l=40n nfin=8       ; unity copy of the beta current
+Nn5 pmirror ngate vss vss nmos_lvt l=40n nfin=32      ; unity copy of the beta current
 
 * Gate filter of the header. It sits here rather than in the header so that its
 * capacitor starts charged in runs that take the bias nodes as initial conditions.
