@@ -25,7 +25,7 @@ Nn5 pmirror ngate vss vss nmos_lvt l=40n nfin=8       ; unity copy of the beta c
 * Gate filter of the header. It sits here rather than in the header so that its
 * capacitor starts charged in runs that take the bias nodes as initial conditions.
 * The capacitor goes to vdd, so the header's Vsg holds still under supply ripple.
-Rfilter pmirror pbias {12k*rscale}                     ; 130 kHz corner, 210 kHz with both passives low
+Rfilter pmirror pbias {96k*rscale}                     ; 17 kHz corner, its own noise at the gate falls as 1/sqrt(R)
 Cfilter pbias vdd {100p*cscale}                        ; large, because kT/C on the header gate is the filter's own noise
 
 * start-up leg
