@@ -112,6 +112,9 @@ def rms_seconds(f_hz, timing_psd, band=BAND_HZ):
     return measure.rms_jitter(f_hz, level, 1.0, band[0], band[1])
 
 
+PHASE_NOISE_OFFSETS_HZ = (1e6, 10e6)
+
+
 def white_sampled(sigma_s, fref=FREF):
     """One-sided PSD of a white timing sequence of rms sigma at the reference rate."""
     return 2 * sigma_s ** 2 / fref
@@ -541,9 +544,21 @@ def write_table(path, corner_name, results):
             ("ISF rms, qmax = ring current x period / 8", lambda r: r["isf_rms"]),
             ("ISF mean, same qmax", lambda r: r["isf_mean"]),
             ("ring frequency per header current (MHz/uA)", lambda r: r["hz_per_ua"] / 1e6)]
+    for offset in PHASE_NOISE_OFFSETS_HZ:
+        for source, label in (("ring", "ring devices"), ("header", "header and bias"), ("free", "both")):
+            rows.append((f"free-running phase noise at {offset / 1e6:g} MHz, {label} (dBc/Hz)",
+                         lambda r, source=source, offset=offset: phase_noise_dbc(r, source, offset)))
     for label, value in rows:
         lines.append(f"| {label} | " + " | ".join(f"{value(results[fcw]):.4g}" for fcw in fcws) + " |")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def phase_noise_dbc(result, source, offset_hz):
+    """Free-running phase noise of the ring at its own frequency, from a timing PSD input
+    (ring, header or free for both), single sideband in dBc/Hz."""
+    timing = result["inputs"]["ring"] + result["inputs"]["header"] if source == "free" else result["inputs"][source]
+    psd = loglog(np.array([offset_hz]), result["f_hz"], timing)[0]
+    return 10 * math.log10((2 * np.pi * result["f_ring_hz"]) ** 2 * psd / 2)
 
 
 def write_spectra(path, results):
@@ -583,6 +598,10 @@ def random_jitter(corner, model, locks):
         figures[f"rj_fcw{fcw}_ps"] = result["figures_ps"]["total"]
     for name in SOURCES:
         figures[f"rj_{name}_ps"] = results[worst_fcw]["figures_ps"][name]
+    lowest = results[min(results)]
+    for offset in PHASE_NOISE_OFFSETS_HZ:
+        for source in ("ring", "header", "free"):
+            figures[f"pn_{source}_{offset / 1e6:g}mhz_dbc"] = phase_noise_dbc(lowest, source, offset)
 
     # behavioural check at the highest FCW
     fcw = max(locks)

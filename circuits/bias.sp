@@ -12,7 +12,7 @@ R1 source vss {10.2k*rscale}                           ; about 6 uA at 25 C, 1/R
 Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=4         ; quarter copy biases the Vgs device
 Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=16     ; weak inversion, low Vgs leaves the follower 35 mV at sc
 Nn4 pmirror drive gate_ref vss nmos_lvt l=40n nfin=64 ; follower, wide so that Np3 stays saturated at sc
-R2 gate_ref vss {10.8k*rscale}                         ; ratio to R1 keeps the sum flat in temperature, level keeps cold ss low-R fmin near 2.75 GHz
+R2 gate_ref vss {10.8k*rscale}                         ; ratio to R1 keeps the sum flat in temperature
 
 * Rinj feeds R2 from vdd, so the leg's current falls a little as vdd rises. It trims the
 * slow supply pushing; above the gate filter's corner only the header's own conductance acts.

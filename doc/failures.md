@@ -340,3 +340,7 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 **Model agreement over its limit at ss.** With every bench making its own runs and the fixed-code windows planned from a probe, the loop bench at ss read 21.34% against the 20% row, where the run of commit 07d64a1 read 15.01% (`.ci/run` on a clean clone of commit aa7a381). The settled code and the lock cycle are as before, and the true phases of the transistor and the model agree within 0.07 LSB on the eight edges after the step (residual figure 3.85%). The logic's error in the model run reads exactly one LSB above the transistor run's on the four edges from the step, so the model's thermometer moves one code further and its correction runs ahead. The model's TDC aperture at the slow devices' 11 ps in place of 7.5 ps gave the same 21.34% (`signoff sim`, commit 6af7cd2), so the aperture is not the cause, and the change was taken back. The cause is the read at the preset: the logic's reference phase takes the DCO phase read there, and at ss that read sat within a few hundredths of an LSB of a TDC threshold (97 on transistors, 98 on the model). Every later error then differs by one LSB, whichever way the later reads go. The loop bench now shifts every reference edge by the part of an LSB that puts the model's read at the preset farthest from a threshold, from eight short model runs over one LSB (at least 3/8 LSB away). At ss the shift is 0.375 LSB, the two runs read the same error on every edge (`agreement_detector_pct` 0.00), and the row reads 3.11% (`signoff sim` of the loop bench at ss on the bench of commit 9dee3ff, 742.6 CPU-s, schematic). On the same bench tt reads 6.84% (shift 0.25 LSB) against 12.78, and ff 25.32% (shift 0.25 LSB) against 13.64, so the row now misses at ff. There too both runs read the same error and thermometer code on every edge, and what is left is the oscillator: the transistor ring in the loop runs 187 ppm off the fit at the preset code before the loop closes, where the fixed-code points at that code sit within 14 ppm of it, and after the step it gains about 12% more per thermometer code than the fit's 3.07 MHz. This is the offset of "Model corrected less than the transistors at ff" above, which the read one LSB apart had partly hidden. The row is pending at ff.
 
 **CPU without shared runs.** The store of shared runs saved each corner's second and third copy of the spread, the dither run and the FCW 16 lock run. Without it, and with the probe, the static pushing runs, the ripple transfer and the crossing row's dco run added, the `.ci/run` on a clean clone of commit aa7a381 took 261.6 core-minutes and 47.7 minutes, against 181 and 30.8 for commit 07d64a1. Quiet `signoff sim` runs of the same benches take about 0.7 of their CPU in that run, because every bench and corner ran at once with up to three ngspice processes each beside the flow's eight threads. The trims made so far (the placed flow on one thread, the dither-off window at tt alone, the ripple transfer in the ripple bench, and the band runs alone at points that hold only band figures) do not bring it back within 210. The cause was mostly contention: sixteen copies of the loop bench's dither run at tt, started at once on the 8 cores, took 109 CPU-s each on average against 87 s for eight copies, and signoff runs eight bench runs at once, so two ngspice processes a bench run cost about a quarter more CPU. With one ngspice process a bench run in `.ci/run`, and the flow's placement and clock tree on one thread, the `.ci/run` on a clean clone of commit 0a1fd77 took 189.1 core-minutes and 35.1 minutes, with the same figures everywhere but the loop bench, whose reference shift came in the same commit.
+
+## Oscillator margin
+
+**Thermometer reach short of 1.2 with smaller pairs.** The reach is now read at the lock codes of FCW 12 to 16, with K taken at each code, and the old cell gives 1.005 at tt, least at FCW 14 (oscillator bench at tt, `signoff sim`, commit 8df0ed3, schematic). A cell with pairs of 8 and 2 fins, 6 fins apart against 5, and a fixed half-on, half-off load in place of the fins removed, read K 3.25 MHz and reach 1.197 at tt with the range unchanged (fmin 2.2265, fmax 5.3569 GHz). But the thermometer bench's worst seed rose to 4.23 MHz against the 4.0 MHz limit (mean 3.32, σ 0.54 MHz, 8 seeds, `signoff sim` at tt on a trial copy). The smaller pairs matched well within a seed (seed 202 spans 2.44 to 2.57 MHz against 1.91 to 2.33 MHz before), so the spread is between seeds. Threshold mismatch on the bias and ring moves the 4 GHz code from coarse 1 to coarse 9, and K at a fixed frequency goes as one over the ring's total capacitance, so seed 808 (coarse 1) reads 4.2 MHz and seed 202 (coarse 9) 2.5 MHz. The cell is kept as it was. The reach needs either a smaller spread of the ring's frequency under mismatch or smaller fine steps with a smaller coarse step to keep the band overlap.
