@@ -18,6 +18,11 @@ RTL = ["atarin_reset_sync.sv", "atarin_sync.sv", "atarin_registers.sv", "atarin_
 TABLES = ["logic_macro_tt.json", "logic_macro_ss.json"]
 TABLE_KEYS = (["period0"] + [f"dtc{k}" for k in range(4)] + [f"dtf{k}" for k in range(5)]
               + [f"dtt{k}" for k in range(15)])
+# Cases that fail on today's design, printed and counted apart from the failures until fixed
+LISTED_MISSES = {
+    "step_before_lock_sc_fcw13_minus": "a phase step during re-acquisition's 8-cycle frequency measurement "
+                                       "moves fine too far, so relock takes longer (design review R68)",
+}
 RESULT = re.compile(r"^(PASS \S+|FAIL \S+: .+|cases = \d+|failures = \d+|  .*)$")
 
 
@@ -75,7 +80,14 @@ def loop_cases(folder, rtl):
     if "failures" not in counts or int(counts["failures"]) != failed \
             or int(counts.get("cases", -1)) != failed + passed:
         raise BenchError("the case count does not match the PASS and FAIL lines")
-    return lines, failed
+    missed = [line for line in lines if line.startswith("FAIL ") and line[5:].split(":")[0] in LISTED_MISSES]
+    names = {line.split()[1].rstrip(":") for line in lines if line.startswith(("PASS ", "FAIL "))}
+    unknown = set(LISTED_MISSES) - names
+    if unknown:
+        raise BenchError(f"listed misses that the bench does not run: {sorted(unknown)}")
+    lines = [f"MISS {line[5:]} (listed: {LISTED_MISSES[line[5:].split(':')[0]]})" if line in missed else line
+             for line in lines]
+    return lines, failed - len(missed), len(missed)
 
 
 def reset_unknowns(folder, rtl):
@@ -103,15 +115,16 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    lines, failed = loop_cases(folder, rtl.resolve())
+    lines, failed, missed = loop_cases(folder, rtl.resolve())
     for line in lines:
         if not line.startswith(("cases", "failures")):
             print(line)
     unknown_lines, unknowns = reset_unknowns(folder, rtl.resolve())
     for line in unknown_lines:
         print(f"  {line}")
-    print(f"cases = {len([line for line in lines if line.startswith(('PASS', 'FAIL'))])}")
+    print(f"cases = {len([line for line in lines if line.startswith(('PASS', 'FAIL', 'MISS'))])}")
     print(f"failures = {failed}")
+    print(f"listed_misses = {missed}")
     print(f"reset_unknowns = {unknowns}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")

@@ -860,14 +860,17 @@ std::vector<Case> case_list(const Table &tt, const Table *ss) {
     return std::string();
   }});
 
-  // A gap of 3 ps between the FCW 16 band's fine-31 end and the top of the next slower band,
-  // with the target 10 MHz above that top. The target is beyond the thermometer's reach from the
-  // faster band and within it from the slower one. The coarse search's single-cycle reading keeps
-  // the faster band at some starting phases, and the search must then leave it by the fine-31
-  // end rule. Each seed must lock in the slower band, chosen before tracking starts.
+  // A gap of 3 ps between a band's fine-31 end and the top of the next slower band, with the
+  // target 10 MHz above that top. The target is beyond the thermometer's reach from the faster
+  // band and within it from the slower one. The coarse search's single-cycle reading keeps the
+  // faster band at some starting phases, and the search must then leave it by the fine-31 end
+  // rule. Each seed must lock in the slower band, chosen before tracking starts. The slower band
+  // is the first multiple of 4 past the FCW 16 band, because the gap goes on its lowest set bit
+  // and slows every band with that bit, and on bit 0 it would put band 3 below band 4 where the
+  // bands overlap by more than a step.
   cases.push_back({"band_bottom", [&tt] {
-    int upper = band_for(tt, 16);
-    int lower = upper + 1;
+    int lower = (band_for(tt, 16) / 4 + 1) * 4;
+    int upper = lower - 1;
     int bit = 0;
     while (upper >> bit & 1) ++bit;
     Table gap = tt;
