@@ -33,11 +33,11 @@ PARK_RELEASE_S = 0.2e-9
 TAIL_S = 20e-12
 
 # Band search at the nominal thresholds. The fit run's first code runs near 7 GHz, so its
-# step is 50 a cycle of 8 GHz; the check runs stay within 15% of the target. A span holds at
-# least one whole cycle of the slowest fit code (3.3 GHz at tt) with room for ss.
+# step is 50 a cycle of 8 GHz; the check runs stay within 15% of the target. A span holds two
+# periods, so at least one whole cycle, of any fit code down to 2.5 GHz.
 FIT_STEP_PS = 2.5
 FIT_SETTLE_S = 0.4e-9
-FIT_SPAN_S = 0.6e-9
+FIT_SPAN_S = 0.8e-9
 CHECK_STEP_PS = 4.3
 CHECK_SETTLE_S = 0.6e-9
 CHECK_SPAN_S = 0.75e-9

@@ -6,13 +6,13 @@ Np1 pcore pcore vdd vdd pmos_lvt l=40n nfin=16        ; near weak inversion, Vds
 Np2 ngate pcore vdd vdd pmos_lvt l=40n nfin=16        ; unity copy into the unit diode
 Nn1 ngate ngate vss vss nmos_lvt l=40n nfin=32        ; unit diode, wide for weak inversion and Np2's headroom
 Nn2 pcore ngate source vss nmos_lvt l=40n nfin=256    ; 8x unit, weak inversion: current n Vt ln(8)/R, free of mobility
-R1 source vss {10.2k*rscale}                           ; about 6 uA at 25 C, 1/R rather than 1/R^2
+R1 source vss {9.75k*rscale}                           ; about 6 uA at 25 C, 1/R rather than 1/R^2
 
 * Vgs/R leg, its current falls with temperature
 Np3 drive pcore vdd vdd pmos_lvt l=40n nfin=4         ; quarter copy biases the Vgs device
 Nn3 drive gate_ref vss vss nmos_lvt l=40n nfin=16     ; weak inversion, low Vgs leaves the follower 35 mV at sc
 Nn4 pmirror drive gate_ref vss nmos_lvt l=40n nfin=64 ; follower, wide so that Np3 stays saturated at sc
-R2 gate_ref vss {10.8k*rscale}                         ; ratio to R1 keeps the sum flat in temperature
+R2 gate_ref vss {10.35k*rscale}                        ; ratio to R1 keeps the sum flat in temperature
 
 * Rinj feeds R2 from vdd, so the leg's current falls a little as vdd rises. It trims the
 * slow supply pushing; above the gate filter's corner only the header's own conductance acts.

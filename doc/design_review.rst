@@ -5,7 +5,8 @@ The architecture was reviewed against the requirements before any circuit was dr
 against the specification (R16 to R21), reviewed after the first closed loop (R22 to R28, R34) and after its revised
 operation (R29 to R33), and the dither delay was reviewed before it was built (R35, R36). R37 came from the loop
 bench's comparison. The corners and wire loads were reviewed after they landed (R51 to R63), and the recovery
-and retiming changes before they were built (R64, R65). Each finding was worked
+and retiming changes before they were built (R64, R65). The oscillator's margins were reviewed once the
+specification stood (R66, R67, R71). Each finding was worked
 through with numbers at a concrete failing case, and its fix is part of the design. The last two columns
 give what covers the finding and its status. Closed means the fix is built and the named test or run shows it,
 and the status names that run. Open means the fix or the test or run that must cover it is missing, and the status
@@ -403,10 +404,9 @@ says which.
      - Minor
      - cal_fail above 12 codes.
      - Logic bench ``ratio_above_12_codes`` (thermometer steps at 0.45 of tt, F/K near 14 codes).
-     - Open. ``ratio_above_12_codes`` measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of
-       commit 9dd2223, model). But the tt table's step from fine 15 to 16 is 12.1 codes, and 9 to 11 of 200 cold
-       starts at FCW 12 end there and raise cal_fail, as do 24 to 39 of 200 at FCW 13 on the ss-like table (scan
-       copies of the logic bench, model; see the design failures).
+     - Closed. ``ratio_above_12_codes`` measures 13.6 to 14.3 codes and raises cal_fail without lock (logic bench of
+       commit 9dd2223, model). On the tables drawn from the fits of commit f10a3f3 the largest fine step is 7.0 codes
+       (tt) and 7.4 codes (sc), and ``make cold-start-scan`` gives no cal_fail in 2,000 cold starts (model).
    * - R44
      - A preset start written in standby went to PRESET and was sent back to standby before PRESET ran.
      - Minor
@@ -642,3 +642,43 @@ says which.
        carry shifts it too.
      - Logic bench ``step_before_lock_sc_*`` and ``step_in_lock_sc_*``.
      - Closed. No step case changes a code besides re-acquisition's own step.
+   * - R66
+     - The slowest band misses 3 GHz at ss devices, -10 °C and 0.735 V with rscale and cscale 0.8 (3.089 GHz),
+       and at 0.665 V there (3.079 GHz), because the beta multiplier's current rises as the mobility falls and
+       goes as 1/R².
+     - Serious
+     - The beta multiplier runs in weak inversion (32 and 256 fins), so its current is n·Vt·ln 8 / R, and the
+       summed reference is about 7% lower (R1 9.75k, R2 10.35k).
+     - ``range_low_crossing`` and ``range_low_rc_low``; ``make range-sweep`` over the 48 combinations of devices,
+       temperature, supply, rscale and cscale.
+     - Closed for the bottom of the range. With the reference 11% lower (R1 10.2k, R2 10.8k), ``signoff sim`` of the
+       dco bench on commit d2d8f2c reads 2.845 GHz at the
+       row's crossing (ss, -10 °C, 0.735 V, both passives 0.8) and 2.846 GHz at 0.665 V there, and
+       ``make range-sweep`` on commit f10a3f3 gives 2.845 GHz at worst over 46 of the 48 points (schematic). The top
+       falls to 4.01 GHz at ff devices with rscale 1.2, short of the 4.2 GHz the range is designed to, and two
+       points stopped in the bench (datasheet, range over every combination). That reference put the thermometer
+       bench's worst seed at 4.04 MHz against 4.0, because the 4 GHz code moved to a band with less capacitance,
+       so the resistors were taken 4.3% lower, and the results table gives the row on those.
+   * - R67
+     - R43's status and its failure note quote a 12.1-code fine step and 5 to 20% of cold starts in cal_fail,
+       from tables two redesigns old, and the logic bench's tables come from a ring with 8-fin fine units.
+     - Minor
+     - The tables are drawn again from the model bench's fits at tt and sc by ``make logic-tables``, and the
+       cold-start scan is a make target.
+     - ``make cold-start-scan`` (200 fixed seeds at each FCW of 12 to 16 on both tables).
+     - Closed. On the tables drawn from the fits of commit f10a3f3 (model bench at tt and sc through
+       ``signoff sim``), none of 2,000 cold starts ends in cal_fail or fails to lock within 1,024 cycles, and they
+       lock in 342 to 422 cycles. F/K reads 6.6 to 7.0 codes on the tt table and 5.9 to 7.4 on the sc table.
+   * - R71
+     - The header-and-bias term of random jitter is 2.44, 1.82, 3.22 and 1.95 ps at tt, ss, ff and ``sc``, and
+       random jitter 4.50 ps at ff. The split of the header's current noise at 1 MHz (tt, ``.noise`` of bias and
+       header into a held ring supply) gives 79 of 100 pA/√Hz to the gate filter's resistor, 22 to the header
+       itself (its own flicker 4.6) and about 23 to each bias device.
+     - Serious
+     - The gate filter's resistor is 96k instead of 12k (corner 17 kHz), since above the corner its noise at the
+       gate falls as 1/√R and the bias devices' as 1/(RC). A longer header with twice the fins moved the total
+       by 0.1 dB and was not kept.
+     - The random_jitter row and ``random_jitter_margin`` at every corner; the budget's header term.
+     - Closed. The header term is 1.27 ps at tt, 1.41 ps at ff and 1.03 ps at ``sc``, and random jitter 3.38, 3.44
+       and 3.27 ps (model bench through ``signoff sim``, commits f10a3f3 and 7b24175, estimate). The header's
+       current noise at 1 MHz is 8.2 dB lower at tt.

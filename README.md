@@ -142,6 +142,8 @@ and the tests are
 | `mos-cap` | capacitance per fin of a 20 nm PMOS capacitor at the header gate filter's bias at tt, the figure behind the area estimate's MOS density (`benches/mos_cap.sp`) |
 | `detector-mismatch` | the eight decision points of the TDC by bisection of the reference phase, and the clock duty cycle at the 3 and 4 GHz codes into 40 fF, over 8 fixed seeds of 10 mV threshold mismatch on every device at tt, against the same run without mismatch (`benches/detector_mismatch.py`, datasheet section on mismatch in the detector and the output buffer) |
 | `power-blocks` | supply power of the analog macro by block at tt, ss and ff, at a fixed code within a fine step of 4 GHz with the reference running through the kit driver and the dither code stepping, from ngspice's probes on each block's supply pin (`benches/macro_power.py`, `make -j3 power-blocks` runs the corners at once) |
+| `range-sweep` | fmin, fmax and band overlap of the dco bench's band runs at the 48 combinations of tt, ss and ff devices, -10 and 105 °C, 0.665 and 0.735 V, and rscale and cscale of 0.8 and 1.2, three at once (`benches/range_sweep.py`, about 100 CPU-s a point) |
+| `cold-start-scan` | cold starts of the logic from reset, 200 fixed seeds at each FCW of 12 to 16 on both tables, counting cal_fail, starts without lock within 1,024 cycles and the cycles to lock (`benches/cold_start_scan.py`) |
 
 Four planted faults are patches that `signoff run` applies to a copy of the project. `fault_logic` brings back the old end rule of the fine search, which the logic bench catches. `fault_layout` drops the corner settings from the flow's configuration, so the flow maps and repairs the logic at the platform's default, the fast libraries, alone. The placed bench then reads −0.071 ns of setup slack at the slow libraries (`flow_placed_setup`), against +0.162 ns without the fault. `fault_circuit` swaps the drive of the thermometer cell's large and small varactor pairs, so that every thermometer step lowers the frequency; the oscillator bench at tt then reads a negative thermometer reach (`therm_reach_typical`). `fault_circuit_model` draws the header's reference diode with 16 fins, the size of the beta multiplier's PMOS, instead of 48, so the header mirrors its reference at three times the ratio; the ring supply rises to about 0.53 V, the ring no longer tunes down to 4 GHz, and the ripple run of the model does not lock (`ripple_jitter_typical` reads 4000 ps, the value the bench gives an unlocked run). The two circuit faults are read at tt on the shortest bench that prints their row, which is why those two rows repeat a row of every corner at tt alone.
 
@@ -153,7 +155,7 @@ In lock the phase error is R − D − ½ plus the delay of the dither code in T
 
 Standby parks the ring and keeps every code, the integral and the step estimate, and it freezes the detector and the lock counters. On wake the logic waits two cycles, measures the frequency error over 8 cycles, steps fine (and coarse past an end), checks once, presets the integral, realigns and resumes the PI with boosted gains for 31 cycles. A new FCW runs the whole start-up in any state, the wake's supply wait included, and every change of the active FCW clears the calibrated flag on the same edge, so a standby that cuts the start-up short still leads to the whole start-up on wake. A wake also runs it when the calibrated flag is clear or cal_fail is set. An FCW written in standby acts on wake, and an FCW outside 12 to 16 is refused with fcw_error. A preset start written in standby is held, and runs after the wake's supply wait at the FCW written last.
 
-The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` and `logic_macro_ss.json`, drawn by `make logic-tables` from the model bench fits at tt and at sc, the slow devices at -10 °C), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
+The logic bench (`benches/logic.py`) compiles the RTL with Verilator around a reference-cycle model of the macro: the period from the fitted per-bit increments (`tests/cases/logic_macro_tt.json` and `logic_macro_ss.json`, drawn by `make logic-tables` from the model bench fits at tt and at sc, the slow devices at -10 °C), the count and TDC bits as the macro presents them, the dither delay at 0.6, 1.1 and 1.6 times the nominal step, and seeded phase noise. Each case prints PASS or FAIL, and the bench prints `failures` and `cpu_s`, the CPU time of the build and every case. A case that fails on the present design and is listed in `LISTED_MISSES` of the bench, with its reason, prints MISS instead and is counted in `listed_misses`, not in `failures`, and `signoff/pending` names it. Two cases change the tt table: `band_bottom` opens a 3 ps gap between the FCW 16 band and the next slower one so that the search must leave it by the fine-31 rule, and `ratio_above_12_codes` scales the thermometer steps to 0.45 for an F/K near 14 codes. The same RTL then runs in Icarus with reset held, and `reset_unknowns` counts the outputs that are X or Z.
 
 ## Logic layout
 

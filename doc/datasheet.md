@@ -220,6 +220,69 @@ The commit column gives the head of the tree recorded with each run. The dco, ri
 
 The loop bench's behavioural settle at sc is recorded outside CI too (`make settle-sc`, model). At FCW 16 the loop holds lock from cycle 39 after one re-acquisition step (coarse 6, fine 20 to 19), and at FCW 13 from cycle 39 after one re-acquisition step of two fine codes (coarse 10, fine 12 to 10).
 
+## Range over every combination
+
+`make range-sweep` runs the dco bench's band runs at the 48 combinations of tt, ss and ff devices, -10 and 105 °C, 0.665 and 0.735 V, and rscale and cscale of 0.8 and 1.2 each (schematic, `benches/range_sweep.py`, three points at once). The range is designed to 2.85 GHz at the bottom and 4.2 GHz at the top of the range at every point. The table gives the run on commit f10a3f3 (5,583 CPU-s) beside the same sweep on commit 8ee0d72, before the bias was changed (4,812 CPU-s). On commit f10a3f3 the reference was 11% below the old one (R1 10.2k, R2 10.8k). The thermometer bench then read a worst step of 4.04 MHz at tt against 4.0 (`signoff sim`, commit d2d8f2c), because the 4 GHz code of the slowest seed moved to coarse 0, where K is largest, so the design now takes R1 9.75k and R2 10.35k, 7% below the old reference, and the sweep has not been run again on those. By the measured slope (fmin moved as the current to the power 0.72) the bottom moves up by about 3%, to about 2.93 GHz at worst, and the top at ff with rscale 1.2 to about 4.1 GHz (estimate).
+
+| Devices | Temp (°C) | Supply (V) | rscale | cscale | fmin (GHz) | fmax (GHz) | Overlap (steps) | fmin, fmax before (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -10 | 0.665 | 0.8 | 0.8 | 2.765 | 5.973 | 1.548 | 2.979, 6.388 |
+| tt | -10 | 0.665 | 0.8 | 1.2 | 2.254 | 5.992 | 0.7557 | 2.432, 6.408 |
+| tt | -10 | 0.665 | 1.2 | 0.8 | 2.009 | 4.461 | 1.614 | 2.143, 4.732 |
+| tt | -10 | 0.665 | 1.2 | 1.2 | 1.631 | 4.477 | 0.8151 | 1.741, 4.749 |
+| tt | -10 | 0.735 | 0.8 | 0.8 | 2.762 | 5.964 | 1.843 | 2.981, 6.389 |
+| tt | -10 | 0.735 | 0.8 | 1.2 | 2.261 | 5.985 | 0.9635 | 2.443, 6.409 |
+| tt | -10 | 0.735 | 1.2 | 0.8 | 2.014 | 4.47 | 1.84 | 2.151, 4.746 |
+| tt | -10 | 0.735 | 1.2 | 1.2 | 1.642 | 4.487 | 0.971 | 1.754, 4.763 |
+| tt | 105 | 0.665 | 0.8 | 0.8 | 2.691 | 5.618 | 1.577 | 2.928, 6.054 |
+| tt | 105 | 0.665 | 0.8 | 1.2 | 2.207 | 5.63 | 0.7656 | 2.406, 6.067 |
+| tt | 105 | 0.665 | 1.2 | 0.8 | 1.994 | 4.288 | 1.627 | 2.141, 4.574 |
+| tt | 105 | 0.665 | 1.2 | 1.2 | 1.626 | 4.299 | 0.7962 | 1.748, 4.585 |
+| tt | 105 | 0.735 | 0.8 | 0.8 | 2.708 | 5.66 | 1.798 | 2.956, 6.12 |
+| tt | 105 | 0.735 | 0.8 | 1.2 | 2.226 | 5.673 | 0.9213 | 2.435, 6.133 |
+| tt | 105 | 0.735 | 1.2 | 0.8 | 2.008 | 4.321 | 1.801 | 2.161, 4.617 |
+| tt | 105 | 0.735 | 1.2 | 1.2 | 1.642 | 4.332 | 0.9246 | 1.768, 4.628 |
+| ss | -10 | 0.665 | 0.8 | 0.8 | 2.845 | 6.332 | 0.9598 | 3.079, 6.794 |
+| ss | -10 | 0.665 | 0.8 | 1.2 | 2.292 | 6.348 | 0.3329 | 2.484, 6.811 |
+| ss | -10 | 0.665 | 1.2 | 0.8 | 2.08 | 4.763 | 1.054 | 2.228, 5.072 |
+| ss | -10 | 0.665 | 1.2 | 1.2 | 1.668 | 4.777 | 0.4096 | 1.788, 5.087 |
+| ss | -10 | 0.735 | 0.8 | 0.8 | 2.845 | 6.331 | 1.238 | 3.089, 6.815 |
+| ss | -10 | 0.735 | 0.8 | 1.2 | 2.301 | 6.349 | 0.5365 | 2.502, 6.833 |
+| ss | -10 | 0.735 | 1.2 | 0.8 | 2.083 | 4.768 | 1.277 | 2.236, 5.085 |
+| ss | -10 | 0.735 | 1.2 | 1.2 | 1.677 | 4.784 | 0.569 | 1.801, 5.102 |
+| ss | 105 | 0.665 | 0.8 | 0.8 | 2.73 | 5.864 | 1.01 | 2.985, 6.338 |
+| ss | 105 | 0.665 | 0.8 | 1.2 | 2.215 | 5.874 | 0.3692 | 2.429, 6.349 |
+| ss | 105 | 0.665 | 1.2 | 0.8 | 2.036 | 4.512 | 1.08 | 2.2, 4.837 |
+| ss | 105 | 0.665 | 1.2 | 1.2 | 1.641 | 4.521 | 0.4185 | 1.776, 4.847 |
+| ss | 105 | 0.735 | 0.8 | 0.8 | 2.757 | 5.93 | 1.223 | 3.031, 6.446 |
+| ss | 105 | 0.735 | 0.8 | 1.2 | 2.242 | 5.942 | 0.5131 | 2.472, 6.458 |
+| ss | 105 | 0.735 | 1.2 | 0.8 | stopped | stopped | stopped | 2.223, 4.892 |
+| ss | 105 | 0.735 | 1.2 | 1.2 | 1.658 | 4.56 | 0.5331 | 1.799, 4.903 |
+| ff | -10 | 0.665 | 0.8 | 0.8 | 2.632 | 5.521 | 2.38 | 2.821, 5.879 |
+| ff | -10 | 0.665 | 0.8 | 1.2 | 2.178 | 5.542 | 1.339 | 2.337, 5.9 |
+| ff | -10 | 0.665 | 1.2 | 0.8 | 1.903 | 4.105 | 2.444 | 2.022, 4.338 |
+| ff | -10 | 0.665 | 1.2 | 1.2 | 1.569 | 4.121 | 1.363 | 1.668, 4.356 |
+| ff | -10 | 0.735 | 0.8 | 0.8 | 2.626 | 5.506 | 2.704 | 2.818, 5.869 |
+| ff | -10 | 0.735 | 0.8 | 1.2 | 2.183 | 5.528 | 1.572 | 2.345, 5.892 |
+| ff | -10 | 0.735 | 1.2 | 0.8 | stopped | stopped | stopped | 2.028, 4.35 |
+| ff | -10 | 0.735 | 1.2 | 1.2 | 1.58 | 4.13 | 1.552 | 1.68, 4.367 |
+| ff | 105 | 0.665 | 0.8 | 0.8 | 2.599 | 5.273 | 2.377 | 2.809, 5.652 |
+| ff | 105 | 0.665 | 0.8 | 1.2 | 2.161 | 5.286 | 1.328 | 2.339, 5.665 |
+| ff | 105 | 0.665 | 1.2 | 0.8 | 1.92 | 4.01 | 2.392 | 2.048, 4.252 |
+| ff | 105 | 0.665 | 1.2 | 1.2 | 1.588 | 4.021 | 1.35 | 1.696, 4.263 |
+| ff | 105 | 0.735 | 0.8 | 0.8 | 2.608 | 5.298 | 2.641 | 2.825, 5.69 |
+| ff | 105 | 0.735 | 0.8 | 1.2 | 2.175 | 5.312 | 1.517 | 2.359, 5.704 |
+| ff | 105 | 0.735 | 1.2 | 0.8 | 1.931 | 4.036 | 2.612 | 2.063, 4.285 |
+| ff | 105 | 0.735 | 1.2 | 1.2 | 1.602 | 4.047 | 1.499 | 1.713, 4.297 |
+
+| Worst point | Before | After |
+|---|---|---|
+| Highest fmin | 3.089 GHz (ss, -10 °C, 0.735 V, rscale and cscale 0.8) | 2.845 GHz (ss, -10 °C, 0.665 V, rscale and cscale 0.8) |
+| Lowest fmax | 4.252 GHz (ff, 105 °C, 0.665 V, rscale 1.2, cscale 0.8) | 4.010 GHz (the same point) |
+| Least overlap | 0.312 steps (ss, -10 °C, 0.665 V, rscale 0.8, cscale 1.2) | 0.333 steps (the same point) |
+
+The beta multiplier now runs in weak inversion, so its current goes as n·Vt·ln 8 / R1 instead of rising as the mobility falls, and the reference current is about 11% lower. On commit f10a3f3 the bottom of the range is within 2.85 GHz at every point that ran. The top is not within 4.2 GHz: the resistors' spread still moves the current by about 1.56 times from rscale 0.8 to 1.2, and the lower current costs the top what it gains at the bottom. At ff devices with rscale 1.2 the top reads 4.01 to 4.13 GHz, which meets the 4.0 GHz of range_high with as little as 0.3% to spare. Two points stopped, ss at 105 °C and 0.735 V and ff at -10 °C and 0.735 V, both with rscale 1.2 and cscale 0.8. After time-step collapses in the band run the bench's start check refused the run, while the saved waveform of the last try shows a1 and b1 swinging 0 to 0.375 V in opposition (correlation -1.00) for the whole 25 ns. Their figures are missing. Before the change the same two points read 4.89 and 4.35 GHz at the top.
+
 ## Mismatch in the detector and the output buffer
 
 The TDC's eight decision points and the clock's duty cycle depend on matched pairs, in the StrongARM flops and in the output buffer's level restorer. `make detector-mismatch` measures both at tt over 8 fixed seeds of threshold mismatch (schematic, commit 34ee02a). Each seed draws a threshold shift of 10 mV sigma (`delvtrand`) for every device of the bias, the oscillator with its header, banks and thermometer, the reference buffer, the dither delay, the eight flops and the output buffer, from the seed and the instance's place in the macro. The same deck without mismatch is the reference. The counter and the retime are left out of the deck, so their load on p0, p2 and ref_tdc is missing in both.

@@ -238,7 +238,7 @@ The entries below come from the logic bench (model), run on the worktree while t
 
 **Carry kick from the fine bank's steps.** With the fine step moved to the edge on which the shifted integral reaches the thermometer, the drift ramp read −0.15 to −0.28 LSB of true error around the carry from fine 29 to 30, but −0.93 to −1.10 LSB around the carry from 30 to 31 (`drift_ramp_carries` at the three dither steps, per-cycle dumps). The preset F is the step from 29 to 30, which moves bits 0 and 1 (1.42 ps in the tt table), while 30 to 31 moves bit 0 alone (1.22 ps). The shift then leaves about 0.9 thermometer code of frequency error, and the proportional path holds about 0.9 LSB of phase until the integral has pulled it in. The PI now runs boosted for 16 cycles after each fine carry, and the second carry reads −0.47 to −0.61 LSB. With the old timing the first carry read +1.30 to +1.41 LSB.
 
-**F/K above 12 codes at the major carry.** In the tt table the step from fine 15 to 16 is 2.34 ps against 0.193 ps for a thermometer code, which is 12.1 codes, so a start-up that ends on fine 15 raises cal_fail under the 12-code limit of R43. At FCW 12 the target lies 4.2 MHz from fine 14 and 6.8 MHz from fine 15, and an 8-cycle reading resolves 3.9 MHz, so the search ends on 15 now and then. A copy with alpha and rho at 0.8 of their values ended `fcw_change_16_to_12` on coarse 6, fine 15 with a measured F/K of 12.4 and cal_fail. Over 200 seeds of cold starts at each FCW and dither step (copies of the logic bench with a scan case), 9 to 11 starts at FCW 12 on the tt table ended in cal_fail, all on fine 15, and 24 to 39 at FCW 13 on the ss-like table, all on fine 11, whose upper step of 11.7 codes reads above 12 with the measurement's noise. Every other FCW gave none, and the old limit of 16 codes gave none anywhere. With FCW 12 written after a wake, `fcw_after_wake_3` also ended on fine 15 with cal_fail (copy of the logic bench), so those cases write FCW 13, whose lock code lies 0.5 MHz from the target. This is not fixed. The ss-like table also has 15.4 codes at its major carry and 12.3 codes across bit 3, and the bench's own cold starts pass because their lock codes avoid these steps. A fine bank whose steps stay well within 12 codes, or a limit with room for the measurement's noise, would clear it.
+**F/K above 12 codes at the major carry.** In the tt table the step from fine 15 to 16 is 2.34 ps against 0.193 ps for a thermometer code, which is 12.1 codes, so a start-up that ends on fine 15 raises cal_fail under the 12-code limit of R43. At FCW 12 the target lies 4.2 MHz from fine 14 and 6.8 MHz from fine 15, and an 8-cycle reading resolves 3.9 MHz, so the search ends on 15 now and then. A copy with alpha and rho at 0.8 of their values ended `fcw_change_16_to_12` on coarse 6, fine 15 with a measured F/K of 12.4 and cal_fail. Over 200 seeds of cold starts at each FCW and dither step (copies of the logic bench with a scan case), 9 to 11 starts at FCW 12 on the tt table ended in cal_fail, all on fine 15, and 24 to 39 at FCW 13 on the ss-like table, all on fine 11, whose upper step of 11.7 codes reads above 12 with the measurement's noise. Every other FCW gave none, and the old limit of 16 codes gave none anywhere. With FCW 12 written after a wake, `fcw_after_wake_3` also ended on fine 15 with cal_fail (copy of the logic bench), so those cases write FCW 13, whose lock code lies 0.5 MHz from the target. The ss-like table also has 15.4 codes at its major carry and 12.3 codes across bit 3, and the bench's own cold starts pass because their lock codes avoid these steps. A fine bank whose steps stay well within 12 codes, or a limit with room for the measurement's noise, would clear it. Those tables are two redesigns old. On the tables drawn from the fits of commit f10a3f3 (model bench at tt and sc through `signoff sim`) the largest fine step is 7.0 codes on the tt table and 7.4 on the sc table, and `make cold-start-scan` (200 fixed seeds at each FCW of 12 to 16 on both) gives no cal_fail and no start without lock within 1,024 cycles in 2,000 cold starts, locking in 342 to 422 cycles.
 
 **Band move at the edge of the reach.** In a first version of `band_bottom`, with a 3 ps gap below the FCW 16 band and the target 12 MHz above the slower band's top, one seed ended in cal_fail at the ff-like dither step. The coarse search kept the slower band, its 8-cycle residual read beyond the 15.6 MHz window of the lowest K at FCW 16, the search moved one band faster, that band was beyond reach at fine 31, and a second move is not allowed. The thermometer itself reaches about 21 MHz there. The case now puts the target 10 MHz above the band top, and the window and the single band move stay as they are.
 
@@ -344,3 +344,14 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 ## Oscillator margin
 
 **Thermometer reach short of 1.2 with smaller pairs.** The reach is now read at the lock codes of FCW 12 to 16, with K taken at each code, and the old cell gives 1.005 at tt, least at FCW 14 (oscillator bench at tt, `signoff sim`, commit 8df0ed3, schematic). A cell with pairs of 8 and 2 fins, 6 fins apart against 5, and a fixed half-on, half-off load in place of the fins removed, read K 3.25 MHz and reach 1.197 at tt with the range unchanged (fmin 2.2265, fmax 5.3569 GHz). But the thermometer bench's worst seed rose to 4.23 MHz against the 4.0 MHz limit (mean 3.32, σ 0.54 MHz, 8 seeds, `signoff sim` at tt on a trial copy). The smaller pairs matched well within a seed (seed 202 spans 2.44 to 2.57 MHz against 1.91 to 2.33 MHz before), so the spread is between seeds. Threshold mismatch on the bias and ring moves the 4 GHz code from coarse 1 to coarse 9, and K at a fixed frequency goes as one over the ring's total capacitance, so seed 808 (coarse 1) reads 4.2 MHz and seed 202 (coarse 9) 2.5 MHz. The cell is kept as it was. The reach needs either a smaller spread of the ring's frequency under mismatch or smaller fine steps with a smaller coarse step to keep the band overlap.
+
+**Header term set by the gate filter's resistor, not the header's flicker.** A header of 80 nm with twice the fins, and its reference diode with it, moved the header's current noise at 1 MHz by 0.1 dB (`.noise` of bias and header into a ring supply held at 0.40 V, tt). The split by source gave 79 of the total 100 pA/√Hz to the 12k filter resistor's thermal noise, 22 to the header (4.6 of it flicker) and about 23 to each bias device. The resistor is now 96k. Its noise at the gate falls as 1/√R above the corner and the bias devices' as 1/(RC), and the header's current noise at 1 MHz is 39.1, 27.4, 64.5 and 41.9 pA/√Hz at tt, ss, ff and `sc` against 100.2, 61.4, 177.9 and 106.7 (same decks). At 10 MHz the header's own thermal noise sets the level, and the gain is 0.3 to 1.6 dB. The gate settles with a time constant of 9.6 µs instead of 1.2 µs after power-up.
+
+**Band-bottom case on bit 0.** On the tables drawn from the new fits the FCW 16 band at tt is coarse 2, and the logic bench's `band_bottom` added its 3 ps gap to coarse bit 0, which slowed band 3 past band 4 because the bands overlap by more than a step. The search then rightly ended in band 4 against the expected 3. The case now puts the slower band on the first multiple of 4 past the FCW 16 band, where the gap slows four bands together.
+
+**Relock over 64 cycles on the sc table.** On the table drawn from the sc fit of commit f10a3f3 the logic bench's `step_before_lock_sc_fcw13_minus` relocks 68 cycles after its 16-LSB step, against the case's 64. This is the weakness of re-acquisition's frequency measurement under a phase step (design review R68), which the old table did not reach. The case stays in as a listed miss of the logic bench.
+
+**Top of the range short of 4.2 GHz at ff devices with high resistors.** The bias of weak inversion with an 11% lower reference puts the bottom of the range at or below 2.845 GHz at every point of `make range-sweep` (commit f10a3f3, schematic), but the top reads 4.01 to 4.13 GHz at ff devices with rscale 1.2, against the 4.2 GHz the range is designed to (4.25 GHz before the change at the worst point). The current still moves about 1.56 times over the resistors' spread, because both the beta multiplier and the Vgs/R leg go as 1/R. Moving one end now moves the other, so the next step is a reference that does not follow the resistors, or more tuning ratio in the banks with the fine bank's span kept above the coarse step.
+
+**Thermometer step over 4 MHz with the lower reference.** With the reference 11% lower (R1 10.2k, R2 10.8k) the thermometer bench's worst seed read 4.04 MHz against the 4.0 MHz limit (seed 808, mean 2.97 MHz, σ 0.51 MHz over 8 seeds, `signoff sim` at tt, commit d2d8f2c, schematic), against 3.73 MHz before. A slower ring puts the 4 GHz code in a band with less capacitance, and K at a fixed frequency goes as one over that capacitance, so seed 808 moved from coarse 1 to coarse 0. The resistors are now 4.3% lower (R1 9.75k, R2 10.35k), which by the same scaling puts the worst seed near 3.87 MHz and the bottom of the range at the crossing near 2.93 GHz (estimate), and the CI run reads both.
+
