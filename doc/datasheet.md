@@ -22,54 +22,54 @@ The table holds every row of the specification and of the project with its condi
 <!-- atarin.datasheet results -->
 | Row | Condition | Limit | tt | ss | ff | sc | Worst margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | Lowest frequency, every bank on | ≤ 3 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.182 | schematic | dco |
-| range_high | Highest frequency, every bank off | ≥ 4 GHz | 5.35 | 4.847 | 5.869 | 6.811 | 0.847 | schematic | dco |
-| range_low_crossing | Lowest frequency, every bank on, ss devices at -10 C and 0.735 V with rscale and cscale 0.8 | ≤ 3 GHz | – | 3.089 | – | – | -0.0894 | schematic | dco, temp = -10, vdd = 0.735, rscale = 0.8, cscale = 0.8 |
-| band_overlap | Least overlap of adjacent coarse bands, as a share of the coarse step | ≥ 0.25 steps | 1.223 | 0.408 | 2.708 | 0.313 | 0.063 | schematic | dco |
-| pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.1573 | 0.222 | 0.146 | 0.2366 | 0.263 | schematic | dco |
-| therm_step | Largest thermometer step over codes and mismatch seeds | ≤ 4 MHz | 3.725 | – | – | – | 0.275 | schematic | therm |
+| range_low | Lowest frequency, every bank on | ≤ 3 GHz | 2.144 | 1.7 | 2.723 | 2.374 | 0.277 | schematic | dco |
+| range_high | Highest frequency, every bank off | ≥ 4 GHz | 5.176 | 4.664 | 5.69 | 6.547 | 0.664 | schematic | dco |
+| range_low_crossing | Lowest frequency, every bank on, ss devices at -10 C and 0.735 V with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.946 | – | – | 0.0536 | schematic | dco, temp = -10, vdd = 0.735, rscale = 0.8, cscale = 0.8 |
+| band_overlap | Least overlap of adjacent coarse bands, as a share of the coarse step | ≥ 0.25 steps | 1.224 | 0.414 | 2.705 | 0.3239 | 0.0739 | schematic | dco |
+| pushing | Supply pushing, worst code, per 1% of supply | ≤ 0.5 %/% | 0.1572 | 0.1849 | 0.1324 | 0.2032 | 0.297 | schematic | dco |
+| therm_step | Largest thermometer step over codes and mismatch seeds | ≤ 4 MHz | 3.9 | – | – | – | 0.0998 | schematic | therm |
 | therm_monotonic | Thermometer steps that do not raise the frequency, over codes and mismatch seeds | ≤ 0 steps | 0 | – | – | – | 0 | schematic | therm |
-| power | Supply power at 4 GHz, every analog block | ≤ 30 mW | 1.67 | – | – | – | 28.3 | schematic | loop |
+| power | Supply power at 4 GHz, every analog block | ≤ 30 mW | 1.596 | – | – | – | 28.4 | schematic | loop |
 | lock_typical | Loop locks: settling run on fitted blocks and ten reference cycles on transistors | ≥ 1 | 1 | – | – | – | 0 | schematic and model | loop |
 | lock_corners | Loop locks at every corner | ≥ 1 | 1 | 1 | 1 | – | 0 | schematic and model | loop |
-| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 6.84 | 3.11 | 25.32 | – | -5.32 | model and schematic | loop |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.954 | 3.68 | 4.501 | 3.635 | 0.499 | estimate | model |
-| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 9.778 | 10.11 | 10.36 | 11.59 | 23.4 | model | model |
-| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 35 | 30 | 28 | 30 | 93 | model | model |
-| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.875 | 4.902 | 4.797 | 4.877 | 1.8 | model | model |
+| model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 15.52 | 2.28 | 1.08 | – | 4.48 | model and schematic | loop |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.36 | 3.389 | 3.46 | 3.213 | 1.54 | estimate | model |
+| ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 10.43 | 10.62 | 10.01 | 8.78 | 24.4 | model | model |
+| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 32 | 48 | 28 | 32 | 80 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.749 | 4.799 | 4.968 | 4.818 | 1.75 | model | model |
 | logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | 0 | – | – | – | 0 | routed logic | flow |
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.28 | – | – | – | 0.28 | routed logic | flow |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.027 | – | – | – | 0.027 | routed logic | flow |
-| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 9.778 | 10.11 | 10.36 | 11.59 | 8.41 | model | model |
-| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.362 | 1.498 | 1.394 | 1.558 | 1.44 | model | model |
-| range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.224 | 1.775 | 2.816 | 2.483 | 0.184 | schematic | dco, wire = 2 |
-| range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.238 | 4.735 | 5.764 | 6.651 | 0.735 | schematic | dco, wire = 2 |
-| band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.257 | 0.4278 | 2.789 | 0.3313 | 0.0813 | schematic | dco, wire = 2 |
-| pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.1566 | 0.2247 | 0.1462 | 0.2367 | 0.263 | schematic | dco, wire = 2 |
-| random_jitter_margin (stretch) | Random jitter with a fifth of the limit to spare, stretch | ≤ 4 ps | 3.954 | 3.68 | 4.501 | 3.635 | -0.501 | estimate | model |
-| range_low_margin (stretch) | Lowest frequency with 5% to spare, stretch | ≤ 2.85 GHz | 2.225 | 1.776 | 2.818 | 2.484 | 0.0323 | schematic | dco |
+| ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 10.43 | 10.62 | 10.01 | 8.78 | 9.38 | model | model |
+| cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.374 | 1.498 | 1.37 | 1.498 | 1.5 | model | model |
+| range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.143 | 1.699 | 2.721 | 2.373 | 0.279 | schematic | dco, wire = 2 |
+| range_high_wire2 (stretch) | Highest frequency with every wire load doubled | ≥ 4 GHz | 5.067 | 4.556 | 5.587 | 6.392 | 0.556 | schematic | dco, wire = 2 |
+| band_overlap_wire2 (stretch) | Coarse band overlap with every wire load doubled | ≥ 0.25 steps | 1.258 | 0.4334 | 2.788 | 0.3422 | 0.0922 | schematic | dco, wire = 2 |
+| pushing_wire2 (stretch) | Supply pushing with every wire load doubled | ≤ 0.5 %/% | 0.158 | 0.1844 | 0.1327 | 0.2033 | 0.297 | schematic | dco, wire = 2 |
+| random_jitter_margin (stretch) | Random jitter with a fifth of the limit to spare, stretch | ≤ 4 ps | 3.36 | 3.389 | 3.46 | 3.213 | 0.54 | estimate | model |
+| range_low_margin (stretch) | Lowest frequency with 5% to spare, stretch | ≤ 2.85 GHz | 2.144 | 1.7 | 2.723 | 2.374 | 0.127 | schematic | dco |
 | frac_lock | Cold lock from reset at a fractional FCW, within 3 us | ≥ 1 | pending | pending | pending | pending | pending | model | model |
 | frac_random_jitter | Random jitter at a fractional FCW, 10 kHz to 100 MHz, rms | ≤ 5 ps | pending | pending | pending | pending | pending | estimate | model |
 | frac_spur | Worst fractional spur over the fraction set, decision points of the worst of 8 mismatch seeds after the logic's correction | ≤ -40 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_spur_stretch (stretch) | Worst fractional spur, stretch | ≤ -50 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_accuracy | Worst mean frequency error over 65,536 reference cycles across the fraction set (RTL) | ≤ 0.1 ppm | pending | – | – | – | pending | RTL | logic |
-| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 60 | 81 | 63 | 69 | 47 | model | model |
-| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.121 | 1.229 | 1.036 | 1.481 | 0.119 | model against estimate | model |
-| therm_reach | Thermometer span 15K over twice the largest fine step around the 4 GHz code | ≥ 1 | 1.058 | 1.097 | 1.05 | 1.097 | 0.0504 | schematic | dco |
-| therm_reach_typical | Thermometer reach as therm_reach, at tt | ≥ 1 | 1.058 | – | – | – | 0.0575 | schematic | dco |
-| clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.05 | 49.61 | 50.05 | 50.1 | 4.61 | schematic | dco |
-| clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.06 | 49.51 | 50.09 | 50.11 | 4.51 | schematic | dco |
+| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 63 | 81 | 63 | 75 | 47 | model | model |
+| random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.091 | 1.18 | 0.8623 | 1.217 | 0.312 | model against estimate | model |
+| therm_reach | Thermometer span 15K over twice the largest fine step beside each lock code of FCW 12 to 16, K at that code, least of the five | ≥ 1.2 | 1.047 | 1.044 | 1.024 | 0.977 | -0.223 | schematic | dco |
+| therm_reach_typical | Thermometer reach as therm_reach, at least one fine step, at tt | ≥ 1 | 1.047 | – | – | – | 0.0467 | schematic | dco |
+| clock_duty_3g | Duty cycle of clk_out at the 40 fF spine, 3 GHz code | 45 to 55 % | 50.02 | 49.61 | 50.07 | 50.15 | 4.61 | schematic | dco |
+| clock_duty_4g | Duty cycle of clk_out at the 40 fF spine, 4 GHz code | 45 to 55 % | 50.07 | 49.51 | 50.09 | 50.13 | 4.51 | schematic | dco |
 | counter_fmax | Counter steps other than +1 at the fastest code, at the nominal and the 1% high and low supply | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic | dco |
 | ring_start_park | Ring starts in its differential mode when park is released | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
 | ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
-| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.985 | – | – | 0.0149 | schematic | dco, rscale = 0.8, cscale = 0.8 |
-| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 9.778 | – | – | – | 25.2 | model | ripple |
+| range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.82 | – | – | 0.18 | schematic | dco, rscale = 0.8, cscale = 0.8 |
+| ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 10.43 | – | – | – | 24.6 | model | ripple |
 | flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.162 | – | – | – | 0.162 | placed logic | flow_placed |
 | flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.029 | – | – | – | 0.029 | placed logic | flow_placed |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 0a1fd77.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 28942a7.
 <!-- end atarin.datasheet results -->
 
 The tables are regenerated by `make datasheet-tables RUN="the .ci/run on a clean clone of commit X"` from `build/signoff/atarin/spec/values.csv`, which also writes the README's table. It fails on a garbled line of values.csv and on a row with no figure at a corner where it is held, unless the row is pending.
@@ -98,12 +98,12 @@ Nothing analog is drawn, so range, band overlap and pushing are rerun with every
 <!-- atarin.datasheet wire -->
 | Row | Limit | tt ×1 / ×2 (move) | ss ×1 / ×2 (move) | ff ×1 / ×2 (move) | sc ×1 / ×2 (move) |
 |---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 0.775 / 0.776 (+0.0012) | 1.22 / 1.23 (+0.0008) | 0.182 / 0.184 (+0.0015) | 0.516 / 0.517 (+0.0009) |
-| range_high | ≥ 4 GHz | 1.35 / 1.24 (-0.11) | 0.847 / 0.735 (-0.11) | 1.87 / 1.76 (-0.11) | 2.81 / 2.65 (-0.16) |
-| band_overlap | ≥ 0.25 steps | 0.973 / 1.01 (+0.034) | 0.158 / 0.178 (+0.02) | 2.46 / 2.54 (+0.081) | 0.063 / 0.0813 (+0.018) |
-| pushing | ≤ 0.5 %/% | 0.343 / 0.343 (+0.00063) | 0.278 / 0.275 (-0.0027) | 0.354 / 0.354 (-0.00025) | 0.263 / 0.263 (-8e-05) |
+| range_low | ≤ 3 GHz | 0.856 / 0.857 (+0.0011) | 1.3 / 1.3 (+0.0007) | 0.277 / 0.279 (+0.0019) | 0.626 / 0.627 (+0.001) |
+| range_high | ≥ 4 GHz | 1.18 / 1.07 (-0.11) | 0.664 / 0.556 (-0.11) | 1.69 / 1.59 (-0.1) | 2.55 / 2.39 (-0.15) |
+| band_overlap | ≥ 0.25 steps | 0.974 / 1.01 (+0.034) | 0.164 / 0.183 (+0.019) | 2.46 / 2.54 (+0.082) | 0.0739 / 0.0922 (+0.018) |
+| pushing | ≤ 0.5 %/% | 0.343 / 0.342 (-0.00075) | 0.315 / 0.316 (+0.00055) | 0.368 / 0.367 (-0.00033) | 0.297 / 0.297 (-7e-05) |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 0a1fd77.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 28942a7.
 <!-- end atarin.datasheet wire -->
 
 Doubling the wire loads lowers the highest frequency by 0.10 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.1 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net. The overlap grows by 0.02 to 0.08 of a step.
@@ -468,18 +468,31 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 | Source, ps rms at FCW 12 (the worse FCW at every corner) | tt | ss | ff | sc |
 |---|---|---|---|---|
 | TDC quantization, T/8, white with the dither | 2.97 | 3.01 | 3.01 | 2.98 |
-| Header and bias current noise, after the gate filter | 2.44 | 1.82 | 3.22 | 1.95 |
+| Header and bias current noise, after the gate filter | 1.24 | 1.12 | 1.44 | 1.03 |
 | Ring devices, thermal and flicker | 0.77 | 0.96 | 0.65 | 0.60 |
 | Thermometer quantization after the sigma-delta | 0.55 | 0.51 | 0.61 | 0.35 |
 | Dither delay left after the subtraction | 0.05 | 0.10 | 0.03 | 0.13 |
 | Reference path and dither delay edges | 0.03 | 0.08 | 0.02 | 0.08 |
-| Total, FCW 12 (`rj_ps`) | 3.95 | 3.68 | 4.50 | 3.64 |
+| Total, FCW 12 (`rj_ps`) | 3.36 | 3.39 | 3.46 | 3.21 |
 | Total, FCW 16 | 3.39 | 3.05 | 4.06 | 3.08 |
 | Seeded behavioural run sized from the budget, before it started at lock | 4.81 | 5.71 | 6.40 | 2.79 |
 | Seeded behavioural run from the lock state, rms of four windows (`rj_model_ps`) | 2.49 | 2.75 | 2.20 | 2.55 |
 | Budget's figure for that run (`rj_model_budget_ps`) | 2.15 | 2.08 | 2.21 | 1.96 |
 
-All figures are estimates from the model bench. The totals by source come from the CI run above. The seeded behavioural run at FCW 16 checks the loop shaping: its oscillator carries seeded ring and header noise sized from the budget, and the run's timing at the reference edges is compared with the budget's figure for the same noise, band and quantizers.
+All figures are estimates from the model bench. The header and total rows come from the `.ci/run` on a clean clone of commit 28942a7, with the gate filter's resistor at 96k, and the other rows from the CI run above, before it (2.44, 1.82, 3.22 and 1.95 ps for the header and 3.95, 3.68, 4.50 and 3.64 ps in all then).
+
+The free-running phase noise of the ring at its FCW 12 code (about 3 GHz), from the same budget inputs in the `.ci/run` of commit 28942a7 (estimate), in dBc/Hz:
+
+| Offset, source | tt | ss | ff | sc |
+|---|---|---|---|---|
+| 1 MHz, ring devices | -97.5 | -95.3 | -98.6 | -99.6 |
+| 1 MHz, header and bias | -91.0 | -92.9 | -88.5 | -92.7 |
+| 1 MHz, both | -90.1 | -90.9 | -88.1 | -91.9 |
+| 10 MHz, ring devices | -117.6 | -115.4 | -118.7 | -119.7 |
+| 10 MHz, header and bias | -116.0 | -115.6 | -116.5 | -117.7 |
+| 10 MHz, both | -113.7 | -112.5 | -114.5 | -115.6 |
+
+Before the gate filter's resistor went from 12k to 96k, the budget gave -82.9 dBc/Hz at 1 MHz and -113.5 dBc/Hz at 10 MHz at tt. The ring's figure of merit, L(1 MHz) less 20 log(f0/1 MHz) plus 10 log(P/1 mW), with P taken as 0.88 of the loop bench's macro power (the share of the ring, banks, bias and header in `make power-blocks` at tt), is about -158 dB at tt, -160 dB at ss and -155 dB at ff (estimate). The bound for a ring of inverters of that power is about -165 dB at room temperature, from the minimum phase noise derived in "Phase Noise and Jitter in CMOS Ring Oscillators" (A. A. Abidi, IEEE Journal of Solid-State Circuits, 2006), in its section on the minimum phase noise of a ring. The seeded behavioural run at FCW 16 checks the loop shaping: its oscillator carries seeded ring and header noise sized from the budget, and the run's timing at the reference edges is compared with the budget's figure for the same noise, band and quantizers.
 
 The first version of that run read 1.35 to 2.84 times the budget (the first of the last three lines). It preset the integral at 7.5 codes, while lock needs 4.9 codes at tt, so its window after 48 cycles still held the pull-in. With the noise scaled to zero the same run read 4.95 ps at tt (a trial run recorded in the design review, finding R51). The run now starts from the lock state, with the integral at the fractional thermometer code that puts the fitted oscillator at FCW x 250 MHz, and it takes the rms of four windows of 128 cycles after the same 48-cycle settle. At tt it read 2.95 ps against a budget of 2.21 ps, a ratio of 1.34, before the retiming, and 2.68 ps against 2.15 ps, a ratio of 1.25, after it (model bench at tt through `signoff sim`, seed 41017). The CI run gives it at every corner.
 
