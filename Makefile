@@ -20,7 +20,8 @@ LOGIC_VERILATOR := verilator --cc --Mdir $(LOGIC_BUILD)/obj --prefix Vlng --top-
 
 .PHONY: all setup build model logic test loop model-bench settle-sc logic-bench therm therm-wire2 signoff ci ring-start \
   tdc-sweep crossings spread dither count-capture plots synth-timing logic-power flow layout-plot dco-plot dco-runs jitter-plot wake-plot \
-  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap detector-mismatch power-blocks clean
+  datasheet-tables logic-tables jitter-seeds detector-errors area mos-cap detector-mismatch power-blocks \
+  bw-scatter ripple-transfer clean
 
 all: build
 
@@ -259,6 +260,17 @@ logic-tables:
 # cal_fail, no lock within 1,024 cycles, and the cycles to lock
 cold-start-scan:
 	$(PYTHON) benches/cold_start_scan.py build/cold_start_scan
+
+# the model bench with two more FCW 16 windows on other tone seeds and a window with the dither
+# off (bw_scatter_pct, bw_dither_off_mhz), at RUN_CORNER (tt by default)
+RUN_CORNER ?= tt
+bw-scatter: build
+	ATARIN_MODEL_SCATTER=1 $(SIGNOFF) sim $(CONFIG) model --corner $(RUN_CORNER) --out build/bw_scatter/$(RUN_CORNER)
+
+# the ripple bench with the ripple transfer of the transistors at the FCW 16 lock code against the
+# fit's, at RUN_CORNER (tt by default)
+ripple-transfer: build
+	ATARIN_RIPPLE_TRANSFER=1 $(SIGNOFF) sim $(CONFIG) ripple --corner $(RUN_CORNER) --out build/ripple_transfer/$(RUN_CORNER)
 
 # scatter of the seeded jitter run over fixed seeds, on a model bench run folder (tt by default)
 JITTER_RUN ?= build/signoff/atarin.sim.model/spec/model/tt

@@ -478,6 +478,7 @@ def find(results, code, supply=1.0):
 
 # At a point where the configuration holds nothing but these, only the band runs are made
 BAND_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_min"}
+PUSHING_FIGURES = {"pushing_max"}
 POINT_KEYS = ("temp", "vdd", "rscale", "cscale", "wire")
 
 
@@ -579,8 +580,13 @@ def main():
 
     # lock codes of FCW 12 to 16: the fine steps beside each and its thermometer ends, pushing at
     # the 3 and 4 GHz codes. Off the corner's own settings the middle three run only where
-    # therm_reach is held.
+    # therm_reach is held, and where pushing alone is held beside the band figures (the doubled
+    # wire loads) only the pushed codes and the static runs are made.
     reach_held = held is None or "therm_reach" in held
+    pushing_only = held is not None and held <= BAND_FIGURES | PUSHING_FIGURES
+    if pushing_only:
+        print(f"dco: {', '.join(sorted(held))} alone held at this point, so the band runs and the "
+              f"pushing runs are made", file=sys.stderr)
     lock_fcws = LOCK_FCWS if reach_held else (LOCK_FCWS[0], LOCK_FCWS[-1])
     codes = {fcw: tuning.search_code(bands, fcw * FREF_HZ, top_fine + 1) for fcw in lock_fcws}
 
@@ -590,11 +596,14 @@ def main():
 
     code_segments, windows = [], {}
     for fcw, (coarse, fine) in codes.items():
-        windows[fcw] = range(max(0, fine - FINE_WINDOW), min(top_fine, fine + FINE_WINDOW) + 1)
-        code_segments += [Segment((coarse, step_fine, middle), guess(coarse, step_fine),
-                                  joined=step_fine > windows[fcw][0]) for step_fine in windows[fcw]]
-        code_segments += [Segment((coarse, fine, 0), guess(coarse, fine), joined=True),
-                          Segment((coarse, fine, therm_cells), guess(coarse, fine), joined=True)]
+        if pushing_only:
+            code_segments += [Segment((coarse, fine, middle), guess(coarse, fine))]
+        else:
+            windows[fcw] = range(max(0, fine - FINE_WINDOW), min(top_fine, fine + FINE_WINDOW) + 1)
+            code_segments += [Segment((coarse, step_fine, middle), guess(coarse, step_fine),
+                                      joined=step_fine > windows[fcw][0]) for step_fine in windows[fcw]]
+            code_segments += [Segment((coarse, fine, 0), guess(coarse, fine), joined=True),
+                              Segment((coarse, fine, therm_cells), guess(coarse, fine), joined=True)]
         if fcw in (LOCK_FCWS[0], LOCK_FCWS[-1]):
             code_segments += pushed((coarse, fine, middle), guess(coarse, fine))
     coarse4, fine4 = codes[LOCK_FCWS[-1]]
@@ -606,10 +615,11 @@ def main():
         raise SimulationError("the ring did not start from park at the lock codes")
 
     # start from every oscillator node at 0
-    zero = [Segment(code4, guess(coarse4, fine4), hold_ns=ZERO_RUN_NS - START_NS, settle_ns=0.0)]
-    zero_waves = zero_start_run(corner, slice_, zero[0])
-    end = zero_waves["time"][-1]
-    start_zero = ring_started(zero_waves, end - ZERO_WINDOW_NS * 1e-9, end)
+    if not pushing_only:
+        zero = [Segment(code4, guess(coarse4, fine4), hold_ns=ZERO_RUN_NS - START_NS, settle_ns=0.0)]
+        zero_waves = zero_start_run(corner, slice_, zero[0])
+        end = zero_waves["time"][-1]
+        start_zero = ring_started(zero_waves, end - ZERO_WINDOW_NS * 1e-9, end)
 
     # static pushing at the codes of the fast figures
     results = band_results + code_results
@@ -628,6 +638,33 @@ def main():
     pushing_static_max, _ = tuning.worst_pushing(pushing_static)
     pushing_max, (pushing_kind, pushing_at, pushing_side) = tuning.worst_pushing_of(
         {"fast": pushing, "static": pushing_static})
+    fmax_counts = sum(result["count_errors"] for result in results
+                      if (result["coarse"], result["fine"], result["therm"]) == fastest)
+    figures = {
+        "fmax_ghz": bands[0][0] / 1e9,
+        "fmin_ghz": bands[top_coarse][1] / 1e9,
+        "overlap_min": overlap,
+        "overlap_min_coarse": pair[0],
+        "pushing_max": pushing_max,
+        "pushing_fast_max": pushing_fast_max,
+        "pushing_static_max": pushing_static_max,
+        **{f"pushing_{name}_up": values[0] for name, values in pushing.items()},
+        **{f"pushing_{name}_down": values[1] for name, values in pushing.items()},
+        **{f"pushing_static_{name}_up": values[0] for name, values in pushing_static.items()},
+        **{f"pushing_static_{name}_down": values[1] for name, values in pushing_static.items()},
+    }
+    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+               "wire": float(os.environ.get("SIGNOFF_WIRE", "1")), "bands": bands,
+               "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
+               "pushing": pushing, "pushing_static": pushing_static,
+               "pushing_worst": [pushing_kind, pushing_at, pushing_side],
+               "figures": figures, "results": results, "static_results": static_results, "cpu_seconds": CPU_SECONDS}
+    if pushing_only:
+        figures["count_errors_fmax"] = fmax_counts
+        figures["count_errors_all"] = sum(result["count_errors"] for result in results + static_results)
+        print_summary(corner, summary, figures)
+        return
+
     reach, steps = {}, {}
     for fcw, (coarse, fine) in codes.items():
         sweep = {step_fine: find(code_results, (coarse, step_fine, middle))["f_hz"] for step_fine in windows[fcw]}
@@ -641,21 +678,8 @@ def main():
     (step_max, step_max_pair), (step_min, step_min_pair) = steps[largest_fcw][0], steps[smallest_fcw][1]
     k_hz = (find(code_results, (coarse4, fine4, therm_cells))["f_hz"]
             - find(code_results, (coarse4, fine4, 0))["f_hz"]) / therm_cells
-    fmax_counts = sum(result["count_errors"] for result in results
-                      if (result["coarse"], result["fine"], result["therm"]) == fastest)
 
-    figures = {
-        "fmax_ghz": bands[0][0] / 1e9,
-        "fmin_ghz": bands[top_coarse][1] / 1e9,
-        "overlap_min": overlap,
-        "overlap_min_coarse": pair[0],
-        "pushing_max": pushing_max,
-        "pushing_fast_max": pushing_fast_max,
-        "pushing_static_max": pushing_static_max,
-        **{f"pushing_{name}_up": values[0] for name, values in pushing.items()},
-        **{f"pushing_{name}_down": values[1] for name, values in pushing.items()},
-        **{f"pushing_static_{name}_up": values[0] for name, values in pushing_static.items()},
-        **{f"pushing_static_{name}_down": values[1] for name, values in pushing_static.items()},
+    figures.update({
         "fine_step_max_mhz": step_max / 1e6,
         "fine_step_max_code": step_max_pair[0],
         "fine_step_max_fcw": largest_fcw,
@@ -674,15 +698,9 @@ def main():
         "f_4g_ghz": find(code_results, code4)["f_hz"] / 1e9,
         "f_3g_ghz": find(code_results, code3)["f_hz"] / 1e9,
         "vring_4g_v": find(code_results, code4)["vring"],
-    }
-    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-               "wire": float(os.environ.get("SIGNOFF_WIRE", "1")), "bands": bands,
-               "overlap_shares": {f"{a}-{b}": share for (a, b), share in shares.items()},
-               "pushing": pushing, "pushing_static": pushing_static,
-               "pushing_worst": [pushing_kind, pushing_at, pushing_side],
-               "fine_sweeps": {fcw: {step_fine: find(code_results, (coarse, step_fine, middle))["f_hz"]
-                                     for step_fine in windows[fcw]} for fcw, (coarse, fine) in codes.items()},
-               "figures": figures, "results": results, "static_results": static_results, "cpu_seconds": CPU_SECONDS}
+    })
+    summary["fine_sweeps"] = {fcw: {step_fine: find(code_results, (coarse, step_fine, middle))["f_hz"]
+                                    for step_fine in windows[fcw]} for fcw, (coarse, fine) in codes.items()}
     print_summary(corner, summary, figures)
 
 

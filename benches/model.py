@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -546,8 +547,10 @@ def main():
     ripple_model = with_dither(ripple_fit, summary["dither_delays_s"])
     failures = []
 
-    # behavioural loop; the scatter of the FCW 16 window and the dither-off comparison at tt alone
-    high, high_plan = high_run(corner, scatter=corner.name == "tt", compare=corner.name == "tt")
+    # behavioural loop; the scatter of the FCW 16 window and the dither-off comparison where asked
+    # (make bw-scatter), because no row reads them
+    extra_windows = os.environ.get("ATARIN_MODEL_SCATTER") == "1"
+    high, high_plan = high_run(corner, scatter=extra_windows, compare=extra_windows)
     low, _ = low_run()
     ripple, ripple_plan = ripple_run(ripple_model, lock_code(ripple_fit, FCW_HIGH * macro.FREF, corner.vdd,
                                                              corner.temp), corner)

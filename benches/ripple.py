@@ -1,6 +1,7 @@
 """Ripple bench: the model bench's ripple run, on the same fit of the probe, the spread and the FCW 16 lock run,
-and the ripple transfer of the transistors at the lock code against the fit's."""
+and with ATARIN_RIPPLE_TRANSFER=1 the ripple transfer of the transistors at the lock code against the fit's."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -19,9 +20,11 @@ def main():
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    # transistors: spread of codes, the FCW 16 lock code with its supply steps and the ripple
-    # transfer there, the dither delay
-    oscillator, _, summary = measure_oscillator(corner, fcws=(FCW_HIGH,), temperature=False, transfer=True)
+    # transistors: spread of codes, the FCW 16 lock code with its supply steps, the dither delay,
+    # and the ripple transfer there where asked (make ripple-transfer), because CI and the circuit
+    # fault read only the ripple run
+    transfer = os.environ.get("ATARIN_RIPPLE_TRANSFER") == "1"
+    oscillator, _, summary = measure_oscillator(corner, fcws=(FCW_HIGH,), temperature=False, transfer=transfer)
     model = fitted_model(corner, oscillator, summary, figures)
     del figures["fit_tempco_ppm_k"]
     lock = lock_code(oscillator, FCW_HIGH * macro.FREF, corner.vdd, corner.temp)
@@ -32,8 +35,8 @@ def main():
     trace, _, clock = loop_run(corner, "ripple", model, stimulus, jitter_step_ps(), "model_ripple.sp")
     figures.update(ripple_figures(corner, trace, clock, plan))
 
-    transfer_failure = summary["transfer"].get("failure")
-    if transfer_failure is None:
+    transfer_failure = summary["transfer"].get("failure") if transfer else None
+    if transfer and transfer_failure is None:
         figures.update(transfer_figures(corner, summary, oscillator))
 
     figures.update(cpu_figures())

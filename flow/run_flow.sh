@@ -25,11 +25,15 @@ flow() {
   make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$@"
 }
 
-# A whole flow places and builds the clock tree on one thread, and routes on the rest. Placement
-# took 160 CPU-s and 100 s on 4 threads in CI, against 50 CPU-s and 50 s on one. Global routing
-# on one thread took 230 CPU-s against 350 on four, but twice the wall time, and the detailed
-# router's CPU is the same on 1 to 8 threads.
+# A whole flow places, builds the clock tree and routes globally on one thread, and routes in
+# detail on the rest. Placement took 160 CPU-s and 100 s on 4 threads in CI, against 50 CPU-s and
+# 50 s on one. Global routing on one thread took 230 CPU-s against 350 on four, in twice the wall
+# time, and the detailed router's CPU is the same on 1 to 8 threads.
+# Targets named on the command line, such as the placed flow's cts, run on one thread.
 if [ $# -eq 0 ]; then
   flow NUM_CORES=1 cts
+  flow NUM_CORES=1 grt
+  flow NUM_CORES="$cores"
+else
+  flow NUM_CORES=1 "$@"
 fi
-flow NUM_CORES="$cores" "$@"

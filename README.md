@@ -239,13 +239,13 @@ Three behavioural runs share three workers, with a 10 ps step for the first two 
 
 | Run | Content |
 |---|---|
-| high | reset at FCW 16, cold lock, bandwidth window (three windows with tone seeds 7, 8 and 9 at tt), at tt the dither off and a 512-cycle window, park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
+| high | reset at FCW 16, cold lock, bandwidth window (three windows with tone seeds 7, 8 and 9 in `make bw-scatter`, which also turns the dither off for a 512-cycle window), park with +20 °C of drift and wake, park with −20 °C and wake, FCW 12 written in lock, bandwidth window, 3% supply step down |
 | low | reset at FCW 12, cold lock, bandwidth window |
 | ripple | preset start at the FCW 16 lock code without noise, a window without ripple, then 5 mV peak-to-peak at 20 MHz on VDD |
 
 The ripple run takes a fit of its own, made from the probe, the spread and the FCW 16 lock run alone (no FCW 12 or temperature points), with the same dither delay. The ripple bench (`benches/ripple.py`) makes exactly these runs and this fit, so the two benches print one figure for the ripple jitter at tt, which `ripple_jitter` and `ripple_jitter_typical` both hold. The other behavioural runs and the budget take the fit of every point.
 
-The ripple bench also measures the oscillator's ripple transfer on transistors. One more run holds the FCW 16 lock code at thermometer 7 with the 20 MHz, 5 mV peak-to-peak ripple on VDD from the start, and fits a 20 MHz sine to the ring's cycle-by-cycle frequency over 64 cycles from 1.4 ns after the start-up. The bench prints it beside the transfer of the fit that the ripple run uses, from the model's ring supply linearized at its operating point (`fit.supply_transfer`). CI runs the ripple bench at tt, and the other corners come from `signoff sim` of the same bench (datasheet).
+With `ATARIN_RIPPLE_TRANSFER=1` (`make ripple-transfer`, at `RUN_CORNER`) the ripple bench also measures the oscillator's ripple transfer on transistors. CI and the circuit fault leave it out, because no row reads it. One more run holds the FCW 16 lock code at thermometer 7 with the 20 MHz, 5 mV peak-to-peak ripple on VDD from the start, and fits a 20 MHz sine to the ring's cycle-by-cycle frequency over 64 cycles from 1.4 ns after the start-up. The bench prints it beside the transfer of the fit that the ripple run uses, from the model's ring supply linearized at its operating point (`fit.supply_transfer`). The datasheet gives it at tt, ss and ff from that target.
 
 | Ripple bench figure | Meaning |
 |---|---|
@@ -253,14 +253,14 @@ The ripple bench also measures the oscillator's ripple transfer on transistors. 
 | `ripple_transfer_mhz_per_mv`, `ripple_transfer_phase_deg` | frequency change per mV of VDD under the ripple (both as amplitudes) at the FCW 16 lock code on transistors, and its phase against VDD |
 | `ripple_transfer_fit_mhz_per_mv`, `ripple_transfer_fit_phase_deg` | the same from the ripple run's fit |
 
-A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. Each tone is weighted by the inverse square of its spread, which is read from the output's fit residual in the six record bins either side of it. The injected noise is known, so the bench integrates it into the phase it adds to the oscillator, passes that through the error response of the fitted loop, and fits the result to the output beside the tones with a gain of its own. The tones are then read again and the loop refitted, twice. The gain comes out near 0.5 at tt rather than 1, because the model's ring pulls its own supply down as it speeds up. Without this the injected noise set most of the spread of the low tones, which fix the integral gain. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). At tt the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean.
+A bandwidth window is 768 reference cycles with six tones on the reference edges, 1.95 to 26.4 MHz. The three tones around the loop's corner are 0.7 of a TDC step at FCW 12 and grow with the square root of FCW, so they stand well above the TDC's white quantization and stay within the dither's linear range. The oscillator carries seeded white frequency noise of 0.3 ps a DCO cycle. The transfer from reference phase to the model's phase at the reference edges is fitted at all six tones by the sampled loop it is: a proportional and an integral path, an integrating oscillator and a delay of 1 to 3 reference cycles (`atarin/response.py`, `fit_pi_loop`), and the fitted response gives the −3 dB point and the peaking. Each tone is weighted by the inverse square of its spread, which is read from the output's fit residual in the six record bins either side of it. The injected noise is known, so the bench integrates it into the phase it adds to the oscillator, passes that through the error response of the fitted loop, and fits the result to the output beside the tones with a gain of its own. The tones are then read again and the loop refitted, twice. The gain comes out near 0.5 at tt rather than 1, because the model's ring pulls its own supply down as it speeds up. Without this the injected noise set most of the spread of the low tones, which fix the integral gain. A fit whose rms misfit exceeds 20% of the rms transfer, or whose loop is unstable, stops the bench. With the retimed logic every window at tt fitted best with a delay of 3 cycles, at an rms misfit of 3 to 9% (`doc/failures.md`). In `make bw-scatter` (model bench with `ATARIN_MODEL_SCATTER=1`, at `RUN_CORNER`) the three FCW 16 windows after one calibration give `bw_scatter_pct`, their spread (largest less smallest) over their mean. CI leaves these windows out, because no row reads them.
 
 | Figure | Meaning |
 |---|---|
 | `cold_lock_us`, `cold_lock_fcw16_us`, `cold_lock_fcw12_us` | reset to the logic's lock flag, the worse of the two |
 | `bw_mhz`, `bw_fcw16_mhz`, `bw_fcw12_mhz`, `bw_16to12_mhz` | closed-loop −3 dB bandwidth, `bw_mhz` the one nearest the 3 and 8 MHz limits |
-| `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison, at tt |
-| `bw_scatter_pct` | spread of the three FCW 16 windows at tt over their mean |
+| `bw_dither_off_mhz` | the same at FCW 16 with the dither off, for comparison (`make bw-scatter`) |
+| `bw_scatter_pct` | spread of the three FCW 16 windows over their mean (`make bw-scatter`) |
 | `relock_cycles`, `relock_up_cycles`, `relock_down_cycles` | reference cycles from wake to the start of a 16-cycle hold within one TDC step |
 | `supply_step_relock_cycles` | the same from a 3% supply step down in lock |
 | `dj_pp_ps`, `dj_noripple_pp_ps` | peak-to-peak time interval error of clk_out over 64 cycles with and without the ripple |
@@ -310,7 +310,7 @@ Figures of the dco bench at each corner and wire load from the `.ci/run` on a cl
 
 At ff most of the time goes to runs whose time step collapses. A collapsed run keeps the segments that finished and starts the ring again for the rest at a shorter step, so the bench costs about 1.9 times what it does at tt (`doc/failures.md`).
 
-A run whose point is not its corner's own (a row's `at`) measures what the rows held there need. Where those are band figures alone (`range_low_rc_low` and `range_low_crossing`, both `fmin_ghz`), the bench reads the configuration's rows, makes the first run and the band runs, and prints `fmin_ghz`, `fmax_ghz` and the overlap, with a note on its error output. The doubled-wire points hold pushing as well and run the whole bench. `signoff sim --at` holds every row at its point, so `make crossings` sets `ATARIN_DCO_EVERY_FIGURE=1`, which makes every figure there.
+A run whose point is not its corner's own (a row's `at`) measures what the rows held there need. Where those are band figures alone (`range_low_rc_low` and `range_low_crossing`, both `fmin_ghz`), the bench reads the configuration's rows, makes the first run and the band runs, and prints `fmin_ghz`, `fmax_ghz` and the overlap, with a note on its error output. The doubled-wire points hold pushing as well, so there the bench adds the 3 and 4 GHz codes with their supply steps and the static pushing runs, and leaves out the fine windows, the thermometer ends and the start from zero. `signoff sim --at` holds every row at its point, so `make crossings` sets `ATARIN_DCO_EVERY_FIGURE=1`, which makes every figure there.
 
 `make dco-runs` runs the bench at each corner in its own folder under `build/dco`, and `make dco-plot` draws `doc/tuning_curves.png` (band ends against the coarse code and the fine steps near 4 GHz at tt, ss, ff and sc) from them.
 
