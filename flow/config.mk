@@ -29,5 +29,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# Global routing capacities of our own (fastroute.tcl)
+export FASTROUTE_TCL = $(ATARIN_FLOW)fastroute.tcl
+
 # The clock tree keeps its own timing repair. The port delays count from the ref_clk port, as the
 # macro launches and samples on the same ref edge, so the SDC needs no second reading after the tree.

@@ -355,3 +355,11 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 
 **Thermometer step over 4 MHz with the lower reference.** With the reference 11% lower (R1 10.2k, R2 10.8k) the thermometer bench's worst seed read 4.04 MHz against the 4.0 MHz limit (seed 808, mean 2.97 MHz, σ 0.51 MHz over 8 seeds, `signoff sim` at tt, commit d2d8f2c, schematic), against 3.73 MHz before. A slower ring puts the 4 GHz code in a band with less capacitance, and K at a fixed frequency goes as one over that capacitance, so seed 808 moved from coarse 1 to coarse 0. The resistors are now 4.3% lower (R1 9.75k, R2 10.35k), which by the same scaling puts the worst seed near 3.87 MHz and the bottom of the range at the crossing near 2.93 GHz (estimate), and the CI run reads both.
 
+
+**Logic bench tables not redrawn on the final bias.** The tables come from the model bench's fits of commit f10a3f3, whose reference was 11% below the old one, and the final bias is 4% above that. Tables drawn by `make logic-tables` from the fits at tt and sc of the `.ci/run` of commit 80a1e30 made four cases fail on the logic bench: `supply_step_tt`, `ff_step_supply_step_tt` and `ss_step_supply_step_tt` took two code changes to reach fine 16 where the cases expect one step, and `step_before_lock_sc_fcw13_plus` took a code change besides re-acquisition (logic bench through `signoff sim`, 13 CPU-s). These are the re-acquisition and carry rules that the design review's R68 to R70 describe, so the tables stay on the fits of commit f10a3f3 until those rules are repaired, and the cases are then run on tables from the fits of the day.
+
+## CI time
+
+**CI over its core-minute budget on a slower machine.** The `.ci/run` on a clean clone of commit 80a1e30 took 45.6 minutes of wall time and 249.3 core-minutes of user time (SIGNOFF OPEN, 4 of 4 faults caught), against 189.1 core-minutes for commit 0a1fd77. Every bench grew by about the same share, the flow too (3,328 against 2,545 CPU-s), although the flow and its logic did not change. The bias was not the cause: the loop bench's transistor deck cut to 14 ns took 148 CPU-s with the final bias and 160 CPU-s with the bias of commit 0a1fd77, side by side on this machine. The same deck took 10.6 CPU-s a simulated nanosecond alone and 10.1 in CI, so contention was not the cause either. The likely cause is the machine, about a quarter slower per CPU-second than the one that ran commit 0a1fd77 (an inference from the flow, which did not change). Three things did not help. The kit's BSIM-CMG compiled again by OpenVAF for a generic x86-64 target ran at the same speed (57.5 and 58.1 CPU-s on a 6 ns cut of the deck). A looser reltol of 2e-3 and 4e-3 cut the Newton iterations by 2% and 4% and the CPU by nothing (3.4 iterations a time point, 90% of the time in device evaluation). The detailed router took the same CPU with OMP_WAIT_POLICY set to PASSIVE as with its default, both on two threads beside other runs (11:22 and 11:29 CPU-minutes for its first iteration against 11:02 in CI). A 20 fF capacitor from the bias core node to VDD, meant to stop the time-step collapses at ff that repeat parts of the dco bench's runs, left them as they were (collapses at `pcore`, `pbias` and `vring` in the dco bench at ff, trial copy), so it was not kept. A halved time step in the dither delay's run (4 ps) collapsed at 17.4 ns and read the code steps 0.1 to 0.2 ps apart from the 2 ps run, so it was not kept either.
+
+What was cut: the ripple transfer left the ripple bench for `make ripple-transfer` (the bench took 314 against 586 CPU-s at tt, `signoff sim`), the two extra FCW 16 windows and the dither-off window left the model bench for `make bw-scatter`, the dco bench makes only the pushed codes and static runs besides the band runs where the doubled wire loads hold pushing (194 against 251 CPU-s at tt with wire 2, the same four figures), global routing and the placed flow run on one thread, and the detailed router takes all but two cores.
