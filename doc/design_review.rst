@@ -651,14 +651,14 @@ says which.
        summed reference is about 7% lower (R1 9.75k, R2 10.35k).
      - ``range_low_crossing`` and ``range_low_rc_low``; ``make range-sweep`` over the 48 combinations of devices,
        temperature, supply, rscale and cscale.
-     - Closed for the bottom of the range. With the reference 11% lower (R1 10.2k, R2 10.8k), ``signoff sim`` of the
-       dco bench on commit d2d8f2c reads 2.845 GHz at the
-       row's crossing (ss, -10 °C, 0.735 V, both passives 0.8) and 2.846 GHz at 0.665 V there, and
-       ``make range-sweep`` on commit f10a3f3 gives 2.845 GHz at worst over 46 of the 48 points (schematic). The top
-       falls to 4.01 GHz at ff devices with rscale 1.2, short of the 4.2 GHz the range is designed to, and two
-       points stopped in the bench (datasheet, range over every combination). That reference put the thermometer
-       bench's worst seed at 4.04 MHz against 4.0, because the 4 GHz code moved to a band with less capacitance,
-       so the resistors were taken 4.3% lower, and the results table gives the row on those.
+     - Closed for the rows, open for the margins. The row's crossing reads 2.946 GHz against 3.0 and
+       ``range_low_rc_low`` 2.820 GHz (``.ci/run`` on a clean clone of commit 80a1e30, schematic). ``make
+       range-sweep`` on commit 80a1e30 ran all 48 points and gives 2.946 GHz at worst at the bottom and 4.143 GHz
+       at the top, against the 2.85 and 4.2 GHz that the range is designed to, with four points over and four
+       under, and a least overlap of 0.324 steps (datasheet, range over every combination). A reference 11%
+       lower met the bottom at every point on commit f10a3f3 but put the thermometer bench's worst seed at 4.04
+       MHz against 4.0. A coarse bank of MOS varactors met both ends at the points that set them on trial copies
+       but stopped the dco bench at ff and doubled the thermometer bench's CPU (failure notes, Oscillator margin).
    * - R67
      - R43's status and its failure note quote a 12.1-code fine step and 5 to 20% of cold starts in cal_fail,
        from tables two redesigns old, and the logic bench's tables come from a ring with 8-fin fine units.
@@ -679,6 +679,6 @@ says which.
        gate falls as 1/√R and the bias devices' as 1/(RC). A longer header with twice the fins moved the total
        by 0.1 dB and was not kept.
      - The random_jitter row and ``random_jitter_margin`` at every corner; the budget's header term.
-     - Closed. The header term is 1.27 ps at tt, 1.41 ps at ff and 1.03 ps at ``sc``, and random jitter 3.38, 3.44
-       and 3.27 ps (model bench through ``signoff sim``, commits f10a3f3 and 7b24175, estimate). The header's
-       current noise at 1 MHz is 8.2 dB lower at tt.
+     - Closed. The header term is 1.24, 1.12, 1.44 and 1.03 ps at tt, ss, ff and ``sc``, and random jitter
+       3.36, 3.39, 3.46 and 3.21 ps (model bench in the ``.ci/run`` on a clean clone of commit 508d9a9,
+       estimate). The header's current noise at 1 MHz is 8.2 dB lower at tt.

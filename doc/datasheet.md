@@ -35,13 +35,13 @@ The table holds every row of the specification and of the project with its condi
 | model_agreement | Model against transistors on the phase-step response | ≤ 20 % | 15.52 | 2.28 | 1.08 | – | 4.48 | model and schematic | loop |
 | random_jitter | Random jitter, 10 kHz to 100 MHz, rms | ≤ 5 ps | 3.36 | 3.389 | 3.46 | 3.213 | 1.54 | estimate | model |
 | ripple_jitter | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak | ≤ 35 ps | 10.43 | 10.62 | 10.01 | 8.78 | 24.4 | model | model |
-| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 32 | 48 | 28 | 32 | 80 | model | model |
-| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.749 | 4.799 | 4.968 | 4.818 | 1.75 | model | model |
+| relock | Relock from standby after 20 C of drift, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 29 | 48 | 28 | 32 | 80 | model | model |
+| bandwidth | Loop bandwidth after gain normalization | 3 to 8 MHz | 4.937 | 4.799 | 4.968 | 4.818 | 1.8 | model | model |
 | logic_bench | Failed checks of the self-checking bench, the calibration-failure case and the reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | logic_reset | Outputs that are unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | 0 | RTL | logic |
 | flow_violations | Routing and antenna violations after the stock flow | ≤ 0 | 0 | – | – | – | 0 | routed logic | flow |
-| flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.28 | – | – | – | 0.28 | routed logic | flow |
-| flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.027 | – | – | – | 0.027 | routed logic | flow |
+| flow_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.335 | – | – | – | 0.335 | routed logic | flow |
+| flow_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.017 | – | – | – | 0.017 | routed logic | flow |
 | ripple_jitter_stretch (stretch) | Deterministic jitter under the same ripple, stretch | ≤ 20 ps | 10.43 | 10.62 | 10.01 | 8.78 | 9.38 | model | model |
 | cold_lock (stretch) | Cold lock from reset, band search and normalization included, stretch | ≤ 3 us | 1.374 | 1.498 | 1.37 | 1.498 | 1.5 | model | model |
 | range_low_wire2 (stretch) | Lowest frequency with every wire load doubled | ≤ 3 GHz | 2.143 | 1.699 | 2.721 | 2.373 | 0.279 | schematic | dco, wire = 2 |
@@ -55,7 +55,7 @@ The table holds every row of the specification and of the project with its condi
 | frac_spur | Worst fractional spur over the fraction set, decision points of the worst of 8 mismatch seeds after the logic's correction | ≤ -40 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_spur_stretch (stretch) | Worst fractional spur, stretch | ≤ -50 dBc | pending | pending | pending | pending | pending | estimate | model |
 | frac_accuracy | Worst mean frequency error over 65,536 reference cycles across the fraction set (RTL) | ≤ 0.1 ppm | pending | – | – | – | pending | RTL | logic |
-| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 63 | 81 | 63 | 75 | 47 | model | model |
+| supply_step_relock | Relock after a 3% supply droop in lock, reference cycles to a 16-cycle hold within one TDC step | ≤ 128 cycles | 69 | 81 | 63 | 75 | 47 | model | model |
 | random_jitter_model_check | Seeded behavioural run from the lock state, rms of four windows, over the budget's figure for the same run | 0.55 to 1.6 | 1.091 | 1.18 | 0.8623 | 1.217 | 0.312 | model against estimate | model |
 | therm_reach | Thermometer span 15K over twice the largest fine step beside each lock code of FCW 12 to 16, K at that code, least of the five | ≥ 1.2 | 1.047 | 1.044 | 1.024 | 0.977 | -0.223 | schematic | dco |
 | therm_reach_typical | Thermometer reach as therm_reach, at least one fine step, at tt | ≥ 1 | 1.047 | – | – | – | 0.0467 | schematic | dco |
@@ -66,10 +66,10 @@ The table holds every row of the specification and of the project with its condi
 | ring_start_zero | Ring starts in its differential mode from every oscillator node at 0, the bias at its operating point | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | dco |
 | range_low_rc_low | Lowest frequency, every bank on, ss devices with rscale and cscale 0.8 | ≤ 3 GHz | – | 2.82 | – | – | 0.18 | schematic | dco, rscale = 0.8, cscale = 0.8 |
 | ripple_jitter_typical | Deterministic jitter, 5 mV peak-to-peak supply ripple at 20 MHz, peak-to-peak, at tt | ≤ 35 ps | 10.43 | – | – | – | 24.6 | model | ripple |
-| flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.162 | – | – | – | 0.162 | placed logic | flow_placed |
-| flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.029 | – | – | – | 0.029 | placed logic | flow_placed |
+| flow_placed_setup | Worst setup slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.123 | – | – | – | 0.123 | placed logic | flow_placed |
+| flow_placed_hold | Worst hold slack after the clock tree, slow and fast corners, 5% derate, placement parasitics | ≥ 0 ns | 0.026 | – | – | – | 0.026 | placed logic | flow_placed |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 28942a7.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 508d9a9.
 <!-- end atarin.datasheet results -->
 
 The tables are regenerated by `make datasheet-tables RUN="the .ci/run on a clean clone of commit X"` from `build/signoff/atarin/spec/values.csv`, which also writes the README's table. It fails on a garbled line of values.csv and on a row with no figure at a corner where it is held, unless the row is pending.
@@ -103,7 +103,7 @@ Nothing analog is drawn, so range, band overlap and pushing are rerun with every
 | band_overlap | ≥ 0.25 steps | 0.974 / 1.01 (+0.034) | 0.164 / 0.183 (+0.019) | 2.46 / 2.54 (+0.082) | 0.0739 / 0.0922 (+0.018) |
 | pushing | ≤ 0.5 %/% | 0.343 / 0.342 (-0.00075) | 0.315 / 0.316 (+0.00055) | 0.368 / 0.367 (-0.00033) | 0.297 / 0.297 (-7e-05) |
 
-Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 28942a7.
+Generated by `python3 -m atarin.datasheet` from the values.csv of the .ci/run on a clean clone of commit 508d9a9.
 <!-- end atarin.datasheet wire -->
 
 Doubling the wire loads lowers the highest frequency by 0.10 to 0.16 GHz and moves the lowest frequency, the overlap and the pushing by less than 0.1 in their own units, because the bank and ring capacitances are far larger than the 0.15 fF a net. The overlap grows by 0.02 to 0.08 of a step.
@@ -222,66 +222,66 @@ The loop bench's behavioural settle at sc is recorded outside CI too (`make sett
 
 ## Range over every combination
 
-`make range-sweep` runs the dco bench's band runs at the 48 combinations of tt, ss and ff devices, -10 and 105 °C, 0.665 and 0.735 V, and rscale and cscale of 0.8 and 1.2 each (schematic, `benches/range_sweep.py`, three points at once). The range is designed to 2.85 GHz at the bottom and 4.2 GHz at the top of the range at every point. The table gives the run on commit f10a3f3 (5,583 CPU-s) beside the same sweep on commit 8ee0d72, before the bias was changed (4,812 CPU-s). On commit f10a3f3 the reference was 11% below the old one (R1 10.2k, R2 10.8k). The thermometer bench then read a worst step of 4.04 MHz at tt against 4.0 (`signoff sim`, commit d2d8f2c), because the 4 GHz code of the slowest seed moved to coarse 0, where K is largest, so the design now takes R1 9.75k and R2 10.35k, 7% below the old reference, and the sweep has not been run again on those. By the measured slope (fmin moved as the current to the power 0.72) the bottom moves up by about 3%, to about 2.93 GHz at worst, and the top at ff with rscale 1.2 to about 4.1 GHz (estimate).
+`make range-sweep` runs the dco bench's band runs at the 48 combinations of tt, ss and ff devices, -10 and 105 °C, 0.665 and 0.735 V, and rscale and cscale of 0.8 and 1.2 each (schematic, `benches/range_sweep.py`, three points at once). The range is designed to 2.85 GHz at the bottom and 4.2 GHz at the top of the range at every point. The table gives the sweep on commit 80a1e30, the design as it stands (5,881 CPU-s, every point ran), beside the same sweep on commit 8ee0d72, before the bias was changed (4,812 CPU-s).
 
 | Devices | Temp (°C) | Supply (V) | rscale | cscale | fmin (GHz) | fmax (GHz) | Overlap (steps) | fmin, fmax before (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -10 | 0.665 | 0.8 | 0.8 | 2.765 | 5.973 | 1.548 | 2.979, 6.388 |
-| tt | -10 | 0.665 | 0.8 | 1.2 | 2.254 | 5.992 | 0.7557 | 2.432, 6.408 |
-| tt | -10 | 0.665 | 1.2 | 0.8 | 2.009 | 4.461 | 1.614 | 2.143, 4.732 |
-| tt | -10 | 0.665 | 1.2 | 1.2 | 1.631 | 4.477 | 0.8151 | 1.741, 4.749 |
-| tt | -10 | 0.735 | 0.8 | 0.8 | 2.762 | 5.964 | 1.843 | 2.981, 6.389 |
-| tt | -10 | 0.735 | 0.8 | 1.2 | 2.261 | 5.985 | 0.9635 | 2.443, 6.409 |
-| tt | -10 | 0.735 | 1.2 | 0.8 | 2.014 | 4.47 | 1.84 | 2.151, 4.746 |
-| tt | -10 | 0.735 | 1.2 | 1.2 | 1.642 | 4.487 | 0.971 | 1.754, 4.763 |
-| tt | 105 | 0.665 | 0.8 | 0.8 | 2.691 | 5.618 | 1.577 | 2.928, 6.054 |
-| tt | 105 | 0.665 | 0.8 | 1.2 | 2.207 | 5.63 | 0.7656 | 2.406, 6.067 |
-| tt | 105 | 0.665 | 1.2 | 0.8 | 1.994 | 4.288 | 1.627 | 2.141, 4.574 |
-| tt | 105 | 0.665 | 1.2 | 1.2 | 1.626 | 4.299 | 0.7962 | 1.748, 4.585 |
-| tt | 105 | 0.735 | 0.8 | 0.8 | 2.708 | 5.66 | 1.798 | 2.956, 6.12 |
-| tt | 105 | 0.735 | 0.8 | 1.2 | 2.226 | 5.673 | 0.9213 | 2.435, 6.133 |
-| tt | 105 | 0.735 | 1.2 | 0.8 | 2.008 | 4.321 | 1.801 | 2.161, 4.617 |
-| tt | 105 | 0.735 | 1.2 | 1.2 | 1.642 | 4.332 | 0.9246 | 1.768, 4.628 |
-| ss | -10 | 0.665 | 0.8 | 0.8 | 2.845 | 6.332 | 0.9598 | 3.079, 6.794 |
-| ss | -10 | 0.665 | 0.8 | 1.2 | 2.292 | 6.348 | 0.3329 | 2.484, 6.811 |
-| ss | -10 | 0.665 | 1.2 | 0.8 | 2.08 | 4.763 | 1.054 | 2.228, 5.072 |
-| ss | -10 | 0.665 | 1.2 | 1.2 | 1.668 | 4.777 | 0.4096 | 1.788, 5.087 |
-| ss | -10 | 0.735 | 0.8 | 0.8 | 2.845 | 6.331 | 1.238 | 3.089, 6.815 |
-| ss | -10 | 0.735 | 0.8 | 1.2 | 2.301 | 6.349 | 0.5365 | 2.502, 6.833 |
-| ss | -10 | 0.735 | 1.2 | 0.8 | 2.083 | 4.768 | 1.277 | 2.236, 5.085 |
-| ss | -10 | 0.735 | 1.2 | 1.2 | 1.677 | 4.784 | 0.569 | 1.801, 5.102 |
-| ss | 105 | 0.665 | 0.8 | 0.8 | 2.73 | 5.864 | 1.01 | 2.985, 6.338 |
-| ss | 105 | 0.665 | 0.8 | 1.2 | 2.215 | 5.874 | 0.3692 | 2.429, 6.349 |
-| ss | 105 | 0.665 | 1.2 | 0.8 | 2.036 | 4.512 | 1.08 | 2.2, 4.837 |
-| ss | 105 | 0.665 | 1.2 | 1.2 | 1.641 | 4.521 | 0.4185 | 1.776, 4.847 |
-| ss | 105 | 0.735 | 0.8 | 0.8 | 2.757 | 5.93 | 1.223 | 3.031, 6.446 |
-| ss | 105 | 0.735 | 0.8 | 1.2 | 2.242 | 5.942 | 0.5131 | 2.472, 6.458 |
-| ss | 105 | 0.735 | 1.2 | 0.8 | stopped | stopped | stopped | 2.223, 4.892 |
-| ss | 105 | 0.735 | 1.2 | 1.2 | 1.658 | 4.56 | 0.5331 | 1.799, 4.903 |
-| ff | -10 | 0.665 | 0.8 | 0.8 | 2.632 | 5.521 | 2.38 | 2.821, 5.879 |
-| ff | -10 | 0.665 | 0.8 | 1.2 | 2.178 | 5.542 | 1.339 | 2.337, 5.9 |
-| ff | -10 | 0.665 | 1.2 | 0.8 | 1.903 | 4.105 | 2.444 | 2.022, 4.338 |
-| ff | -10 | 0.665 | 1.2 | 1.2 | 1.569 | 4.121 | 1.363 | 1.668, 4.356 |
-| ff | -10 | 0.735 | 0.8 | 0.8 | 2.626 | 5.506 | 2.704 | 2.818, 5.869 |
-| ff | -10 | 0.735 | 0.8 | 1.2 | 2.183 | 5.528 | 1.572 | 2.345, 5.892 |
-| ff | -10 | 0.735 | 1.2 | 0.8 | stopped | stopped | stopped | 2.028, 4.35 |
-| ff | -10 | 0.735 | 1.2 | 1.2 | 1.58 | 4.13 | 1.552 | 1.68, 4.367 |
-| ff | 105 | 0.665 | 0.8 | 0.8 | 2.599 | 5.273 | 2.377 | 2.809, 5.652 |
-| ff | 105 | 0.665 | 0.8 | 1.2 | 2.161 | 5.286 | 1.328 | 2.339, 5.665 |
-| ff | 105 | 0.665 | 1.2 | 0.8 | 1.92 | 4.01 | 2.392 | 2.048, 4.252 |
-| ff | 105 | 0.665 | 1.2 | 1.2 | 1.588 | 4.021 | 1.35 | 1.696, 4.263 |
-| ff | 105 | 0.735 | 0.8 | 0.8 | 2.608 | 5.298 | 2.641 | 2.825, 5.69 |
-| ff | 105 | 0.735 | 0.8 | 1.2 | 2.175 | 5.312 | 1.517 | 2.359, 5.704 |
-| ff | 105 | 0.735 | 1.2 | 0.8 | 1.931 | 4.036 | 2.612 | 2.063, 4.285 |
-| ff | 105 | 0.735 | 1.2 | 1.2 | 1.602 | 4.047 | 1.499 | 1.713, 4.297 |
+| tt | -10 | 0.665 | 0.8 | 0.8 | 2.865 | 6.169 | 1.535 | 2.979, 6.388 |
+| tt | -10 | 0.665 | 0.8 | 1.2 | 2.337 | 6.188 | 0.7466 | 2.432, 6.408 |
+| tt | -10 | 0.665 | 1.2 | 0.8 | 2.084 | 4.615 | 1.608 | 2.143, 4.732 |
+| tt | -10 | 0.665 | 1.2 | 1.2 | 1.693 | 4.632 | 0.8103 | 1.741, 4.749 |
+| tt | -10 | 0.735 | 0.8 | 0.8 | 2.862 | 6.159 | 1.841 | 2.981, 6.389 |
+| tt | -10 | 0.735 | 0.8 | 1.2 | 2.344 | 6.18 | 0.9595 | 2.443, 6.409 |
+| tt | -10 | 0.735 | 1.2 | 0.8 | 2.09 | 4.623 | 1.848 | 2.151, 4.746 |
+| tt | -10 | 0.735 | 1.2 | 1.2 | 1.704 | 4.641 | 0.9751 | 1.754, 4.763 |
+| tt | 105 | 0.665 | 0.8 | 0.8 | 2.783 | 5.789 | 1.57 | 2.928, 6.054 |
+| tt | 105 | 0.665 | 0.8 | 1.2 | 2.284 | 5.801 | 0.7593 | 2.406, 6.067 |
+| tt | 105 | 0.665 | 1.2 | 0.8 | 2.066 | 4.428 | 1.615 | 2.141, 4.574 |
+| tt | 105 | 0.665 | 1.2 | 1.2 | 1.686 | 4.439 | 0.7954 | 1.748, 4.585 |
+| tt | 105 | 0.735 | 0.8 | 0.8 | 2.801 | 5.835 | 1.78 | 2.956, 6.12 |
+| tt | 105 | 0.735 | 0.8 | 1.2 | 2.305 | 5.848 | 0.9189 | 2.435, 6.133 |
+| tt | 105 | 0.735 | 1.2 | 0.8 | 2.081 | 4.463 | 1.798 | 2.161, 4.617 |
+| tt | 105 | 0.735 | 1.2 | 1.2 | 1.702 | 4.474 | 0.9248 | 1.768, 4.628 |
+| ss | -10 | 0.665 | 0.8 | 0.8 | 2.944 | 6.53 | 0.9325 | 3.079, 6.794 |
+| ss | -10 | 0.665 | 0.8 | 1.2 | 2.374 | 6.547 | 0.3236 | 2.484, 6.811 |
+| ss | -10 | 0.665 | 1.2 | 0.8 | 2.156 | 4.923 | 1.045 | 2.228, 5.072 |
+| ss | -10 | 0.665 | 1.2 | 1.2 | 1.73 | 4.938 | 0.4027 | 1.788, 5.087 |
+| ss | -10 | 0.735 | 0.8 | 0.8 | 2.946 | 6.532 | 1.231 | 3.089, 6.815 |
+| ss | -10 | 0.735 | 0.8 | 1.2 | 2.384 | 6.551 | 0.5307 | 2.502, 6.833 |
+| ss | -10 | 0.735 | 1.2 | 0.8 | 2.16 | 4.929 | 1.276 | 2.236, 5.085 |
+| ss | -10 | 0.735 | 1.2 | 1.2 | 1.739 | 4.946 | 0.5664 | 1.801, 5.102 |
+| ss | 105 | 0.665 | 0.8 | 0.8 | 2.82 | 6.033 | 0.9991 | 2.985, 6.338 |
+| ss | 105 | 0.665 | 0.8 | 1.2 | 2.291 | 6.043 | 0.3632 | 2.429, 6.349 |
+| ss | 105 | 0.665 | 1.2 | 0.8 | 2.107 | 4.655 | 1.073 | 2.2, 4.837 |
+| ss | 105 | 0.665 | 1.2 | 1.2 | 1.7 | 4.664 | 0.414 | 1.776, 4.847 |
+| ss | 105 | 0.735 | 0.8 | 0.8 | 2.85 | 6.107 | 1.218 | 3.031, 6.446 |
+| ss | 105 | 0.735 | 0.8 | 1.2 | 2.32 | 6.118 | 0.5107 | 2.472, 6.458 |
+| ss | 105 | 0.735 | 1.2 | 0.8 | 2.125 | 4.697 | 1.243 | 2.223, 4.892 |
+| ss | 105 | 0.735 | 1.2 | 1.2 | 1.718 | 4.707 | 0.5322 | 1.799, 4.903 |
+| ff | -10 | 0.665 | 0.8 | 0.8 | 2.73 | 5.707 | 2.373 | 2.821, 5.879 |
+| ff | -10 | 0.665 | 0.8 | 1.2 | 2.26 | 5.728 | 1.333 | 2.337, 5.9 |
+| ff | -10 | 0.665 | 1.2 | 0.8 | 1.976 | 4.25 | 2.439 | 2.022, 4.338 |
+| ff | -10 | 0.665 | 1.2 | 1.2 | 1.631 | 4.267 | 1.361 | 1.668, 4.356 |
+| ff | -10 | 0.735 | 0.8 | 0.8 | 2.723 | 5.69 | 2.705 | 2.818, 5.869 |
+| ff | -10 | 0.735 | 0.8 | 1.2 | 2.264 | 5.712 | 1.571 | 2.345, 5.892 |
+| ff | -10 | 0.735 | 1.2 | 0.8 | 1.98 | 4.255 | 2.72 | 2.028, 4.35 |
+| ff | -10 | 0.735 | 1.2 | 1.2 | 1.641 | 4.274 | 1.546 | 1.68, 4.367 |
+| ff | 105 | 0.665 | 0.8 | 0.8 | 2.691 | 5.439 | 2.371 | 2.809, 5.652 |
+| ff | 105 | 0.665 | 0.8 | 1.2 | 2.238 | 5.452 | 1.323 | 2.339, 5.665 |
+| ff | 105 | 0.665 | 1.2 | 0.8 | 1.989 | 4.143 | 2.393 | 2.048, 4.252 |
+| ff | 105 | 0.665 | 1.2 | 1.2 | 1.647 | 4.154 | 1.353 | 1.696, 4.263 |
+| ff | 105 | 0.735 | 0.8 | 0.8 | 2.7 | 5.465 | 2.645 | 2.825, 5.69 |
+| ff | 105 | 0.735 | 0.8 | 1.2 | 2.253 | 5.479 | 1.515 | 2.359, 5.704 |
+| ff | 105 | 0.735 | 1.2 | 0.8 | 2.001 | 4.169 | 2.617 | 2.063, 4.285 |
+| ff | 105 | 0.735 | 1.2 | 1.2 | 1.661 | 4.181 | 1.505 | 1.713, 4.297 |
 
-| Worst point | Before | After |
-|---|---|---|
-| Highest fmin | 3.089 GHz (ss, -10 °C, 0.735 V, rscale and cscale 0.8) | 2.845 GHz (ss, -10 °C, 0.665 V, rscale and cscale 0.8) |
-| Lowest fmax | 4.252 GHz (ff, 105 °C, 0.665 V, rscale 1.2, cscale 0.8) | 4.010 GHz (the same point) |
-| Least overlap | 0.312 steps (ss, -10 °C, 0.665 V, rscale 0.8, cscale 1.2) | 0.333 steps (the same point) |
+| Worst point | Before (commit 8ee0d72) | Commit f10a3f3 | Now (commit 80a1e30) |
+|---|---|---|---|
+| Highest fmin | 3.089 GHz (ss, -10 °C, 0.735 V, rscale and cscale 0.8) | 2.845 GHz (ss, -10 °C, 0.665 V, rscale and cscale 0.8) | 2.946 GHz (ss, -10 °C, 0.735 V, rscale and cscale 0.8) |
+| Lowest fmax | 4.252 GHz (ff, 105 °C, 0.665 V, rscale 1.2, cscale 0.8) | 4.010 GHz (the same point) | 4.143 GHz (the same point) |
+| Least overlap | 0.312 steps (ss, -10 °C, 0.665 V, rscale 0.8, cscale 1.2) | 0.333 steps (the same point) | 0.324 steps (the same point) |
 
-The beta multiplier now runs in weak inversion, so its current goes as n·Vt·ln 8 / R1 instead of rising as the mobility falls, and the reference current is about 11% lower. On commit f10a3f3 the bottom of the range is within 2.85 GHz at every point that ran. The top is not within 4.2 GHz: the resistors' spread still moves the current by about 1.56 times from rscale 0.8 to 1.2, and the lower current costs the top what it gains at the bottom. At ff devices with rscale 1.2 the top reads 4.01 to 4.13 GHz, which meets the 4.0 GHz of range_high with as little as 0.3% to spare. Two points stopped, ss at 105 °C and 0.735 V and ff at -10 °C and 0.735 V, both with rscale 1.2 and cscale 0.8. After time-step collapses in the band run the bench's start check refused the run, while the saved waveform of the last try shows a1 and b1 swinging 0 to 0.375 V in opposition (correlation -1.00) for the whole 25 ns. Their figures are missing. Before the change the same two points read 4.89 and 4.35 GHz at the top.
+The beta multiplier now runs in weak inversion, so its current goes as n·Vt·ln 8 / R1 instead of rising as the mobility falls. On commit f10a3f3 the reference was 11% below the old one (R1 10.2k, R2 10.8k), and the bottom of the range was within 2.85 GHz at every point that ran, but the thermometer bench's worst seed then read 4.04 MHz against 4.0 (`signoff sim`, commit d2d8f2c). The design takes R1 9.75k and R2 10.35k, 7% below the old reference, which holds the thermometer step (3.90 MHz) and `range_low_crossing` (2.946 GHz against 3.0). The aims of the sweep are missed at both ends. The bottom is over 2.85 GHz at four points, all at -10 °C with rscale and cscale 0.8 (2.862 and 2.865 GHz with tt devices, 2.944 and 2.946 GHz with ss devices), and the top is under 4.2 GHz at four points, all ff devices at 105 °C with rscale 1.2 (4.143 to 4.181 GHz). The resistors' spread moves the current by about 1.56 times from rscale 0.8 to 1.2, because both the beta multiplier and the Vgs/R leg go as 1/R, so the current that moves one end moves the other. A coarse bank of MOS varactors that follows the fine bank met both aims at the points that set them (trial copies, failure notes, Oscillator margin) but is not committed. The sweep on commit f10a3f3 lost two points (ss at 105 °C and ff at -10 °C, both 0.735 V, rscale 1.2, cscale 0.8) to the bench's start check after time-step collapses, and on commit 80a1e30 every point ran.
 
 ## Mismatch in the detector and the output buffer
 

@@ -356,6 +356,10 @@ The figures below come from the stock ORFS flow of `flow/config.mk` and from Ope
 **Thermometer step over 4 MHz with the lower reference.** With the reference 11% lower (R1 10.2k, R2 10.8k) the thermometer bench's worst seed read 4.04 MHz against the 4.0 MHz limit (seed 808, mean 2.97 MHz, σ 0.51 MHz over 8 seeds, `signoff sim` at tt, commit d2d8f2c, schematic), against 3.73 MHz before. A slower ring puts the 4 GHz code in a band with less capacitance, and K at a fixed frequency goes as one over that capacitance, so seed 808 moved from coarse 1 to coarse 0. The resistors are now 4.3% lower (R1 9.75k, R2 10.35k), which by the same scaling puts the worst seed near 3.87 MHz and the bottom of the range at the crossing near 2.93 GHz (estimate), and the CI run reads both.
 
 
+**Coarse bank of MOS varactors, attempt 2.** The coarse step is an ideal capacitor and follows cscale, while the fine span follows the devices. A unit-cell deck (each unit driven by a 0 to ring-supply trapezoid at 4 GHz, charge per edge) put the fine unit's capacitance step at 0.69, 0.68 and 1.48 of tt at sc, ss and ff, against 1.2, 1.2 and 0.8 for the coarse unit, so the fine bank had to span 2.2 coarse steps at tt to keep 1.3 at sc, and the thermometer could not reach twice that fine step. A trial coarse unit was the fine unit's NMOS varactor turned round (128 fins, gate on a plate that an 8-fin PMOS switch ties to the code line, with a local inverter), with the fine unit at 8 fins, the thermometer pairs at 16 and 11 fins (dummies 203 and 202) and R1 and R2 at 9.1k and 9.66k (7% more current). Every dco row was met at every corner, with therm_reach 1.239, 1.299, 1.204 and 1.313 at tt, ss, ff and sc, overlap 0.431, 0.368, 0.510 and 0.346, fmax 4.548 GHz at ff, 105 °C, 0.665 V, rscale 1.2, cscale 0.8 and fmin 2.833 GHz at sc (dco bench through `signoff sim` on a trial copy of commit 80a1e30, schematic, 353 to 599 CPU-s a corner). The thermometer bench stopped in its band search, because the nominal 4 GHz code fell between fine 15 and 16 (4.0089 and 3.9932 GHz) and the search moved between them for all four check runs.
+
+**Coarse bank of MOS varactors, attempt 3.** The same with R1 9.25k and R2 9.82k (1.6% less current) read therm_reach 1.241, 1.299 and 1.312 at tt, ss and sc, overlap 0.430, 0.368 and 0.348 (0.440 and 0.358 with the wire loads doubled at tt and sc), pushing at most 0.249 %/%, and a thermometer step of 3.65 MHz at worst (seed 808, mean 2.77 MHz, σ 0.41 MHz, every step positive). The range met its aims at the points that set them on commit 80a1e30 (fmax 4.495 and 4.508 GHz at ff, 105 °C, 0.665 V, rscale 1.2, fmin 2.783 GHz at ss, -10 °C, 0.665 V, rscale and cscale 0.8). The dco bench at ff stopped: a band run collapsed seven times, and its last try began on a one-cycle segment of the slowest band, where the start check asks for two whole cycles, so it refused a ring that swung 0 to 0.413 V at a1 and b1 in opposition for the whole run (the check that lost two points of the sweep on commit f10a3f3). The thermometer bench took 1,594 CPU-s against 719, because its deck, whose units are not merged, grew from 508 to 868 devices, which CI's budget cannot take. Attempt 2, 1.6% away in current, had run through at ff with a reach of 1.204, too little margin. The design is not committed. What it needs is a start check that judges whole cycles over a resumed run, and a thermometer bench deck with the coarse varactors merged.
+
 **Logic bench tables not redrawn on the final bias.** The tables come from the model bench's fits of commit f10a3f3, whose reference was 11% below the old one, and the final bias is 4% above that. Tables drawn by `make logic-tables` from the fits at tt and sc of the `.ci/run` of commit 80a1e30 made four cases fail on the logic bench: `supply_step_tt`, `ff_step_supply_step_tt` and `ss_step_supply_step_tt` took two code changes to reach fine 16 where the cases expect one step, and `step_before_lock_sc_fcw13_plus` took a code change besides re-acquisition (logic bench through `signoff sim`, 13 CPU-s). These are the re-acquisition and carry rules that the design review's R68 to R70 describe, so the tables stay on the fits of commit f10a3f3 until those rules are repaired, and the cases are then run on tables from the fits of the day.
 
 ## CI time
