@@ -682,3 +682,10 @@ says which.
      - Closed. The header term is 1.24, 1.12, 1.44 and 1.03 ps at tt, ss, ff and ``sc``, and random jitter
        3.36, 3.39, 3.46 and 3.21 ps (model bench in the ``.ci/run`` on a clean clone of commit 508d9a9,
        estimate). The header's current noise at 1 MHz is 8.2 dB lower at tt.
+   * - R72
+     - rst_n released while the header's gate settles through its filter can leave the ring below every band,
+       ending in cal_fail.
+     - Serious
+     - rst_n low 100 µs after VDD (datasheet, ports).
+     - No bench ramps the supply.
+     - Open. No run covers it.
