@@ -355,7 +355,7 @@ The budget by corner (estimate, ps rms, 10 kHz to 100 MHz), from the model bench
 | Ratio | 2.18 | 2.67 | 2.84 | 1.35 |
 | CPU of the budget (`rj_cpu_s`) | 65 s | 74 s | 72 s | 69 s |
 
-The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line comes second (it read 16.5 to 18.0 ps before the gate filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). This table was made with the filter at 12 kΩ and 100 pF. With the 96 kΩ of the present bias the header line reads 1.03 to 1.44 ps (datasheet, random jitter by source). The behavioural figures in this table are from the run before it started at lock, which read the end of the pull-in (1.35 to 2.84 times the budget). From the lock state it reads 2.95 ps against 2.21 ps at tt (model bench at tt through `signoff sim`, commit 9741453); the other corners have not been rerun.
+The sources are those at FCW 12, the worse FCW at every corner. The TDC's quantization sets the total, and the header and bias line comes second (it read 16.5 to 18.0 ps before the gate filter was built, model bench through `signoff sim` at commits bf27079 and e19fdf8). This table was made with the filter at 12 kΩ and 100 pF. With the 96 kΩ of the present bias the header line reads 1.03 to 1.44 ps (model bench in the `.ci/run` on a clean clone of commit 508d9a9, estimate, by corner in the datasheet's random jitter by source). The behavioural figures in this table are from the run before it started at lock, which read the end of the pull-in (1.35 to 2.84 times the budget). From the lock state it reads 2.95 ps against 2.21 ps at tt (model bench at tt through `signoff sim`, commit 9741453); the other corners have not been rerun.
 
 The estimate leaves out the reference buffer's own edges, the TDC flops' noise, and the part of a kick's charge that reaches the ring supply and moves the phase over the next nanosecond, since the kicks are only about one settling time of the ring supply apart. The kick run holds the `dco` level without the TDC, counter and output buffer loads, so its ring runs fast of the lock frequency by up to 0.7% at sc, 0.3% at ss and 0.2% at tt and ff.
 
